@@ -10,9 +10,9 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists test datasheet clean
+.PHONY: all netlists cosim logic devloop test datasheet clean
 
-all: netlists
+all: netlists cosim
 
 # ------------------------------------------------------------------
 # leaf netlists from xschem
@@ -24,6 +24,46 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------
+# logic: d_cosim model and Icarus benches
+# ------------------------------------------------------------------
+
+RTL := rtl/joist_ctrl.sv rtl/joist_regs.sv rtl/joist_logic.sv
+
+cosim: build/cosim/joist_logic.so
+
+build/cosim/joist_logic.so: $(RTL) sim/cosim/build.sh
+	sh sim/cosim/build.sh build/cosim
+
+build/devloop/dev_loop.so: $(RTL) sim/loop/beh_blocks.v sim/loop/dev_loop.v
+	@mkdir -p build/devloop
+	cd build/devloop && rm -rf dev_loop_obj_dir && \
+	  for file in $(abspath $^); do echo "\`include \"$$file\""; done > dev_loop.v && \
+	  ngspice vlnggen -- --timing --no-sched-zero-delay -Wno-TIMESCALEMOD --timescale 1ps/1ps \
+	    --top-module dev_loop dev_loop.v > vlnggen.log 2>&1; test -f dev_loop.so
+
+devloop: build/devloop/dev_loop.so netlists
+	signoff sim sim/loop.toml behavioural --corner tt
+
+build/logic/ctrl_tb: $(RTL) tb/joist_ctrl_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s joist_ctrl_tb -o $@ $^
+
+build/logic/reset_tb: $(RTL) tb/joist_reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s joist_reset_tb -o $@ $^
+
+logic: build/logic/ctrl_tb build/logic/reset_tb
+	vvp -n build/logic/ctrl_tb
+	vvp -n build/logic/reset_tb
+
+# ------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

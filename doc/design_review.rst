@@ -1,0 +1,107 @@
+=================================
+joist design review findings
+=================================
+
+1. Findings on the plan
+=======================
+
+The plan was read by reviewers who had no part in it and who worked concrete
+cases through it by hand. Each finding below holds a failing case. The table
+gives its severity, the fix that the design now carries and the run that
+covers it. A run marked *planned* does not exist yet and stands in the
+project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The slave latch was loaded by strobe edges, so the first burst after
+       lock ran on the reset code and a burst could capture a torn code.
+     - critical
+     - The slave code is a register in joist_ctrl, loaded at the first lock
+       and afterwards only through phyupd_req and phyupd_ack.
+     - logic bench, strobe idle to lock then bursts (planned)
+   * - R2
+     - The detector replica cancelled only the launch flip-flop, leaving an
+       offset of 100 to 165 ps on the master.
+     - critical
+     - The sample clock passes a replica of the launch flip-flop and of the
+       latch set stage, loaded alike.
+     - model bench figure detector_offset_ps at every corner,
+       loop.slave_delay_ps
+   * - R3
+     - Quantisation was budgeted with the fine LSB, while the step at a coarse
+       carry is larger and drifts over corners.
+     - major
+     - The fine node is driven by the coarse unit's own gate, the fine span is
+       held at 0.9 to 1.0 unit and the budget uses the largest step.
+     - curve bench figure max_step_ps at every corner
+   * - R4
+     - A latch set and reset by the two edges of one signal passes any skew,
+       and a 50 % source tests nothing.
+     - major
+     - Pulse merging before the slave cell, rebuilt by dcc_toggle.
+     - strobe bench with 45 % and 55 % input duty (planned)
+   * - R5
+     - Under 20 mV of ripple at 10 MHz the master dithers across three codes.
+     - major
+     - The slave follows the master code averaged over eight decisions, with
+       3/4 LSB hysteresis, and changes only between bursts.
+     - model figure code_swing_lsb, strobe bench across a carry (planned)
+   * - R6
+     - The jitter budget used too low a supply sensitivity and too long a
+       path.
+     - major
+     - Everything in the strobe path but the slave is held to 300 ps at ss.
+     - strobe.jitter_pp_ps at ss (planned)
+   * - R7
+     - Eight NAND2 stages at code 0 gave 700 to 900 ps at ss, so no lock at
+       400 MHz at ss.
+     - critical
+     - One inverting mux stage per group, at most six stages at code 0.
+     - line bench at ss, loop at ss
+   * - R8
+     - A 4 T_min line ceiling contradicted the range, and an override to a long
+       code latched a late edge.
+     - major
+     - The launch falls two reference edges after it rises, so the line has
+       6 T_min (15 ns) to clear.
+     - line bench max_delay_ns at ss, logic bench override and release
+       (planned)
+   * - R9
+     - Lock from reset could exceed 128 cycles and the watchdog fired at
+       start-up.
+     - critical
+     - Code 0x80 at reset, the SAR starts on the first active ref8 edge, the
+       watchdog is armed by the first activity change.
+     - model lock counted from rst_n release over its phases
+   * - R10
+     - A counter that clears its decision pair never locks, and a late freeze
+       broke relock.
+     - major
+     - The decision pair slides across steps, and the freeze carries the last
+       activity value and is ignored once the domain has moved on.
+     - model relock with reference gaps of 40 to 120 ns
+   * - R11
+     - The dynamic divider made ref8 edges while ref was stopped.
+     - major
+     - Keepers on every TSPC stage.
+     - model bench, divider with ref stopped high and low for 20 us
+   * - R12
+     - Readback and override crossed the domains bit by bit.
+     - minor
+     - Snapshots behind request and acknowledge toggles.
+     - logic bench with per-bit skew (planned)
+   * - R13
+     - The CPU time of the transistor loop and the curve bench was several
+       times the budget.
+     - major
+     - Unit weights only in the model's characterisation, decks save only
+       measured nodes, and the transistor deck is timed at ss.
+     - run times in the README, section 4

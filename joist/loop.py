@@ -1,0 +1,287 @@
+# ------------------------------------------------------------------
+# loop.py : closed-loop deck and its trajectory
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+BUS_PERIOD_NS = 20.0
+BUS_FIRST_EDGE_NS = 7.0
+ADDRESS_OVERRIDE_CODE = 3
+ADDRESS_CONTROL = 4
+
+
+# ------------------------------------------------------------------
+# schedule
+# ------------------------------------------------------------------
+
+@dataclass
+class Schedule:
+    preset_code: int
+    period_ns: float = 2.5
+    stepped_ns: float = 2.75
+    reset_ns: float = 10.0
+    release_ns: float = 187.0
+    step_decisions: int = 20
+    settle_decisions: int = 24
+    window_decisions: int = 6
+    strobe: bool = True
+    writes: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not 0 <= self.preset_code <= 255:
+            raise ValueError(f"preset code {self.preset_code} is outside 0 to 255")
+
+        # override code, override on, override off, each on a rising bus edge
+        # after the bus domain has left reset
+        self.writes = [(BUS_FIRST_EDGE_NS + 3 * BUS_PERIOD_NS, ADDRESS_OVERRIDE_CODE, self.preset_code),
+                       (BUS_FIRST_EDGE_NS + 4 * BUS_PERIOD_NS, ADDRESS_CONTROL, 1),
+                       (self.release_ns, ADDRESS_CONTROL, 0)]
+
+    @property
+    def decision_ns(self):
+        return 8 * self.period_ns
+
+    @property
+    def step_ns(self):
+        # The step falls on a reference rising edge, so no period is cut.
+        cycles = int(np.ceil((self.release_ns + self.step_decisions * self.decision_ns) / self.period_ns))
+        return cycles * self.period_ns
+
+    @property
+    def window_ns(self):
+        return (self.step_ns - self.window_decisions * self.decision_ns, self.step_ns - self.period_ns)
+
+    @property
+    def stop_ns(self):
+        return self.step_ns + self.settle_decisions * 8 * self.stepped_ns
+
+
+# ------------------------------------------------------------------
+# stimulus
+# ------------------------------------------------------------------
+
+def pwl_levels(name, node, changes, edge_ns=0.05):
+    """A PWL source that holds 0 or vdd and changes level at the given times."""
+    points, level = ["0 0"], 0
+    for time_ns, value in changes:
+        if value == level:
+            continue
+        before = "{vdd}" if level else "0"
+        after = "{vdd}" if value else "0"
+        points.append(f"{time_ns:.4f}n {before} {time_ns + edge_ns:.4f}n {after}")
+        level = value
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def bus_sources(writes, period_ns=BUS_PERIOD_NS, setup_ns=10.0, hold_ns=5.0):
+    """Sources for bus_we, bus_addr[2:0] and bus_wdata[7:0], each write held across one rising bus edge."""
+    signals = {"we": [], **{f"a{bit}": [] for bit in range(3)}, **{f"w{bit}": [] for bit in range(8)}}
+    for edge_ns, address, data in writes:
+        start, end = edge_ns - setup_ns, edge_ns + hold_ns
+        signals["we"] += [(start, 1), (end, 0)]
+        for bit in range(3):
+            signals[f"a{bit}"] += [(start, (address >> bit) & 1), (end, 0)]
+        for bit in range(8):
+            signals[f"w{bit}"] += [(start, (data >> bit) & 1), (end, 0)]
+    return [pwl_levels(f"vbus_{name}", f"bus_{name}_a", changes) for name, changes in signals.items()]
+
+
+# ------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------
+
+LOGIC = """
+* ---------------------------------------------------------------- logic
+* din[16:0] = wdata[7:0] addr[2:0] we ack decision rst_n bus_clk ref8, from bit 16 down
+alogic [bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
++       bus_a2_d bus_a1_d bus_a0_d
++       bus_we_d ack_d decision_d rst_d busclk_d ref8_d]
++      [r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d
++       lost_d rhigh_d rlow_d lock_d req_d
++       s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
++       c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] joist_logic
+
+
+"""
+
+BRIDGES = """
+* ---------------------------------------------------------------- bridges
+* idle SoC: acknowledges an update one controller cycle after the request
+aack req_d ref8_d NULL NULL ack_d ack_n ack_register
+ainputs [bus_w7_a bus_w6_a bus_w5_a bus_w4_a bus_w3_a bus_w2_a bus_w1_a bus_w0_a
++        bus_a2_a bus_a1_a bus_a0_a bus_we_a rst_a busclk_a]
++       [bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
++        bus_a2_d bus_a1_d bus_a0_d bus_we_d rst_d busclk_d] to_digital
+
+aoutputs [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d lock_d req_d]
++        [code7 code6 code5 code4 code3 code2 code1 code0
++         slave7 slave6 slave5 slave4 slave3 slave2 slave1 slave0 lock phyupd_req] to_analog
+
+.model joist_logic  d_cosim    simulation="{cosim}" delay=10p
+.model to_digital   adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p
+.model to_analog    dac_bridge out_low=0 out_high={{vdd}} t_rise=40p t_fall=40p
+.model ack_register d_dff      clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+"""
+
+# observation only: code values for the record, not in any signal path
+PROBES = """
+* ---------------------------------------------------------------- probes
+bcode  code_value  0 v = (128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4)
++                        + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
+bslave slave_value 0 v = (128*v(slave7) + 64*v(slave6) + 32*v(slave5) + 16*v(slave4)
++                         + 8*v(slave3) + 4*v(slave2) + 2*v(slave1) + v(slave0)) / {vdd}
+"""
+
+REFERENCE = """
+* ---------------------------------------------------------------- reference
+* Two ideal clocks, switched at a common rising edge, drive the on-chip
+* reference through a CMOS buffer on its own supply.
+vref_a    ref_a    0 pulse(0 {{vdd}} 0       30p 30p {{{t0}/2-30p}} {{{t0}}})
+vref_b    ref_b    0 pulse(0 {{vdd}} {tstep} 30p 30p {{{t1}/2-30p}} {{{t1}}})
+bref_mux  ref_src  0 v = time < {tstep} ? v(ref_a) : v(ref_b)
+rref_src  ref_src  ref_drive 50
+xref_buf1 ref_drive ref_mid vdd_bench 0 bench_inverter
+xref_buf2 ref_mid   ref     vdd_bench 0 bench_inverter
+vdd_bench vdd_bench 0 {{vdd}}
+
+.subckt bench_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+"""
+
+STROBE = """
+* ---------------------------------------------------------------- strobe
+* SSTL_18 strobe through 50 ohm and the pad, running at the reference
+* period from the release of the override until the period step.
+vdqs_src dqs_src 0 pulse(0.4 1.4 {start} 500p 500p {{{t0}/2-500p}} {{{t0}}})
+rdqs_src dqs_src dqs_in 50
+cdqs_pad dqs_in 0 1p
+vvref    vref    0 0.9
+"""
+
+SUPPLY = """
+* ---------------------------------------------------------------- supply
+vdd vdd 0 {vdd}
+"""
+
+
+def deck(schedule, cosim, blocks="transistor", record="loop.csv"):
+    s = schedule
+    lines = ["joist closed loop", SUPPLY]
+    lines.append(REFERENCE.format(t0=f"{s.period_ns}n", t1=f"{s.stepped_ns}n", tstep=f"{s.step_ns}n"))
+
+    # reset and bus
+    lines.append(pwl_levels("vrst", "rst_a", [(s.reset_ns, 1)]))
+    lines.append(f"vbusclk busclk_a 0 pulse(0 {{vdd}} {BUS_FIRST_EDGE_NS}n 50p 50p {BUS_PERIOD_NS / 2 - 0.05}n {BUS_PERIOD_NS}n)")
+    lines += bus_sources(s.writes)
+
+    if blocks == "transistor":
+        lines.append(LOGIC)
+    lines.append(BRIDGES.format(cosim=cosim))
+    lines.append(PROBES)
+
+    if blocks == "transistor":
+        gate_changes = [(s.release_ns, 1), (s.step_ns, 0)] if s.strobe else []
+        lines.append(STROBE.format(start=f"{s.release_ns}n", t0=f"{s.period_ns}n"))
+        lines.append(pwl_levels("vgate", "dqs_gate", gate_changes))
+        lines.append(ANALOG)
+    elif blocks == "behavioural":
+        lines.append(BEHAVIOURAL.format(model=str(cosim)))
+    else:
+        raise ValueError(f"unknown block set {blocks}")
+
+    lines.append(analysis(s, record, blocks))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+ANALOG = """
+* ---------------------------------------------------------------- analog blocks
+xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
++      code0 code1 code2 code3 code4 code5 code6 code7
++      slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 vdd 0 joist_analog
+cdqs_load dqs_out 0 100f
+
+adecision [ref8 decision] [ref8_d decision_d] to_digital
+"""
+
+BEHAVIOURAL = """
+* ---------------------------------------------------------------- behavioural line and detector
+* The development model holds joist_logic with the behavioural divider,
+* detector and line, since one process takes one Verilated model.
+* din = {{line_external, use_external, ref, wdata[7:0], addr[2:0], we, ack, rst_n, bus_clk}}
+adev   [low_d low_d ref_d bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
++       bus_a2_d bus_a1_d bus_a0_d bus_we_d ack_d rst_d busclk_d]
++      [line_d launch_d ref8_d decision_d
++       r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d
++       lost_d rhigh_d rlow_d lock_d req_d
++       s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
++       c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] dev_loop
+aref   [ref low_a] [ref_d low_d] to_digital
+vlow   low_a 0 0
+aobs   [ref8_d decision_d] [ref8 decision] to_analog
+.model dev_loop d_cosim simulation="{model}" delay=1p
+"""
+
+
+def analysis(schedule, record, blocks):
+    s = schedule
+    first, last = s.window_ns
+    step_ps = 10 if blocks == "transistor" else 50
+    text = f"""
+* ---------------------------------------------------------------- analysis
+.option method=trap
+
+.meas tran lock_time   when v(lock)={{vdd/2}} rise=1 td={s.release_ns}n
+.meas tran lock_window min v(lock) from={first}n to={last}n
+"""
+    if blocks == "transistor":
+        text += f"""
+.meas tran supply_avg  avg i(vdd) from={first}n to={last}n
+.meas tran power_mw    param='-supply_avg*vdd*1e3'
+"""
+    text += f"""
+.control
+tran {step_ps}p {s.stop_ns:.3f}n 0 {step_ps}p
+linearize v(ref8) v(code_value) v(slave_value) v(lock)
+wrdata {record} v(ref8) v(code_value) v(slave_value) v(lock)
+.endc
+"""
+    return text
+
+
+# ------------------------------------------------------------------
+# record
+# ------------------------------------------------------------------
+
+def read_record(path, vdd):
+    """Codes, slave codes and lock at every ref8 rising edge, from the wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"loop record {path} is missing")
+    try:
+        table = np.loadtxt(path)
+    except ValueError as error:
+        raise ValueError(f"loop record {path} is garbled: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 8 or len(table) < 10:
+        raise ValueError(f"loop record {path} has shape {table.shape}, expected rows of 8 columns")
+
+    time = table[:, 0]
+    ref8, code, slave, lock = table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    edges = measure.crossings(time, ref8, vdd / 2, "rise")
+
+    # sample just before each edge: the code changes on the falling edge
+    index = np.searchsorted(time, edges) - 1
+    index = index[index >= 0]
+    return {
+        "time_ns": time[index] * 1e9,
+        "code": np.rint(code[index]).astype(int),
+        "slave": np.rint(slave[index]).astype(int),
+        "lock": lock[index] > vdd / 2,
+    }

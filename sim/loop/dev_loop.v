@@ -1,0 +1,32 @@
+// ------------------------------------------------------------------
+// dev_loop.v : joist_logic with behavioural blocks, one model
+// ------------------------------------------------------------------
+`timescale 1ps/1ps
+
+// din  = {line_external, use_external, ref, wdata[7:0], addr[2:0], we, ack, rst_n, bus_clk}
+// dout = {line_out, launch, ref8, decision, logic outputs}
+module dev_loop (
+    input  logic [17:0] din,
+    output logic [32:0] dout
+);
+
+    logic [3:0]  blocks;
+    logic [16:0] logic_in;
+    logic [28:0] logic_out;
+
+    beh_blocks line_and_detector (
+        .din  ({din[17], din[16], logic_out[7:0], din[15]}),
+        .dout (blocks)
+    );
+
+    // ref8 and decision come from the behavioural detector
+    assign logic_in = {din[14:2], blocks[2], din[1:0], blocks[0]};
+
+    joist_logic logic_top (
+        .din  (logic_in),
+        .dout (logic_out)
+    );
+
+    assign dout = {blocks[3], blocks[1], blocks[0], blocks[2], logic_out};
+
+endmodule
