@@ -11,3 +11,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 | With an L = 0.15 N pair the rise and fall skew spread over 57 ps across corners and standards | At vref 0.75 V and cold the N pair starves, the bias node rises and the low stage gain turns this into skew at the fixed inverter trip point | N pair at L = 0.3 for gain and the inverter trip re-centred, spread now 38 ps (open, see pending) |
 | With the bias node on the input side, delay at ss was 250 to 380 ps and skew up to 77 ps | The input then swings the bias node with the large tail gate capacitance | Not taken, the input drives the output-side pair |
 | Delay at ss is 177 to 207 ps against an aim of 120 ps | Tail current of about 130 uA at ss, held by the 0.35 mW budget at tt, charges about 25 fF at the stage node | Open, listed in the pending list with the strobe rows |
+
+## 2. dcc_pulse, dcc_toggle and strobe_buffer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Pulse width about 1.1 ns at tt instead of 250 ps | A five-stage width chain at L = 0.5, whose delay rises roughly as L squared | Two stages at L = 0.25 (234 ps at tt) |
+| Path delay 577 and 591 ps, then 388 and 446 ps at tt | Minimum gates against 1 to 2 fF of wire, a P/N ratio of 2 that is too weak in this kit, and the toggle keeper fighting | Output gate merged to save a stage, gates upsized and re-tapered at P/N of about 2.5, keeper at L = 0.3 (284 and 280 ps) |
+| Edge skew +11.9 ps at ss and -6.3 ps at ff | The three-high NMOS stack of a NAND3 window slows most when hot | NAND2 window with the gate folded into the closing gates (skew spread about 10 ps) |
+| A matching series PMOS in both pull-up stacks widened the skew spread to 24 ps | The extra stage of the rising path, not the stack, sets the drift | Reverted |
+| Duty error 1.2 % at tt | The slave node of the toggle waited for the inverted clock, and the output P/N was unbalanced | Buffer and flip-flop output ratios rebalanced (0.04 % at tt, at most 0.26 % over five corners) |
+| Identical bursts gave last high times of 48.6 to 50.1 % | A maximum time step of period/50 was too coarse along a 36-inverter stand-in | Maximum step capped at period/400 in the gate bench and period/500 in the path bench |
+| A falling dqs_gate cut the last strobe edge when the toggle reset acted at once | The last pulse leaves the slave up to T/4 plus the path delay after the gate may fall | The toggle reset waits for a ten-stage chain (2.06 ns at tt, 1.55 ns at ff) and is released at once on a rising gate |
+| Path delay is 353 to 363 ps at ss against an aim of 180 ps, and power 458 uW at tt against 350 uW | Seven gate stages at about 31 ps each at tt with wire loads, and 110 ps for the buffer into 100 fF | Open, listed in the pending list with the jitter row |
