@@ -24,3 +24,13 @@ Each entry is a failure met while building the design, with its cause and the fi
 | Identical bursts gave last high times of 48.6 to 50.1 % | A maximum time step of period/50 was too coarse along a 36-inverter stand-in | Maximum step capped at period/400 in the gate bench and period/500 in the path bench |
 | A falling dqs_gate cut the last strobe edge when the toggle reset acted at once | The last pulse leaves the slave up to T/4 plus the path delay after the gate may fall | The toggle reset waits for a ten-stage chain (2.06 ns at tt, 1.55 ns at ff) and is released at once on a rising gate |
 | Path delay is 353 to 363 ps at ss against an aim of 180 ps, and power 458 uW at tt against 350 uW | Seven gate stages at about 31 ps each at tt with wire loads, and 110 ps for the buffer into 100 fF | Open, listed in the pending list with the jitter row |
+
+## 3. detector and tspc_div8
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The divider did not divide at ff (ref8 period 35 ns, then 57 ns) | Two series PMOS writing node x lost to the full keeper's NMOS at -40 C | The x keeper is a pull-down only, enabled while the clock is high |
+| Divider and detector drew 239 uW against 150 uW | Long keepers loaded each sense node with 15 to 20 fF of gate, and the launch flops idled with D low so y toggled every cycle | Short clock-gated keepers and inverted launch logic so the flops idle with D high (108 uW) |
+| Detector offset +29 to +43 ps | The TSPC sample flip-flop captures data arriving about 40 ps after its clock, which the replica cannot cancel | A symmetric NAND arbiter decides whether the latch or its replica rose first, and a flip-flop stores the answer (-0.8 to +6.0 ps) |
+| The offset deck found no flip at ss | The first launch after power-up came 5 T early, so line pulses aligned to it missed later cycles | Calibration on the second and third launches, checked to be 8 T apart |
+| The stopped-reference deck took 4 min 22 s | The reference source kept running behind an enable, forcing small time steps | The reference is built from pulse sources with pulse counts, so nothing moves while it is stopped (9 s) |
