@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------
+# controller.py : cycle model of joist_ctrl and its watchdog
+# ------------------------------------------------------------------
+
+RESET_CODE  = 0x80
+TOP_CODE    = 255
+WINDOW      = 8       # decisions averaged for the slave
+HYSTERESIS  = 0.75    # LSB
+RUN_LIMIT   = 4       # steps one way that drop lock
+QUIET_EDGES = 4       # bus cycles without activity before ref_lost
+
+
+class Controller:
+    """ref8 domain, clocked on the ref8 falling edge."""
+
+    def __init__(self):
+        self.rst_n = False
+        self.sync = [False, False]
+        self.activity = 0
+        self.clear()
+
+    def clear(self):
+        self.mode = "sar"
+        self.code = RESET_CODE
+        self.bit = 7
+        self.previous = None
+        self.direction = 0
+        self.run = 0
+        self.lock = False
+        self.range_low = False
+        self.range_high = False
+        self.hold = False
+        self.slave = None
+        self.window = []
+
+    # ------------------------------------------------------------------
+    # asynchronous inputs
+    # ------------------------------------------------------------------
+
+    def freeze(self, carried):
+        # Activity that has moved on means ref is already back, so the pulse is stale.
+        if carried != self.activity % 8 or not self.sync[1]:
+            return False
+        self.hold = True
+        return True
+
+    def start_counting(self, code):
+        self.rst_n = True
+        self.sync = [True, True]
+        self.mode = "count"
+        self.code = code
+
+    # ------------------------------------------------------------------
+    # ref8 falling edge
+    # ------------------------------------------------------------------
+
+    def edge(self, decision):
+        if not self.rst_n:
+            self.sync = [False, False]
+            self.activity = 0
+            self.clear()
+            return
+
+        active = self.sync[1]
+        self.sync = [True, self.sync[0]]
+        if not active:
+            return
+
+        self.activity += 1
+        if self.hold:
+            # The first decision after ref returns may have sampled a stopped
+            # clock. A loss in the SAR starts the search again.
+            self.hold = False
+            self.previous = None
+            self.run = 0
+            self.lock = False
+            if self.mode == "sar":
+                self.code = RESET_CODE
+                self.bit = 7
+            return
+
+        if self.mode == "sar":
+            self.search(decision)
+        else:
+            self.count(decision)
+            self.follow()
+
+    def search(self, decision):
+        if not decision:
+            self.code &= ~(1 << self.bit)
+        if self.bit == 0:
+            self.mode = "count"
+            self.previous = None
+            return
+        self.bit -= 1
+        self.code |= 1 << self.bit
+
+    def count(self, decision):
+        previous, self.previous = self.previous, decision
+        if previous is None:
+            return
+
+        agree = decision == previous
+        self.range_high = agree and decision == 1 and self.code == TOP_CODE
+        self.range_low = agree and decision == 0 and self.code == 0
+        if self.range_high or self.range_low:
+            self.lock = False
+            return
+
+        if not agree:
+            self.run = 0
+            if not self.lock:
+                self.lock = True
+                self.window = [self.code] * WINDOW
+                self.slave = self.code
+            return
+
+        direction = 1 if decision else -1
+        self.code += direction
+        self.run = self.run + 1 if direction == self.direction else 1
+        self.direction = direction
+        if self.run >= RUN_LIMIT:
+            self.lock = False
+
+    # ------------------------------------------------------------------
+    # slave code
+    # ------------------------------------------------------------------
+
+    def follow(self):
+        if not self.lock:
+            return
+        self.window = self.window[1:] + [self.code]
+        average = sum(self.window) / WINDOW
+        if abs(average - self.slave) >= HYSTERESIS:
+            self.slave = int(average + 0.5)
+
+
+class Watchdog:
+    """bus_clk domain: ref_lost after QUIET_EDGES cycles with no activity."""
+
+    def __init__(self):
+        self.stages = [0, 0]
+        self.seen = 0
+        self.armed = False
+        self.quiet = 0
+        self.ref_lost = False
+
+    def edge(self, activity):
+        synced = self.stages[1]
+        self.stages = [activity % 8, self.stages[0]]
+
+        if synced != self.seen:
+            self.seen = synced
+            self.armed = True
+            self.quiet = 0
+            self.ref_lost = False
+            return None
+
+        if not self.armed or self.ref_lost:
+            return None
+        self.quiet += 1
+        if self.quiet < QUIET_EDGES:
+            return None
+        self.ref_lost = True
+        return self.seen

@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------
+# spice.py : ngspice runs of block decks
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+(?:targ|trig|at|from|to|with)=\s*\S+)*)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*(?:Error:\s*measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!)", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(?:error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|"
+                   r"could not find|cannot open|unknown subckt|undefined parameter|too (?:few|many) parameters",
+                   re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# log parsing
+# ------------------------------------------------------------------
+
+def parse_log(text, figures=(), may_fail=()):
+    allowed = {name.lower() for name in may_fail}
+    values, failed = {}, []
+
+    for number, line in enumerate(text.splitlines(), 1):
+        measure = FAILED_MEASURE.match(line)
+        if measure:
+            name = (measure[1] or measure[2]).lower()
+            if name not in allowed and name not in failed:
+                failed.append(name)
+            continue
+
+        if ERROR.search(line):
+            raise SpiceError(f"ngspice error on log line {number}: {line.strip()}")
+
+        figure = FIGURE.match(line)
+        if not figure:
+            continue
+        name, word = figure[1].lower(), figure[2]
+        if word.lower() == "failed":
+            if name not in allowed and name not in failed:
+                failed.append(name)
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise SpiceError(f"garbled figure on log line {number}: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"figure {name} is not finite on log line {number}")
+        values[name] = value
+
+    if failed:
+        raise SpiceError(f"measure failed: {', '.join(failed)}")
+
+    missing = [name for name in figures if name.lower() not in values]
+    if missing:
+        raise SpiceError(f"figure not printed: {', '.join(missing)}")
+    return values
+
+
+# ------------------------------------------------------------------
+# deck assembly
+# ------------------------------------------------------------------
+
+def compose(body, header, netlist, levels=(), root=ROOT):
+    lines = body.replace("$ROOT", str(root)).splitlines()
+    if not lines:
+        raise SpiceError("the body deck is empty")
+
+    title, rest = lines[0], lines[1:]
+    ends = [number for number, line in enumerate(rest) if line.strip().lower() == ".end"]
+    if ends:
+        rest = rest[:ends[0]]
+
+    # A level that the body already includes is left out, since a second
+    # definition of the same subcircuit is an ngspice error.
+    included = " ".join(line for line in rest if line.lower().startswith(".inc"))
+    levels = [path for path in levels if Path(path).name not in included]
+
+    # The corner header goes after the body because the last .param wins, so a
+    # default vdd that a body keeps for hand runs is overridden.
+    includes = [f'.include "{Path(path).resolve()}"' for path in (header, netlist, *levels)]
+    return "\n".join([title, *rest, *includes, ".end", ""])
+
+
+def run_deck(body_path, run_dir, figures=(), header=None, netlist=None, levels=(), may_fail=()):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    for label, path in (("header", header), ("netlist", netlist), ("body", body_path), *(("level", level) for level in levels)):
+        if not path or not Path(path).is_file():
+            raise SpiceError(f"{label} file missing: {path}")
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    stem = Path(body_path).stem
+    deck = run_dir / f"{stem}.cir"
+    log = run_dir / f"{stem}.log"
+    deck.write_text(compose(Path(body_path).read_text(), header, netlist, levels))
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir.resolve()), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    log.write_text(done.stdout)
+
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck} (log {log})")
+    try:
+        return parse_log(done.stdout, figures, may_fail)
+    except SpiceError as error:
+        raise SpiceError(f"{error} (log {log})") from None

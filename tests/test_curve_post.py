@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------
+# test_curve_post.py : curve figures of the 256-code sweep
+# ------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "curve_post.py"
+
+
+def curve_figures(delays_ps):
+    spec = importlib.util.spec_from_file_location("curve_post", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.curve_figures(delays_ps)
+
+
+def ideal(fine_ps=6.0, coarse_ps=95.0):
+    """Fine span 15 x 6 = 90 ps against a 95 ps coarse unit, so the carry step is 5 ps."""
+    return [300.0 + coarse_ps * (code >> 4) + fine_ps * (code & 15) for code in range(256)]
+
+
+def test_ideal_curve():
+    figures = curve_figures(ideal())
+    assert figures["min_step_ps"] == pytest.approx(5.0)
+    assert figures["max_step_ps"] == pytest.approx(6.0)
+    assert figures["fine_dnl_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["fine_dnl_min_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fine_dnl_uses_endpoint_lsb():
+    # One inner point of coarse setting 2 moved up 3 ps: steps 9 and 3 ps
+    # against an endpoint LSB of 6 ps.
+    delays = ideal()
+    delays[2 * 16 + 8] += 3.0
+    figures = curve_figures(delays)
+    assert figures["fine_dnl_max_lsb"] == pytest.approx(0.5)
+    assert figures["fine_dnl_min_lsb"] == pytest.approx(-0.5)
+    assert figures["max_step_ps"] == pytest.approx(9.0)
+    assert figures["min_step_ps"] == pytest.approx(3.0)
+
+
+def test_dnl_worst_found_in_either_coarse_order():
+    low, high = ideal(), ideal()
+    low[0 * 16 + 5] -= 1.2      # coarse setting 0: DNL -0.2 and +0.2
+    low[15 * 16 + 5] += 2.4     # coarse setting 15: DNL +0.4 and -0.4
+    high[0 * 16 + 5] += 2.4
+    high[15 * 16 + 5] -= 1.2
+    for delays in (low, high):
+        figures = curve_figures(delays)
+        assert figures["fine_dnl_max_lsb"] == pytest.approx(0.4)
+        assert figures["fine_dnl_min_lsb"] == pytest.approx(-0.4)
+
+
+def test_fine_span_above_coarse_unit_is_not_monotonic():
+    figures = curve_figures(ideal(fine_ps=7.0))
+    assert figures["min_step_ps"] == pytest.approx(95.0 - 15 * 7.0)
+    assert figures["min_step_ps"] < 0
+
+
+@pytest.mark.parametrize("delays", [ideal()[:255], ideal()[:-1] + [float("nan")], []])
+def test_garbled_curve_raises(delays):
+    with pytest.raises(ValueError):
+        curve_figures(delays)
