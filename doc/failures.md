@@ -34,3 +34,12 @@ Each entry is a failure met while building the design, with its cause and the fi
 | Detector offset +29 to +43 ps | The TSPC sample flip-flop captures data arriving about 40 ps after its clock, which the replica cannot cancel | A symmetric NAND arbiter decides whether the latch or its replica rose first, and a flip-flop stores the answer (-0.8 to +6.0 ps) |
 | The offset deck found no flip at ss | The first launch after power-up came 5 T early, so line pulses aligned to it missed later cycles | Calibration on the second and third launches, checked to be 8 T apart |
 | The stopped-reference deck took 4 min 22 s | The reference source kept running behind an enable, forcing small time steps | The reference is built from pulse sources with pulse counts, so nothing moves while it is stopped (9 s) |
+
+## 4. Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A freeze during the SAR restarted the search at once and the next edge used a stale decision | The restart was applied when the freeze arrived, not at the next ref8 edge as the controller does | Hold is set by the freeze, and restart or discard happens at the next ref8 falling edge |
+| Range flags differed from the controller's | They were cleared only when the code stepped, while the controller recomputes them at every decision | Recomputed at every decision |
+| The slave code moved later than the controller's | The model moved at more than 3/4 LSB, the controller at 6/8 LSB or more | At least 3/4 LSB |
+| Model and detector disagreed on the offset sign | The detector deck prints the line delay beyond T at which the decision falls, the model adds its offset to the line | The bench negates the deck's figure, with a test |
