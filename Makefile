@@ -62,8 +62,12 @@ logic: build/logic/ctrl_tb build/logic/reset_tb
 # tests
 # ------------------------------------------------------------------
 
-test:
+test: cosim
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet is written whatever the verdict, and make then fails with signoff
+datasheet: all
+	signoff run signoff/joist.toml; status=$$?; $(PYTHON) tools/datasheet.py && exit $$status
 
 clean:
 	rm -rf build

@@ -10,10 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from joist import model, spice    # noqa: E402
+from joist import loop, measure, model, spice    # noqa: E402
 
 BLOCKS = ROOT / "benches" / "blocks"
 LEVELS = [ROOT / "spice" / "dcdl_cell.spice"]
+ANALOG_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "master_line.spice", "joist_analog.spice")]
 
 WEIGHTS = ["intrinsic_ps", *(f"coarse{bit}_ps" for bit in range(4)), *(f"fine{bit}_ps" for bit in range(4))]
 DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns"]
@@ -87,7 +88,62 @@ def model_stage(run_dir, vdd):
     return figures
 
 
-STAGES = {"model": model_stage}
+def transistor_loop(run_dir, line, vdd):
+    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4))
+    folder = run_dir / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    body = folder / "loop_body.sp"
+    body.write_text(loop.deck(schedule, ROOT / "build" / "cosim" / "joist_logic.so"))
+
+    names = ["lock_time", "lock_window", "power_mw", *(f"slave_delay_{n}" for n in loop.slave_edge_numbers(schedule))]
+    found = spice.run_deck(body, folder, names, levels=ANALOG_LEVELS)
+    record = loop.read_record(folder / "loop.csv", vdd)
+    return schedule, found, record
+
+
+def loop_figures(schedule, found, record, line, offset_ps, vdd):
+    s = schedule
+    if found["lock_window"] < vdd / 2:
+        raise model.ModelError("lock was not held through the window before the period step")
+
+    # Lock counts from the bus edge that releases the override, so it holds the
+    # crossing into the ref8 domain too.
+    lock_cycles = (found["lock_time"] * 1e9 - s.release_ns) / s.period_ns
+
+    slave = [found[f"slave_delay_{n}"] * 1e12 for n in loop.slave_edge_numbers(s)]
+    if not all(0 < value < 1e3 * s.period_ns / 2 for value in slave):
+        raise model.ModelError(f"slave delays {slave} do not pair strobe pulses")
+
+    # trajectories from the first decision at the new period
+    after = record["time_ns"] > s.step_ns
+    transistor = record["code"][after]
+    predicted = model.period_step(line, offset_ps, 1e3 * s.period_ns, 1e3 * s.stepped_ns)
+    modelled = predicted.codes[predicted.step_index:]
+    count = min(len(transistor), len(modelled), s.settle_decisions) // 4 * 4
+    if count < 8:
+        raise model.ModelError(f"only {count} decisions after the period step")
+    error_pct = measure.trajectory_error_pct(modelled[:count], transistor[:count])
+
+    print("* trajectory after the step, model then transistors")
+    print("*", " ".join(str(code) for code in modelled[:count]))
+    print("*", " ".join(str(code) for code in transistor[:count]))
+    return {
+        "lock_cycles": lock_cycles,
+        "slave_delay_ps": float(sum(slave) / len(slave)),
+        "slave_delay_spread_ps": max(slave) - min(slave),
+        "power_mw": found["power_mw"],
+        "trajectory_error_pct": error_pct,
+    }
+
+
+def loop_stage(run_dir, vdd):
+    figures = model_stage(run_dir, vdd)
+    line = model.Line.from_figures(figures)
+    schedule, found, record = transistor_loop(run_dir, line, vdd)
+    show(loop_figures(schedule, found, record, line, model_offset(figures), vdd))
+
+
+STAGES = {"model": model_stage, "loop": loop_stage}
 
 
 def main(argv):

@@ -105,3 +105,63 @@ project's pending list.
      - Unit weights only in the model's characterisation, decks save only
        measured nodes, and the transistor deck is timed at ss.
      - run times in the README, section 4
+
+2. Findings of a second reading
+===============================
+
+A second reading of the plan, again by hand and without simulation, raised
+five more cases. The table gives the state of each in the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 400 MHz, ss, dqs_gate may fall in the postamble while the last
+       pulse is still in the slave cell. A toggle reset at once would end
+       dqs_out about 375 ps early, a last high time of 35 % of T.
+     - major
+     - dcc_pulse blocks pulses after a short hold-off, and dcc_toggle is
+       reset only after a ten-stage chain (2.06 ns at tt, 1.55 ns at ff) that
+       covers the slave's longest in-use delay. A rising gate releases the
+       reset at once.
+     - development bench dcc_gate, gate fall at 0, 0.25 T and 0.5 T after the
+       last edge at five corners (no lost, extra or wrong-phase edge); strobe
+       bench sweep (planned)
+   * - S2
+     - A relock during reads loaded the slave without phyupd_ack, so the
+       coarse muxes could switch with a pulse in the cell.
+     - major
+     - The slave is loaded without a handshake only at the first lock after
+       reset. Every later write, relock and override included, waits for
+       phyupd_ack.
+     - logic bench monitor: every slave change follows req and ack or is the
+       first lock
+   * - S3
+     - A one-bit activity toggle at 50 MHz, sampled by a 50 MHz bus clock
+       with jitter, can read as stuck and set ref_lost while the reference
+       runs.
+     - major
+     - Activity is a three-bit Gray count, compared whole in the watchdog and
+       in the freeze check.
+     - logic bench with jittered, aligned 50 MHz clocks
+   * - S4
+     - After lock the eight-decision average still held SAR trial codes, so
+       the slave was loaded 30 to 90 ps long.
+     - major
+     - The averaging window is filled with the master code at every lock.
+     - logic bench monitor: the slave never holds a code the master did not
+       hold in counter mode
+   * - S5
+     - The receiver was specified and tested only at SSTL_18 levels, although
+       DDR3 (SSTL_15, vref 0.75 V) is required.
+     - major
+     - rx is designed for both standards, with lvt pairs for headroom at ss
+       and -40 C.
+     - development benches rx and rx15 at five corners; strobe bench with
+       both sources (planned)

@@ -27,7 +27,7 @@ class Schedule:
     reset_ns: float = 10.0
     release_ns: float = 187.0
     step_decisions: int = 20
-    settle_decisions: int = 24
+    settle_decisions: int = 16
     window_decisions: int = 6
     strobe: bool = True
     writes: list = field(default_factory=list)
@@ -55,6 +55,11 @@ class Schedule:
     @property
     def window_ns(self):
         return (self.step_ns - self.window_decisions * self.decision_ns, self.step_ns - self.period_ns)
+
+    @property
+    def strobe_ns(self):
+        # The strobe runs only through the lock window, to keep the run short.
+        return self.window_ns[0] - 4 * self.period_ns
 
     @property
     def stop_ns(self):
@@ -157,8 +162,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 
 STROBE = """
 * ---------------------------------------------------------------- strobe
-* SSTL_18 strobe through 50 ohm and the pad, running at the reference
-* period from the release of the override until the period step.
+* SSTL_18 strobe through 50 ohm and the pad, at the reference period,
+* gated in for the lock window before the period step.
 vdqs_src dqs_src 0 pulse(0.4 1.4 {start} 500p 500p {{{t0}/2-500p}} {{{t0}}})
 rdqs_src dqs_src dqs_in 50
 cdqs_pad dqs_in 0 1p
@@ -187,8 +192,8 @@ def deck(schedule, cosim, blocks="transistor", record="loop.csv"):
     lines.append(PROBES)
 
     if blocks == "transistor":
-        gate_changes = [(s.release_ns, 1), (s.step_ns, 0)] if s.strobe else []
-        lines.append(STROBE.format(start=f"{s.release_ns}n", t0=f"{s.period_ns}n"))
+        gate_changes = [(s.strobe_ns, 1), (s.step_ns, 0)] if s.strobe else []
+        lines.append(STROBE.format(start=f"{s.strobe_ns}n", t0=f"{s.period_ns}n"))
         lines.append(pwl_levels("vgate", "dqs_gate", gate_changes))
         lines.append(ANALOG)
     elif blocks == "behavioural":
@@ -230,22 +235,37 @@ aobs   [ref8_d decision_d] [ref8 decision] to_analog
 """
 
 
+SLAVE_EDGES = 8
+
+
+def slave_edge_numbers(schedule):
+    """Strobe pulse numbers that fall in the window; each strobe edge makes one pulse."""
+    s = schedule
+    first = int(np.ceil(2 * (s.window_ns[0] - s.strobe_ns) / s.period_ns)) + 1
+    return range(first, first + SLAVE_EDGES)
+
+
 def analysis(schedule, record, blocks):
     s = schedule
     first, last = s.window_ns
-    step_ps = 10 if blocks == "transistor" else 50
+    step_ps = 50 if blocks == "transistor" else 100
     text = f"""
 * ---------------------------------------------------------------- analysis
 .option method=trap
+.save v(ref8) v(code_value) v(slave_value) v(lock)
 
 .meas tran lock_time   when v(lock)={{vdd/2}} rise=1 td={s.release_ns}n
 .meas tran lock_window min v(lock) from={first}n to={last}n
 """
     if blocks == "transistor":
         text += f"""
+.save i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
 .meas tran supply_avg  avg i(vdd) from={first}n to={last}n
 .meas tran power_mw    param='-supply_avg*vdd*1e3'
 """
+        for number in slave_edge_numbers(s):
+            text += (f".meas tran slave_delay_{number} trig v(xjoist.slave_in) val={{vdd/2}} rise={number}"
+                     f" targ v(xjoist.slave_out) val={{vdd/2}} rise={number}\n")
     text += f"""
 .control
 tran {step_ps}p {s.stop_ns:.3f}n 0 {step_ps}p

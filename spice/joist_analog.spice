@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------
+* joist_analog.spice : every analog block of joist, as placed
+* ------------------------------------------------------------------
+
+.subckt joist_analog ref dqs_in vref dqs_gate dqs_out ref8 decision
++ code0 code1 code2 code3 code4 code5 code6 code7
++ slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 vdd vss
+
+* ---------------------------------------------------------------- master loop
+xdivider  ref ref8 vdd vss tspc_div8
+xdetector ref ref8 line_out launch decision vdd vss detector
+xmaster   launch code0 code1 code2 code3 code4 code5 code6 code7 line_out vdd vss master_line
+
+* ---------------------------------------------------------------- strobe path
+xrx       dqs_in vref rx_out vdd vss rx
+xpulse    rx_out dqs_gate slave_in vdd vss dcc_pulse
+xslave    slave_in slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 slave_out vdd vss dcdl_cell
+xtoggle   slave_out dqs_gate toggle_out vdd vss dcc_toggle
+xbuffer   toggle_out dqs_out vdd vss strobe_buffer
+
+* slave output load, a cell input as on the master's fourth cell
+xslave_load slave_out vss vss vss vss vss vss vss slave7 slave_load_out vdd vss dcdl_cell
+
+* ---------------------------------------------------------------- routes
+* Estimated wire loads between blocks: 10 fF on the line and launch
+* routes, 5 fF on each code bit that runs to five cells.
+cline_out  line_out  vss 10f
+claunch    launch    vss 10f
+cslave_in  slave_in  vss 5f
+cslave_out slave_out vss 5f
+ccode0  code0  vss 5f
+ccode1  code1  vss 5f
+ccode2  code2  vss 5f
+ccode3  code3  vss 5f
+ccode4  code4  vss 5f
+ccode5  code5  vss 5f
+ccode6  code6  vss 5f
+ccode7  code7  vss 5f
+cslave0 slave0 vss 2f
+cslave1 slave1 vss 2f
+cslave2 slave2 vss 2f
+cslave3 slave3 vss 2f
+cslave4 slave4 vss 2f
+cslave5 slave5 vss 2f
+cslave6 slave6 vss 2f
+cslave7 slave7 vss 2f
+
+.ends joist_analog
