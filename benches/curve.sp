@@ -1,0 +1,75 @@
+* curve : code-delay curve of one cell, all 256 codes
+
+* ------------------------------------------------------------------
+* blocks
+* ------------------------------------------------------------------
+.include $ROOT/spice/dcdl_cell.spice
+
+.option method=trap
+.csparam supply={vdd}
+
+* ------------------------------------------------------------------
+* supply, launch edge and code bits
+* ------------------------------------------------------------------
+vsupply  vdd  0  {vdd}
+vlaunch  src  0  pulse(0 {vdd} 0.1n 100p 100p 20n 40n)
+rsource  src  launch  50
+
+vb0  b0  0  0
+vb1  b1  0  0
+vb2  b2  0  0
+vb3  b3  0  0
+vb4  b4  0  0
+vb5  b5  0  0
+vb6  b6  0  0
+vb7  b7  0  0
+
+* ------------------------------------------------------------------
+* cell between a cell output and a cell input
+* ------------------------------------------------------------------
+* The driver is the fine section of a cell at code 0 (the part of a cell that
+* drives its output) and the load is the coarse section of a cell (all that a
+* cell input presents). Leaving out the other halves saves a third of the run.
+xdrive  launch 0 0 0 0 cell_in vdd 0 fine_delay
+xcell   cell_in b0 b1 b2 b3 b4 b5 b6 b7 cell_out vdd 0 dcdl_cell
+xload   cell_out 0 0 0 b7 load_out vdd 0 coarse_delay
+
+.save v(cell_in) v(cell_out)
+
+* ------------------------------------------------------------------
+* code sweep
+* ------------------------------------------------------------------
+.control
+echo code delay_ps > curve.csv
+let half = supply/2
+let code = 0
+let stop = 1.5e-9
+while code < 256
+  let bit = 0
+  while bit < 8
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vb$&bit dc = $&level
+    let bit = bit + 1
+  end
+
+  tran 5p $&stop 0 5p
+
+  * a failed measure leaves the previous value, so mark it first
+  let cell_delay = -1
+  meas tran cell_delay trig v(cell_in) val=$&half rise=1 targ v(cell_out) val=$&half rise=1
+  let delay_ps = cell_delay*1e12
+  echo $&code $&delay_ps >> curve.csv
+  destroy all
+
+  * The next window follows this code's delay, since the curve rises by less
+  * than one coarse unit a code. A window that is short fails the measure,
+  * and the post script refuses the -1 that it leaves.
+  let stop = 1.15*cell_delay + 0.5e-9
+  if cell_delay < 0
+    let stop = 1.5e-9
+  end
+  let code = code + 1
+end
+.endc
+
+.end

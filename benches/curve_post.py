@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# curve_post.py : steps and fine DNL of the code-delay curve
+# ------------------------------------------------------------------
+
+import math
+import sys
+
+CODES = 256
+FINE = 16
+
+
+def curve_figures(delays_ps):
+    """Steps and fine-section DNL of a 256-code curve, delays in ps in code order."""
+    delays = [float(value) for value in delays_ps]
+    if len(delays) != CODES:
+        raise ValueError(f"expected {CODES} delays, got {len(delays)}")
+    if not all(math.isfinite(value) for value in delays):
+        raise ValueError("curve holds a delay that is not finite")
+
+    steps = [delays[n + 1] - delays[n] for n in range(CODES - 1)]
+
+    # endpoint LSB of the fine section at each coarse setting
+    dnl = []
+    for coarse in range(CODES // FINE):
+        section = delays[coarse * FINE:(coarse + 1) * FINE]
+        lsb = (section[-1] - section[0]) / (FINE - 1)
+        if lsb <= 0:
+            raise ValueError(f"fine section at coarse {coarse} has no span")
+        dnl += [(section[i + 1] - section[i]) / lsb - 1 for i in range(FINE - 1)]
+
+    return {
+        "min_step_ps": min(steps),
+        "max_step_ps": max(steps),
+        "fine_dnl_max_lsb": max(dnl),
+        "fine_dnl_min_lsb": min(dnl),
+    }
+
+
+def read_curve(path):
+    delays = {}
+    rows = 0
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace(",", " ").split()
+            if not fields or not fields[0].lstrip("-").isdigit():
+                continue
+            delays[int(fields[0])] = float(fields[1])
+            rows += 1
+    if rows != CODES or sorted(delays) != list(range(CODES)):
+        raise ValueError(f"{path} does not hold codes 0 to {CODES - 1} once each")
+    ordered = [delays[code] for code in range(CODES)]
+    if min(ordered) <= 0:
+        raise ValueError(f"{path} holds a failed measurement")
+    return ordered
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "curve.csv"
+    try:
+        figures = curve_figures(read_curve(path))
+    except (OSError, ValueError, IndexError) as error:
+        print(f"curve_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
