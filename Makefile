@@ -40,7 +40,7 @@ build/devloop/dev_loop.so: $(RTL) sim/loop/beh_blocks.v sim/loop/dev_loop.v
 	@mkdir -p build/devloop
 	cd build/devloop && rm -rf dev_loop_obj_dir && \
 	  for file in $(abspath $^); do echo "\`include \"$$file\""; done > dev_loop.v && \
-	  ngspice vlnggen -- --timing --no-sched-zero-delay -Wno-TIMESCALEMOD --timescale 1ps/1ps \
+	  ngspice vlnggen -- --timing --no-sched-zero-delay -Wno-TIMESCALEMOD --timescale 1ps/1fs \
 	    --top-module dev_loop dev_loop.v > vlnggen.log 2>&1; test -f dev_loop.so
 
 devloop: build/devloop/dev_loop.so netlists

@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,59 +90,108 @@ def model_stage(run_dir, vdd):
     return figures
 
 
-def transistor_loop(run_dir, line, vdd):
-    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4))
-    folder = run_dir / "loop"
+# ------------------------------------------------------------------
+# loop: settling run on fitted behavioural blocks, then transistors in lock
+# ------------------------------------------------------------------
+
+BEHAVIOURAL_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
+                      [ROOT / "sim" / "loop" / name for name in ("beh_blocks.v", "dev_loop.v")]
+
+
+def fitted_model(folder, figures, offset_ps):
+    """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = folder / "loop_body.sp"
-    body.write_text(loop.deck(schedule, ROOT / "build" / "cosim" / "joist_logic.so"))
+    (folder / "dev_loop.v").write_text("".join(f'`include "{path}"\n' for path in BEHAVIOURAL_SOURCES))
+    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": offset_ps,
+              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
+              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)}}
+    arguments = [f"-G{name}={value:.4f}" for name, value in values.items()]
+    done = subprocess.run(["ngspice", "vlnggen", "--", "--timing", "--no-sched-zero-delay", "-Wno-TIMESCALEMOD",
+                           "--timescale", "1ps/1fs", "--top-module", "dev_loop", *arguments, "dev_loop.v"],
+                          cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "vlnggen.log").write_text(done.stdout)
+    target = folder / "dev_loop.so"
+    if not target.is_file():
+        raise model.ModelError(f"vlnggen made no {target} (log {folder / 'vlnggen.log'})")
+    return target
 
-    names = ["lock_time", "lock_window", "power_mw", *(f"slave_delay_{n}" for n in loop.slave_edge_numbers(schedule))]
-    found = spice.run_deck(body, folder, names, levels=ANALOG_LEVELS)
-    record = loop.read_record(folder / "loop.csv", vdd)
-    return schedule, found, record
 
-
-def loop_figures(schedule, found, record, line, offset_ps, vdd):
-    s = schedule
+def settling_run(run_dir, figures, line, offset_ps, vdd):
+    folder = run_dir / "settling"
+    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4))
+    fitted = fitted_model(folder, figures, offset_ps)
+    body = folder / "settling.sp"
+    body.write_text(loop.deck(schedule, fitted, "behavioural"))
+    found = spice.run_deck(body, folder, ["lock_time", "lock_window"])
     if found["lock_window"] < vdd / 2:
         raise model.ModelError("lock was not held through the window before the period step")
+    record = loop.read_record(folder / "loop.csv", vdd)
 
     # Lock counts from the bus edge that releases the override, so it holds the
     # crossing into the ref8 domain too.
-    lock_cycles = (found["lock_time"] * 1e9 - s.release_ns) / s.period_ns
-
-    slave = [found[f"slave_delay_{n}"] * 1e12 for n in loop.slave_edge_numbers(s)]
-    if not all(0 < value < 1e3 * s.period_ns / 2 for value in slave):
-        raise model.ModelError(f"slave delays {slave} do not pair strobe pulses")
+    lock_cycles = (found["lock_time"] * 1e9 - schedule.release_ns) / schedule.period_ns
 
     # trajectories from the first decision at the new period
-    after = record["time_ns"] > s.step_ns
-    transistor = record["code"][after]
-    predicted = model.period_step(line, offset_ps, 1e3 * s.period_ns, 1e3 * s.stepped_ns)
+    after = record["time_ns"] > schedule.step_ns
+    settling = record["code"][after]
+    predicted = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns)
     modelled = predicted.codes[predicted.step_index:]
-    count = min(len(transistor), len(modelled), s.settle_decisions) // 4 * 4
+    count = min(len(settling), len(modelled), schedule.settle_decisions) // 4 * 4
     if count < 8:
         raise model.ModelError(f"only {count} decisions after the period step")
-    error_pct = measure.trajectory_error_pct(modelled[:count], transistor[:count])
-
-    print("* trajectory after the step, model then transistors")
+    error_pct = measure.trajectory_error_pct(modelled[:count], settling[:count])
+    print("* trajectory after the step, model then settling run")
     print("*", " ".join(str(code) for code in modelled[:count]))
-    print("*", " ".join(str(code) for code in transistor[:count]))
-    return {
-        "lock_cycles": lock_cycles,
-        "slave_delay_ps": float(sum(slave) / len(slave)),
-        "slave_delay_spread_ps": max(slave) - min(slave),
-        "power_mw": found["power_mw"],
-        "trajectory_error_pct": error_pct,
-    }
+    print("*", " ".join(str(code) for code in settling[:count]))
+
+    window = (record["time_ns"] > schedule.window_ns[0]) & (record["time_ns"] < schedule.window_ns[1])
+    return {"lock_cycles": lock_cycles, "trajectory_error_pct": error_pct,
+            "lock_code": int(record["code"][window].min()), "lock_slave_code": int(record["slave"][window][-1])}
+
+
+def transistor_run(run_dir, line, offset_ps, lock_slave_code, vdd):
+    """Transistors alone, started in lock: codes one LSB outside the dither pair must
+    give a correction of the right sign, and the divider must count eight."""
+    below = max(code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0)
+    cases = {"up": (max(0, below - 1), 1), "down": (min(255, below + 2), 0)}
+    names = ["ref8_period_ns", "decision_read", "power_mw", *(f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES)]
+
+    def run(case):
+        folder = run_dir / f"cycles_{case}"
+        folder.mkdir(parents=True, exist_ok=True)
+        body = folder / "cycles.sp"
+        body.write_text(loop.cycles_deck(cases[case][0], lock_slave_code))
+        return spice.run_deck(body, folder, names, levels=ANALOG_LEVELS)
+
+    # the two cases are independent, so they run side by side
+    with ThreadPoolExecutor(2) as pool:
+        found = dict(zip(cases, pool.map(run, cases)))
+
+    for case, (code, expected) in cases.items():
+        read = int(found[case]["decision_read"] > vdd / 2)
+        print(f"* transistors at code {code}: decision {read}, expected {expected}")
+        if read != expected:
+            raise model.ModelError(f"decision {read} at code {code}, expected {expected}")
+        if abs(found[case]["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
+            raise model.ModelError(f"ref8 period {found[case]['ref8_period_ns']:.4g} ns is not eight cycles")
+
+    slave = [found[case][f"slave_delay_{n}"] * 1e12 for case in cases for n in loop.CYCLES_SLAVE_EDGES]
+    if not all(0 < value < 1250 for value in slave):
+        raise model.ModelError(f"slave delays {slave} do not pair strobe pulses")
+    return {"slave_delay_ps": sum(slave) / len(slave), "slave_delay_spread_ps": max(slave) - min(slave),
+            "power_mw": max(found[case]["power_mw"] for case in cases)}
 
 
 def loop_stage(run_dir, vdd):
     figures = model_stage(run_dir, vdd)
     line = model.Line.from_figures(figures)
-    schedule, found, record = transistor_loop(run_dir, line, vdd)
-    show(loop_figures(schedule, found, record, line, model_offset(figures), vdd))
+    offset_ps = model_offset(figures)
+
+    print("* settling run: the RTL in d_cosim around behavioural blocks fitted to this corner")
+    settling = settling_run(run_dir, figures, line, offset_ps, vdd)
+    show(settling)
+    print("* transistor run: joist_analog alone, ten reference cycles in lock at the settled codes")
+    show(transistor_run(run_dir, line, offset_ps, settling["lock_slave_code"], vdd))
 
 
 STAGES = {"model": model_stage, "loop": loop_stage}

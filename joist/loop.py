@@ -26,7 +26,7 @@ class Schedule:
     stepped_ns: float = 2.75
     reset_ns: float = 10.0
     release_ns: float = 187.0
-    step_decisions: int = 20
+    step_decisions: int = 24
     settle_decisions: int = 16
     window_decisions: int = 6
     strobe: bool = True
@@ -274,6 +274,68 @@ wrdata {record} v(ref8) v(code_value) v(slave_value) v(lock)
 .endc
 """
     return text
+
+
+# ------------------------------------------------------------------
+# transistor run started in lock
+# ------------------------------------------------------------------
+
+CYCLES_STOP_NS = 62.5
+CYCLES_STROBE_NS = 5.0
+CYCLES_SLAVE_EDGES = range(9, 17)
+
+CYCLES = """
+* ---------------------------------------------------------------- codes held in lock
+{codes}
+
+* ---------------------------------------------------------------- strobe
+vdqs_src dqs_src 0 pulse(0.4 1.4 {strobe}n 500p 500p {{{period}n/2-500p}} {{{period}n}})
+rdqs_src dqs_src dqs_in 50
+cdqs_pad dqs_in 0 1p
+vvref    vref    0 0.9
+vgate    dqs_gate 0 pwl(0 0 2n 0 2.05n {{vdd}})
+
+* ---------------------------------------------------------------- analog blocks
+xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
++      code0 code1 code2 code3 code4 code5 code6 code7
++      slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 vdd 0 joist_analog
+cdqs_load dqs_out 0 100f
+
+* ---------------------------------------------------------------- analysis
+.option method=trap
+.save v(ref8) v(decision) i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
+.tran 50p {stop}n 0 50p
+
+.meas tran ref8_fall1  when v(ref8)={{vdd/2}} fall=1
+.meas tran ref8_fall2  when v(ref8)={{vdd/2}} fall=2
+.meas tran ref8_period_ns param='(ref8_fall2-ref8_fall1)*1e9'
+.meas tran decision_read find v(decision) at=ref8_fall2
+.meas tran supply_avg  avg i(vdd) from=ref8_fall1 to=ref8_fall2
+.meas tran power_mw    param='-supply_avg*vdd*1e3'
+{slave}
+"""
+
+
+def code_sources(prefix, code):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(8))
+
+
+def cycles_deck(master_code, slave_code, period_ns=2.5):
+    """The transistor deck alone, codes held as the controller holds them in lock,
+    for one decision after the divider has settled."""
+    for code in (master_code, slave_code):
+        if not 0 <= code <= 255:
+            raise ValueError(f"code {code} is outside 0 to 255")
+    slave = "\n".join(f".meas tran slave_delay_{n} trig v(xjoist.slave_in) val={{vdd/2}} rise={n}"
+                       f" targ v(xjoist.slave_out) val={{vdd/2}} rise={n}" for n in CYCLES_SLAVE_EDGES)
+    codes = code_sources("code", master_code) + "\n" + code_sources("slave", slave_code)
+    return "\n".join([
+        "joist transistors started in lock",
+        SUPPLY,
+        REFERENCE.format(t0=f"{period_ns}n", t1=f"{period_ns}n", tstep=f"{10 * CYCLES_STOP_NS}n"),
+        CYCLES.format(codes=codes, strobe=CYCLES_STROBE_NS, period=period_ns, stop=CYCLES_STOP_NS, slave=slave),
+        ".end",
+    ]) + "\n"
 
 
 # ------------------------------------------------------------------

@@ -1,15 +1,21 @@
 // ------------------------------------------------------------------
 // beh_blocks.v : behavioural line, divider and detector
 // ------------------------------------------------------------------
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 // din  = {line_external, use_external, code[7:0], ref}
 // dout = {line_out, decision, launch, ref8}
 module beh_blocks #(
-    parameter integer INTRINSIC_PS = 230,
-    parameter integer COARSE_PS    = 95,
-    parameter integer FINE_PS      = 6,
-    parameter integer OFFSET_PS    = 0
+    parameter real INTRINSIC_PS = 369.0,
+    parameter real COARSE0_PS   = 123.0,
+    parameter real COARSE1_PS   = 250.0,
+    parameter real COARSE2_PS   = 497.0,
+    parameter real COARSE3_PS   = 1005.0,
+    parameter real FINE0_PS     = 7.3,
+    parameter real FINE1_PS     = 14.5,
+    parameter real FINE2_PS     = 29.0,
+    parameter real FINE3_PS     = 56.7,
+    parameter real OFFSET_PS    = 0.0
 ) (
     input  [10:0] din,
     output [3:0]  dout
@@ -27,10 +33,17 @@ module beh_blocks #(
     reg        latch    = 1'b0;
     reg  [1:0] phase    = 2'd0;
     reg        line_beh = 1'b0;
-    integer    delay_ps;
+    real       cell_ps, delay_ps;
 
-    // line, four cells on one code
-    always @* delay_ps = 4 * (INTRINSIC_PS + COARSE_PS * code[7:4] + FINE_PS * code[3:0]) + OFFSET_PS;
+    // line, four cells on one code, with the detector offset on its output
+    always @* begin
+        cell_ps  = INTRINSIC_PS
+                 + (code[4] ? COARSE0_PS : 0.0) + (code[5] ? COARSE1_PS : 0.0)
+                 + (code[6] ? COARSE2_PS : 0.0) + (code[7] ? COARSE3_PS : 0.0)
+                 + (code[0] ? FINE0_PS : 0.0)   + (code[1] ? FINE1_PS : 0.0)
+                 + (code[2] ? FINE2_PS : 0.0)   + (code[3] ? FINE3_PS : 0.0);
+        delay_ps = 4.0 * cell_ps + OFFSET_PS;
+    end
 
     always @(posedge launch) line_beh <= #(delay_ps) 1'b1;
     always @(negedge launch) line_beh <= #(delay_ps) 1'b0;

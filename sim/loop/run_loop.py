@@ -20,7 +20,7 @@ MODELS = {"behavioural": "build/devloop/dev_loop.so", "transistor": "build/cosim
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", choices=["behavioural", "transistor"], default="behavioural")
-    parser.add_argument("--preset", type=int, default=100)
+    parser.add_argument("--preset", type=int, default=37)
     parser.add_argument("--settle", type=int, default=24)
     arguments = parser.parse_args()
 
