@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------
+# test_loop.py : loop record, schedule and stimulus
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from joist import loop
+
+VDD = 1.8
+
+
+def write_record(path, codes, period_ns=20.0, step_ns=0.1):
+    """A ref8 square wave whose code changes on each falling edge, as wrdata writes it."""
+    time = np.arange(0.0, period_ns * len(codes), step_ns) * 1e-9
+    phase = (time * 1e9 % period_ns) / period_ns
+    ref8 = np.where(phase < 0.5, VDD, 0.0)
+    # code k holds from the falling edge of cycle k-1 to that of cycle k
+    index = np.clip(np.floor(time * 1e9 / period_ns + 0.5).astype(int), 0, len(codes) - 1)
+    code = np.asarray(codes, float)[index]
+    lock = np.where(code > 40, VDD, 0.0)
+    table = np.column_stack([time, ref8, time, code, time, code - 1, time, lock])
+    np.savetxt(path, table)
+    return path
+
+
+# ------------------------------------------------------------------
+# record
+# ------------------------------------------------------------------
+
+def test_record_samples_the_code_before_each_rising_edge(tmp_path):
+    codes = [30, 31, 32, 45, 44, 45, 46, 47, 48, 49, 50, 51]
+    record = loop.read_record(write_record(tmp_path / "loop.csv", codes), VDD)
+
+    # edges at 20, 40, ... ns: each sees the code written on the falling edge before it
+    assert list(record["code"][:5]) == [31, 32, 45, 44, 45]
+    assert list(record["slave"][:3]) == [30, 31, 44]
+    assert list(record["lock"][:4]) == [False, False, True, True]
+    assert record["time_ns"][0] == pytest.approx(20.0, abs=0.2)
+    assert np.diff(record["time_ns"]) == pytest.approx(20.0, abs=0.2)
+
+
+def test_record_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        loop.read_record(tmp_path / "none.csv", VDD)
+
+
+def test_record_garbled_file_fails(tmp_path):
+    path = tmp_path / "loop.csv"
+    path.write_text("0 1 2 3 4 5 6 7\n0 1 x 3 4 5 6 7\n")
+    with pytest.raises(ValueError, match="garbled"):
+        loop.read_record(path, VDD)
+
+
+def test_record_with_missing_columns_fails(tmp_path):
+    path = tmp_path / "loop.csv"
+    np.savetxt(path, np.zeros((20, 6)))
+    with pytest.raises(ValueError, match="columns"):
+        loop.read_record(path, VDD)
+
+
+# ------------------------------------------------------------------
+# schedule and stimulus
+# ------------------------------------------------------------------
+
+def test_step_falls_on_a_reference_edge_after_the_release():
+    schedule = loop.Schedule(preset_code=37)
+    cycles = schedule.step_ns / schedule.period_ns
+    assert cycles == pytest.approx(round(cycles))
+    assert schedule.step_ns >= schedule.release_ns + schedule.step_decisions * schedule.decision_ns
+    assert schedule.window_ns[1] < schedule.step_ns
+
+
+def test_preset_outside_the_code_range_fails():
+    with pytest.raises(ValueError):
+        loop.Schedule(preset_code=256)
+    with pytest.raises(ValueError):
+        loop.Schedule(preset_code=-1)
+
+
+def test_bus_write_holds_address_and_data_across_its_edge():
+    sources = {line.split()[1]: line for line in loop.bus_sources([(67.0, 3, 0xA5)])}
+    # data 0xA5 sets bits 0, 2, 5 and 7; address 3 sets bits 0 and 1
+    high = {name for name, line in sources.items() if "{vdd}" in line}
+    assert high == {"bus_we_a", "bus_a0_a", "bus_a1_a", "bus_w0_a", "bus_w2_a", "bus_w5_a", "bus_w7_a"}
+    assert "57.0000n 0 57.0500n {vdd}" in sources["bus_we_a"]
+    assert "72.0000n {vdd} 72.0500n 0" in sources["bus_we_a"]
+
+
+def test_code_sources_follow_the_bits():
+    lines = loop.code_sources("code", 0x21).splitlines()
+    assert [line.endswith("{vdd}") for line in lines] == [True, False, False, False, False, True, False, False]
+    with pytest.raises(ValueError):
+        loop.cycles_deck(300, 0)
