@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -131,10 +133,19 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
     # crossing into the ref8 domain too.
     lock_cycles = (found["lock_time"] * 1e9 - schedule.release_ns) / schedule.period_ns
 
-    # trajectories from the first decision at the new period
-    after = record["time_ns"] > schedule.step_ns
-    settling = record["code"][after]
-    predicted = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns)
+    # Both trajectories are aligned on the first counter step after the
+    # release, so the model steps the period after as many decisions as the run.
+    preset = schedule.preset_code
+    released = np.flatnonzero((record["time_ns"] > schedule.release_ns) & (record["code"] != preset))
+    stepped = np.flatnonzero(record["time_ns"] >= schedule.step_ns - 0.5 * schedule.period_ns)
+    if released.size == 0 or stepped.size == 0 or released[0] >= stepped[0]:
+        raise model.ModelError("the settling run did not leave its preset code before the period step")
+    held = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns)
+    first_model_step = next(index for index, code in enumerate(held.codes) if code != preset)
+    predicted = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns,
+                                  step_after=first_model_step + int(stepped[0] - released[0]))
+
+    settling = record["code"][stepped[0]:]
     modelled = predicted.codes[predicted.step_index:]
     count = min(len(settling), len(modelled), schedule.settle_decisions) // 4 * 4
     if count < 8:

@@ -271,6 +271,7 @@ def analysis(schedule, record, blocks):
 tran {step_ps}p {s.stop_ns:.3f}n 0 {step_ps}p
 linearize v(ref8) v(code_value) v(slave_value) v(lock)
 wrdata {record} v(ref8) v(code_value) v(slave_value) v(lock)
+quit
 .endc
 """
     return text
@@ -303,15 +304,24 @@ cdqs_load dqs_out 0 100f
 
 * ---------------------------------------------------------------- analysis
 .option method=trap
-.save v(ref8) v(decision) i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
-.tran 50p {stop}n 0 50p
+.save v(ref8) v(decision) v(vdd) i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
 
-.meas tran ref8_fall1  when v(ref8)={{vdd/2}} fall=1
-.meas tran ref8_fall2  when v(ref8)={{vdd/2}} fall=2
-.meas tran ref8_period_ns param='(ref8_fall2-ref8_fall1)*1e9'
-.meas tran decision_read find v(decision) at=ref8_fall2
-.meas tran supply_avg  avg i(vdd) from=ref8_fall1 to=ref8_fall2
-.meas tran power_mw    param='-supply_avg*vdd*1e3'
+* The decision is read on the second ref8 falling edge, as the controller
+* reads it, since the divider's first cycle after power-up is short.
+.control
+tran 50p {stop}n 0 50p
+let half = mean(v(vdd))/2
+meas tran ref8_fall1 when v(ref8)=$&half fall=1
+meas tran ref8_fall2 when v(ref8)=$&half fall=2
+meas tran decision_read find v(decision) at=$&ref8_fall2
+meas tran supply_avg avg i(vdd) from=$&ref8_fall1 to=$&ref8_fall2
+meas tran supply_level avg v(vdd) from=$&ref8_fall1 to=$&ref8_fall2
+let ref8_period_ns = (ref8_fall2 - ref8_fall1)*1e9
+let power_mw = -supply_avg*supply_level*1e3
+print ref8_period_ns power_mw
+quit
+.endc
+
 {slave}
 """
 

@@ -266,14 +266,21 @@ def settled(loop, since):
             and max(record.code for record in tail) - min(record.code for record in tail) <= 1)
 
 
-def period_step(line, offset_ps, period_ps=2500.0, stepped_ps=2750.0, start_offset=4, limit=256):
+def period_step(line, offset_ps, period_ps=2500.0, stepped_ps=2750.0, start_offset=4, limit=256, step_after=None):
+    """Period step once lock has held, or after exactly step_after decisions
+    where the run to be compared stepped on a fixed schedule."""
     check_reach(line, offset_ps, period_ps)
     check_reach(line, offset_ps, stepped_ps)
 
     controller = Controller()
     controller.start_counting(min(255, line.nearest_code(period_ps) + start_offset))
     loop = Loop(line, offset_ps, period_ps, release_ps=None, controller=controller)
-    loop.run_until(lambda: loop.held(HELD), limit)
+    if step_after is None:
+        loop.run_until(lambda: loop.held(HELD), limit)
+    elif 0 < step_after <= limit:
+        loop.run(step_after)
+    else:
+        raise ModelError(f"a step after {step_after} decisions is outside 1 to {limit}")
 
     # Decisions already launched at the old period keep it, as in the deck.
     step_index = len(loop.records)

@@ -169,3 +169,12 @@ def test_watchdog_fires_once_after_four_quiet_cycles():
     assert [watchdog.edge(0) for _ in range(8)] == [None] * 8     # not armed
     fired = [watchdog.edge(activity) for activity in [1, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3]]
     assert fired.count(3) == 1 and fired.index(3) == 8
+
+
+def test_period_step_after_a_fixed_count():
+    held = model.period_step(LINEAR, 0.0)
+    fixed = model.period_step(LINEAR, 0.0, step_after=held.step_index + 1)
+    assert fixed.step_index == held.step_index + 1
+    assert fixed.codes[:fixed.step_index] == held.codes[:held.step_index] + [held.codes[held.step_index]]
+    with pytest.raises(model.ModelError):
+        model.period_step(LINEAR, 0.0, step_after=0)
