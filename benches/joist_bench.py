@@ -41,10 +41,16 @@ def blocks(run_dir):
     figures = {}
     for deck, names, levels in (("divider_stop", DIVIDER, []),
                                 ("detector_offset", ["detector_offset_ps"], []),
-                                ("cell_weights", WEIGHTS, LEVELS)):
+                                ("cell_weights", WEIGHTS, LEVELS),
+                                ("line_end", ["line_zero_ps"], ANALOG_LEVELS)):
         found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
         show({name: found[name] for name in names})
         figures |= found
+
+    # The line in place is slower than four lone cells: its first cell is
+    # driven by the launch and its last one carries the detector and route.
+    figures["line_end_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
+    show({"line_end_ps": figures["line_end_ps"]})
 
     # The relock figure rests on a divider that stands still while ref is stopped.
     if max(figures["ref8_edges_stopped_high"], figures["ref8_edges_stopped_low"]) >= 0.5:
@@ -104,7 +110,7 @@ def fitted_model(folder, figures, offset_ps):
     """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dev_loop.v").write_text("".join(f'`include "{path}"\n' for path in BEHAVIOURAL_SOURCES))
-    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": offset_ps,
+    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": figures["line_end_ps"] + offset_ps,
               **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
               **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)}}
     arguments = [f"-G{name}={value:.4f}" for name, value in values.items()]

@@ -27,13 +27,15 @@ class Line:
     intrinsic_ps: float
     coarse_ps: list      # code[7:4], unit weights 1, 2, 4, 8
     fine_ps: list        # code[3:0]
+    end_ps: float = 0.0  # line in place less four lone cells
 
     @classmethod
     def from_figures(cls, figures):
         try:
             return cls(figures["intrinsic_ps"],
                        [figures[f"coarse{bit}_ps"] for bit in range(4)],
-                       [figures[f"fine{bit}_ps"] for bit in range(4)])
+                       [figures[f"fine{bit}_ps"] for bit in range(4)],
+                       figures.get("line_end_ps", 0.0))
         except KeyError as missing:
             raise ModelError(f"cell weight {missing} was not measured") from None
 
@@ -45,7 +47,7 @@ class Line:
         return self.intrinsic_ps + coarse + fine
 
     def line_ps(self, code):
-        return CELLS * self.cell_ps(code)
+        return CELLS * self.cell_ps(code) + self.end_ps
 
     def nearest_code(self, target_ps):
         return min(range(256), key=lambda code: abs(self.line_ps(code) - target_ps))

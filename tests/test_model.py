@@ -178,3 +178,14 @@ def test_period_step_after_a_fixed_count():
     assert fixed.codes[:fixed.step_index] == held.codes[:held.step_index] + [held.codes[held.step_index]]
     with pytest.raises(model.ModelError):
         model.period_step(LINEAR, 0.0, step_after=0)
+
+
+def test_line_end_adds_once_to_the_line():
+    plain = model.Line.from_figures({"intrinsic_ps": 250.0, **{f"coarse{b}_ps": 40.0 * 2 ** b for b in range(4)},
+                                     **{f"fine{b}_ps": 2.5 * 2 ** b for b in range(4)}})
+    placed = model.Line.from_figures({"intrinsic_ps": 250.0, "line_end_ps": 47.0,
+                                      **{f"coarse{b}_ps": 40.0 * 2 ** b for b in range(4)},
+                                      **{f"fine{b}_ps": 2.5 * 2 ** b for b in range(4)}})
+    assert plain.line_ps(0x21) == pytest.approx(4 * (250.0 + 80.0 + 2.5))
+    assert placed.line_ps(0x21) - plain.line_ps(0x21) == pytest.approx(47.0)
+    assert placed.cell_ps(0x21) == plain.cell_ps(0x21)
