@@ -10,6 +10,9 @@ dcc_toggle.sch : toggle flip-flop that rebuilds the strobe
 T {Reset follows a falling gate only after the hold-off chain (about 2 ns at tt).
 The last pulse can leave the slave T/4 after the gate has fallen and must still toggle.} 200 -420 0 0 0.25 0.25 {}
 T {A rising gate releases the reset at once, so every burst starts on a rising edge.} 200 -340 0 0 0.25 0.25 {}
+T {The input is buffered by two small inverters to keep the load on the slave cell close to
+that of a master cell, which sets the slave to master offset. The buffer is skewed toward the
+rising input edge, which captures. The falling edge only reopens the master latch.} 200 -260 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=gate}
 C {opin.sym} -200 -340 0 0 {name=p3 lab=out}
@@ -174,25 +177,25 @@ C {lab_pin.sym} 440 880 0 1 {name=l104 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MP14 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=1.5/4: clock complement} 900 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 850 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 820 880 0 0 {name=l106 lab=in}
-C {lab_pin.sym} 860 910 0 1 {name=l107 lab=in_b}
+C {lab_pin.sym} 820 880 0 0 {name=l106 lab=clock}
+C {lab_pin.sym} 860 910 0 1 {name=l107 lab=clock_b}
 C {lab_pin.sym} 860 880 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MN14 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W=1.5/4: clock complement} 1320 810 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1280 850 0 1 {name=l109 lab=in_b}
-C {lab_pin.sym} 1240 880 0 0 {name=l110 lab=in}
+C {lab_pin.sym} 1280 850 0 1 {name=l109 lab=clock_b}
+C {lab_pin.sym} 1240 880 0 0 {name=l110 lab=clock}
 C {lab_pin.sym} 1280 910 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1280 880 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum: master input gate} 1740 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 850 0 1 {name=l113 lab=m}
-C {lab_pin.sym} 1660 880 0 0 {name=l114 lab=in_b}
+C {lab_pin.sym} 1660 880 0 0 {name=l114 lab=clock_b}
 C {lab_pin.sym} 1700 910 0 1 {name=l115 lab=fb}
 C {lab_pin.sym} 1700 880 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 880 0 0 {name=MP15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum: master input gate} 2160 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 850 0 1 {name=l117 lab=fb}
-C {lab_pin.sym} 2080 880 0 0 {name=l118 lab=in}
+C {lab_pin.sym} 2080 880 0 0 {name=l118 lab=clock}
 C {lab_pin.sym} 2120 910 0 1 {name=l119 lab=m}
 C {lab_pin.sym} 2120 880 0 1 {name=l120 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP16 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -222,25 +225,25 @@ C {lab_pin.sym} 1280 1100 0 1 {name=l136 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MN18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum: master keeper gate} 1740 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 1070 0 1 {name=l137 lab=m}
-C {lab_pin.sym} 1660 1100 0 0 {name=l138 lab=in}
+C {lab_pin.sym} 1660 1100 0 0 {name=l138 lab=clock}
 C {lab_pin.sym} 1700 1130 0 1 {name=l139 lab=m_keep}
 C {lab_pin.sym} 1700 1100 0 1 {name=l140 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MP18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum: master keeper gate} 2160 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1070 0 1 {name=l141 lab=m_keep}
-C {lab_pin.sym} 2080 1100 0 0 {name=l142 lab=in_b}
+C {lab_pin.sym} 2080 1100 0 0 {name=l142 lab=clock_b}
 C {lab_pin.sym} 2120 1130 0 1 {name=l143 lab=m}
 C {lab_pin.sym} 2120 1100 0 1 {name=l144 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W=2/5: slave input gate} 60 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1290 0 1 {name=l145 lab=s}
-C {lab_pin.sym} -20 1320 0 0 {name=l146 lab=in}
+C {lab_pin.sym} -20 1320 0 0 {name=l146 lab=clock}
 C {lab_pin.sym} 20 1350 0 1 {name=l147 lab=m_b}
 C {lab_pin.sym} 20 1320 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MP19 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=2/5: slave input gate} 480 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1290 0 1 {name=l149 lab=m_b}
-C {lab_pin.sym} 400 1320 0 0 {name=l150 lab=in_b}
+C {lab_pin.sym} 400 1320 0 0 {name=l150 lab=clock_b}
 C {lab_pin.sym} 440 1350 0 1 {name=l151 lab=s}
 C {lab_pin.sym} 440 1320 0 1 {name=l152 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MP20 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -282,15 +285,39 @@ C {lab_pin.sym} 440 1540 0 1 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MN23 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {L=0.3: weak keeper, loses to the input gate} 900 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 1510 0 1 {name=l177 lab=s}
-C {lab_pin.sym} 820 1540 0 0 {name=l178 lab=in_b}
+C {lab_pin.sym} 820 1540 0 0 {name=l178 lab=clock_b}
 C {lab_pin.sym} 860 1570 0 1 {name=l179 lab=fb}
 C {lab_pin.sym} 860 1540 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MP23 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {L=0.3: weak keeper, loses to the input gate} 1320 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 1510 0 1 {name=l181 lab=fb}
-C {lab_pin.sym} 1240 1540 0 0 {name=l182 lab=in}
+C {lab_pin.sym} 1240 1540 0 0 {name=l182 lab=clock}
 C {lab_pin.sym} 1280 1570 0 1 {name=l183 lab=s}
 C {lab_pin.sym} 1280 1540 0 1 {name=l184 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MP24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum: keeps the slave load small} 60 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} -20 1760 0 0 {name=l228 lab=in}
+C {lab_pin.sym} 20 1790 0 1 {name=l229 lab=in_b}
+C {lab_pin.sym} 20 1760 0 1 {name=l230 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MN24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.84: speeds the capture edge} 480 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 1730 0 1 {name=l231 lab=in_b}
+C {lab_pin.sym} 400 1760 0 0 {name=l232 lab=in}
+C {lab_pin.sym} 440 1790 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 440 1760 0 1 {name=l234 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MP25 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=4: capture edge into 8.8 um of gate} 900 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 1730 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 820 1760 0 0 {name=l236 lab=in_b}
+C {lab_pin.sym} 860 1790 0 1 {name=l237 lab=clock}
+C {lab_pin.sym} 860 1760 0 1 {name=l238 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MN25 L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.6: release edge, light load on in_b} 1320 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 1730 0 1 {name=l239 lab=clock}
+C {lab_pin.sym} 1240 1760 0 0 {name=l240 lab=in_b}
+C {lab_pin.sym} 1280 1790 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1280 1760 0 1 {name=l242 lab=vss}
 C {capa.sym} 0 1960 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 1930 0 0 {name=l185 lab=out}
 C {lab_pin.sym} 0 1990 0 0 {name=l186 lab=vss}
@@ -307,7 +334,7 @@ C {capa.sym} 640 1960 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load
 C {lab_pin.sym} 640 1930 0 0 {name=l193 lab=gate_late_b}
 C {lab_pin.sym} 640 1990 0 0 {name=l194 lab=vss}
 C {capa.sym} 800 1960 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 1930 0 0 {name=l195 lab=in_b}
+C {lab_pin.sym} 800 1930 0 0 {name=l195 lab=clock_b}
 C {lab_pin.sym} 800 1990 0 0 {name=l196 lab=vss}
 C {capa.sym} 960 1960 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 960 1930 0 0 {name=l197 lab=m}
@@ -354,3 +381,9 @@ C {lab_pin.sym} 1440 2150 0 0 {name=l224 lab=vss}
 C {capa.sym} 0 2280 0 0 {name=C21 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 2250 0 0 {name=l225 lab=s}
 C {lab_pin.sym} 0 2310 0 0 {name=l226 lab=vss}
+C {capa.sym} 160 2280 0 0 {name=C22 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 160 2250 0 0 {name=l243 lab=in_b}
+C {lab_pin.sym} 160 2310 0 0 {name=l244 lab=vss}
+C {capa.sym} 320 2280 0 0 {name=C23 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 2250 0 0 {name=l245 lab=clock}
+C {lab_pin.sym} 320 2310 0 0 {name=l246 lab=vss}
