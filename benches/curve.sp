@@ -59,15 +59,20 @@ while code < 256
   meas tran cell_delay trig v(cell_in) val=$&half rise=1 targ v(cell_out) val=$&half rise=1
   let delay_ps = cell_delay*1e12
   echo $&code $&delay_ps >> curve.csv
-  destroy all
 
   * The next window follows this code's delay, since the curve rises by less
   * than one coarse unit a code. A window that is short fails the measure,
   * and the post script refuses the -1 that it leaves.
-  let stop = 1.15*cell_delay + 0.5e-9
+  * The window is carried through a variable into the const plot, since
+  * destroy all removes every vector of the transient plot.
+  let next_stop = 1.15*cell_delay + 0.5e-9
   if cell_delay < 0
-    let stop = 1.5e-9
+    let next_stop = 1.5e-9
   end
+  set next = $&next_stop
+  setplot const
+  let stop = $next
+  destroy all
   let code = code + 1
 end
 .endc

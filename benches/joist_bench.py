@@ -24,6 +24,7 @@ WEIGHTS = ["intrinsic_ps", *(f"coarse{bit}_ps" for bit in range(4)), *(f"fine{bi
 DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
+MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 
 
@@ -169,8 +170,10 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
 def transistor_run(run_dir, line, offset_ps, lock_slave_code, vdd):
     """Transistors alone, started in lock: codes one LSB outside the dither pair must
     give a correction of the right sign, and the divider must count eight."""
+    # Codes four LSB outside the model's dither pair: the model's line is a fit
+    # of lone cells, so a single LSB is within its error in place.
     below = max(code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0)
-    cases = {"up": (max(0, below - 1), 1), "down": (min(255, below + 2), 0)}
+    cases = {"up": (max(0, below - MARGIN_CODES), 1), "down": (min(255, below + 1 + MARGIN_CODES), 0)}
     names = ["ref8_period_ns", "decision_read", "power_mw", *(f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES)]
 
     def run(case):

@@ -44,8 +44,8 @@ xslave        slave_in  high low low low low high low low  slave_out vdd 0 dcdl_
 * cell input, and leaving out the fine half shortens every sample.
 xslave_load  slave_out low low low low  slave_load_out vdd 0 coarse_delay
 xtoggle      slave_out high toggle_out vdd 0 dcc_toggle
-cslave_in    slave_in   0  5f
-cslave_out   slave_out  0  5f
+cslave_in    slave_in   0  2.5f
+cslave_out   slave_out  0  1.5f
 
 * ------------------------------------------------------------------
 * run

@@ -23,11 +23,14 @@ xslave_load slave_out vss vss vss vss vss vss vss slave7 slave_load_out vdd vss 
 
 * ---------------------------------------------------------------- routes
 * Estimated wire loads between blocks: 10 fF on the line and launch
-* routes, 5 fF on each code bit that runs to five cells.
+* routes, 5 fF on each code bit that runs to five cells. The slave sits
+* between dcc_pulse and dcc_toggle, so its short routes are held to the
+* master cells' mean extra load (a quarter of the launch route on the
+* input, a quarter of the line route and latch input on the output).
 cline_out  line_out  vss 10f
 claunch    launch    vss 10f
-cslave_in  slave_in  vss 5f
-cslave_out slave_out vss 5f
+cslave_in  slave_in  vss 2.5f
+cslave_out slave_out vss 1.5f
 ccode0  code0  vss 5f
 ccode1  code1  vss 5f
 ccode2  code2  vss 5f
