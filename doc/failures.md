@@ -43,3 +43,25 @@ Each entry is a failure met while building the design, with its cause and the fi
 | Range flags differed from the controller's | They were cleared only when the code stepped, while the controller recomputes them at every decision | Recomputed at every decision |
 | The slave code moved later than the controller's | The model moved at more than 3/4 LSB, the controller at 6/8 LSB or more | At least 3/4 LSB |
 | Model and detector disagreed on the offset sign | The detector deck prints the line delay beyond T at which the decision falls, the model adds its offset to the line | The bench negates the deck's figure, with a test |
+
+## 5. Mismatch and slave load
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Slave offset +32.5 ps at tt in the mismatch bench, +46.6 ps at 3 sigma against 30 ps | dcc_toggle loaded the slave with 8.8 um of gate (11.4 fF), far more than a master cell sees | A two-inverter input buffer in dcc_toggle with 1.26 um of gate (1.74 fF), offset +10.5 ps |
+| A balanced input buffer added 103 ps to the toggle path at tt | The second inverter now charges the clock net and was sized for both edges | The buffer is skewed toward the rising capture edge (54 ps added) |
+| Offset still +10.5 ps with the buffer | 5 fF routes on the slave's input and output against a master mean of 2.5 fF and 1.5 fF plus a quarter of the latch | The slave routes are held to the master mean (2.5 fF and 1.5 fF), offset -1.3 ps at tt nominal |
+| Cell 4 of the master is 25 to 35 ps slower than cells 2 and 3 | The latch input, the dummy cell and 10 fF of route hang on line_out | None in the line, since the slave is matched to the mean of four |
+
+## 6. Closed loop and benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The closed loop on transistors did not finish in 60 minutes at tt (one core, 940 ns simulated) | About 2,100 BSIM4 devices at about 12 ms a Newton iteration and 270 iterations a nanosecond | The loop bench uses the specification's two runs, a fitted settling run and 25 reference cycles on transistors |
+| Every deck with a transient inside .control ran twice under ngspice -b | Batch mode runs the last analysis again after the control block | The control blocks end with quit |
+| ngspice crashed (signal 11) with two Verilated models in one run | Every vlnggen model carries the same class names and the same Verilator runtime | One development model holds the RTL and the behavioural blocks together |
+| A behavioural line in d_cosim was 1 ns too long | d_cosim adds its default 1 ns delay to every output | The delay parameter is set on every d_cosim model |
+| The curve bench failed from code 114 on | destroy all removed the vector that carried the next window, so every window stayed at 1.5 ns | The window passes through a variable into the const plot |
+| The settling run and the model were one code apart after the step (33 % trajectory error) | The run steps the period at a fixed time, the model after lock had held, so their dither phases differed | The model steps after as many counter decisions as the run |
+| The transistor line in place was 60 to 100 ps longer than the model at codes 24 to 31 | The model was four lone cells, while the line in place has the launch driver and the detector's load at its ends | The block runs measure the line in place at code 0 and the model adds the difference (35 ps at tt) |
+| At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | Open, see the pending list; the correction check uses codes four LSB outside the dither pair |
