@@ -13,12 +13,14 @@ xmaster   launch code0 code1 code2 code3 code4 code5 code6 code7 line_out vdd vs
 
 * ---------------------------------------------------------------- strobe path
 xrx       dqs_in vref rx_out vdd vss rx
-xpulse    rx_out dqs_gate slave_in vdd vss dcc_pulse
+xpulse    rx_out dqs_gate pulse vdd vss dcc_pulse
+xslave_drive pulse vss vss vss vss slave_in vdd vss fine_delay
 xslave    slave_in slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 slave_out vdd vss dcdl_cell
 xtoggle   slave_out dqs_gate toggle_out vdd vss dcc_toggle
 xbuffer   toggle_out dqs_out vdd vss strobe_buffer
 
-* slave output load, a cell input as on the master's fourth cell
+* The slave is driven by a cell output stage (a fine section at code 0)
+* and loads a cell input, as a master cell does.
 xslave_load slave_out vss vss vss vss vss vss vss slave7 slave_load_out vdd vss dcdl_cell
 
 * ---------------------------------------------------------------- routes
