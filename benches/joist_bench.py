@@ -168,20 +168,21 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
 
 
 def transistor_run(run_dir, line, offset_ps, lock_slave_code, vdd):
-    """Transistors alone, started in lock: codes one LSB outside the dither pair must
-    give a correction of the right sign, and the divider must count eight."""
+    """Transistors alone, started in lock: codes outside the dither pair must give
+    a correction of the right sign, and the divider must count eight."""
     # Codes four LSB outside the model's dither pair: the model's line is a fit
     # of lone cells, so a single LSB is within its error in place.
     below = max(code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0)
     cases = {"up": (max(0, below - MARGIN_CODES), 1), "down": (min(255, below + 1 + MARGIN_CODES), 0)}
-    names = ["ref8_period_ns", "decision_read", "power_mw", *(f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES)]
+    names = ["ref8_period_ns", "decision_read", "power_mw"]
+    slave_names = [f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES]
 
     def run(case):
         folder = run_dir / f"cycles_{case}"
         folder.mkdir(parents=True, exist_ok=True)
         body = folder / "cycles.sp"
         body.write_text(loop.cycles_deck(cases[case][0], lock_slave_code))
-        return spice.run_deck(body, folder, names, levels=ANALOG_LEVELS)
+        return spice.run_deck(body, folder, names, levels=ANALOG_LEVELS, may_fail=slave_names)
 
     # the two cases are independent, so they run side by side
     with ThreadPoolExecutor(2) as pool:
@@ -195,11 +196,18 @@ def transistor_run(run_dir, line, offset_ps, lock_slave_code, vdd):
         if abs(found[case]["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
             raise model.ModelError(f"ref8 period {found[case]['ref8_period_ns']:.4g} ns is not eight cycles")
 
-    slave = [found[case][f"slave_delay_{n}"] * 1e12 for case in cases for n in loop.CYCLES_SLAVE_EDGES]
-    if not all(0 < value < 1250 for value in slave):
-        raise model.ModelError(f"slave delays {slave} do not pair strobe pulses")
-    return {"slave_delay_ps": sum(slave) / len(slave), "slave_delay_spread_ps": max(slave) - min(slave),
-            "power_mw": max(found[case]["power_mw"] for case in cases)}
+    figures = {"power_mw": max(found[case]["power_mw"] for case in cases)}
+
+    # The slave figure stands apart: where the slave loses or merges strobe
+    # pulses it is left unprinted, so its row fails while the lock rows stand.
+    slave = [found[case][name] * 1e12 for case in cases for name in slave_names if name in found[case]]
+    if len(slave) == 2 * len(slave_names) and all(0 < value < 1250 for value in slave):
+        figures |= {"slave_delay_ps": sum(slave) / len(slave), "slave_delay_spread_ps": max(slave) - min(slave)}
+    else:
+        print(f"* slave: strobe pulses in and out of the slave do not pair, no slave delay ({len(slave)} "
+              f"of {2 * len(slave_names)} measured)")
+        print("joist_bench: the slave did not pass the strobe pulses one for one", file=sys.stderr)
+    return figures
 
 
 def loop_stage(run_dir, vdd):
@@ -210,7 +218,7 @@ def loop_stage(run_dir, vdd):
     print("* settling run: the RTL in d_cosim around behavioural blocks fitted to this corner")
     settling = settling_run(run_dir, figures, line, offset_ps, vdd)
     show(settling)
-    print("* transistor run: joist_analog alone, ten reference cycles in lock at the settled codes")
+    print("* transistor run: joist_analog alone, 25 reference cycles in lock at the settled codes")
     show(transistor_run(run_dir, line, offset_ps, settling["lock_slave_code"], vdd))
 
 
