@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import math
+import os
 import sys
 
 CODES = 256
@@ -56,7 +57,14 @@ def read_curve(path):
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "curve.csv"
+    # signoff starts the post script in the project root, beside no run
+    if len(sys.argv) > 1:
+        path = sys.argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "curve.csv")
+    else:
+        print("curve_post: give the curve file, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        return 1
     try:
         figures = curve_figures(read_curve(path))
     except (OSError, ValueError, IndexError) as error:
