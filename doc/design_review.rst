@@ -33,15 +33,20 @@ project's pending list.
      - critical
      - The sample clock passes a replica of the launch flip-flop and of the
        latch set stage, loaded alike.
-     - model bench figure detector_offset_ps at every corner,
-       loop.slave_delay_ps
+     - model bench figure detector_offset_ps at every corner (0.2 ps at tt,
+       6.0 ps at ss, 0.4 ps at ff, schematic), loop.slave_delay_ps. Open: in
+       place the transistor decision fell to "long" at tt with the model's
+       line about 60 ps short of T, because the offset deck drives line_out
+       with a sharp edge (pending list)
    * - R3
      - Quantisation was budgeted with the fine LSB, while the step at a coarse
        carry is larger and drifts over corners.
      - major
      - The fine node is driven by the coarse unit's own gate, the fine span is
        held at 0.9 to 1.0 unit and the budget uses the largest step.
-     - curve bench figure max_step_ps at every corner
+     - curve bench figure max_step_ps at every corner. Open: 34.8 ps at tt
+       (127 to 128, about five fine LSB), since the fine span is about 0.8 of
+       a coarse unit
    * - R4
      - A latch set and reset by the two edges of one signal passes any skew,
        and a 50 % source tests nothing.
@@ -65,7 +70,8 @@ project's pending list.
        400 MHz at ss.
      - critical
      - One inverting mux stage per group, at most six stages at code 0.
-     - line bench at ss, loop at ss
+     - line bench at ss (1.997 ns in a development run of bench line,
+       schematic), loop at ss
    * - R8
      - A 4 T_min line ceiling contradicted the range, and an override to a long
        code latched a late edge.
@@ -80,19 +86,22 @@ project's pending list.
      - critical
      - Code 0x80 at reset, the SAR starts on the first active ref8 edge, the
        watchdog is armed by the first activity change.
-     - model lock counted from rst_n release over its phases
+     - model lock counted from rst_n release over its phases (104 cycles at
+       every corner), logic bench over rst_n phases
    * - R10
      - A counter that clears its decision pair never locks, and a late freeze
        broke relock.
      - major
      - The decision pair slides across steps, and the freeze carries the last
        activity value and is ignored once the domain has moved on.
-     - model relock with reference gaps of 40 to 120 ns
+     - model relock with reference gaps of 40 to 120 ns (31 cycles), logic
+       bench with the same gaps
    * - R11
      - The dynamic divider made ref8 edges while ref was stopped.
      - major
      - Keepers on every TSPC stage.
-     - model bench, divider with ref stopped high and low for 20 us
+     - model bench, divider with ref stopped high and low for 20 us (no
+       ref8 edge at tt, ss and ff)
    * - R12
      - Readback and override crossed the domains bit by bit.
      - minor
@@ -104,7 +113,9 @@ project's pending list.
      - major
      - Unit weights only in the model's characterisation, decks save only
        measured nodes, and the transistor deck is timed at ss.
-     - run times in the README, section 4
+     - run times in the README, section 6. The closed loop on transistors
+       did not finish in 60 minutes at tt, so the loop bench uses the two
+       runs that the specification allows
 
 2. Findings of a second reading
 ===============================
