@@ -68,9 +68,10 @@ set_false_path -from [get_ports {din[2]}]
 set_input_delay -clock ref8 -max $decision_max [get_ports {din[3]}]
 set_input_delay -clock ref8 -min $decision_min [get_ports {din[3]}]
 
-# phyupd_ack
-set_input_delay -clock ref -max $source_max [get_ports {din[4]}]
-set_input_delay -clock ref -min $source_min [get_ports {din[4]}]
+# phyupd_ack is taken by one flop as an asynchronous level, because the
+# handshake holds it until phyupd_req moves. Timed against ref it needs
+# more hold delay at the fast corner than setup leaves at the slow one.
+set_false_path -from [get_ports {din[4]}]
 
 # bus_we, bus_addr, bus_wdata
 set bus_inputs [get_ports {din[5] din[6] din[7] din[8] din[9] din[10] din[11] din[12]

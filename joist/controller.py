@@ -32,6 +32,7 @@ class Controller:
         self.hold = False
         self.slave = None
         self.window = []
+        self.written = None
 
     # ------------------------------------------------------------------
     # asynchronous inputs
@@ -127,9 +128,12 @@ class Controller:
     # ------------------------------------------------------------------
 
     def follow(self):
-        if not self.lock:
+        # The window takes the code written on the edge before, as the
+        # controller registers it one ref8 cycle after each step.
+        written, self.written = self.written, self.code
+        if not self.lock or written is None:
             return
-        self.window = self.window[1:] + [self.code]
+        self.window = self.window[1:] + [written]
         average = sum(self.window) / WINDOW
         if abs(average - self.slave) >= HYSTERESIS:
             self.slave = int(average + 0.5)

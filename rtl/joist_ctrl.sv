@@ -128,6 +128,18 @@ module joist_ctrl (
 
     // ------------------------------------------------------------ sequencer state
 
+    typedef struct packed {
+        logic [7:0] code;
+        logic       counting;
+        logic [2:0] trial_bit;
+        logic       pair_valid;
+        logic       lock;
+        logic       step_up;
+        logic [2:0] step_run;
+        logic       range_low;
+        logic       range_high;
+    } sequencer_t;
+
     logic       counting;         // 0: SAR, 1: up/down counter
     logic [2:0] trial_bit;
     logic       previous_decision;
@@ -136,122 +148,132 @@ module joist_ctrl (
     logic       step_up;
     logic [2:0] step_run;
     logic       locked_once;
-    logic [7:0] override_code;
 
-    // ------------------------------------------------------------ averaging window
+    sequencer_t present, upcoming;
 
-    logic [7:0]  window [0:7];
-    logic [10:0] window_sum;
-    logic [7:0]  average_code;
+    assign present = {code, counting, trial_bit, pair_valid, lock_state,
+                      step_up, step_run, range_low, range_high};
 
-    // ------------------------------------------------------------ next state
+    // ------------------------------------------------------------ command decode
 
-    logic [7:0]  code_next;
-    logic        counting_next;
-    logic [2:0]  trial_bit_next;
-    logic        previous_decision_next;
-    logic        pair_valid_next;
-    logic        lock_next;
-    logic        step_up_next;
-    logic [2:0]  step_run_next;
-    logic        range_low_next, range_high_next;
-    logic        override_next;
-    logic [7:0]  override_code_next;
-    logic        fill_window;
-    logic        agree;
+    logic       override_next;
+    logic [7:0] override_code_next;
+    logic       restart;
 
+    assign restart = (command_seen && command_relock) || (discard && !counting && !override_active);
+
+    // The counter stands still under override, so the master code is the
+    // override code and needs no register of its own.
     always_comb begin
-        code_next              = code;
-        counting_next          = counting;
-        trial_bit_next         = trial_bit;
-        previous_decision_next = decision;
-        pair_valid_next        = pair_valid;
-        lock_next              = lock_state;
-        step_up_next           = step_up;
-        step_run_next          = step_run;
-        range_low_next         = range_low;
-        range_high_next        = range_high;
-        override_next          = override_active;
-        override_code_next     = override_code;
-        agree                  = 1'b0;
-
+        override_next      = override_active;
+        override_code_next = code;
         if (command_seen && command_override) begin
-            // override: master takes the written code, counter stops
             override_next      = 1'b1;
             override_code_next = command_code;
-            code_next          = command_code;
-            lock_next          = 1'b0;
-            range_low_next     = 1'b0;
-            range_high_next    = 1'b0;
-            pair_valid_next    = 1'b0;
-
-        end else if ((command_seen && command_relock) || (discard && !counting && !override_active)) begin
-            // restart the SAR
-            override_next   = 1'b0;
-            counting_next   = 1'b0;
-            trial_bit_next  = 3'd7;
-            code_next       = START_CODE;
-            lock_next       = 1'b0;
-            range_low_next  = 1'b0;
-            range_high_next = 1'b0;
-            pair_valid_next = 1'b0;
-            step_run_next   = 3'd0;
-
-        end else if (command_seen && override_active) begin
-            // override released: count on from the override code
-            override_next   = 1'b0;
-            counting_next   = 1'b1;
-            lock_next       = 1'b0;
-            pair_valid_next = 1'b0;
-            step_run_next   = 3'd0;
-
-        end else if (override_active) begin
-            pair_valid_next = 1'b0;
-
-        end else if (discard) begin
-            // first decision after the reference returns is stale
-            lock_next       = 1'b0;
-            pair_valid_next = 1'b0;
-            step_run_next   = 3'd0;
-
-        end else if (!counting) begin
-            // SAR: keep the trial bit when the line is short
-            if (!decision) code_next[trial_bit] = 1'b0;
-            if (trial_bit == 3'd0) begin
-                counting_next   = 1'b1;
-                pair_valid_next = 1'b0;
-            end else begin
-                trial_bit_next            = trial_bit - 3'd1;
-                code_next[trial_bit_next] = 1'b1;
-            end
-
-        end else begin
-            // counter: step only on two agreeing decisions
-            pair_valid_next = 1'b1;
-            agree           = pair_valid && (decision == previous_decision);
-            if (pair_valid) begin
-                range_high_next = agree &&  decision && (code == 8'hFF);
-                range_low_next  = agree && !decision && (code == 8'h00);
-            end
-
-            if (agree && !range_high_next && !range_low_next) begin
-                code_next = decision ? code + 8'd1 : code - 8'd1;
-                if (step_up == decision && step_run != 3'd0)
-                    step_run_next = (step_run == 3'd4) ? 3'd4 : step_run + 3'd1;
-                else
-                    step_run_next = 3'd1;
-                step_up_next = decision;
-                if (step_run_next == 3'd4) lock_next = 1'b0;
-            end else if (pair_valid && !agree) begin
-                step_run_next = 3'd0;
-                lock_next     = 1'b1;
-            end
-
-            if (range_high_next || range_low_next) lock_next = 1'b0;
+        end else if (restart || (command_seen && override_active)) begin
+            override_next      = 1'b0;
         end
     end
 
-    assign fill_window = lock_next && !lock_state;
+    // ------------------------------------------------------------ next state, both outcomes
+
+    // The decision arrives late in the half cycle, so the next state is
+    // worked out for both of its values from registers alone and the
+    // decision only selects one at the end.
+    for (genvar d = 0; d < 2; d++) begin : outcome
+        localparam logic decided = (d == 1);
+
+        sequencer_t state;
+        logic       agree, high, low;
+        logic [2:0] run;
+        logic [7:0] trial_mask;
+
+        assign trial_mask = 8'd1 << trial_bit;
+
+        always_comb begin
+            state = present;
+            agree = 1'b0;
+            high  = 1'b0;
+            low   = 1'b0;
+            run   = 3'd0;
+
+            if (command_seen && command_override) begin
+                // override: master takes the written code, counter stops
+                state.code       = command_code;
+                state.lock       = 1'b0;
+                state.range_low  = 1'b0;
+                state.range_high = 1'b0;
+                state.pair_valid = 1'b0;
+
+            end else if (restart) begin
+                // restart the SAR
+                state.counting   = 1'b0;
+                state.trial_bit  = 3'd7;
+                state.code       = START_CODE;
+                state.lock       = 1'b0;
+                state.range_low  = 1'b0;
+                state.range_high = 1'b0;
+                state.pair_valid = 1'b0;
+                state.step_run   = 3'd0;
+
+            end else if (command_seen && override_active) begin
+                // override released: count on from the override code
+                state.counting   = 1'b1;
+                state.lock       = 1'b0;
+                state.pair_valid = 1'b0;
+                state.step_run   = 3'd0;
+
+            end else if (override_active) begin
+                state.pair_valid = 1'b0;
+
+            end else if (discard) begin
+                // first decision after the reference returns is stale
+                state.lock       = 1'b0;
+                state.pair_valid = 1'b0;
+                state.step_run   = 3'd0;
+
+            end else if (!counting) begin
+                // SAR: keep the trial bit when the line is short
+                state.code = (decided ? code : code & ~trial_mask) | (trial_mask >> 1);
+                if (trial_bit == 3'd0) begin
+                    state.counting   = 1'b1;
+                    state.pair_valid = 1'b0;
+                end else begin
+                    state.trial_bit  = trial_bit - 3'd1;
+                end
+
+            end else begin
+                // counter: step only on two agreeing decisions
+                agree = pair_valid && (decided == previous_decision);
+                high  = pair_valid ? agree &&  decided && (code == 8'hFF) : range_high;
+                low   = pair_valid ? agree && !decided && (code == 8'h00) : range_low;
+                run   = (step_up == decided && step_run != 3'd0)
+                      ? ((step_run == 3'd4) ? 3'd4 : step_run + 3'd1) : 3'd1;
+
+                state.pair_valid = 1'b1;
+                state.range_high = high;
+                state.range_low  = low;
+
+                if (agree && !high && !low) begin
+                    state.code     = decided ? code + 8'd1 : code - 8'd1;
+                    state.step_run = run;
+                    state.step_up  = decided;
+                    if (run == 3'd4) state.lock = 1'b0;
+                end else if (pair_valid && !agree) begin
+                    state.step_run = 3'd0;
+                    state.lock     = 1'b1;
+                end
+
+                if (high || low) state.lock = 1'b0;
+            end
+        end
+    end
+
+    assign upcoming = decision ? outcome[1].state : outcome[0].state;
+
+    logic fill_window;
+
+    assign fill_window = upcoming.lock && !lock_state;
 
     // ------------------------------------------------------------ sequencer registers
 
@@ -268,50 +290,76 @@ module joist_ctrl (
             range_low         <= 1'b0;
             range_high        <= 1'b0;
             override_active   <= 1'b0;
-            override_code     <= START_CODE;
             command_ack       <= 1'b0;
         end else begin
-            code              <= code_next;
-            counting          <= counting_next;
-            trial_bit         <= trial_bit_next;
-            previous_decision <= previous_decision_next;
-            pair_valid        <= pair_valid_next;
-            lock_state        <= lock_next;
-            step_up           <= step_up_next;
-            step_run          <= step_run_next;
-            range_low         <= range_low_next;
-            range_high        <= range_high_next;
+            code              <= upcoming.code;
+            counting          <= upcoming.counting;
+            trial_bit         <= upcoming.trial_bit;
+            previous_decision <= decision;
+            pair_valid        <= upcoming.pair_valid;
+            lock_state        <= upcoming.lock;
+            step_up           <= upcoming.step_up;
+            step_run          <= upcoming.step_run;
+            range_low         <= upcoming.range_low;
+            range_high        <= upcoming.range_high;
             override_active   <= override_next;
-            override_code     <= override_code_next;
             if (command_seen) command_ack <= command_sync[1];
         end
 
     assign lock = lock_state && !hold && !range_low && !range_high;
 
-    // ------------------------------------------------------------ averaged slave target
+    // ------------------------------------------------------------ averaging window
 
-    // The window is filled with the master code at every lock, so no SAR
-    // trial code reaches the average. The target moves only once the
-    // average is 3/4 LSB (six eighths) away from it.
-    logic [10:0] sum_next;
+    // The window and the average follow the registered code one ref8 cycle
+    // after the step, which keeps the adder and the compare off the
+    // decision path. A lock fills the window with the master code, so no
+    // SAR trial code reaches the average. The average moves only once it
+    // is 3/4 LSB (six eighths) away from its last value.
+    //
+    // The window shifts only while lock holds, when the code moves at most
+    // one LSB a cycle. It is therefore kept as its newest code and seven
+    // signed steps (01 up, 11 down), which takes 42 flops off the ref8
+    // clock tree.
+    logic [7:0]         window_newest, window_oldest;
+    logic [1:0]         window_step [0:6];
+    logic [10:0]        window_sum, sum_next;
+    logic [7:0]         average_code;
     logic signed [12:0] distance;
+    logic               fill_pending, shift_pending;
 
-    assign sum_next = fill_window ? {code_next, 3'b000}
-                                  : window_sum - {3'b000, window[7]} + {3'b000, code_next};
+    always_ff @(negedge ref8 or negedge reset_sync)
+        if (!reset_sync) begin
+            fill_pending  <= 1'b0;
+            shift_pending <= 1'b0;
+        end else begin
+            fill_pending  <= fill_window;
+            shift_pending <= lock_state && upcoming.lock;
+        end
+
+    always_comb begin
+        window_oldest = window_newest;
+        for (int i = 0; i < 7; i++)
+            window_oldest = window_oldest - 8'($signed(window_step[i]));
+    end
+
+    assign sum_next = window_sum - {3'b000, window_oldest} + {3'b000, code};
     assign distance = $signed({2'b00, sum_next}) - $signed({2'b00, average_code, 3'b000});
 
     always_ff @(negedge ref8 or negedge reset_sync)
         if (!reset_sync) begin
-            for (int i = 0; i < 8; i++) window[i] <= START_CODE;
-            window_sum   <= {START_CODE, 3'b000};
-            average_code <= START_CODE;
-        end else if (fill_window) begin
-            for (int i = 0; i < 8; i++) window[i] <= code_next;
-            window_sum   <= sum_next;
-            average_code <= code_next;
-        end else if (lock_state && lock_next) begin
-            window[0] <= code_next;
-            for (int i = 1; i < 8; i++) window[i] <= window[i-1];
+            window_newest <= START_CODE;
+            for (int i = 0; i < 7; i++) window_step[i] <= 2'b00;
+            window_sum    <= {START_CODE, 3'b000};
+            average_code  <= START_CODE;
+        end else if (fill_pending) begin
+            window_newest <= code;
+            for (int i = 0; i < 7; i++) window_step[i] <= 2'b00;
+            window_sum    <= {code, 3'b000};
+            average_code  <= code;
+        end else if (shift_pending) begin
+            window_newest  <= code;
+            window_step[0] <= 2'(code - window_newest);
+            for (int i = 1; i < 7; i++) window_step[i] <= window_step[i-1];
             window_sum <= sum_next;
             if (distance >= 13'sd6 || distance <= -13'sd6)
                 average_code <= 8'((sum_next + 11'd4) >> 3);
@@ -322,27 +370,50 @@ module joist_ctrl (
     // Only the first lock after reset loads the slave directly. Every later
     // change waits for phyupd_ack, which the SoC gives between reads.
     logic [7:0] slave_target;
+    logic       update_req;
 
+    // While a fill is pending the average still holds its value from before
+    // the lock, so the code that is about to fill the window stands in.
     always_comb
-        if (override_next)    slave_target = override_code_next;
-        else if (locked_once) slave_target = average_code;
-        else                  slave_target = slave_code;
+        if (override_next)     slave_target = override_code_next;
+        else if (!locked_once) slave_target = slave_code;
+        else if (fill_pending) slave_target = code;
+        else                   slave_target = average_code;
+
+    // phyupd_ack is sampled as an asynchronous level. The SoC holds it
+    // until phyupd_req moves, and the flop has a whole ref8 cycle to
+    // settle before the load enable uses it.
+    logic ack_sampled;
+
+    always_ff @(negedge ref8 or negedge reset_sync)
+        if (!reset_sync) ack_sampled <= 1'b0;
+        else             ack_sampled <= phyupd_ack;
 
     always_ff @(negedge ref8 or negedge reset_sync)
         if (!reset_sync) begin
             slave_code  <= START_CODE;
-            phyupd_req  <= 1'b0;
+            update_req  <= 1'b0;
             locked_once <= 1'b0;
         end else begin
             if (fill_window && !locked_once) begin
-                slave_code  <= code_next;
+                slave_code  <= upcoming.code;
                 locked_once <= 1'b1;
-            end else if (phyupd_req && phyupd_ack) begin
+            end else if (update_req && ack_sampled) begin
                 slave_code <= slave_target;
-                phyupd_req <= 1'b0;
-            end else if (!phyupd_req && !phyupd_ack && slave_target != slave_code) begin
-                phyupd_req <= 1'b1;
+                update_req <= 1'b0;
+            end else if (!update_req && !ack_sampled && slave_target != slave_code) begin
+                update_req <= 1'b1;
             end
         end
+
+    // ------------------------------------------------------------ update request port
+
+    // The SoC samples phyupd_req on its own copy of ref, one reference
+    // period after the ref8 edge that launches it. The port is therefore
+    // driven by a flop of its own with no other load, which follows
+    // update_req one ref8 cycle later.
+    always_ff @(negedge ref8 or negedge reset_sync)
+        if (!reset_sync) phyupd_req <= 1'b0;
+        else             phyupd_req <= update_req;
 
 endmodule

@@ -104,6 +104,8 @@ def test_slave_hysteresis():
     controller = Controller()
     controller.lock, controller.slave, controller.window = True, 100, [100] * 8
     controller.code = 101
+    controller.follow()                   # the window takes each code one edge late
+    assert controller.window == [100] * 8
     for _ in range(5):
         controller.follow()
     assert controller.slave == 100        # average 100.625
