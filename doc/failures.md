@@ -65,3 +65,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The settling run and the model were one code apart after the step (33 % trajectory error) | The run steps the period at a fixed time, the model after lock had held, so their dither phases differed | The model steps after as many counter decisions as the run |
 | The transistor line in place was 60 to 100 ps longer than the model at codes 24 to 31 | The model was four lone cells, while the line in place has the launch driver and the detector's load at its ends | The block runs measure the line in place at code 0 and the model adds the difference (35 ps at tt) |
 | At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | Open, see the pending list; the correction check uses codes four LSB outside the dither pair |
+
+## 7. Logic and flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Relock took 39 of 40 cycles after a 120 ns gap | The freeze pulse was still high at the first ref8 edge after the reference returned, so two decisions were discarded | Only the first edge of a hold discards its decision |
+| Single spurious ref8 edges during a hold stepped the code by 3 | The discard fix also stopped a new freeze, sent after a leaked edge, from discarding | Discard whenever the freeze carries the present activity count |
+| Yosys rejected the hold flip-flop | Asynchronous set and reset on one flip-flop, which the slang front end does not take | Hold has no reset and clears on every ref8 edge |
+| vlnggen made no joist_logic.so | It names its output after the first .v argument and skips .sv files | build.sh writes a joist_logic.v of include lines in the build folder |
+| The reset test reported all 29 outputs unknown | rst_n set to 0 in its declaration makes no edge in Icarus | rst_n starts unknown and is driven low at 100 ps |
+| Final timing of the flow ran without parasitics on 26 clock-tree buffers | The tree builder names its buffers after the clock port bit, and the SPEF written and read back loses those nets | A hook after clock tree synthesis replaces brackets in instance and net names |
+| Hold -0.163 ns at the slow corner from phyupd_ack, with no buffer inserted | The flow's repair after global routing inserts no hold buffer while any setup path fails | A hook after global routing repairs hold with setup violations allowed |
+| Setup -3.792 ns at the slow corner from decision to the averaging window | The next code, the window sum, the distance compare and the rounded average were all computed in the half ref8 cycle after the decision | The next state is computed for both decision values so the decision only selects, and the window and target update from the registered code one cycle later (setup +0.013 ns) |
+| phyupd_req -0.101 ns against the reference clock at the slow corner | The request flop also fed the handshake logic, behind a ref8 tree of 158 sinks | A dedicated port flop, and the window stored as its newest code plus seven 2-bit steps (108 sinks) |
+| phyupd_ack to slave_code -1.121 ns at the slow corner | Hold repair at the fast corner put delay cells on the input that setup at the slow corner could not afford | ack is sampled by one flop as an asynchronous level and the input is a false path, since the SoC holds ack until req moves |
