@@ -25,6 +25,7 @@ DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns"
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
+LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 
 
@@ -43,7 +44,7 @@ def blocks(run_dir):
     for deck, names, levels in (("divider_stop", DIVIDER, []),
                                 ("detector_offset", ["detector_offset_ps"], []),
                                 ("cell_weights", WEIGHTS, LEVELS),
-                                ("line_end", ["line_zero_ps"], ANALOG_LEVELS)):
+                                ("line_end", ["line_zero_ps", "flip_margin_ps"], ANALOG_LEVELS)):
         found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
         show({name: found[name] for name in names})
         figures |= found
@@ -51,7 +52,12 @@ def blocks(run_dir):
     # The line in place is slower than four lone cells: its first cell is
     # driven by the launch and its last one carries the detector and route.
     figures["line_end_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
-    show({"line_end_ps": figures["line_end_ps"]})
+
+    # The offset deck drives line_out with a sharp edge. In place the last
+    # cell drives it slowly, so the loop locks where the latch meets its
+    # replica with the line as it really is.
+    figures["detector_offset_in_place_ps"] = figures["line_zero_ps"] + figures["flip_margin_ps"] - LOCK_PERIOD_PS
+    show({name: figures[name] for name in ("line_end_ps", "detector_offset_in_place_ps")})
 
     # The relock figure rests on a divider that stands still while ref is stopped.
     if max(figures["ref8_edges_stopped_high"], figures["ref8_edges_stopped_low"]) >= 0.5:
@@ -66,9 +72,10 @@ def blocks(run_dir):
 # ------------------------------------------------------------------
 
 def model_offset(figures):
-    # The detector deck prints the line delay beyond T at which decision falls,
-    # while the model adds its offset to the line, so the sign turns over.
-    return -figures["detector_offset_ps"]
+    # The detector figures give the line delay beyond T at which decision
+    # falls, while the model adds its offset to the line, so the sign turns
+    # over. The offset in place is taken where it was measured.
+    return -figures.get("detector_offset_in_place_ps", figures["detector_offset_ps"])
 
 
 def model_stage(run_dir, vdd):

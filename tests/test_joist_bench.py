@@ -16,7 +16,7 @@ BLOCKS = {
     "cell_weights":    {"intrinsic_ps": 250.0, "coarse0_ps": 40.0, "coarse1_ps": 80.0, "coarse2_ps": 160.0,
                         "coarse3_ps": 320.0, "fine0_ps": 2.5, "fine1_ps": 5.0, "fine2_ps": 10.0, "fine3_ps": 20.0},
     "detector_offset": {"detector_offset_ps": 0.0},
-    "line_end":        {"line_zero_ps": 1000.0},
+    "line_end":        {"line_zero_ps": 1000.0, "flip_margin_ps": 1500.0},
     "divider_stop":    {"ref8_edges_stopped_high": 0.0, "ref8_edges_stopped_low": 0.0, "ref8_period_ns": 20.0},
 }
 

@@ -27,11 +27,18 @@ xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
 cdqs_load dqs_out 0 100f
 
 * ---------------------------------------------------------------- analysis
-* The second launch is taken, since the first follows power-up.
+* The second launch is taken, since the first follows power-up. The latch
+* and its replica feed the arbiter, so the line delay at which the decision
+* flips in place is the delay at code 0 plus the time by which the latch
+* led its replica.
 .option method=trap
-.save v(xjoist.launch) v(xjoist.line_out)
-.tran 10p 40n 0 10p
+.save v(xjoist.launch) v(xjoist.line_out) v(xjoist.xdetector.qlat) v(xjoist.xdetector.qrep)
+.tran 10p 24n 0 10p
 
-.meas tran line_zero trig v(xjoist.launch) val={vdd/2} rise=2 targ v(xjoist.line_out) val={vdd/2} rise=2
-.meas tran line_zero_ps param='line_zero*1e12'
+.meas tran launch_time when v(xjoist.launch)={vdd/2} rise=1 td=10n
+.meas tran line_time   when v(xjoist.line_out)={vdd/2} rise=1 td=10n
+.meas tran latch_time  when v(xjoist.xdetector.qlat)={vdd/2} rise=1 td=10n
+.meas tran replica_time when v(xjoist.xdetector.qrep)={vdd/2} rise=1 td=10n
+.meas tran line_zero_ps param='(line_time-launch_time)*1e12'
+.meas tran flip_margin_ps param='(replica_time-latch_time)*1e12'
 .end
