@@ -281,7 +281,7 @@ quit
 # transistor run started in lock
 # ------------------------------------------------------------------
 
-CYCLES_STOP_NS = 62.5
+CYCLES_STOP_NS = 65.0
 CYCLES_STROBE_NS = 5.0
 CYCLES_SLAVE_EDGES = range(9, 17)
 
@@ -306,17 +306,18 @@ cdqs_load dqs_out 0 100f
 .option method=trap
 .save v(ref8) v(decision) v(vdd) i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
 
-* The decision is read on the second ref8 falling edge, as the controller
-* reads it, since the divider's first cycle after power-up is short.
+* The decision is read on the third ref8 falling edge, as the controller
+* reads it, since the divider's first cycles after power-up are irregular
+* (the first high phase lasts 18 ns at ff).
 .control
 tran 50p {stop}n 0 50p
 let half = mean(v(vdd))/2
-meas tran ref8_fall1 when v(ref8)=$&half fall=1
 meas tran ref8_fall2 when v(ref8)=$&half fall=2
-meas tran decision_read find v(decision) at=$&ref8_fall2
-meas tran supply_avg avg i(vdd) from=$&ref8_fall1 to=$&ref8_fall2
-meas tran supply_level avg v(vdd) from=$&ref8_fall1 to=$&ref8_fall2
-let ref8_period_ns = (ref8_fall2 - ref8_fall1)*1e9
+meas tran ref8_fall3 when v(ref8)=$&half fall=3
+meas tran decision_read find v(decision) at=$&ref8_fall3
+meas tran supply_avg avg i(vdd) from=$&ref8_fall2 to=$&ref8_fall3
+meas tran supply_level avg v(vdd) from=$&ref8_fall2 to=$&ref8_fall3
+let ref8_period_ns = (ref8_fall3 - ref8_fall2)*1e9
 let power_mw = -supply_avg*supply_level*1e3
 print ref8_period_ns power_mw
 quit

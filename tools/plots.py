@@ -32,7 +32,7 @@ def curve_plot(runs, out):
     figure.savefig(out)
 
 
-def lock_plot(folder, vdd, out):
+def lock_plot(folder, vdd, title, out):
     record = loop.read_record(folder / "loop.csv", vdd)
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.step(record["time_ns"], record["code"], where="post", label="master code")
@@ -41,7 +41,7 @@ def lock_plot(folder, vdd, out):
     axis.plot(record["time_ns"], locked, "k.", markersize=3, label="lock")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("code")
-    axis.set_title("Settling run at tt: override, lock, 10 % period step")
+    axis.set_title(title)
     axis.grid(True, alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -52,12 +52,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--curve", nargs=2, action="append", metavar=("CORNER", "FOLDER"), default=[])
     parser.add_argument("--settling", metavar="FOLDER")
+    parser.add_argument("--transistor", nargs=2, metavar=("FOLDER", "VDD"))
     arguments = parser.parse_args()
 
     if arguments.curve:
         curve_plot([(corner, Path(folder)) for corner, folder in arguments.curve], ROOT / "doc" / "curve.png")
     if arguments.settling:
-        lock_plot(Path(arguments.settling), 1.8, ROOT / "doc" / "lock.png")
+        lock_plot(Path(arguments.settling), 1.8, "Loop bench settling run at tt: override, lock, 10 % step",
+                  ROOT / "doc" / "lock.png")
+    if arguments.transistor:
+        folder, vdd = arguments.transistor
+        lock_plot(Path(folder), float(vdd), "Closed loop on transistors at ss (development run)",
+                  ROOT / "doc" / "lock_transistor_ss.png")
 
 
 if __name__ == "__main__":

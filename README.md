@@ -64,4 +64,16 @@ The logic's own power at ref/8 is not in power_mw, since it comes from the flow.
 
 ## 6. Run times
 
-RUNTIMES
+The times below are wall-clock times on this machine, eight cores shared by every run.
+
+| Run | Time |
+|---|---|
+| Closed loop on transistors with the RTL in d_cosim, ss, one core (`signoff sim sim/loop.toml transistor --corner ss`, 1.2 us simulated) | 83.5 minutes (77.7 minutes of CPU) |
+| The same at tt (940 ns simulated) | not finished in 60 minutes, stopped by signoff's time-out |
+| Loop bench, one corner (block runs, settling run, two transistor decks side by side) | about 10 minutes |
+| Curve bench, 256 codes, one corner | about 20 to 30 minutes |
+| Whole `.ci/run` on eight cores | CI_TIME |
+
+The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
+
+![Closed loop on transistors at ss](doc/lock_transistor_ss.png)
