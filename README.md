@@ -34,7 +34,35 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-RESULTS
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in a clean clone (the CI run of the commit that added the strobe bench as a development bench), except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+
+| Row | Limit | Figure | Corner | Run and source | State |
+|---|---|---|---|---|---|
+| master_span_short | at most 2.25 ns | 1.997 ns | ss | line, schematic | met |
+| master_span_long | at least 4.4 ns | 7.66 ns | ff | line, schematic | met |
+| monotonic | at least 0 ps | 4.7 ps | ff | curve, schematic | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.131 and -0.105 LSB | ss, ff | curve, schematic | met |
+| cell_mismatch | within 30 ps, 3 sigma | -14.4 to 12.3 ps | tt, 30 samples | mismatch, schematic | met |
+| duty | 47 to 53 % | 47.7 % | tt (ss gives none) | development strobe bench, schematic | open |
+| min_pulse | at least 45 % | 46.0 % | tt (ss gives none) | development strobe bench, schematic | open |
+| jitter_pp | at most 35 ps | 58.9 ps | tt (ss gives none) | development strobe bench, schematic | open |
+| lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
+| lock_corners | at most 128 cycles | 116.2 cycles | tt, ss, ff | loop, settling run | see datasheet |
+| slave_delay | 595 to 655 ps | 557.8 ps at tt, none at ss | tt, ss | loop, transistor run, schematic | open |
+| power | at most 3 mW | 1.42 mW | tt | loop, transistor run, schematic, logic excluded | met |
+| model_agreement | at most 20 % | 0 % | tt, ss | loop, model against the settling run | met |
+| lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
+| relock | at most 40 cycles | 31 cycles | every corner | model | met |
+| random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
+| logic_bench, logic_reset | 0 | 0 and 0 | | logic, RTL in Icarus | met |
+| flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.013 and 0.077 ns | slow, fast | flow, after the controller's pipeline stage (development run of bench flow) | met |
+
+Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose line is the same unit-weight fit, so it checks the controller and its timing rather than the line. On transistors (development run at ss, plot in section 6) the code moved 6 codes after the period step, against 5.5 in the model.
+
+The open items and their reasons are in `signoff/pending`. The largest is the delay cell itself. Its falling delay is far longer than its rising delay, so strobe pulses widen through the slave and merge at ss, and in bursts the slave runs short of T/4 at tt. The detector's offset in place is -51 ps at tt and -60 ps at ss (model bench, line in place at code 0), against a budget of 20 ps.
+
+![Code-delay curve](doc/curve.png)
 
 ## 3. Use
 
@@ -72,7 +100,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | The same at tt (940 ns simulated) | not finished in 60 minutes, stopped by signoff's time-out |
 | Loop bench, one corner (block runs, settling run, two transistor decks side by side) | about 10 minutes |
 | Curve bench, 256 codes, one corner | about 20 to 30 minutes |
-| Whole `.ci/run` on eight cores | CI_TIME |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME | 36 minutes (2,186 s) |
 
 The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 
