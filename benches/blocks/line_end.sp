@@ -33,7 +33,7 @@ cdqs_load dqs_out 0 100f
 * led its replica.
 .option method=trap
 .save v(xjoist.launch) v(xjoist.line_out) v(xjoist.xdetector.qlat) v(xjoist.xdetector.qrep)
-.tran 10p 24n 0 10p
+.tran 10p 40n 0 10p
 
 .meas tran launch_time when v(xjoist.launch)={vdd/2} rise=1 td=10n
 .meas tran line_time   when v(xjoist.line_out)={vdd/2} rise=1 td=10n
