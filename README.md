@@ -47,10 +47,10 @@ The table gives every row of the specification with its worst figure over the co
 | min_pulse | at least 45 % | 46.0 % | tt (ss gives none) | development strobe bench, schematic | open |
 | jitter_pp | at most 35 ps | 58.9 ps | tt (ss gives none) | development strobe bench, schematic | open |
 | lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
-| lock_corners | at most 128 cycles | 116.2 cycles | tt, ss, ff | loop, settling run | see datasheet |
-| slave_delay | 595 to 655 ps | 557.8 ps at tt, none at ss | tt, ss | loop, transistor run, schematic | open |
+| lock_corners | at most 128 cycles | 124.2 cycles | ff | loop, settling run (clean-clone CI run of the commit before the line_end deck went back to 40 ns) | met at tt and ff |
+| slave_delay | 595 to 655 ps | 557.8 ps at tt, none at ss | tt, ss | loop, transistor run, schematic | open (about 650 ps at ff, code 52, in a development deck) |
 | power | at most 3 mW | 1.42 mW | tt | loop, transistor run, schematic, logic excluded | met |
-| model_agreement | at most 20 % | 0 % | tt, ss | loop, model against the settling run | met |
+| model_agreement | at most 20 % | 20 % | ff (0 % at tt) | loop, model against the settling run (same run as lock_corners) | met, at its limit |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
