@@ -80,3 +80,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 | Setup -3.792 ns at the slow corner from decision to the averaging window | The next code, the window sum, the distance compare and the rounded average were all computed in the half ref8 cycle after the decision | The next state is computed for both decision values so the decision only selects, and the window and target update from the registered code one cycle later (setup +0.013 ns) |
 | phyupd_req -0.101 ns against the reference clock at the slow corner | The request flop also fed the handshake logic, behind a ref8 tree of 158 sinks | A dedicated port flop, and the window stored as its newest code plus seven 2-bit steps (108 sinks) |
 | phyupd_ack to slave_code -1.121 ns at the slow corner | Hold repair at the fast corner put delay cells on the input that setup at the slow corner could not afford | ack is sampled by one flop as an asynchronous level and the input is a false path, since the SoC holds ack until req moves |
+| The line_end deck gave no figure at ss in a clean-clone run | Its run was cut from 40 ns to 24 ns, and at ss the first launch after 10 ns sets the line output after 24 ns | Back to 40 ns, which gave figures at tt, ss and ff in development runs |
+| At ff the transistor run read decision 0 at both codes | The divider's first high phase after power-up lasts 18 ns at ff, so the second ref8 falling edge came before any settled decision | The decision is read on the third ref8 falling edge |
