@@ -225,7 +225,7 @@ def loop_stage(run_dir, vdd):
     print("* settling run: the RTL in d_cosim around behavioural blocks fitted to this corner")
     settling = settling_run(run_dir, figures, line, offset_ps, vdd)
     show(settling)
-    print("* transistor run: joist_analog alone, 25 reference cycles in lock at the settled codes")
+    print("* transistor run: joist_analog alone, 26 reference cycles in lock at the settled codes")
     show(transistor_run(run_dir, line, offset_ps, settling["lock_slave_code"], vdd))
 
 

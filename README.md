@@ -86,7 +86,7 @@ Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. 
 The closed loop on transistors runs for over an hour a corner, so the loop bench uses the two runs that the specification allows. Both start from the same block runs at the corner (unit weights of one cell, detector offset, divider with the reference stopped, and the master line in place at code 0, whose extra delay over four lone cells is added to the model's line).
 
 1. The settling run. The RTL of joist_ctrl and joist_regs runs in d_cosim around a behavioural divider, detector and line fitted to those block runs. It starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
-2. The transistor run. joist_analog alone runs for 25 reference cycles at 400 MHz with the strobe running, the slave on the code that the settling run loaded at lock, and the master code four LSB outside the dither pair on either side. The decision read on the second ref8 falling edge must be a correction of the right sign, and ref8 must count eight reference cycles. It gives slave_delay_ps and power_mw.
+2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running, the slave on the code that the settling run loaded at lock, and the master code four LSB outside the dither pair on either side. The decision read on the third ref8 falling edge must be a correction of the right sign, and ref8 must count eight reference cycles. It gives slave_delay_ps and power_mw.
 
 The logic's own power at ref/8 is not in power_mw, since it comes from the flow.
 
