@@ -33,11 +33,13 @@ project's pending list.
      - critical
      - The sample clock passes a replica of the launch flip-flop and of the
        latch set stage, loaded alike.
-     - model bench figure detector_offset_ps at every corner (0.2 ps at tt,
-       6.0 ps at ss, 0.4 ps at ff, schematic), loop.slave_delay_ps. Open: in
-       place the transistor decision fell to "long" at tt with the model's
-       line about 60 ps short of T, because the offset deck drives line_out
-       with a sharp edge (pending list)
+     - model bench figures detector_offset_ps (-5.1 ps at tt, -2.3 ps at
+       ss, -8.0 ps at ff, development runs of the offset deck) and
+       detector_offset_in_place_ps (+0.5 ps at tt, +1.0 ps at ss, +0.4 ps at
+       ff, development runs of bench loop), both schematic. The replica is
+       a port of the detector, loaded in place exactly as launch is. The
+       planted fault detector_sample_on_launch drives the replica from the
+       launch flip-flop
    * - R3
      - Quantisation was budgeted with the fine LSB, while the step at a coarse
        carry is larger and drifts over corners.

@@ -8,8 +8,12 @@
 
 * ---------------------------------------------------------------- master loop
 xdivider  ref ref8 vdd vss tspc_div8
-xdetector ref ref8 line_out launch decision vdd vss detector
+xdetector ref ref8 line_out launch decision replica vdd vss detector
 xmaster   launch code0 code1 code2 code3 code4 code5 code6 code7 line_out vdd vss master_line
+
+* The detector's replica clocks the sample side, so it carries the launch
+* load, a first cell input on the same b7 and a route of the same length.
+xreplica_load replica vss vss vss code7 replica_end vdd vss coarse_delay
 
 * ---------------------------------------------------------------- strobe path
 xrx       dqs_in vref rx_out vdd vss rx
@@ -31,6 +35,7 @@ xslave_load slave_out vss vss vss vss vss vss vss slave7 slave_load_out vdd vss 
 * input, a quarter of the line route and latch input on the output).
 cline_out  line_out  vss 10f
 claunch    launch    vss 10f
+creplica   replica   vss 10f
 cslave_in  slave_in  vss 2.5f
 cslave_out slave_out vss 1.5f
 ccode0  code0  vss 5f

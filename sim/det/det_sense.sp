@@ -42,9 +42,11 @@ Croute line_out 0  10f
 * blocks and their loads
 * ------------------------------------------------------------------
 Xdiv   ref  ref8  vdiv  0  tspc_div8
-Xdet   ref  ref8  line_out  launch  decision  vdet  0  detector
-XA1p   launchb launch vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA1n   launchb launch 0      0      sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdet   ref  ref8  line_out  launch  decision  replica  vdet  0  detector
+Xlaunch_load  launch  0 0 0 0 launch_end  vbench 0 coarse_delay
+Xreplica_load replica 0 0 0 0 replica_end vbench 0 coarse_delay
+Claunch  launch  0  10f
+Creplica replica 0  10f
 Cctl   decision 0  3f
 Cctl8  ref8     0  5f
 

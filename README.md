@@ -79,7 +79,9 @@ make test
 
 ## 4. Design rules
 
-Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. `joist_analog` adds 10 fF on the launch and line routes, 5 fF on each master code bit, 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load.
+Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. `joist_analog` adds 10 fF on the launch, replica and line routes, 5 fF on each master code bit, 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load.
+
+The detector's replica output is loaded exactly as launch is, by a coarse input on the same b7 and an equal route, so the sample side is timed by an edge of the same delay and slope as the launch and line output.
 
 ## 5. The loop bench
 
@@ -102,6 +104,6 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Curve bench, 256 codes, one corner | about 20 to 30 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME | 36 minutes (2,186 s) |
 
-The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
+The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). That run predates the replica load of the detector, so it locked with the line short of T by the old offset in place. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 
 ![Closed loop on transistors at ss](doc/lock_transistor_ss.png)

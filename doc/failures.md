@@ -33,6 +33,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | Divider and detector drew 239 uW against 150 uW | Long keepers loaded each sense node with 15 to 20 fF of gate, and the launch flops idled with D low so y toggled every cycle | Short clock-gated keepers and inverted launch logic so the flops idle with D high (108 uW) |
 | Detector offset +29 to +43 ps | The TSPC sample flip-flop captures data arriving about 40 ps after its clock, which the replica cannot cancel | A symmetric NAND arbiter decides whether the latch or its replica rose first, and a flip-flop stores the answer (-0.8 to +6.0 ps) |
 | The offset deck found no flip at ss | The first launch after power-up came 5 T early, so line pulses aligned to it missed later cycles | Calibration on the second and third launches, checked to be 8 T apart |
+| The offset in place was -51 ps at tt and -60 ps at ss, against 0.2 and 6.0 ps in the offset deck | The launch drove a cell input and 10 fF of route while the replica drove a small dummy, so the sample reference ran 34 ps ahead of the launch at tt, and the lighter replica then switched the replica latch faster than line_out switched its own | The replica became a port, loaded in joist_analog by a coarse input on the same b7 and a matched route, the dummy latch input moved to launch, and both drivers grew to W = 3/1.5 so that their edges match line_out (offset in place +0.5 ps at tt and +1.0 ps at ss, development runs of bench loop) |
 | The stopped-reference deck took 4 min 22 s | The reference source kept running behind an enable, forcing small time steps | The reference is built from pulse sources with pulse counts, so nothing moves while it is stopped (9 s) |
 
 ## 4. Model
@@ -64,7 +65,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The curve bench failed from code 114 on | destroy all removed the vector that carried the next window, so every window stayed at 1.5 ns | The window passes through a variable into the const plot |
 | The settling run and the model were one code apart after the step (33 % trajectory error) | The run steps the period at a fixed time, the model after lock had held, so their dither phases differed | The model steps after as many counter decisions as the run |
 | The transistor line in place was 60 to 100 ps longer than the model at codes 24 to 31 | The model was four lone cells, while the line in place has the launch driver and the detector's load at its ends | The block runs measure the line in place at code 0 and the model adds the difference (35 ps at tt) |
-| At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | Open, see the pending list; the correction check uses codes four LSB outside the dither pair |
+| At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | The replica load of section 3; the correction check still uses codes four LSB outside the dither pair |
 
 ## 7. Logic and flow
 
