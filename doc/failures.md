@@ -82,3 +82,14 @@ Each entry is a failure met while building the design, with its cause and the fi
 | phyupd_ack to slave_code -1.121 ns at the slow corner | Hold repair at the fast corner put delay cells on the input that setup at the slow corner could not afford | ack is sampled by one flop as an asynchronous level and the input is a false path, since the SoC holds ack until req moves |
 | The line_end deck gave no figure at ss in a clean-clone run | Its run was cut from 40 ns to 24 ns, and at ss the first launch after 10 ns sets the line output after 24 ns | Back to 40 ns, which gave figures at tt, ss and ff in development runs |
 | At ff the transistor run read decision 0 at both codes | The divider's first high phase after power-up lasts 18 ns at ff, so the second ref8 falling edge came before any settled decision | The decision is read on the third ref8 falling edge |
+
+## 8. Delay cell
+
+The figures are from the slave_pulse deck on schematic netlists, with the slave between a fine section at code 0 and a dcc_toggle input plus a dummy cell.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ss, 550 ps pulses merged in the slave at codes 14, 31, 142 and 255, and at tt the in-burst rising delay at code 31 was 554 ps against 602 ps for a lone pulse | Every stage of the cell favoured the rising input edge. At code 31 (tt) the falling edge took 1087 ps against 605 ps for the rising one, so each pulse widened by about 480 ps. The largest share was the fine node, which rose through a 1.26 um PMOS against up to 15 switched loads (311 ps against 117 ps for its fall) and stood at 1.44 V instead of 1.80 V when the next pulse reached it | Fine node pull-up at 3.0 um. In the coarse muxes the weak data devices were widened (PMOS 3.5 um in groups 3 and 1, NMOS 2.2 um in groups 2 and 0) and every enable device was made 8 to 12 um |
+| Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
+| With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
+| At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | Not yet separated between the fine loads, which still settle late at ss, and the coarse groups | Open |
