@@ -92,4 +92,4 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | At ss, 550 ps pulses merged in the slave at codes 14, 31, 142 and 255, and at tt the in-burst rising delay at code 31 was 554 ps against 602 ps for a lone pulse | Every stage of the cell favoured the rising input edge. At code 31 (tt) the falling edge took 1087 ps against 605 ps for the rising one, so each pulse widened by about 480 ps. The largest share was the fine node, which rose through a 1.26 um PMOS against up to 15 switched loads (311 ps against 117 ps for its fall) and stood at 1.44 V instead of 1.80 V when the next pulse reached it | Fine node pull-up at 3.0 um. In the coarse muxes the weak data devices were widened (PMOS 3.5 um in groups 3 and 1, NMOS 2.2 um in groups 2 and 0) and every enable device was made 8 to 12 um. Burst delays at tt and ff are now within 12 ps of a lone pulse except at code 255 with 550 ps pulses (19 ps at tt), and the slave draws 544 uW in a burst at code 31 (tt) against 458 uW before |
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
-| At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which carry two pulses at once there | Open |
+| At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
