@@ -34,23 +34,23 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in a clean clone (the CI run of the commit that added the strobe bench as a development bench), except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml --only spec` on the merge commit that brought in the delay cell sized for strobe pulses (913a880, development run), except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
-| master_span_short | at most 2.25 ns | 1.997 ns | ss | line, schematic | met |
-| master_span_long | at least 4.4 ns | 7.66 ns | ff | line, schematic | met |
+| master_span_short | at most 2.25 ns | 1.883 ns | ss | line, schematic | met |
+| master_span_long | at least 4.4 ns | 7.70 ns | ff | line, schematic | met |
 | monotonic | at least 0 ps | 4.7 ps | ff | curve, schematic | met |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.131 and -0.105 LSB | ss, ff | curve, schematic | met |
-| cell_mismatch | within 30 ps, 3 sigma | -14.4 to 12.3 ps | tt, 30 samples | mismatch, schematic | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.117 and -0.091 LSB | ss, ff | curve, schematic | met |
+| cell_mismatch | within 30 ps, 3 sigma | -14.9 to 12.8 ps | tt, 30 samples | mismatch, schematic | met |
 | duty | 47 to 53 % | 47.7 % | tt (ss gives none) | development strobe bench, schematic | open |
 | min_pulse | at least 45 % | 46.0 % | tt (ss gives none) | development strobe bench, schematic | open |
 | jitter_pp | at most 35 ps | 58.9 ps | tt (ss gives none) | development strobe bench, schematic | open |
-| lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
-| lock_corners | at most 128 cycles | 124.2 cycles | ff | loop, settling run (clean-clone CI run of the commit before the line_end deck went back to 40 ns) | met at tt and ff |
-| slave_delay | 595 to 655 ps | 557.8 ps at tt, none at ss | tt, ss | loop, transistor run, schematic | open (about 650 ps at ff, code 52, in a development deck) |
-| power | at most 3 mW | 1.42 mW | tt | loop, transistor run, schematic, logic excluded | met |
-| model_agreement | at most 20 % | 20 % | ff (0 % at tt) | loop, model against the settling run (same run as lock_corners) | met, at its limit |
+| lock_typical | at most 128 cycles | 108.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
+| lock_corners | at most 128 cycles | 116.2 cycles | ss (108.2 at tt and ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 596.5 ps | ss (632.4 at tt, 640.8 at ff) | loop, transistor run, schematic | met |
+| power | at most 3 mW | 2.11 mW | tt (2.59 at ff) | loop, transistor run, schematic, logic excluded | met |
+| model_agreement | at most 20 % | 14.8 % | tt (0 % at ss, 2.6 % at ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -60,7 +60,7 @@ The table gives every row of the specification with its worst figure over the co
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose line is the same unit-weight fit, so it checks the controller and its timing rather than the line. On transistors (development run at ss, plot in section 6) the code moved 6 codes after the period step, against 5.5 in the model.
 
-The open items and their reasons are in `signoff/pending`. The largest is the delay cell itself. Its falling delay is far longer than its rising delay, so strobe pulses widen through the slave and merge at ss, and in bursts the slave runs short of T/4 at tt. The detector's offset in place is -51 ps at tt and -60 ps at ss (model bench, line in place at code 0), against a budget of 20 ps.
+The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, line in place at code 0), against a budget of 20 ps.
 
 ![Code-delay curve](doc/curve.png)
 
