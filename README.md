@@ -43,9 +43,9 @@ The table gives every row of the specification with its worst figure over the co
 | monotonic | at least 0 ps | 4.7 ps | ff | curve, schematic | met |
 | fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.117 and -0.091 LSB | ss, ff | curve, schematic | met |
 | cell_mismatch | within 30 ps, 3 sigma | -14.9 to 12.8 ps | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 47.7 % | tt (ss gives none) | development strobe bench, schematic | open |
-| min_pulse | at least 45 % | 46.0 % | tt (ss gives none) | development strobe bench, schematic | open |
-| jitter_pp | at most 35 ps | 58.9 ps | tt (ss gives none) | development strobe bench, schematic | open |
+| duty | 47 to 53 % | 48.3 % | ss, 400 MHz (none at ff and 250 MHz, where pulses are lost) | development strobe bench (commit c551540), schematic | open |
+| min_pulse | at least 45 % | 47.8 % | ss | development strobe bench (commit c551540), schematic | open, not in sign-off |
+| jitter_pp | at most 35 ps | 49.7 ps | ss (41.5 at tt, 43.9 at ff) | development strobe bench (commit c551540), schematic | open |
 | lock_typical | at most 128 cycles | 108.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
 | lock_corners | at most 128 cycles | 116.2 cycles | ss (108.2 at tt and ff) | loop, settling run | met |
 | slave_delay | 595 to 655 ps | 596.5 ps | ss (632.4 at tt, 640.8 at ff) | loop, transistor run, schematic | met |
@@ -60,7 +60,7 @@ The table gives every row of the specification with its worst figure over the co
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose line is the same unit-weight fit, so it checks the controller and its timing rather than the line. On transistors (development run at ss, plot in section 6) the code moved 6 codes after the period step, against 5.5 in the model.
 
-The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, line in place at code 0), against a budget of 20 ps.
+The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet, since at ff and 250 MHz the slave still loses strobe pulses in bursts. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, line in place at code 0), against a budget of 20 ps.
 
 ![Code-delay curve](doc/curve.png)
 

@@ -83,6 +83,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | phyupd_ack to slave_code -1.121 ns at the slow corner | Hold repair at the fast corner put delay cells on the input that setup at the slow corner could not afford | ack is sampled by one flop as an asynchronous level and the input is a false path, since the SoC holds ack until req moves |
 | The line_end deck gave no figure at ss in a clean-clone run | Its run was cut from 40 ns to 24 ns, and at ss the first launch after 10 ns sets the line output after 24 ns | Back to 40 ns, which gave figures at tt, ss and ff in development runs |
 | At ff the transistor run read decision 0 at both codes | The divider's first high phase after power-up lasts 18 ns at ff, so the second ref8 falling edge came before any settled decision | The decision is read on the third ref8 falling edge |
+| The planted detector fault was not counted as caught when aimed at lock_400 | The model bench stops when the offset deck finds no flip, so lock_400 had no value instead of a failing one | The fault is aimed at the offset deck itself, which reports that the decision does not flip within 150 ps of T |
 
 ## 8. Delay cell
 
@@ -94,3 +95,4 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
 | At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
+| At ff and 250 MHz the strobe bench lost 40 pulses in bursts and saw 2 extra edges (slave near 1 ns) | Not yet found. The pulse from dcc_pulse is narrowest at ff, and at that code it crosses about seven coarse units | Open, see the pending list |
