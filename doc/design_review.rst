@@ -33,13 +33,13 @@ project's pending list.
      - critical
      - The sample clock passes a replica of the launch flip-flop and of the
        latch set stage, loaded alike.
-     - model bench figures detector_offset_ps (-5.1 ps at tt, -2.3 ps at
-       ss, -8.0 ps at ff, development runs of the offset deck) and
-       detector_offset_in_place_ps (+0.5 ps at tt, +1.0 ps at ss, +0.4 ps at
-       ff, development runs of bench loop), both schematic. The replica is
-       a port of the detector, loaded in place exactly as launch is. The
-       planted fault detector_sample_on_launch drives the replica from the
-       launch flip-flop
+     - model bench figures detector_offset_ps (-5.9 ps at tt, -2.7 ps at
+       ss, -7.7 ps at ff) and detector_offset_in_place_ps (+0.3 ps at tt,
+       +0.6 ps at ss, +0.2 ps at ff), both schematic, from the spec run of
+       commit 913a880. The replica is loaded in place exactly as launch is
+       (C1 in section 3). The planted fault detector_sample_on_launch drives
+       the replica from the launch flip-flop, and the offset deck then finds
+       no flip
    * - R3
      - Quantisation was budgeted with the fine LSB, while the step at a coarse
        carry is larger and drifts over corners.
@@ -144,8 +144,9 @@ five more cases. The table gives the state of each in the design as built.
        covers the slave's longest in-use delay. A rising gate releases the
        reset at once.
      - development bench dcc_gate, gate fall at 0, 0.25 T and 0.5 T after the
-       last edge at five corners (no lost, extra or wrong-phase edge); strobe
-       bench sweep (planned)
+       last edge at five corners (no lost, extra or wrong-phase edge); the
+       development strobe bench sweeps the same gate falls at 400 MHz with
+       no lost or extra edge at tt, ss and ff; sign-off strobe bench (planned)
    * - S2
      - A relock during reads loaded the slave without phyupd_ack, so the
        coarse muxes could switch with a pulse in the cell.
@@ -176,5 +177,43 @@ five more cases. The table gives the state of each in the design as built.
      - major
      - rx is designed for both standards, with lvt pairs for headroom at ss
        and -40 C.
-     - development benches rx and rx15 at five corners; strobe bench with
-       both sources (planned)
+     - development benches rx and rx15 at five corners; development strobe
+       bench with both sources at tt, ss and ff (duty 48.3 to 50.0 % at
+       400 MHz, schematic); sign-off strobe bench (planned)
+
+3. Changes made while building
+==============================
+
+Two changes to the plan came from transistor runs. Each is given below with
+the case that forced it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In place, launch drove a cell input and 10 fF of route while the
+       detector's replica drove a small dummy, so the decision fell to
+       "long" with the line 51 ps (tt) to 60 ps (ss) short of T.
+     - major
+     - The detector has a replica output, loaded in joist_analog by a coarse
+       input on the same b7 and an equal route. Launch carries a dummy of
+       the replica latch input, and both drivers are sized so that their
+       edges match line_out.
+     - model and loop benches, figure detector_offset_in_place_ps (+0.3 to
+       +0.6 ps, schematic); the loop bench's transistor decks check the
+       decision sign four LSB either side of the dither pair
+   * - C2
+     - Every stage of the delay cell favoured its rising input edge, so
+       strobe pulses widened by about 480 ps in the slave at tt and merged
+       at ss, and a pulse in a burst ran 48 ps fast.
+     - critical
+     - The fine node pull-up and the enable devices of the coarse muxes were
+       widened, and the weak data devices of the muxes were made wider.
+     - development deck slave_pulse at tt, ss and ff; loop bench figure
+       slave_delay_ps (596.5 to 640.8 ps, schematic)
