@@ -62,6 +62,8 @@ Lock counts from the bus edge that releases the override, so it includes the cro
 
 The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet, since at ff and 250 MHz the slave still loses strobe pulses in bursts. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, line in place at code 0), against a budget of 20 ps.
 
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the spec run of commit 913a880.
+
 ![Code-delay curve](doc/curve.png)
 
 ## 3. Use
@@ -91,6 +93,10 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running, the slave on the code that the settling run loaded at lock, and the master code four LSB outside the dither pair on either side. The decision read on the third ref8 falling edge must be a correction of the right sign, and ref8 must count eight reference cycles. It gives slave_delay_ps and power_mw.
 
 The logic's own power at ref/8 is not in power_mw, since it comes from the flow.
+
+The settling run at tt of the same spec run is plotted below. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+
+![Settling run at tt](doc/lock.png)
 
 ## 6. Run times
 
