@@ -110,7 +110,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Curve bench, 256 codes, one corner | about 20 to 30 minutes |
 | Development strobe bench, one corner (three runs side by side: 400 MHz twice and 250 MHz) | about 20 minutes |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
-| Whole `.ci/run` on eight cores, clean clone, empty HOME | 36 minutes (2,186 s) |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit 8e75c96) | 35 minutes (2,083 s) |
 
 The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). That run predates the replica load of the detector, so it locked with the line short of T by the old offset in place. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 
