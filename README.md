@@ -34,7 +34,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml --only spec` on the merge commit that brought in the delay cell sized for strobe pulses (913a880, development run), except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 8e75c96, whose figures equal those of a development spec run on the merge commit that brought in the delay cell sized for strobe pulses (913a880), except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
