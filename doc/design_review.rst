@@ -36,8 +36,10 @@ project's pending list.
      - model bench figures detector_offset_ps (-5.9 ps at tt, -2.7 ps at
        ss, -7.7 ps at ff) and detector_offset_in_place_ps (+0.3 ps at tt,
        +0.6 ps at ss, +0.2 ps at ff), both schematic, from the spec run of
-       commit 913a880. The replica is loaded in place exactly as launch is
-       (C1 in section 3). The planted fault detector_sample_on_launch drives
+       commit 913a880. The figure in place is the line delay at code 0 plus
+       the lead of the latch over its replica there, so it assumes that the
+       lead moves one for one with the line. It is not a bisection in place.
+       The replica is loaded in place exactly as launch is (C1 in section 3). The planted fault detector_sample_on_launch drives
        the replica from the launch flip-flop, and the offset deck then finds
        no flip
    * - R3
@@ -46,9 +48,11 @@ project's pending list.
      - major
      - The fine node is driven by the coarse unit's own gate, the fine span is
        held at 0.9 to 1.0 unit and the budget uses the largest step.
-     - curve bench figure max_step_ps at every corner. Open: 34.8 ps at tt
-       (127 to 128, about five fine LSB), since the fine span is about 0.8 of
-       a coarse unit
+     - curve bench figure max_step_ps at every corner. Open: 37.5 ps at tt,
+       45.4 ps at ss and 36.5 ps at ff (CI run of commit 8e75c96), about five
+       fine LSB at the largest carry, since the fine span is about 0.8 of a
+       coarse unit. The fine node's pull-up is wider than the coarse unit's
+       since the strobe fix (C2), so only its timed pull-down is a copy
    * - R4
      - A latch set and reset by the two edges of one signal passes any skew,
        and a 50 % source tests nothing.

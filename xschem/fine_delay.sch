@@ -64,7 +64,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l37 lab=f3_n}
 C {lab_pin.sym} 2120 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 lab=f3}
 C {lab_pin.sym} 2120 0 0 1 {name=l40 lab=vss}
-T {node driver, same gate as the coarse unit} 0 220 0 0 0.3 0.3 {}
+T {node driver, coarse unit pull-down, wider pull-up} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=Mdrvpa L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=3.0: node settles between strobe pulses} 40 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=node}

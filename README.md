@@ -60,7 +60,7 @@ The table gives every row of the specification with its worst figure over the co
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose line is the same unit-weight fit, so it checks the controller and its timing rather than the line. On transistors (development run at ss, plot in section 6, made before the detector and delay cell changes in section 3 of the design review findings) the code moved 6 codes after the period step, against 5.5 in the model.
 
-The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet, since at ff and 250 MHz the slave still loses strobe pulses in bursts. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, line in place at code 0), against a budget of 20 ps.
+The open items and their reasons are in `signoff/pending`. The strobe rows are not in sign-off yet, since at ff and 250 MHz the slave still loses strobe pulses in bursts. The delay cell passes every strobe pulse one for one at tt, ss and ff (slave_pulse development deck, schematic), but at ss the rising delay of a pulse in a burst is still 12 ps short of a lone pulse's at codes 14 and 31, and 33 to 50 ps short at codes 142 and 255. The detector's offset in place is +0.3 ps at tt, +0.6 ps at ss and +0.2 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt rose from 1.44 mW to 2.11 mW with the cell change, above the 1.55 mW that the plan budgets for the analog blocks.
 
 The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the spec run of commit 913a880.
 

@@ -95,4 +95,5 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
 | At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
+| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. The row (3 mW with the logic) is met, but the budget of the plan is not |
 | At ff and 250 MHz the strobe bench lost 40 pulses in bursts and saw 2 extra edges (slave near 1 ns) | Not yet found. The pulse from dcc_pulse is narrowest at ff, and at that code it crosses about seven coarse units | Open, see the pending list |
