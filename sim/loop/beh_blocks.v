@@ -4,7 +4,7 @@
 `timescale 1ps/1fs
 
 // din  = {line_external, use_external, code[7:0], ref}
-// dout = {line_out, decision, launch, ref8}
+// dout = {line_external when use_external else 0, decision, launch, ref8}
 module beh_blocks #(
     parameter real INTRINSIC_PS = 369.0,
     parameter real COARSE0_PS   = 123.0,
@@ -71,6 +71,12 @@ module beh_blocks #(
         if (!launch) latch <= 1'b0;
         else         latch <= 1'b1;
 
-    assign dout = {line_out, decision, launch, ref8};
+    // The behavioural line's edge stays inside the model. Near lock it falls
+    // within a picosecond of the sample edge, and an output edge that comes
+    // less than the model's output delay before an input edge makes the
+    // d_cosim Verilator shim run the input early and lose reference edges.
+    // Only the external line passes out, so every output edge follows an
+    // input edge.
+    assign dout = {use_external ? line_external : 1'b0, decision, launch, ref8};
 
 endmodule
