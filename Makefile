@@ -10,7 +10,7 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim logic devloop test datasheet clean
+.PHONY: all netlists cosim logic devloop loop-transistor test datasheet clean
 
 all: netlists cosim
 
@@ -45,6 +45,12 @@ build/devloop/dev_loop.so: $(RTL) sim/loop/beh_blocks.v sim/loop/dev_loop.v
 
 devloop: build/devloop/dev_loop.so netlists
 	signoff sim sim/loop.toml behavioural --corner tt
+
+# closed transistor loop through the period step, over an hour a corner
+CORNER ?= tt
+
+loop-transistor: netlists cosim
+	signoff sim sim/loop.toml transistor_$(CORNER) --corner $(CORNER)
 
 build/logic/ctrl_tb: $(RTL) tb/joist_ctrl_tb.sv
 	@mkdir -p build/logic

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 
 BUS_PERIOD_NS = 20.0
 BUS_FIRST_EDGE_NS = 7.0
@@ -378,3 +378,41 @@ def read_record(path, vdd):
         "slave": np.rint(slave[index]).astype(int),
         "lock": lock[index] > vdd / 2,
     }
+
+
+# ------------------------------------------------------------------
+# model against a run
+# ------------------------------------------------------------------
+
+@dataclass
+class Comparison:
+    error_pct: float
+    modelled: list
+    run: list
+
+
+def compare(record, schedule, line, offset_ps):
+    """The model's code trajectory after the period step against a run's record."""
+    s = schedule
+    preset = s.preset_code
+
+    # Both trajectories are aligned on the first counter step after the
+    # release, so the model steps the period after as many decisions as the run.
+    released = np.flatnonzero((record["time_ns"] > s.release_ns) & (record["code"] != preset))
+    stepped = np.flatnonzero(record["time_ns"] >= s.step_ns - 0.5 * s.period_ns)
+    if released.size == 0 or stepped.size == 0 or released[0] >= stepped[0]:
+        raise model.ModelError("the run did not leave its preset code before the period step")
+    held = model.period_step(line, offset_ps, 1e3 * s.period_ns, 1e3 * s.stepped_ns)
+    first_model_step = next((index for index, code in enumerate(held.codes) if code != preset), None)
+    if first_model_step is None:
+        raise model.ModelError("the model never left the preset code")
+    predicted = model.period_step(line, offset_ps, 1e3 * s.period_ns, 1e3 * s.stepped_ns,
+                                  step_after=first_model_step + int(stepped[0] - released[0]))
+
+    run = [int(code) for code in record["code"][stepped[0]:]]
+    modelled = predicted.codes[predicted.step_index:]
+    count = min(len(run), len(modelled), s.settle_decisions) // 4 * 4
+    if count < 8:
+        raise model.ModelError(f"only {count} decisions after the period step")
+    error_pct = measure.trajectory_error_pct(modelled[:count], run[:count])
+    return Comparison(error_pct, list(modelled[:count]), run[:count])
