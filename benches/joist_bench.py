@@ -9,24 +9,25 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from joist import loop, measure, model, spice    # noqa: E402
+from joist import loop, model, spice             # noqa: E402
+from joist.controller import Controller           # noqa: E402
 
 BLOCKS = ROOT / "benches" / "blocks"
 LEVELS = [ROOT / "spice" / "dcdl_cell.spice"]
 ANALOG_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "master_line.spice", "joist_analog.spice")]
 
 WEIGHTS = ["intrinsic_ps", *(f"coarse{bit}_ps" for bit in range(4)), *(f"fine{bit}_ps" for bit in range(4))]
-DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns"]
+DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns", "ref8_delay_ps", "ref8_edge_ps"]
+LINE_END = ["line_zero_ps", "flip_margin_ps", "line_rise_ps", "line_fall_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
+LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
 
 
 def show(figures):
@@ -39,12 +40,18 @@ def show(figures):
 # block decks
 # ------------------------------------------------------------------
 
-def blocks(run_dir):
+BLOCK_DECKS = {
+    "divider_stop":    (DIVIDER, []),
+    "detector_offset": (["detector_offset_ps"], []),
+    "cell_weights":    (WEIGHTS, LEVELS),
+    "line_end":        (LINE_END, ANALOG_LEVELS),
+}
+
+
+def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     figures = {}
-    for deck, names, levels in (("divider_stop", DIVIDER, []),
-                                ("detector_offset", ["detector_offset_ps"], []),
-                                ("cell_weights", WEIGHTS, LEVELS),
-                                ("line_end", ["line_zero_ps", "flip_margin_ps"], ANALOG_LEVELS)):
+    for deck in decks:
+        names, levels = BLOCK_DECKS[deck]
         found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
         show({name: found[name] for name in names})
         figures |= found
@@ -89,12 +96,24 @@ def model_stage(run_dir, vdd):
         "relock_cycles":   lambda: model.relock_cycles(line, offset_ps, 2500.0),
         "code_swing_lsb":  lambda: model.code_swing_lsb(line, offset_ps, vdd, 2500.0, SENSITIVITY),
     }
+    capped = {"lock_cycles_250", "lock_cycles_400", "relock_cycles"}
 
-    # Every figure is tried so the log shows all that failed, then the bench fails.
+    # Every figure is tried so the log shows all that failed, then the bench
+    # fails. A loop that does not lock is a design failure, not a failed run,
+    # so its lock figures print the cycle cap.
     failed = []
     for name, run in runs.items():
         try:
             figures[name] = run()
+        except model.NoLock as error:
+            print(f"joist_bench: {name}: {error}", file=sys.stderr)
+            if name in capped:
+                figures[name] = model.CAP_CYCLES
+                print(f"* {name}: no lock, the cycle cap is printed")
+                show({name: figures[name]})
+            else:
+                print(f"* {name}: no lock, so no figure")
+            continue
         except model.ModelError as error:
             print(f"joist_bench: {name}: {error}", file=sys.stderr)
             failed.append(name)
@@ -110,126 +129,263 @@ def model_stage(run_dir, vdd):
 # loop: settling run on fitted behavioural blocks, then transistors in lock
 # ------------------------------------------------------------------
 
-BEHAVIOURAL_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
-                      [ROOT / "sim" / "loop" / name for name in ("beh_blocks.v", "dev_loop.v")]
+STANDIN_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
+                  [BLOCKS / "standins.v"]
+STANDIN_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "joist_analog.spice")]
 
 
-def fitted_model(folder, figures, offset_ps):
-    """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
+def standin_model(folder, figures):
+    """The RTL with the line and divider stand-ins, fitted to this corner's block runs."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dev_loop.v").write_text("".join(f'`include "{path}"\n' for path in BEHAVIOURAL_SOURCES))
-    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": figures["line_end_ps"] + offset_ps,
-              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
-              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)}}
+    (folder / "standins.v").write_text("".join(f'`include "{path}"\n' for path in STANDIN_SOURCES))
+    try:
+        values = loop.standin_parameters(figures)
+    except ValueError as error:
+        raise model.ModelError(str(error)) from None
     arguments = [f"-G{name}={value:.4f}" for name, value in values.items()]
     done = subprocess.run(["ngspice", "vlnggen", "--", "--timing", "--no-sched-zero-delay", "-Wno-TIMESCALEMOD",
-                           "--timescale", "1ps/1fs", "--top-module", "dev_loop", *arguments, "dev_loop.v"],
+                           "--timescale", "1ps/1fs", "--top-module", "standins", *arguments, "standins.v"],
                           cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "vlnggen.log").write_text(done.stdout)
-    target = folder / "dev_loop.so"
+    target = folder / "standins.so"
     if not target.is_file():
         raise model.ModelError(f"vlnggen made no {target} (log {folder / 'vlnggen.log'})")
     return target
 
 
 def settling_run(run_dir, figures, line, offset_ps, vdd):
+    """joist_analog on transistors with stand-ins for the line and divider
+    only, so the transistor detector makes every decision."""
     folder = run_dir / "settling"
-    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4))
-    fitted = fitted_model(folder, figures, offset_ps)
+    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4), strobe=False)
+    cosim = standin_model(folder, figures)
+
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise spice.SpiceError(f"netlist file missing: {netlist}")
+    standin_netlist = folder / "cells_without_divider.spice"
+    standin_netlist.write_text(spice.without_subcircuits(netlist.read_text(), ["tspc_div8"]))
+
     body = folder / "settling.sp"
-    body.write_text(loop.deck(schedule, fitted, "behavioural"))
-    found = spice.run_deck(body, folder, ["lock_time", "lock_window"])
+    edges = {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
+    body.write_text(loop.deck(schedule, cosim, "standins", edges=edges))
+    found = spice.run_deck(body, folder, ["lock_time", "lock_window"], netlist=standin_netlist, levels=STANDIN_LEVELS)
     if found["lock_window"] < vdd / 2:
         raise model.ModelError("lock was not held through the window before the period step")
-    record = loop.read_record(folder / "loop.csv", vdd)
+    try:
+        record = loop.read_record(folder / "loop.csv", vdd)
+        comparison = loop.compare(record, schedule, line, offset_ps)
+    except ValueError as error:
+        raise model.ModelError(str(error)) from None
 
-    # Lock counts from the bus edge that releases the override, so it holds the
-    # crossing into the ref8 domain too.
-    lock_cycles = (found["lock_time"] * 1e9 - schedule.release_ns) / schedule.period_ns
-
-    # Both trajectories are aligned on the first counter step after the
-    # release, so the model steps the period after as many decisions as the run.
-    preset = schedule.preset_code
-    released = np.flatnonzero((record["time_ns"] > schedule.release_ns) & (record["code"] != preset))
-    stepped = np.flatnonzero(record["time_ns"] >= schedule.step_ns - 0.5 * schedule.period_ns)
-    if released.size == 0 or stepped.size == 0 or released[0] >= stepped[0]:
-        raise model.ModelError("the settling run did not leave its preset code before the period step")
-    held = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns)
-    first_model_step = next(index for index, code in enumerate(held.codes) if code != preset)
-    predicted = model.period_step(line, offset_ps, 1e3 * schedule.period_ns, 1e3 * schedule.stepped_ns,
-                                  step_after=first_model_step + int(stepped[0] - released[0]))
-
-    settling = record["code"][stepped[0]:]
-    modelled = predicted.codes[predicted.step_index:]
-    count = min(len(settling), len(modelled), schedule.settle_decisions) // 4 * 4
-    if count < 8:
-        raise model.ModelError(f"only {count} decisions after the period step")
-    error_pct = measure.trajectory_error_pct(modelled[:count], settling[:count])
     print("* trajectory after the step, model then settling run")
-    print("*", " ".join(str(code) for code in modelled[:count]))
-    print("*", " ".join(str(code) for code in settling[:count]))
+    print("*", " ".join(str(code) for code in comparison.modelled))
+    print("*", " ".join(str(code) for code in comparison.run))
 
     window = (record["time_ns"] > schedule.window_ns[0]) & (record["time_ns"] < schedule.window_ns[1])
-    return {"lock_cycles": lock_cycles, "trajectory_error_pct": error_pct,
+    return {"lock_cycles": lock_cycles(found["lock_time"], schedule), "trajectory_error_pct": comparison.error_pct,
             "lock_code": int(record["code"][window].min()), "lock_slave_code": int(record["slave"][window][-1])}
 
 
-def transistor_run(run_dir, line, offset_ps, lock_slave_code, vdd):
-    """Transistors alone, started in lock: codes outside the dither pair must give
-    a correction of the right sign, and the divider must count eight."""
-    # Codes four LSB outside the model's dither pair: the model's line is a fit
-    # of lone cells, so a single LSB is within its error in place.
-    below = max(code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0)
-    cases = {"up": (max(0, below - MARGIN_CODES), 1), "down": (min(255, below + 1 + MARGIN_CODES), 0)}
-    names = ["ref8_period_ns", "decision_read", "power_mw"]
+def lock_cycles(lock_time_s, schedule):
+    """Reference cycles from the bus edge that releases the override to lock,
+    so the crossing into the ref8 domain is counted too."""
+    cycles = (lock_time_s * 1e9 - schedule.release_ns) / schedule.period_ns
+    if not cycles > 0:
+        raise model.ModelError(f"lock at {lock_time_s * 1e9:.4g} ns is not after the release")
+    return cycles
+
+
+def dither_pair(decide, start, limit=8):
+    """Lower code of the adjacent pair where the decision turns from 1 (line
+    short of T) to 0, found by trials from start. decide takes a list of
+    codes and returns their decisions. None where no code of 0 to 255 brings
+    the line across T."""
+    decisions = {}
+    low = start
+    for _ in range(limit):
+        trial = [code for code in (low, low + 1) if 0 <= code <= 255 and code not in decisions]
+        decisions |= dict(zip(trial, decide(trial)))
+
+        wrong = sorted(code for code in decisions if decisions[code] == 0 and decisions.get(code + 1) == 1)
+        if wrong:
+            raise model.ModelError(f"decision 0 at code {wrong[0]} and 1 at code {wrong[0] + 1}: "
+                                   f"the correction has the wrong sign")
+        pairs = [code for code in decisions if decisions[code] == 1 and decisions.get(code + 1) == 0]
+        if pairs:
+            return pairs[0], decisions
+
+        ones = [code for code in decisions if decisions[code] == 1]
+        zeros = [code for code in decisions if decisions[code] == 0]
+        if ones and zeros:
+            low = max(ones)
+        elif ones:
+            low = max(ones) + 1
+        else:
+            low = min(zeros) - 2
+        if max(ones, default=-1) == 255 or min(zeros, default=256) == 0:
+            return None, decisions
+    raise model.ModelError(f"no dither pair within {limit} trials: {decisions}")
+
+
+def slave_code(pair_low, approach=MARGIN_CODES, decisions=48):
+    """The slave code that the controller's averaging rule gives for a line
+    whose decision turns over between pair_low and pair_low + 1, reached
+    from above as in the loop deck."""
+    controller = Controller()
+    controller.start_counting(min(255, pair_low + 1 + approach))
+    for _ in range(decisions):
+        controller.edge(int(controller.code <= pair_low))
+    if not controller.lock or controller.slave is None:
+        raise model.ModelError(f"the controller did not lock on the pair at code {pair_low}")
+    return controller.slave
+
+
+def read_logic_power(path):
+    """logic_power_mw from the flow's power file: comment lines, then one figure."""
+    path = Path(path)
+    if not path.is_file():
+        raise model.ModelError(f"logic power file {path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if len(lines) != 1:
+        raise model.ModelError(f"logic power file {path} holds {len(lines)} figure lines, expected one")
+    name, _, value = lines[0].partition("=")
+    try:
+        power = float(value)
+    except ValueError:
+        raise model.ModelError(f"logic power file {path} is garbled: {lines[0]}") from None
+    if name.strip() != "logic_power_mw" or not 0 <= power < 100:
+        raise model.ModelError(f"logic power file {path} is garbled: {lines[0]}")
+    return power
+
+
+def block_power(found, meters):
+    """Analog power by block from the leaf meters of one run, which must add
+    up to the supply's own figure."""
+    blocks = dict.fromkeys(loop.POWER_BLOCKS, 0.0)
+    for number, (path, chain) in enumerate(meters):
+        blocks[loop.power_block(path, chain)] += found[loop.meter_name(number)]
+    total = sum(blocks.values())
+    if abs(total - found["power_mw"]) > 0.01 * abs(found["power_mw"]) + 1e-3:
+        raise model.ModelError(f"the blocks draw {total:.4g} mW and the supply {found['power_mw']:.4g} mW")
+    if min(blocks.values()) < -1e-3:
+        raise model.ModelError(f"a block gives power back to the supply: {blocks}")
+    return blocks
+
+
+def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
+    """Transistors alone at fixed codes: the dither pair is found by stepping
+    the master code, and the slave is measured at the code that the
+    controller's averaging rule puts on it."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise spice.SpiceError(f"netlist file missing: {netlist}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    metered = run_dir / "cells_metered.spice"
+    metered.write_text(spice.metered(netlist.read_text()))
+    meters = spice.leaf_paths("joist_analog", [path.read_text() for path in ANALOG_LEVELS],
+                              spice.subcircuits(netlist.read_text()))
     slave_names = [f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES]
+    runs = {}
 
-    def run(case):
-        folder = run_dir / f"cycles_{case}"
-        folder.mkdir(parents=True, exist_ok=True)
-        body = folder / "cycles.sp"
-        body.write_text(loop.cycles_deck(cases[case][0], lock_slave_code))
-        return spice.run_deck(body, folder, names, levels=ANALOG_LEVELS, may_fail=slave_names)
+    def run(master, slave, strobe):
+        key = (master, slave, strobe)
+        if key not in runs:
+            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}"
+            folder.mkdir(parents=True, exist_ok=True)
+            body = folder / "cycles.sp"
+            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters]))
+            names = ["ref8_period_ns", "decision_read", "power_mw", *(loop.meter_name(n) for n in range(len(meters)))]
+            found = spice.run_deck(body, folder, names, netlist=metered, levels=ANALOG_LEVELS, may_fail=slave_names)
+            if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
+                raise model.ModelError(f"ref8 period {found['ref8_period_ns']:.4g} ns at code {master} "
+                                       f"is not eight cycles")
+            found["decision"] = int(found["decision_read"] > vdd / 2)
+            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
+                  f"decision {found['decision']}")
+            runs[key] = found
+        return runs[key]
 
-    # the two cases are independent, so they run side by side
-    with ThreadPoolExecutor(2) as pool:
-        found = dict(zip(cases, pool.map(run, cases)))
+    # the pair's two codes are independent, so they run side by side
+    def batch(codes, slave, strobe):
+        with ThreadPoolExecutor(2) as pool:
+            return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
-    for case, (code, expected) in cases.items():
-        read = int(found[case]["decision_read"] > vdd / 2)
-        print(f"* transistors at code {code}: decision {read}, expected {expected}")
-        if read != expected:
-            raise model.ModelError(f"decision {read} at code {code}, expected {expected}")
-        if abs(found[case]["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
-            raise model.ModelError(f"ref8 period {found[case]['ref8_period_ns']:.4g} ns is not eight cycles")
+    # The first trial is the model's pair with the strobe running at the
+    # model's slave code, so it serves as the measurement when the model is right.
+    model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
+    predicted = slave_code(model_low)
+    batch([model_low, model_low + 1], predicted, True)
+    known = {master: found["decision"] for (master, _, _), found in runs.items()}
 
-    figures = {"power_mw": max(found[case]["power_mw"] for case in cases)}
+    def decide(codes):
+        missing = [code for code in codes if code not in known]
+        for code, found in zip(missing, batch(missing, predicted, False)):
+            known[code] = found["decision"]
+        return [known[code] for code in codes]
+
+    low, decisions = dither_pair(decide, model_low)
+    print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
+    if low is None:
+        print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
+        return {}
+    slave = slave_code(low)
+    print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, slave code {slave}")
+    final = batch([low, low + 1], slave, True)
+    if [found["decision"] for found in final] != [1, 0]:
+        raise model.ModelError(f"decisions {[found['decision'] for found in final]} at codes {low} and {low + 1} "
+                               f"with the strobe running, expected [1, 0]")
+
+    worst = max(final, key=lambda found: found["power_mw"])
+    blocks = block_power(worst, meters)
+    figures = {"dither_code": low, "slave_code": slave, "power_analog_mw": worst["power_mw"],
+               **{f"power_{name}_mw": value for name, value in blocks.items()}}
+    try:
+        logic_mw = read_logic_power(logic_power_path)
+    except model.ModelError:
+        show(figures)
+        raise
+    figures |= {"power_logic_mw": logic_mw, "power_mw": worst["power_mw"] + logic_mw}
 
     # The slave figure stands apart: where the slave loses or merges strobe
     # pulses it is left unprinted, so its row fails while the lock rows stand.
-    slave = [found[case][name] * 1e12 for case in cases for name in slave_names if name in found[case]]
-    if len(slave) == 2 * len(slave_names) and all(0 < value < 1250 for value in slave):
-        figures |= {"slave_delay_ps": sum(slave) / len(slave), "slave_delay_spread_ps": max(slave) - min(slave)}
+    slave_delays = [found[name] * 1e12 for found in final for name in slave_names if name in found]
+    if len(slave_delays) == 2 * len(slave_names) and all(0 < value < 1250 for value in slave_delays):
+        figures |= {"slave_delay_ps": sum(slave_delays) / len(slave_delays),
+                    "slave_delay_spread_ps": max(slave_delays) - min(slave_delays)}
     else:
-        print(f"* slave: strobe pulses in and out of the slave do not pair, no slave delay ({len(slave)} "
-              f"of {2 * len(slave_names)} measured)")
+        print(f"* slave: strobe pulses in and out of the slave do not pair, no slave delay "
+              f"({len(slave_delays)} of {2 * len(slave_names)} measured)")
         print("joist_bench: the slave did not pass the strobe pulses one for one", file=sys.stderr)
     return figures
 
 
+# The loop takes its offset from the line in place, so it needs no offset deck.
+LOOP_DECKS = ("divider_stop", "cell_weights", "line_end")
+
+
+def settling_stage(run_dir, vdd):
+    figures = blocks(run_dir, LOOP_DECKS)
+    line = model.Line.from_figures(figures)
+    offset_ps = model_offset(figures)
+    print("* settling run: joist_analog on transistors, stand-ins for the line and divider, the RTL in d_cosim")
+    show(settling_run(run_dir, figures, line, offset_ps, vdd))
+
+
 def loop_stage(run_dir, vdd):
-    figures = model_stage(run_dir, vdd)
+    figures = blocks(run_dir, LOOP_DECKS)
     line = model.Line.from_figures(figures)
     offset_ps = model_offset(figures)
 
-    print("* settling run: the RTL in d_cosim around behavioural blocks fitted to this corner")
+    print("* settling run: joist_analog on transistors, stand-ins for the line and divider, the RTL in d_cosim")
     settling = settling_run(run_dir, figures, line, offset_ps, vdd)
     show(settling)
-    print("* transistor run: joist_analog alone, 26 reference cycles in lock at the settled codes")
-    show(transistor_run(run_dir, line, offset_ps, settling["lock_slave_code"], vdd))
+    print("* transistor run: joist_analog alone at fixed codes, 26 reference cycles each")
+    show(transistor_run(run_dir / "transistor", line, offset_ps, vdd))
 
 
-STAGES = {"model": model_stage, "loop": loop_stage}
+STAGES = {"model": model_stage, "loop": loop_stage, "settling": settling_stage}
 
 
 def main(argv):

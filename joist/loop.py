@@ -110,9 +110,73 @@ alogic [bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
 +       lost_d rhigh_d rlow_d lock_d req_d
 +       s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
 +       c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] joist_logic
-
-
+.model joist_logic d_cosim simulation="{cosim}" delay=10p
 """
+
+# The stand-ins sit inside joist_analog under the names of the blocks they
+# replace, and reach the one Verilated model through global event nodes.
+STANDIN_LOGIC = """
+* ---------------------------------------------------------------- logic, line and divider
+* din[18:0] = launch ref wdata[7:0] addr[2:0] we ack decision rst_n bus_clk ref8
+.global launch_d ref_d line_d divider_d
+alogic [launch_d ref_d bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
++       bus_a2_d bus_a1_d bus_a0_d
++       bus_we_d ack_d decision_d rst_d busclk_d ref8_d]
++      [line_d divider_d
++       r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d
++       lost_d rhigh_d rlow_d lock_d req_d
++       s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
++       c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] standins
+.model standins d_cosim simulation="{cosim}" delay=10p
+"""
+
+STANDINS = """
+* ---------------------------------------------------------------- line and divider stand-ins
+* The bridges drive line_out and ref8 with the edges of the block runs.
+* No load is hung on line_out, since the bridge's edge would not see it.
+.subckt master_line in b0 b1 b2 b3 b4 b5 b6 b7 out vdd vss
+aline_in  [in]     [launch_d] standin_in
+aline_out [line_d] [out]      line_edge
+xfirst_input in vss vss vss b7 first_out vdd vss coarse_delay
+.ends master_line
+
+.subckt tspc_div8 ref ref8 vdd vss
+adivider_in  [ref]       [ref_d] standin_in
+adivider_out [divider_d] [ref8]  ref8_edge
+.ends tspc_div8
+
+.model standin_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model line_edge  dac_bridge out_low=0 out_high={{vdd}} t_rise={line_rise_ps:.1f}p t_fall={line_fall_ps:.1f}p
+.model ref8_edge  dac_bridge out_low=0 out_high={{vdd}} t_rise={ref8_edge_ps:.1f}p t_fall={ref8_edge_ps:.1f}p
+"""
+
+IDLE_STROBE = """
+* ---------------------------------------------------------------- strobe idle
+vdqs_src dqs_src 0 0.4
+rdqs_src dqs_src dqs_in 50
+vvref    vref    0 0.9
+vgate    dqs_gate 0 0
+"""
+
+# bridge delays that the stand-ins take off their fitted delays
+STANDIN_OUTPUT_PS = 10.0 + 1.0
+
+
+def standin_parameters(figures):
+    """Verilog parameters of the line and divider stand-ins from the block runs."""
+    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "END_PS": figures["line_end_ps"],
+              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
+              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)},
+              "LINE_LEAD_PS": STANDIN_OUTPUT_PS + figures["line_rise_ps"] / 2,
+              "REF8_PS": figures["ref8_delay_ps"],
+              "REF8_LEAD_PS": STANDIN_OUTPUT_PS + figures["ref8_edge_ps"] / 2}
+    for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps"):
+        if not 0 < figures[name] < 1000:
+            raise ValueError(f"{name} = {figures[name]:.4g} is not an edge")
+    if not 0 < values["REF8_PS"] - values["REF8_LEAD_PS"] < 2000:
+        raise ValueError(f"ref8 delay {values['REF8_PS']:.4g} ps leaves no room for its bridge")
+    return values
+
 
 BRIDGES = """
 * ---------------------------------------------------------------- bridges
@@ -127,7 +191,6 @@ aoutputs [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d s7_d s6_d s5_d s4_d s3_d s2_d 
 +        [code7 code6 code5 code4 code3 code2 code1 code0
 +         slave7 slave6 slave5 slave4 slave3 slave2 slave1 slave0 lock phyupd_req] to_analog
 
-.model joist_logic  d_cosim    simulation="{cosim}" delay=10p
 .model to_digital   adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p
 .model to_analog    dac_bridge out_low=0 out_high={{vdd}} t_rise=40p t_fall=40p
 .model ack_register d_dff      clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
@@ -176,7 +239,7 @@ vdd vdd 0 {vdd}
 """
 
 
-def deck(schedule, cosim, blocks="transistor", record="loop.csv"):
+def deck(schedule, cosim, blocks="transistor", record="loop.csv", edges=None):
     s = schedule
     lines = ["joist closed loop", SUPPLY]
     lines.append(REFERENCE.format(t0=f"{s.period_ns}n", t1=f"{s.stepped_ns}n", tstep=f"{s.step_ns}n"))
@@ -187,11 +250,17 @@ def deck(schedule, cosim, blocks="transistor", record="loop.csv"):
     lines += bus_sources(s.writes)
 
     if blocks == "transistor":
-        lines.append(LOGIC)
-    lines.append(BRIDGES.format(cosim=cosim))
+        lines.append(LOGIC.format(cosim=cosim))
+    elif blocks == "standins":
+        lines.append(STANDIN_LOGIC.format(cosim=cosim))
+    lines.append(BRIDGES.format())
     lines.append(PROBES)
 
-    if blocks == "transistor":
+    if blocks == "standins":
+        if edges is None:
+            raise ValueError("the stand-ins need the edges of the block runs")
+        lines += [IDLE_STROBE, ANALOG, STANDINS.format(**edges)]
+    elif blocks == "transistor":
         gate_changes = [(s.strobe_ns, 1), (s.step_ns, 0)] if s.strobe else []
         lines.append(STROBE.format(start=f"{s.strobe_ns}n", t0=f"{s.period_ns}n"))
         lines.append(pwl_levels("vgate", "dqs_gate", gate_changes))
@@ -248,7 +317,7 @@ def slave_edge_numbers(schedule):
 def analysis(schedule, record, blocks):
     s = schedule
     first, last = s.window_ns
-    step_ps = 50 if blocks == "transistor" else 100
+    step_ps = 100 if blocks == "behavioural" else 50
     text = f"""
 * ---------------------------------------------------------------- analysis
 .option method=trap
@@ -289,12 +358,7 @@ CYCLES = """
 * ---------------------------------------------------------------- codes held in lock
 {codes}
 
-* ---------------------------------------------------------------- strobe
-vdqs_src dqs_src 0 pulse(0.4 1.4 {strobe}n 500p 500p {{{period}n/2-500p}} {{{period}n}})
-rdqs_src dqs_src dqs_in 50
-cdqs_pad dqs_in 0 1p
-vvref    vref    0 0.9
-vgate    dqs_gate 0 pwl(0 0 2n 0 2.05n {{vdd}})
+{strobe}
 
 * ---------------------------------------------------------------- analog blocks
 xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
@@ -305,6 +369,7 @@ cdqs_load dqs_out 0 100f
 * ---------------------------------------------------------------- analysis
 .option method=trap
 .save v(ref8) v(decision) v(vdd) i(vdd) v(xjoist.slave_in) v(xjoist.slave_out)
+{saves}
 
 * The decision is read on the third ref8 falling edge, as the controller
 * reads it, since the divider's first cycles after power-up are irregular
@@ -320,31 +385,70 @@ meas tran supply_level avg v(vdd) from=$&ref8_fall2 to=$&ref8_fall3
 let ref8_period_ns = (ref8_fall3 - ref8_fall2)*1e9
 let power_mw = -supply_avg*supply_level*1e3
 print ref8_period_ns power_mw
+{meters}
 quit
 .endc
 
 {slave}
 """
 
+STROBE_RUNNING = """* ---------------------------------------------------------------- strobe
+vdqs_src dqs_src 0 pulse(0.4 1.4 {start}n 500p 500p {{{period}n/2-500p}} {{{period}n}})
+rdqs_src dqs_src dqs_in 50
+cdqs_pad dqs_in 0 1p
+vvref    vref    0 0.9
+vgate    dqs_gate 0 pwl(0 0 2n 0 2.05n {{vdd}})"""
+
+# leaf blocks whose supply current is read on its own
+POWER_BLOCKS = ("rx", "dcc_pulse", "slave", "dcc_toggle", "strobe_buffer", "master_line", "detector", "divider")
+
+
+def power_block(path, chain):
+    """The block of the power table that a leaf instance belongs to. The
+    slave's drive and load count with the slave, the replica's load with
+    the detector."""
+    leaf = chain[-1]
+    if "master_line" in chain:
+        return "master_line"
+    if leaf == "tspc_div8":
+        return "divider"
+    if leaf in ("rx", "dcc_pulse", "dcc_toggle", "strobe_buffer", "detector"):
+        return leaf
+    if "replica" in path.split(".")[0]:
+        return "detector"
+    if leaf in ("coarse_delay", "fine_delay"):
+        return "slave"
+    raise ValueError(f"leaf {leaf} at {path} belongs to no block of the power table")
+
+
+def meter_name(number):
+    return f"meter{number}_mw"
+
 
 def code_sources(prefix, code):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(8))
 
 
-def cycles_deck(master_code, slave_code, period_ns=2.5):
+def cycles_deck(master_code, slave_code, period_ns=2.5, strobe=True, meters=()):
     """The transistor deck alone, codes held as the controller holds them in lock,
-    for one decision after the divider has settled."""
+    for one decision after the divider has settled. meters are the instance
+    paths of metered leaves inside xjoist, read as meterN_mw in their order."""
     for code in (master_code, slave_code):
         if not 0 <= code <= 255:
             raise ValueError(f"code {code} is outside 0 to 255")
     slave = "\n".join(f".meas tran slave_delay_{n} trig v(xjoist.slave_in) val={{vdd/2}} rise={n}"
-                       f" targ v(xjoist.slave_out) val={{vdd/2}} rise={n}" for n in CYCLES_SLAVE_EDGES)
+                       f" targ v(xjoist.slave_out) val={{vdd/2}} rise={n}" for n in CYCLES_SLAVE_EDGES) if strobe else ""
     codes = code_sources("code", master_code) + "\n" + code_sources("slave", slave_code)
+    source = STROBE_RUNNING.format(start=CYCLES_STROBE_NS, period=period_ns) if strobe else IDLE_STROBE.strip()
+    saves = "\n".join(f".save i(v.xjoist.{path}.vsupply)" for path in meters)
+    reads = "\n".join(f"meas tran meter{number} avg i(v.xjoist.{path}.vsupply) from=$&ref8_fall2 to=$&ref8_fall3\n"
+                       f"let {meter_name(number)} = meter{number}*supply_level*1e3\n"
+                       f"print {meter_name(number)}" for number, path in enumerate(meters))
     return "\n".join([
         "joist transistors started in lock",
         SUPPLY,
         REFERENCE.format(t0=f"{period_ns}n", t1=f"{period_ns}n", tstep=f"{10 * CYCLES_STOP_NS}n"),
-        CYCLES.format(codes=codes, strobe=CYCLES_STROBE_NS, period=period_ns, stop=CYCLES_STOP_NS, slave=slave),
+        CYCLES.format(codes=codes, strobe=source, saves=saves, meters=reads, stop=CYCLES_STOP_NS, slave=slave),
         ".end",
     ]) + "\n"
 

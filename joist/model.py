@@ -12,10 +12,16 @@ CELLS          = 4
 BUS_PERIOD_PS  = 20000.0       # 50 MHz bus_clk
 RELOCK_GAPS_PS = [40000.0 + 5000.0 * step for step in range(17)]    # 40 to 120 ns
 HELD           = 8             # decisions in lock that count as settled
+LOCK_LIMIT     = 64            # decisions a lock from reset may take
+CAP_CYCLES     = 8 * LOCK_LIMIT
 
 
 class ModelError(RuntimeError):
     pass
+
+
+class NoLock(ModelError):
+    """The design does not lock, as against a model that cannot run."""
 
 
 # ------------------------------------------------------------------
@@ -149,7 +155,7 @@ class Loop:
                 return
             self.run(1)
         if not done():
-            raise ModelError(f"no result within {limit} decisions")
+            raise NoLock(f"no result within {limit} decisions")
 
     def held(self, count):
         tail = self.records[-count:]
@@ -164,12 +170,12 @@ class Loop:
 
 def check_reach(line, offset_ps, period_ps):
     if line.line_ps(0) + offset_ps >= period_ps:
-        raise ModelError(f"line at code 0 ({line.line_ps(0):.0f} ps) is not shorter than T = {period_ps:.0f} ps")
+        raise NoLock(f"line at code 0 ({line.line_ps(0):.0f} ps) is not shorter than T = {period_ps:.0f} ps")
     if line.line_ps(255) + offset_ps < period_ps:
-        raise ModelError(f"line at code 255 ({line.line_ps(255):.0f} ps) does not reach T = {period_ps:.0f} ps")
+        raise NoLock(f"line at code 255 ({line.line_ps(255):.0f} ps) does not reach T = {period_ps:.0f} ps")
 
 
-def locked_loop(line, offset_ps, period_ps, release_ps, limit=64, **options):
+def locked_loop(line, offset_ps, period_ps, release_ps, limit=LOCK_LIMIT, **options):
     loop = Loop(line, offset_ps, period_ps, release_ps=release_ps, **options)
     loop.run_until(lambda: loop.controller.lock, limit)
     return loop
@@ -194,7 +200,7 @@ def lock_cycles(line, offset_ps, period_ps, releases=RELEASES):
         locked_ps = loop.records[-1].time_ps
         loop.run(HELD)
         if not loop.held(HELD + 1):
-            raise ModelError(f"lock at {period_ps:.0f} ps dropped again after release at {fraction:.3f} of ref8")
+            raise NoLock(f"lock at {period_ps:.0f} ps dropped again after release at {fraction:.3f} of ref8")
         worst = max(worst, (locked_ps - release_ps) / period_ps)
 
     return math.ceil(worst - 1e-9)
@@ -224,7 +230,7 @@ def relock_cycles(line, offset_ps, period_ps=2500.0, gaps_ps=RELOCK_GAPS_PS, bus
 
                 records = trial.records[start:]
                 if not records[-1].lock:
-                    raise ModelError(f"no relock after a {gap_ps / 1000:.0f} ns gap within {after} decisions")
+                    raise NoLock(f"no relock after a {gap_ps / 1000:.0f} ns gap within {after} decisions")
                 rises = [now.time_ps for before, now in zip(records, records[1:]) if now.lock and not before.lock]
                 if rises:
                     worst = max(worst, (rises[-1] - returned_ps) / period_ps)

@@ -92,6 +92,104 @@ def compose(body, header, netlist, levels=(), root=ROOT):
     return "\n".join([title, *rest, *includes, ".end", ""])
 
 
+def without_subcircuits(text, names):
+    """The netlist with the named subcircuits taken out, for a deck that
+    defines its own stand-ins under those names."""
+    wanted = {name.lower() for name in names}
+    kept, skipping, found = [], None, set()
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if skipping is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in wanted:
+            skipping = words[1].lower()
+            found.add(skipping)
+            continue
+        if skipping is not None:
+            if keyword == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping is not None:
+        raise SpiceError(f"subcircuit {skipping} has no .ends")
+    missing = sorted(wanted - found)
+    if missing:
+        raise SpiceError(f"subcircuit not in the netlist: {', '.join(missing)}")
+    return "\n".join(kept) + "\n"
+
+
+def subcircuits(text):
+    """Ports and instances of every subcircuit in a netlist text."""
+    found, current = {}, None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = {"ports": [word.lower() for word in words[2:] if "=" not in word], "instances": []}
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            found[current]["instances"].append((keyword, nodes[-1].lower()))
+    return found
+
+
+def metered(text, supply="vdd"):
+    """Every subcircuit of a leaf netlist behind a 0 V meter in its supply
+    port, so a deck can read each leaf's supply current in place."""
+    cells = subcircuits(text)
+    if not cells:
+        raise SpiceError("the netlist holds no subcircuit")
+    renamed = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() in (".subckt", ".ends") and words[1].lower() in cells:
+            line = " ".join([words[0], words[1] + "_core", *words[2:]])
+        renamed.append(line)
+    for name, cell in cells.items():
+        if supply not in cell["ports"]:
+            raise SpiceError(f"subcircuit {name} has no port {supply}")
+        inner = ["vdd_core" if port == supply else port for port in cell["ports"]]
+        renamed += [f".subckt {name} {' '.join(cell['ports'])}",
+                    f"vsupply {supply} vdd_core 0",
+                    f"xcore {' '.join(inner)} {name}_core",
+                    f".ends {name}"]
+    return "\n".join(renamed) + "\n"
+
+
+def leaf_paths(top, texts, leaves):
+    """Instance paths from the subcircuit top down to every leaf, each with
+    the subcircuits it passes through."""
+    cells = {}
+    for text in texts:
+        cells |= subcircuits(text)
+    leaves = {name.lower() for name in leaves}
+    if top.lower() not in cells:
+        raise SpiceError(f"subcircuit {top} is not defined")
+
+    paths = []
+
+    def walk(name, path, chain):
+        for instance, child in cells[name]["instances"]:
+            if child in leaves:
+                paths.append((".".join([*path, instance]), [*chain, child]))
+            elif child in cells:
+                walk(child, [*path, instance], [*chain, child])
+            elif not child.startswith("sky130_fd_pr__"):
+                raise SpiceError(f"subcircuit {child} in {name} is not defined")
+
+    walk(top.lower(), [], [])
+    return paths
+
+
 def run_deck(body_path, run_dir, figures=(), header=None, netlist=None, levels=(), may_fail=()):
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")

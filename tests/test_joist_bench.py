@@ -16,8 +16,9 @@ BLOCKS = {
     "cell_weights":    {"intrinsic_ps": 250.0, "coarse0_ps": 40.0, "coarse1_ps": 80.0, "coarse2_ps": 160.0,
                         "coarse3_ps": 320.0, "fine0_ps": 2.5, "fine1_ps": 5.0, "fine2_ps": 10.0, "fine3_ps": 20.0},
     "detector_offset": {"detector_offset_ps": 0.0},
-    "line_end":        {"line_zero_ps": 1000.0, "flip_margin_ps": 1500.0},
-    "divider_stop":    {"ref8_edges_stopped_high": 0.0, "ref8_edges_stopped_low": 0.0, "ref8_period_ns": 20.0},
+    "line_end":        {"line_zero_ps": 1000.0, "flip_margin_ps": 1500.0, "line_rise_ps": 120.0, "line_fall_ps": 90.0},
+    "divider_stop":    {"ref8_edges_stopped_high": 0.0, "ref8_edges_stopped_low": 0.0, "ref8_period_ns": 20.0,
+                        "ref8_delay_ps": 600.0, "ref8_edge_ps": 80.0},
 }
 
 
@@ -65,7 +66,16 @@ def test_offset_sign(monkeypatch, tmp_path):
     assert model.locked_loop(line, -offset_ps, 2500.0, release_ps=30000.0).controller.code == 148
 
 
-@pytest.mark.parametrize("change", [{"ref8_edges_stopped_low": 2.0}, {"ref8_period_ns": 10.0}, {"coarse3_ps": 320.0}])
+def test_line_short_of_t_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
+    # The line reaches 4 ns only with coarse3 at 450 ps, so 250 MHz cannot lock.
+    module = bench(monkeypatch, tmp_path, coarse3_ps=320.0)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["lock_cycles_250"] == str(model.CAP_CYCLES) == "512"
+    assert figures["lock_cycles_400"] == "104"
+
+
+@pytest.mark.parametrize("change", [{"ref8_edges_stopped_low": 2.0}, {"ref8_period_ns": 10.0}])
 def test_model_stage_fails(monkeypatch, tmp_path, change):
     module = bench(monkeypatch, tmp_path, **change)
     assert module.main(["joist_bench.py", "model"]) == 1
@@ -80,3 +90,185 @@ def test_spice_failure_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_deck", broken)
     assert module.main(["joist_bench.py", "model"]) == 1
     assert module.main(["joist_bench.py", "nothing"]) == 2
+
+
+# ------------------------------------------------------------------
+# loop stage: dither pair, slave code, power, lock count
+# ------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def short_below(pair_low):
+    """Decisions of a line that is short of T up to pair_low, tracing each trial."""
+    trials = []
+
+    def decide(codes):
+        trials.append(list(codes))
+        return [int(code <= pair_low) for code in codes]
+
+    return decide, trials
+
+
+@pytest.mark.parametrize("start", [36, 40, 44])
+def test_dither_pair_found_from_either_side(monkeypatch, tmp_path, start):
+    module = bench(monkeypatch, tmp_path)
+    decide, trials = short_below(40)
+    low, decisions = module.dither_pair(decide, start)
+    assert low == 40
+    assert decisions[40] == 1 and decisions[41] == 0
+    assert trials[0] == [start, start + 1]
+    assert len(trials) <= 3
+
+
+def test_dither_pair_steps_two_codes_at_a_time(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    decide, trials = short_below(40)
+    module.dither_pair(decide, 45)
+    assert trials == [[45, 46], [43, 44], [41, 42], [39, 40]]
+    decide, trials = short_below(40)
+    module.dither_pair(decide, 33)
+    assert trials == [[33, 34], [35, 36], [37, 38], [39, 40], [41, 42]]
+
+
+def test_dither_pair_with_the_wrong_sign_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    with pytest.raises(model.ModelError, match="wrong sign"):
+        module.dither_pair(lambda codes: [int(code > 40) for code in codes], 40)
+
+
+@pytest.mark.parametrize("decision, end", [(1, 255), (0, 0)])
+def test_dither_pair_beyond_the_range_is_none(monkeypatch, tmp_path, decision, end):
+    module = bench(monkeypatch, tmp_path)
+    low, decisions = module.dither_pair(lambda codes: [decision] * len(codes), 254 if end else 1, limit=4)
+    assert low is None and decisions[end] == decision
+
+
+def test_dither_pair_that_does_not_end_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    with pytest.raises(model.ModelError, match="no dither pair"):
+        module.dither_pair(lambda codes: [1] * len(codes), 100, limit=3)
+
+
+def test_slave_code_follows_the_controller(monkeypatch, tmp_path):
+    # From above, the counter locks on the lower code of the pair and the
+    # average of the dither (pair + 0.5) stays within the hysteresis.
+    module = bench(monkeypatch, tmp_path)
+    assert module.slave_code(40) == 40
+    assert module.slave_code(41) == 41
+    assert module.slave_code(40, approach=-5) == 41
+
+
+def test_logic_power_is_read(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    assert module.read_logic_power(CASES / "logic_power.txt") == pytest.approx(0.214)
+
+
+@pytest.mark.parametrize("text", [None, "# only comments\n", "logic_power_mw = 0.2\nlogic_power_mw = 0.3\n",
+                                  "logic_mw = 0.2\n", "logic_power_mw = -0.2\n", "logic_power_mw =\n"])
+def test_missing_or_garbled_logic_power_fails(monkeypatch, tmp_path, text):
+    module = bench(monkeypatch, tmp_path)
+    path = tmp_path / "logic_power.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(model.ModelError):
+        module.read_logic_power(path)
+    with pytest.raises(model.ModelError, match="garbled"):
+        module.read_logic_power(CASES / "logic_power_garbled.txt")
+
+
+def test_lock_cycles_count_from_the_release(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    schedule = module.loop.Schedule(preset_code=40)
+    assert schedule.release_ns == 187.0
+    assert module.lock_cycles(457e-9, schedule) == pytest.approx(108.0)
+    with pytest.raises(model.ModelError):
+        module.lock_cycles(180e-9, schedule)
+
+
+def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None):
+    """A run_deck for cycles decks: the decision, power and meters follow the
+    codes written into the deck."""
+    import re
+
+    def run_deck(body, run_dir, figures=(), **options):
+        text = Path(body).read_text()
+        code = sum(1 << bit for bit in range(8) if re.search(rf"^vcode{bit} \S+ 0 {{vdd}}", text, re.M))
+        meters = len(re.findall(r"^meas tran meter\d+ ", text, re.M))
+        strobe = "pulse(0.4 1.4" in text
+        found = {"ref8_period_ns": 20.0, "decision_read": 1.8 if code <= short_up_to else 0.0,
+                 "power_mw": power(code)}
+        found |= {f"meter{number}_mw": power(code) / meters for number in range(meters)}
+        if strobe:
+            found |= {f"slave_delay_{edge}": (slave_ps + code - 146) * 1e-12 for edge in range(9, 17)}
+        if broken and broken(code, strobe):
+            raise spice.SpiceError("measure failed: decision_read")
+        return found
+
+    return run_deck
+
+
+def loop_bench(monkeypatch, tmp_path, run_deck):
+    module = bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    return module, line
+
+
+@pytest.mark.parametrize("power, worst", [(lambda code: 1.5 + 0.01 * code, 2.97), (lambda code: 4.5 - 0.01 * code, 3.04)])
+def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tmp_path, capsys, power, worst):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, power))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert figures["dither_code"] == 146 and figures["slave_code"] == 146
+    assert figures["power_analog_mw"] == pytest.approx(worst)
+    assert figures["power_mw"] == pytest.approx(worst + 0.214)
+    assert sum(figures[f"power_{name}_mw"] for name in module.loop.POWER_BLOCKS) == pytest.approx(worst)
+    assert figures["slave_delay_ps"] == pytest.approx(625.5)
+    assert figures["slave_delay_spread_ps"] == pytest.approx(1.0)
+    # the model's pair first, then two codes at a time downwards
+    out = capsys.readouterr().out
+    assert "decisions by master code: 145: 1, 146: 1, 147: 0, 148: 0, 149: 0, 150: 0" in out
+
+
+def test_transistor_run_power_by_block(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.2))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    # 22 metered leaves of 0.1 mW each: ten in the master line, the detector
+    # and its replica load, five in the slave with its drive and load
+    assert figures["power_master_line_mw"] == pytest.approx(1.0)
+    assert figures["power_detector_mw"] == pytest.approx(0.2)
+    assert figures["power_slave_mw"] == pytest.approx(0.5)
+    assert figures["power_rx_mw"] == pytest.approx(0.1)
+    assert figures["power_divider_mw"] == pytest.approx(0.1)
+
+
+def test_transistor_run_fails_on_a_failed_measure(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, lambda code: 2.0,
+                                                                    broken=lambda code, strobe: code == 147))
+    with pytest.raises(spice.SpiceError):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+def test_transistor_run_without_logic_power_fails(monkeypatch, tmp_path, capsys):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0))
+    with pytest.raises(model.ModelError, match="missing"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, tmp_path / "none.txt")
+    assert "power_analog_mw = 2" in capsys.readouterr().out
+
+
+def test_transistor_run_leaves_out_a_slave_that_loses_pulses(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0, slave_ps=-700.0))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert "slave_delay_ps" not in figures and figures["power_mw"] == pytest.approx(2.214)
+
+
+def test_blocks_that_do_not_add_up_fail(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    meters = [("xrx", ["rx"]), ("xmaster.xcell1.xcoarse", ["master_line", "dcdl_cell", "coarse_delay"])]
+    found = {"power_mw": 1.0, "meter0_mw": 0.3, "meter1_mw": 0.7}
+    assert module.block_power(found, meters)["master_line"] == pytest.approx(0.7)
+    with pytest.raises(model.ModelError, match="draw"):
+        module.block_power(found | {"meter1_mw": 0.5}, meters)
+    with pytest.raises(model.ModelError, match="back"):
+        module.block_power({"power_mw": 1.0, "meter0_mw": 1.2, "meter1_mw": -0.2}, meters)

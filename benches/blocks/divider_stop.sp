@@ -50,6 +50,17 @@ meas tran ref8_rise3 when v(ref8)=$&half rise=3
 let ref8_period_ns = (ref8_rise3 - ref8_rise2) * 1e9
 print ref8_period_ns
 
+* ref to ref8 delay and the ref8 edge as a ramp from 0 to vdd, for the
+* divider's stand-in
+let low = mean(v(vdd)) * 0.2
+let high = mean(v(vdd)) * 0.8
+meas tran ref_before when v(ref)=$&half rise=last to=$&ref8_rise3
+meas tran ref8_low when v(ref8)=$&low rise=3
+meas tran ref8_high when v(ref8)=$&high rise=3
+let ref8_delay_ps = (ref8_rise3 - ref_before) * 1e12
+let ref8_edge_ps = (ref8_high - ref8_low) * 1e12 / 0.6
+print ref8_delay_ps ref8_edge_ps
+
 meas tran ref8_back1 when v(ref8)=$&half rise=1 from=40203n
 meas tran ref8_back2 when v(ref8)=$&half rise=2 from=40203n
 let ref8_period_resumed_ns = (ref8_back2 - ref8_back1) * 1e9

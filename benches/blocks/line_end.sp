@@ -40,5 +40,14 @@ cdqs_load dqs_out 0 100f
 .meas tran latch_time  when v(xjoist.xdetector.qlat)={vdd/2} rise=1 td=10n
 .meas tran replica_time when v(xjoist.xdetector.qrep)={vdd/2} rise=1 td=10n
 .meas tran line_zero_ps param='(line_time-launch_time)*1e12'
+
+* Edges of line_out as ramps from 0 to vdd, for the line's stand-in
+.meas tran line_rise_low  when v(xjoist.line_out)={0.2*vdd} rise=1 td=10n
+.meas tran line_rise_high when v(xjoist.line_out)={0.8*vdd} rise=1 td=10n
+.meas tran launch_fall    when v(xjoist.launch)={vdd/2} fall=1 td=10n
+.meas tran line_fall_high when v(xjoist.line_out)={0.8*vdd} fall=1 td=10n
+.meas tran line_fall_low  when v(xjoist.line_out)={0.2*vdd} fall=1 td=10n
+.meas tran line_rise_ps   param='(line_rise_high-line_rise_low)*1e12/0.6'
+.meas tran line_fall_ps   param='(line_fall_low-line_fall_high)*1e12/0.6'
 .meas tran flip_margin_ps param='(replica_time-latch_time)*1e12'
 .end
