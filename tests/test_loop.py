@@ -92,3 +92,52 @@ def test_code_sources_follow_the_bits():
     assert [line.endswith("{vdd}") for line in lines] == [True, False, False, False, False, True, False, False]
     with pytest.raises(ValueError):
         loop.cycles_deck(300, 0)
+
+
+# ------------------------------------------------------------------
+# model against a run
+# ------------------------------------------------------------------
+
+from joist import model  # noqa: E402
+
+# line delay 1000 + 10 * code ps, so T = 2.5 ns falls on code 150
+LINE = model.Line(250.0, [40.0, 80.0, 160.0, 320.0], [2.5, 5.0, 10.0, 20.0])
+
+
+def run_record(schedule, shift=0):
+    """A run that follows the model decision for decision, with its codes
+    after the period step moved by shift."""
+    preset = schedule.preset_code
+    held = model.period_step(LINE, 0.0, 2500.0, 2750.0)
+    first = next(index for index, code in enumerate(held.codes) if code != preset)
+    predicted = model.period_step(LINE, 0.0, 2500.0, 2750.0, step_after=first + 24)
+    after = predicted.codes[first:]
+    codes = [preset] * 3 + [code + (shift if number >= 24 else 0) for number, code in enumerate(after)]
+    times = [schedule.release_ns - 50, schedule.release_ns - 30, schedule.release_ns - 10] + \
+            [schedule.release_ns + 10 + 20 * number for number in range(len(after))]
+    return {"time_ns": np.array(times, float), "code": np.array(codes)}, predicted
+
+
+def test_run_that_follows_the_model_has_no_error():
+    schedule = loop.Schedule(preset_code=154)
+    record, predicted = run_record(schedule)
+    comparison = loop.compare(record, schedule, LINE, 0.0)
+    assert comparison.error_pct == 0.0
+    assert comparison.modelled == comparison.run == predicted.codes[predicted.step_index:][:len(comparison.run)]
+    assert len(comparison.run) == 16
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_run_one_code_off_after_the_step(shift):
+    schedule = loop.Schedule(preset_code=154)
+    record, _ = run_record(schedule, shift)
+    comparison = loop.compare(record, schedule, LINE, 0.0)
+    change = abs(np.mean(comparison.run[-4:]) - np.mean(comparison.run[:4]))
+    assert comparison.error_pct == pytest.approx(100 / change)
+
+
+def test_run_that_never_leaves_its_preset_fails():
+    schedule = loop.Schedule(preset_code=154)
+    record = {"time_ns": np.arange(100.0, 1100.0, 20.0), "code": np.full(50, 154)}
+    with pytest.raises(model.ModelError, match="preset"):
+        loop.compare(record, schedule, LINE, 0.0)
