@@ -21,11 +21,13 @@ ANALOG_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "master_l
 
 WEIGHTS = ["intrinsic_ps", *(f"coarse{bit}_ps" for bit in range(4)), *(f"fine{bit}_ps" for bit in range(4))]
 DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns", "ref8_delay_ps", "ref8_edge_ps"]
-LINE_END = ["line_zero_ps", "flip_margin_ps", "line_rise_ps", "line_fall_ps"]
+LINE_END = ["line_zero_ps", "line_rise_ps", "line_fall_ps"]
+LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
+LAUNCH_PS      = 2 * LOCK_PERIOD_PS
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
 
@@ -40,31 +42,32 @@ def show(figures):
 # block decks
 # ------------------------------------------------------------------
 
+# deck: figures it must print, levels it needs, measures that may fail
 BLOCK_DECKS = {
-    "divider_stop":    (DIVIDER, []),
-    "detector_offset": (["detector_offset_ps"], []),
-    "cell_weights":    (WEIGHTS, LEVELS),
-    "line_end":        (LINE_END, ANALOG_LEVELS),
+    "divider_stop":    (DIVIDER, [], []),
+    "detector_offset": (["detector_offset_ps"], [], []),
+    "cell_weights":    (WEIGHTS, LEVELS, []),
+    "line_end":        (LINE_END, ANALOG_LEVELS, LATCH),
 }
 
 
 def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     figures = {}
     for deck in decks:
-        names, levels = BLOCK_DECKS[deck]
-        found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
-        show({name: found[name] for name in names})
+        names, levels, may_fail = BLOCK_DECKS[deck]
+        found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels, may_fail=may_fail)
+        show({name: found[name] for name in [*names, *may_fail] if name in found and not name.endswith("_time")})
         figures |= found
 
     # The line in place is slower than four lone cells: its first cell is
     # driven by the launch and its last one carries the detector and route.
     figures["line_end_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
+    show({"line_end_ps": figures["line_end_ps"]})
 
     # The offset deck drives line_out with a sharp edge. In place the last
     # cell drives it slowly, so the loop locks where the latch meets its
     # replica with the line as it really is.
-    figures["detector_offset_in_place_ps"] = figures["line_zero_ps"] + figures["flip_margin_ps"] - LOCK_PERIOD_PS
-    show({name: figures[name] for name in ("line_end_ps", "detector_offset_in_place_ps")})
+    in_place(figures)
 
     # The relock figure rests on a divider that stands still while ref is stopped.
     if max(figures["ref8_edges_stopped_high"], figures["ref8_edges_stopped_low"]) >= 0.5:
@@ -72,6 +75,21 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     if abs(figures["ref8_period_ns"] - 8 * DIVIDER_REF_NS) > 0.01 * 8 * DIVIDER_REF_NS:
         raise model.ModelError(f"ref8 period {figures['ref8_period_ns']:.4g} ns is not 8 ref cycles")
     return figures
+
+
+def in_place(figures):
+    """Detector offset with the line in place. A line that is still running
+    when the launch falls never sets the latch, so there is no offset in
+    place, and the loop cannot lock at 400 MHz."""
+    if "flip_margin_ps" in figures:
+        figures["detector_offset_in_place_ps"] = figures["line_zero_ps"] + figures["flip_margin_ps"] - LOCK_PERIOD_PS
+        show({"detector_offset_in_place_ps": figures["detector_offset_in_place_ps"]})
+    elif figures["line_zero_ps"] > LAUNCH_PS:
+        print(f"* the line at code 0 ({figures['line_zero_ps']:.0f} ps) outlasts the launch, "
+              f"so the latch never set and the offset in place is not measured")
+    else:
+        raise model.ModelError(f"the latch did not set, though the line at code 0 "
+                               f"({figures['line_zero_ps']:.0f} ps) ends within the launch")
 
 
 # ------------------------------------------------------------------
@@ -82,7 +100,10 @@ def model_offset(figures):
     # The detector figures give the line delay beyond T at which decision
     # falls, while the model adds its offset to the line, so the sign turns
     # over. The offset in place is taken where it was measured.
-    return -figures.get("detector_offset_in_place_ps", figures["detector_offset_ps"])
+    for name in ("detector_offset_in_place_ps", "detector_offset_ps"):
+        if name in figures:
+            return -figures[name]
+    raise model.ModelError("the detector offset was measured neither in place nor on its own deck")
 
 
 def model_stage(run_dir, vdd):
@@ -301,6 +322,8 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
             if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
                 raise model.ModelError(f"ref8 period {found['ref8_period_ns']:.4g} ns at code {master} "
                                        f"is not eight cycles")
+            if not found["power_mw"] > 0:
+                raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {master} is not positive")
             found["decision"] = int(found["decision_read"] > vdd / 2)
             print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
                   f"decision {found['decision']}")

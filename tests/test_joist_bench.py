@@ -37,6 +37,7 @@ def bench(monkeypatch, tmp_path, **changes):
         return blocks[Path(body).stem]
 
     monkeypatch.setattr(spice, "run_deck", canned)
+    module.canned_blocks = blocks
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return module
@@ -272,3 +273,98 @@ def test_blocks_that_do_not_add_up_fail(monkeypatch, tmp_path):
         module.block_power(found | {"meter1_mw": 0.5}, meters)
     with pytest.raises(model.ModelError, match="back"):
         module.block_power({"power_mw": 1.0, "meter0_mw": 1.2, "meter1_mw": -0.2}, meters)
+
+
+# ------------------------------------------------------------------
+# loop stage on canned ngspice logs
+# ------------------------------------------------------------------
+
+def logged_cycles(short_up_to, short="cycles_short.log", long="cycles_long.log", swap_power=False):
+    """A run_deck that answers each cycles deck with a canned log, the short
+    or long one by the master code written into the deck."""
+    import re
+
+    texts = {name: (CASES / name).read_text() for name in (short, long)}
+    if swap_power:
+        powers = {name: re.findall(r"^(?:power_mw|meter\d+_mw) = .*$", text, re.M) for name, text in texts.items()}
+        for name, other in ((short, long), (long, short)):
+            lines = iter(powers[other])
+            texts[name] = re.sub(r"^(?:power_mw|meter\d+_mw) = .*$", lambda match: next(lines), texts[name], flags=re.M)
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        text = Path(body).read_text()
+        code = sum(1 << bit for bit in range(8) if re.search(rf"^vcode{bit} \S+ 0 {{vdd}}", text, re.M))
+        return spice.parse_log(texts[short if code <= short_up_to else long], figures, may_fail)
+
+    return run_deck
+
+
+@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.42, 1.1), (True, 2.42, 1.1)])
+def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst, master_line):
+    module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, swap_power=swap_power))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+    # pair 146 and 147 from the model's pair at 149, slave on the lower code
+    assert (figures["dither_code"], figures["slave_code"]) == (146, 146)
+
+    # worse of the pair's two supplies, whichever code draws it, plus the logic
+    assert figures["power_analog_mw"] == pytest.approx(worst)
+    assert figures["power_mw"] == pytest.approx(worst + 0.214)
+    assert figures["power_master_line_mw"] == pytest.approx(master_line)
+    assert figures["power_slave_mw"] == pytest.approx(0.55)
+
+    # sixteen strobe pulses, 618 to 625 ps at one code and 630 to 637 at the other
+    assert figures["slave_delay_ps"] == pytest.approx(627.5, abs=1e-6)
+    assert figures["slave_delay_spread_ps"] == pytest.approx(19.0, abs=1e-6)
+
+
+def test_canned_logs_with_the_decisions_swapped_fail(monkeypatch, tmp_path):
+    # a line that reads short above its pair and long below has the wrong sign
+    run_deck = logged_cycles(149, short="cycles_long.log", long="cycles_short.log")
+    module, line = loop_bench(monkeypatch, tmp_path, run_deck)
+    with pytest.raises(model.ModelError, match="wrong sign"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+@pytest.mark.parametrize("name, error, match", [
+    ("cycles_garbled.log", spice.SpiceError, "garbled"),
+    ("cycles_failed.log", spice.SpiceError, "decision_read"),
+    ("cycles_negative_power.log", model.ModelError, "not positive"),
+])
+def test_bad_canned_logs_fail(monkeypatch, tmp_path, name, error, match):
+    module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, short=name))
+    with pytest.raises(error, match=match):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+def test_canned_log_without_power_fails(monkeypatch, tmp_path):
+    text = (CASES / "cycles_long.log").read_text()
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("power_mw"))
+    with pytest.raises(spice.SpiceError, match="power_mw"):
+        spice.parse_log(broken, ["ref8_period_ns", "decision_read", "power_mw"])
+
+
+def test_lock_cycles_from_a_canned_settling_log(monkeypatch, tmp_path):
+    # lock at 457 ns, release at 187 ns, 2.5 ns a cycle: 108 cycles
+    module = bench(monkeypatch, tmp_path)
+    found = spice.parse_log((CASES / "settling.log").read_text(), ["lock_time", "lock_window"])
+    assert module.lock_cycles(found["lock_time"], module.loop.Schedule(preset_code=150)) == pytest.approx(108.0)
+    assert module.lock_cycles(found["lock_time"], module.loop.Schedule(preset_code=150, period_ns=1.25)) == \
+        pytest.approx(216.0)
+
+
+def test_line_outlasting_the_launch_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
+    # Four cells of 1500 ps at code 0 run past the 5 ns launch, so the latch never sets.
+    module = bench(monkeypatch, tmp_path, intrinsic_ps=1500.0, line_zero_ps=6200.0)
+    del module.canned_blocks["line_end"]["flip_margin_ps"]
+    assert module.main(["joist_bench.py", "model"]) == 0
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert figures["lock_cycles_400"] == figures["lock_cycles_250"] == figures["relock_cycles"] == "512"
+    assert "outlasts the launch" in out and "detector_offset_in_place_ps" not in figures
+
+
+def test_latch_that_never_sets_on_a_short_line_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    del module.canned_blocks["line_end"]["flip_margin_ps"]
+    assert module.main(["joist_bench.py", "model"]) == 1

@@ -88,7 +88,8 @@ def test_run_known_rc_delay(tmp_path):
 def test_run_includes_level_once(tmp_path):
     level = CASES / "standin_level.spice"
     values = run("standin_pair.sp", tmp_path, figures=["pair_delay_s"], levels=[level])
-    assert 2 * 0.693e-9 < values["pair_delay_s"] < 4e-9
+    # two equal RC sections of 1 ns, the second loading the first: 50 % at 2.225 tau
+    assert values["pair_delay_s"] == pytest.approx(2.225e-9, rel=0.01)
     assert (tmp_path / "standin_pair.cir").read_text().count("standin_level.spice") == 1
 
 
