@@ -31,6 +31,10 @@ LAUNCH_PS      = 2 * LOCK_PERIOD_PS
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
 
+# Decks of the transistor run that go side by side. A shared machine can
+# ask for one at a time through JOIST_PARALLEL_RUNS.
+PARALLEL_RUNS  = int(os.environ.get("JOIST_PARALLEL_RUNS", "2"))
+
 
 def show(figures):
     for name, value in figures.items():
@@ -61,6 +65,8 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
 
     # The line in place is slower than four lone cells: its first cell is
     # driven by the launch and its last one carries the detector and route.
+    if not figures["line_zero_ps"] > 0:
+        raise model.ModelError(f"line delay in place {figures['line_zero_ps']:.4g} ps is not positive")
     figures["line_end_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
     show({"line_end_ps": figures["line_end_ps"]})
 
@@ -332,7 +338,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
 
     # the pair's two codes are independent, so they run side by side
     def batch(codes, slave, strobe):
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
     # The first trial is the model's pair with the strobe running at the
@@ -364,12 +370,6 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
     blocks = block_power(worst, meters)
     figures = {"dither_code": low, "slave_code": slave, "power_analog_mw": worst["power_mw"],
                **{f"power_{name}_mw": value for name, value in blocks.items()}}
-    try:
-        logic_mw = read_logic_power(logic_power_path)
-    except model.ModelError:
-        show(figures)
-        raise
-    figures |= {"power_logic_mw": logic_mw, "power_mw": worst["power_mw"] + logic_mw}
 
     # The slave figure stands apart: where the slave loses or merges strobe
     # pulses it is left unprinted, so its row fails while the lock rows stand.
@@ -381,6 +381,14 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
         print(f"* slave: strobe pulses in and out of the slave do not pair, no slave delay "
               f"({len(slave_delays)} of {2 * len(slave_names)} measured)")
         print("joist_bench: the slave did not pass the strobe pulses one for one", file=sys.stderr)
+
+    # Every other figure is printed before a bad logic power file fails the bench.
+    try:
+        logic_mw = read_logic_power(logic_power_path)
+    except model.ModelError:
+        show(figures)
+        raise
+    figures |= {"power_logic_mw": logic_mw, "power_mw": worst["power_mw"] + logic_mw}
     return figures
 
 

@@ -255,7 +255,8 @@ def test_transistor_run_without_logic_power_fails(monkeypatch, tmp_path, capsys)
     module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0))
     with pytest.raises(model.ModelError, match="missing"):
         module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, tmp_path / "none.txt")
-    assert "power_analog_mw = 2" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "power_analog_mw = 2" in out and "slave_delay_ps = " in out and "power_mw = " not in out
 
 
 def test_transistor_run_leaves_out_a_slave_that_loses_pulses(monkeypatch, tmp_path):

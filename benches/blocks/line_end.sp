@@ -27,27 +27,46 @@ xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
 cdqs_load dqs_out 0 100f
 
 * ---------------------------------------------------------------- analysis
-* The second launch is taken, since the first follows power-up. The latch
-* and its replica feed the arbiter, so the line delay at which the decision
-* flips in place is the delay at code 0 plus the time by which the latch
-* led its replica.
+* The first launch after 10 ns is taken, since the divider's first cycles
+* follow power-up, and every edge is found after that launch's own edge.
+* A line that outlasts the launch never sets the latch, so the latch
+* measures may fail and the flip margin is then left unprinted.
 .option method=trap
-.save v(xjoist.launch) v(xjoist.line_out) v(xjoist.xdetector.qlat) v(xjoist.xdetector.qrep)
-.tran 10p 40n 0 10p
+.save v(vdd) v(xjoist.launch) v(xjoist.line_out) v(xjoist.xdetector.qlat) v(xjoist.xdetector.qrep)
 
-.meas tran launch_time when v(xjoist.launch)={vdd/2} rise=1 td=10n
-.meas tran line_time   when v(xjoist.line_out)={vdd/2} rise=1 td=10n
-.meas tran latch_time  when v(xjoist.xdetector.qlat)={vdd/2} rise=1 td=10n
-.meas tran replica_time when v(xjoist.xdetector.qrep)={vdd/2} rise=1 td=10n
-.meas tran line_zero_ps param='(line_time-launch_time)*1e12'
+.control
+tran 10p 40n 0 10p
+let half = mean(v(vdd))/2
+let low  = mean(v(vdd))*0.2
+let high = mean(v(vdd))*0.8
 
-* Edges of line_out as ramps from 0 to vdd, for the line's stand-in
-.meas tran line_rise_low  when v(xjoist.line_out)={0.2*vdd} rise=1 td=10n
-.meas tran line_rise_high when v(xjoist.line_out)={0.8*vdd} rise=1 td=10n
-.meas tran launch_fall    when v(xjoist.launch)={vdd/2} fall=1 td=10n
-.meas tran line_fall_high when v(xjoist.line_out)={0.8*vdd} fall=1 td=10n
-.meas tran line_fall_low  when v(xjoist.line_out)={0.2*vdd} fall=1 td=10n
-.meas tran line_rise_ps   param='(line_rise_high-line_rise_low)*1e12/0.6'
-.meas tran line_fall_ps   param='(line_fall_low-line_fall_high)*1e12/0.6'
-.meas tran flip_margin_ps param='(replica_time-latch_time)*1e12'
+meas tran launch_time when v(xjoist.launch)=$&half rise=1 td=10n
+meas tran launch_fall when v(xjoist.launch)=$&half fall=1 td=$&launch_time
+meas tran line_time   when v(xjoist.line_out)=$&half rise=1 td=$&launch_time
+let line_zero_ps = (line_time-launch_time)*1e12
+
+* edges of line_out as ramps from 0 to vdd, for the line's stand-in
+meas tran line_rise_low  when v(xjoist.line_out)=$&low rise=1 td=$&launch_time
+meas tran line_rise_high when v(xjoist.line_out)=$&high rise=1 td=$&launch_time
+meas tran line_fall_high when v(xjoist.line_out)=$&high fall=1 td=$&launch_fall
+meas tran line_fall_low  when v(xjoist.line_out)=$&low fall=1 td=$&launch_fall
+let line_rise_ps = (line_rise_high-line_rise_low)*1e12/0.6
+let line_fall_ps = (line_fall_low-line_fall_high)*1e12/0.6
+print line_zero_ps line_rise_ps line_fall_ps
+
+* The latch and its replica feed the arbiter, so the line delay at which
+* the decision flips in place is the delay at code 0 plus the time by
+* which the latch led its replica.
+let latch_time = -1
+let replica_time = -1
+meas tran latch_time   when v(xjoist.xdetector.qlat)=$&half rise=1 td=$&launch_time
+meas tran replica_time when v(xjoist.xdetector.qrep)=$&half rise=1 td=$&launch_time
+if latch_time > 0
+  if replica_time > 0
+    let flip_margin_ps = (replica_time-latch_time)*1e12
+    print flip_margin_ps
+  end
+end
+quit
+.endc
 .end
