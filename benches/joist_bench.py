@@ -184,6 +184,7 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
     """joist_analog on transistors with stand-ins for the line and divider
     only, so the transistor detector makes every decision."""
     folder = run_dir / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
     schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4), strobe=False)
     cosim = standin_model(folder, figures)
 
@@ -196,9 +197,19 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
     body = folder / "settling.sp"
     edges = {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
     body.write_text(loop.deck(schedule, cosim, "standins", edges=edges))
-    found = spice.run_deck(body, folder, ["lock_time", "lock_window"], netlist=standin_netlist, levels=STANDIN_LEVELS)
-    if found["lock_window"] < vdd / 2:
-        raise model.ModelError("lock was not held through the window before the period step")
+    found = spice.run_deck(body, folder, ["lock_window"], netlist=standin_netlist, levels=STANDIN_LEVELS,
+                           may_fail=["lock_time"])
+
+    # A loop that never locks, or drops lock before the step, prints the cycle cap.
+    if "lock_time" not in found:
+        print("* settling run: no lock after the release, so the cycle cap is printed")
+        cycles = model.CAP_CYCLES
+    elif found["lock_window"] < vdd / 2:
+        print("* settling run: lock not held through the window before the step, so the cycle cap is printed")
+        cycles = model.CAP_CYCLES
+    else:
+        cycles = lock_cycles(found["lock_time"], schedule)
+
     try:
         record = loop.read_record(folder / "loop.csv", vdd)
         comparison = loop.compare(record, schedule, line, offset_ps)
@@ -210,7 +221,7 @@ def settling_run(run_dir, figures, line, offset_ps, vdd):
     print("*", " ".join(str(code) for code in comparison.run))
 
     window = (record["time_ns"] > schedule.window_ns[0]) & (record["time_ns"] < schedule.window_ns[1])
-    return {"lock_cycles": lock_cycles(found["lock_time"], schedule), "trajectory_error_pct": comparison.error_pct,
+    return {"lock_cycles": cycles, "trajectory_error_pct": comparison.error_pct,
             "lock_code": int(record["code"][window].min()), "lock_slave_code": int(record["slave"][window][-1])}
 
 

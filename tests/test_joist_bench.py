@@ -369,3 +369,73 @@ def test_latch_that_never_sets_on_a_short_line_fails(monkeypatch, tmp_path):
     module = bench(monkeypatch, tmp_path)
     del module.canned_blocks["line_end"]["flip_margin_ps"]
     assert module.main(["joist_bench.py", "model"]) == 1
+
+
+# ------------------------------------------------------------------
+# settling run on a canned log and record
+# ------------------------------------------------------------------
+
+def write_record(path, times_ns, codes, vdd=1.8):
+    """A wrdata file whose ref8 rises at each time, with the code of that
+    decision held from the falling edge before it."""
+    import numpy as np
+
+    grid = np.arange(times_ns[0] - 15.0, times_ns[-1] + 15.0, 0.5)
+    ref8 = np.zeros_like(grid)
+    code = np.full_like(grid, codes[0], dtype=float)
+    for when, value in zip(times_ns, codes):
+        ref8[(grid >= when) & (grid < when + 10.0)] = vdd
+        code[grid >= when - 10.0] = value
+    lock = np.full_like(grid, vdd)
+    seconds = grid * 1e-9
+    np.savetxt(path, np.column_stack([seconds, ref8, seconds, code * vdd / vdd, seconds, code, seconds, lock]))
+
+
+def settling_bench(monkeypatch, tmp_path, log, shift=0):
+    """The settling run with a canned log, and a record that follows the model
+    decision for decision, its codes after the step moved by shift."""
+    module = bench(monkeypatch, tmp_path)
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    schedule = module.loop.Schedule(preset_code=line.nearest_code(2500.0) + 4)
+
+    held = model.period_step(line, 0.0, 2500.0, 2750.0)
+    first = next(index for index, code in enumerate(held.codes) if code != schedule.preset_code)
+    predicted = model.period_step(line, 0.0, 2500.0, 2750.0, step_after=first + 24)
+    after = predicted.codes[first:]
+    codes = [schedule.preset_code] * 3 + [code + (shift if number >= 24 else 0) for number, code in enumerate(after)]
+    release = schedule.release_ns
+    times = [release - 50, release - 30, release - 10] + [release + 10 + 20 * number for number in range(len(after))]
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        write_record(Path(run_dir) / "loop.csv", times, codes)
+        return spice.parse_log((CASES / log).read_text(), figures, may_fail)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
+    figures = dict(BLOCKS["cell_weights"], **BLOCKS["line_end"], **BLOCKS["divider_stop"])
+    return module.settling_run(tmp_path, figures, line, 0.0, 1.8)
+
+
+def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, capsys):
+    figures = settling_bench(monkeypatch, tmp_path, "settling.log")
+    assert figures["lock_cycles"] == pytest.approx(108.0)
+    assert figures["trajectory_error_pct"] == 0.0
+
+
+def test_settling_run_one_code_high_after_the_step(monkeypatch, tmp_path):
+    # Every code after the step is one high. Over the 16 decisions compared,
+    # the four-decision averages of the code move by 12.
+    figures = settling_bench(monkeypatch, tmp_path, "settling.log", shift=1)
+    assert figures["trajectory_error_pct"] == pytest.approx(100 / 12)
+
+
+def test_settling_run_without_lock_prints_the_cap(monkeypatch, tmp_path, capsys):
+    figures = settling_bench(monkeypatch, tmp_path, "settling_no_lock.log")
+    assert figures["lock_cycles"] == model.CAP_CYCLES
+    assert "cycle cap" in capsys.readouterr().out
+
+
+def test_settling_run_with_a_garbled_log_fails(monkeypatch, tmp_path):
+    with pytest.raises(spice.SpiceError, match="lock_window"):
+        settling_bench(monkeypatch, tmp_path, "settling_garbled.log")
