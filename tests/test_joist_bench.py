@@ -16,8 +16,9 @@ BLOCKS = {
     "cell_weights":    {"intrinsic_ps": 250.0, "coarse0_ps": 40.0, "coarse1_ps": 80.0, "coarse2_ps": 160.0,
                         "coarse3_ps": 320.0, "fine0_ps": 2.5, "fine1_ps": 5.0, "fine2_ps": 10.0, "fine3_ps": 20.0},
     "detector_offset": {"detector_offset_ps": 0.0},
-    "line_end":        {"line_zero_ps": 1000.0, "flip_margin_ps": 1500.0},
-    "divider_stop":    {"ref8_edges_stopped_high": 0.0, "ref8_edges_stopped_low": 0.0, "ref8_period_ns": 20.0},
+    "line_end":        {"line_zero_ps": 1000.0, "flip_margin_ps": 1500.0, "line_rise_ps": 120.0, "line_fall_ps": 90.0},
+    "divider_stop":    {"ref8_edges_stopped_high": 0.0, "ref8_edges_stopped_low": 0.0, "ref8_period_ns": 20.0,
+                        "ref8_delay_ps": 600.0, "ref8_edge_ps": 80.0},
 }
 
 
@@ -36,6 +37,7 @@ def bench(monkeypatch, tmp_path, **changes):
         return blocks[Path(body).stem]
 
     monkeypatch.setattr(spice, "run_deck", canned)
+    module.canned_blocks = blocks
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return module
@@ -65,7 +67,16 @@ def test_offset_sign(monkeypatch, tmp_path):
     assert model.locked_loop(line, -offset_ps, 2500.0, release_ps=30000.0).controller.code == 148
 
 
-@pytest.mark.parametrize("change", [{"ref8_edges_stopped_low": 2.0}, {"ref8_period_ns": 10.0}, {"coarse3_ps": 320.0}])
+def test_line_short_of_t_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
+    # The line reaches 4 ns only with coarse3 at 450 ps, so 250 MHz cannot lock.
+    module = bench(monkeypatch, tmp_path, coarse3_ps=320.0)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["lock_cycles_250"] == str(model.CAP_CYCLES) == "512"
+    assert figures["lock_cycles_400"] == "104"
+
+
+@pytest.mark.parametrize("change", [{"ref8_edges_stopped_low": 2.0}, {"ref8_period_ns": 10.0}])
 def test_model_stage_fails(monkeypatch, tmp_path, change):
     module = bench(monkeypatch, tmp_path, **change)
     assert module.main(["joist_bench.py", "model"]) == 1
@@ -80,3 +91,351 @@ def test_spice_failure_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_deck", broken)
     assert module.main(["joist_bench.py", "model"]) == 1
     assert module.main(["joist_bench.py", "nothing"]) == 2
+
+
+# ------------------------------------------------------------------
+# loop stage: dither pair, slave code, power, lock count
+# ------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def short_below(pair_low):
+    """Decisions of a line that is short of T up to pair_low, tracing each trial."""
+    trials = []
+
+    def decide(codes):
+        trials.append(list(codes))
+        return [int(code <= pair_low) for code in codes]
+
+    return decide, trials
+
+
+@pytest.mark.parametrize("start", [36, 40, 44])
+def test_dither_pair_found_from_either_side(monkeypatch, tmp_path, start):
+    module = bench(monkeypatch, tmp_path)
+    decide, trials = short_below(40)
+    low, decisions = module.dither_pair(decide, start)
+    assert low == 40
+    assert decisions[40] == 1 and decisions[41] == 0
+    assert trials[0] == [start, start + 1]
+    assert len(trials) <= 3
+
+
+def test_dither_pair_steps_two_codes_at_a_time(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    decide, trials = short_below(40)
+    module.dither_pair(decide, 45)
+    assert trials == [[45, 46], [43, 44], [41, 42], [39, 40]]
+    decide, trials = short_below(40)
+    module.dither_pair(decide, 33)
+    assert trials == [[33, 34], [35, 36], [37, 38], [39, 40], [41, 42]]
+
+
+def test_dither_pair_with_the_wrong_sign_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    with pytest.raises(model.ModelError, match="wrong sign"):
+        module.dither_pair(lambda codes: [int(code > 40) for code in codes], 40)
+
+
+@pytest.mark.parametrize("decision, end", [(1, 255), (0, 0)])
+def test_dither_pair_beyond_the_range_is_none(monkeypatch, tmp_path, decision, end):
+    module = bench(monkeypatch, tmp_path)
+    low, decisions = module.dither_pair(lambda codes: [decision] * len(codes), 254 if end else 1, limit=4)
+    assert low is None and decisions[end] == decision
+
+
+def test_dither_pair_that_does_not_end_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    with pytest.raises(model.ModelError, match="no dither pair"):
+        module.dither_pair(lambda codes: [1] * len(codes), 100, limit=3)
+
+
+def test_slave_code_follows_the_controller(monkeypatch, tmp_path):
+    # From above, the counter locks on the lower code of the pair and the
+    # average of the dither (pair + 0.5) stays within the hysteresis.
+    module = bench(monkeypatch, tmp_path)
+    assert module.slave_code(40) == 40
+    assert module.slave_code(41) == 41
+    assert module.slave_code(40, approach=-5) == 41
+
+
+def test_logic_power_is_read(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    assert module.read_logic_power(CASES / "logic_power.txt") == pytest.approx(0.214)
+
+
+@pytest.mark.parametrize("text", [None, "# only comments\n", "logic_power_mw = 0.2\nlogic_power_mw = 0.3\n",
+                                  "logic_mw = 0.2\n", "logic_power_mw = -0.2\n", "logic_power_mw =\n"])
+def test_missing_or_garbled_logic_power_fails(monkeypatch, tmp_path, text):
+    module = bench(monkeypatch, tmp_path)
+    path = tmp_path / "logic_power.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(model.ModelError):
+        module.read_logic_power(path)
+    with pytest.raises(model.ModelError, match="garbled"):
+        module.read_logic_power(CASES / "logic_power_garbled.txt")
+
+
+def test_lock_cycles_count_from_the_release(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    schedule = module.loop.Schedule(preset_code=40)
+    assert schedule.release_ns == 187.0
+    assert module.lock_cycles(457e-9, schedule) == pytest.approx(108.0)
+    with pytest.raises(model.ModelError):
+        module.lock_cycles(180e-9, schedule)
+
+
+def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None):
+    """A run_deck for cycles decks: the decision, power and meters follow the
+    codes written into the deck."""
+    import re
+
+    def run_deck(body, run_dir, figures=(), **options):
+        text = Path(body).read_text()
+        code = sum(1 << bit for bit in range(8) if re.search(rf"^vcode{bit} \S+ 0 {{vdd}}", text, re.M))
+        meters = len(re.findall(r"^meas tran meter\d+ ", text, re.M))
+        strobe = "pulse(0.4 1.4" in text
+        found = {"ref8_period_ns": 20.0, "decision_read": 1.8 if code <= short_up_to else 0.0,
+                 "power_mw": power(code)}
+        found |= {f"meter{number}_mw": power(code) / meters for number in range(meters)}
+        if strobe:
+            found |= {f"slave_delay_{edge}": (slave_ps + code - 146) * 1e-12 for edge in range(9, 17)}
+        if broken and broken(code, strobe):
+            raise spice.SpiceError("measure failed: decision_read")
+        return found
+
+    return run_deck
+
+
+def loop_bench(monkeypatch, tmp_path, run_deck):
+    module = bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    return module, line
+
+
+@pytest.mark.parametrize("power, worst", [(lambda code: 1.5 + 0.01 * code, 2.97), (lambda code: 4.5 - 0.01 * code, 3.04)])
+def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tmp_path, capsys, power, worst):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, power))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert figures["dither_code"] == 146 and figures["slave_code"] == 146
+    assert figures["power_analog_mw"] == pytest.approx(worst)
+    assert figures["power_mw"] == pytest.approx(worst + 0.214)
+    assert sum(figures[f"power_{name}_mw"] for name in module.loop.POWER_BLOCKS) == pytest.approx(worst)
+    assert figures["slave_delay_ps"] == pytest.approx(625.5)
+    assert figures["slave_delay_spread_ps"] == pytest.approx(1.0)
+    # the model's pair first, then two codes at a time downwards
+    out = capsys.readouterr().out
+    assert "decisions by master code: 145: 1, 146: 1, 147: 0, 148: 0, 149: 0, 150: 0" in out
+
+
+def test_transistor_run_power_by_block(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.1))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    # 21 metered leaves of 0.1 mW each: ten in the master line, the detector
+    # and its replica load, four in the slave with its load
+    assert figures["power_master_line_mw"] == pytest.approx(1.0)
+    assert figures["power_detector_mw"] == pytest.approx(0.2)
+    assert figures["power_slave_mw"] == pytest.approx(0.4)
+    assert figures["power_rx_mw"] == pytest.approx(0.1)
+    assert figures["power_divider_mw"] == pytest.approx(0.1)
+
+
+def test_transistor_run_fails_on_a_failed_measure(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, lambda code: 2.0,
+                                                                    broken=lambda code, strobe: code == 147))
+    with pytest.raises(spice.SpiceError):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+def test_transistor_run_without_logic_power_fails(monkeypatch, tmp_path, capsys):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0))
+    with pytest.raises(model.ModelError, match="missing"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, tmp_path / "none.txt")
+    out = capsys.readouterr().out
+    assert "power_analog_mw = 2" in out and "slave_delay_ps = " in out and "power_mw = " not in out
+
+
+def test_transistor_run_leaves_out_a_slave_that_loses_pulses(monkeypatch, tmp_path):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0, slave_ps=-700.0))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert "slave_delay_ps" not in figures and figures["power_mw"] == pytest.approx(2.214)
+
+
+def test_blocks_that_do_not_add_up_fail(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    meters = [("xrx", ["rx"]), ("xmaster.xcell1.xcoarse", ["master_line", "dcdl_cell", "coarse_delay"])]
+    found = {"power_mw": 1.0, "meter0_mw": 0.3, "meter1_mw": 0.7}
+    assert module.block_power(found, meters)["master_line"] == pytest.approx(0.7)
+    with pytest.raises(model.ModelError, match="draw"):
+        module.block_power(found | {"meter1_mw": 0.5}, meters)
+    with pytest.raises(model.ModelError, match="back"):
+        module.block_power({"power_mw": 1.0, "meter0_mw": 1.2, "meter1_mw": -0.2}, meters)
+
+
+# ------------------------------------------------------------------
+# loop stage on canned ngspice logs
+# ------------------------------------------------------------------
+
+def logged_cycles(short_up_to, short="cycles_short.log", long="cycles_long.log", swap_power=False):
+    """A run_deck that answers each cycles deck with a canned log, the short
+    or long one by the master code written into the deck."""
+    import re
+
+    texts = {name: (CASES / name).read_text() for name in (short, long)}
+    if swap_power:
+        powers = {name: re.findall(r"^(?:power_mw|meter\d+_mw) = .*$", text, re.M) for name, text in texts.items()}
+        for name, other in ((short, long), (long, short)):
+            lines = iter(powers[other])
+            texts[name] = re.sub(r"^(?:power_mw|meter\d+_mw) = .*$", lambda match: next(lines), texts[name], flags=re.M)
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        text = Path(body).read_text()
+        code = sum(1 << bit for bit in range(8) if re.search(rf"^vcode{bit} \S+ 0 {{vdd}}", text, re.M))
+        return spice.parse_log(texts[short if code <= short_up_to else long], figures, may_fail)
+
+    return run_deck
+
+
+@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.31, 1.1), (True, 2.31, 1.1)])
+def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst, master_line):
+    module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, swap_power=swap_power))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+    # pair 146 and 147 from the model's pair at 149, slave on the lower code
+    assert (figures["dither_code"], figures["slave_code"]) == (146, 146)
+
+    # worse of the pair's two supplies, whichever code draws it, plus the logic
+    assert figures["power_analog_mw"] == pytest.approx(worst)
+    assert figures["power_mw"] == pytest.approx(worst + 0.214)
+    assert figures["power_master_line_mw"] == pytest.approx(master_line)
+    assert figures["power_slave_mw"] == pytest.approx(0.44)
+
+    # sixteen strobe pulses, 618 to 625 ps at one code and 630 to 637 at the other
+    assert figures["slave_delay_ps"] == pytest.approx(627.5, abs=1e-6)
+    assert figures["slave_delay_spread_ps"] == pytest.approx(19.0, abs=1e-6)
+
+
+def test_canned_logs_with_the_decisions_swapped_fail(monkeypatch, tmp_path):
+    # a line that reads short above its pair and long below has the wrong sign
+    run_deck = logged_cycles(149, short="cycles_long.log", long="cycles_short.log")
+    module, line = loop_bench(monkeypatch, tmp_path, run_deck)
+    with pytest.raises(model.ModelError, match="wrong sign"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+@pytest.mark.parametrize("name, error, match", [
+    ("cycles_garbled.log", spice.SpiceError, "garbled"),
+    ("cycles_failed.log", spice.SpiceError, "decision_read"),
+    ("cycles_negative_power.log", model.ModelError, "not positive"),
+])
+def test_bad_canned_logs_fail(monkeypatch, tmp_path, name, error, match):
+    module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, short=name))
+    with pytest.raises(error, match=match):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+def test_canned_log_without_power_fails(monkeypatch, tmp_path):
+    text = (CASES / "cycles_long.log").read_text()
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("power_mw"))
+    with pytest.raises(spice.SpiceError, match="power_mw"):
+        spice.parse_log(broken, ["ref8_period_ns", "decision_read", "power_mw"])
+
+
+def test_lock_cycles_from_a_canned_settling_log(monkeypatch, tmp_path):
+    # lock at 457 ns, release at 187 ns, 2.5 ns a cycle: 108 cycles
+    module = bench(monkeypatch, tmp_path)
+    found = spice.parse_log((CASES / "settling.log").read_text(), ["lock_time", "lock_window"])
+    assert module.lock_cycles(found["lock_time"], module.loop.Schedule(preset_code=150)) == pytest.approx(108.0)
+    assert module.lock_cycles(found["lock_time"], module.loop.Schedule(preset_code=150, period_ns=1.25)) == \
+        pytest.approx(216.0)
+
+
+def test_line_outlasting_the_launch_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
+    # Four cells of 1500 ps at code 0 run past the 5 ns launch, so the latch never sets.
+    module = bench(monkeypatch, tmp_path, intrinsic_ps=1500.0, line_zero_ps=6200.0)
+    del module.canned_blocks["line_end"]["flip_margin_ps"]
+    assert module.main(["joist_bench.py", "model"]) == 0
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert figures["lock_cycles_400"] == figures["lock_cycles_250"] == figures["relock_cycles"] == "512"
+    assert "outlasts the launch" in out and "detector_offset_in_place_ps" not in figures
+
+
+def test_latch_that_never_sets_on_a_short_line_fails(monkeypatch, tmp_path):
+    module = bench(monkeypatch, tmp_path)
+    del module.canned_blocks["line_end"]["flip_margin_ps"]
+    assert module.main(["joist_bench.py", "model"]) == 1
+
+
+# ------------------------------------------------------------------
+# settling run on a canned log and record
+# ------------------------------------------------------------------
+
+def write_record(path, times_ns, codes, vdd=1.8):
+    """A wrdata file whose ref8 rises at each time, with the code of that
+    decision held from the falling edge before it."""
+    import numpy as np
+
+    grid = np.arange(times_ns[0] - 15.0, times_ns[-1] + 15.0, 0.5)
+    ref8 = np.zeros_like(grid)
+    code = np.full_like(grid, codes[0], dtype=float)
+    for when, value in zip(times_ns, codes):
+        ref8[(grid >= when) & (grid < when + 10.0)] = vdd
+        code[grid >= when - 10.0] = value
+    lock = np.full_like(grid, vdd)
+    seconds = grid * 1e-9
+    np.savetxt(path, np.column_stack([seconds, ref8, seconds, code * vdd / vdd, seconds, code, seconds, lock]))
+
+
+def settling_bench(monkeypatch, tmp_path, log, shift=0):
+    """The settling run with a canned log, and a record that follows the model
+    decision for decision, its codes after the step moved by shift."""
+    module = bench(monkeypatch, tmp_path)
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    schedule = module.loop.Schedule(preset_code=line.nearest_code(2500.0) + 4)
+
+    held = model.period_step(line, 0.0, 2500.0, 2750.0)
+    first = next(index for index, code in enumerate(held.codes) if code != schedule.preset_code)
+    predicted = model.period_step(line, 0.0, 2500.0, 2750.0, step_after=first + 24)
+    after = predicted.codes[first:]
+    codes = [schedule.preset_code] * 3 + [code + (shift if number >= 24 else 0) for number, code in enumerate(after)]
+    release = schedule.release_ns
+    times = [release - 50, release - 30, release - 10] + [release + 10 + 20 * number for number in range(len(after))]
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        write_record(Path(run_dir) / "loop.csv", times, codes)
+        return spice.parse_log((CASES / log).read_text(), figures, may_fail)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
+    figures = dict(BLOCKS["cell_weights"], **BLOCKS["line_end"], **BLOCKS["divider_stop"])
+    return module.settling_run(tmp_path, figures, line, 0.0, 1.8)
+
+
+def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, capsys):
+    figures = settling_bench(monkeypatch, tmp_path, "settling.log")
+    assert figures["lock_cycles"] == pytest.approx(108.0)
+    assert figures["trajectory_error_pct"] == 0.0
+
+
+def test_settling_run_one_code_high_after_the_step(monkeypatch, tmp_path):
+    # Every code after the step is one high. Over the 16 decisions compared,
+    # the four-decision averages of the code move by 12.
+    figures = settling_bench(monkeypatch, tmp_path, "settling.log", shift=1)
+    assert figures["trajectory_error_pct"] == pytest.approx(100 / 12)
+
+
+def test_settling_run_without_lock_prints_the_cap(monkeypatch, tmp_path, capsys):
+    figures = settling_bench(monkeypatch, tmp_path, "settling_no_lock.log")
+    assert figures["lock_cycles"] == model.CAP_CYCLES
+    assert "cycle cap" in capsys.readouterr().out
+
+
+def test_settling_run_with_a_garbled_log_fails(monkeypatch, tmp_path):
+    with pytest.raises(spice.SpiceError, match="lock_window"):
+        settling_bench(monkeypatch, tmp_path, "settling_garbled.log")
