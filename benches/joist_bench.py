@@ -31,9 +31,10 @@ LAUNCH_PS      = 2 * LOCK_PERIOD_PS
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
 
-# Decks of the transistor run that go side by side. A shared machine can
-# ask for one at a time through JOIST_PARALLEL_RUNS.
-PARALLEL_RUNS  = int(os.environ.get("JOIST_PARALLEL_RUNS", "2"))
+# Decks that go side by side, the four block decks and then the pairs of
+# the transistor run. A shared machine can ask for fewer through
+# JOIST_PARALLEL_RUNS.
+PARALLEL_RUNS  = int(os.environ.get("JOIST_PARALLEL_RUNS", "4"))
 
 
 def show(figures):
@@ -55,11 +56,20 @@ BLOCK_DECKS = {
 }
 
 
+def block_deck(run_dir, deck):
+    names, levels, may_fail = BLOCK_DECKS[deck]
+    return spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels, may_fail=may_fail)
+
+
 def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
+    # The decks share nothing, so they run side by side and print in their
+    # own order once all are done.
+    with ThreadPoolExecutor(max(1, min(PARALLEL_RUNS, len(decks)))) as pool:
+        results = list(pool.map(lambda deck: block_deck(run_dir, deck), decks))
+
     figures = {}
-    for deck in decks:
-        names, levels, may_fail = BLOCK_DECKS[deck]
-        found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels, may_fail=may_fail)
+    for deck, found in zip(decks, results):
+        names, _, may_fail = BLOCK_DECKS[deck]
         show({name: found[name] for name in [*names, *may_fail] if name in found and not name.endswith("_time")})
         figures |= found
 
@@ -349,7 +359,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
 
     # the pair's two codes are independent, so they run side by side
     def batch(codes, slave, strobe):
-        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        with ThreadPoolExecutor(max(1, min(PARALLEL_RUNS, len(codes)))) as pool:
             return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
     # The first trial is the model's pair with the strobe running at the
