@@ -73,6 +73,9 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
         show({name: found[name] for name in [*names, *may_fail] if name in found and not name.endswith("_time")})
         figures |= found
 
+    if "line_zero_ps" not in figures:
+        return figures
+
     # The line in place is slower than four lone cells: its first cell is
     # driven by the launch and its last one carries the detector and route.
     if not figures["line_zero_ps"] > 0:
@@ -83,29 +86,36 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     # The offset deck drives line_out with a sharp edge. In place the last
     # cell drives it slowly, so the loop locks where the latch meets its
     # replica with the line as it really is.
-    in_place(figures)
-
-    # The relock figure rests on a divider that stands still while ref is stopped.
-    if max(figures["ref8_edges_stopped_high"], figures["ref8_edges_stopped_low"]) >= 0.5:
-        raise model.ModelError("ref8 moved while ref was stopped, so the relock model does not hold")
-    if abs(figures["ref8_period_ns"] - 8 * DIVIDER_REF_NS) > 0.01 * 8 * DIVIDER_REF_NS:
-        raise model.ModelError(f"ref8 period {figures['ref8_period_ns']:.4g} ns is not 8 ref cycles")
-    return figures
-
-
-def in_place(figures):
-    """Detector offset with the line in place. A line that is still running
-    when the launch falls never sets the latch, so there is no offset in
-    place, and the loop cannot lock at 400 MHz."""
     if "flip_margin_ps" in figures:
         figures["detector_offset_in_place_ps"] = figures["line_zero_ps"] + figures["flip_margin_ps"] - LOCK_PERIOD_PS
         show({"detector_offset_in_place_ps": figures["detector_offset_in_place_ps"]})
-    elif figures["line_zero_ps"] > LAUNCH_PS:
-        print(f"* the line at code 0 ({figures['line_zero_ps']:.0f} ps) outlasts the launch, "
-              f"so the latch never set and the offset in place is not measured")
     else:
-        raise model.ModelError(f"the latch did not set, though the line at code 0 "
-                               f"({figures['line_zero_ps']:.0f} ps) ends within the launch")
+        print(f"* the latch never set after a launch, line at code 0 {figures['line_zero_ps']:.0f} ps, "
+              f"so the offset in place is not measured")
+    return figures
+
+
+LOCK_FIGURES = ("lock_cycles_250", "lock_cycles_400", "relock_cycles")
+
+
+def design_failures(figures):
+    """Block failures that the model cannot run through, each with the lock
+    figures that then print the cycle cap."""
+    failures = {}
+    if abs(figures["ref8_period_ns"] - 8 * DIVIDER_REF_NS) > 0.01 * 8 * DIVIDER_REF_NS:
+        failures |= dict.fromkeys(LOCK_FIGURES, f"ref8 period {figures['ref8_period_ns']:.4g} ns is not 8 ref cycles")
+
+    # A line that outlasts the launch never sets the latch, and the model
+    # shows that as a line longer than T. A latch that stays clear after a
+    # shorter line is a detector that never decides.
+    if "flip_margin_ps" not in figures and figures["line_zero_ps"] <= LAUNCH_PS:
+        reason = f"the latch never set, though the line at code 0 ({figures['line_zero_ps']:.0f} ps) ends within the launch"
+        failures |= {name: failures.get(name, reason) for name in LOCK_FIGURES}
+
+    # The relock figure rests on a divider that stands still while ref is stopped.
+    if max(figures["ref8_edges_stopped_high"], figures["ref8_edges_stopped_low"]) >= 0.5:
+        failures.setdefault("relock_cycles", "ref8 moved while ref was stopped, so the held code is not kept")
+    return failures
 
 
 # ------------------------------------------------------------------
@@ -133,7 +143,7 @@ def model_stage(run_dir, vdd):
         "relock_cycles":   lambda: model.relock_cycles(line, offset_ps, 2500.0),
         "code_swing_lsb":  lambda: model.code_swing_lsb(line, offset_ps, vdd, 2500.0, SENSITIVITY),
     }
-    capped = {"lock_cycles_250", "lock_cycles_400", "relock_cycles"}
+    failures = design_failures(figures)
 
     # Every figure is tried so the log shows all that failed, then the bench
     # fails. A loop that does not lock is a design failure, not a failed run,
@@ -141,10 +151,12 @@ def model_stage(run_dir, vdd):
     failed = []
     for name, run in runs.items():
         try:
+            if name in failures:
+                raise model.NoLock(failures[name])
             figures[name] = run()
         except model.NoLock as error:
             print(f"joist_bench: {name}: {error}", file=sys.stderr)
-            if name in capped:
+            if name in LOCK_FIGURES:
                 figures[name] = model.CAP_CYCLES
                 print(f"* {name}: no lock, the cycle cap is printed")
                 show({name: figures[name]})
@@ -162,53 +174,91 @@ def model_stage(run_dir, vdd):
     return figures
 
 
+def lock_400_stage(run_dir, vdd):
+    """The model's lock at 400 MHz from the cell weights alone, the line's
+    ends and the detector offset left out. It fails where the model does not
+    lock, so that a planted fault in the cell shows in a few minutes."""
+    figures = blocks(run_dir, ("cell_weights",))
+    line = model.Line.from_figures(figures)
+    try:
+        cycles = model.lock_cycles(line, 0.0, 2500.0)
+    except model.NoLock as error:
+        print("* lock_cycles_400: no lock, the cycle cap is printed")
+        show({"lock_cycles_400": model.CAP_CYCLES})
+        raise model.ModelError(f"lock_cycles_400: no lock: {error}") from None
+    show({"lock_cycles_400": cycles})
+
+
 # ------------------------------------------------------------------
-# loop: settling run on fitted behavioural blocks, then transistors in lock
+# loop: settling run with line and divider stand-ins, then transistors alone
 # ------------------------------------------------------------------
 
 STANDIN_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
                   [BLOCKS / "standins.v"]
 STANDIN_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "strobe_path.spice", "joist_analog.spice")]
+BEHAVIOURAL_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
+                      [ROOT / "sim" / "loop" / name for name in ("beh_blocks.v", "dev_loop.v")]
+DETECTORS = ("transistor", "behavioural")
+SETTLING_DETECTOR = "transistor"
 
 
-def standin_model(folder, figures):
-    """The RTL with the line and divider stand-ins, fitted to this corner's block runs."""
+def verilate(folder, top, sources, values):
+    """One Verilated model of the given sources, its real parameters set."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standins.v").write_text("".join(f'`include "{path}"\n' for path in STANDIN_SOURCES))
-    try:
-        values = loop.standin_parameters(figures)
-    except ValueError as error:
-        raise model.ModelError(str(error)) from None
+    (folder / f"{top}.v").write_text("".join(f'`include "{path}"\n' for path in sources))
     arguments = [f"-G{name}={value:.4f}" for name, value in values.items()]
     done = subprocess.run(["ngspice", "vlnggen", "--", "--timing", "--no-sched-zero-delay", "-Wno-TIMESCALEMOD",
-                           "--timescale", "1ps/1fs", "--top-module", "standins", *arguments, "standins.v"],
+                           "--timescale", "1ps/1fs", "--top-module", top, *arguments, f"{top}.v"],
                           cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "vlnggen.log").write_text(done.stdout)
-    target = folder / "standins.so"
+    target = folder / f"{top}.so"
     if not target.is_file():
         raise model.ModelError(f"vlnggen made no {target} (log {folder / 'vlnggen.log'})")
     return target
 
 
-def settling_run(run_dir, figures, line, offset_ps, vdd):
-    """joist_analog on transistors with stand-ins for the line and divider
-    only, so the transistor detector makes every decision."""
-    folder = run_dir / "settling"
-    folder.mkdir(parents=True, exist_ok=True)
-    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4), strobe=False)
-    cosim = standin_model(folder, figures)
+def standin_model(folder, figures):
+    """The RTL with the line and divider stand-ins, fitted to this corner's block runs."""
+    try:
+        values = loop.standin_parameters(figures)
+    except ValueError as error:
+        raise model.ModelError(str(error)) from None
+    return verilate(folder, "standins", STANDIN_SOURCES, values)
+
+
+def fitted_model(folder, figures, offset_ps):
+    """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
+    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": figures["line_end_ps"] + offset_ps,
+              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
+              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)}}
+    return verilate(folder, "dev_loop", BEHAVIOURAL_SOURCES, values)
+
+
+def settling_deck(folder, schedule, figures, offset_ps, detector):
+    """Deck of the settling run and the options of its run. With the
+    transistor detector only the line and divider are stand-ins, and every
+    decision comes from the circuit."""
+    body = folder / "settling.sp"
+    if detector == "behavioural":
+        body.write_text(loop.deck(schedule, fitted_model(folder, figures, offset_ps), "behavioural"))
+        return body, {}
 
     netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
     if not netlist.is_file():
         raise spice.SpiceError(f"netlist file missing: {netlist}")
     standin_netlist = folder / "cells_without_divider.spice"
     standin_netlist.write_text(spice.without_subcircuits(netlist.read_text(), ["tspc_div8"]))
-
-    body = folder / "settling.sp"
     edges = {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
-    body.write_text(loop.deck(schedule, cosim, "standins", edges=edges))
-    found = spice.run_deck(body, folder, ["lock_window"], netlist=standin_netlist, levels=STANDIN_LEVELS,
-                           may_fail=["lock_time"])
+    body.write_text(loop.deck(schedule, standin_model(folder, figures), "standins", edges=edges))
+    return body, {"netlist": standin_netlist, "levels": STANDIN_LEVELS}
+
+
+def settling_run(run_dir, figures, line, offset_ps, vdd, detector="transistor"):
+    folder = run_dir / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    schedule = loop.Schedule(preset_code=min(255, line.nearest_code(2500.0) + 4), strobe=False)
+    body, options = settling_deck(folder, schedule, figures, offset_ps, detector)
+    found = spice.run_deck(body, folder, ["lock_window"], may_fail=["lock_time"], **options)
 
     # A loop that never locks, or drops lock before the step, prints the cycle cap.
     if "lock_time" not in found:
@@ -417,32 +467,53 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
 LOOP_DECKS = ("divider_stop", "cell_weights", "line_end")
 
 
-def settling_stage(run_dir, vdd):
+def loop_blocks(run_dir):
+    # The runs below show a failed block as they meet it, so its failure is
+    # only noted here.
     figures = blocks(run_dir, LOOP_DECKS)
+    for reason in sorted(set(design_failures(figures).values())):
+        print(f"* {reason}")
+    return figures
+
+
+SETTLING_TITLES = {
+    "transistor":  "joist_analog on transistors, stand-ins for the line and divider, the RTL in d_cosim",
+    "behavioural": "the RTL in d_cosim around a behavioural line, detector and divider fitted to this corner",
+}
+
+
+def settling_stage(run_dir, vdd, detector):
+    figures = loop_blocks(run_dir)
     line = model.Line.from_figures(figures)
     offset_ps = model_offset(figures)
-    print("* settling run: joist_analog on transistors, stand-ins for the line and divider, the RTL in d_cosim")
-    show(settling_run(run_dir, figures, line, offset_ps, vdd))
+    print(f"* settling run: {SETTLING_TITLES[detector]}")
+    show(settling_run(run_dir, figures, line, offset_ps, vdd, detector))
 
 
-def loop_stage(run_dir, vdd):
-    figures = blocks(run_dir, LOOP_DECKS)
+def loop_stage(run_dir, vdd, detector):
+    figures = loop_blocks(run_dir)
     line = model.Line.from_figures(figures)
     offset_ps = model_offset(figures)
 
-    print("* settling run: joist_analog on transistors, stand-ins for the line and divider, the RTL in d_cosim")
-    settling = settling_run(run_dir, figures, line, offset_ps, vdd)
+    print(f"* settling run: {SETTLING_TITLES[detector]}")
+    settling = settling_run(run_dir, figures, line, offset_ps, vdd, detector)
     show(settling)
     print("* transistor run: joist_analog alone at fixed codes, 26 reference cycles each")
     show(transistor_run(run_dir / "transistor", line, offset_ps, vdd))
 
 
-STAGES = {"model": model_stage, "loop": loop_stage, "settling": settling_stage}
+STAGES = {"model": model_stage, "lock_400": lock_400_stage}
+SETTLING_STAGES = {"loop": loop_stage, "settling": settling_stage}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in STAGES:
-        print(f"usage: joist_bench.py {'|'.join(STAGES)}", file=sys.stderr)
+    stage, options = (argv[1], argv[2:]) if len(argv) > 1 else (None, [])
+    detector = SETTLING_DETECTOR
+    if stage in SETTLING_STAGES and len(options) == 2 and options[0] == "--detector" and options[1] in DETECTORS:
+        detector = options[1]
+    elif stage not in {**STAGES, **SETTLING_STAGES} or options:
+        print(f"usage: joist_bench.py {'|'.join(STAGES)} | {'|'.join(SETTLING_STAGES)} "
+              f"[--detector {'|'.join(DETECTORS)}]", file=sys.stderr)
         return 2
 
     try:
@@ -452,9 +523,12 @@ def main(argv):
         print(f"joist_bench: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
         return 1
 
-    print(f"* corner {os.environ.get('SIGNOFF_CORNER', '?')}, stage {argv[1]}, model figures from schematic block runs")
+    print(f"* corner {os.environ.get('SIGNOFF_CORNER', '?')}, stage {stage}, model figures from schematic block runs")
     try:
-        STAGES[argv[1]](run_dir, vdd)
+        if stage in SETTLING_STAGES:
+            SETTLING_STAGES[stage](run_dir, vdd, detector)
+        else:
+            STAGES[stage](run_dir, vdd)
     except (spice.SpiceError, model.ModelError) as error:
         print(f"joist_bench: {error}", file=sys.stderr)
         return 1

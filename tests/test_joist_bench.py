@@ -76,10 +76,19 @@ def test_line_short_of_t_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
     assert figures["lock_cycles_400"] == "104"
 
 
-@pytest.mark.parametrize("change", [{"ref8_edges_stopped_low": 2.0}, {"ref8_period_ns": 10.0}])
-def test_model_stage_fails(monkeypatch, tmp_path, change):
-    module = bench(monkeypatch, tmp_path, **change)
-    assert module.main(["joist_bench.py", "model"]) == 1
+@pytest.mark.parametrize("change, capped", [
+    ({"ref8_edges_stopped_low": 2.0}, {"relock_cycles"}),
+    ({"ref8_edges_stopped_high": 1.0}, {"relock_cycles"}),
+    ({"ref8_period_ns": 10.0}, {"lock_cycles_250", "lock_cycles_400", "relock_cycles"}),
+])
+def test_failed_divider_prints_the_cycle_cap(monkeypatch, tmp_path, capsys, change, capped):
+    module = bench(monkeypatch, tmp_path, coarse3_ps=450.0, **change)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    for name in ("lock_cycles_250", "lock_cycles_400", "relock_cycles"):
+        assert figures[name] == ("512" if name in capped else {"relock_cycles": "31"}.get(name, "104"))
+    assert "ref8" in captured.err
 
 
 def test_spice_failure_exits_non_zero(monkeypatch, tmp_path):
@@ -362,13 +371,17 @@ def test_line_outlasting_the_launch_prints_the_cycle_cap(monkeypatch, tmp_path, 
     out = capsys.readouterr().out
     figures = printed(out)
     assert figures["lock_cycles_400"] == figures["lock_cycles_250"] == figures["relock_cycles"] == "512"
-    assert "outlasts the launch" in out and "detector_offset_in_place_ps" not in figures
+    assert "latch never set after a launch" in out and "detector_offset_in_place_ps" not in figures
 
 
-def test_latch_that_never_sets_on_a_short_line_fails(monkeypatch, tmp_path):
-    module = bench(monkeypatch, tmp_path)
+def test_latch_that_never_sets_on_a_short_line_prints_the_cycle_cap(monkeypatch, tmp_path, capsys):
+    module = bench(monkeypatch, tmp_path, coarse3_ps=450.0)
     del module.canned_blocks["line_end"]["flip_margin_ps"]
-    assert module.main(["joist_bench.py", "model"]) == 1
+    assert module.main(["joist_bench.py", "model"]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert figures["lock_cycles_400"] == figures["lock_cycles_250"] == figures["relock_cycles"] == "512"
+    assert "ends within the launch" in captured.err
 
 
 # ------------------------------------------------------------------
@@ -391,7 +404,7 @@ def write_record(path, times_ns, codes, vdd=1.8):
     np.savetxt(path, np.column_stack([seconds, ref8, seconds, code * vdd / vdd, seconds, code, seconds, lock]))
 
 
-def settling_bench(monkeypatch, tmp_path, log, shift=0):
+def settling_bench(monkeypatch, tmp_path, log, shift=0, detector="transistor", decks=None):
     """The settling run with a canned log, and a record that follows the model
     decision for decision, its codes after the step moved by shift."""
     module = bench(monkeypatch, tmp_path)
@@ -407,20 +420,42 @@ def settling_bench(monkeypatch, tmp_path, log, shift=0):
     times = [release - 50, release - 30, release - 10] + [release + 10 + 20 * number for number in range(len(after))]
 
     def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        if decks is not None:
+            decks.append((Path(body).read_text(), options))
         write_record(Path(run_dir) / "loop.csv", times, codes)
         return spice.parse_log((CASES / log).read_text(), figures, may_fail)
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
     monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
+    monkeypatch.setattr(module, "fitted_model", lambda folder, figures, offset_ps: tmp_path / "dev_loop.so")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
-    figures = dict(BLOCKS["cell_weights"], **BLOCKS["line_end"], **BLOCKS["divider_stop"])
-    return module.settling_run(tmp_path, figures, line, 0.0, 1.8)
+    figures = dict(BLOCKS["cell_weights"], **BLOCKS["line_end"], **BLOCKS["divider_stop"], line_end_ps=0.0)
+    return module.settling_run(tmp_path, figures, line, 0.0, 1.8, detector)
 
 
-def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, capsys):
-    figures = settling_bench(monkeypatch, tmp_path, "settling.log")
+@pytest.mark.parametrize("detector, model_file, divider_in_netlist", [("transistor", "standins.so", False),
+                                                                       ("behavioural", "dev_loop.so", True)])
+def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, detector, model_file, divider_in_netlist):
+    decks = []
+    figures = settling_bench(monkeypatch, tmp_path, "settling.log", detector=detector, decks=decks)
     assert figures["lock_cycles"] == pytest.approx(108.0)
     assert figures["trajectory_error_pct"] == 0.0
+
+    # the transistor detector runs with the divider taken out of the netlist
+    (text, options), = decks
+    assert str(tmp_path / model_file) in text
+    assert ("xjoist " in text) != divider_in_netlist
+    if divider_in_netlist:
+        assert "netlist" not in options
+    else:
+        assert ".subckt tspc_div8" not in options["netlist"].read_text().lower()
+
+
+@pytest.mark.parametrize("argv", [["loop", "--detector", "none"], ["loop", "--detector"], ["model", "--detector",
+                                  "transistor"], ["settling", "behavioural"], []])
+def test_bad_stage_options_give_usage(monkeypatch, tmp_path, argv):
+    module = bench(monkeypatch, tmp_path)
+    assert module.main(["joist_bench.py", *argv]) == 2
 
 
 def test_settling_run_one_code_high_after_the_step(monkeypatch, tmp_path):
@@ -439,3 +474,25 @@ def test_settling_run_without_lock_prints_the_cap(monkeypatch, tmp_path, capsys)
 def test_settling_run_with_a_garbled_log_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError, match="lock_window"):
         settling_bench(monkeypatch, tmp_path, "settling_garbled.log")
+
+
+# ------------------------------------------------------------------
+# lock at 400 MHz from the cell weights alone
+# ------------------------------------------------------------------
+
+def test_lock_400_from_the_cell_weights(monkeypatch, tmp_path, capsys):
+    module = bench(monkeypatch, tmp_path)
+    assert module.main(["joist_bench.py", "lock_400"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["lock_cycles_400"] == "104"
+    assert "line_end_ps" not in figures and "ref8_period_ns" not in figures
+
+
+def test_lock_400_with_the_coarse_bus_shifted_fails(monkeypatch, tmp_path, capsys):
+    # The 8-unit group held on: 4 x (250 + 450) ps at code 0 is past T.
+    module = bench(monkeypatch, tmp_path, intrinsic_ps=700.0, coarse0_ps=0.0, coarse1_ps=40.0,
+                   coarse2_ps=80.0, coarse3_ps=160.0)
+    assert module.main(["joist_bench.py", "lock_400"]) == 1
+    captured = capsys.readouterr()
+    assert printed(captured.out)["lock_cycles_400"] == "512"
+    assert "lock_cycles_400: no lock" in captured.err and "not shorter than T" in captured.err

@@ -80,7 +80,7 @@ def main():
     preset = arguments.preset
     if arguments.blocks == "transistor":
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = str(header), str(netlist)
-        figures = joist_bench.blocks(folder / "blocks", joist_bench.LOOP_DECKS)
+        figures = joist_bench.loop_blocks(folder / "blocks")
         line = model.Line.from_figures(figures)
         offset_ps = joist_bench.model_offset(figures)
         if preset is None:
