@@ -11,9 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "flow"))
 
 from joist import loop, model, spice             # noqa: E402
 from joist.controller import Controller           # noqa: E402
+import logic_power                                # noqa: E402
 
 BLOCKS = ROOT / "benches" / "blocks"
 LEVELS = [ROOT / "spice" / "dcdl_cell.spice"]
@@ -340,22 +342,15 @@ def slave_code(pair_low, approach=MARGIN_CODES, decisions=48):
 
 
 def read_logic_power(path):
-    """logic_power_mw from the flow's power file: comment lines, then one figure."""
+    """logic_power_mw from the figure file that the flow writes, read by the
+    flow's own reader."""
     path = Path(path)
     if not path.is_file():
         raise model.ModelError(f"logic power file {path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines()]
-    lines = [line for line in lines if line and not line.startswith("#")]
-    if len(lines) != 1:
-        raise model.ModelError(f"logic power file {path} holds {len(lines)} figure lines, expected one")
-    name, _, value = lines[0].partition("=")
     try:
-        power = float(value)
-    except ValueError:
-        raise model.ModelError(f"logic power file {path} is garbled: {lines[0]}") from None
-    if name.strip() != "logic_power_mw" or not 0 <= power < 100:
-        raise model.ModelError(f"logic power file {path} is garbled: {lines[0]}")
-    return power
+        return logic_power.written(path.read_text())
+    except logic_power.PowerError as error:
+        raise model.ModelError(f"logic power file {path} is garbled: {error}") from None
 
 
 def block_power(found, meters):
