@@ -496,3 +496,68 @@ def test_lock_400_with_the_coarse_bus_shifted_fails(monkeypatch, tmp_path, capsy
     captured = capsys.readouterr()
     assert printed(captured.out)["lock_cycles_400"] == "512"
     assert "lock_cycles_400: no lock" in captured.err and "not shorter than T" in captured.err
+
+
+# ------------------------------------------------------------------
+# model stage on canned block logs
+# ------------------------------------------------------------------
+
+BLOCK_LOGS = CASES / "blocks"
+
+
+def logged_blocks(monkeypatch, tmp_path, **replaced):
+    """The model stage with each block deck answered by its canned log, or by
+    the text given for it."""
+    module = bench(monkeypatch, tmp_path)
+    texts = {deck: (BLOCK_LOGS / f"{deck}.log").read_text() for deck in BLOCKS}
+    texts |= replaced
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        return spice.parse_log(texts[Path(body).stem], figures, may_fail)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return module
+
+
+def test_model_from_canned_block_logs(monkeypatch, tmp_path, capsys):
+    # line 1000 + 10 * code ps, latch 1500 ps ahead of its replica at code 0:
+    # no offset in place
+    module = logged_blocks(monkeypatch, tmp_path)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["line_end_ps"]) == 0.0
+    assert float(figures["detector_offset_in_place_ps"]) == 0.0
+    assert (figures["lock_cycles_250"], figures["lock_cycles_400"], figures["relock_cycles"]) == ("104", "104", "31")
+
+
+def test_model_from_canned_logs_with_the_coarse_bus_shifted(monkeypatch, tmp_path, capsys):
+    # The 8-unit group always on puts the line at code 0 past 2.5 and 4 ns.
+    # The latch then sets 4.4 ns after the launch, 1.9 ns after its replica.
+    text = (BLOCK_LOGS / "cell_weights.log").read_text()
+    shifted = text.replace("intrinsic_ps = 250", "intrinsic_ps = 1100").replace("coarse0_ps = 40", "coarse0_ps = 0.2")
+    line_end = (BLOCK_LOGS / "line_end.log").read_text().replace("line_zero_ps = 1.000000e+03", "line_zero_ps = 4.4e+03")
+    line_end = line_end.replace("flip_margin_ps = 1.500000e+03", "flip_margin_ps = -1.9e+03")
+    module = logged_blocks(monkeypatch, tmp_path, cell_weights=shifted, line_end=line_end)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert (figures["lock_cycles_250"], figures["lock_cycles_400"], figures["relock_cycles"]) == ("512",) * 3
+    assert "lock_cycles_400: no lock, the cycle cap is printed" in captured.out
+
+    module = logged_blocks(monkeypatch, tmp_path, cell_weights=shifted)
+    assert module.main(["joist_bench.py", "lock_400"]) == 1
+    assert "lock_cycles_400: no lock" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("deck, old, new", [
+    ("cell_weights", "fine3_ps = 20\n", ""),
+    ("cell_weights", "coarse2_ps = 160", "coarse2_ps = 1.6O"),
+    ("divider_stop", "ref8_edges_stopped_low = 0.000000e+00\n", ""),
+    ("line_end", "line_zero_ps = 1.000000e+03", "line_zero_ps = failed"),
+    ("detector_offset", "detector_offset_ps = 0.000000e+00", "detector_offset_ps = nan"),
+])
+def test_model_with_a_missing_or_garbled_block_log_fails(monkeypatch, tmp_path, deck, old, new):
+    text = (BLOCK_LOGS / f"{deck}.log").read_text()
+    assert old in text
+    module = logged_blocks(monkeypatch, tmp_path, **{deck: text.replace(old, new)})
+    assert module.main(["joist_bench.py", "model"]) == 1
