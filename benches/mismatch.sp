@@ -40,9 +40,7 @@ xdrive_slave  launch low low low low  slave_in vdd 0 fine_delay
 xslave        slave_in  high low low low low high low low  slave_out vdd 0 dcdl_cell
 
 * dummy cell input and toggle stage
-* A coarse section alone stands in for the dummy cell. It holds the whole
-* cell input, and leaving out the fine half shortens every sample.
-xslave_load  slave_out low low low low  slave_load_out vdd 0 coarse_delay
+xslave_load  slave_out low vdd 0 cell_load
 xtoggle      slave_out high toggle_out vdd 0 dcc_toggle
 cslave_in    slave_in   0  2.5f
 cslave_out   slave_out  0  1.5f

@@ -13,7 +13,7 @@ xmaster   launch code0 code1 code2 code3 code4 code5 code6 code7 line_out vdd vs
 
 * The detector's replica clocks the sample side, so it carries the launch
 * load, a first cell input on the same b7 and a route of the same length.
-xreplica_load replica vss vss vss code7 replica_end vdd vss coarse_delay
+xreplica_load replica code7 vdd vss cell_load
 
 * ---------------------------------------------------------------- strobe path
 * vdd_path stays tied to vdd until the path has a rail of its own.

@@ -15,7 +15,7 @@ xbuffer      toggle_out dqs_out vdd_path vss strobe_buffer
 
 * dcc_pulse ends in a cell output stage and the slave loads a cell input,
 * so the slave is driven and loaded as a master cell is.
-xslave_load  slave_out vss vss vss vss vss vss vss slave7 slave_load_out vdd_path vss dcdl_cell
+xslave_load  slave_out slave7 vdd_path vss cell_load
 
 * ---------------------------------------------------------------- routes
 * The slave's routes are held to the master cells' mean extra load (a

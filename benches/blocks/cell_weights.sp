@@ -29,7 +29,7 @@ vb7  b7  0  0
 * ------------------------------------------------------------------
 xdrive  launch 0 0 0 0 cell_in vdd 0 fine_delay
 xcell   cell_in b0 b1 b2 b3 b4 b5 b6 b7 cell_out vdd 0 dcdl_cell
-xload   cell_out 0 0 0 b7 load_out vdd 0 coarse_delay
+xload   cell_out b7 vdd 0 cell_load
 
 .save v(cell_in) v(cell_out)
 

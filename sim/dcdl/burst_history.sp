@@ -56,7 +56,7 @@ vb7  b7  0  0
 xdrive   pulse  0 0 0 0  slave_in  vdd 0 fine_delay
 xslave   slave_in  b0 b1 b2 b3 b4 b5 b6 b7  slave_out  vdd 0 dcdl_cell
 xtoggle  slave_out  vdd  toggle_out  vdd 0 dcc_toggle
-xdummy   slave_out  0 0 0 0 0 0 0 b7  dummy_out  vdd 0 dcdl_cell
+xdummy   slave_out  b7  vdd 0 cell_load
 
 cslave_in   slave_in   0  2.5f
 cslave_out  slave_out  0  1.5f

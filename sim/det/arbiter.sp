@@ -31,15 +31,15 @@ XL1n   lsrcb  lsrc  0      0      sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 XL2p   line_out lsrcb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2n   line_out lsrcb 0      0      sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Croute line_out 0  10f
-Xline_load line_out 0 0 0 0 line_end vbench 0 coarse_delay
+Xline_load line_out 0 vbench 0 cell_load
 
 * ------------------------------------------------------------------
 * divider and detector, loaded as placed
 * ------------------------------------------------------------------
 Xdiv   ref  ref8  vdd  0  tspc_div8
 Xdet   ref  ref8  line_out  launch  decision  replica  vdd  0  detector
-Xlaunch_load  launch  0 0 0 0 launch_end  vbench 0 coarse_delay
-Xreplica_load replica 0 0 0 0 replica_end vbench 0 coarse_delay
+Xlaunch_load  launch  0 vbench 0 cell_load
+Xreplica_load replica 0 vbench 0 cell_load
 Claunch  launch  0  10f
 Creplica replica 0  10f
 Cctl   decision 0  3f

@@ -43,8 +43,8 @@ Croute line_out 0  10f
 * ------------------------------------------------------------------
 Xdiv   ref  ref8  vdiv  0  tspc_div8
 Xdet   ref  ref8  line_out  launch  decision  replica  vdet  0  detector
-Xlaunch_load  launch  0 0 0 0 launch_end  vbench 0 coarse_delay
-Xreplica_load replica 0 0 0 0 replica_end vbench 0 coarse_delay
+Xlaunch_load  launch  0 vbench 0 cell_load
+Xreplica_load replica 0 vbench 0 cell_load
 Claunch  launch  0  10f
 Creplica replica 0  10f
 Cctl   decision 0  3f

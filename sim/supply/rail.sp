@@ -37,18 +37,18 @@ xvddn  pulse_direct a 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as
 ca  a 0 1f
 
 * ------------------------------------------------------------------
-* slave chains: driver, slave at code 16, load cell
+* slave chains: driver, slave at code 16, cell input load
 * ------------------------------------------------------------------
 vlow  low  0 0
 vhigh high 0 {vdd}
 
 xdrive_r pulse_rail low low low low in_rail rail 0 fine_delay
 xslave_r in_rail low low low low high low low low out_rail rail 0 dcdl_cell
-xload_r  out_rail low low low low low low low low end_rail rail 0 dcdl_cell
+xload_r  out_rail low rail 0 cell_load
 
 xdrive_d pulse_direct low low low low in_direct vdd_io 0 fine_delay
 xslave_d in_direct low low low low high low low low out_direct vdd_io 0 dcdl_cell
-xload_d  out_direct low low low low low low low low end_direct vdd_io 0 dcdl_cell
+xload_d  out_direct low vdd_io 0 cell_load
 
 cin_r  in_rail  0 2.5f
 cout_r out_rail 0 1.5f

@@ -17,12 +17,12 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 xsupply vdd rail 0 local_supply
 
 * ------------------------------------------------------------------
-* idle load: driver, slave at code 16, load cell
+* idle load: driver, slave at code 16, cell input load
 * ------------------------------------------------------------------
 vlow  low  0 0
 xdrive  low low low low low in rail 0 fine_delay
 xslave  in low low low low vdd low low low out rail 0 dcdl_cell
-xload   out low low low low low low low low end rail 0 dcdl_cell
+xload   out low rail 0 cell_load
 
 * ------------------------------------------------------------------
 * run and figures
