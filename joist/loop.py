@@ -137,7 +137,7 @@ STANDINS = """
 .subckt master_line in b0 b1 b2 b3 b4 b5 b6 b7 out vdd vss
 aline_in  [in]     [launch_d] standin_in
 aline_out [line_d] [out]      line_edge
-xfirst_input in vss vss vss b7 first_out vdd vss coarse_delay
+xfirst_input in b7 vdd vss cell_load
 .ends master_line
 
 .subckt tspc_div8 ref ref8 vdd vss
@@ -416,7 +416,7 @@ def power_block(path, chain):
         return leaf
     if "replica" in path.split(".")[0]:
         return "detector"
-    if leaf in ("coarse_delay", "fine_delay"):
+    if leaf in ("coarse_delay", "fine_delay", "cell_load"):
         return "slave"
     raise ValueError(f"leaf {leaf} at {path} belongs to no block of the power table")
 

@@ -242,13 +242,14 @@ def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tm
 
 
 def test_transistor_run_power_by_block(monkeypatch, tmp_path):
-    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.1))
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 1.9))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
-    # 21 metered leaves of 0.1 mW each: ten in the master line, the detector
-    # and its replica load, four in the slave with its load
-    assert figures["power_master_line_mw"] == pytest.approx(1.0)
+    # 19 metered leaves of 0.1 mW each: nine in the master line with its
+    # dummy load, the detector and its replica load, three in the slave with
+    # its load
+    assert figures["power_master_line_mw"] == pytest.approx(0.9)
     assert figures["power_detector_mw"] == pytest.approx(0.2)
-    assert figures["power_slave_mw"] == pytest.approx(0.4)
+    assert figures["power_slave_mw"] == pytest.approx(0.3)
     assert figures["power_rx_mw"] == pytest.approx(0.1)
     assert figures["power_divider_mw"] == pytest.approx(0.1)
 
@@ -309,7 +310,7 @@ def logged_cycles(short_up_to, short="cycles_short.log", long="cycles_long.log",
     return run_deck
 
 
-@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.31, 1.1), (True, 2.31, 1.1)])
+@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.09, 0.99), (True, 2.09, 0.99)])
 def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst, master_line):
     module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, swap_power=swap_power))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
@@ -321,7 +322,7 @@ def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst
     assert figures["power_analog_mw"] == pytest.approx(worst)
     assert figures["power_mw"] == pytest.approx(worst + 0.214)
     assert figures["power_master_line_mw"] == pytest.approx(master_line)
-    assert figures["power_slave_mw"] == pytest.approx(0.44)
+    assert figures["power_slave_mw"] == pytest.approx(0.33)
 
     # sixteen strobe pulses, 618 to 625 ps at one code and 630 to 637 at the other
     assert figures["slave_delay_ps"] == pytest.approx(627.5, abs=1e-6)

@@ -2,6 +2,9 @@
 * leaf_cells.spice : leaf ports of joist, with no devices
 * ------------------------------------------------------------------
 
+.subckt cell_load in c3 vdd vss
+rload in vss 1k
+.ends cell_load
 .subckt coarse_delay in c0 c1 c2 c3 out vdd vss
 rload out vss 1k
 .ends coarse_delay
