@@ -33,9 +33,9 @@ LAUNCH_PS      = 2 * LOCK_PERIOD_PS
 SENSITIVITY    = 2.0        # relative delay per relative supply, ss
 LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
 
-# Decks that go side by side, the four block decks and then the pairs of
-# the transistor run. A shared machine can ask for fewer through
-# JOIST_PARALLEL_RUNS.
+# Decks that go side by side: the four block decks, then the settling run
+# beside the pairs of the transistor run. A shared machine can ask for
+# fewer through JOIST_PARALLEL_RUNS.
 PARALLEL_RUNS  = int(os.environ.get("JOIST_PARALLEL_RUNS", "4"))
 
 
@@ -367,7 +367,7 @@ def block_power(found, meters):
     return blocks
 
 
-def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
+def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by_side=PARALLEL_RUNS):
     """Transistors alone at fixed codes: the dither pair is found by stepping
     the master code, and the slave is measured at the code that the
     controller's averaging rule puts on it."""
@@ -404,7 +404,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
 
     # the pair's two codes are independent, so they run side by side
     def batch(codes, slave, strobe):
-        with ThreadPoolExecutor(max(1, min(PARALLEL_RUNS, len(codes)))) as pool:
+        with ThreadPoolExecutor(max(1, min(side_by_side, len(codes)))) as pool:
             return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
     # The first trial is the model's pair with the strobe running at the
@@ -450,7 +450,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=LOGIC_POWER):
 
     # Every other figure is printed before a bad logic power file fails the bench.
     try:
-        logic_mw = read_logic_power(logic_power_path)
+        logic_mw = read_logic_power(logic_power_path or LOGIC_POWER)
     except model.ModelError:
         show(figures)
         raise
@@ -490,11 +490,23 @@ def loop_stage(run_dir, vdd, detector):
     line = model.Line.from_figures(figures)
     offset_ps = model_offset(figures)
 
+    # The transistor run takes its codes from the model, not from the
+    # settling run, so the two go side by side and print their figures in
+    # turn. Their comment lines may interleave.
     print(f"* settling run: {SETTLING_TITLES[detector]}")
-    settling = settling_run(run_dir, figures, line, offset_ps, vdd, detector)
-    show(settling)
     print("* transistor run: joist_analog alone at fixed codes, 26 reference cycles each")
-    show(transistor_run(run_dir / "transistor", line, offset_ps, vdd))
+    errors = []
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(settling_run, run_dir, figures, line, offset_ps, vdd, detector),
+                pool.submit(transistor_run, run_dir / "transistor", line, offset_ps, vdd,
+                            side_by_side=max(1, PARALLEL_RUNS - 1))]
+        for run in runs:
+            try:
+                show(run.result())
+            except (spice.SpiceError, model.ModelError) as error:
+                errors.append(error)
+    if errors:
+        raise errors[0]
 
 
 STAGES = {"model": model_stage, "lock_400": lock_400_stage}

@@ -405,13 +405,10 @@ def write_record(path, times_ns, codes, vdd=1.8):
     np.savetxt(path, np.column_stack([seconds, ref8, seconds, code * vdd / vdd, seconds, code, seconds, lock]))
 
 
-def settling_bench(monkeypatch, tmp_path, log, shift=0, detector="transistor", decks=None):
-    """The settling run with a canned log, and a record that follows the model
-    decision for decision, its codes after the step moved by shift."""
-    module = bench(monkeypatch, tmp_path)
-    line = model.Line.from_figures(BLOCKS["cell_weights"])
+def followed_record(module, line, shift=0):
+    """Times and codes of a settling run that follows the model decision for
+    decision, its codes after the step moved by shift."""
     schedule = module.loop.Schedule(preset_code=line.nearest_code(2500.0) + 4)
-
     held = model.period_step(line, 0.0, 2500.0, 2750.0)
     first = next(index for index, code in enumerate(held.codes) if code != schedule.preset_code)
     predicted = model.period_step(line, 0.0, 2500.0, 2750.0, step_after=first + 24)
@@ -419,6 +416,15 @@ def settling_bench(monkeypatch, tmp_path, log, shift=0, detector="transistor", d
     codes = [schedule.preset_code] * 3 + [code + (shift if number >= 24 else 0) for number, code in enumerate(after)]
     release = schedule.release_ns
     times = [release - 50, release - 30, release - 10] + [release + 10 + 20 * number for number in range(len(after))]
+    return times, codes
+
+
+def settling_bench(monkeypatch, tmp_path, log, shift=0, detector="transistor", decks=None):
+    """The settling run with a canned log, and a record that follows the model
+    decision for decision, its codes after the step moved by shift."""
+    module = bench(monkeypatch, tmp_path)
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    times, codes = followed_record(module, line, shift)
 
     def run_deck(body, run_dir, figures=(), may_fail=(), **options):
         if decks is not None:
@@ -562,3 +568,68 @@ def test_model_with_a_missing_or_garbled_block_log_fails(monkeypatch, tmp_path, 
     assert old in text
     module = logged_blocks(monkeypatch, tmp_path, **{deck: text.replace(old, new)})
     assert module.main(["joist_bench.py", "model"]) == 1
+
+
+# ------------------------------------------------------------------
+# whole loop stage on canned logs
+# ------------------------------------------------------------------
+
+def loop_stage(monkeypatch, tmp_path, settling_log="settling.log", short="cycles_short.log"):
+    """The loop stage with every deck answered by a canned log: block decks,
+    the settling run and the cycles decks, the line short of T up to code 146."""
+    module = bench(monkeypatch, tmp_path)
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    times, codes = followed_record(module, line)
+    cycles = logged_cycles(146, short=short)
+
+    def run_deck(body, run_dir, figures=(), may_fail=(), **options):
+        stem = Path(body).stem
+        if stem == "settling":
+            write_record(Path(run_dir) / "loop.csv", times, codes)
+            return spice.parse_log((CASES / settling_log).read_text(), figures, may_fail)
+        if stem == "cycles":
+            return cycles(body, run_dir, figures, may_fail)
+        # the line of the other loop tests, 1000 + 10 * code ps
+        text = (BLOCK_LOGS / f"{stem}.log").read_text().replace("coarse3_ps = 450", "coarse3_ps = 320")
+        return spice.parse_log(text, figures, may_fail)
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
+    monkeypatch.setattr(module, "LOGIC_POWER", CASES / "logic_power.txt")
+    return module
+
+
+@pytest.mark.parametrize("side_by_side", ["1", "2", "4"])
+def test_loop_stage_on_canned_logs(monkeypatch, tmp_path, capsys, side_by_side):
+    monkeypatch.setenv("JOIST_PARALLEL_RUNS", side_by_side)
+    module = loop_stage(monkeypatch, tmp_path)
+    monkeypatch.setattr(module, "PARALLEL_RUNS", int(side_by_side))
+    assert module.main(["joist_bench.py", "loop"]) == 0
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert float(figures["lock_cycles"]) == pytest.approx(108.0)
+    assert float(figures["trajectory_error_pct"]) == 0.0
+    assert (figures["dither_code"], figures["slave_code"]) == ("146", "146")
+    assert float(figures["power_mw"]) == pytest.approx(2.09 + 0.214)
+    assert float(figures["slave_delay_ps"]) == pytest.approx(627.5)
+
+    # the settling figures print before the transistor figures
+    names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]
+    assert names.index("lock_slave_code") < names.index("dither_code")
+
+
+def test_loop_stage_prints_the_transistor_figures_when_the_settling_run_fails(monkeypatch, tmp_path, capsys):
+    module = loop_stage(monkeypatch, tmp_path, settling_log="settling_garbled.log")
+    assert module.main(["joist_bench.py", "loop"]) == 1
+    captured = capsys.readouterr()
+    figures = printed(captured.out)
+    assert "lock_cycles" not in figures and float(figures["power_mw"]) == pytest.approx(2.09 + 0.214)
+    assert "lock_window" in captured.err
+
+
+def test_loop_stage_with_a_failed_cycles_deck_fails(monkeypatch, tmp_path, capsys):
+    module = loop_stage(monkeypatch, tmp_path, short="cycles_failed.log")
+    assert module.main(["joist_bench.py", "loop"]) == 1
+    captured = capsys.readouterr()
+    assert "lock_cycles" in printed(captured.out) and "decision_read" in captured.err
