@@ -68,6 +68,7 @@ C {lab_pin.sym} 1820 370 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1780 340 0 0 {name=l35 lab=g3_1}
 C {lab_pin.sym} 1820 340 0 1 {name=l36 lab=vss}
 T {group 3 multiplexer onto tap3} 0 560 0 0 0.3 0.3 {}
+T {The delayed branch keeps its drains on tap3 with its data gates at vss, the level that g3_end rests at between edges.} 0 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=Mm3bpe L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=8.0: enable, as the cell} 40 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 650 0 1 {name=l37 lab=vdd}
@@ -117,6 +118,7 @@ C {lab_pin.sym} 2120 710 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 2080 680 0 0 {name=l67 lab=c3}
 C {lab_pin.sym} 2120 680 0 1 {name=l68 lab=vss}
 T {gates on tap3} 0 900 0 0 0.3 0.3 {}
+T {Next-stage gates are tied as capacitors so that nothing beyond the first stage switches.} 0 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=Mg2s1pa_load L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=1.26: gate of the group 2 NAND} 40 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 990 0 1 {name=l69 lab=vdd}
