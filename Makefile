@@ -77,7 +77,7 @@ logic: $(addprefix build/logic/,$(LOGIC_BENCHES))
 # tests
 # ------------------------------------------------------------------
 
-test: cosim
+test: cosim netlists
 	$(PYTHON) -m pytest -q tests
 
 # the datasheet is written whatever the verdict, and make then fails with signoff
