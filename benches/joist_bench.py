@@ -27,6 +27,7 @@ LINE_END = ["line_zero_ps", "line_rise_ps", "line_fall_ps"]
 LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
+SLAVE_ROUNDS   = 3          # searches for a pair that keeps the slave code
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 LAUNCH_PS      = 2 * LOCK_PERIOD_PS
@@ -407,26 +408,35 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
         with ThreadPoolExecutor(max(1, min(side_by_side, len(codes)))) as pool:
             return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
-    # The first trial is the model's pair with the strobe running at the
-    # model's slave code, so it serves as the measurement when the model is right.
+    # Every trial runs with the strobe on, as the final check does, since at
+    # ff a code next to the pair read long with the strobe idle and short
+    # with it running. The search starts at the model's pair and slave code,
+    # and is repeated when the pair it finds puts the slave on another code.
     model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
-    predicted = slave_code(model_low)
-    batch([model_low, model_low + 1], predicted, True)
-    known = {master: found["decision"] for (master, _, _), found in runs.items()}
+    slave = slave_code(model_low)
+    for _ in range(SLAVE_ROUNDS):
+        known = {}
 
-    def decide(codes):
-        missing = [code for code in codes if code not in known]
-        for code, found in zip(missing, batch(missing, predicted, False)):
-            known[code] = found["decision"]
-        return [known[code] for code in codes]
+        def decide(codes):
+            missing = [code for code in codes if code not in known]
+            for code, found in zip(missing, batch(missing, slave, True)):
+                known[code] = found["decision"]
+            return [known[code] for code in codes]
 
-    low, decisions = dither_pair(decide, model_low)
-    print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
-    if low is None:
-        print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
-        return {}
-    slave = slave_code(low)
-    print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, slave code {slave}")
+        low, decisions = dither_pair(decide, model_low)
+        print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
+        if low is None:
+            print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
+            return {}
+        settled = slave_code(low)
+        print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
+              f"slave code {settled} (trials at slave code {slave})")
+        if settled == slave:
+            break
+        slave, model_low = settled, low
+    else:
+        raise model.ModelError(f"the slave code did not settle in {SLAVE_ROUNDS} searches")
+
     final = batch([low, low + 1], slave, True)
     if [found["decision"] for found in final] != [1, 0]:
         raise model.ModelError(f"decisions {[found['decision'] for found in final]} at codes {low} and {low + 1} "
