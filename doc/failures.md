@@ -72,7 +72,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The transistor line in place was 60 to 100 ps longer than the model at codes 24 to 31 | The model was four lone cells, while the line in place has the launch driver and the detector's load at its ends | The block runs measure the line in place at code 0 and the model adds the difference (35 ps at tt) |
 | At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | The replica load of section 3; the correction check still uses codes four LSB outside the dither pair |
 | The loop bench printed no slave_delay_ps at any corner in the clean-clone CI run of commit 394deac | The strobe path had moved into the subcircuit strobe_path, so the probes v(xjoist.slave_in) and v(xjoist.slave_out) named nodes that no longer existed, and signoff took the row as not measured | The probes name xjoist.xstrobe.slave_in and xjoist.xstrobe.slave_out |
-| In the clean-clone CI run of commit 5a4e2e7 the loop bench at ff gave no figure, since its settling run did not hold lock before the period step. After the override to code 53 the code walked to 48 and then wandered between 48 and 50, and lock was never set | It began with the 9 um fine node pull-up. With the 3 um pull-up the same bench locked at ff in 108.2 cycles. The cause has not been traced | Open (lock_corners, slave_delay and model_agreement in signoff/pending) |
+| In the clean-clone CI run of commit 5a4e2e7 the loop bench at ff gave no figure, since its settling run did not hold lock before the period step. After the override to code 53 the code walked to 48 and then wandered between 48 and 50, and lock was never set | The fitted ff line at code 49 came out 2499.6 ps, so the behavioural line's edge fell 0.4 ps before the sample edge. The d_cosim Verilator shim, when a model output changes at an internal event less than its output delay before an input edge, evaluates that event with the new inputs already applied and returns early. In the record ref8 then stayed high for 30 ns (447.5 to 477.5 ns) and again later, and each stretched phase was taken as a late sample, which moves nothing and sets no lock. With the fitted offset 1 ps higher or 2 ps lower the same run locked at 457.6 ns. The 9 um pull-up only moved the fitted figures onto the coincidence | The behavioural line's edge stays inside the development model, and the model's line output carries only the external line, so every output edge follows an input edge. The run then locked at 457.6 ns |
 | In the same run the model bench at ff passed signoff's 30-minute time-out | The curve bench now runs four ngspice parts for each corner, so about 17 processes shared the eight cores while the model bench's block runs went on | The model bench is given 60 minutes, as the loop bench is |
 
 ## 7. Logic and flow
