@@ -49,10 +49,10 @@ The table gives every row of the specification with its worst figure over the co
 | min_pulse | at least 45 % | 48.73 % | ss | strobe, schematic | met |
 | jitter_pp | at most 35 ps | 21.03 ps | ss (13.77 at tt, 18.02 at ff) | strobe, schematic | met |
 | lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
-| lock_corners | at most 128 cycles | 116.2 cycles at tt and ss; no figure at ff, where the settling run did not hold lock | tt, ss | loop, settling run | open |
-| slave_delay | 595 to 655 ps | 632.1 ps at tt, 622.2 ps at ss; no figure at ff | tt, ss | loop, transistor run, schematic | open |
+| lock_corners | at most 128 cycles | 116.2 cycles at tt and ss, 108.2 cycles at ff (`signoff sim signoff/joist.toml loop --corner ff` on commit b86a881) | every corner | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 632.1 ps at tt, 622.2 ps at ss, 647.9 ps at ff (ff from the run above) | every corner | loop, transistor run, schematic | met |
 | power | at most 3 mW | 2.16 mW | tt | loop, transistor run, schematic, logic excluded | met |
-| model_agreement | at most 20 % | 12 % at tt, 0 % at ss; no figure at ff | tt, ss | loop, model against the settling run | open |
+| model_agreement | at most 20 % | 12 % at tt, 0 % at ss, 3.2 % at ff (ff from the run above) | every corner | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner (ff from the same figures of the loop bench, since the model bench passed its 30-minute time-out there) | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner (ff as above) | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
