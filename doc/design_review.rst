@@ -298,7 +298,12 @@ its status. Figures are from schematic netlists with estimated wire loads.
        at tt, ss and ff; duty error for 45 % and 55 % input, 200 ps edges
        and vref 30 mV off, within 2.3 %. Development deck front: rx plus
        dcc_pulse skew +18.1/−18.2 ps at ss (SSTL_18/SSTL_15) and −33.0 ps
-       at ss and −40 C, against 10 ps
+       at ss and −40 C, against 10 ps. Development deck rx_wave
+       (``signoff sim sim/rx.toml rx_wave`` at five points) splits it into
+       rx (+31 to +45 ps SSTL_18, +0.4 to +27 ps SSTL_15) and dcc_pulse
+       (−16 to −33 ps). Ten rx trials did not bring the skew within 10 ps
+       at all five points without much more delay or power
+       (doc/failures.md, section 1)
      - duty fixed, skew open
    * - L4
      - Floating stack nodes in the coarse multiplexers gave burst history

@@ -12,6 +12,21 @@ Each entry is a failure met while building the design, with its cause and the fi
 | With the bias node on the input side, delay at ss was 250 to 380 ps and skew up to 77 ps | The input then swings the bias node with the large tail gate capacitance | Not taken, the input drives the output-side pair |
 | Delay at ss is 177 to 207 ps against an aim of 120 ps | Tail current of about 130 uA at ss, held by the 0.35 mW budget at tt, charges about 25 fF at the stage node | Open, listed in the pending list with the strobe rows |
 
+The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_wave`) with a variant rx netlist, at ss and at ss, 1.71 V, −40 C. The spread is the SSTL_18 rx skew less the SSTL_15 one, 32 ps at ss and 45 ps at ss, −40 C for the product's rx.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The rx skew differs between the standards by 10 to 45 ps over the corners | The stage node swings between the tail nodes, which follow vref, so at vref 0.75 V the swing sits about 0.1 V lower while the output trip stays fixed. The static offset (+8 to +13 mV at 0.75 V, rx_offset deck) explains about 12 ps of it at ss | Open (rx_skew in the pending list) |
+| Output inverter between the tail nodes gave an SSTL_15 rise of 281 ps at ss | rx_out then only reaches the P tail (1.5 V), through a tail in triode | Not taken |
+| One output source on a tail gave a spread of 22 or 13 ps at ss, but +91/+123 or −76/−55 ps of skew at the slave input | The rx_out levels move the dcc_pulse thresholds | Not taken |
+| Output header and footer gated by the bias node gave rises of 260 to 450 ps | The bias node rises during the rising edge, and the devices load it | Not taken |
+| A diode-connected inverter load on the stage node gave a spread of 10 ps at ss but 24 ps at −40 C, and 578 uW at tt | A load centred on the trip draws current at every level. With the pairs and tails scaled by 0.6 the spread was 4 and 27 ps at 291 uW at ss, and the dcc_pulse skew grew to −45/−53 ps at ss, −40 C | Not taken |
+| A capacitive and resistive divider from the stage and bias nodes into the output gate gave a spread of 4 ps at ss and 5 ps at tt, but a 491 ps rise at ss, −40 C | The smaller swing at the output gate leaves the cold output inverter without overdrive. With lvt output devices ss and ss, −40 C moved apart (−16 and +65 ps) | Not taken |
+| An lvt output footer gated by the bias node (W = 8) gave a spread of 7 ps at ss and −42 ps at −40 C | The slow rx_out fall pushed the dcc_pulse skew to −56 to −157 ps | Not taken |
+| Tails and pairs resized (P tail 24, N tail 5, either pair 12 um) left the spread at 28 to 36 ps at ss and 41 to 55 ps at −40 C | The sizes move both standards together | Not taken |
+| A deliberate pair imbalance (P pair 11 um or N pair 10 um) | It shifts both standards almost equally (at most 7 ps apart for a 22 ps shift) | Not taken |
+| Weak clamps on the stage node driven by rx_out gave −29/−63 ps at ss | Their hysteresis | Not taken |
+
 ## 2. dcc_pulse, dcc_toggle and strobe_buffer
 
 | Failure | Cause | Fix |
@@ -27,6 +42,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The toggle lost pulses at ss with 45 % or 55 % input duty | The toggle's clock fell through a 0.6 um NMOS, so its master had not settled in gaps of 450 ps or less | Clock NMOS 1.5 um, feedback gate and master pass gate 1 um, and pulses narrowed with L = 0.27 in the width chains |
 | The budget deck ran the toggle in the wrong phase at tt | dqs_gate opened while the pad was leaving vref | The gate opens after the pad is low |
 | The pulse for the falling strobe edge was 25 to 120 ps narrower than the rising one, and at ff, code 127 and 250 MHz it was lost in the slave | One chain shaped both pulses from opposite ends | Each strobe edge starts its own three-inverter width chain, and the separate slave driver is folded into dcc_pulse's output stage (733 ps outside the slave at ss, from 855 ps) |
+| dcc_pulse adds −16 to −33 ps of skew, which follows rx_out's edge rate (−5 to −41 ps as the rx output inverter went from 1/1.2 to 4/4.8 um in development trials) | The rising strobe edge fires the pulse chain straight from the input, while the falling one first passes the in_b inverter, whose delay changes with the input slope | Open (rx_skew in the pending list) |
 
 ## 3. detector and tspc_div8
 
