@@ -48,6 +48,12 @@ xload   cell_out 0 0 0 b7 load_out vdd 0 coarse_delay
 .control
 echo code delay_ps > curve.csv
 let half = supply/2
+
+* Each run ends as soon as the output has passed three quarters of the
+* supply. The window below only bounds a run whose edge never arrives.
+let stop_level = 0.75*supply
+stop when v(cell_out) > $&stop_level
+
 let code = code_first
 let stop = 1.5e-9
 if code_first > 0

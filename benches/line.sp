@@ -45,12 +45,25 @@ cset1    set1 0  1f
 * ------------------------------------------------------------------
 * run and figures
 * ------------------------------------------------------------------
+.csparam supply={vdd}
 .save v(in0) v(out0) v(in1) v(out1)
-.tran 2p 14n 0 10p
 
-.meas tran line_short_s trig v(in0) val='vdd/2' rise=1 targ v(out0) val='vdd/2' rise=1
-.meas tran line_long_s  trig v(in1) val='vdd/2' rise=1 targ v(out1) val='vdd/2' rise=1
-.meas tran min_delay_ns param='line_short_s*1e9'
-.meas tran max_delay_ns param='line_long_s*1e9'
+.control
+let half = supply/2
+
+* The run ends once the longer line's output is past three quarters of the
+* supply, since both lines sit idle after that. The stop time bounds a run
+* whose edge never arrives, and its measure then fails.
+let stop_level = 0.75*supply
+stop when v(out1) > $&stop_level
+tran 2p 14n 0 10p
+
+meas tran line_short_s trig v(in0) val=$&half rise=1 targ v(out0) val=$&half rise=1
+meas tran line_long_s  trig v(in1) val=$&half rise=1 targ v(out1) val=$&half rise=1
+let min_delay_ns = line_short_s*1e9
+let max_delay_ns = line_long_s*1e9
+echo min_delay_ns = $&min_delay_ns
+echo max_delay_ns = $&max_delay_ns
+.endc
 
 .end

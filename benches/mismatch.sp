@@ -48,28 +48,43 @@ cslave_in    slave_in   0  2.5f
 cslave_out   slave_out  0  1.5f
 
 * ------------------------------------------------------------------
-* run
+* run and figures
 * ------------------------------------------------------------------
-* The stop time covers the line at tt with margin. At a slow corner the last
-* tap comes later and its measure fails rather than reading a wrong edge.
+.csparam supply={vdd}
 .save v(master_in) v(xline.tap1) v(xline.tap2) v(xline.tap3) v(line_out) v(slave_in) v(slave_out)
-.tran 5p 4n 0 5p
 
-* ------------------------------------------------------------------
-* figures
-* ------------------------------------------------------------------
-.meas tran master1_s  trig v(master_in)  val='vdd/2' rise=1  targ v(xline.tap1) val='vdd/2' rise=1
-.meas tran master2_s  trig v(xline.tap1) val='vdd/2' rise=1  targ v(xline.tap2) val='vdd/2' rise=1
-.meas tran master3_s  trig v(xline.tap2) val='vdd/2' rise=1  targ v(xline.tap3) val='vdd/2' rise=1
-.meas tran master4_s  trig v(xline.tap3) val='vdd/2' rise=1  targ v(line_out)   val='vdd/2' rise=1
-.meas tran slave_s    trig v(slave_in)   val='vdd/2' rise=1  targ v(slave_out)  val='vdd/2' rise=1
+.control
+let half = supply/2
 
-.meas tran master1_ps       param='master1_s*1e12'
-.meas tran master2_ps       param='master2_s*1e12'
-.meas tran master3_ps       param='master3_s*1e12'
-.meas tran master4_ps       param='master4_s*1e12'
-.meas tran master_mean_ps   param='(master1_s+master2_s+master3_s+master4_s)*0.25e12'
-.meas tran slave_ps         param='slave_s*1e12'
-.meas tran slave_offset_ps  param='(slave_s-(master1_s+master2_s+master3_s+master4_s)*0.25)*1e12'
+* The run ends once the line output is past three quarters of the supply,
+* well after the slave. The stop time covers the line at tt with margin,
+* and at a slow corner the last tap's measure fails rather than reading a
+* wrong edge.
+let stop_level = 0.75*supply
+stop when v(line_out) > $&stop_level
+tran 5p 4n 0 5p
+
+meas tran master1_s trig v(master_in)  val=$&half rise=1 targ v(xline.tap1) val=$&half rise=1
+meas tran master2_s trig v(xline.tap1) val=$&half rise=1 targ v(xline.tap2) val=$&half rise=1
+meas tran master3_s trig v(xline.tap2) val=$&half rise=1 targ v(xline.tap3) val=$&half rise=1
+meas tran master4_s trig v(xline.tap3) val=$&half rise=1 targ v(line_out)   val=$&half rise=1
+meas tran slave_s   trig v(slave_in)   val=$&half rise=1 targ v(slave_out)  val=$&half rise=1
+
+let master_mean_s   = (master1_s + master2_s + master3_s + master4_s)/4
+let master1_ps      = master1_s*1e12
+let master2_ps      = master2_s*1e12
+let master3_ps      = master3_s*1e12
+let master4_ps      = master4_s*1e12
+let master_mean_ps  = master_mean_s*1e12
+let slave_ps        = slave_s*1e12
+let slave_offset_ps = (slave_s - master_mean_s)*1e12
+echo master1_ps = $&master1_ps
+echo master2_ps = $&master2_ps
+echo master3_ps = $&master3_ps
+echo master4_ps = $&master4_ps
+echo master_mean_ps = $&master_mean_ps
+echo slave_ps = $&slave_ps
+echo slave_offset_ps = $&slave_offset_ps
+.endc
 
 .end

@@ -92,9 +92,12 @@ set gate = ( 0 $&supply 1 $&supply )
 alter @vgate[pwl] = [ $gate ]
 save v(xpath.slave_in) v(xpath.slave_out)
 
-* A trial whose edge has not left the cell by the end is too long.
+* A trial whose edge has not left the cell by the end is too long. Trials
+* end once the slave output is past three quarters of the supply.
 let quarter     = per/4
 let search_stop = 1.0e-9 + 1.1*quarter
+let stop_level  = 0.75*supply
+stop when v(xpath.slave_out) > $&stop_level
 let code = 0
 let bit = 7
 while bit >= 0
@@ -152,6 +155,9 @@ while pick < 2
   destroy all
   let pick = pick + 1
 end
+
+* clears the stop condition, and the saves with it
+delete all
 
 * ------------------------------------------------------------------
 * bursts with ripple, SSTL_18 then SSTL_15

@@ -39,6 +39,12 @@ xload   cell_out 0 0 0 b7 load_out vdd 0 coarse_delay
 .control
 let half = supply/2
 let delays = vector(9)
+
+* Each run ends once the output is past three quarters of the supply. The
+* stop time only bounds a run whose edge never arrives.
+let stop_level = 0.75*supply
+stop when v(cell_out) > $&stop_level
+
 let index = 0
 foreach bit none 0 1 2 3 4 5 6 7
   alter vb0 dc = 0
