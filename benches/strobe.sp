@@ -164,7 +164,9 @@ delete all
 * ------------------------------------------------------------------
 alter @vripple[sin] = [ 0 $&amplitude 10meg ]
 let step   = per/200
-let total  = first + windows*(cycles + idle)
+* The run ends half an idle phase after the last burst, which is enough to
+* show an output left high.
+let total  = first + windows*(cycles + idle) - idle/2
 let stop   = total*per
 let starts = vector(4)
 let w = 0
@@ -333,7 +335,8 @@ end
 alter @vripple[sin] = [ 0 0 10meg ]
 let short_cycles = 5
 let short_start  = 2
-let short_stop   = (short_start + short_cycles + 1)*per
+* The run ends with the fifth pad cycle, well after the fourth output fall.
+let short_stop   = (short_start + short_cycles)*per
 let gate_up      = (short_start - 0.5)*per
 let gate_up2     = gate_up + gate_edge
 let gate_down    = (short_start + short_cycles - 0.5)*per
