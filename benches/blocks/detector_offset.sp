@@ -55,24 +55,23 @@ Cctl8  ref8     0  5f
 .control
 
 * calibration: launch times and line driver delay
-* The first launch after power-up can come early. The line edge after it
-* only gives the detector a cycle of history, and the decision is read
-* after the second launch.
-tran 5p 40n 0 50p
+* The first launch after power-up can come early, so trials use the
+* second. Its spacing from the third is checked.
+tran 5p 70n 0 50p
 let half = mean(v(vdd)) / 2
-meas tran launch1 when v(launch)=$&half rise=1
 meas tran launch2 when v(launch)=$&half rise=2
+meas tran launch3 when v(launch)=$&half rise=3
 meas tran driver when v(line_out)=$&half rise=1
-let cycle_error = abs(launch2 - launch1 - 8 * tper)
+let cycle_error = abs(launch3 - launch2 - 8 * tper)
 if cycle_error gt tper / 4
   echo "error: launch is not once every eight ref cycles"
   quit 1
 end
-let zero = launch1 + tper - (driver - 3n)
+let zero = launch2 + tper - (driver - 3n)
 let stop = launch2 + tper + 3n
 let read = launch2 + tper + 2.5n
 set v_half = "$&half"
-set t_launch = "$&launch1"
+set t_launch = "$&launch2"
 set t_period = "$&tper"
 set t_zero = "$&zero"
 set t_stop = "$&stop"
