@@ -55,8 +55,9 @@ Cctl8  ref8     0  5f
 .control
 
 * calibration: launch times and line driver delay
-* The first launch after power-up can come early, so trials use the
-* second. Its spacing from the third is checked.
+* The first launch after power-up can come early, so each trial sends one
+* line edge after the second launch and reads its decision. The third
+* launch only checks the divider's count.
 tran 5p 70n 0 50p
 let half = mean(v(vdd)) / 2
 meas tran launch2 when v(launch)=$&half rise=2
