@@ -92,9 +92,12 @@ set gate = ( 0 $&supply 1 $&supply )
 alter @vgate[pwl] = [ $gate ]
 save v(xpath.slave_in) v(xpath.slave_out)
 
-* A trial whose edge has not left the cell by the end is too long.
+* A trial whose edge has not left the cell by the end is too long. Trials
+* end once the slave output is past three quarters of the supply.
 let quarter     = per/4
 let search_stop = 1.0e-9 + 1.1*quarter
+let stop_level  = 0.75*supply
+stop when v(xpath.slave_out) > $&stop_level
 let code = 0
 let bit = 7
 while bit >= 0
@@ -153,12 +156,17 @@ while pick < 2
   let pick = pick + 1
 end
 
+* clears the stop condition, and the saves with it
+delete all
+
 * ------------------------------------------------------------------
 * bursts with ripple, SSTL_18 then SSTL_15
 * ------------------------------------------------------------------
 alter @vripple[sin] = [ 0 $&amplitude 10meg ]
 let step   = per/200
-let total  = first + windows*(cycles + idle)
+* The run ends half an idle phase after the last burst, which is enough to
+* show an output left high.
+let total  = first + windows*(cycles + idle) - idle/2
 let stop   = total*per
 let starts = vector(4)
 let w = 0
@@ -327,7 +335,8 @@ end
 alter @vripple[sin] = [ 0 0 10meg ]
 let short_cycles = 5
 let short_start  = 2
-let short_stop   = (short_start + short_cycles + 1)*per
+* The run ends with the fifth pad cycle, well after the fourth output fall.
+let short_stop   = (short_start + short_cycles)*per
 let gate_up      = (short_start - 0.5)*per
 let gate_up2     = gate_up + gate_edge
 let gate_down    = (short_start + short_cycles - 0.5)*per
