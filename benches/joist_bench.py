@@ -39,13 +39,28 @@ def show(figures):
 # block decks
 # ------------------------------------------------------------------
 
+BLOCK_DECKS = {
+    "divider_stop":    (DIVIDER, []),
+    "detector_offset": (["detector_offset_ps"], []),
+    "cell_weights":    (WEIGHTS, LEVELS),
+    "line_end":        (["line_zero_ps", "flip_margin_ps"], ANALOG_LEVELS),
+}
+
+
+def block_deck(run_dir, deck):
+    names, levels = BLOCK_DECKS[deck]
+    return spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
+
+
 def blocks(run_dir):
+    # The decks share nothing, so they run side by side and print in their
+    # own order once all are done.
+    with ThreadPoolExecutor(len(BLOCK_DECKS)) as pool:
+        results = list(pool.map(lambda deck: block_deck(run_dir, deck), BLOCK_DECKS))
+
     figures = {}
-    for deck, names, levels in (("divider_stop", DIVIDER, []),
-                                ("detector_offset", ["detector_offset_ps"], []),
-                                ("cell_weights", WEIGHTS, LEVELS),
-                                ("line_end", ["line_zero_ps", "flip_margin_ps"], ANALOG_LEVELS)):
-        found = spice.run_deck(BLOCKS / f"{deck}.sp", run_dir / deck, names, levels=levels)
+    for deck, found in zip(BLOCK_DECKS, results):
+        names, _ = BLOCK_DECKS[deck]
         show({name: found[name] for name in names})
         figures |= found
 
