@@ -317,19 +317,26 @@ its status. Figures are from schematic netlists with estimated wire loads.
        and −40 C. The product keeps the earlier cell. The longer fine
        loads of L2 raised burst history at code 15 to 35.6 ps at ss,
        because the 3 um fine node pull-up did not recharge the node and
-       its loads between pulses. The pull-up is now 9 um.
+       its loads between pulses. The pull-up is now 9 um. The load,
+       dummy and replica cells are now cell_load, the input devices of a
+       cell with their first-stage outputs loaded as in the cell, so
+       nothing beyond the first stage switches.
      - development deck slave_pulse at tt and at ss, −40 C; strobe bench
        (a burst edge 7.4 to 21.3 ps faster than a lone one, and with the
        delay cell of L2 35.6 ps at code 15 at ss and 10.3 ps at code 31
        at tt); development deck burst_history (``signoff sim
        sim/dcdl.toml burst_history --corner ss``) 4.6 ps at codes 14 and
        15 with the 9 um pull-up, and the strobe bench 16.6 ps at code 15
-       at ss
-     - burst history open at ss in the strobe bench; the load and dummy
-       cells still pass every pulse; with the 9 um pull-up the loop
-       bench's settling run no longer holds lock at ff and 250 ps pulses
-       are lost from code 14 up at the crossing points (doc/failures.md,
-       sections 6 and 8)
+       at ss; development deck load_match (``signoff sim
+       sim/cellload.toml load_match --corner tt``), cell delay within
+       0.04 ps of a coarse-section load at every code, and analog power
+       at tt from 2.16 to 1.83 mW (loop bench, development run, and
+       1.83 mW in the clean-clone CI run of commit 1203b17)
+     - load cells done; burst history open at ss in the strobe bench;
+       250 ps pulses are lost from code 14 up at the crossing points
+       (doc/failures.md, section 8). The loss of lock at ff was a fault
+       of the settling run's co-simulation, now mended (doc/failures.md,
+       section 6)
    * - L5
      - The strobe bench was not the placed path.
      - major
@@ -345,21 +352,32 @@ its status. Figures are from schematic netlists with estimated wire loads.
      - A settling run with only the line and divider behavioural, the line
        driving line_out through a bridge with a real edge, was written with
        the make target loop-transistor for the closed transistor loop.
-       The settling run gave 116.5 cycles and a trajectory error of 14.3 %
-       at tt in a development run, but takes 42 minutes a corner, and the
-       closed transistor loop did not finish in 99 minutes of CPU at tt
-       or 115 at ss. Neither is in sign-off yet.
-     - development loop bench at tt; sign-off model_agreement still from
-       the settling run with the behavioural detector
+       It took 42 minutes a corner while whole coarse sections loaded the
+       detector. With cell_load (L4) it took 15 minutes at tt (116.5
+       cycles, 0 %) and at ff (116.45 cycles, 9.7 %) on a development
+       branch, where the Verilator shim warned 45 times that the model
+       ran 0.1 to 34 ps ahead of the simulator. The closed transistor
+       loop did not finish in 99 minutes of CPU at tt or 115 at ss.
+       Neither is in sign-off yet.
+     - development loop bench at tt and ff (not run at ss); sign-off
+       model_agreement still from the settling run with the behavioural
+       detector
      - open
    * - L7
      - The transistor run held the master four codes outside the model's
        dither pair, so slave_delay was taken at the model's code.
      - major
      - A transistor search for the dither pair by stepping the master
-       code, with the controller's averaging rule, was written.
-     - not finished at any corner; sign-off slave_delay still at the
-       fitted model's pair
+       code, with the controller's averaging rule, was written. On a
+       development branch it found the pair 2 codes below the model's at
+       tt (26/27 against 28/29, slave 616.9 ps) and 5 codes below at ff
+       (44/45 against 49/50). At ff code 45 read long with the strobe
+       idle and short with it running, so the final check failed and the
+       bench ran 63 minutes without a figure.
+     - development loop bench at tt and ff; sign-off slave_delay still at
+       the fitted model's code, where the transistor run also uses a 50 ps
+       step that puts the figure about 13 ps above a 5 ps-step run at tt
+       (634.4 against 621.5 ps)
      - open
    * - L8
      - The loop stage of benches/joist_bench.py had no tests.
@@ -424,9 +442,17 @@ its status. Figures are from schematic netlists with estimated wire loads.
      - major
      - The strobe bench is in sign-off, with a shorter search and BL8
        windows. A curve in one transient was tried and needed tolerances
-       that took as long as before.
-     - clean-clone CI run of commit 394deac, 77 minutes on eight cores
-       shared with other runs (README)
+       that took as long as before. Every transient now stops once its
+       measured edge is through, the line bench runs one line at both
+       codes, the detector trials read the second launch, the block decks
+       of the model and loop benches run side by side, the benches are
+       listed longest first, and cell_load (L4) removed most idle devices
+       from the curve, mismatch, detector and line benches. A 10 ps step
+       in the curve bench was rejected, since it moved the carry steps by
+       0.19 to 0.36 ps and dnl_max at ss to 0.797 LSB.
+     - single runs at tt, ss and ff before and after each change (README,
+       section 7); clean-clone CI run of commit 1203b17, 36 minutes on
+       eight cores against 30, the fit on two cores not established
      - open
 
 The detector's arbiter was also measured at ss with its inputs about 1 ps

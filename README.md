@@ -27,6 +27,7 @@ The blocks are listed in the next table with the file that holds each one.
 | rx | xschem leaf | xschem/rx.sch |
 | dcc_pulse, dcc_toggle, strobe_buffer | xschem leaves | xschem/dcc_pulse.sch, xschem/dcc_toggle.sch, xschem/strobe_buffer.sch |
 | coarse_delay, fine_delay | xschem leaves | xschem/coarse_delay.sch, xschem/fine_delay.sch |
+| cell_load (a cell input stopped after its first stage) | xschem leaf | xschem/cell_load.sch |
 | detector, tspc_div8 | xschem leaves | xschem/detector.sch, xschem/tspc_div8.sch |
 | dcdl_cell, master_line, strobe_path, joist_analog | SPICE | spice/ |
 | joist_ctrl, joist_regs, joist_logic | SystemVerilog | rtl/ |
@@ -34,39 +35,39 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 5a4e2e7, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 1203b17, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
 | master_span_short | at most 2.25 ns | 2.063 ns | ss | line, schematic | met |
 | master_span_long | at least 4.4 ns | 7.878 ns | ff | line, schematic | met |
-| monotonic | at least 0 ps | 1.78 ps | ff | curve, schematic | met |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.160 and -0.079 LSB | ss, ff | curve, schematic | met |
-| curve_dnl_high | at most 0.8 LSB | 0.779 LSB | ss (0.131 at tt, 0.673 at ff) | curve, schematic | met |
-| curve_dnl_low | at least -0.8 LSB | -0.727 LSB | ff (-0.707 at tt, -0.064 at ss) | curve, schematic | met |
-| cell_mismatch | within 30 ps, 3 sigma | -13.9 to 14.1 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.15 % | ss, 400 MHz, SSTL_15 (49.51 to 51.15 % over corners, standards and both periods) | strobe, schematic | met |
+| monotonic | at least 0 ps | 1.82 ps | ff | curve, schematic | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.161 and -0.079 LSB | ss, ff | curve, schematic | met |
+| curve_dnl_high | at most 0.8 LSB | 0.781 LSB | ss (0.131 at tt, 0.677 at ff) | curve, schematic | met |
+| curve_dnl_low | at least -0.8 LSB | -0.722 LSB | ff (-0.701 at tt, -0.064 at ss) | curve, schematic | met |
+| cell_mismatch | within 30 ps, 3 sigma | -11.7 to 9.5 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
+| duty | 47 to 53 % | 51.15 % | ss, 400 MHz (49.51 to 51.15 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
 | min_pulse | at least 45 % | 48.73 % | ss | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 21.03 ps | ss (13.77 at tt, 18.02 at ff) | strobe, schematic | met |
+| jitter_pp | at most 35 ps | 21.07 ps | ss (13.79 at tt, 18.06 at ff) | strobe, schematic | met |
 | lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
-| lock_corners | at most 128 cycles | 116.2 cycles at tt and ss, 108.2 cycles at ff (`signoff sim signoff/joist.toml loop --corner ff` on commit b86a881) | every corner | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 632.1 ps at tt, 622.2 ps at ss, 647.9 ps at ff (ff from the run above) | every corner | loop, transistor run, schematic | met |
-| power | at most 3 mW | 2.16 mW | tt | loop, transistor run, schematic, logic excluded | met |
-| model_agreement | at most 20 % | 12 % at tt, 0 % at ss, 3.2 % at ff (ff from the run above) | every corner | loop, model against the settling run | met |
-| lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner (ff from the same figures of the loop bench, since the model bench passed its 30-minute time-out there) | model | met |
-| relock | at most 40 cycles | 31 cycles | every corner (ff as above) | model | met |
+| lock_corners | at most 128 cycles | 116.2 cycles | tt and ss (108.2 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 649.3 ps | ff (634.4 at tt, 622.9 at ss) | loop, transistor run, schematic | met |
+| power | at most 3 mW | 1.83 mW | tt | loop, transistor run, schematic, logic excluded | met |
+| model_agreement | at most 20 % | 12 % | tt (0 % at ss, 3.2 % at ff) | loop, model against the settling run | met |
+| lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
+| relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | | logic, RTL in Icarus | met |
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.511 and 0.071 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with both SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, the slave code stepped across the carry nearest lock and 20 mV of 10 MHz ripple. Its development figures by block, and its duty error for 45 % and 55 % input duty, faster input edges and a vref offset, are in `doc/strobe_budget.md`. The jitter row has been met at every corner since the delay cell was trimmed (section 8 of `doc/failures.md`). The fine section now spans 0.93 to 0.98 of a coarse unit, so the slave's step at the carry near lock is −0.5 to +1.4 ps for a lone edge (strobe bench of the same run), and its node pull-up recharges the fine loads between strobe pulses. At ss the path still moves 1.31 ps/mV, and a burst pulse at code 15 is 16.6 ps faster than a lone one (8 ps at tt and ff), so the margin is smallest there (`doc/failures.md`, section 10).
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with both SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, the slave code stepped across the carry nearest lock and 20 mV of 10 MHz ripple. Its development figures by block, and its duty error for 45 % and 55 % input duty, faster input edges and a vref offset, are in `doc/strobe_budget.md`. The jitter row has been met at every corner since the delay cell was trimmed (section 8 of `doc/failures.md`). The fine section now spans 0.93 to 0.98 of a coarse unit, so the slave's step at the carry near lock is −0.4 to +1.5 ps for a lone edge (strobe bench of the same run), and its node pull-up recharges the fine loads between strobe pulses. At ss the path still moves 1.31 ps/mV, and a burst pulse at code 15 is 16.5 ps faster than a lone one (8 ps at tt and ff), so the margin is smallest there (`doc/failures.md`, section 10).
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose line is the same unit-weight fit and whose detector is behavioural, so it checks the controller and its timing rather than the line. A settling run that keeps the detector on transistors is an open item of `signoff/pending`. On transistors (development run at ss, plot in section 7, made before the detector and delay cell changes in section 3 of the design review findings) the code moved 6 codes after the period step, against 5.5 in the model.
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.51 ps at ss and +0.24 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 2.16 mW, above the 1.55 mW that the plan budgets for the analog blocks, and the logic adds 0.818 mW at typical (flow/logic_power.txt), which is not yet in the power row.
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.22 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.83 mW, above the 1.55 mW that the plan budgets for the analog blocks, and the logic adds 0.818 mW at typical (flow/logic_power.txt), which is not yet in the power row.
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 5a4e2e7.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -87,7 +88,9 @@ make test
 
 Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. `joist_analog` adds 10 fF on the launch, replica and line routes and 5 fF on each master code bit. `strobe_path`, the one subcircuit of the strobe path that joist_analog places and the strobe bench instantiates, adds 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load. Every block of the strobe path after rx runs on its vdd_path port, which joist_analog ties to vdd.
 
-The detector's replica output is loaded exactly as launch is, by a coarse input on the same b7 and an equal route, so the sample side is timed by an edge of the same delay and slope as the launch and line output.
+Every load that stands only for a cell input is cell_load: the dummy after line_out, the slave's load, the detector's replica load and the loads in the benches. It holds the input devices of a cell, with their first-stage outputs loaded as in the cell, so nothing beyond the first stage switches. Against a whole coarse section as load, the cell delay moves by at most 0.04 ps over the 256 codes at tt (curve bench and `signoff sim sim/cellload.toml load_match --corner tt`, development runs).
+
+The detector's replica output is loaded exactly as launch is, by a cell input on the same b7 and an equal route, so the sample side is timed by an edge of the same delay and slope as the launch and line output.
 
 ## 5. The loop bench
 
@@ -96,9 +99,9 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. The RTL of joist_ctrl and joist_regs runs in d_cosim around a behavioural divider, detector and line fitted to those block runs. It starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running, the slave on the code that the settling run loaded at lock, and the master code four LSB outside the dither pair on either side. The decision read on the third ref8 falling edge must be a correction of the right sign, and ref8 must count eight reference cycles. It gives slave_delay_ps and power_mw.
 
-The logic's own power at ref/8 is not in power_mw yet. The flow writes it to `flow/logic_power.txt` (0.818 mW at typical, ref8 at 50 MHz). A settling run that keeps the detector on transistors, and a transistor search for the dither pair, are open items in `signoff/pending`.
+The logic's own power at ref/8 is not in power_mw yet. The flow writes it to `flow/logic_power.txt` (0.818 mW at typical, ref8 at 50 MHz). A settling run that keeps the detector on transistors, and a transistor search for the dither pair, are open items in `signoff/pending`. On a development branch, with cell_load as the detector's loads, the settling run on the transistor detector took 15 minutes at tt (116.5 cycles, 0 %) and ff (116.45 cycles, 9.7 %). The transistor search put the dither pair 2 codes below the model's at tt and 5 codes below at ff, where one code read long with the strobe idle and short with it running, so that bench gave no figure at ff. The transistor run also steps at most 50 ps, which puts slave_delay about 13 ps above a 5 ps-step run of the same deck at tt.
 
-The settling run at tt of the clean-clone CI run of commit 5a4e2e7 is plotted below. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+The settling run at tt of the clean-clone CI run of commit 1203b17 is plotted below. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
 
@@ -125,13 +128,14 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 |---|---|
 | Closed loop on transistors with the RTL in d_cosim, ss, one core (`signoff sim sim/loop.toml transistor --corner ss`, 1.2 us simulated) | 83.5 minutes (77.7 minutes of CPU) |
 | The same at tt (940 ns simulated) | not finished in 60 minutes, stopped by signoff's time-out |
-| Loop bench, one corner (block runs, settling run, two transistor decks side by side) | about 10 minutes |
-| Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 17 minutes at tt with other runs sharing the machine (development run), 26 to 33 minutes in the CI run below, where 17 processes shared the eight cores; as one run it took 37 minutes at tt and passed the 60-minute time-out at ff |
-| Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 11 to 15 minutes a 400 MHz run and 6 to 8 minutes at 250 MHz, about 30 minutes of one core a corner |
+| Loop bench, one corner (four block decks side by side, settling run, two transistor decks side by side) | 10 to 14 minutes in the CI run of commit 1203b17; 14.5 minutes at tt alone with cell_load, against 24 minutes before it (development runs) |
+| Model bench, one corner | 5.5 to 6 minutes in the same CI run |
+| Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 10 to 12 minutes in the CI run of commit 1203b17, with up to 14 processes on the eight cores; 4.5 minutes at tt alone (1004 s of CPU), against 7.3 minutes (1657 s) with a whole coarse section as load (development runs). As one run before these changes it took 37 minutes at tt |
+| Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 4.5 to 7.8 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit 1203b17 |
 | Closed loop on transistors through the 10 % period step with the transistor search for the dither pair (development loop bench, not in the product), tt and ss | stopped unfinished after 99 minutes of CPU at tt and 115 at ss; ff not run. No trajectory, so no comparison with the model |
-| Settling run with the transistor detector (development loop bench, not in the product), tt | 42 minutes; 116.5 cycles to lock and 14.3 % trajectory error |
+| Settling run with the transistor detector (development loop bench, not in the product), tt | 42 minutes with whole coarse sections as the detector's loads (116.5 cycles to lock, 14.3 % trajectory error); 15 minutes at tt and ff with cell_load (116.5 and 116.45 cycles, 0 and 9.7 %) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
-| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit 5a4e2e7, with up to four development runs sharing the machine in its first hour) | 95 minutes (5,683 s), of which the spec check took 5,064 s and the planted faults 580 s, over the 30 minutes aimed for. It ended in SIGNOFF ERROR: the loop bench at ff gave no figure and the model bench at ff passed its 30-minute time-out (doc/failures.md, section 6). The run of commit 394deac took 77 minutes |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
 The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). That run predates the replica load of the detector, so it locked with the line short of T by the old offset in place. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 

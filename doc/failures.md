@@ -74,6 +74,7 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | A balanced input buffer added 103 ps to the toggle path at tt | The second inverter now charges the clock net and was sized for both edges | The buffer is skewed toward the rising capture edge (54 ps added) |
 | Offset still +10.5 ps with the buffer | 5 fF routes on the slave's input and output against a master mean of 2.5 fF and 1.5 fF plus a quarter of the latch | The slave routes are held to the master mean (2.5 fF and 1.5 fF), offset -1.3 ps at tt nominal |
 | Cell 4 of the master is 25 to 35 ps slower than cells 2 and 3 | The latch input, the dummy cell and 10 fF of route hang on line_out | None in the line, since the slave is matched to the mean of four |
+| The dummy after line_out, the slave's load and the replica's load drew 89 fC (b7 = 0) to 274 fC (b7 = 1) on every rising edge, and the benches carried a whole coarse section as each cell's load | Every load that stood only for a cell input was a whole cell or coarse section, so each pulse crossed all its stages | cell_load holds the input devices of a cell, with the first-stage outputs loaded by the delayed tristate and tied next-stage gates. It draws 18.7 fC and 4.2 fC (load_match development deck), the cell delay moves by at most 0.04 ps over the 256 codes at tt, and the loop bench's analog power at tt falls from 2.16 to 1.83 mW (development runs) |
 
 ## 6. Closed loop and benches
 
@@ -90,6 +91,11 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | The loop bench printed no slave_delay_ps at any corner in the clean-clone CI run of commit 394deac | The strobe path had moved into the subcircuit strobe_path, so the probes v(xjoist.slave_in) and v(xjoist.slave_out) named nodes that no longer existed, and signoff took the row as not measured | The probes name xjoist.xstrobe.slave_in and xjoist.xstrobe.slave_out |
 | In the clean-clone CI run of commit 5a4e2e7 the loop bench at ff gave no figure, since its settling run did not hold lock before the period step. After the override to code 53 the code walked to 48 and then wandered between 48 and 50, and lock was never set | The fitted ff line at code 49 came out 2499.6 ps, so the behavioural line's edge fell 0.4 ps before the sample edge. The d_cosim Verilator shim, when a model output changes at an internal event less than its output delay before an input edge, evaluates that event with the new inputs already applied and returns early. In the record ref8 then stayed high for 30 ns (447.5 to 477.5 ns) and again later, and each stretched phase was taken as a late sample, which moves nothing and sets no lock. With the fitted offset 1 ps higher or 2 ps lower the same run locked at 457.6 ns. The 9 um pull-up only moved the fitted figures onto the coincidence | The behavioural line's edge stays inside the development model, and the model's line output carries only the external line, so every output edge follows an input edge. The run then locked at 457.6 ns |
 | In the same run the model bench at ff passed signoff's 30-minute time-out | The curve bench now runs four ngspice parts for each corner, so about 17 processes shared the eight cores while the model bench's block runs went on | The model bench is given 60 minutes, as the loop bench is |
+| CI took 74 to 95 minutes on eight cores | Transients ran on past their last measure, the line bench kept its code-0 line idle through the code-255 run, the detector trials ran from power-up to the third launch, the block decks of the model and loop benches ran one after another, and whole coarse sections stood for cell inputs | Every transient stops once its measured edge is through, the line bench runs one line at both codes, the detector trials read the second launch (the offset moves by −0.25 to −0.32 ps, one bisection step), the block decks run side by side, and cell_load replaced the idle loads. In single runs this took 9 to 64 % off each deck's CPU with the figures unchanged at their printed digits |
+| A 10 ps maximum step in the curve bench ran about twice as fast as 5 ps | The transients are limited by the maximum step rather than by the truncation-error control. At 10 ps every carry step grew by 0.19 to 0.36 ps, and dnl_max at ss went from 0.779 to 0.797 LSB against 0.8 | The 5 ps step is kept |
+| On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The model's line is a fit of lone cells corrected only at code 0, and at ff, with the strobe idle, the line in place is longer than that fit by 4 to 5 LSB near code 45. The sign-off check four codes outside the model's pair does not see it | Open (slave_dither_pair in the pending list) |
+| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it | Open. The search and the check must run with the same strobe activity |
+| The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) | The transistor deck runs at a 50 ps maximum step | Open (loop_slave_step in the pending list) |
 
 ## 7. Logic and flow
 
@@ -123,7 +129,7 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
 | At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
-| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. The row (3 mW with the logic) is met, but the budget of the plan is not |
+| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. With the load, dummy and replica cells stopped after their first stage the analog blocks draw 1.83 mW at tt (clean-clone CI run of commit 1203b17). By block at tt (development run): slave 0.66 mW, rx 0.34, strobe_buffer 0.23, dcc_toggle 0.19, master_line 0.16, dcc_pulse 0.14, divider 0.06 and detector 0.06 |
 | At ff and 250 MHz the development strobe bench lost 40 pulses in bursts and saw 2 extra edges (slave near 1 ns) | The pulse from dcc_pulse for the falling edge was the narrowest at ff | Equal pulses for both edges from dcc_pulse; the sign-off strobe bench loses no pulse at ff and 250 MHz |
 | A development cell with static multiplexers and hold devices ran a pulse in a burst up to 172 ps ahead of a lone one at tt (550 ps pulses), and 550 ps pulses merged at ss, −40 C | Its multiplexers were skewed for the launched edge, so their other edge took 190 to 400 ps and widened every pulse by 300 to 400 ps | Not taken. The product keeps the earlier cell until the weak edge is strengthened within the code-0 delay, which that cell already put at 2.2275 ns at ss |
 | The same development cell raised the fine span to 0.87 to 0.98 of a coarse unit but left curve_dnl_high at +1.05 (tt), +1.26 (ss) and +0.88 LSB (ff) | At ss the group 0 carries taken with group 1 on (codes 47, 111, 175 and 239) depend on the branch that drives the tap before them, which single-code runs did not show. The tt figure was set by a first slot of the one-transient curve run that came out 8 ps slow | Not taken. The curve run gained an unmeasured first slot |
