@@ -309,8 +309,10 @@ cdqs_load dqs_out 0 100f
 * The decision is read on the third ref8 falling edge, as the controller
 * reads it, since the divider's first cycles after power-up are irregular
 * (the first high phase lasts 18 ns at ff).
+* The step is held to 10 ps, since at 50 ps the slave delay came out
+* about 13 ps long at tt.
 .control
-tran 50p {stop}n 0 50p
+tran 10p {stop}n 0 10p
 let half = mean(v(vdd))/2
 meas tran ref8_fall2 when v(ref8)=$&half fall=2
 meas tran ref8_fall3 when v(ref8)=$&half fall=3
