@@ -374,10 +374,12 @@ its status. Figures are from schematic netlists with estimated wire loads.
        (44/45 against 49/50). At ff code 45 read long with the strobe
        idle and short with it running, so the final check failed and the
        bench ran 63 minutes without a figure.
-     - development loop bench at tt and ff; sign-off slave_delay still at
-       the fitted model's code, where the transistor run also uses a 50 ps
-       step that puts the figure about 13 ps above a 5 ps-step run at tt
-       (634.4 against 621.5 ps)
+     - development loop bench at tt and ff; with the strobe running in
+       every trial the search found 46/47 at ff (3 codes below the model)
+       and gave 618.8 ps there. Sign-off slave_delay is still at the
+       fitted model's code. Its transistor run now steps at most 10 ps,
+       since at 50 ps the figure came out 13 ps long at tt and 25 ps at ff
+       (clean-clone CI run of commit c47e8d4: 621.7, 616.3 and 624.7 ps)
      - open
    * - L8
      - The loop stage of benches/joist_bench.py had no tests.

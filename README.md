@@ -35,7 +35,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 1203b17, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit c47e8d4, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The table gives every row of the specification with its worst figure over the co
 | jitter_pp | at most 35 ps | 21.07 ps | ss (13.79 at tt, 18.06 at ff) | strobe, schematic | met |
 | lock_typical | at most 128 cycles | 116.2 cycles | tt | loop, settling run (RTL in d_cosim, fitted blocks) | met |
 | lock_corners | at most 128 cycles | 116.2 cycles | tt and ss (108.2 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 649.3 ps | ff (634.4 at tt, 622.9 at ss) | loop, transistor run, schematic | met |
+| slave_delay | 595 to 655 ps | 624.7 ps | ff (621.7 at tt, 616.3 at ss, also within the stretch row's 610 to 640 ps) | loop, transistor run, schematic | met |
 | power | at most 3 mW | 1.83 mW | tt | loop, transistor run, schematic, logic excluded | met |
 | model_agreement | at most 20 % | 12 % | tt (0 % at ss, 3.2 % at ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
@@ -67,7 +67,7 @@ Lock counts from the bus edge that releases the override, so it includes the cro
 
 The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.22 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.83 mW, above the 1.55 mW that the plan budgets for the analog blocks, and the logic adds 0.818 mW at typical (flow/logic_power.txt), which is not yet in the power row.
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the run of commit c47e8d4 repeated exactly.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -99,7 +99,7 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. The RTL of joist_ctrl and joist_regs runs in d_cosim around a behavioural divider, detector and line fitted to those block runs. It starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running, the slave on the code that the settling run loaded at lock, and the master code four LSB outside the dither pair on either side. The decision read on the third ref8 falling edge must be a correction of the right sign, and ref8 must count eight reference cycles. It gives slave_delay_ps and power_mw.
 
-The logic's own power at ref/8 is not in power_mw yet. The flow writes it to `flow/logic_power.txt` (0.818 mW at typical, ref8 at 50 MHz). A settling run that keeps the detector on transistors, and a transistor search for the dither pair, are open items in `signoff/pending`. On a development branch, with cell_load as the detector's loads, the settling run on the transistor detector took 15 minutes at tt (116.5 cycles, 0 %) and ff (116.45 cycles, 9.7 %). The transistor search put the dither pair 2 codes below the model's at tt and 5 codes below at ff, where one code read long with the strobe idle and short with it running, so that bench gave no figure at ff. The transistor run also steps at most 50 ps, which puts slave_delay about 13 ps above a 5 ps-step run of the same deck at tt.
+The logic's own power at ref/8 is not in power_mw yet. The flow writes it to `flow/logic_power.txt` (0.818 mW at typical, ref8 at 50 MHz). A settling run that keeps the detector on transistors, and a transistor search for the dither pair, are open items in `signoff/pending`. On a development branch, with cell_load as the detector's loads, the settling run on the transistor detector took 15 minutes at tt (116.5 cycles, 0 %) and ff (116.45 cycles, 9.7 %). The transistor search put the dither pair 2 codes below the model's at tt and 5 codes below at ff, where one code read long with the strobe idle and short with it running, so that bench gave no figure at ff. With the strobe running in every trial and the search repeated when the pair moved the slave code, that bench found the pair 3 codes below the model's at ff (46/47) and gave 116.45 cycles, 9.7 % and a slave delay of 618.8 ps there, with its transistor run still at a 50 ps step. The product's transistor run steps at most 10 ps. At 50 ps slave_delay came out 13 ps long at tt and 25 ps long at ff, and at 10 ps it is within 0.5 ps of a 5 ps run at tt.
 
 The settling run at tt of the clean-clone CI run of commit 1203b17 is plotted below. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
@@ -128,13 +128,14 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 |---|---|
 | Closed loop on transistors with the RTL in d_cosim, ss, one core (`signoff sim sim/loop.toml transistor --corner ss`, 1.2 us simulated) | 83.5 minutes (77.7 minutes of CPU) |
 | The same at tt (940 ns simulated) | not finished in 60 minutes, stopped by signoff's time-out |
-| Loop bench, one corner (four block decks side by side, settling run, two transistor decks side by side) | 10 to 14 minutes in the CI run of commit 1203b17; 14.5 minutes at tt alone with cell_load, against 24 minutes before it (development runs) |
+| Loop bench, one corner (four block decks side by side, settling run, two transistor decks side by side) | 16 to 18 minutes in the CI run of commit c47e8d4, whose transistor decks step at most 10 ps (13 minutes a deck alone at tt, against 5.5 minutes at 50 ps); 10 to 14 minutes in the run of commit 1203b17; 14.5 minutes at tt alone with cell_load, against 24 minutes before it (development runs) |
 | Model bench, one corner | 5.5 to 6 minutes in the same CI run |
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 10 to 12 minutes in the CI run of commit 1203b17, with up to 14 processes on the eight cores; 4.5 minutes at tt alone (1004 s of CPU), against 7.3 minutes (1657 s) with a whole coarse section as load (development runs). As one run before these changes it took 37 minutes at tt |
 | Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 4.5 to 7.8 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit 1203b17 |
 | Closed loop on transistors through the 10 % period step with the transistor search for the dither pair (development loop bench, not in the product), tt and ss | stopped unfinished after 99 minutes of CPU at tt and 115 at ss; ff not run. No trajectory, so no comparison with the model |
 | Settling run with the transistor detector (development loop bench, not in the product), tt | 42 minutes with whole coarse sections as the detector's loads (116.5 cycles to lock, 14.3 % trajectory error); 15 minutes at tt and ff with cell_load (116.5 and 116.45 cycles, 0 and 9.7 %) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit c47e8d4, with one development loop run of up to four processes sharing the machine) | 40 minutes (2,377 s), of which the spec check took 2,159 s and the planted faults 117 s. It ended in SIGNOFF PASS |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
 The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). That run predates the replica load of the detector, so it locked with the line short of T by the old offset in place. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.

@@ -94,8 +94,8 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | CI took 74 to 95 minutes on eight cores | Transients ran on past their last measure, the line bench kept its code-0 line idle through the code-255 run, the detector trials ran from power-up to the third launch, the block decks of the model and loop benches ran one after another, and whole coarse sections stood for cell inputs | Every transient stops once its measured edge is through, the line bench runs one line at both codes, the detector trials read the second launch (the offset moves by −0.25 to −0.32 ps, one bisection step), the block decks run side by side, and cell_load replaced the idle loads. In single runs this took 9 to 64 % off each deck's CPU with the figures unchanged at their printed digits |
 | A 10 ps maximum step in the curve bench ran about twice as fast as 5 ps | The transients are limited by the maximum step rather than by the truncation-error control. At 10 ps every carry step grew by 0.19 to 0.36 ps, and dnl_max at ss went from 0.779 to 0.797 LSB against 0.8 | The 5 ps step is kept |
 | On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The model's line is a fit of lone cells corrected only at code 0, and at ff, with the strobe idle, the line in place is longer than that fit by 4 to 5 LSB near code 45. The sign-off check four codes outside the model's pair does not see it | Open (slave_dither_pair in the pending list) |
-| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it | Open. The search and the check must run with the same strobe activity |
-| The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) | The transistor deck runs at a 50 ps maximum step | Open (loop_slave_step in the pending list) |
+| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it | On the development branch every trial now runs with the strobe on, and the search is repeated when the pair it finds moves the slave code. At ff it found 46/47 (slave code 46) and gave 116.45 cycles, 9.7 % and 618.8 ps at a 50 ps step, in over an hour. Not in the product yet |
+| The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) and 25 ps long at ff | The transistor deck ran at a 50 ps maximum step | The step is held to 10 ps (621.4 to 622.0 ps at tt, within 0.5 ps of the 5 ps run). The clean-clone CI run of commit c47e8d4 gives 621.7 ps at tt, 616.3 ps at ss and 624.7 ps at ff, against 634.4, 622.9 and 649.3 ps at 50 ps |
 
 ## 7. Logic and flow
 
