@@ -55,8 +55,9 @@ Cctl8  ref8     0  5f
 .control
 
 * calibration: launch times and line driver delay
-* The first launch after power-up can come early, so trials use the
-* second and third.
+* The first launch after power-up can come early, so each trial sends one
+* line edge after the second launch and reads its decision. The third
+* launch only checks the divider's count.
 tran 5p 70n 0 50p
 let half = mean(v(vdd)) / 2
 meas tran launch2 when v(launch)=$&half rise=2
@@ -68,8 +69,8 @@ if cycle_error gt tper / 4
   quit 1
 end
 let zero = launch2 + tper - (driver - 3n)
-let stop = launch3 + tper + 3n
-let read = launch3 + tper + 2.5n
+let stop = launch2 + tper + 3n
+let read = launch2 + tper + 2.5n
 set v_half = "$&half"
 set t_launch = "$&launch2"
 set t_period = "$&tper"

@@ -12,6 +12,21 @@ Each entry is a failure met while building the design, with its cause and the fi
 | With the bias node on the input side, delay at ss was 250 to 380 ps and skew up to 77 ps | The input then swings the bias node with the large tail gate capacitance | Not taken, the input drives the output-side pair |
 | Delay at ss is 177 to 207 ps against an aim of 120 ps | Tail current of about 130 uA at ss, held by the 0.35 mW budget at tt, charges about 25 fF at the stage node | Open, listed in the pending list with the strobe rows |
 
+The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_wave`) with a variant rx netlist, at ss and at ss, 1.71 V, −40 C. The spread is the SSTL_18 rx skew less the SSTL_15 one, 32 ps at ss and 45 ps at ss, −40 C for the product's rx.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The rx skew differs between the standards by 10 to 45 ps over the corners | The stage node swings between the tail nodes, which follow vref, so at vref 0.75 V the swing sits about 0.1 V lower while the output trip stays fixed. The static offset (+8 to +13 mV at 0.75 V, rx_offset deck) explains about 12 ps of it at ss | Open (rx_skew in the pending list) |
+| Output inverter between the tail nodes gave an SSTL_15 rise of 281 ps at ss | rx_out then only reaches the P tail (1.5 V), through a tail in triode | Not taken |
+| One output source on a tail gave a spread of 22 or 13 ps at ss, but +91/+123 or −76/−55 ps of skew at the slave input | The rx_out levels move the dcc_pulse thresholds | Not taken |
+| Output header and footer gated by the bias node gave rises of 260 to 450 ps | The bias node rises during the rising edge, and the devices load it | Not taken |
+| A diode-connected inverter load on the stage node gave a spread of 10 ps at ss but 24 ps at −40 C, and 578 uW at tt | A load centred on the trip draws current at every level. With the pairs and tails scaled by 0.6 the spread was 4 and 27 ps at 291 uW at ss, and the dcc_pulse skew grew to −45/−53 ps at ss, −40 C | Not taken |
+| A capacitive and resistive divider from the stage and bias nodes into the output gate gave a spread of 4 ps at ss and 5 ps at tt, but a 491 ps rise at ss, −40 C | The smaller swing at the output gate leaves the cold output inverter without overdrive. With lvt output devices ss and ss, −40 C moved apart (−16 and +65 ps) | Not taken |
+| An lvt output footer gated by the bias node (W = 8) gave a spread of 7 ps at ss and −42 ps at −40 C | The slow rx_out fall pushed the dcc_pulse skew to −56 to −157 ps | Not taken |
+| Tails and pairs resized (P tail 24, N tail 5, either pair 12 um) left the spread at 28 to 36 ps at ss and 41 to 55 ps at −40 C | The sizes move both standards together | Not taken |
+| A deliberate pair imbalance (P pair 11 um or N pair 10 um) | It shifts both standards almost equally (at most 7 ps apart for a 22 ps shift) | Not taken |
+| Weak clamps on the stage node driven by rx_out gave −29/−63 ps at ss | Their hysteresis | Not taken |
+
 ## 2. dcc_pulse, dcc_toggle and strobe_buffer
 
 | Failure | Cause | Fix |
@@ -27,6 +42,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The toggle lost pulses at ss with 45 % or 55 % input duty | The toggle's clock fell through a 0.6 um NMOS, so its master had not settled in gaps of 450 ps or less | Clock NMOS 1.5 um, feedback gate and master pass gate 1 um, and pulses narrowed with L = 0.27 in the width chains |
 | The budget deck ran the toggle in the wrong phase at tt | dqs_gate opened while the pad was leaving vref | The gate opens after the pad is low |
 | The pulse for the falling strobe edge was 25 to 120 ps narrower than the rising one, and at ff, code 127 and 250 MHz it was lost in the slave | One chain shaped both pulses from opposite ends | Each strobe edge starts its own three-inverter width chain, and the separate slave driver is folded into dcc_pulse's output stage (733 ps outside the slave at ss, from 855 ps) |
+| dcc_pulse adds −16 to −33 ps of skew, which follows rx_out's edge rate (−5 to −41 ps as the rx output inverter went from 1/1.2 to 4/4.8 um in development trials) | The rising strobe edge fires the pulse chain straight from the input, while the falling one first passes the in_b inverter, whose delay changes with the input slope | Open (rx_skew in the pending list) |
 
 ## 3. detector and tspc_div8
 
@@ -58,6 +74,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 | A balanced input buffer added 103 ps to the toggle path at tt | The second inverter now charges the clock net and was sized for both edges | The buffer is skewed toward the rising capture edge (54 ps added) |
 | Offset still +10.5 ps with the buffer | 5 fF routes on the slave's input and output against a master mean of 2.5 fF and 1.5 fF plus a quarter of the latch | The slave routes are held to the master mean (2.5 fF and 1.5 fF), offset -1.3 ps at tt nominal |
 | Cell 4 of the master is 25 to 35 ps slower than cells 2 and 3 | The latch input, the dummy cell and 10 fF of route hang on line_out | None in the line, since the slave is matched to the mean of four |
+| The dummy after line_out, the slave's load and the replica's load drew 89 fC (b7 = 0) to 274 fC (b7 = 1) on every rising edge, and the benches carried a whole coarse section as each cell's load | Every load that stood only for a cell input was a whole cell or coarse section, so each pulse crossed all its stages | cell_load holds the input devices of a cell, with the first-stage outputs loaded by the delayed tristate and tied next-stage gates. It draws 18.7 fC and 4.2 fC (load_match development deck), the cell delay moves by at most 0.04 ps over the 256 codes at tt, and the loop bench's analog power at tt falls from 2.16 to 1.83 mW (development runs) |
 
 ## 6. Closed loop and benches
 
@@ -72,8 +89,13 @@ Each entry is a failure met while building the design, with its cause and the fi
 | The transistor line in place was 60 to 100 ps longer than the model at codes 24 to 31 | The model was four lone cells, while the line in place has the launch driver and the detector's load at its ends | The block runs measure the line in place at code 0 and the model adds the difference (35 ps at tt) |
 | At code 30 (tt) the transistor detector decided "long", though the model put the line 60 ps short of T | The detector's offset in place is larger than its bench shows, because the bench drives line_out with a sharp edge while the line's last cell drives it slowly | The replica load of section 3; the correction check still uses codes four LSB outside the dither pair |
 | The loop bench printed no slave_delay_ps at any corner in the clean-clone CI run of commit 394deac | The strobe path had moved into the subcircuit strobe_path, so the probes v(xjoist.slave_in) and v(xjoist.slave_out) named nodes that no longer existed, and signoff took the row as not measured | The probes name xjoist.xstrobe.slave_in and xjoist.xstrobe.slave_out |
-| In the clean-clone CI run of commit 5a4e2e7 the loop bench at ff gave no figure, since its settling run did not hold lock before the period step. After the override to code 53 the code walked to 48 and then wandered between 48 and 50, and lock was never set | It began with the 9 um fine node pull-up. With the 3 um pull-up the same bench locked at ff in 108.2 cycles. The cause has not been traced | Open (lock_corners, slave_delay and model_agreement in signoff/pending) |
+| In the clean-clone CI run of commit 5a4e2e7 the loop bench at ff gave no figure, since its settling run did not hold lock before the period step. After the override to code 53 the code walked to 48 and then wandered between 48 and 50, and lock was never set | The fitted ff line at code 49 came out 2499.6 ps, so the behavioural line's edge fell 0.4 ps before the sample edge. The d_cosim Verilator shim, when a model output changes at an internal event less than its output delay before an input edge, evaluates that event with the new inputs already applied and returns early. In the record ref8 then stayed high for 30 ns (447.5 to 477.5 ns) and again later, and each stretched phase was taken as a late sample, which moves nothing and sets no lock. With the fitted offset 1 ps higher or 2 ps lower the same run locked at 457.6 ns. The 9 um pull-up only moved the fitted figures onto the coincidence | The behavioural line's edge stays inside the development model, and the model's line output carries only the external line, so every output edge follows an input edge. The run then locked at 457.6 ns |
 | In the same run the model bench at ff passed signoff's 30-minute time-out | The curve bench now runs four ngspice parts for each corner, so about 17 processes shared the eight cores while the model bench's block runs went on | The model bench is given 60 minutes, as the loop bench is |
+| CI took 74 to 95 minutes on eight cores | Transients ran on past their last measure, the line bench kept its code-0 line idle through the code-255 run, the detector trials ran from power-up to the third launch, the block decks of the model and loop benches ran one after another, and whole coarse sections stood for cell inputs | Every transient stops once its measured edge is through, the line bench runs one line at both codes, the detector trials read the second launch (the offset moves by −0.25 to −0.32 ps, one bisection step), the block decks run side by side, and cell_load replaced the idle loads. In single runs this took 9 to 64 % off each deck's CPU with the figures unchanged at their printed digits |
+| A 10 ps maximum step in the curve bench ran about twice as fast as 5 ps | The transients are limited by the maximum step rather than by the truncation-error control. At 10 ps every carry step grew by 0.19 to 0.36 ps, and dnl_max at ss went from 0.779 to 0.797 LSB against 0.8 | The 5 ps step is kept |
+| On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The model's line is a fit of lone cells corrected only at code 0, and at ff, with the strobe idle, the line in place is longer than that fit by 4 to 5 LSB near code 45. The sign-off check four codes outside the model's pair does not see it | Open (slave_dither_pair in the pending list) |
+| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it | On the development branch every trial now runs with the strobe on, and the search is repeated when the pair it finds moves the slave code. At ff it found 46/47 (slave code 46) and gave 116.45 cycles, 9.7 % and 618.8 ps at a 50 ps step, in over an hour. Not in the product yet |
+| The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) and 25 ps long at ff | The transistor deck ran at a 50 ps maximum step | The step is held to 10 ps (621.4 to 622.0 ps at tt, within 0.5 ps of the 5 ps run). The clean-clone CI run of commit c47e8d4 gives 621.7 ps at tt, 616.3 ps at ss and 624.7 ps at ff, against 634.4, 622.9 and 649.3 ps at 50 ps |
 
 ## 7. Logic and flow
 
@@ -107,7 +129,7 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
 | At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
-| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. The row (3 mW with the logic) is met, but the budget of the plan is not |
+| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. With the load, dummy and replica cells stopped after their first stage the analog blocks draw 1.83 mW at tt (clean-clone CI run of commit 1203b17). By block at tt (development run): slave 0.66 mW, rx 0.34, strobe_buffer 0.23, dcc_toggle 0.19, master_line 0.16, dcc_pulse 0.14, divider 0.06 and detector 0.06 |
 | At ff and 250 MHz the development strobe bench lost 40 pulses in bursts and saw 2 extra edges (slave near 1 ns) | The pulse from dcc_pulse for the falling edge was the narrowest at ff | Equal pulses for both edges from dcc_pulse; the sign-off strobe bench loses no pulse at ff and 250 MHz |
 | A development cell with static multiplexers and hold devices ran a pulse in a burst up to 172 ps ahead of a lone one at tt (550 ps pulses), and 550 ps pulses merged at ss, −40 C | Its multiplexers were skewed for the launched edge, so their other edge took 190 to 400 ps and widened every pulse by 300 to 400 ps | Not taken. The product keeps the earlier cell until the weak edge is strengthened within the code-0 delay, which that cell already put at 2.2275 ns at ss |
 | The same development cell raised the fine span to 0.87 to 0.98 of a coarse unit but left curve_dnl_high at +1.05 (tt), +1.26 (ss) and +0.88 LSB (ff) | At ss the group 0 carries taken with group 1 on (codes 47, 111, 175 and 239) depend on the branch that drives the tap before them, which single-code runs did not show. The tt figure was set by a first slot of the one-transient curve run that came out 8 ps slow | Not taken. The curve run gained an unmeasured first slot |
