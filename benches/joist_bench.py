@@ -196,8 +196,7 @@ def lock_400_stage(run_dir, vdd):
 # loop: settling run with line and divider stand-ins, then transistors alone
 # ------------------------------------------------------------------
 
-STANDIN_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
-                  [BLOCKS / "standins.v"]
+LOGIC_MODEL = ROOT / "build" / "cosim" / "joist_logic.so"
 STANDIN_LEVELS = [ROOT / "spice" / name for name in ("dcdl_cell.spice", "strobe_path.spice", "joist_analog.spice")]
 BEHAVIOURAL_SOURCES = [ROOT / "rtl" / name for name in ("joist_ctrl.sv", "joist_regs.sv", "joist_logic.sv")] + \
                       [ROOT / "sim" / "loop" / name for name in ("beh_blocks.v", "dev_loop.v")]
@@ -218,15 +217,6 @@ def verilate(folder, top, sources, values):
     if not target.is_file():
         raise model.ModelError(f"vlnggen made no {target} (log {folder / 'vlnggen.log'})")
     return target
-
-
-def standin_model(folder, figures):
-    """The RTL with the line and divider stand-ins, fitted to this corner's block runs."""
-    try:
-        values = loop.standin_parameters(figures)
-    except ValueError as error:
-        raise model.ModelError(str(error)) from None
-    return verilate(folder, "standins", STANDIN_SOURCES, values)
 
 
 def fitted_model(folder, figures, offset_ps):
@@ -251,8 +241,13 @@ def settling_deck(folder, schedule, figures, offset_ps, detector):
         raise spice.SpiceError(f"netlist file missing: {netlist}")
     standin_netlist = folder / "cells_without_divider.spice"
     standin_netlist.write_text(spice.without_subcircuits(netlist.read_text(), ["tspc_div8"]))
-    edges = {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
-    body.write_text(loop.deck(schedule, standin_model(folder, figures), "standins", edges=edges))
+    if not LOGIC_MODEL.is_file():
+        raise model.ModelError(f"logic model {LOGIC_MODEL} is missing (make cosim)")
+    try:
+        delays = loop.standin_delays(figures)
+    except ValueError as error:
+        raise model.ModelError(str(error)) from None
+    body.write_text(loop.deck(schedule, LOGIC_MODEL, "standins", standins=delays))
     return body, {"netlist": standin_netlist, "levels": STANDIN_LEVELS}
 
 

@@ -113,41 +113,58 @@ alogic [bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
 .model joist_logic d_cosim simulation="{cosim}" delay=10p
 """
 
-# The stand-ins sit inside joist_analog under the names of the blocks they
-# replace, and reach the one Verilated model through global event nodes.
-STANDIN_LOGIC = """
-* ---------------------------------------------------------------- logic, line and divider
-* din[18:0] = launch ref wdata[7:0] addr[2:0] we ack decision rst_n bus_clk ref8
-.global launch_d ref_d line_d divider_d
-alogic [launch_d ref_d bus_w7_d bus_w6_d bus_w5_d bus_w4_d bus_w3_d bus_w2_d bus_w1_d bus_w0_d
-+       bus_a2_d bus_a1_d bus_a0_d
-+       bus_we_d ack_d decision_d rst_d busclk_d ref8_d]
-+      [line_d divider_d
-+       r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d
-+       lost_d rhigh_d rlow_d lock_d req_d
-+       s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
-+       c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] standins
-.model standins d_cosim simulation="{cosim}" delay=10p
-"""
-
 STANDINS = """
 * ---------------------------------------------------------------- line and divider stand-ins
-* The bridges drive line_out and ref8 with the edges of the block runs.
-* No load is hung on line_out, since the bridge's edge would not see it.
+* XSPICE gates, so every edge keeps its exact time through time-step
+* rejections, which a timed Verilated model cannot undo. The bridges drive
+* line_out and ref8 with the edges of the block runs, and no load is hung on
+* line_out, since the bridge's edge would not see it.
 .subckt master_line in b0 b1 b2 b3 b4 b5 b6 b7 out vdd vss
-aline_in  [in]     [launch_d] standin_in
-aline_out [line_d] [out]      line_edge
+aline_in   [in b0 b1 b2 b3 b4 b5 b6 b7] [launch c0 c1 c2 c3 c4 c5 c6 c7] standin_in
+aintrinsic launch x0 line_intrinsic
+x0 x0 c0 x1 code_stage weight={w0:.3f}p
+x1 x1 c1 x2 code_stage weight={w1:.3f}p
+x2 x2 c2 x3 code_stage weight={w2:.3f}p
+x3 x3 c3 x4 code_stage weight={w3:.3f}p
+x4 x4 c4 x5 code_stage weight={w4:.3f}p
+x5 x5 c5 x6 code_stage weight={w5:.3f}p
+x6 x6 c6 x7 code_stage weight={w6:.3f}p
+x7 x7 c7 x8 code_stage weight={w7:.3f}p
+aline_out  [x8] [out] line_edge
 xfirst_input in b7 vdd vss cell_load
+.model line_intrinsic d_buffer rise_delay={intrinsic:.3f}p fall_delay={intrinsic:.3f}p
 .ends master_line
 
+* one code bit: its weight, or the bypass
+.subckt code_stage in bit out weight=1p
+aweight in delayed weight_delay
+anot    bit bit_n  standin_not
+aon     [delayed bit] on standin_and
+aoff    [in bit_n] off standin_and
+aout    [on off] out standin_or
+.model weight_delay d_buffer rise_delay={{weight}} fall_delay={{weight}}
+.ends code_stage
+
+* ripple count of eight reference edges
 .subckt tspc_div8 ref ref8 vdd vss
-adivider_in  [ref]       [ref_d] standin_in
-adivider_out [divider_d] [ref8]  ref8_edge
+adivider_in [ref] [ref_d] standin_in
+acount0 count0_n ref_d    NULL NULL count0 count0_n standin_flop
+acount1 count1_n count0_n NULL NULL count1 count1_n standin_flop
+acount2 count2_n count1_n NULL NULL count2 count2_n standin_flop
+adelay  count2 high ref8_delay
+adivider_out [high] [ref8] ref8_edge
+.model ref8_delay d_buffer rise_delay={ref8:.3f}p fall_delay={ref8:.3f}p
 .ends tspc_div8
 
-.model standin_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model line_edge  dac_bridge out_low=0 out_high={{vdd}} t_rise={line_rise_ps:.1f}p t_fall={line_fall_ps:.1f}p
-.model ref8_edge  dac_bridge out_low=0 out_high={{vdd}} t_rise={ref8_edge_ps:.1f}p t_fall={ref8_edge_ps:.1f}p
+* XSPICE holds every gate delay to at least 1 ps, so each is given as 1 ps
+* and taken off the fitted delays.
+.model standin_in   adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model standin_not  d_inverter rise_delay=1p fall_delay=1p
+.model standin_and  d_and rise_delay=1p fall_delay=1p
+.model standin_or   d_or rise_delay=1p fall_delay=1p
+.model standin_flop d_dff clk_delay=1p rise_delay=1p fall_delay=1p
+.model line_edge    dac_bridge out_low=0 out_high={{vdd}} t_rise={line_rise_ps:.1f}p t_fall={line_fall_ps:.1f}p
+.model ref8_edge    dac_bridge out_low=0 out_high={{vdd}} t_rise={ref8_edge_ps:.1f}p t_fall={ref8_edge_ps:.1f}p
 """
 
 IDLE_STROBE = """
@@ -158,24 +175,27 @@ vvref    vref    0 0.9
 vgate    dqs_gate 0 0
 """
 
-# bridge delays that the stand-ins take off their fitted delays
-STANDIN_OUTPUT_PS = 10.0 + 1.0
+# gate delays inside the stand-ins: the input bridge, then two gates a code
+# bit, or three flip-flops of two delays each
+LINE_GATES_PS = 1.0 + 8 * 2.0
+DIVIDER_GATES_PS = 1.0 + 3 * 2.0
 
 
-def standin_parameters(figures):
-    """Verilog parameters of the line and divider stand-ins from the block runs."""
-    values = {"INTRINSIC_PS": figures["intrinsic_ps"], "END_PS": figures["line_end_ps"],
-              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
-              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)},
-              "LINE_LEAD_PS": STANDIN_OUTPUT_PS + figures["line_rise_ps"] / 2,
-              "REF8_PS": figures["ref8_delay_ps"],
-              "REF8_LEAD_PS": STANDIN_OUTPUT_PS + figures["ref8_edge_ps"] / 2}
+def standin_delays(figures):
+    """Delays of the line and divider stand-ins from the block runs, the
+    stand-ins' own gate delays and half of each output edge taken off."""
     for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps"):
         if not 0 < figures[name] < 1000:
             raise ValueError(f"{name} = {figures[name]:.4g} is not an edge")
-    if not 0 < values["REF8_PS"] - values["REF8_LEAD_PS"] < 2000:
-        raise ValueError(f"ref8 delay {values['REF8_PS']:.4g} ps leaves no room for its bridge")
-    return values
+    weights = [figures[f"fine{bit}_ps"] for bit in range(4)] + [figures[f"coarse{bit}_ps"] for bit in range(4)]
+    delays = {f"w{bit}": 4.0 * weight for bit, weight in enumerate(weights)}
+    delays["intrinsic"] = (4.0 * figures["intrinsic_ps"] + figures["line_end_ps"]
+                           - LINE_GATES_PS - figures["line_rise_ps"] / 2)
+    delays["ref8"] = figures["ref8_delay_ps"] - DIVIDER_GATES_PS - figures["ref8_edge_ps"] / 2
+    for name, value in delays.items():
+        if not 0 < value < 5000:
+            raise ValueError(f"stand-in delay {name} = {value:.4g} ps leaves no room for its gates")
+    return delays | {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
 
 
 BRIDGES = """
@@ -239,7 +259,7 @@ vdd vdd 0 {vdd}
 """
 
 
-def deck(schedule, cosim, blocks="transistor", record="loop.csv", edges=None):
+def deck(schedule, cosim, blocks="transistor", record="loop.csv", standins=None):
     s = schedule
     lines = ["joist closed loop", SUPPLY]
     lines.append(REFERENCE.format(t0=f"{s.period_ns}n", t1=f"{s.stepped_ns}n", tstep=f"{s.step_ns}n"))
@@ -249,17 +269,15 @@ def deck(schedule, cosim, blocks="transistor", record="loop.csv", edges=None):
     lines.append(f"vbusclk busclk_a 0 pulse(0 {{vdd}} {BUS_FIRST_EDGE_NS}n 50p 50p {BUS_PERIOD_NS / 2 - 0.05}n {BUS_PERIOD_NS}n)")
     lines += bus_sources(s.writes)
 
-    if blocks == "transistor":
+    if blocks in ("transistor", "standins"):
         lines.append(LOGIC.format(cosim=cosim))
-    elif blocks == "standins":
-        lines.append(STANDIN_LOGIC.format(cosim=cosim))
     lines.append(BRIDGES.format())
     lines.append(PROBES)
 
     if blocks == "standins":
-        if edges is None:
-            raise ValueError("the stand-ins need the edges of the block runs")
-        lines += [IDLE_STROBE, ANALOG, STANDINS.format(**edges)]
+        if standins is None:
+            raise ValueError("the stand-ins need the delays of the block runs")
+        lines += [IDLE_STROBE, ANALOG, STANDINS.format(**standins)]
     elif blocks == "transistor":
         gate_changes = [(s.strobe_ns, 1), (s.step_ns, 0)] if s.strobe else []
         lines.append(STROBE.format(start=f"{s.strobe_ns}n", t0=f"{s.period_ns}n"))

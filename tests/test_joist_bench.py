@@ -433,14 +433,13 @@ def settling_bench(monkeypatch, tmp_path, log, shift=0, detector="transistor", d
         return spice.parse_log((CASES / log).read_text(), figures, may_fail)
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
-    monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
     monkeypatch.setattr(module, "fitted_model", lambda folder, figures, offset_ps: tmp_path / "dev_loop.so")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
     figures = dict(BLOCKS["cell_weights"], **BLOCKS["line_end"], **BLOCKS["divider_stop"], line_end_ps=0.0)
     return module.settling_run(tmp_path, figures, line, 0.0, 1.8, detector)
 
 
-@pytest.mark.parametrize("detector, model_file, divider_in_netlist", [("transistor", "standins.so", False),
+@pytest.mark.parametrize("detector, model_file, divider_in_netlist", [("transistor", None, False),
                                                                        ("behavioural", "dev_loop.so", True)])
 def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, detector, model_file, divider_in_netlist):
     decks = []
@@ -450,7 +449,10 @@ def test_settling_run_that_follows_the_model(monkeypatch, tmp_path, detector, mo
 
     # the transistor detector runs with the divider taken out of the netlist
     (text, options), = decks
-    assert str(tmp_path / model_file) in text
+    if model_file is None:
+        assert "build/cosim/joist_logic.so" in text
+    else:
+        assert str(tmp_path / model_file) in text
     assert ("xjoist " in text) != divider_in_netlist
     if divider_in_netlist:
         assert "netlist" not in options
@@ -594,7 +596,6 @@ def loop_stage(monkeypatch, tmp_path, settling_log="settling.log", short="cycles
         return spice.parse_log(text, figures, may_fail)
 
     monkeypatch.setattr(spice, "run_deck", run_deck)
-    monkeypatch.setattr(module, "standin_model", lambda folder, figures: tmp_path / "standins.so")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "leaf_cells.spice"))
     monkeypatch.setattr(module, "LOGIC_POWER", CASES / "logic_power.txt")
     return module

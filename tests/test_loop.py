@@ -141,3 +141,73 @@ def test_run_that_never_leaves_its_preset_fails():
     record = {"time_ns": np.arange(100.0, 1100.0, 20.0), "code": np.full(50, 154)}
     with pytest.raises(model.ModelError, match="preset"):
         loop.compare(record, schedule, LINE, 0.0)
+
+
+# ------------------------------------------------------------------
+# line and divider stand-ins
+# ------------------------------------------------------------------
+
+STANDIN_FIGURES = {"intrinsic_ps": 369.0, "line_end_ps": 35.0, "line_rise_ps": 60.0, "line_fall_ps": 50.0,
+                   "ref8_delay_ps": 600.0, "ref8_edge_ps": 40.0,
+                   "fine0_ps": 7.0, "fine1_ps": 14.0, "fine2_ps": 29.0, "fine3_ps": 57.0,
+                   "coarse0_ps": 123.0, "coarse1_ps": 250.0, "coarse2_ps": 497.0, "coarse3_ps": 1005.0}
+
+STANDIN_BENCH = """stand-ins alone
+vlaunch launch 0 pulse(0 1.8 1n 20p 20p 10n 20n)
+vref    ref    0 pulse(0 1.8 0.5n 20p 20p 1.23n 2.5n)
+{codes}
+xline launch b0 b1 b2 b3 b4 b5 b6 b7 out 1.8 0 master_line
+xdiv  ref ref8 1.8 0 tspc_div8
+.subckt cell_load in c3 vdd vss
+rload in vss 1meg
+.ends
+{standins}
+.control
+tran 1p 30n
+meas tran line_rise trig v(launch) val=0.9 rise=1 targ v(out) val=0.9 rise=1
+meas tran line_fall trig v(launch) val=0.9 fall=1 targ v(out) val=0.9 fall=1
+meas tran ref8_rise trig v(ref) val=0.9 rise=4 targ v(ref8) val=0.9 rise=1
+meas tran ref8_fall trig v(ref) val=0.9 rise=8 targ v(ref8) val=0.9 fall=1
+quit
+.endc
+.end
+"""
+
+
+def standin_run(tmp_path, code):
+    import subprocess
+    codes = "\n".join(f"vb{bit} b{bit} 0 {1.8 if (code >> bit) & 1 else 0}" for bit in range(8))
+    deck = tmp_path / "standins.sp"
+    text = STANDIN_BENCH.format(codes=codes, standins=loop.STANDINS.format(**loop.standin_delays(STANDIN_FIGURES)))
+    deck.write_text(text.replace("{vdd/2}", "0.9").replace("{vdd}", "1.8"))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    found = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("line_rise", "line_fall", "ref8_rise", "ref8_fall"):
+            found[fields[0]] = float(fields[2]) * 1e12
+    assert len(found) == 4, done.stdout + done.stderr
+    return found
+
+
+@pytest.mark.parametrize("code", [0, 0b10010101, 255])
+def test_standin_line_takes_the_fitted_delay(tmp_path, code):
+    found = standin_run(tmp_path, code)
+    weights = [7.0, 14.0, 29.0, 57.0, 123.0, 250.0, 497.0, 1005.0]
+    cell = 369.0 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+    expected = 4 * cell + 35.0
+    # the output bridge's falling edge is shorter than the rising one it was given room for
+    assert found["line_rise"] == pytest.approx(expected, abs=1.5)
+    assert found["line_fall"] == pytest.approx(expected - 5.0, abs=1.5)
+    assert found["ref8_rise"] == pytest.approx(600.0, abs=1.5)
+    assert found["ref8_fall"] == pytest.approx(600.0, abs=1.5)
+
+
+def test_standin_delays_refuse_a_missing_edge():
+    with pytest.raises(ValueError, match="not an edge"):
+        loop.standin_delays(dict(STANDIN_FIGURES, line_rise_ps=0.0))
+
+
+def test_standin_delays_refuse_a_line_shorter_than_its_gates():
+    with pytest.raises(ValueError, match="no room"):
+        loop.standin_delays(dict(STANDIN_FIGURES, intrinsic_ps=1.0, line_end_ps=-10.0))
