@@ -28,6 +28,8 @@ LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 SLAVE_ROUNDS   = 3          # searches for a pair that keeps the slave code
+SEARCH_WIDTH   = 4          # codes of the idle search run side by side
+SEARCH_STEP_PS = 20         # time step of the idle search
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 LAUNCH_PS      = 2 * LOCK_PERIOD_PS
@@ -292,15 +294,15 @@ def lock_cycles(lock_time_s, schedule):
     return cycles
 
 
-def dither_pair(decide, start, limit=8):
+def dither_pair(decide, start, limit=8, width=2):
     """Lower code of the adjacent pair where the decision turns from 1 (line
-    short of T) to 0, found by trials from start. decide takes a list of
-    codes and returns their decisions. None where no code of 0 to 255 brings
-    the line across T."""
+    short of T) to 0, found by trials of width codes from start. decide
+    takes a list of codes and returns their decisions. None where no code of
+    0 to 255 brings the line across T."""
     decisions = {}
-    low = start
+    low = start - (width - 2)
     for _ in range(limit):
-        trial = [code for code in (low, low + 1) if 0 <= code <= 255 and code not in decisions]
+        trial = [code for code in range(low, low + width) if 0 <= code <= 255 and code not in decisions]
         decisions |= dict(zip(trial, decide(trial)))
 
         wrong = sorted(code for code in decisions if decisions[code] == 0 and decisions.get(code + 1) == 1)
@@ -318,7 +320,7 @@ def dither_pair(decide, start, limit=8):
         elif ones:
             low = max(ones) + 1
         else:
-            low = min(zeros) - 2
+            low = min(zeros) - width
         if max(ones, default=-1) == 255 or min(zeros, default=256) == 0:
             return None, decisions
     raise model.ModelError(f"no dither pair within {limit} trials: {decisions}")
@@ -378,13 +380,14 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
     slave_names = [f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES]
     runs = {}
 
-    def run(master, slave, strobe):
-        key = (master, slave, strobe)
+    def run(master, slave, strobe, step_ps=loop.CYCLES_STEP_PS):
+        key = (master, slave, strobe, step_ps)
         if key not in runs:
-            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}"
+            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}_{step_ps}ps"
             folder.mkdir(parents=True, exist_ok=True)
             body = folder / "cycles.sp"
-            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters]))
+            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters],
+                                             step_ps=step_ps))
             names = ["ref8_period_ns", "decision_read", "power_mw", *(loop.meter_name(n) for n in range(len(meters)))]
             found = spice.run_deck(body, folder, names, netlist=metered, levels=ANALOG_LEVELS, may_fail=slave_names)
             if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
@@ -393,22 +396,41 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
             if not found["power_mw"] > 0:
                 raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {master} is not positive")
             found["decision"] = int(found["decision_read"] > vdd / 2)
-            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
-                  f"decision {found['decision']}")
+            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}, "
+                  f"{step_ps} ps step: decision {found['decision']}")
             runs[key] = found
         return runs[key]
 
     # the pair's two codes are independent, so they run side by side
-    def batch(codes, slave, strobe):
+    def batch(codes, slave, strobe, step_ps=loop.CYCLES_STEP_PS):
         with ThreadPoolExecutor(max(1, min(side_by_side, len(codes)))) as pool:
-            return list(pool.map(lambda code: run(code, slave, strobe), codes))
+            return list(pool.map(lambda code: run(code, slave, strobe, step_ps), codes))
 
-    # Every trial runs with the strobe on, as the final check does, since at
-    # ff a code next to the pair read long with the strobe idle and short
-    # with it running. The search starts at the model's pair and slave code,
-    # and is repeated when the pair it finds puts the slave on another code.
+    # A first search runs with the strobe idle at a coarser step, several
+    # codes side by side around the model's pair, to place the pair cheaply.
     model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
-    slave = slave_code(model_low)
+    idle = {}
+
+    def decide_idle(codes):
+        missing = [code for code in codes if code not in idle]
+        for code, found in zip(missing, batch(missing, slave_code(model_low), False, SEARCH_STEP_PS)):
+            idle[code] = found["decision"]
+        return [idle[code] for code in codes]
+
+    low, decisions = dither_pair(decide_idle, model_low, width=SEARCH_WIDTH)
+    print(f"* decisions by master code, strobe idle, {SEARCH_STEP_PS} ps step:",
+          ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
+    if low is None:
+        print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
+        return {}
+    print(f"* idle pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}")
+
+    # Every later trial runs with the strobe on at the sign-off step, as the
+    # final check does, since at ff and a 50 ps step a code next to the pair
+    # read long with the strobe idle and short with it running. The search
+    # starts at the idle pair, and is repeated when the pair it finds puts
+    # the slave on another code.
+    model_low, slave = low, slave_code(low)
     for _ in range(SLAVE_ROUNDS):
         known = {}
 
@@ -424,7 +446,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
             print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
             return {}
         settled = slave_code(low)
-        print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
+        print(f"* dither pair {low} and {low + 1}, search from {model_low} and {model_low + 1}, "
               f"slave code {settled} (trials at slave code {slave})")
         if settled == slave:
             break

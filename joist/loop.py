@@ -392,10 +392,8 @@ cdqs_load dqs_out 0 100f
 * The decision is read on the third ref8 falling edge, as the controller
 * reads it, since the divider's first cycles after power-up are irregular
 * (the first high phase lasts 18 ns at ff).
-* The step is held to 10 ps, since at 50 ps the slave delay came out
-* about 13 ps long at tt.
 .control
-tran 10p {stop}n 0 10p
+tran {step}p {stop}n 0 {step}p
 let half = mean(v(vdd))/2
 meas tran ref8_fall2 when v(ref8)=$&half fall=2
 meas tran ref8_fall3 when v(ref8)=$&half fall=3
@@ -449,7 +447,12 @@ def code_sources(prefix, code):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(8))
 
 
-def cycles_deck(master_code, slave_code, period_ns=2.5, strobe=True, meters=()):
+# The step is held to 10 ps, since at 50 ps the slave delay came out about
+# 13 ps long at tt.
+CYCLES_STEP_PS = 10
+
+
+def cycles_deck(master_code, slave_code, period_ns=2.5, strobe=True, meters=(), step_ps=CYCLES_STEP_PS):
     """The transistor deck alone, codes held as the controller holds them in lock,
     for one decision after the divider has settled. meters are the instance
     paths of metered leaves inside xjoist, read as meterN_mw in their order."""
@@ -468,7 +471,8 @@ def cycles_deck(master_code, slave_code, period_ns=2.5, strobe=True, meters=()):
         "joist transistors started in lock",
         SUPPLY,
         REFERENCE.format(t0=f"{period_ns}n", t1=f"{period_ns}n", tstep=f"{10 * CYCLES_STOP_NS}n"),
-        CYCLES.format(codes=codes, strobe=source, saves=saves, meters=reads, stop=CYCLES_STOP_NS, slave=slave),
+        CYCLES.format(codes=codes, strobe=source, saves=saves, meters=reads, stop=CYCLES_STOP_NS, slave=slave,
+                      step=step_ps),
         ".end",
     ]) + "\n"
 
