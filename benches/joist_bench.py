@@ -28,8 +28,7 @@ LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 SLAVE_ROUNDS   = 3          # searches for a pair that keeps the slave code
-SEARCH_WIDTH   = 4          # codes of the idle search run side by side
-SEARCH_STEP_PS = 20         # time step of the idle search
+SEARCH_WIDTH   = 4          # codes of the first search, run side by side
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 LAUNCH_PS      = 2 * LOCK_PERIOD_PS
@@ -380,14 +379,13 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
     slave_names = [f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES]
     runs = {}
 
-    def run(master, slave, strobe, step_ps=loop.CYCLES_STEP_PS):
-        key = (master, slave, strobe, step_ps)
+    def run(master, slave, strobe):
+        key = (master, slave, strobe)
         if key not in runs:
-            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}_{step_ps}ps"
+            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}"
             folder.mkdir(parents=True, exist_ok=True)
             body = folder / "cycles.sp"
-            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters],
-                                             step_ps=step_ps))
+            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters]))
             names = ["ref8_period_ns", "decision_read", "power_mw", *(loop.meter_name(n) for n in range(len(meters)))]
             found = spice.run_deck(body, folder, names, netlist=metered, levels=ANALOG_LEVELS, may_fail=slave_names)
             if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
@@ -396,41 +394,24 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
             if not found["power_mw"] > 0:
                 raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {master} is not positive")
             found["decision"] = int(found["decision_read"] > vdd / 2)
-            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}, "
-                  f"{step_ps} ps step: decision {found['decision']}")
+            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
+                  f"decision {found['decision']}")
             runs[key] = found
         return runs[key]
 
-    # the pair's two codes are independent, so they run side by side
-    def batch(codes, slave, strobe, step_ps=loop.CYCLES_STEP_PS):
+    # the trials are independent, so they run side by side
+    def batch(codes, slave, strobe):
         with ThreadPoolExecutor(max(1, min(side_by_side, len(codes)))) as pool:
-            return list(pool.map(lambda code: run(code, slave, strobe, step_ps), codes))
+            return list(pool.map(lambda code: run(code, slave, strobe), codes))
 
-    # A first search runs with the strobe idle at a coarser step, several
-    # codes side by side around the model's pair, to place the pair cheaply.
+    # Every trial runs with the strobe on, as the final check does, since at
+    # ff and a 50 ps step a code next to the pair read long with the strobe
+    # idle and short with it running. The first search tries four codes
+    # around the model's pair side by side at the model's slave code. It is
+    # repeated from the pair it found when that pair puts the slave on
+    # another code.
     model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
-    idle = {}
-
-    def decide_idle(codes):
-        missing = [code for code in codes if code not in idle]
-        for code, found in zip(missing, batch(missing, slave_code(model_low), False, SEARCH_STEP_PS)):
-            idle[code] = found["decision"]
-        return [idle[code] for code in codes]
-
-    low, decisions = dither_pair(decide_idle, model_low, width=SEARCH_WIDTH)
-    print(f"* decisions by master code, strobe idle, {SEARCH_STEP_PS} ps step:",
-          ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
-    if low is None:
-        print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
-        return {}
-    print(f"* idle pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}")
-
-    # Every later trial runs with the strobe on at the sign-off step, as the
-    # final check does, since at ff and a 50 ps step a code next to the pair
-    # read long with the strobe idle and short with it running. The search
-    # starts at the idle pair, and is repeated when the pair it finds puts
-    # the slave on another code.
-    model_low, slave = low, slave_code(low)
+    slave, width = slave_code(model_low), SEARCH_WIDTH
     for _ in range(SLAVE_ROUNDS):
         known = {}
 
@@ -440,7 +421,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
                 known[code] = found["decision"]
             return [known[code] for code in codes]
 
-        low, decisions = dither_pair(decide, model_low)
+        low, decisions = dither_pair(decide, model_low, width=width)
         print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
         if low is None:
             print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
@@ -450,7 +431,7 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
               f"slave code {settled} (trials at slave code {slave})")
         if settled == slave:
             break
-        slave, model_low = settled, low
+        slave, model_low, width = settled, low, 2
     else:
         raise model.ModelError(f"the slave code did not settle in {SLAVE_ROUNDS} searches")
 

@@ -246,30 +246,11 @@ def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tm
     assert sum(figures[f"power_{name}_mw"] for name in module.loop.POWER_BLOCKS) == pytest.approx(worst)
     assert figures["slave_delay_ps"] == pytest.approx(625.5)
     assert figures["slave_delay_spread_ps"] == pytest.approx(1.0)
-    # four idle codes at a time from the model's pair downwards, then the
-    # strobe running at the idle pair only
+    # four codes from the model's pair downwards, then the pair at its own slave code
     out = capsys.readouterr().out
-    assert ("decisions by master code, strobe idle, 20 ps step: 143: 1, 144: 1, 145: 1, 146: 1, "
-            "147: 0, 148: 0, 149: 0, 150: 0") in out
+    assert "decisions by master code: 143: 1, 144: 1, 145: 1, 146: 1, 147: 0, 148: 0, 149: 0, 150: 0" in out
     assert "decisions by master code: 146: 1, 147: 0\n" in out
-    assert out.count("strobe running, 10 ps step") == 2
-
-
-def test_transistor_run_moves_off_an_idle_pair_that_the_strobe_moves(monkeypatch, tmp_path, capsys):
-    # Idle, the line is short up to 146; with the strobe running, up to 147.
-    idle = canned_cycles(146, lambda code: 2.0)
-    running = canned_cycles(147, lambda code: 2.0)
-
-    def run_deck(body, run_dir, figures=(), **options):
-        strobe = "pulse(0.4 1.4" in Path(body).read_text()
-        return (running if strobe else idle)(body, run_dir, figures, **options)
-
-    module, line = loop_bench(monkeypatch, tmp_path, run_deck)
-    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
-    assert figures["dither_code"] == 147 and figures["slave_code"] == 147
-    out = capsys.readouterr().out
-    assert "idle pair 146 and 147" in out
-    assert "dither pair 147 and 148" in out
+    assert out.count("strobe running") == 10
 
 
 def test_transistor_run_power_by_block(monkeypatch, tmp_path):
