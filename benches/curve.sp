@@ -18,7 +18,7 @@
 * supply, launch edge and code bits
 * ------------------------------------------------------------------
 vsupply  vdd  0  {vdd}
-vlaunch  src  0  pulse(0 {vdd} 0.1n 100p 100p 20n 40n)
+vlaunch  src  0  pulse(0 {vdd} 0 100p 100p 20n 40n)
 rsource  src  launch  50
 
 vb0  b0  0  0
@@ -49,16 +49,14 @@ xload   cell_out b7 vdd 0 cell_load
 echo code delay_ps > curve.csv
 let half = supply/2
 
-* Each run ends as soon as the output has passed three quarters of the
-* supply. The window below only bounds a run whose edge never arrives.
-let stop_level = 0.75*supply
+* Each run ends as soon as the output has passed 0.6 of the supply, a few
+* steps after the measured crossing. The stop time, about four times the
+* longest delay at tt, only bounds a run whose edge never arrives.
+let stop_level = 0.6*supply
 stop when v(cell_out) > $&stop_level
+let stop = 10e-9
 
 let code = code_first
-let stop = 1.5e-9
-if code_first > 0
-  let stop = 5e-9
-end
 while code < code_end
   let bit = 0
   while bit < 8
@@ -75,18 +73,9 @@ while code < code_end
   let delay_ps = cell_delay*1e12
   echo $&code $&delay_ps >> curve.csv
 
-  * The next window follows this code's delay, since the curve rises by less
-  * than one coarse unit a code. A window that is short fails the measure,
-  * and the post script refuses the -1 that it leaves.
-  * The window is carried through a variable into the const plot, since
-  * destroy all removes every vector of the transient plot.
-  let next_stop = 1.15*cell_delay + 0.5e-9
-  if cell_delay < 0
-    let next_stop = 1.5e-9
-  end
-  set next = $&next_stop
+  * destroy all removes every vector of the transient plot, so the loop
+  * goes on from the const plot
   setplot const
-  let stop = $next
   destroy all
   let code = code + 1
 end

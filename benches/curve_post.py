@@ -47,14 +47,21 @@ def curve_figures(delays_ps):
 
 
 def read_curve(path):
+    """Delays in code order from a file of 'code delay_ps' rows under a header."""
     delays = {}
     rows = 0
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.replace(",", " ").split()
-            if not fields or not fields[0].lstrip("-").isdigit():
+            if not fields or fields == ["code", "delay_ps"]:
                 continue
-            delays[int(fields[0])] = float(fields[1])
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                code, delay = int(fields[0]), float(fields[1])
+            except ValueError:
+                raise ValueError(f"{path} line {number} is not a code and a delay: {line.strip()}") from None
+            delays[code] = delay
             rows += 1
     if rows != CODES or sorted(delays) != list(range(CODES)):
         raise ValueError(f"{path} does not hold codes 0 to {CODES - 1} once each")
@@ -80,7 +87,7 @@ def main():
         return 1
     try:
         figures = curve_figures(read_curve(path))
-    except (OSError, ValueError, IndexError) as error:
+    except (OSError, ValueError) as error:
         print(f"curve_post: {error}", file=sys.stderr)
         return 1
     show(figures)

@@ -18,34 +18,26 @@ import curve_post          # noqa: E402
 
 DECK   = ROOT / "benches" / "curve.sp"
 LEVELS = [ROOT / "spice" / "dcdl_cell.spice"]
-# Higher codes take longer windows, so the parts narrow towards code 255.
-BOUNDS = [(0, 98), (98, 162), (162, 213), (213, 256)]
+# Higher codes take longer runs, so the parts narrow towards code 255.
+BOUNDS = [(0, 103), (103, 165), (165, 214), (214, 256)]
 
 
 def part_deck(text, first, end):
-    """The curve deck for codes first to end - 1.
-
-    A part after the first starts one code early, so each of its own codes
-    gets the same window, taken from the code before, as in one whole run.
-    """
-    for name, value in (("first_code", max(first - 1, 0)), ("end_code", end)):
+    """The curve deck for codes first to end - 1."""
+    for name, value in (("first_code", first), ("end_code", end)):
         text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value}", text, flags=re.M)
         if count != 1:
             raise ValueError(f"{DECK.name} holds {count} lines '.param {name}', expected one")
     return text
 
 
-def merge(part_files, bounds, path):
-    """Part curves joined in code order, each part's lead code dropped, then
-    read back as one 256-code curve."""
+def merge(part_files, path):
+    """Part curves joined in code order and read back as one 256-code curve."""
     rows = []
-    for part, (first, _) in zip(part_files, bounds, strict=True):
+    for part in part_files:
         if not Path(part).is_file():
             raise ValueError(f"curve part {part} is missing")
-        for line in Path(part).read_text().splitlines():
-            fields = line.split()
-            if fields and fields[0].isdigit() and int(fields[0]) >= first:
-                rows.append(line)
+        rows += [line for line in Path(part).read_text().splitlines() if line.split()[:1] != ["code"]]
     Path(path).write_text("code delay_ps\n" + "\n".join(rows) + "\n")
     return curve_post.read_curve(path)
 
@@ -71,7 +63,7 @@ def main():
     try:
         with ThreadPoolExecutor(len(folders)) as pool:
             list(pool.map(run, folders))
-        figures = curve_post.curve_figures(merge([folder / "curve.csv" for folder in folders], BOUNDS, run_dir / "curve.csv"))
+        figures = curve_post.curve_figures(merge([folder / "curve.csv" for folder in folders], run_dir / "curve.csv"))
     except (spice.SpiceError, OSError, ValueError) as error:
         print(f"curve_run: {error}", file=sys.stderr)
         return 1

@@ -10,11 +10,15 @@ import pytest
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "curve_post.py"
 
 
-def curve_figures(delays_ps):
+def load():
     spec = importlib.util.spec_from_file_location("curve_post", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.curve_figures(delays_ps)
+    return module
+
+
+def curve_figures(delays_ps):
+    return load().curve_figures(delays_ps)
 
 
 def ideal(fine_ps=6.0, coarse_ps=95.0):
@@ -92,3 +96,30 @@ def test_fine_span_above_coarse_unit_is_not_monotonic():
 def test_garbled_curve_raises(delays):
     with pytest.raises(ValueError):
         curve_figures(delays)
+
+
+def write_curve(path, rows):
+    path.write_text("code delay_ps\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_read_curve_orders_the_codes(tmp_path):
+    delays = ideal()
+    rows = [f"{code} {delays[code]}" for code in reversed(range(256))]
+    read = load().read_curve(write_curve(tmp_path / "curve.csv", rows))
+    assert read[0] == pytest.approx(300.0)
+    assert read[17] == pytest.approx(300.0 + 95.0 + 6.0)
+    assert read[255] == pytest.approx(300.0 + 15 * 95.0 + 15 * 6.0)
+
+
+@pytest.mark.parametrize("row", ["12", "12 abc", "twelve 372.0", "12 372.0 5", "-1 372.0"])
+def test_read_curve_refuses_a_garbled_row(tmp_path, row):
+    delays = ideal()
+    rows = [f"{code} {delays[code]}" for code in range(256) if code != 12] + [row]
+    with pytest.raises(ValueError):
+        load().read_curve(write_curve(tmp_path / "curve.csv", rows))
+
+
+def test_read_curve_refuses_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        load().read_curve(tmp_path / "curve.csv")

@@ -19,9 +19,6 @@ def load():
     return module
 
 
-BOUNDS = [(0, 64), (64, 128), (128, 192), (192, 256)]
-
-
 def write_part(path, codes):
     path.write_text("code delay_ps\n" + "".join(f"{code} {300.0 + 6.0 * code}\n" for code in codes))
     return path
@@ -36,14 +33,16 @@ def test_parts_cover_every_code_once():
 def test_part_deck_sets_the_range():
     text = (BENCHES / "curve.sp").read_text()
     deck = load().part_deck(text, 64, 128)
-    assert ".param first_code = 63" in deck
+    assert ".param first_code = 64" in deck
     assert ".param end_code = 128" in deck
     assert ".param first_code = 0" not in deck
 
 
-def test_first_part_has_no_lead_code():
-    deck = load().part_deck((BENCHES / "curve.sp").read_text(), 0, 64)
-    assert ".param first_code = 0" in deck
+def test_part_deck_keeps_one_stop_time_for_every_code():
+    # every run ends on its edge, so no part depends on the code before it
+    text = (BENCHES / "curve.sp").read_text()
+    assert "let stop = 10e-9" in text
+    assert "stop when v(cell_out)" in text
 
 
 def test_part_deck_refuses_a_deck_without_the_range():
@@ -53,9 +52,9 @@ def test_part_deck_refuses_a_deck_without_the_range():
 
 def test_merge_orders_the_parts(tmp_path):
     module = load()
-    parts = [write_part(tmp_path / f"part{n}.csv", range(max(64 * n - 1, 0), 64 * n + 64)) for n in range(4)]
-    write_part(parts[2], [127] + list(range(129, 192)) + [128])
-    delays = module.merge(parts, BOUNDS, tmp_path / "curve.csv")
+    parts = [write_part(tmp_path / f"part{n}.csv", range(64 * n, 64 * n + 64)) for n in range(4)]
+    write_part(parts[2], list(range(129, 192)) + [128])
+    delays = module.merge(parts, tmp_path / "curve.csv")
     assert len(delays) == 256
     assert delays[0] == pytest.approx(300.0)
     assert delays[255] == pytest.approx(300.0 + 6.0 * 255)
@@ -65,7 +64,7 @@ def test_merge_fails_on_a_missing_part(tmp_path):
     module = load()
     parts = [write_part(tmp_path / f"part{n}.csv", range(64 * n, 64 * n + 64)) for n in range(3)]
     with pytest.raises(ValueError):
-        module.merge(parts + [tmp_path / "part3.csv"], BOUNDS, tmp_path / "curve.csv")
+        module.merge(parts + [tmp_path / "part3.csv"], tmp_path / "curve.csv")
 
 
 def test_merge_fails_on_a_code_twice(tmp_path):
@@ -73,4 +72,12 @@ def test_merge_fails_on_a_code_twice(tmp_path):
     parts = [write_part(tmp_path / f"part{n}.csv", range(64 * n, 64 * n + 64)) for n in range(4)]
     write_part(parts[2], list(range(128, 193)))
     with pytest.raises(ValueError):
-        module.merge(parts, BOUNDS, tmp_path / "curve.csv")
+        module.merge(parts, tmp_path / "curve.csv")
+
+
+def test_merge_fails_on_a_failed_measure(tmp_path):
+    module = load()
+    parts = [write_part(tmp_path / f"part{n}.csv", range(64 * n, 64 * n + 64)) for n in range(4)]
+    parts[1].write_text(parts[1].read_text().replace("70 720.0", "70 -1000000000000.0"))
+    with pytest.raises(ValueError):
+        module.merge(parts, tmp_path / "curve.csv")
