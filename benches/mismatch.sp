@@ -13,7 +13,7 @@
 * supply, launch edge and code
 * ------------------------------------------------------------------
 vsupply  vdd   0       {vdd}
-vlaunch  src   0       pulse(0 {vdd} 0.1n 100p 100p 20n 40n)
+vlaunch  src   0       pulse(0 {vdd} 0 100p 100p 20n 40n)
 rsource  src   launch  50
 
 vlow     low   0       0
@@ -54,11 +54,10 @@ cslave_out   slave_out  0  1.5f
 .control
 let half = supply/2
 
-* The run ends once the line output is past three quarters of the supply,
-* well after the slave. The stop time covers the line at tt with margin,
-* and at a slow corner the last tap's measure fails rather than reading a
-* wrong edge.
-let stop_level = 0.75*supply
+* The run ends once the line output is past 0.6 of the supply, well after
+* the slave. The stop time covers the line at tt with margin, and at a slow
+* corner the last tap's measure fails rather than reading a wrong edge.
+let stop_level = 0.6*supply
 stop when v(line_out) > $&stop_level
 tran 5p 4n 0 5p
 

@@ -84,19 +84,19 @@ let gate_falls[3] = 0.5
 * for the largest code whose delay is at most T/4, as the loop dithers.
 alter @vripple[sin] = [ 0 0 10meg ]
 alter @vvref[dc] = 0.9
-* The gate is open from the operating point on, so one pad edge early in
-* the run is enough.
-set pad = ( 0 0.4 0.2e-09 0.4 0.5e-09 1.4 )
+* The gate is open from the operating point on, so one pad edge from the
+* start of the run is enough.
+set pad = ( 0 0.4 0.3e-09 1.4 )
 alter @vdqs[pwl] = [ $pad ]
 set gate = ( 0 $&supply 1 $&supply )
 alter @vgate[pwl] = [ $gate ]
 save v(xpath.slave_in) v(xpath.slave_out)
 
 * A trial whose edge has not left the cell by the end is too long. Trials
-* end once the slave output is past three quarters of the supply.
+* end once the slave output is past 0.6 of the supply.
 let quarter     = per/4
 let search_stop = 1.0e-9 + 1.1*quarter
-let stop_level  = 0.75*supply
+let stop_level  = 0.6*supply
 stop when v(xpath.slave_out) > $&stop_level
 let code = 0
 let bit = 7
