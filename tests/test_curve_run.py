@@ -38,11 +38,10 @@ def test_part_deck_sets_the_range():
     assert ".param first_code = 0" not in deck
 
 
-def test_part_deck_keeps_one_stop_time_for_every_code():
-    # every run ends on its edge, so no part depends on the code before it
+def test_every_part_starts_on_its_own_first_code():
     text = (BENCHES / "curve.sp").read_text()
-    assert "let stop = 10e-9" in text
-    assert "stop when v(cell_out)" in text
+    for first, end in load().BOUNDS:
+        assert f".param first_code = {first}\n" in load().part_deck(text, first, end)
 
 
 def test_part_deck_refuses_a_deck_without_the_range():
