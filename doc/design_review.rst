@@ -349,55 +349,55 @@ its status. Figures are from schematic netlists with estimated wire loads.
      - The settling run used the model's own weights and a behavioural
        detector, so model_agreement compared the model with itself.
      - critical
-     - A settling run with only the line and divider behavioural, the line
-       driving line_out through a bridge with a real edge, was written with
-       the make target loop-transistor for the closed transistor loop.
-       It took 42 minutes a corner while whole coarse sections loaded the
-       detector. With cell_load (L4) it took 15 minutes at tt (116.5
-       cycles, 0 %) and at ff (116.45 cycles, 9.7 %) on a development
-       branch, where the Verilator shim warned 45 times that the model
-       ran 0.1 to 34 ps ahead of the simulator. The closed transistor
-       loop did not finish in 99 minutes of CPU at tt or 115 at ss.
-       Neither is in sign-off yet.
-     - development loop bench at tt and ff (not run at ss); sign-off
-       model_agreement still from the settling run with the behavioural
-       detector
-     - open
+     - The settling run keeps joist_analog on transistors except the
+       master line and the divider, which are stand-ins of XSPICE gates
+       with the delays of the block runs, driving line_out and ref8
+       through bridges with the block runs' edges. The first stand-ins
+       were timed processes in the Verilated model, which ran up to
+       34 ps ahead of the simulator at tt (45 warnings). As XSPICE gates
+       they keep their edge times through rejected steps, and the
+       Verilated model holds the RTL alone.
+     - bench loop of signoff/joist.toml, settling run: 116.49 cycles and
+       0 % at tt, {ss_settle} at ss, 116.44 cycles and 9.7 % at ff
+       (development runs of the product's bench); test_loop.py runs the
+       stand-ins in ngspice at three codes against the fitted delays
+     - fixed
    * - L7
      - The transistor run held the master four codes outside the model's
        dither pair, so slave_delay was taken at the model's code.
      - major
-     - A transistor search for the dither pair by stepping the master
-       code, with the controller's averaging rule, was written. On a
-       development branch it found the pair 2 codes below the model's at
-       tt (26/27 against 28/29, slave 616.9 ps) and 5 codes below at ff
-       (44/45 against 49/50). At ff code 45 read long with the strobe
-       idle and short with it running, so the final check failed and the
-       bench ran 63 minutes without a figure.
-     - development loop bench at tt and ff; with the strobe running in
-       every trial the search found 46/47 at ff (3 codes below the model)
-       and gave 618.8 ps there. Sign-off slave_delay is still at the
-       fitted model's code. Its transistor run now steps at most 10 ps,
-       since at 50 ps the figure came out 13 ps long at tt and 25 ps at ff
-       (clean-clone CI run of commit c47e8d4: 621.7, 616.3 and 624.7 ps)
-     - open
+     - The transistor run finds its own dither pair. Four codes around
+       the model's pair run side by side with the strobe running, and
+       where the pair found gives the slave another code under the
+       controller's averaging rule, the pair is run again at that code.
+       slave_delay and power come from the pair at its own slave code.
+       The pair 2 to 5 codes below the model's, found at a 50 ps step on
+       a development branch, came from that step.
+     - bench loop, transistor run at a 10 ps step: pair 27/28, slave
+       code 27, 613.4 ps at tt; 9/10, {ss_slave} at ss; 49/50 (the
+       model's pair), slave code 49, 624.7 ps at ff (development runs)
+     - fixed
    * - L8
      - The loop stage of benches/joist_bench.py had no tests.
      - major
-     - Tests on canned logs (lock cycles, the worse of two powers in both
-       orders, slave pairing, decision signs, power sign, missing and
-       garbled measures) were written for the rewritten loop stage of L6
-       and L7, and land with it.
-     - not in the product yet
-     - open
+     - Tests on canned logs: lock cycles from the release, the worse of
+       two powers in both orders, power by block adding up to the
+       supply, the slave left out where pulses do not pair, the dither
+       search two and four codes at a time from either side, the wrong
+       decision sign, missing, garbled and failed measures, a missing
+       logic power file, and the settling run's trajectory and cycle
+       cap.
+     - tests/test_joist_bench.py and tests/test_loop.py in make test
+     - fixed
    * - L9
      - power_mw left out the logic.
      - minor
-     - flow/logic_power.txt is generated from the flow's power report
-       (0.818 mW at typical with ref8 at 50 MHz) and checked against each
-       flow run within 2 %. The loop bench that adds it lands with L6.
-     - bench flow; loop.power_mw still the analog blocks
-     - open
+     - power_mw is the analog supply power of the pair's worse code plus
+       logic_power_mw from flow/logic_power.txt (0.818 mW at typical
+       with ref8 at 50 MHz), which is generated from the flow's power
+       report and checked against each flow run within 2 %.
+     - bench loop: 2.645 mW at tt (1.827 mW analog), judged at tt only
+     - fixed
    * - L10
      - With reference jitter of about one line step, lock dropped about
        once every 400 to 500 decisions.

@@ -193,8 +193,8 @@ def standin_delays(figures):
                            - LINE_GATES_PS - figures["line_rise_ps"] / 2)
     delays["ref8"] = figures["ref8_delay_ps"] - DIVIDER_GATES_PS - figures["ref8_edge_ps"] / 2
     for name, value in delays.items():
-        if not 0 < value < 5000:
-            raise ValueError(f"stand-in delay {name} = {value:.4g} ps leaves no room for its gates")
+        if not 0 < value < 20000:
+            raise ValueError(f"stand-in delay {name} = {value:.4g} ps leaves no room for its gates or is no delay")
     return delays | {name: figures[name] for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps")}
 
 

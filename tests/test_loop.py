@@ -203,6 +203,14 @@ def test_standin_line_takes_the_fitted_delay(tmp_path, code):
     assert found["ref8_fall"] == pytest.approx(600.0, abs=1.5)
 
 
+def test_standin_delays_take_the_slow_corner_weights():
+    # coarse3 at ss is about 1278 ps a cell, 5112 ps in the line
+    delays = loop.standin_delays(dict(STANDIN_FIGURES, coarse3_ps=1278.0))
+    assert delays["w7"] == pytest.approx(5112.0)
+    assert delays["intrinsic"] == pytest.approx(4 * 369.0 + 35.0 - 17.0 - 30.0)
+    assert delays["ref8"] == pytest.approx(600.0 - 7.0 - 20.0)
+
+
 def test_standin_delays_refuse_a_missing_edge():
     with pytest.raises(ValueError, match="not an edge"):
         loop.standin_delays(dict(STANDIN_FIGURES, line_rise_ps=0.0))

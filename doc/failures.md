@@ -93,8 +93,9 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | In the same run the model bench at ff passed signoff's 30-minute time-out | The curve bench now runs four ngspice parts for each corner, so about 17 processes shared the eight cores while the model bench's block runs went on | The model bench is given 60 minutes, as the loop bench is |
 | CI took 74 to 95 minutes on eight cores | Transients ran on past their last measure, the line bench kept its code-0 line idle through the code-255 run, the detector trials ran from power-up to the third launch, the block decks of the model and loop benches ran one after another, and whole coarse sections stood for cell inputs | Every transient stops once its measured edge is through, the line bench runs one line at both codes, the detector trials read the second launch (the offset moves by −0.25 to −0.32 ps, one bisection step), the block decks run side by side, and cell_load replaced the idle loads. In single runs this took 9 to 64 % off each deck's CPU with the figures unchanged at their printed digits |
 | A 10 ps maximum step in the curve bench ran about twice as fast as 5 ps | The transients are limited by the maximum step rather than by the truncation-error control. At 10 ps every carry step grew by 0.19 to 0.36 ps, and dnl_max at ss went from 0.779 to 0.797 LSB against 0.8 | The 5 ps step is kept |
-| On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The model's line is a fit of lone cells corrected only at code 0, and at ff, with the strobe idle, the line in place is longer than that fit by 4 to 5 LSB near code 45. The sign-off check four codes outside the model's pair does not see it | Open (slave_dither_pair in the pending list) |
-| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it | On the development branch every trial now runs with the strobe on, and the search is repeated when the pair it finds moves the slave code. At ff it found 46/47 (slave code 46) and gave 116.45 cycles, 9.7 % and 618.8 ps at a 50 ps step, in over an hour. Not in the product yet |
+| On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The transistor decks stepped at most 50 ps, at which slave_delay also came out 13 to 25 ps long. The strobe's edges force shorter steps, which is the likely reason one code read differently with the strobe idle. The model's line is also a fit of lone cells corrected only at code 0 | The decks step at most 10 ps. The search then finds 27/28 at tt and 9/10 at ss, one code below the model, and 49/50 at ff, the model's own pair (loop bench, development runs) |
+| On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it (50 ps step) | Every trial runs with the strobe on. The first search tries four codes around the model's pair side by side, and the pair is run again at its own slave code when that differs from the model's |
+| The settling run on the transistor detector drew 45 warnings at tt that the Verilated model ran 0.1 to 34 ps ahead of the simulator | The line and divider stand-ins were timed processes in the Verilated model. A timed model cannot take back its steps when ngspice rejects a time step, and in lock the line edge falls within a few ps of a reference edge | The stand-ins are XSPICE gates: one buffer for the line's intrinsic delay, one weight buffer and bypass for each code bit, and a ripple count of three flip-flops for the divider, each gate at XSPICE's least delay of 1 ps, which is taken off. The Verilated model holds the RTL alone. The run at tt then gave no warning and the same figures (116.49 cycles, 0 %) |
 | The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) and 25 ps long at ff | The transistor deck ran at a 50 ps maximum step | The step is held to 10 ps (621.4 to 622.0 ps at tt, within 0.5 ps of the 5 ps run). The clean-clone CI run of commit c47e8d4 gives 621.7 ps at tt, 616.3 ps at ss and 624.7 ps at ff, against 634.4, 622.9 and 649.3 ps at 50 ps |
 
 ## 7. Logic and flow
