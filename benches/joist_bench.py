@@ -28,7 +28,6 @@ LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
 SLAVE_ROUNDS   = 3          # searches for a pair that keeps the slave code
-SEARCH_WIDTH   = 4          # codes of the first search, run side by side
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 LAUNCH_PS      = 2 * LOCK_PERIOD_PS
@@ -386,7 +385,8 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
             folder.mkdir(parents=True, exist_ok=True)
             body = folder / "cycles.sp"
             body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters]))
-            names = ["ref8_period_ns", "decision_read", "power_mw", *(loop.meter_name(n) for n in range(len(meters)))]
+            names = ["ref8_period_ns", "decision_read", "line_delay", "power_mw",
+                     *(loop.meter_name(n) for n in range(len(meters)))]
             found = spice.run_deck(body, folder, names, netlist=metered, levels=ANALOG_LEVELS, may_fail=slave_names)
             if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
                 raise model.ModelError(f"ref8 period {found['ref8_period_ns']:.4g} ns at code {master} "
@@ -394,6 +394,9 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
             if not found["power_mw"] > 0:
                 raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {master} is not positive")
             found["decision"] = int(found["decision_read"] > vdd / 2)
+            found["line_delay_ps"] = found["line_delay"] * 1e12
+            if not 0 < found["line_delay_ps"] < 20000:
+                raise model.ModelError(f"line delay {found['line_delay_ps']:.4g} ps at code {master} is no delay")
             print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
                   f"decision {found['decision']}")
             runs[key] = found
@@ -406,12 +409,21 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
 
     # Every trial runs with the strobe on, as the final check does, since at
     # ff and a 50 ps step a code next to the pair read long with the strobe
-    # idle and short with it running. The first search tries four codes
-    # around the model's pair side by side at the model's slave code. It is
-    # repeated from the pair it found when that pair puts the slave on
-    # another code.
+    # idle and short with it running. The first trials are the model's pair
+    # at the model's slave code. Where they do not hold the pair, the line
+    # delays they measure shift the model's line, and the search starts at
+    # the code that the shifted line puts at T. It is repeated from the pair
+    # it found when that pair puts the slave on another code.
     model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
-    slave, width = slave_code(model_low), SEARCH_WIDTH
+    slave = slave_code(model_low)
+    first = batch([model_low, model_low + 1], slave, True)
+    start = model_low
+    if [found["decision"] for found in first] != [1, 0]:
+        shift = sum(found["line_delay_ps"] - line.line_ps(code) for code, found in enumerate(first, model_low)) / 2
+        start = max((code for code in range(256) if line.line_ps(code) + shift + offset_ps < 2500.0), default=0)
+        slave = slave_code(start)
+        print(f"* line in place {shift:+.1f} ps from the model at codes {model_low} and {model_low + 1}, "
+              f"search from code {start}")
     for _ in range(SLAVE_ROUNDS):
         known = {}
 
@@ -421,17 +433,17 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
                 known[code] = found["decision"]
             return [known[code] for code in codes]
 
-        low, decisions = dither_pair(decide, model_low, width=width)
+        low, decisions = dither_pair(decide, start)
         print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
         if low is None:
             print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
             return {}
         settled = slave_code(low)
-        print(f"* dither pair {low} and {low + 1}, search from {model_low} and {model_low + 1}, "
+        print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
               f"slave code {settled} (trials at slave code {slave})")
         if settled == slave:
             break
-        slave, model_low, width = settled, low, 2
+        slave, start = settled, low
     else:
         raise model.ModelError(f"the slave code did not settle in {SLAVE_ROUNDS} searches")
 

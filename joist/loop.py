@@ -387,6 +387,7 @@ cdqs_load dqs_out 0 100f
 * ---------------------------------------------------------------- analysis
 .option method=trap
 .save v(ref8) v(decision) v(vdd) i(vdd) v(xjoist.xstrobe.slave_in) v(xjoist.xstrobe.slave_out)
+.save v(xjoist.launch) v(xjoist.line_out)
 {saves}
 
 * The decision is read on the third ref8 falling edge, as the controller
@@ -398,6 +399,7 @@ let half = mean(v(vdd))/2
 meas tran ref8_fall2 when v(ref8)=$&half fall=2
 meas tran ref8_fall3 when v(ref8)=$&half fall=3
 meas tran decision_read find v(decision) at=$&ref8_fall3
+meas tran line_delay trig v(xjoist.launch) val=$&half rise=1 td=$&ref8_fall2 targ v(xjoist.line_out) val=$&half rise=1 td=$&ref8_fall2
 meas tran supply_avg avg i(vdd) from=$&ref8_fall2 to=$&ref8_fall3
 meas tran supply_level avg v(vdd) from=$&ref8_fall2 to=$&ref8_fall3
 let ref8_period_ns = (ref8_fall3 - ref8_fall2)*1e9

@@ -211,13 +211,20 @@ def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None):
     codes written into the deck."""
     import re
 
+    # the fitted line shifted so that T falls midway between short_up_to and the code above
+    line = model.Line.from_figures(BLOCKS["cell_weights"])
+    middle = (line.line_ps(short_up_to) + line.line_ps(short_up_to + 1)) / 2
+
+    def line_delay(code):
+        return line.line_ps(code) - middle + 2500.0
+
     def run_deck(body, run_dir, figures=(), **options):
         text = Path(body).read_text()
         code = sum(1 << bit for bit in range(8) if re.search(rf"^vcode{bit} \S+ 0 {{vdd}}", text, re.M))
         meters = len(re.findall(r"^meas tran meter\d+ ", text, re.M))
         strobe = "pulse(0.4 1.4" in text
         found = {"ref8_period_ns": 20.0, "decision_read": 1.8 if code <= short_up_to else 0.0,
-                 "power_mw": power(code)}
+                 "line_delay": line_delay(code) * 1e-12, "power_mw": power(code)}
         found |= {f"meter{number}_mw": power(code) / meters for number in range(meters)}
         if strobe:
             found |= {f"slave_delay_{edge}": (slave_ps + code - 146) * 1e-12 for edge in range(9, 17)}
@@ -246,11 +253,44 @@ def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tm
     assert sum(figures[f"power_{name}_mw"] for name in module.loop.POWER_BLOCKS) == pytest.approx(worst)
     assert figures["slave_delay_ps"] == pytest.approx(625.5)
     assert figures["slave_delay_spread_ps"] == pytest.approx(1.0)
-    # four codes from the model's pair downwards, then the pair at its own slave code
+    # the model's pair, then the pair that its line delays predict, at its own slave code
     out = capsys.readouterr().out
-    assert "decisions by master code: 143: 1, 144: 1, 145: 1, 146: 1, 147: 0, 148: 0, 149: 0, 150: 0" in out
+    assert "from the model at codes 149 and 150, search from code 146" in out
     assert "decisions by master code: 146: 1, 147: 0\n" in out
-    assert out.count("strobe running") == 10
+    assert out.count("strobe running") == 4
+
+
+def test_transistor_run_searches_on_where_the_line_delays_mislead(monkeypatch, tmp_path, capsys):
+    # The line delays put T between 148 and 149, the decisions between 146 and 147.
+    decisions = canned_cycles(146, lambda code: 2.0)
+    delays = canned_cycles(148, lambda code: 2.0)
+
+    def run_deck(body, run_dir, figures=(), **options):
+        found = decisions(body, run_dir, figures, **options)
+        return found | {"line_delay": delays(body, run_dir, figures, **options)["line_delay"]}
+
+    module, line = loop_bench(monkeypatch, tmp_path, run_deck)
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert figures["dither_code"] == 146 and figures["slave_code"] == 146
+    assert "search from code 148" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("delay_s", [-1e-9, 0.0, 1.0])
+def test_transistor_run_refuses_a_line_delay_that_is_no_delay(monkeypatch, tmp_path, delay_s):
+    cycles = canned_cycles(146, lambda code: 2.0)
+    module, line = loop_bench(monkeypatch, tmp_path, lambda *args, **options: cycles(*args, **options) |
+                              {"line_delay": delay_s})
+    with pytest.raises(model.ModelError, match="no delay"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+
+
+def test_transistor_run_without_a_line_delay_fails(monkeypatch, tmp_path):
+    text = (CASES / "cycles_short.log").read_text()
+    lines = [line for line in text.splitlines(keepends=True) if not line.startswith("line_delay")]
+    module, line = loop_bench(monkeypatch, tmp_path, lambda body, run_dir, figures=(), may_fail=(), **options:
+                              spice.parse_log("".join(lines), figures, may_fail))
+    with pytest.raises(spice.SpiceError, match="line_delay"):
+        module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
 
 
 def test_transistor_run_power_by_block(monkeypatch, tmp_path):
