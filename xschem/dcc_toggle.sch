@@ -174,14 +174,14 @@ C {lab_pin.sym} 440 850 0 1 {name=l101 lab=rst_n_n_1}
 C {lab_pin.sym} 400 880 0 0 {name=l102 lab=gate_late_b}
 C {lab_pin.sym} 440 910 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 440 880 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MP14 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=1.5/4: clock complement} 900 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MP14 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=0.84/2.2: clock complement} 900 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 850 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 820 880 0 0 {name=l106 lab=clock}
 C {lab_pin.sym} 860 910 0 1 {name=l107 lab=clock_b}
 C {lab_pin.sym} 860 880 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MN14 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=1.5/4: clock complement} 1320 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MN14 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.84/2.2: clock complement} 1320 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 850 0 1 {name=l109 lab=clock_b}
 C {lab_pin.sym} 1240 880 0 0 {name=l110 lab=clock}
 C {lab_pin.sym} 1280 910 0 1 {name=l111 lab=vss}
@@ -198,14 +198,14 @@ C {lab_pin.sym} 2120 850 0 1 {name=l117 lab=fb}
 C {lab_pin.sym} 2080 880 0 0 {name=l118 lab=clock}
 C {lab_pin.sym} 2120 910 0 1 {name=l119 lab=m}
 C {lab_pin.sym} 2120 880 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP16 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=2/5: drives slave node through gate} 60 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP16 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1/2.5: drives slave node through gate} 60 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1070 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=m}
 C {lab_pin.sym} 20 1130 0 1 {name=l123 lab=m_b}
 C {lab_pin.sym} 20 1100 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MN16 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2/5: drives slave node through gate} 480 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MN16 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1/2.5: drives slave node through gate} 480 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1070 0 1 {name=l125 lab=m_b}
 C {lab_pin.sym} 400 1100 0 0 {name=l126 lab=m}
 C {lab_pin.sym} 440 1130 0 1 {name=l127 lab=vss}
@@ -234,26 +234,26 @@ C {lab_pin.sym} 2120 1070 0 1 {name=l141 lab=m_keep}
 C {lab_pin.sym} 2080 1100 0 0 {name=l142 lab=clock_b}
 C {lab_pin.sym} 2120 1130 0 1 {name=l143 lab=m}
 C {lab_pin.sym} 2120 1100 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2/5: slave input gate} 60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN19 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1/2.5: slave input gate} 60 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1290 0 1 {name=l145 lab=s}
 C {lab_pin.sym} -20 1320 0 0 {name=l146 lab=clock}
 C {lab_pin.sym} 20 1350 0 1 {name=l147 lab=m_b}
 C {lab_pin.sym} 20 1320 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MP19 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=2/5: slave input gate} 480 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MP19 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1/2.5: slave input gate} 480 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 1290 0 1 {name=l149 lab=m_b}
 C {lab_pin.sym} 400 1320 0 0 {name=l150 lab=clock_b}
 C {lab_pin.sym} 440 1350 0 1 {name=l151 lab=s}
 C {lab_pin.sym} 440 1320 0 1 {name=l152 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MP20 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=2.5/5: drives strobe buffer} 900 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MP20 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1.25/2.5: drives strobe buffer} 900 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 1290 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 820 1320 0 0 {name=l154 lab=s}
 C {lab_pin.sym} 860 1350 0 1 {name=l155 lab=out}
 C {lab_pin.sym} 860 1320 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MN20 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.5/5: drives strobe buffer} 1320 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MN20 L=0.15 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0.232 nrs=0.232 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.25/2.5: drives strobe buffer} 1320 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 1290 0 1 {name=l157 lab=out}
 C {lab_pin.sym} 1240 1320 0 0 {name=l158 lab=s}
 C {lab_pin.sym} 1280 1350 0 1 {name=l159 lab=vss}
@@ -306,8 +306,8 @@ C {lab_pin.sym} 440 1730 0 1 {name=l231 lab=in_b}
 C {lab_pin.sym} 400 1760 0 0 {name=l232 lab=in}
 C {lab_pin.sym} 440 1790 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 440 1760 0 1 {name=l234 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MP25 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=4: capture edge into 8.8 um of gate} 900 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MP25 L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=2.4: capture edge into 5.9 um of gate} 900 1690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 1730 0 1 {name=l235 lab=vdd}
 C {lab_pin.sym} 820 1760 0 0 {name=l236 lab=in_b}
 C {lab_pin.sym} 860 1790 0 1 {name=l237 lab=clock}

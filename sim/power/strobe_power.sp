@@ -89,6 +89,16 @@ csplit  split_out  0        100f
 .save @m.xcoarse.xmg0s1pa.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s1pb.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s1nb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcoarse.xmg0s2pa.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s2pb.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s2nb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xfine.xmdrvpa.msky130_fd_pr__pfet_01v8[id] @m.xfine.xmdrvpb.msky130_fd_pr__pfet_01v8[id] @m.xfine.xmdrvnb.msky130_fd_pr__nfet_01v8[id]
+.save @m.xpulse.xmp8.msky130_fd_pr__pfet_01v8[id]
+.save @m.xpulse.xmp15.msky130_fd_pr__pfet_01v8[id] @m.xpulse.xmp16.msky130_fd_pr__pfet_01v8[id]
+.save @m.xpulse.xmp20.msky130_fd_pr__pfet_01v8[id]
+.save @m.xtoggle.xmp24.msky130_fd_pr__pfet_01v8[id]
+.save @m.xtoggle.xmp25.msky130_fd_pr__pfet_01v8[id]
+.save @m.xtoggle.xmp14.msky130_fd_pr__pfet_01v8[id]
+.save @m.xtoggle.xmp16.msky130_fd_pr__pfet_01v8[id]
+.save @m.xtoggle.xmp20.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbuffer.xmp1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbuffer.xmp2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xfine.xmoutp.msky130_fd_pr__pfet_01v8[id] @m.xfine.xmoutn.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -158,6 +168,24 @@ foreach stage tap3 tap2 tap1 g0_1 g0_end coarse_out fine_node fine_out
   let sc_{$stage}_fc = 1e15*short/edges
   let stage_total = stage_total + q_{$stage}_fc
   print q_{$stage}_fc sc_{$stage}_fc
+end
+
+* ---------------------------------------------------------------- strobe cells by node
+* Supply charge through the pull-up of each node per strobe period
+let up_pulse_in_b = @m.xpulse.xmp8.msky130_fd_pr__pfet_01v8[id]
+let up_pulse_n = @m.xpulse.xmp15.msky130_fd_pr__pfet_01v8[id] + @m.xpulse.xmp16.msky130_fd_pr__pfet_01v8[id]
+let up_pulse_out = @m.xpulse.xmp20.msky130_fd_pr__pfet_01v8[id]
+let up_toggle_in_b = @m.xtoggle.xmp24.msky130_fd_pr__pfet_01v8[id]
+let up_toggle_clock = @m.xtoggle.xmp25.msky130_fd_pr__pfet_01v8[id]
+let up_toggle_clock_b = @m.xtoggle.xmp14.msky130_fd_pr__pfet_01v8[id]
+let up_toggle_m_b = @m.xtoggle.xmp16.msky130_fd_pr__pfet_01v8[id]
+let up_toggle_out = @m.xtoggle.xmp20.msky130_fd_pr__pfet_01v8[id]
+let up_buffer_mid = @m.xbuffer.xmp1.msky130_fd_pr__pfet_01v8[id]
+let up_buffer_out = @m.xbuffer.xmp2.msky130_fd_pr__pfet_01v8[id]
+foreach node pulse_in_b pulse_n pulse_out toggle_in_b toggle_clock toggle_clock_b toggle_m_b toggle_out buffer_mid buffer_out
+  meas tran charge integ up_{$node} from=$&t_first to=$&t_last
+  let q_{$node}_fc = 1e15*charge*2/edges
+  print q_{$node}_fc
 end
 
 * ---------------------------------------------------------------- disabled mux branches
