@@ -88,6 +88,7 @@ csplit  split_out  0        100f
 .save @m.xcoarse.xmm0bpd.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmm0bnd.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcoarse.xmg0s1pa.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s1pb.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s1nb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xcoarse.xmg0s2pa.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s2pb.msky130_fd_pr__pfet_01v8[id] @m.xcoarse.xmg0s2nb.msky130_fd_pr__nfet_01v8[id]
+.save v(xcoarse.g1_1) v(xcoarse.g2_1) v(xcoarse.g3_1) v(xcoarse.g1_end) v(xcoarse.g2_end) v(xcoarse.g3_end)
 .save @m.xfine.xmdrvpa.msky130_fd_pr__pfet_01v8[id] @m.xfine.xmdrvpb.msky130_fd_pr__pfet_01v8[id] @m.xfine.xmdrvnb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xpulse.xmp8.msky130_fd_pr__pfet_01v8[id]
 .save @m.xpulse.xmp15.msky130_fd_pr__pfet_01v8[id] @m.xpulse.xmp16.msky130_fd_pr__pfet_01v8[id]
@@ -139,7 +140,9 @@ print toggle_rise_ps toggle_fall_ps toggle_skew_ps duty_out_pct
 * ---------------------------------------------------------------- slave charge by stage
 * Supply charge of each switching node per strobe edge, through its
 * pull-up, and the short-circuit share, taken as the smaller of the
-* pull-up and pull-down currents at each instant.
+* pull-up and pull-down currents at each instant. Device drain currents
+* read a few fC high where a node is kicked past a rail, so the stages
+* add up to more than the leaf's own rail.
 let up_tap3 = @m.xcoarse.xmm3bpe.msky130_fd_pr__pfet_01v8[id] + @m.xcoarse.xmm3dpe.msky130_fd_pr__pfet_01v8[id]
 let down_tap3 = @m.xcoarse.xmm3bne.msky130_fd_pr__nfet_01v8[id] + @m.xcoarse.xmm3dne.msky130_fd_pr__nfet_01v8[id]
 let up_tap2 = @m.xcoarse.xmm2bpe.msky130_fd_pr__pfet_01v8[id] + @m.xcoarse.xmm2dpe.msky130_fd_pr__pfet_01v8[id]
@@ -186,6 +189,15 @@ foreach node pulse_in_b pulse_n pulse_out toggle_in_b toggle_clock toggle_clock_
   meas tran charge integ up_{$node} from=$&t_first to=$&t_last
   let q_{$node}_fc = 1e15*charge*2/edges
   print q_{$node}_fc
+end
+
+* ---------------------------------------------------------------- bypassed groups
+* Swing of the first and last stage of each group whose code bit is low
+foreach node g1_1 g1_end g2_1 g2_end g3_1 g3_end
+  meas tran high max v(xcoarse.$node) from=$&t_first to=$&t_last
+  meas tran low min v(xcoarse.$node) from=$&t_first to=$&t_last
+  let swing_{$node}_mv = 1e3*(high - low)
+  print swing_{$node}_mv
 end
 
 * ---------------------------------------------------------------- disabled mux branches
