@@ -43,6 +43,8 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | The budget deck ran the toggle in the wrong phase at tt | dqs_gate opened while the pad was leaving vref | The gate opens after the pad is low |
 | The pulse for the falling strobe edge was 25 to 120 ps narrower than the rising one, and at ff, code 127 and 250 MHz it was lost in the slave | One chain shaped both pulses from opposite ends | Each strobe edge starts its own three-inverter width chain, and the separate slave driver is folded into dcc_pulse's output stage (733 ps outside the slave at ss, from 855 ps) |
 | dcc_pulse adds −16 to −33 ps of skew, which follows rx_out's edge rate (−5 to −41 ps as the rx output inverter went from 1/1.2 to 4/4.8 um in development trials) | The rising strobe edge fires the pulse chain straight from the input, while the falling one first passes the in_b inverter, whose delay changes with the input slope | Open (rx_skew in the pending list) |
+| A trimmed dcc_pulse (gate stack 1.4 um, footer 2.1 um, pull-ups 1.05 um, input inverter 0.7/1.4 um) saved 13 uW in dcc_pulse and 2.6 uW in rx | The rx output's load and the pulse chain's slope changed together, and the SSTL_15 rise and fall skew at tt moved from −11.3 to −21.2 ps (`signoff sim sim/strobe_path.toml front --corner tt`) | Not taken |
+| With dcc_toggle and strobe_buffer narrowed, the path from slave output to dqs_out became 61 to 66 ps longer at ss (433/452 ps against 372/386 ps) and jitter_pp at ss rose from 21.07 to 22.76 ps | Smaller drive into the same loads | Kept, since the jitter row holds 12 ps of margin at ss. The path outside the slave is further from its 300 ps share at ss |
 
 ## 3. detector and tspc_div8
 
@@ -130,7 +132,7 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | Doubling the weak data devices of the muxes alone added 95 ps to the rising delay at code 0 (tt) | Their gates load the cell input and every tap, which the rising edge must also charge | The enable devices next to the rails were widened instead, which loads only the stack node and brings the rising delay back below the old figure |
 | With a 5.5 um fine pull-up, 250 ps pulses were lost at code 255 (tt) | The driving fine section no longer widened the pulse, and 240 ps pulses fade in the 30 stages of the coarse groups | Pull-up held at 3.0 um, where the narrowest burst pulse leaves code 255 at 66 ps (tt) |
 | At ss with 550 ps pulses, the in-burst rising delay is 12 ps short at codes 14 and 31 and 33 to 50 ps short at codes 142 and 255, and 250 ps pulses are lost at codes 142 and 255 | At code 14 about 10 ps of the shortfall is the fine node fall, since the switched loads still settle late at ss. At code 255 about 40 ps comes from the 30 coarse group stages, which hold two or three pulses at once there | Open |
-| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | Likely the mux enable devices, which went from 1.2 to 3.6 um to 8 to 12 um in every cell and load stack nodes that switch on every strobe pulse in the slave, its driver and its load cell. The share of each block was not measured | Open. With the load, dummy and replica cells stopped after their first stage the analog blocks draw 1.83 mW at tt (clean-clone CI run of commit 1203b17). By block at tt (development run): slave 0.66 mW, rx 0.34, strobe_buffer 0.23, dcc_toggle 0.19, master_line 0.16, dcc_pulse 0.14, divider 0.06 and detector 0.06 |
+| Analog power at tt rose from 1.44 mW to 2.11 mW with the cell sized for strobe pulses, against 1.55 mW budgeted for the analog blocks | The slave carries 16 cell passes in 8 reference cycles against the master's 4, at about 420 fC a pass (coarse 258, fine 162) plus 48 fC in its load cell. The fine node takes 133 fC of a strobe edge, the largest share. No bypassed coarse group switches (its end stages swing at most 106 mV), but in each multiplexer one stack node of the disabled branch follows the tap, 52 fC an edge. Short-circuit charge is about 23 fC an edge. dcc_toggle and strobe_buffer drew 0.19 and 0.22 mW, of which 0.13 mW is the 100 fF load (strobe_power development deck, `signoff sim sim/power.toml strobe_power --corner tt`, code 28) | The load, dummy and replica cells were stopped after their first stage (1.83 mW), then the toggle's clock, complement, slave pass gate and output and the buffer's first two stages were narrowed (toggle 0.13 mW, buffer 0.18 mW). The loop bench then gives 1.72 mW at tt (development run). The slave is left as it is, since its charge is its own path's and the curve rows hold little margin. Open |
 | At ff and 250 MHz the development strobe bench lost 40 pulses in bursts and saw 2 extra edges (slave near 1 ns) | The pulse from dcc_pulse for the falling edge was the narrowest at ff | Equal pulses for both edges from dcc_pulse; the sign-off strobe bench loses no pulse at ff and 250 MHz |
 | A development cell with static multiplexers and hold devices ran a pulse in a burst up to 172 ps ahead of a lone one at tt (550 ps pulses), and 550 ps pulses merged at ss, −40 C | Its multiplexers were skewed for the launched edge, so their other edge took 190 to 400 ps and widened every pulse by 300 to 400 ps | Not taken. The product keeps the earlier cell until the weak edge is strengthened within the code-0 delay, which that cell already put at 2.2275 ns at ss |
 | The same development cell raised the fine span to 0.87 to 0.98 of a coarse unit but left curve_dnl_high at +1.05 (tt), +1.26 (ss) and +0.88 LSB (ff) | At ss the group 0 carries taken with group 1 on (codes 47, 111, 175 and 239) depend on the branch that drives the tap before them, which single-code runs did not show. The tt figure was set by a first slot of the one-transient curve run that came out 8 ps slow | Not taken. The curve run gained an unmeasured first slot |
