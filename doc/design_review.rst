@@ -269,7 +269,10 @@ its status. Figures are from schematic netlists with estimated wire loads.
        signoff/joist.toml strobe`` at each corner), and 13.8, 21.0 and 18.0 ps with the
        fine node pull-up of L4 (clean-clone CI run of commit 5a4e2e7)
      - jitter row met; the path budget (733 ps outside the slave and
-       1.31 ps/mV at ss, against 300 ps and 0.8 ps/mV) is open
+       1.31 ps/mV at ss, against 300 ps and 0.8 ps/mV) is open. Narrowing
+       dcc_toggle and strobe_buffer for power made slave output to
+       dqs_out 61 to 66 ps longer at ss, and jitter_pp at ss 22.76 ps
+       (development strobe run), so the path is further from its share
    * - L2
      - The fine span was 0.70 of a coarse unit, so the whole-curve DNL
        reached +3.6 to +4.7 LSB at the carries.
@@ -333,6 +336,10 @@ its status. Figures are from schematic netlists with estimated wire loads.
        at tt from 2.16 to 1.83 mW (loop bench, development run, and
        1.83 mW in the clean-clone CI run of commit 1203b17)
      - load cells done; burst history open at ss in the strobe bench;
+       the multiplexers' floating stack nodes are open (a disabled
+       branch's stack node takes 52 fC of each slave edge, strobe_power
+       development deck, and after one pulse codes 98 to 111 read 3.2 to
+       4.9 ps short in a development curve taken in one transient);
        250 ps pulses are lost from code 14 up at the crossing points
        (doc/failures.md, section 8). The loss of lock at ff was a fault
        of the settling run's co-simulation, now mended (doc/failures.md,

@@ -95,6 +95,8 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | In the same run the model bench at ff passed signoff's 30-minute time-out | The curve bench now runs four ngspice parts for each corner, so about 17 processes shared the eight cores while the model bench's block runs went on | The model bench is given 60 minutes, as the loop bench is |
 | CI took 74 to 95 minutes on eight cores | Transients ran on past their last measure, the line bench kept its code-0 line idle through the code-255 run, the detector trials ran from power-up to the third launch, the block decks of the model and loop benches ran one after another, and whole coarse sections stood for cell inputs | Every transient stops once its measured edge is through, the line bench runs one line at both codes, the detector trials read the second launch (the offset moves by −0.25 to −0.32 ps, one bisection step), the block decks run side by side, and cell_load replaced the idle loads. In single runs this took 9 to 64 % off each deck's CPU with the figures unchanged at their printed digits |
 | A 10 ps maximum step in the curve bench ran about twice as fast as 5 ps | The transients are limited by the maximum step rather than by the truncation-error control. At 10 ps every carry step grew by 0.19 to 0.36 ps, and dnl_max at ss went from 0.779 to 0.797 LSB against 0.8 | The 5 ps step is kept |
+| A curve taken in one transient a part, with the code stepped while the cell idles, read 10 to 15 ps long and fell by 2.4 ps from code 111 to 112 with 0.3 ns launch pulses, and with pulses longer than the cell read 3.2 to 4.9 ps short from the second code on (codes 97 to 112 at tt, development prototype) | A falling edge that enters before the rising edge has left couples into the taps, and floating stack nodes keep the last pulse: g3_1_mid of a disabled group sits at 0.055 V at the operating point and at 0.90 V after one pulse. It also took more than twice the simulated time | Not taken. The curve keeps one transient a code from the operating point, now launched at time zero and stopped at 0.6 of the supply, 6.2 % fewer Newton iterations at tt with every delay within 0.01 ps at tt, ss and ff (mux_stack_nodes in the pending list) |
+| Three idle periods between strobe bursts in place of six took 10 % off the strobe bench's iterations | The first pulse after a shorter idle is less like a lone pulse, so jitter_pp fell from 13.79 to 13.17 ps at tt and from 21.07 to 20.60 ps at ss | Not taken, since it would make the jitter row easier to meet. Six idle periods stay |
 | On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The transistor decks stepped at most 50 ps, at which slave_delay also came out 13 to 25 ps long. The strobe's edges force shorter steps, which is the likely reason one code read differently with the strobe idle. The model's line is also a fit of lone cells corrected only at code 0 | The decks step at most 10 ps. The search then finds 27/28 at tt and 9/10 at ss, one code below the model, and 49/50 at ff, the model's own pair (loop bench, development runs) |
 | On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it (50 ps step) | Every trial runs with the strobe on. The first search tries four codes around the model's pair side by side, and the pair is run again at its own slave code when that differs from the model's |
 | The settling run on the transistor detector drew 45 warnings at tt that the Verilated model ran 0.1 to 34 ps ahead of the simulator | The line and divider stand-ins were timed processes in the Verilated model. A timed model cannot take back its steps when ngspice rejects a time step, and in lock the line edge falls within a few ps of a reference edge | The stand-ins are XSPICE gates: one buffer for the line's intrinsic delay, one weight buffer and bypass for each code bit, and a ripple count of three flip-flops for the divider, each gate at XSPICE's least delay of 1 ps, which is taken off. The Verilated model holds the RTL alone. The run at tt then gave no warning and the same figures (116.49 cycles, 0 %) |
