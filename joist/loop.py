@@ -226,8 +226,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=
 STROBE = """
 * ---------------------------------------------------------------- strobe
 * SSTL_18 strobe through 50 ohm and the pad, at the reference period,
-* gated in for the lock window before the period step.
-vdqs_src dqs_src 0 pulse(0.4 1.4 {start} 500p 500p {{{t0}/2-500p}} {{{t0}}})
+* gated in for the lock window before the period step. The pulses stop
+* at the step, since the receiver toggling behind a closed gate only costs
+* CPU.
+vdqs_src dqs_src 0 pulse(0.4 1.4 {start} 500p 500p {{{t0}/2-500p}} {{{t0}}} {count})
 rdqs_src dqs_src dqs_in 50
 cdqs_pad dqs_in 0 1p
 vvref    vref    0 0.9
@@ -262,7 +264,8 @@ def deck(schedule, cosim, blocks="transistor", record="loop.csv", edges=None):
         lines += [IDLE_STROBE, ANALOG, STANDINS.format(**edges)]
     elif blocks == "transistor":
         gate_changes = [(s.strobe_ns, 1), (s.step_ns, 0)] if s.strobe else []
-        lines.append(STROBE.format(start=f"{s.strobe_ns}n", t0=f"{s.period_ns}n"))
+        count = int(np.ceil((s.step_ns - s.strobe_ns) / s.period_ns))
+        lines.append(STROBE.format(start=f"{s.strobe_ns}n", t0=f"{s.period_ns}n", count=count))
         lines.append(pwl_levels("vgate", "dqs_gate", gate_changes))
         lines.append(ANALOG)
     elif blocks == "behavioural":

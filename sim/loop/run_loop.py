@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import sys
@@ -58,12 +59,49 @@ class Tee:
         self.stream.flush()
 
 
+def check_schedule(release_ns, step_decisions, settle_decisions):
+    """The release must be a write of its own on a rising bus edge after the
+    override is switched on, and the lock window must fit before the step."""
+    control_ns = loop.Schedule(preset_code=0).writes[1][0]
+    edges = (release_ns - loop.BUS_FIRST_EDGE_NS) / loop.BUS_PERIOD_NS
+    if release_ns <= control_ns or abs(edges - round(edges)) > 1e-9:
+        raise SystemExit(f"run_loop: release at {release_ns:g} ns is not a bus edge after {control_ns:g} ns")
+    window = loop.Schedule(preset_code=0).window_decisions
+    if step_decisions <= window:
+        raise SystemExit(f"run_loop: {step_decisions} decisions before the step leave no lock window of {window}")
+    if settle_decisions < 8:
+        raise SystemExit(f"run_loop: {settle_decisions} decisions after the step are fewer than the 8 compared")
+
+
+SCHEDULE_PATTERN = re.compile(r"^\* schedule: release (\S+) ns, step after (\d+) decisions, "
+                              r"(\d+) decisions after it, stop (\S+) ns$", re.M)
+
+
+def schedule_line(schedule):
+    s = schedule
+    return (f"* schedule: release {s.release_ns:g} ns, step after {s.step_decisions} decisions, "
+            f"{s.settle_decisions} decisions after it, stop {s.stop_ns:g} ns")
+
+
+def read_schedule(text):
+    """Schedule fields from a report's schedule line."""
+    found = SCHEDULE_PATTERN.search(text)
+    if not found:
+        raise ValueError("the report holds no schedule line")
+    return {"release_ns": float(found[1]), "step_decisions": int(found[2]), "settle_decisions": int(found[3])}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", choices=["behavioural", "transistor"], default="behavioural")
     parser.add_argument("--preset", type=int, help="override code, default the fitted code nearest T plus four")
-    parser.add_argument("--settle", type=int, default=24)
+    parser.add_argument("--settle", type=int, default=24, help="decisions after the period step")
+    parser.add_argument("--release", type=float, default=187.0, help="override release (ns), on a bus edge")
+    parser.add_argument("--step", type=int, default=24, help="decisions from the release to the period step")
     arguments = parser.parse_args()
+    schedule_options = dict(release_ns=arguments.release, step_decisions=arguments.step,
+                            settle_decisions=arguments.settle)
+    check_schedule(**schedule_options)
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -87,7 +125,8 @@ def main():
             preset = min(255, line.nearest_code(2500.0) + 4)
     print(f"* corner {corner}, {arguments.blocks} blocks, preset code {preset}", flush=True)
 
-    schedule = loop.Schedule(preset_code=37 if preset is None else preset, settle_decisions=arguments.settle)
+    schedule = loop.Schedule(preset_code=37 if preset is None else preset, **schedule_options)
+    print(schedule_line(schedule), flush=True)
     body = folder / "loop_body.sp"
     body.write_text(loop.deck(schedule, ROOT / MODELS[arguments.blocks], arguments.blocks))
     levels = joist_bench.ANALOG_LEVELS if arguments.blocks == "transistor" else []
