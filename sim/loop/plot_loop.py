@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# plot_loop.py : transistor loop trajectory against the model
+# plot_loop.py : transistor loop trajectories against the model
 # ------------------------------------------------------------------
 
 import argparse
@@ -18,49 +18,73 @@ sys.path.insert(0, str(ROOT))
 
 from joist import loop    # noqa: E402
 
+SCHEDULE = re.compile(r"^\* schedule: release (\S+) ns, step after (\d+) decisions, (\d+) decisions after it, stop \S+ ns$", re.M)
+TRAJECTORY = re.compile(r"^\* trajectory after the step, model then transistors\n\* ([\d ]+)\n\* ([\d ]+)$", re.M)
+
 
 def read_report(path):
-    """Preset code, the model's codes after the step and the error from a run_loop report."""
+    """Schedule, the codes after the step from the model and the run, and the error, from a run_loop report."""
     text = Path(path).read_text()
     preset = re.search(r"preset code (\d+)", text)
-    trajectory = re.search(r"^\* trajectory after the step, model then transistors\n\* ([\d ]+)\n\* ([\d ]+)$", text, re.M)
+    schedule = SCHEDULE.search(text)
+    trajectory = TRAJECTORY.search(text)
     error = re.search(r"^trajectory_error_pct = (\S+)$", text, re.M)
-    if not (preset and trajectory and error):
-        raise ValueError(f"{path} holds no preset code, trajectory or error")
-    return int(preset[1]), [int(code) for code in trajectory[1].split()], float(error[1])
+    if not (preset and schedule and trajectory and error):
+        raise ValueError(f"{path} holds no preset code, schedule, trajectory or error")
+    modelled = [int(code) for code in trajectory[1].split()]
+    run = [int(code) for code in trajectory[2].split()]
+    if len(modelled) != len(run):
+        raise ValueError(f"{path} holds {len(modelled)} modelled codes against {len(run)} from the run")
+    return {"schedule": loop.Schedule(preset_code=int(preset[1]), release_ns=float(schedule[1]),
+                                      step_decisions=int(schedule[2]), settle_decisions=int(schedule[3])),
+            "modelled": modelled, "run": run, "error_pct": float(error[1])}
 
 
-def plot(folder, corner, vdd, out):
-    preset, modelled, error_pct = read_report(folder / "report.txt")
-    schedule = loop.Schedule(preset_code=preset)
+def read_corner(folder, vdd):
+    report = read_report(folder / "report.txt")
     record = loop.read_record(folder / "loop.csv", vdd)
-    stepped = np.flatnonzero(record["time_ns"] >= schedule.step_ns - 0.5 * schedule.period_ns)
-    if stepped.size < len(modelled):
-        raise ValueError(f"the run holds {stepped.size} decisions after the step, the model {len(modelled)}")
-    times = record["time_ns"][stepped[:len(modelled)]]
+    stepped = np.flatnonzero(record["time_ns"] >= report["schedule"].step_ns - 0.5 * report["schedule"].period_ns)
+    if stepped.size < len(report["modelled"]):
+        raise ValueError(f"{folder} holds {stepped.size} decisions after the step, the model {len(report['modelled'])}")
+    run = [int(code) for code in record["code"][stepped[:len(report["run"])]]]
+    if run != report["run"]:
+        raise ValueError(f"{folder}: the record after the step does not match the report")
+    return report | {"record": record, "step_times": record["time_ns"][stepped[:len(report["modelled"])]]}
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.step(record["time_ns"], record["code"], where="post", label="master code, transistors")
-    axis.step(times, modelled, where="post", linestyle="--", label="master code, model")
-    axis.axvline(schedule.step_ns, color="grey", linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("code")
-    axis.set_title(f"Closed loop on transistors at {corner}, period step 2.5 to 2.75 ns "
-                   f"(error {error_pct:.1f} %)", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+
+def plot(corners, out):
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.0), dpi=90, squeeze=False)
+    for axis, (corner, found) in zip(axes[0], corners.items()):
+        record, schedule = found["record"], found["schedule"]
+        axis.step(record["time_ns"], record["code"], where="post", label="transistors")
+        axis.step(found["step_times"], found["modelled"], where="post", linestyle="--", label="model")
+        axis.axvline(schedule.step_ns, color="grey", linewidth=0.8)
+        axis.set_title(f"{corner}, error {found['error_pct']:.1f} %", fontsize=9)
+        axis.set_xlabel("time (ns)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("master code", fontsize=8)
+    axes[0][0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
 
 
+def corner_supply(text):
+    corner, _, vdd = text.partition("=")
+    try:
+        return corner, float(vdd)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not CORNER=VDD") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", choices=["tt", "ss", "ff"])
-    parser.add_argument("vdd", type=float)
-    parser.add_argument("--folder", help="run folder, default build/loop/transistor_CORNER")
+    parser.add_argument("corners", nargs="+", type=corner_supply, help="CORNER=VDD, for example ss=1.71")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "loop"), help="folder of the transistor_CORNER runs")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "loop_transistor.png"))
     arguments = parser.parse_args()
-    folder = Path(arguments.folder or ROOT / "build" / "loop" / f"transistor_{arguments.corner}")
-    plot(folder, arguments.corner, arguments.vdd, ROOT / "doc" / f"lock_transistor_{arguments.corner}.png")
+    corners = {corner: read_corner(Path(arguments.runs) / f"transistor_{corner}", vdd) for corner, vdd in arguments.corners}
+    plot(corners, arguments.out)
 
 
 if __name__ == "__main__":

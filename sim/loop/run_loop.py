@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import resource
 import shutil
 import sys
@@ -59,13 +58,16 @@ class Tee:
         self.stream.flush()
 
 
+# An earlier release overtakes the override in the command handshake, so
+# the preset never reaches the counter and the SAR locks on its own (seen
+# with the behavioural blocks at 107 to 167 ns).
+EARLIEST_RELEASE_NS = 187.0
+
+
 def check_schedule(release_ns, step_decisions, settle_decisions):
-    """The release must be a write of its own on a rising bus edge after the
-    override is switched on, and the lock window must fit before the step."""
-    control_ns = loop.Schedule(preset_code=0).writes[1][0]
     edges = (release_ns - loop.BUS_FIRST_EDGE_NS) / loop.BUS_PERIOD_NS
-    if release_ns <= control_ns or abs(edges - round(edges)) > 1e-9:
-        raise SystemExit(f"run_loop: release at {release_ns:g} ns is not a bus edge after {control_ns:g} ns")
+    if release_ns < EARLIEST_RELEASE_NS or abs(edges - round(edges)) > 1e-9:
+        raise SystemExit(f"run_loop: release at {release_ns:g} ns is not a bus edge from {EARLIEST_RELEASE_NS:g} ns on")
     window = loop.Schedule(preset_code=0).window_decisions
     if step_decisions <= window:
         raise SystemExit(f"run_loop: {step_decisions} decisions before the step leave no lock window of {window}")
@@ -73,22 +75,10 @@ def check_schedule(release_ns, step_decisions, settle_decisions):
         raise SystemExit(f"run_loop: {settle_decisions} decisions after the step are fewer than the 8 compared")
 
 
-SCHEDULE_PATTERN = re.compile(r"^\* schedule: release (\S+) ns, step after (\d+) decisions, "
-                              r"(\d+) decisions after it, stop (\S+) ns$", re.M)
-
-
 def schedule_line(schedule):
     s = schedule
     return (f"* schedule: release {s.release_ns:g} ns, step after {s.step_decisions} decisions, "
             f"{s.settle_decisions} decisions after it, stop {s.stop_ns:g} ns")
-
-
-def read_schedule(text):
-    """Schedule fields from a report's schedule line."""
-    found = SCHEDULE_PATTERN.search(text)
-    if not found:
-        raise ValueError("the report holds no schedule line")
-    return {"release_ns": float(found[1]), "step_decisions": int(found[2]), "settle_decisions": int(found[3])}
 
 
 def main():
