@@ -59,6 +59,12 @@ def plot(corners, out):
         axis.step(record["time_ns"], record["code"], where="post", label="transistors")
         axis.step(found["step_times"], found["modelled"], where="post", linestyle="--", label="model")
         axis.axvline(schedule.step_ns, color="grey", linewidth=0.8)
+
+        # from the release on, so the SAR from reset does not set the scale
+        shown = record["code"][record["time_ns"] >= schedule.release_ns]
+        codes = np.concatenate([shown, found["modelled"]])
+        axis.set_xlim(schedule.release_ns, record["time_ns"][-1])
+        axis.set_ylim(codes.min() - 2, codes.max() + 2)
         axis.set_title(f"{corner}, error {found['error_pct']:.1f} %", fontsize=9)
         axis.set_xlabel("time (ns)", fontsize=8)
         axis.tick_params(labelsize=7)
