@@ -46,7 +46,7 @@ build/devloop/dev_loop.so: $(RTL) sim/loop/beh_blocks.v sim/loop/dev_loop.v
 devloop: build/devloop/dev_loop.so netlists
 	signoff sim sim/loop.toml behavioural --corner tt
 
-# closed transistor loop through the period step, over an hour a corner
+# closed transistor loop through the period step, 80 to 110 minutes of CPU a corner
 CORNER ?= tt
 
 loop-transistor: netlists cosim
