@@ -58,12 +58,40 @@ class Tee:
         self.stream.flush()
 
 
+# An earlier release overtakes the override in the command handshake, so
+# the preset never reaches the counter and the SAR locks on its own (seen
+# with the behavioural blocks at 107 to 167 ns).
+EARLIEST_RELEASE_NS = 187.0
+
+
+def check_schedule(release_ns, step_decisions, settle_decisions):
+    edges = (release_ns - loop.BUS_FIRST_EDGE_NS) / loop.BUS_PERIOD_NS
+    if release_ns < EARLIEST_RELEASE_NS or abs(edges - round(edges)) > 1e-9:
+        raise SystemExit(f"run_loop: release at {release_ns:g} ns is not a bus edge from {EARLIEST_RELEASE_NS:g} ns on")
+    window = loop.Schedule(preset_code=0).window_decisions
+    if step_decisions <= window:
+        raise SystemExit(f"run_loop: {step_decisions} decisions before the step leave no lock window of {window}")
+    if settle_decisions < 8:
+        raise SystemExit(f"run_loop: {settle_decisions} decisions after the step are fewer than the 8 compared")
+
+
+def schedule_line(schedule):
+    s = schedule
+    return (f"* schedule: release {s.release_ns:g} ns, step after {s.step_decisions} decisions, "
+            f"{s.settle_decisions} decisions after it, stop {s.stop_ns:g} ns")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", choices=["behavioural", "transistor"], default="behavioural")
     parser.add_argument("--preset", type=int, help="override code, default the fitted code nearest T plus four")
-    parser.add_argument("--settle", type=int, default=24)
+    parser.add_argument("--settle", type=int, default=24, help="decisions after the period step")
+    parser.add_argument("--release", type=float, default=187.0, help="override release (ns), on a bus edge")
+    parser.add_argument("--step", type=int, default=24, help="decisions from the release to the period step")
     arguments = parser.parse_args()
+    schedule_options = dict(release_ns=arguments.release, step_decisions=arguments.step,
+                            settle_decisions=arguments.settle)
+    check_schedule(**schedule_options)
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -87,7 +115,8 @@ def main():
             preset = min(255, line.nearest_code(2500.0) + 4)
     print(f"* corner {corner}, {arguments.blocks} blocks, preset code {preset}", flush=True)
 
-    schedule = loop.Schedule(preset_code=37 if preset is None else preset, settle_decisions=arguments.settle)
+    schedule = loop.Schedule(preset_code=37 if preset is None else preset, **schedule_options)
+    print(schedule_line(schedule), flush=True)
     body = folder / "loop_body.sp"
     body.write_text(loop.deck(schedule, ROOT / MODELS[arguments.blocks], arguments.blocks))
     levels = joist_bench.ANALOG_LEVELS if arguments.blocks == "transistor" else []
