@@ -566,3 +566,54 @@ The findings are given in the following table.
      - minor
      - A DC start that needs no nodeset, for the loop deck's preset run.
      - line_rail deck; open
+
+6. Closed transistor loop against the model
+===========================================
+
+The closed loop was run on transistors with the RTL in d_cosim through the
+10 % period step at tt, ss and ff (``make loop-transistor CORNER=tt`` and
+the same at ss and ff, schematic, outside CI). It was read against the
+model fitted to the same corner's block runs. The findings are listed in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The loop locks and relocks at every corner, but the codes after the
+       step are 25.8 % (tt), 63.2 % (ss) and 37.5 % (ff) from the model's,
+       against the 20 % that model_agreement allows the settling run.
+     - major
+     - None yet. The sign-off rows come from the settling run and the
+       transistor run, and slave_delay is taken at the transistors' own
+       dither pair, so no row depends on the model's line.
+     - make loop-transistor at tt, ss and ff (lock at 503.0, 490.7 and
+       472.9 ns, relock in 11, 8 and 11 decisions); plot
+       doc/loop_transistor.png
+     - open
+   * - T2
+     - The model's pair sits one code above the transistors' before the
+       step at every corner (28/29 against 27/28 at tt), as the loop
+       bench's transistor search also finds.
+     - minor
+     - The model's line is a fit of lone cells corrected at code 0 only.
+       A second correction from the line in place near lock would move it.
+     - loop bench transistor run and make loop-transistor
+     - open
+   * - T3
+     - At ss the loop moves 5 codes for the 250 ps step where the model
+       moves 7, so it settles three codes below the model.
+     - major
+     - Not found. Two causes are possible and neither has been measured:
+       fine weights in place near codes 9 to 15 at ss about a quarter
+       larger than the lone cell's, or a first recorded code after the
+       step that comes from a decision launched at the old period.
+     - make loop-transistor CORNER=ss
+     - open

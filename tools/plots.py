@@ -52,7 +52,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--curve", nargs=2, action="append", metavar=("CORNER", "FOLDER"), default=[])
     parser.add_argument("--settling", metavar="FOLDER")
-    parser.add_argument("--transistor", nargs=2, metavar=("FOLDER", "VDD"))
     arguments = parser.parse_args()
 
     if arguments.curve:
@@ -60,10 +59,6 @@ def main():
     if arguments.settling:
         lock_plot(Path(arguments.settling), 1.8, "Loop bench settling run at tt: override, lock, 10 % step",
                   ROOT / "doc" / "lock.png")
-    if arguments.transistor:
-        folder, vdd = arguments.transistor
-        lock_plot(Path(folder), float(vdd), "Closed loop on transistors at ss (development run)",
-                  ROOT / "doc" / "lock_transistor_ss.png")
 
 
 if __name__ == "__main__":

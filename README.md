@@ -126,18 +126,15 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 
 | Run | Time |
 |---|---|
-| Closed loop on transistors with the RTL in d_cosim, ss, one core (`signoff sim sim/loop.toml transistor --corner ss`, 1.2 us simulated) | 83.5 minutes (77.7 minutes of CPU) |
-| The same at tt (940 ns simulated) | not finished in 60 minutes, stopped by signoff's time-out |
+| Closed loop on transistors with the RTL in d_cosim through the 10 % period step (`make loop-transistor CORNER=tt`, and ss and ff, 979.5 ns simulated, the three corners side by side, one core each) | 93.4, 80.4 and 107.5 minutes of CPU at tt, ss and ff (112, 98 and 126 minutes wall clock), about 6 minutes of it the block runs; 4.2 to 6.4 s of CPU a simulated ns with the strobe idle and 8.6 to 11 s with it running |
 | Loop bench, one corner (four block decks side by side, settling run, two transistor decks side by side) | 16 to 18 minutes in the CI run of commit c47e8d4, whose transistor decks step at most 10 ps (13 minutes a deck alone at tt, against 5.5 minutes at 50 ps); 10 to 14 minutes in the run of commit 1203b17; 14.5 minutes at tt alone with cell_load, against 24 minutes before it (development runs) |
 | Model bench, one corner | 5.5 to 6 minutes in the same CI run |
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 10 to 12 minutes in the CI run of commit 1203b17, with up to 14 processes on the eight cores; 4.5 minutes at tt alone (1004 s of CPU), against 7.3 minutes (1657 s) with a whole coarse section as load (development runs). As one run before these changes it took 37 minutes at tt |
 | Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 4.5 to 7.8 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit 1203b17 |
-| Closed loop on transistors through the 10 % period step with the transistor search for the dither pair (development loop bench, not in the product), tt and ss | stopped unfinished after 99 minutes of CPU at tt and 115 at ss; ff not run. No trajectory, so no comparison with the model |
-| Settling run with the transistor detector (development loop bench, not in the product), tt | 42 minutes with whole coarse sections as the detector's loads (116.5 cycles to lock, 14.3 % trajectory error); 15 minutes at tt and ff with cell_load (116.5 and 116.45 cycles, 0 and 9.7 %) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit c47e8d4, with one development loop run of up to four processes sharing the machine) | 40 minutes (2,377 s), of which the spec check took 2,159 s and the planted faults 117 s. It ended in SIGNOFF PASS |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
-The transistor loop at ss locked at codes 11 and 12 after an override to code 20, held lock, and relocked at codes 17 and 18 after the period step to 2.75 ns. Its own SAR had found code 11 from reset before the override (development run, schematic; plot below). That run predates the replica load of the detector, so it locked with the line short of T by the old offset in place. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
+The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py`, from the reports of the three runs, schematic). From the override to four codes above the fitted code it walked down to lock at 503.0 ns at tt, 490.7 ns at ss and 472.9 ns at ff, held lock, and relocked 11, 8 and 11 decisions after the period step. It dithered on 27/28, 9/10 and 48/49 before the step, one code below the model's pair, and its codes after the step are 25.8, 63.2 and 37.5 % from the model's (section 6 of `doc/design_review.rst`). At ss it moved 5 codes for the step where the model moves 7. The slave delay in its lock window was 614.2 to 614.9 ps at tt, 606.6 to 608.8 ps at ss and 618.5 to 620.0 ps at ff. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 
-![Closed loop on transistors at ss](doc/lock_transistor_ss.png)
+![Closed loop on transistors at tt, ss and ff](doc/loop_transistor.png)

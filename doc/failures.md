@@ -99,6 +99,8 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | Three idle periods between strobe bursts in place of six took 10 % off the strobe bench's iterations | The first pulse after a shorter idle is less like a lone pulse, so jitter_pp fell from 13.79 to 13.17 ps at tt and from 21.07 to 20.60 ps at ss | Not taken, since it would make the jitter row easier to meet. Six idle periods stay |
 | On a development branch, the transistor search for the dither pair found it 2 codes below the model at tt (26/27 against 28/29) and 5 codes below at ff (44/45 against 49/50) | The transistor decks stepped at most 50 ps, at which slave_delay also came out 13 to 25 ps long. The strobe's edges force shorter steps, which is the likely reason one code read differently with the strobe idle. The model's line is also a fit of lone cells corrected only at code 0 | The decks step at most 10 ps. The search then finds 27/28 at tt and 9/10 at ss, one code below the model, and 49/50 at ff, the model's own pair (loop bench, development runs) |
 | On the same branch, the loop bench at ff stopped after 63 minutes without a figure | Code 45 read long with the strobe idle, as the search ran it, and short with the strobe running, as the final check ran it (50 ps step) | Every trial runs with the strobe on. The first search tries four codes around the model's pair side by side, and the pair is run again at its own slave code when that differs from the model's |
+| The closed transistor loop did not finish in 99 minutes of CPU at tt or 115 at ss | A schedule of about 1.2 us, and the strobe source went on toggling the receiver after the gate closed | The period step comes after 22 decisions and the run ends 16 decisions later (979.5 ns), and the strobe source stops at the step. The runs took 93.4, 80.4 and 107.5 minutes of CPU at tt, ss and ff |
+| An override released before 187 ns left the preset unapplied (behavioural loop, releases at 107 to 167 ns) | The release write replaced the pending override enable before the command handshake had sent it | run_loop.py takes releases from 187 ns only |
 | The settling run on the transistor detector drew 45 warnings at tt that the Verilated model ran 0.1 to 34 ps ahead of the simulator | The line and divider stand-ins were timed processes in the Verilated model. A timed model cannot take back its steps when ngspice rejects a time step, and in lock the line edge falls within a few ps of a reference edge | The stand-ins are XSPICE gates: one buffer for the line's intrinsic delay, one weight buffer and bypass for each code bit, and a ripple count of three flip-flops for the divider, each gate at XSPICE's least delay of 1 ps, which is taken off. The Verilated model holds the RTL alone. The run at tt then gave no warning and the same figures (116.49 cycles, 0 %) |
 | The transistor run's slave_delay came out about 13 ps long at tt (634.4 ps against 621.5 ps from the same deck at a 5 ps step) and 25 ps long at ff | The transistor deck ran at a 50 ps maximum step | The step is held to 10 ps (621.4 to 622.0 ps at tt, within 0.5 ps of the 5 ps run). The clean-clone CI run of commit c47e8d4 gives 621.7 ps at tt, 616.3 ps at ss and 624.7 ps at ff, against 634.4, 622.9 and 649.3 ps at 50 ps |
 
