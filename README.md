@@ -50,10 +50,10 @@ The table gives every row of the specification with its worst figure over the co
 | min_pulse | at least 45 % | 48.73 % | ss | strobe, schematic | met |
 | jitter_pp | at most 35 ps | 21.07 ps | ss (13.79 at tt, 18.06 at ff) | strobe, schematic | met |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
-| lock_corners | at most 128 cycles | {LC} | {LCC} | loop, settling run | met |
-| slave_delay | 595 to 655 ps | {SD} | {SDC} | loop, transistor run at its own dither pair, schematic | met |
+| lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 624.7 ps | ff (613.4 at tt, also within the stretch row's 610 to 640 ps) | loop, transistor run at its own dither pair, schematic | met |
 | power | at most 3 mW | 2.645 mW | tt (1.827 mW analog, 0.818 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
-| model_agreement | at most 20 % | {MA} | {MAC} | loop, model against the settling run | met |
+| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt, 9.7 % at ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -65,7 +65,7 @@ The strobe bench runs the placed strobe path (the subcircuit strobe_path) with b
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins with the block runs' delays, so it checks the controller, the detector and their timing, while the line's fit is checked by the transistor run's own dither pair (section 5).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is {OFFS} (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is {APWR}, above the 1.55 mW that the plan budgets for the analog blocks. By block it is {BLOCKS}.
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.23 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.72 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer (0.13 mW of it the 100 fF load), 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, and 0.26 mW in the master line, detector and divider together (strobe_power development deck, `signoff sim sim/power.toml strobe_power --corner tt`).
 
 The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the run of commit c47e8d4 repeated exactly.
 
