@@ -364,25 +364,31 @@ its status. Figures are from schematic netlists with estimated wire loads.
        34 ps ahead of the simulator at tt (45 warnings). As XSPICE gates
        they keep their edge times through rejected steps, and the
        Verilated model holds the RTL alone.
-     - bench loop of signoff/joist.toml, settling run: 116.49 cycles and
-       0 % at tt, {ss_settle} at ss, 116.44 cycles and 9.7 % at ff
-       (development runs of the product's bench); test_loop.py runs the
-       stand-ins in ngspice at three codes against the fitted delays
+     - bench loop of signoff/joist.toml, settling run, in the clean-clone
+       CI run of commit a6408fc: 116.49 cycles and 0 % at tt, 116.57
+       cycles and 17.6 % at ss, 116.44 cycles and 0 % at ff, no warning;
+       test_loop.py runs the stand-ins in ngspice at three codes against
+       the fitted delays
      - fixed
    * - L7
      - The transistor run held the master four codes outside the model's
        dither pair, so slave_delay was taken at the model's code.
      - major
-     - The transistor run finds its own dither pair. Four codes around
-       the model's pair run side by side with the strobe running, and
-       where the pair found gives the slave another code under the
-       controller's averaging rule, the pair is run again at that code.
+     - The transistor run finds its own dither pair. The model's pair
+       runs first with the strobe running. Where it does not hold the
+       pair, the line delays measured in those decks shift the model's
+       line, the search starts where the shifted line puts T, and the
+       pair is run at the slave code that the controller's averaging rule
+       gives it.
        slave_delay and power come from the pair at its own slave code.
        The pair 2 to 5 codes below the model's, found at a 50 ps step on
        a development branch, came from that step.
-     - bench loop, transistor run at a 10 ps step: pair 27/28, slave
-       code 27, 613.4 ps at tt; 9/10, {ss_slave} at ss; 49/50 (the
-       model's pair), slave code 49, 624.7 ps at ff (development runs)
+     - bench loop, transistor run at a 10 ps step, clean-clone CI run of
+       commit a6408fc: pair 27/28 (line in place 27 ps over the model),
+       slave code 27, 613.4 ps at tt; 9/10 (56 ps over), slave code 9,
+       606.2 ps at ss; 49/50 (the model's pair), slave code 49, 624.7 ps
+       at ff. Four decks at tt and ss and two at ff. The stretch row
+       slave_delay_tight is missed at ss (606.2 ps against 610)
      - fixed
    * - L8
      - The loop stage of benches/joist_bench.py had no tests.
@@ -403,7 +409,8 @@ its status. Figures are from schematic netlists with estimated wire loads.
        logic_power_mw from flow/logic_power.txt (0.818 mW at typical
        with ref8 at 50 MHz), which is generated from the flow's power
        report and checked against each flow run within 2 %.
-     - bench loop: 2.645 mW at tt (1.827 mW analog), judged at tt only
+     - bench loop in the clean-clone CI run of commit a6408fc: 2.54 mW
+       at tt (1.72 mW analog), judged at tt only
      - fixed
    * - L10
      - With reference jitter of about one line step, lock dropped about
@@ -458,10 +465,16 @@ its status. Figures are from schematic netlists with estimated wire loads.
        listed longest first, and cell_load (L4) removed most idle devices
        from the curve, mismatch, detector and line benches. A 10 ps step
        in the curve bench was rejected, since it moved the carry steps by
-       0.19 to 0.36 ps and dnl_max at ss to 0.797 LSB.
+       0.19 to 0.36 ps and dnl_max at ss to 0.797 LSB. The curve, strobe
+       and mismatch runs now launch at time zero and stop at 0.6 of the
+       supply. A curve in one transient a part was tried again with the
+       code stepped while the cell idles, and read 3 to 15 ps off.
      - single runs at tt, ss and ff before and after each change (README,
        section 7); clean-clone CI run of commit 1203b17, 36 minutes on
-       eight cores against 30, the fit on two cores not established
+       eight cores against 30. With the settling run on the transistor
+       detector and the transistor dither search, the run of commit
+       a6408fc took 48 minutes and 321 minutes of CPU, so it cannot fit
+       120 minutes on two cores
      - open
 
 The detector's arbiter was also measured at ss with its inputs about 1 ps

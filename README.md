@@ -35,7 +35,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit c47e8d4, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit a6408fc, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
@@ -46,14 +46,15 @@ The table gives every row of the specification with its worst figure over the co
 | curve_dnl_high | at most 0.8 LSB | 0.781 LSB | ss (0.131 at tt, 0.677 at ff) | curve, schematic | met |
 | curve_dnl_low | at least -0.8 LSB | -0.722 LSB | ff (-0.701 at tt, -0.064 at ss) | curve, schematic | met |
 | cell_mismatch | within 30 ps, 3 sigma | -11.7 to 9.5 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.15 % | ss, 400 MHz (49.51 to 51.15 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
-| min_pulse | at least 45 % | 48.73 % | ss | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 21.07 ps | ss (13.79 at tt, 18.06 at ff) | strobe, schematic | met |
+| duty | 47 to 53 % | 51.37 % | ss, 400 MHz (49.31 to 51.37 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
+| min_pulse | at least 45 % | 48.50 % | ss | strobe, schematic | met |
+| jitter_pp | at most 35 ps | 22.76 ps | ss (14.90 at tt, 18.63 at ff) | strobe, schematic | met |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
 | lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 624.7 ps | ff (613.4 at tt, also within the stretch row's 610 to 640 ps) | loop, transistor run at its own dither pair, schematic | met |
-| power | at most 3 mW | 2.645 mW | tt (1.827 mW analog, 0.818 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
-| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt, 9.7 % at ff) | loop, model against the settling run | met |
+| slave_delay | 595 to 655 ps | 606.2 ps | ss (613.4 at tt, 624.7 at ff) | loop, transistor run at its own dither pair, schematic | met |
+| slave_delay_tight (stretch) | 610 to 640 ps | 606.2 ps | ss (met at tt and ff) | loop, transistor run, schematic | missed |
+| power | at most 3 mW | 2.54 mW | tt (1.72 mW analog, 0.818 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
+| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -61,13 +62,13 @@ The table gives every row of the specification with its worst figure over the co
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.511 and 0.071 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with both SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, the slave code stepped across the carry nearest lock and 20 mV of 10 MHz ripple. Its development figures by block, and its duty error for 45 % and 55 % input duty, faster input edges and a vref offset, are in `doc/strobe_budget.md`. The jitter row has been met at every corner since the delay cell was trimmed (section 8 of `doc/failures.md`). The fine section now spans 0.93 to 0.98 of a coarse unit, so the slave's step at the carry near lock is −0.4 to +1.5 ps for a lone edge (strobe bench of the same run), and its node pull-up recharges the fine loads between strobe pulses. At ss the path still moves 1.31 ps/mV, and a burst pulse at code 15 is 16.5 ps faster than a lone one (8 ps at tt and ff), so the margin is smallest there (`doc/failures.md`, section 10).
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with both SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, the slave code stepped across the carry nearest lock and 20 mV of 10 MHz ripple. Its development figures by block, and its duty error for 45 % and 55 % input duty, faster input edges and a vref offset, are in `doc/strobe_budget.md`. The jitter row has been met at every corner since the delay cell was trimmed (section 8 of `doc/failures.md`). The fine section now spans 0.93 to 0.98 of a coarse unit, so the slave's step at the carry near lock is −0.5 to +1.4 ps for a lone edge (strobe bench of the same run), and its node pull-up recharges the fine loads between strobe pulses. At ss the path moves 1.44 ps/mV (budget development deck, with dcc_toggle and strobe_buffer narrowed for power), and a burst pulse at code 15 is 16.6 ps faster than a lone one (8.1 ps at tt and ff), so the margin is smallest there (`doc/failures.md`, section 10).
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins with the block runs' delays, so it checks the controller, the detector and their timing, while the line's fit is checked by the transistor run's own dither pair (section 5).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.23 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.72 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer (0.13 mW of it the 100 fF load), 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, and 0.26 mW in the master line, detector and divider together (strobe_power development deck, `signoff sim sim/power.toml strobe_power --corner tt`).
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.26 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.72 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer (0.13 mW of it the 100 fF load), 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, and 0.26 mW in the master line, detector and divider together (strobe_power development deck, `signoff sim sim/power.toml strobe_power --corner tt`).
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the run of commit c47e8d4 repeated exactly.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the runs of commits c47e8d4 and a6408fc repeated exactly.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -99,9 +100,9 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the delays of the block runs (a buffer for the intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps. The decision is read on the third ref8 falling edge, and ref8 must count eight reference cycles. Four master codes around the model's dither pair run side by side at the slave code that the model's pair gives. Where the pair found gives the slave another code under the controller's averaging rule, the pair runs again at that code. slave_delay_ps is the mean over eight strobe pulses of both codes of the pair, and power_mw the worse code's analog supply power plus the logic's 0.818 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
-The transistor pair sits one code below the model's at tt (27/28) and ss (9/10) and on the model's pair at ff (49/50), in development runs of the loop bench. The model's line is a fit of lone cells corrected at code 0 only, so the slave figure is taken where the transistors put the pair, not where the model does.
+The transistor pair sits one code below the model's at tt (27/28, the line in place 27 ps longer than the model at the model's pair) and ss (9/10, 56 ps longer) and on the model's pair at ff (49/50), in the same CI run. The model's line is a fit of lone cells corrected at code 0 only, so the slave figure is taken where the transistors put the pair, not where the model does. The slave takes the lower code of the pair under the averaging rule, and the line in place is longer than four lone cells by its launch driver, detector load and route (32 ps at tt, 46 ps at ss), so a slave on the lock code runs short of T/4 by a quarter of that and by up to one code step. At ss this gives 606.2 ps, which meets slave_delay but misses the stretch row's 610 ps.
 
-The settling run at tt of the clean-clone CI run of commit 1203b17 is plotted below. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+The settling run at tt of the clean-clone CI run of commit a6408fc is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
 
@@ -127,12 +128,12 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Run | Time |
 |---|---|
 | Closed loop on transistors with the RTL in d_cosim through the 10 % period step (`make loop-transistor CORNER=tt`, and ss and ff, 979.5 ns simulated, the three corners side by side, one core each) | 93.4, 80.4 and 107.5 minutes of CPU at tt, ss and ff (112, 98 and 126 minutes wall clock), about 6 minutes of it the block runs; 4.2 to 6.4 s of CPU a simulated ns with the strobe idle and 8.6 to 11 s with it running |
-| Loop bench, one corner (four block decks side by side, settling run, two transistor decks side by side) | 16 to 18 minutes in the CI run of commit c47e8d4, whose transistor decks step at most 10 ps (13 minutes a deck alone at tt, against 5.5 minutes at 50 ps); 10 to 14 minutes in the run of commit 1203b17; 14.5 minutes at tt alone with cell_load, against 24 minutes before it (development runs) |
-| Model bench, one corner | 5.5 to 6 minutes in the same CI run |
-| Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 10 to 12 minutes in the CI run of commit 1203b17, with up to 14 processes on the eight cores; 4.5 minutes at tt alone (1004 s of CPU), against 7.3 minutes (1657 s) with a whole coarse section as load (development runs). As one run before these changes it took 37 minutes at tt |
-| Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 4.5 to 7.8 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit 1203b17 |
+| Loop bench, one corner (three block decks side by side, then the settling run beside two or four transistor decks, two at a time) | 24 to 30 minutes in the CI run of commit a6408fc, started 15 to 17 minutes into the run; 16 to 18 minutes in the run of commit c47e8d4, whose settling run had a behavioural detector |
+| Model bench, one corner | 6 to 7 minutes in the CI run of commit a6408fc |
+| Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
+| Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 5 to 7 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit a6408fc |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
-| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit c47e8d4, with one development loop run of up to four processes sharing the machine) | 40 minutes (2,377 s), of which the spec check took 2,159 s and the planted faults 117 s. It ended in SIGNOFF PASS |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
 The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py`, from the reports of the three runs, schematic). From the override to four codes above the fitted code it walked down to lock at 503.0 ns at tt, 490.7 ns at ss and 472.9 ns at ff, held lock, and relocked 11, 8 and 11 decisions after the period step. It dithered on 27/28, 9/10 and 48/49 before the step, one code below the model's pair, and its codes after the step are 25.8, 63.2 and 37.5 % from the model's (section 6 of `doc/design_review.rst`). At ss it moved 5 codes for the step where the model moves 7. The slave delay in its lock window was 614.2 to 614.9 ps at tt, 606.6 to 608.8 ps at ss and 618.5 to 620.0 ps at ff. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.

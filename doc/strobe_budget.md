@@ -26,13 +26,13 @@ The table gives rising and falling strobe edges as rise/fall.
 |---|---|---|---|---|
 | rx | 207.0 / 170.1 | −0.26 / −0.16 | 168.4 / 133.0 | −0.20 / −0.12 |
 | dcc_pulse | 157.1 / 175.7 | −0.15 / −0.22 | 120.0 / 140.3 | −0.11 / −0.17 |
-| slave | 588.3 / 583.1 | −0.59 / −0.55 | 615.8 / 615.3 | −0.56 / −0.56 |
-| dcc_toggle | 244.2 / 265.6 | −0.20 / −0.18 | 180.6 / 194.3 | −0.16 / −0.14 |
-| strobe_buffer | 125.0 / 117.4 | −0.11 / −0.10 | 99.8 / 93.9 | −0.09 / −0.07 |
-| pad to dqs_out | 1321.6 / 1311.9 | −1.31 / −1.19 | 1184.6 / 1176.8 | −1.11 / −1.06 |
+| slave | 606.5 / 605.3 | −0.65 / −0.64 | 613.1 / 612.7 | −0.62 / −0.62 |
+| dcc_toggle | 259.6 / 287.8 | −0.22 / −0.20 | 198.5 / 217.1 | −0.16 / −0.14 |
+| strobe_buffer | 170.9 / 161.6 | −0.16 / −0.12 | 137.0 / 127.5 | −0.13 / −0.09 |
+| pad to dqs_out | 1401.1 / 1400.5 | −1.44 / −1.34 | 1236.9 / 1230.6 | −1.22 / −1.14 |
 | pulse width at slave input | 554.8 / 532.5 | | 434.6 / 411.4 | |
 
-The slave was on code 15 at ss and 32 at tt. The path outside the slave is 733 ps (rising edge) and 729 ps (falling edge) at ss against the plan's 300 ps, and the whole path moves 1.31 ps/mV (rising) and 1.19 ps/mV (falling) at ss against 0.8 ps/mV. Of that, rx contributes 0.26 ps/mV, which stays on vdd when vdd_path is regulated. With a continuous strobe at 400 MHz, rx draws 0.24 mW and the rest of the path 1.30 mW at ss.
+The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_toggle and strobe_buffer narrowed for power). The path outside the slave is 795 ps for either edge at ss against the plan's 300 ps, and the whole path moves 1.44 ps/mV (rising) and 1.34 ps/mV (falling) at ss against 0.8 ps/mV. Before the toggle and buffer were narrowed these were 733/729 ps and 1.31/1.19 ps/mV. Of the sensitivity, rx contributes 0.26 ps/mV, which stays on vdd when vdd_path is regulated. With a continuous strobe at 400 MHz, rx draws 0.24 mW and the rest of the path 0.95 mW at ss.
 
 ## 3. Jitter budget at ss
 
@@ -40,10 +40,10 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripp
 
 | Source | Budget | Figure |
 |---|---|---|
-| ripple, 20 mV × path sensitivity | ≤ 16 ps | 26 ps (1.31 ps/mV, budget deck) |
-| one slave code step at the carry near lock | ≤ 12 ps | 29.6 ps (15 to 16, lone edges, strobe bench) |
-| burst history, lone edge against an edge in a burst | ≤ 5 ps | 21.3 ps (code 15, strobe bench) |
-| peak to peak, measured | ≤ 35 ps | 60.3 ps (strobe bench, SSTL_15) |
+| ripple, 20 mV × path sensitivity | ≤ 16 ps | 29 ps (1.44 ps/mV, budget deck) |
+| one slave code step at the carry near lock | ≤ 12 ps | +1.2 ps (15 to 16, lone edges, strobe bench) |
+| burst history, lone edge against an edge in a burst | ≤ 5 ps | 16.6 ps (code 15, strobe bench) |
+| peak to peak, measured | ≤ 35 ps | 22.76 ps (strobe bench, SSTL_18) |
 
 ## 4. Duty path
 
@@ -65,22 +65,22 @@ The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
-The figures of the bench are given in the next table, as run by `signoff sim signoff/joist.toml strobe --corner CORNER -j 1 --at period=2.5e-09,4e-09` on schematics with estimated wire loads. The duty and shortest-phase rows are met at every corner. The jitter row is missed at every corner, since the code step at a coarse carry (24 to 32 ps) and the faster slave in a burst (up to 21 ps at ss) come on top of the ripple.
+The figures of the bench are given in the next table, from the clean-clone CI run of commit a6408fc (`signoff run signoff/joist.toml`, schematics with estimated wire loads). The duty, shortest-phase and jitter rows are met at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 49.66 / 50.69 % | 49.58 / 51.13 % | 49.52 / 50.08 % |
-| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.86 / 50.49 % | 49.85 / 50.73 % | 49.70 / 50.10 % |
-| min_phase_pct at 400 MHz | 49.24 % | 48.69 % | 49.34 % |
-| jitter_pp_ps at 400 MHz (SSTL_18 / SSTL_15) | 49.03 / 47.63 ps | 59.88 / 60.29 ps | 42.48 / 40.55 ps |
-| lock code, code step N to N + 1 at 400 MHz | 32, 31 to 32 | 15, 15 to 16 | 53, 47 to 48 |
-| slave delay of a lone edge at N and N + 1 | 589.1 / 620.7 ps | 605.5 / 635.1 ps | 571.6 / 595.9 ps |
-| slave delay in a burst at N and N + 1 | 581.4 / 620.7 ps | 584.2 / 635.1 ps | 564.2 / 599.3 ps |
-| duty error, 45 % and 55 % input duty | −0.41 / −0.21 % | −1.39 / +0.43 % | −0.46 / −0.41 % |
-| duty error, 200 ps input edges | −0.08 % | +0.11 % | −0.35 % |
-| duty error, vref 30 mV above centre | −1.90 % | −2.30 % | −1.96 % |
+| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 49.72 / 50.75 % | 49.90 / 51.37 % | 49.31 / 49.86 % |
+| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.91 / 50.53 % | 49.98 / 50.88 % | 49.55 / 49.95 % |
+| min_phase_pct at 400 MHz | 49.18 % | 48.50 % | 49.13 % |
+| jitter_pp_ps at 400 MHz (SSTL_18 / SSTL_15) | 14.90 / 13.36 ps | 22.76 / 21.60 ps | 18.63 / 18.37 ps |
+| lock code, code step N to N + 1 at 400 MHz | 27, 31 to 32 | 9, 15 to 16 | 49, 47 to 48 |
+| slave delay of a lone edge at N and N + 1 | 649.1 / 648.7 ps | 677.6 / 678.8 ps | 615.1 / 616.5 ps |
+| slave delay in a burst at N and N + 1 (rising edge) | 641.0 / 648.3 ps | 661.0 / 679.0 ps | 607.1 / 620.2 ps |
+| duty error, 45 % and 55 % input duty | −0.27 / −0.23 % | −0.31 / +0.17 % | −0.67 / −0.65 % |
+| duty error, 200 ps input edges | −0.02 % | +0.39 % | −0.57 % |
+| duty error, vref 30 mV above centre | −1.82 % | −1.75 % | −2.19 % |
 | lost or extra output edges | 0 | 0 | 0 |
-| run time at 400 MHz, one core | 11 min | 12 min | 15 min (two runs side by side) |
+| run time at 400 MHz, one core | 5 min | 5 min | 7 min |
 
 ## 6. Crossings
 
