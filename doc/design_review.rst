@@ -473,7 +473,7 @@ its status. Figures are from schematic netlists with estimated wire loads.
        section 7); clean-clone CI run of commit 1203b17, 36 minutes on
        eight cores against 30. With the settling run on the transistor
        detector and the transistor dither search, the run of commit
-       a6408fc took 48 minutes and 321 minutes of CPU, so it cannot fit
+       ac5e5ae took 45 minutes and 313 minutes of CPU, so it cannot fit
        120 minutes on two cores
      - open
 

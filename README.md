@@ -133,6 +133,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
 | Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 5 to 7 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit a6408fc |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit ac5e5ae, the same code as a6408fc with its documents) | 45 minutes (2,676 s), of which the spec check took 2,517 s and the planted faults 109 s, and 313 minutes of CPU (18,762 s), so two cores would need at least 156 minutes. It ended in SIGNOFF PASS with every figure equal to the run of commit a6408fc |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
