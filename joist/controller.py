@@ -7,6 +7,7 @@ TOP_CODE    = 255
 WINDOW      = 8       # decisions averaged for the slave
 HYSTERESIS  = 6       # eighths of an LSB
 WINDOW_LSB  = 3       # steps from the average that keep lock
+FAR_LSB     = 16      # steps from the average that restart the SAR
 QUIET_EDGES = 4       # bus cycles without activity before ref_lost
 
 
@@ -29,9 +30,11 @@ class Controller:
         self.bit = 7
         self.previous = None
         self.lock = False
+        self.centred = False
         self.range_low = False
         self.range_high = False
         self.hold = False
+        self.frozen = None
         self.slave = None
         self.window = [RESET_CODE] * WINDOW
         self.average = RESET_CODE
@@ -47,6 +50,7 @@ class Controller:
         if carried != self.activity % 8 or not self.sync[1]:
             return False
         self.hold = True
+        self.frozen = carried
         return True
 
     def start_counting(self, code):
@@ -54,6 +58,7 @@ class Controller:
         self.sync = [True, True]
         self.mode = "count"
         self.code = code
+        self.centred = False
 
     # ------------------------------------------------------------------
     # ref8 falling edge
@@ -73,19 +78,20 @@ class Controller:
         if not active:
             return
 
+        # hold counts only while the freeze carries the present count
+        holding = self.hold and self.frozen == self.activity % 8
+        self.hold = False
         self.activity += 1
         code_before, lock_before = self.code, self.lock
         centre = code_before if self.fill_pending else self.average
 
-        if self.hold:
+        if holding:
             # The first decision after ref returns may have sampled a stopped
             # clock. A loss in the SAR starts the search again.
-            self.hold = False
             self.previous = None
             self.lock = False
             if self.mode == "sar":
-                self.code = RESET_CODE
-                self.bit = 7
+                self.restart()
         elif late:
             pass
         elif self.mode == "sar":
@@ -98,6 +104,16 @@ class Controller:
         self.shift_pending = self.lock and lock_before
         if self.fill_pending and self.slave is None:
             self.slave = self.code
+
+    def restart(self):
+        self.mode = "sar"
+        self.code = RESET_CODE
+        self.bit = 7
+        self.previous = None
+        self.lock = False
+        self.centred = False
+        self.range_low = False
+        self.range_high = False
 
     def search(self, decision):
         if not decision:
@@ -123,12 +139,18 @@ class Controller:
 
         if not agree:
             self.lock = True
+            self.centred = True
             return
 
-        # Lock is lost only when a step leaves the window around the average.
+        # Lock is lost only when a step leaves the window around the average,
+        # and a walk far beyond it restarts the SAR. The offset wraps at 8
+        # bits as in the RTL.
         self.code += 1 if decision else -1
-        if abs(self.code - centre) > WINDOW_LSB:
+        offset = (self.code - centre + 128) % 256 - 128
+        if abs(offset) > WINDOW_LSB:
             self.lock = False
+        if self.centred and abs(offset) > FAR_LSB:
+            self.restart()
 
     # ------------------------------------------------------------------
     # averaging window, one edge behind the code

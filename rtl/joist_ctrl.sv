@@ -41,6 +41,7 @@ module joist_ctrl (
 
     localparam logic [7:0]        START_CODE = 8'h80;
     localparam logic signed [7:0] WINDOW_LSB = 8'sd3;
+    localparam logic signed [7:0] FAR_LSB    = 8'sd16;
 
     // Every flip-flop here is clocked on the falling edge of ref8. The
     // detector samples one reference edge after ref8 rises, so the decision
@@ -104,7 +105,7 @@ module joist_ctrl (
     // The freeze pulse sets hold without a ref8 edge, because ref8 is stopped
     // when it comes. It is ignored once the activity count has moved past the
     // value it carries, since the reference is then already back.
-    logic hold, hold_set;
+    logic hold, hold_set, holding, discard;
 
     assign hold_set = freeze && (freeze_activity == activity) && reset_sync;
 
@@ -116,17 +117,14 @@ module joist_ctrl (
         if (hold_set) hold <= 1'b1;
         else          hold <= 1'b0;
 
-    // A freeze that is still high at the first edge after the reference
-    // returns keeps hold set for one more cycle. That second edge keeps its
-    // decision unless the freeze carries the present count, which marks a
-    // new loss (a divider that leaks gives single ref8 edges far apart).
-    logic hold_taken, discard;
-
-    always_ff @(negedge ref8 or negedge reset_sync)
-        if (!reset_sync) hold_taken <= 1'b0;
-        else             hold_taken <= hold;
-
-    assign discard = hold && (!hold_taken || freeze_activity == activity);
+    // hold acts only while the freeze carries the present count. A freeze
+    // that rises on the same instant as the first edge after the reference
+    // returns may set hold after that edge has moved the count, and it must
+    // then neither discard the next decision nor drop lock. The count that
+    // the freeze carries moves at the earliest two bus cycles after the
+    // count itself, later than the next ref8 edge, which clears hold.
+    assign holding = hold && (freeze_activity == activity);
+    assign discard = holding;
 
     // ------------------------------------------------------------ late sample
 
@@ -158,6 +156,7 @@ module joist_ctrl (
         logic [2:0] trial_bit;
         logic       pair_valid;
         logic       lock;
+        logic       centred;
         logic       range_low;
         logic       range_high;
     } sequencer_t;
@@ -167,13 +166,14 @@ module joist_ctrl (
     logic       previous_decision;
     logic       pair_valid;
     logic       lock_state;
+    logic       centred;          // lock_centre comes from a lock
     logic       locked_once;
     logic [7:0] lock_centre;
 
     sequencer_t present, upcoming;
 
     assign present = {code, counting, trial_bit, pair_valid, lock_state,
-                      range_low, range_high};
+                      centred, range_low, range_high};
 
     // ------------------------------------------------------------ command decode
 
@@ -222,6 +222,7 @@ module joist_ctrl (
                 // override: master takes the written code, counter stops
                 state.code       = command_code;
                 state.lock       = 1'b0;
+                state.centred    = 1'b0;
                 state.range_low  = 1'b0;
                 state.range_high = 1'b0;
                 state.pair_valid = 1'b0;
@@ -232,6 +233,7 @@ module joist_ctrl (
                 state.trial_bit  = 3'd7;
                 state.code       = START_CODE;
                 state.lock       = 1'b0;
+                state.centred    = 1'b0;
                 state.range_low  = 1'b0;
                 state.range_high = 1'b0;
                 state.pair_valid = 1'b0;
@@ -281,8 +283,21 @@ module joist_ctrl (
                     state.code = stepped;
                     if ($signed(offset) > WINDOW_LSB || $signed(offset) < -WINDOW_LSB)
                         state.lock = 1'b0;
+
+                    // A walk of more than FAR_LSB from the centre of the last
+                    // lock restarts the SAR. A 10 % period step at 400 MHz
+                    // moves the master up to about 10 LSB, and must stay a
+                    // walk because the loop bench compares it with the model.
+                    if (centred && ($signed(offset) > FAR_LSB || $signed(offset) < -FAR_LSB)) begin
+                        state.counting   = 1'b0;
+                        state.trial_bit  = 3'd7;
+                        state.code       = START_CODE;
+                        state.centred    = 1'b0;
+                        state.pair_valid = 1'b0;
+                    end
                 end else if (pair_valid && !agree) begin
-                    state.lock = 1'b1;
+                    state.lock    = 1'b1;
+                    state.centred = 1'b1;
                 end
 
                 if (high || low) state.lock = 1'b0;
@@ -306,6 +321,7 @@ module joist_ctrl (
             previous_decision <= 1'b0;
             pair_valid        <= 1'b0;
             lock_state        <= 1'b0;
+            centred           <= 1'b0;
             range_low         <= 1'b0;
             range_high        <= 1'b0;
             override_active   <= 1'b0;
@@ -317,13 +333,14 @@ module joist_ctrl (
             if (!late) previous_decision <= decision;
             pair_valid        <= upcoming.pair_valid;
             lock_state        <= upcoming.lock;
+            centred           <= upcoming.centred;
             range_low         <= upcoming.range_low;
             range_high        <= upcoming.range_high;
             override_active   <= override_next;
             if (command_seen) command_ack <= command_sync[1];
         end
 
-    assign lock = lock_state && !hold && !range_low && !range_high;
+    assign lock = lock_state && !holding && !range_low && !range_high;
 
     // ------------------------------------------------------------ averaging window
 

@@ -48,6 +48,7 @@ module joist_ctrl_tb;
     integer bus_jitter_ps  = 0;
     integer line_min_ps    = 1000;
     integer line_step_ps   = 20;
+    integer line_shift_ps  = 0;
     integer noise_ps       = 0;
     integer ack_max_cycles = 16;
     logic   ref_running    = 1'b1;
@@ -60,13 +61,13 @@ module joist_ctrl_tb;
     endtask
 
     function automatic integer line_delay(input logic [7:0] line_code);
-        return line_min_ps + line_step_ps * line_code;
+        return line_min_ps + line_step_ps * line_code + line_shift_ps;
     endfunction
 
     // code whose line delay is nearest one period, for the checks
     function automatic integer ideal_code();
         integer c;
-        c = (period_ps - line_min_ps + line_step_ps / 2) / line_step_ps;
+        c = (period_ps - line_min_ps - line_shift_ps + line_step_ps / 2) / line_step_ps;
         if (c < 0)   c = 0;
         if (c > 255) c = 255;
         return c;
@@ -693,6 +694,238 @@ module joist_ctrl_tb;
                      brief_moves, brief_moved);
     endtask
 
+    // ------------------------------------------------------------ stops that end at the freeze
+
+    // Stops of 70 to 120 ns end about when the watchdog's freeze arrives.
+    // Before each stop the bus clock is placed at a fixed offset from ref8,
+    // so the freeze comes at the same time after every stop of one phase.
+    // A first stop of 250 ns measures that time and the delay from the
+    // return to the first ref8 fall. The stops then run in 500 ps steps,
+    // and five more end so that the first ref8 fall lands within 2 ps of
+    // the freeze at the controller. The relock budget is 36 cycles: eight
+    // for the divider, eight for the discarded decision and 20 for agree,
+    // step and disagree.
+    integer race_relock = 0, race_hits = 0, race_stops = 0;
+    longint freeze_rise = -1, first_fall = -1;
+    logic   first_fall_armed = 1'b0;
+
+    always @(posedge dut.ctrl.freeze) freeze_rise = $time;
+
+    always @(negedge ref8)
+        if (first_fall_armed) begin
+            first_fall       = $time;
+            first_fall_armed = 1'b0;
+        end
+
+    // One stop after ref edge phase at level, then the relock count from
+    // the return. The bus clock is stopped and started again first.
+    task automatic race_stop(input integer phase, input integer level, input integer bus_offset_ps,
+                             input longint stop_ps, output longint freeze_after_ps,
+                             output longint fall_after_ps, output integer low_until);
+        longint stopped, returned;
+        integer cycles, code_before;
+
+        // the bus clock generator parks within one bus period
+        @(negedge bus_clk);
+        bus_running = 1'b0;
+        #(bus_period_ps);
+        @(negedge ref8);
+        bus_origin  = ref_grid - period_ps / 2 + 8 * period_ps + bus_offset_ps;
+        bus_running = 1'b1;
+        ref_cycles(24);
+        while (ref_count != phase) begin @(posedge ref_clk); #1; end
+        if (!level) @(negedge ref_clk);
+        code_before = code;
+
+        freeze_rise = -1;
+        stopped     = $time;
+        ref_running = 1'b0;
+        #(stop_ps);
+        ref_running      = 1'b1;
+        returned         = $time;
+        first_fall_armed = 1'b1;
+
+        low_until = 0;
+        for (int i = 1; i <= 60; i++) begin
+            @(posedge ref_clk) #1;
+            if (!lock) low_until = i;
+        end
+        freeze_after_ps = (freeze_rise >= stopped) ? freeze_rise - stopped : -1;
+        fall_after_ps   = first_fall - returned;
+        if (distance(code, code_before) > 2)
+            fail($sformatf("code moved from %0d to %0d across a %0d ps stop", code_before, code, stop_ps));
+
+        // settle before the next stop
+        for (int i = 0; i < 200 && !lock; i++) ref_cycles(1);
+        ref_cycles(48);
+    endtask
+
+    task automatic case_stop_race();
+        integer periods [0:1];
+        integer cycles, low_until;
+        longint freeze_after, fall_after, freeze_now, unused, stop;
+        periods = '{2500, 4000};
+        line_min_ps = 1000; line_step_ps = 20; noise_ps = 0;
+        loss_allowed = 1'b1;
+        for (int p = 0; p < 2; p++) begin
+            period_ps = periods[p];
+            reset_device(3300 + 500 * p);
+            wait_lock(128, cycles);
+            ref_cycles(80);
+            for (int phase = 0; phase < 8; phase++)
+                for (int level = 0; level < 2; level++) begin
+                    integer bus_offset_ps;
+                    bus_offset_ps = (1300 + 2900 * phase + 7100 * level) % 20000;
+
+                    race_stop(phase, level, bus_offset_ps, 250000, freeze_after, fall_after, low_until);
+                    if (freeze_after < 0) begin
+                        fail($sformatf("no freeze in a 250 ns stop at ref edge %0d, level %0d", phase, level));
+                        continue;
+                    end
+
+                    // stops in 500 ps steps
+                    for (int step = 0; step <= 100; step++) begin
+                        race_stop(phase, level, bus_offset_ps, 70000 + 500 * step, unused, unused, low_until);
+                        race_stops = race_stops + 1;
+                        if (low_until > race_relock) race_relock = low_until;
+                        if (low_until > 36)
+                            fail($sformatf("relock took %0d cycles after a %0d ps stop at ref edge %0d, level %0d, period %0d ps",
+                                           low_until, 70000 + 500 * step, phase, level, period_ps));
+                    end
+
+                    // stops whose first ref8 fall meets the freeze
+                    for (int skew = -2; skew <= 2; skew++) begin
+                        stop = freeze_after - fall_after + skew;
+                        race_stop(phase, level, bus_offset_ps, stop, freeze_now, unused, low_until);
+                        race_stops = race_stops + 1;
+                        if (skew == 0 && freeze_now >= 0 && first_fall == freeze_rise) race_hits = race_hits + 1;
+                        if (low_until > race_relock) race_relock = low_until;
+                        if (low_until > 36)
+                            fail($sformatf("relock took %0d cycles after a %0d ps stop at the freeze, ref edge %0d, level %0d, period %0d ps",
+                                           low_until, stop, phase, level, period_ps));
+                    end
+                end
+        end
+
+        // the stops must have met the freeze, or this case proves nothing
+        if (race_hits == 0) fail("no stop put the first ref8 fall on the freeze");
+        loss_allowed = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------ reference frequency step
+
+    // The reference steps between 2.5 and 4.0 ns while locked, 75 codes of
+    // this line, at each step of the four-decision dither. The walk must
+    // restart the SAR, and lock is counted from the step at the new period.
+    integer step_lock_max = 0, step_search_max = 0;
+    longint counting_fell = -1;
+
+    always @(negedge dut.ctrl.counting) counting_fell = $time;
+
+    task automatic case_frequency_step();
+        integer periods [0:1];
+        integer cycles, search_cycles;
+        longint step_time;
+        periods = '{2500, 4000};
+        line_min_ps = 1000; line_step_ps = 20; noise_ps = 0;
+        period_ps = periods[0];
+        reset_device(4700);
+        wait_lock(128, cycles);
+        ref_cycles(100);
+        for (int trial = 0; trial < 8; trial++) begin
+            @(negedge ref8);
+            repeat (trial / 2) @(negedge ref8);
+            period_ps     = periods[(trial + 1) % 2];
+            step_time     = $time;
+            counting_fell = -1;
+
+            for (int i = 0; i < 400 && lock; i++) ref_cycles(1);
+            release_time = step_time;
+            wait_lock(1200, cycles);
+            search_cycles = (counting_fell < 0 || cycles < 0) ? -1
+                          : integer'(($time - counting_fell + period_ps - 1) / period_ps);
+            $display("frequency step %0d to %0d ps: lock %0d cycles after the step, %0d after the SAR restart",
+                     periods[trial % 2], period_ps, cycles, search_cycles);
+
+            if (cycles < 0) fail($sformatf("no lock within 1200 cycles of a step to %0d ps", period_ps));
+            else if (cycles > step_lock_max) step_lock_max = cycles;
+            if (counting_fell < 0) fail($sformatf("a step to %0d ps did not restart the SAR", period_ps));
+            else if (search_cycles > 128)
+                fail($sformatf("lock %0d cycles after the SAR restart, against 128", search_cycles));
+            if (search_cycles > step_search_max) step_search_max = search_cycles;
+
+            ref_cycles(300);
+            if (distance(code, ideal_code()) > 1)
+                fail($sformatf("code %0d after a step to %0d ps, expected %0d", code, period_ps, ideal_code()));
+            if (distance(slave_code, code) > 1)
+                fail($sformatf("slave %0d did not follow the master %0d after a step to %0d ps",
+                               slave_code, code, period_ps));
+        end
+
+        // The walk to the restart takes 17 or more decisions, so lock from
+        // the step cannot meet the 128 cycles of a lock from reset.
+        if (step_lock_max > 128)
+            $display("listed miss: lock came up to %0d cycles after a frequency step, against 128", step_lock_max);
+        period_ps = 2500;
+    endtask
+
+    // ------------------------------------------------------------ supply droop
+
+    // A 50 mV droop slows the line at the code nearest 2.5 ns by 119.8 ps at
+    // tt and 124.7 ps at ss, 3.3 and about 2.8 codes (line at vdd less
+    // 50 mV). The line here has the same step near lock. From a fresh lock
+    // the shift comes at once, at each step of the four-decision dither,
+    // and goes again. +droop_ps=N replaces both shifts.
+    integer droop_drops = 0, droop_regain = 0, droop_slave_move = 0;
+
+    task automatic case_supply_droop(input integer step_ps, input integer shift_ps);
+        integer cycles, low_until, drops, regain, moved, slave_before;
+        void'($value$plusargs("droop_ps=%d", shift_ps));
+        line_min_ps = 1000; line_step_ps = step_ps; noise_ps = 0; period_ps = 2500;
+        drops = 0; regain = 0; moved = 0;
+
+        for (int trial = 0; trial < 8; trial++) begin
+            if (trial % 2 == 0) begin
+                line_shift_ps = 0;
+                reset_device(5300 + step_ps + 900 * trial);
+                wait_lock(128, cycles);
+                ref_cycles(100);
+                @(negedge ref8);
+                repeat (trial / 2) @(negedge ref8);
+            end
+            slave_before  = slave_code;
+            counting_fell = -1;
+            line_shift_ps = (trial % 2 == 0) ? shift_ps : 0;
+
+            low_until = 0;
+            for (int i = 1; i <= 400; i++) begin
+                @(posedge ref_clk) #1;
+                if (!lock) low_until = i;
+            end
+            $display("line shift to %0d ps at dither step %0d: lock %s, last low %0d cycles after the shift",
+                     line_shift_ps, trial / 2, low_until > 0 ? "dropped" : "held", low_until);
+            if (low_until > 0) drops = drops + 1;
+            if (low_until > regain) regain = low_until;
+            if (distance(slave_code, slave_before) > moved) moved = distance(slave_code, slave_before);
+
+            if (counting_fell >= 0)
+                fail($sformatf("a %0d ps line shift restarted the SAR", shift_ps));
+            if (low_until > 128)
+                fail($sformatf("lock regained %0d cycles after a %0d ps line shift", low_until, shift_ps));
+            if (distance(code, ideal_code()) > 1)
+                fail($sformatf("code %0d after a %0d ps line shift, expected %0d", code, line_shift_ps, ideal_code()));
+            if (distance(slave_code, code) > 1)
+                fail($sformatf("slave %0d did not follow the master %0d after a line shift", slave_code, code));
+        end
+        line_shift_ps = 0;
+
+        $display("supply droop, %0d ps a code, %0d ps shift: lock dropped in %0d of 8 shifts, regained within %0d cycles, slave moved up to %0d codes",
+                 step_ps, shift_ps, drops, regain, moved);
+        droop_drops = droop_drops + drops;
+        if (regain > droop_regain) droop_regain = regain;
+        if (moved > droop_slave_move) droop_slave_move = moved;
+    endtask
+
     // ------------------------------------------------------------ run
 
     // Icarus runs the first item of a case on a string whatever the value,
@@ -711,26 +944,41 @@ module joist_ctrl_tb;
         else if (name == "watchdog_aligned") case_watchdog_aligned();
         else if (name == "reference_jitter") case_reference_jitter();
         else if (name == "short_stops")      case_short_stops();
+        else if (name == "stop_race")        case_stop_race();
+        else if (name == "frequency_step")   case_frequency_step();
+        else if (name == "supply_droop") begin
+            case_supply_droop(36, 120);
+            case_supply_droop(45, 125);
+        end
         else                                 fail({"no case ", name});
         $display("case %s: %0d failures", name, failures - earlier);
     endtask
 
 
+    string only;
+
     initial begin
 `ifdef CROSSING_SKEW
         $display("crossings skewed by up to 3 ns a bit");
 `endif
-        run_case("lock_from_reset");
-        run_case("out_of_range");
-        run_case("period_step");
-        run_case("reference_gap");
-        run_case("spurious_ref8");
-        run_case("override");
-        run_case("forced_relock");
-        run_case("readback");
-        run_case("watchdog_aligned");
-        run_case("reference_jitter");
-        run_case("short_stops");
+        // +case=NAME runs one case alone
+        if ($value$plusargs("case=%s", only)) run_case(only);
+        else begin
+            run_case("lock_from_reset");
+            run_case("out_of_range");
+            run_case("period_step");
+            run_case("reference_gap");
+            run_case("spurious_ref8");
+            run_case("override");
+            run_case("forced_relock");
+            run_case("readback");
+            run_case("watchdog_aligned");
+            run_case("reference_jitter");
+            run_case("short_stops");
+            run_case("stop_race");
+            run_case("frequency_step");
+            run_case("supply_droop");
+        end
 
         $display("lock_cycles_250 = %0d", lock_max_250);
         $display("lock_cycles_400 = %0d", lock_max_400);
@@ -741,6 +989,14 @@ module joist_ctrl_tb;
         $display("stop_late_decisions = %0d", stop_late);
         $display("brief_stop_code_moved = %0d", brief_moved);
         $display("brief_stop_moves = %0d", brief_moves);
+        $display("race_stops = %0d", race_stops);
+        $display("race_freeze_hits = %0d", race_hits);
+        $display("race_relock_cycles = %0d", race_relock);
+        $display("frequency_step_lock_cycles = %0d", step_lock_max);
+        $display("frequency_step_search_cycles = %0d", step_search_max);
+        $display("droop_lock_drops = %0d", droop_drops);
+        $display("droop_regain_cycles = %0d", droop_regain);
+        $display("droop_slave_move = %0d", droop_slave_move);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_controller.py : lock window and late decisions of the model
+# test_controller.py : lock, restart and hold rules of the model
 # ------------------------------------------------------------------
 
 import random
@@ -53,6 +53,97 @@ def test_runs_both_ways_keep_lock():
         codes.append(controller.code)
         assert controller.lock
     assert min(codes) == 98 and max(codes) == 102
+
+
+# ------------------------------------------------------------------
+# restart after a walk far from the lock
+# ------------------------------------------------------------------
+
+def test_walk_far_from_the_lock_restarts_the_sar():
+    controller = counting(100, [1, 0])
+    codes = []
+    for _ in range(18):                      # one disagreement, then steps up
+        controller.edge(1)
+        codes.append(controller.code)
+    # lock drops at 104, and the average has moved to 101 by then
+    assert codes[-1] == 117 and controller.mode == "count" and controller.average == 101
+    controller.edge(1)                       # 118 is 17 from the average
+    assert controller.mode == "sar" and controller.code == 0x80 and controller.bit == 7
+    assert not controller.lock and not controller.centred
+
+
+def test_walk_far_down_restarts_the_sar():
+    controller = counting(100, [1, 0])
+    for _ in range(17):                      # the pair agrees at once
+        controller.edge(0)
+    assert controller.mode == "count" and controller.code == 83 and controller.average == 99
+    controller.edge(0)                       # 82 is 17 from the average
+    assert controller.mode == "sar" and controller.code == 0x80
+
+
+def test_line_shift_of_four_codes_walks():
+    # A droop that moves the lock point four codes down drops lock and
+    # locks again on the new pair without a restart.
+    controller = counting(100, [1, 0])
+    modes = set()
+    for _ in range(40):
+        controller.edge(int(controller.code <= 96))
+        modes.add(controller.mode)
+    assert modes == {"count"} and controller.lock and controller.code in (96, 97)
+
+
+def test_walk_from_an_override_never_restarts():
+    controller = Controller()
+    controller.start_counting(200)
+    for _ in range(250):
+        controller.edge(int(controller.code <= 60))
+        assert controller.mode == "count"
+    assert controller.lock and controller.code in (60, 61)
+
+
+def test_restart_waits_for_a_lock():
+    # After a restart the centre is stale until the next lock, so a second
+    # walk cannot restart again before it.
+    controller = counting(100, [1, 0])
+    for _ in range(19):
+        controller.edge(1)
+    assert controller.mode == "sar"
+    for _ in range(8):
+        controller.edge(1)                   # SAR ends at 255
+    assert controller.mode == "count" and controller.code == 255 and not controller.centred
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_jitter_of_two_codes_never_restarts(seed):
+    # The decision point moves by up to two codes either way on each
+    # decision, as reference jitter of one line step at each edge gives.
+    generator = random.Random(seed)
+    controller = counting(100, [1, 0])
+    for _ in range(5000):
+        controller.edge(int(controller.code + generator.uniform(-2.0, 2.0) < 100.5))
+        assert controller.mode == "count"
+
+
+# ------------------------------------------------------------------
+# freeze against the present count
+# ------------------------------------------------------------------
+
+def test_freeze_carrying_a_count_already_passed_is_ignored():
+    controller = counting(100, [1, 0])
+    carried = controller.activity % 8
+    controller.edge(1)                       # the reference is back and the count moves
+    assert not controller.freeze(carried) and not controller.hold
+    controller.edge(1)
+    assert controller.lock and controller.code == 101
+
+
+def test_freeze_before_the_edge_discards_it():
+    controller = counting(100, [1, 0])
+    assert controller.freeze(controller.activity % 8)
+    controller.edge(1)
+    assert not controller.lock and controller.code == 100 and controller.previous is None
+    controller.edge(1)                       # the next decision counts again
+    assert not controller.hold and controller.previous == 1
 
 
 # ------------------------------------------------------------------
@@ -156,6 +247,10 @@ def rtl_trace(inputs, folder):
     ("noisy",       dict(seed=5, decisions=1500, period_ps=2500, line_min_ps=1000, step_ps=8, noise_ps=40, late_share=0.05)),
     ("period_step", dict(seed=7, decisions=800, period_ps=2500, line_min_ps=1000, step_ps=20, noise_ps=5, late_share=0.0,
                          period_after_ps=2750)),
+    ("far_step_up",   dict(seed=13, decisions=800, period_ps=2500, line_min_ps=1000, step_ps=20, noise_ps=5, late_share=0.02,
+                           period_after_ps=4000)),
+    ("far_step_down", dict(seed=15, decisions=800, period_ps=4000, line_min_ps=1000, step_ps=20, noise_ps=5, late_share=0.02,
+                           period_after_ps=2500)),
     ("too_short",   dict(seed=9, decisions=300, period_ps=2500, line_min_ps=500, step_ps=5, noise_ps=2, late_share=0.02)),
     ("too_long",    dict(seed=11, decisions=300, period_ps=2500, line_min_ps=3000, step_ps=10, noise_ps=2, late_share=0.02)),
 ])
@@ -171,6 +266,8 @@ def test_model_follows_the_rtl(name, options, tmp_path):
         assert ranges > 100 and locks == 0
     else:
         assert locks > len(model) // 2
+    restarts = sum(1 for before, now in zip(model, model[1:]) if before[3] and not now[3])
+    assert restarts == (1 if name.startswith("far_") else 0)
 
     for index, (expected, got) in enumerate(zip(model, rtl)):
         assert got == expected, f"{name}, decision {index}: model (code, lock, average, counting, range) {expected}, RTL {got}"
