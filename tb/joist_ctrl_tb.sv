@@ -203,6 +203,12 @@ module joist_ctrl_tb;
         end
     end
 
+    // ------------------------------------------------------------ SAR restart monitor
+
+    longint counting_fell = -1;
+
+    always @(negedge dut.ctrl.counting) counting_fell = $time;
+
     // ------------------------------------------------------------ watchdog monitor
 
     // ref_lost may rise only in the cases that stop the reference.
@@ -571,7 +577,7 @@ module joist_ctrl_tb;
     // Every ref edge moves by up to one line step, so the launch to sample
     // interval spreads over two steps either way and the decisions at the
     // dither pair disagree out of turn. Lock must hold throughout.
-    integer jitter_drops = 0, jitter_spread = 0;
+    integer jitter_drops = 0, jitter_spread = 0, jitter_restarts = 0;
 
     task automatic case_reference_jitter();
         integer mins  [0:1];
@@ -588,6 +594,7 @@ module joist_ctrl_tb;
             ref_cycles(80);
 
             ref_jitter_ps = line_step_ps;
+            counting_fell = -1;
             low  = code;
             high = code;
             drops = 0;
@@ -602,6 +609,10 @@ module joist_ctrl_tb;
             end
             ref_jitter_ps = 0;
 
+            if (counting_fell >= 0) begin
+                jitter_restarts = jitter_restarts + 1;
+                fail($sformatf("the SAR restarted with %0d ps of reference jitter", line_step_ps));
+            end
             jitter_drops = jitter_drops + drops;
             if (high - low > jitter_spread) jitter_spread = high - low;
             if (drops != 0)
@@ -818,9 +829,6 @@ module joist_ctrl_tb;
     // this line, at each step of the four-decision dither. The walk must
     // restart the SAR, and lock is counted from the step at the new period.
     integer step_lock_max = 0, step_search_max = 0;
-    longint counting_fell = -1;
-
-    always @(negedge dut.ctrl.counting) counting_fell = $time;
 
     task automatic case_frequency_step();
         integer periods [0:1];
@@ -985,6 +993,7 @@ module joist_ctrl_tb;
         $display("relock_cycles = %0d", relock_max);
         $display("jitter_lock_drops = %0d", jitter_drops);
         $display("jitter_code_spread = %0d", jitter_spread);
+        $display("jitter_restarts = %0d", jitter_restarts);
         $display("stop_code_moved = %0d", stop_moved);
         $display("stop_late_decisions = %0d", stop_late);
         $display("brief_stop_code_moved = %0d", brief_moved);
