@@ -716,7 +716,7 @@ module joist_ctrl_tb;
     // the freeze at the controller. The relock budget is 36 cycles: eight
     // for the divider, eight for the discarded decision and 20 for agree,
     // step and disagree.
-    integer race_relock = 0, race_hits = 0, race_stops = 0;
+    integer race_relock = 0, race_hits = 0, race_stops = 0, freeze_relock = 0;
     longint freeze_rise = -1, first_fall = -1;
     logic   first_fall_armed = 1'b0;
 
@@ -734,7 +734,7 @@ module joist_ctrl_tb;
                              input longint stop_ps, output longint freeze_after_ps,
                              output longint fall_after_ps, output integer low_until);
         longint stopped, returned;
-        integer cycles, code_before;
+        integer code_before;
 
         // the bus clock generator parks within one bus period
         @(negedge bus_clk);
@@ -810,6 +810,7 @@ module joist_ctrl_tb;
                         race_stop(phase, level, bus_offset_ps, stop, freeze_now, unused, low_until);
                         race_stops = race_stops + 1;
                         if (skew == 0 && freeze_now >= 0 && first_fall == freeze_rise) race_hits = race_hits + 1;
+                        if (low_until > freeze_relock) freeze_relock = low_until;
                         if (low_until > race_relock) race_relock = low_until;
                         if (low_until > 36)
                             fail($sformatf("relock took %0d cycles after a %0d ps stop at the freeze, ref edge %0d, level %0d, period %0d ps",
@@ -1001,6 +1002,7 @@ module joist_ctrl_tb;
         $display("race_stops = %0d", race_stops);
         $display("race_freeze_hits = %0d", race_hits);
         $display("race_relock_cycles = %0d", race_relock);
+        $display("race_relock_cycles_at_freeze = %0d", freeze_relock);
         $display("frequency_step_lock_cycles = %0d", step_lock_max);
         $display("frequency_step_search_cycles = %0d", step_search_max);
         $display("droop_lock_drops = %0d", droop_drops);
