@@ -61,21 +61,37 @@ let code_edge  = 100e-12
 let gate_edge  = 100e-12
 let gate_high  = supply
 
+* ------------------------------------------------------------------
 * window plan, in strobe periods
-* Four BL8 bursts 25 ns apart put both ripple peaks inside a burst at
-* 400 MHz. The 250 MHz run serves the duty row alone and takes two.
-let cycles     = 4
-let idle       = 6
-let windows    = 4
+* ------------------------------------------------------------------
+* BL8 bursts half a ripple period apart. At 400 MHz the first two carry
+* the lock pair and the last two the carry pair. The 250 MHz run serves
+* the duty row alone and takes the lock pair only.
+let cycles  = 4
+let first   = 2
+let spacing = floor(50e-9/per + 0.5)
+let windows = 4
 if per > 3e-9
   let windows = 2
 end
-let first      = 2
+let pairs  = windows/2
+let starts = vector(4)
+let w = 0
+while w < 4
+  let starts[w] = first + w*spacing
+  let w = w + 1
+end
 let gate_falls = vector(4)
 let gate_falls[0] = 0.5
 let gate_falls[1] = 0
 let gate_falls[2] = 0.25
 let gate_falls[3] = 0.5
+
+* The ripple peaks at the third rising edge of the first burst, so with
+* bursts half a ripple period apart each pair runs its shorter code at
+* the highest supply and its longer code at the lowest.
+let ripple_peak  = (first + cycles/2)*per
+let ripple_phase = 90 - 360*10e6*ripple_peak
 
 * ------------------------------------------------------------------
 * slave code search
@@ -119,29 +135,43 @@ while bit >= 0
 end
 let lock_code = code
 
-* N to N+1 crosses the coarse carry (N = 16k+15) nearest the dither pair.
-* Near the bottom of the range no carry lies within eight codes of the
-* lock, and the dither pair itself is kept to hold the slave near T/4.
-let code_low = 16*floor((lock_code - 15)/16 + 0.5) + 15
-if code_low < 15
-  let code_low = 15
+* ------------------------------------------------------------------
+* lock pair and carry pair
+* ------------------------------------------------------------------
+* The lock pair is the code found and the next. The carry pair crosses
+* the coarse carry (16k+15 to 16k+16) nearest the lock pair.
+let lock_low = lock_code
+if lock_low > 254
+  let lock_low = 254
 end
-if code_low > 239
-  let code_low = 239
+let carry_code = 16*floor((lock_low - 15)/16 + 0.5) + 15
+if carry_code < 15
+  let carry_code = 15
 end
-if abs(code_low - lock_code) > 8
-  let code_low = lock_code
+if carry_code > 239
+  let carry_code = 239
 end
-if code_low > 254
-  let code_low = 254
+let coincide = 0
+if windows = 4
+  if carry_code = lock_low
+    let coincide = 1
+  end
 end
-let code_high = code_low + 1
+let pair_codes = vector(4)
+let pair_codes[0] = lock_low
+let pair_codes[1] = lock_low + 1
+let pair_codes[2] = carry_code
+let pair_codes[3] = carry_code + 1
 
-* isolated edge through the slave at N and N+1, as the master sees it
-let singles = vector(2)
+* lone edge through the slave at each code, as the master sees it
+let lones = vector(4)
+let lone_count = windows
+if coincide = 1
+  let lone_count = 2
+end
 let pick = 0
-while pick < 2
-  let trial = code_low + pick
+while pick < lone_count
+  let trial = pair_codes[pick]
   let index = 0
   while index < 8
     let level = supply*(floor(trial/2^index) - 2*floor(trial/2^(index + 1)))
@@ -151,38 +181,100 @@ while pick < 2
   tran 2p $&search_stop 0 2p
   let search_delay = 1
   meas tran search_delay trig v(xpath.slave_in) val=$&half rise=1 targ v(xpath.slave_out) val=$&half rise=1
-  let singles[pick] = 1e12*search_delay
+  let lones[pick] = 1e12*search_delay
   destroy all
   let pick = pick + 1
+end
+if coincide = 1
+  let lones[2] = lones[0]
+  let lones[3] = lones[1]
 end
 
 * clears the stop condition, and the saves with it
 delete all
 
+* ripple term: a lone edge from pad to dqs_out at the lock code, with
+* the rails held at the ripple's peak and then at its trough
+let term_lost   = 0
+let ripple_term = 0
+if per < 3e-9
+  save v(dqs_out)
+  stop when v(dqs_out) > $&stop_level
+  let index = 0
+  while index < 8
+    let level = supply*(floor(lock_low/2^index) - 2*floor(lock_low/2^(index + 1)))
+    alter vb$&index pwl = [ 0 $&level 1 $&level ]
+    let index = index + 1
+  end
+  set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
+  alter @vgate[pwl] = [ $gate ]
+  set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
+  alter @vdqs[pwl] = [ $pad ]
+  let path_stop    = 1.0e-9 + 1.2*per
+  let ripple_edges = vector(2)
+  let side = 0
+  while side < 2
+    let offset = amplitude*(1 - 2*side)
+    alter @vripple[sin] = [ $&offset 0 10meg ]
+    tran 5p $&path_stop 0 5p
+    let ripple_edge = -1
+    meas tran ripple_edge when v(dqs_out)=$&half rise=1
+    if ripple_edge < 0
+      let term_lost = term_lost + 1
+    end
+    let ripple_edges[side] = ripple_edge
+    destroy all
+    let side = side + 1
+  end
+  let ripple_term = 1e12*(ripple_edges[1] - ripple_edges[0])
+  delete all
+end
+
+* The longer code of each pair, by its lone edge, runs in the burst at
+* the ripple trough and the shorter one at the peak. Where the pairs
+* coincide, the carry half swaps them, so every combination is seen.
+let window_codes = vector(4)
+let k = 0
+while k < pairs
+  let code_short = pair_codes[2*k]
+  let code_long  = pair_codes[2*k + 1]
+  if lones[2*k] > lones[2*k + 1]
+    let code_short = pair_codes[2*k + 1]
+    let code_long  = pair_codes[2*k]
+  end
+  let window_codes[2*k]     = code_short
+  let window_codes[2*k + 1] = code_long
+  let k = k + 1
+end
+if coincide = 1
+  let window_codes[2] = window_codes[1]
+  let window_codes[3] = window_codes[0]
+end
+
 * ------------------------------------------------------------------
 * bursts with ripple, SSTL_18 then SSTL_15
 * ------------------------------------------------------------------
-alter @vripple[sin] = [ 0 $&amplitude 10meg ]
-let step   = per/200
-* The run ends half an idle phase after the last burst, which is enough to
+alter @vripple[sin] = [ 0 $&amplitude 10meg 0 0 $&ripple_phase ]
+let step = per/200
+* The run ends two periods after the last burst, which is enough to
 * show an output left high.
-let total  = first + windows*(cycles + idle) - idle/2
-let stop   = total*per
-let starts = vector(4)
-let w = 0
-while w < windows
-  let starts[w] = first + w*(cycles + idle)
-  let w = w + 1
-end
+let stop = (starts[windows - 1] + cycles + 2)*per
 
-* the code steps in the idle phase before the second half of the windows
-let code_time = (starts[windows/2] - idle/2)*per
+* Each code step falls midway through the idle phase before its burst.
 let index = 0
 while index < 8
-  let level_low  = supply*(floor(code_low/2^index) - 2*floor(code_low/2^(index + 1)))
-  let level_high = supply*(floor(code_high/2^index) - 2*floor(code_high/2^(index + 1)))
-  let code_end   = code_time + code_edge
-  alter vb$&index pwl = [ 0 $&level_low $&code_time $&level_low $&code_end $&level_high ]
+  let level = supply*(floor(window_codes[0]/2^index) - 2*floor(window_codes[0]/2^(index + 1)))
+  set wave = ( 0 $&level )
+  let w = 1
+  while w < windows
+    let level_next = supply*(floor(window_codes[w]/2^index) - 2*floor(window_codes[w]/2^(index + 1)))
+    let code_time  = (starts[w - 1] + cycles + starts[w] - 1)/2*per
+    let code_end   = code_time + code_edge
+    set wave = ( $wave $&code_time $&level $&code_end $&level_next )
+    let level = level_next
+    let w = w + 1
+  end
+  alter vb$&index pwl = [ $wave ]
   let index = index + 1
 end
 
@@ -199,13 +291,14 @@ while w < windows
 end
 alter @vgate[pwl] = [ $gate ]
 
-let duties  = vector(2)
-let jitters = vector(2)
-let phases  = vector(2)
-let wrongs  = vector(2)
-let probes  = vector(4)
-let edges   = windows*cycles
-let ramp    = 0.3e-9
+let duties        = vector(2)
+let phases        = vector(2)
+let wrongs        = vector(2)
+let lock_jitters  = vector(2)
+let carry_jitters = vector(2)
+let probes        = vector(4)
+let edges         = windows*cycles
+let ramp          = 0.3e-9
 let s = 0
 while s < 2
   if s = 0
@@ -294,30 +387,63 @@ while s < 2
     let w = w + 1
   end
 
-  let duties[s]  = 100*mean(highs)/per
-  let jitters[s] = 1e12*(vecmax(rise_errors) - vecmin(rise_errors))
-  let fall_spread = 1e12*(vecmax(fall_errors) - vecmin(fall_errors))
-  if fall_spread > jitters[s]
-    let jitters[s] = fall_spread
+  * peak-to-peak spread of the rising and of the falling edges of each pair
+  let spreads = vector(2)
+  let k = 0
+  while k < pairs
+    let n_from = 2*k*cycles
+    let n_to   = 2*(k + 1)*cycles
+    if coincide = 1
+      let n_from = 0
+      let n_to   = edges
+    end
+    let rise_top    = rise_errors[n_from]
+    let rise_bottom = rise_errors[n_from]
+    let fall_top    = fall_errors[n_from]
+    let fall_bottom = fall_errors[n_from]
+    let n = n_from
+    while n < n_to
+      if rise_errors[n] > rise_top
+        let rise_top = rise_errors[n]
+      end
+      if rise_errors[n] < rise_bottom
+        let rise_bottom = rise_errors[n]
+      end
+      if fall_errors[n] > fall_top
+        let fall_top = fall_errors[n]
+      end
+      if fall_errors[n] < fall_bottom
+        let fall_bottom = fall_errors[n]
+      end
+      let n = n + 1
+    end
+    let spreads[k] = 1e12*(rise_top - rise_bottom)
+    if fall_top - fall_bottom > rise_top - rise_bottom
+      let spreads[k] = 1e12*(fall_top - fall_bottom)
+    end
+    let k = k + 1
   end
-  let phases[s]  = 100*vecmin(highs)/per
+  let lock_jitters[s]  = spreads[0]
+  let carry_jitters[s] = spreads[pairs - 1]
+
+  let duties[s] = 100*mean(highs)/per
+  let phases[s] = 100*vecmin(highs)/per
   if vecmin(lows)/per*100 < phases[s]
     let phases[s] = 100*vecmin(lows)/per
   end
   let wrongs[s] = wrong
 
-  * slave delay mid-window at each code, for the pulses of both strobe edges
+  * slave delay mid-burst for the pulse of the rising strobe edge
   if s = 0
-    let p = 0
-    while p < 4
-      let window    = windows/2 - 1 + floor(p/2)
-      let probe_at  = (starts[window] + cycles/2 + (p - 2*floor(p/2))/2)*per
+    let w = 0
+    while w < windows
+      let probe_at  = (starts[w] + cycles/2)*per
       let probe_in  = 0
       let probe_out = 0
       meas tran probe_in  when v(xpath.slave_in)=$&half  rise=1 td=$&probe_at
       meas tran probe_out when v(xpath.slave_out)=$&half rise=1 td=$&probe_in
-      let probes[p] = 1e12*(probe_out - probe_in)
-      let p = p + 1
+      let probes[w] = 1e12*(probe_out - probe_in)
+      let w = w + 1
     end
   end
 
@@ -331,8 +457,7 @@ end
 * Cases: 45 % and 55 % input duty, 200 ps input edges, and vref 30 mV
 * above the pad's centre. Duty is taken at 0.9 V on the pad and at vdd/2
 * on dqs_out, over cycles three and four of a five-cycle burst. They run
-* at 400 MHz only, to keep the 250 MHz run short.
-alter @vripple[sin] = [ 0 0 10meg ]
+* at 400 MHz only, on the lock code, to keep the 250 MHz run short.
 let short_cycles = 5
 let short_start  = 2
 * The run ends with the fifth pad cycle, well after the fourth output fall.
@@ -344,13 +469,15 @@ let gate_low2    = gate_down + gate_edge
 alter @vgate[pwl] = [ 0 0 $&gate_up 0 $&gate_up2 $&gate_high $&gate_down $&gate_high $&gate_low2 0 ]
 let index = 0
 while index < 8
-  let level = supply*(floor(code_low/2^index) - 2*floor(code_low/2^(index + 1)))
+  let level = supply*(floor(lock_low/2^index) - 2*floor(lock_low/2^(index + 1)))
   alter vb$&index pwl = [ 0 $&level 1 $&level ]
   let index = index + 1
 end
 
+alter @vripple[sin] = [ 0 0 10meg ]
 let errors_in   = vector(4)
 let lost_cycles = 0
+let burst_clean = 0
 let c = 0
 if per > 3e-9
   let c = 4
@@ -391,7 +518,7 @@ while c < 4
   set pad = ( $pad $&post_end 0.4 $&post_idle 0.9 )
   alter @vdqs[pwl] = [ $pad ]
 
-  save v(dqs_in) v(dqs_out)
+  save v(dqs_in) v(dqs_out) v(xpath.slave_in) v(xpath.slave_out)
   tran $&step $&short_stop 0 $&step
 
   * A lost pulse leaves the output at half rate, so its later edges are
@@ -420,6 +547,22 @@ while c < 4
   if found > 0
     let errors_in[c] = 100*(out_sum - in_sum)/found/per
   end
+
+  * Burst history takes the in-burst slave delay from the 50 % case, on
+  * the pulse of the fourth rising strobe edge. The slave sees only the
+  * pulse that dcc_pulse shapes, so the faster pad edges do not move it.
+  if c = 2
+    let probe_at  = (short_start + 3)*per
+    let probe_in  = 0
+    let probe_out = 0
+    meas tran probe_in  when v(xpath.slave_in)=$&half  rise=1 td=$&probe_at
+    meas tran probe_out when v(xpath.slave_out)=$&half rise=1 td=$&probe_in
+    let burst_clean = 1e12*(probe_out - probe_in)
+    if probe_out <= probe_in
+      let term_lost = term_lost + 1
+    end
+  end
+
   destroy all
   let c = c + 1
 end
@@ -427,31 +570,34 @@ end
 * ------------------------------------------------------------------
 * figures
 * ------------------------------------------------------------------
-let single_low       = singles[0]
-let single_high      = singles[1]
-let slave_rise_low   = probes[0]
-let slave_fall_low   = probes[1]
-let slave_rise_high  = probes[2]
-let slave_fall_high  = probes[3]
+let lone_lock        = lones[0]
+let lone_lock_next   = lones[1]
+let lone_carry       = lones[2]
+let lone_carry_next  = lones[3]
+let code_step        = lones[1] - lones[0]
+let burst_history    = lones[0] - burst_clean
 let duty_sstl18      = duties[0]
 let duty_sstl15      = duties[1]
 let phase_sstl18     = phases[0]
 let phase_sstl15     = phases[1]
-let jitter_sstl18    = jitters[0]
-let jitter_sstl15    = jitters[1]
 let wrong_edges      = wrongs[0] + wrongs[1]
 let duty_error_45    = errors_in[0]
 let duty_error_55    = errors_in[1]
 let duty_error_edges = errors_in[2]
 let duty_error_vref  = errors_in[3]
 
-* worst of the two standards
+* worst of the two standards and of the two pairs
 let duty_worst = duties[0]
 if abs(duties[1] - 50) > abs(duties[0] - 50)
   let duty_worst = duties[1]
 end
 let phase_worst  = vecmin(phases)
-let jitter_worst = vecmax(jitters)
+let jitter_lock  = vecmax(lock_jitters)
+let jitter_carry = vecmax(carry_jitters)
+let jitter_worst = jitter_lock
+if jitter_carry > jitter_worst
+  let jitter_worst = jitter_carry
+end
 
 * A lost or extra output edge makes every burst figure meaningless, so
 * the row figures are then set to fail: no duty, no phase, a whole period.
@@ -461,30 +607,58 @@ if wrong_edges > 0
   let jitter_worst = 1e12*per
 end
 
+let lock_peak            = window_codes[0]
+let lock_trough          = window_codes[1]
+let slave_lock_peak      = probes[0]
+let slave_lock_trough    = probes[1]
+let jitter_lock_sstl18   = lock_jitters[0]
+let jitter_lock_sstl15   = lock_jitters[1]
 echo lock_code = $&lock_code
-echo code_low = $&code_low
-echo slave_single_low_ps = $&single_low
-echo slave_single_high_ps = $&single_high
-echo slave_rise_low_ps = $&slave_rise_low
-echo slave_fall_low_ps = $&slave_fall_low
-echo slave_rise_high_ps = $&slave_rise_high
-echo slave_fall_high_ps = $&slave_fall_high
 echo wrong_edges = $&wrong_edges
 echo duty_sstl18_pct = $&duty_sstl18
 echo duty_sstl15_pct = $&duty_sstl15
 echo min_phase_sstl18_pct = $&phase_sstl18
 echo min_phase_sstl15_pct = $&phase_sstl15
-echo jitter_sstl18_ps = $&jitter_sstl18
-echo jitter_sstl15_ps = $&jitter_sstl15
 echo duty_pct = $&duty_worst
 echo min_phase_pct = $&phase_worst
-echo jitter_pp_ps = $&jitter_worst
+echo lock_code_peak = $&lock_peak
+echo lock_code_trough = $&lock_trough
+echo slave_lone_lock_ps = $&lone_lock
+echo slave_lone_lock_next_ps = $&lone_lock_next
+echo slave_burst_lock_peak_ps = $&slave_lock_peak
+echo slave_burst_lock_trough_ps = $&slave_lock_trough
+echo jitter_lock_sstl18_ps = $&jitter_lock_sstl18
+echo jitter_lock_sstl15_ps = $&jitter_lock_sstl15
+echo jitter_lock_pair_ps = $&jitter_lock
 if per < 3e-9
+  let carry_peak           = window_codes[2]
+  let carry_trough         = window_codes[3]
+  let slave_carry_peak     = probes[2]
+  let slave_carry_trough   = probes[3]
+  let jitter_carry_sstl18  = carry_jitters[0]
+  let jitter_carry_sstl15  = carry_jitters[1]
+  echo carry_code = $&carry_code
+  echo carry_code_peak = $&carry_peak
+  echo carry_code_trough = $&carry_trough
+  echo slave_lone_carry_ps = $&lone_carry
+  echo slave_lone_carry_next_ps = $&lone_carry_next
+  echo slave_burst_carry_peak_ps = $&slave_carry_peak
+  echo slave_burst_carry_trough_ps = $&slave_carry_trough
+  echo jitter_carry_sstl18_ps = $&jitter_carry_sstl18
+  echo jitter_carry_sstl15_ps = $&jitter_carry_sstl15
+  echo jitter_carry_pair_ps = $&jitter_carry
+  echo jitter_pp_ps = $&jitter_worst
   echo duty_error_45_pct = $&duty_error_45
   echo duty_error_55_pct = $&duty_error_55
   echo duty_error_edges_pct = $&duty_error_edges
   echo duty_error_vref_pct = $&duty_error_vref
   echo short_lost_cycles = $&lost_cycles
+  echo term_lost_edges = $&term_lost
+  if term_lost = 0
+    echo ripple_term_ps = $&ripple_term
+    echo code_step_ps = $&code_step
+    echo burst_history_ps = $&burst_history
+  end
 end
 .endc
 
