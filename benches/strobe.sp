@@ -163,14 +163,10 @@ let pair_codes[1] = lock_low + 1
 let pair_codes[2] = carry_code
 let pair_codes[3] = carry_code + 1
 
-* lone edge through the slave at each code, as the master sees it
-let lones = vector(4)
-let lone_count = windows
-if coincide = 1
-  let lone_count = 2
-end
+* lone edge through the slave at the lock pair, as the master sees it
+let lones = vector(2)
 let pick = 0
-while pick < lone_count
+while pick < 2
   let trial = pair_codes[pick]
   let index = 0
   while index < 8
@@ -185,60 +181,79 @@ while pick < lone_count
   destroy all
   let pick = pick + 1
 end
-if coincide = 1
-  let lones[2] = lones[0]
-  let lones[3] = lones[1]
-end
 
 * clears the stop condition, and the saves with it
 delete all
 
-* ripple term: a lone edge from pad to dqs_out at the lock code, with
-* the rails held at the ripple's peak and then at its trough
-let term_lost   = 0
-let ripple_term = 0
-if per < 3e-9
-  save v(dqs_out)
-  stop when v(dqs_out) > $&stop_level
+* ------------------------------------------------------------------
+* lone edges from pad to dqs_out
+* ------------------------------------------------------------------
+* Runs 0 to 3 take each code of both pairs (of the lock pair alone at
+* 250 MHz) on a clean supply. At 400 MHz runs 4 and 5 hold the path's
+* rails at the ripple's peak and trough on the lock code, for the
+* ripple term.
+save v(dqs_out)
+stop when v(dqs_out) > $&stop_level
+set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
+alter @vgate[pwl] = [ $gate ]
+set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
+alter @vdqs[pwl] = [ $pad ]
+let path_stop  = 1.0e-9 + 1.2*per
+let path_codes = vector(6)
+let path_codes[0] = pair_codes[0]
+let path_codes[1] = pair_codes[1]
+let path_codes[2] = pair_codes[2]
+let path_codes[3] = pair_codes[3]
+let path_codes[4] = lock_low
+let path_codes[5] = lock_low
+let path_runs = 6
+if per > 3e-9
+  let path_runs = 2
+end
+let paths     = vector(6)
+let term_lost = 0
+let run = 0
+while run < path_runs
+  let offset = 0
+  if run = 4
+    let offset = amplitude
+  end
+  if run = 5
+    let offset = -amplitude
+  end
+  alter @vripple[sin] = [ $&offset 0 10meg ]
   let index = 0
   while index < 8
-    let level = supply*(floor(lock_low/2^index) - 2*floor(lock_low/2^(index + 1)))
+    let level = supply*(floor(path_codes[run]/2^index) - 2*floor(path_codes[run]/2^(index + 1)))
     alter vb$&index pwl = [ 0 $&level 1 $&level ]
     let index = index + 1
   end
-  set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
-  alter @vgate[pwl] = [ $gate ]
-  set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
-  alter @vdqs[pwl] = [ $pad ]
-  let path_stop    = 1.0e-9 + 1.2*per
-  let ripple_edges = vector(2)
-  let side = 0
-  while side < 2
-    let offset = amplitude*(1 - 2*side)
-    alter @vripple[sin] = [ $&offset 0 10meg ]
-    tran 5p $&path_stop 0 5p
-    let ripple_edge = -1
-    meas tran ripple_edge when v(dqs_out)=$&half rise=1
-    if ripple_edge < 0
-      let term_lost = term_lost + 1
-    end
-    let ripple_edges[side] = ripple_edge
-    destroy all
-    let side = side + 1
+  tran 5p $&path_stop 0 5p
+  let path_edge = 0
+  meas tran path_edge when v(dqs_out)=$&half rise=1
+  if path_edge < 1.0e-9
+    let term_lost = term_lost + 1
   end
-  let ripple_term = 1e12*(ripple_edges[1] - ripple_edges[0])
-  delete all
+  let paths[run] = 1e12*(path_edge - 1.0e-9)
+  destroy all
+  let run = run + 1
 end
+let ripple_term = paths[5] - paths[4]
+delete all
 
-* The longer code of each pair, by its lone edge, runs in the burst at
-* the ripple trough and the shorter one at the peak. Where the pairs
-* coincide, the carry half swaps them, so every combination is seen.
+* The longer code of each pair, by its lone edge at dqs_out, runs in
+* the burst at the ripple trough and the shorter one at the peak. The
+* slave's own delay is no guide across a carry, where the two codes
+* differ by a picosecond at the slave output but by about 10 ps at
+* dqs_out. The SSTL_15 run swaps the carry pair, so every combination is
+* seen there. Where the pairs coincide, the carry half swaps them in
+* both runs.
 let window_codes = vector(4)
 let k = 0
 while k < pairs
   let code_short = pair_codes[2*k]
   let code_long  = pair_codes[2*k + 1]
-  if lones[2*k] > lones[2*k + 1]
+  if paths[2*k] > paths[2*k + 1]
     let code_short = pair_codes[2*k + 1]
     let code_long  = pair_codes[2*k]
   end
@@ -259,24 +274,6 @@ let step = per/200
 * The run ends two periods after the last burst, which is enough to
 * show an output left high.
 let stop = (starts[windows - 1] + cycles + 2)*per
-
-* Each code step falls midway through the idle phase before its burst.
-let index = 0
-while index < 8
-  let level = supply*(floor(window_codes[0]/2^index) - 2*floor(window_codes[0]/2^(index + 1)))
-  set wave = ( 0 $&level )
-  let w = 1
-  while w < windows
-    let level_next = supply*(floor(window_codes[w]/2^index) - 2*floor(window_codes[w]/2^(index + 1)))
-    let code_time  = (starts[w - 1] + cycles + starts[w] - 1)/2*per
-    let code_end   = code_time + code_edge
-    set wave = ( $wave $&code_time $&level $&code_end $&level_next )
-    let level = level_next
-    let w = w + 1
-  end
-  alter vb$&index pwl = [ $wave ]
-  let index = index + 1
-end
 
 * gate opens mid-preamble and falls across the postamble
 set gate = ( 0 0 )
@@ -335,6 +332,31 @@ while s < 2
     let w = w + 1
   end
   alter @vdqs[pwl] = [ $pad ]
+
+  * Each code step falls midway through the idle phase before its burst.
+  let run_codes = window_codes
+  if s = 1
+    if coincide = 0
+      let run_codes[2] = window_codes[3]
+      let run_codes[3] = window_codes[2]
+    end
+  end
+  let index = 0
+  while index < 8
+    let level = supply*(floor(run_codes[0]/2^index) - 2*floor(run_codes[0]/2^(index + 1)))
+    set wave = ( 0 $&level )
+    let w = 1
+    while w < windows
+      let level_next = supply*(floor(run_codes[w]/2^index) - 2*floor(run_codes[w]/2^(index + 1)))
+      let code_time  = (starts[w - 1] + cycles + starts[w] - 1)/2*per
+      let code_end   = code_time + code_edge
+      set wave = ( $wave $&code_time $&level $&code_end $&level_next )
+      let level = level_next
+      let w = w + 1
+    end
+    alter vb$&index pwl = [ $wave ]
+    let index = index + 1
+  end
 
   save v(dqs_out) v(xpath.slave_in) v(xpath.slave_out)
   tran $&step $&stop 0 $&step
@@ -572,8 +594,10 @@ end
 * ------------------------------------------------------------------
 let lone_lock        = lones[0]
 let lone_lock_next   = lones[1]
-let lone_carry       = lones[2]
-let lone_carry_next  = lones[3]
+let path_lock        = paths[0]
+let path_lock_next   = paths[1]
+let path_carry       = paths[2]
+let path_carry_next  = paths[3]
 let code_step        = lones[1] - lones[0]
 let burst_history    = lones[0] - burst_clean
 let duty_sstl18      = duties[0]
@@ -625,6 +649,8 @@ echo lock_code_peak = $&lock_peak
 echo lock_code_trough = $&lock_trough
 echo slave_lone_lock_ps = $&lone_lock
 echo slave_lone_lock_next_ps = $&lone_lock_next
+echo path_lone_lock_ps = $&path_lock
+echo path_lone_lock_next_ps = $&path_lock_next
 echo slave_burst_lock_peak_ps = $&slave_lock_peak
 echo slave_burst_lock_trough_ps = $&slave_lock_trough
 echo jitter_lock_sstl18_ps = $&jitter_lock_sstl18
@@ -640,8 +666,8 @@ if per < 3e-9
   echo carry_code = $&carry_code
   echo carry_code_peak = $&carry_peak
   echo carry_code_trough = $&carry_trough
-  echo slave_lone_carry_ps = $&lone_carry
-  echo slave_lone_carry_next_ps = $&lone_carry_next
+  echo path_lone_carry_ps = $&path_carry
+  echo path_lone_carry_next_ps = $&path_carry_next
   echo slave_burst_carry_peak_ps = $&slave_carry_peak
   echo slave_burst_carry_trough_ps = $&slave_carry_trough
   echo jitter_carry_sstl18_ps = $&jitter_carry_sstl18
