@@ -243,11 +243,11 @@ delete all
 
 * The longer code of each pair, by its lone edge at dqs_out, runs in
 * the burst at the ripple trough and the shorter one at the peak. The
-* slave's own delay is no guide across a carry, where the two codes
-* differ by a picosecond at the slave output but by about 10 ps at
-* dqs_out. The SSTL_15 run swaps the carry pair, so every combination is
-* seen there. Where the pairs coincide, the carry half swaps them in
-* both runs.
+* slave's rising delay is no guide across a carry, where the two codes
+* differ by about a picosecond in it but by 9 to 15 ps at dqs_out, the
+* lower code being later. The SSTL_15 run swaps the carry pair, so every
+* combination is seen there. Where the pairs coincide, the carry half
+* swaps them in both runs.
 let window_codes = vector(4)
 let k = 0
 while k < pairs
