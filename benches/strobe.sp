@@ -65,31 +65,29 @@ let gate_high  = supply
 * window plan, in strobe periods
 * ------------------------------------------------------------------
 * BL8 bursts half a ripple period apart. At 400 MHz the first two carry
-* the lock pair and the last two the carry pair. The 250 MHz run serves
-* the duty row alone and takes the lock pair only.
+* the lock pair, and the carry pair follows in four bursts (SSTL_18) or
+* two (SSTL_15). The 250 MHz run serves the duty row alone and takes the
+* lock pair only.
 let cycles  = 4
 let first   = 2
 let spacing = floor(50e-9/per + 0.5)
-let windows = 4
-if per > 3e-9
-  let windows = 2
-end
-let pairs  = windows/2
-let starts = vector(4)
+let starts  = vector(6)
 let w = 0
-while w < 4
+while w < 6
   let starts[w] = first + w*spacing
   let w = w + 1
 end
-let gate_falls = vector(4)
+let gate_falls = vector(6)
 let gate_falls[0] = 0.5
 let gate_falls[1] = 0
 let gate_falls[2] = 0.25
 let gate_falls[3] = 0.5
+let gate_falls[4] = 0
+let gate_falls[5] = 0.25
 
 * The ripple peaks at the third rising edge of the first burst, so with
-* bursts half a ripple period apart each pair runs its shorter code at
-* the highest supply and its longer code at the lowest.
+* bursts half a ripple period apart every even burst meets the highest
+* supply and every odd one the lowest.
 let ripple_peak  = (first + cycles/2)*per
 let ripple_phase = 90 - 360*10e6*ripple_peak
 
@@ -152,22 +150,15 @@ if carry_code > 239
   let carry_code = 239
 end
 let coincide = 0
-if windows = 4
-  if carry_code = lock_low
-    let coincide = 1
-  end
+if carry_code = lock_low
+  let coincide = 1
 end
-let pair_codes = vector(4)
-let pair_codes[0] = lock_low
-let pair_codes[1] = lock_low + 1
-let pair_codes[2] = carry_code
-let pair_codes[3] = carry_code + 1
 
 * lone edge through the slave at the lock pair, as the master sees it
 let lones = vector(2)
 let pick = 0
 while pick < 2
-  let trial = pair_codes[pick]
+  let trial = lock_low + pick
   let index = 0
   while index < 8
     let level = supply*(floor(trial/2^index) - 2*floor(trial/2^(index + 1)))
@@ -186,116 +177,78 @@ end
 delete all
 
 * ------------------------------------------------------------------
-* lone edges from pad to dqs_out
+* ripple term
 * ------------------------------------------------------------------
-* Runs 0 to 3 take each code of both pairs (of the lock pair alone at
-* 250 MHz) on a clean supply. At 400 MHz runs 4 and 5 hold the path's
-* rails at the ripple's peak and trough on the lock code, for the
-* ripple term.
-save v(dqs_out)
-stop when v(dqs_out) > $&stop_level
-set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
-alter @vgate[pwl] = [ $gate ]
-set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
-alter @vdqs[pwl] = [ $pad ]
-let path_stop  = 1.0e-9 + 1.2*per
-let path_codes = vector(6)
-let path_codes[0] = pair_codes[0]
-let path_codes[1] = pair_codes[1]
-let path_codes[2] = pair_codes[2]
-let path_codes[3] = pair_codes[3]
-let path_codes[4] = lock_low
-let path_codes[5] = lock_low
-let path_runs = 6
-if per > 3e-9
-  let path_runs = 2
-end
-let paths     = vector(6)
-let term_lost = 0
-let run = 0
-while run < path_runs
-  let offset = 0
-  if run = 4
-    let offset = amplitude
-  end
-  if run = 5
-    let offset = -amplitude
-  end
-  alter @vripple[sin] = [ $&offset 0 10meg ]
+* A lone edge from pad to dqs_out on the lock code, with the path's
+* rails held at the ripple's peak and then at its trough.
+let term_lost   = 0
+let ripple_term = 0
+if per < 3e-9
+  save v(dqs_out)
+  stop when v(dqs_out) > $&stop_level
   let index = 0
   while index < 8
-    let level = supply*(floor(path_codes[run]/2^index) - 2*floor(path_codes[run]/2^(index + 1)))
+    let level = supply*(floor(lock_low/2^index) - 2*floor(lock_low/2^(index + 1)))
     alter vb$&index pwl = [ 0 $&level 1 $&level ]
     let index = index + 1
   end
-  tran 5p $&path_stop 0 5p
-  let path_edge = 0
-  meas tran path_edge when v(dqs_out)=$&half rise=1
-  if path_edge < 1.0e-9
-    let term_lost = term_lost + 1
+  set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
+  alter @vgate[pwl] = [ $gate ]
+  set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
+  alter @vdqs[pwl] = [ $pad ]
+  let path_stop  = 1.0e-9 + 1.2*per
+  let path_edges = vector(2)
+  let side = 0
+  while side < 2
+    let offset = amplitude*(1 - 2*side)
+    alter @vripple[sin] = [ $&offset 0 10meg ]
+    tran 5p $&path_stop 0 5p
+    let path_edge = 0
+    meas tran path_edge when v(dqs_out)=$&half rise=1
+    if path_edge < 1.0e-9
+      let term_lost = term_lost + 1
+    end
+    let path_edges[side] = path_edge
+    destroy all
+    let side = side + 1
   end
-  let paths[run] = 1e12*(path_edge - 1.0e-9)
-  destroy all
-  let run = run + 1
-end
-let ripple_term = paths[5] - paths[4]
-delete all
-
-* The longer code of each pair, by its lone edge at dqs_out, runs in
-* the burst at the ripple trough and the shorter one at the peak. The
-* slave's rising delay is no guide across a carry, where the two codes
-* differ by about a picosecond in it but by 9 to 15 ps at dqs_out, the
-* lower code being later. The SSTL_15 run swaps the carry pair, so every
-* combination is seen there. Where the pairs coincide, the carry half
-* swaps them in both runs.
-let window_codes = vector(4)
-let k = 0
-while k < pairs
-  let code_short = pair_codes[2*k]
-  let code_long  = pair_codes[2*k + 1]
-  if paths[2*k] > paths[2*k + 1]
-    let code_short = pair_codes[2*k + 1]
-    let code_long  = pair_codes[2*k]
-  end
-  let window_codes[2*k]     = code_short
-  let window_codes[2*k + 1] = code_long
-  let k = k + 1
-end
-if coincide = 1
-  let window_codes[2] = window_codes[1]
-  let window_codes[3] = window_codes[0]
+  let ripple_term = 1e12*(path_edges[1] - path_edges[0])
+  delete all
 end
 
 * ------------------------------------------------------------------
 * bursts with ripple, SSTL_18 then SSTL_15
 * ------------------------------------------------------------------
+* The lock pair runs its shorter code, by the slave's lone edge, at the
+* peak and its longer code at the trough. Across a carry no lone edge
+* tells which order is worse (the order changes between ss at 125 C and
+* at -40 C), so at 400 MHz the SSTL_18 run takes the carry pair in both
+* orders, and the SSTL_15 run takes the order that SSTL_18 found worse.
+let lock_short = lock_low
+let lock_long  = lock_low + 1
+if lones[0] > lones[1]
+  let lock_short = lock_low + 1
+  let lock_long  = lock_low
+end
+let run_codes = vector(6)
+let run_codes[0] = lock_short
+let run_codes[1] = lock_long
+let run_codes[2] = carry_code + 1
+let run_codes[3] = carry_code
+let run_codes[4] = carry_code
+let run_codes[5] = carry_code + 1
+
 alter @vripple[sin] = [ 0 $&amplitude 10meg 0 0 $&ripple_phase ]
 let step = per/200
-* The run ends two periods after the last burst, which is enough to
-* show an output left high.
-let stop = (starts[windows - 1] + cycles + 2)*per
-
-* gate opens mid-preamble and falls across the postamble
-set gate = ( 0 0 )
-let w = 0
-while w < windows
-  let gate_up   = (starts[w] - 0.5)*per
-  let gate_up2  = gate_up + gate_edge
-  let gate_down = (starts[w] + cycles - 1 + 0.5 + gate_falls[w])*per
-  let gate_low2 = gate_down + gate_edge
-  set gate = ( $gate $&gate_up 0 $&gate_up2 $&gate_high $&gate_down $&gate_high $&gate_low2 0 )
-  let w = w + 1
-end
-alter @vgate[pwl] = [ $gate ]
+let ramp = 0.3e-9
 
 let duties        = vector(2)
 let phases        = vector(2)
 let wrongs        = vector(2)
 let lock_jitters  = vector(2)
 let carry_jitters = vector(2)
-let probes        = vector(4)
-let edges         = windows*cycles
-let ramp          = 0.3e-9
+let order_spreads = vector(2)
+let probes        = vector(6)
 let s = 0
 while s < 2
   if s = 0
@@ -307,6 +260,52 @@ while s < 2
   end
   let v_mid = (v_low + v_high)/2
   alter @vvref[dc] = $&v_mid
+
+  let windows = 2
+  if per < 3e-9
+    let windows = 6 - 2*s
+  end
+  if s = 1
+    if order_spreads[1] > order_spreads[0]
+      let run_codes[2] = carry_code
+      let run_codes[3] = carry_code + 1
+    end
+  end
+  let edges = windows*cycles
+  * The run ends two periods after the last burst, which is enough to
+  * show an output left high.
+  let stop = (starts[windows - 1] + cycles + 2)*per
+
+  * Each code step falls midway through the idle phase before its burst.
+  let index = 0
+  while index < 8
+    let level = supply*(floor(run_codes[0]/2^index) - 2*floor(run_codes[0]/2^(index + 1)))
+    set wave = ( 0 $&level )
+    let w = 1
+    while w < windows
+      let level_next = supply*(floor(run_codes[w]/2^index) - 2*floor(run_codes[w]/2^(index + 1)))
+      let code_time  = (starts[w - 1] + cycles + starts[w] - 1)/2*per
+      let code_end   = code_time + code_edge
+      set wave = ( $wave $&code_time $&level $&code_end $&level_next )
+      let level = level_next
+      let w = w + 1
+    end
+    alter vb$&index pwl = [ $wave ]
+    let index = index + 1
+  end
+
+  * gate opens mid-preamble and falls across the postamble
+  set gate = ( 0 0 )
+  let w = 0
+  while w < windows
+    let gate_up   = (starts[w] - 0.5)*per
+    let gate_up2  = gate_up + gate_edge
+    let gate_down = (starts[w] + cycles - 1 + 0.5 + gate_falls[w])*per
+    let gate_low2 = gate_down + gate_edge
+    set gate = ( $gate $&gate_up 0 $&gate_up2 $&gate_high $&gate_down $&gate_high $&gate_low2 0 )
+    let w = w + 1
+  end
+  alter @vgate[pwl] = [ $gate ]
 
   * pad: idle at VTT, one period of preamble low, bursts, half a period of postamble low
   set pad = ( 0 $&v_mid )
@@ -332,31 +331,6 @@ while s < 2
     let w = w + 1
   end
   alter @vdqs[pwl] = [ $pad ]
-
-  * Each code step falls midway through the idle phase before its burst.
-  let run_codes = window_codes
-  if s = 1
-    if coincide = 0
-      let run_codes[2] = window_codes[3]
-      let run_codes[3] = window_codes[2]
-    end
-  end
-  let index = 0
-  while index < 8
-    let level = supply*(floor(run_codes[0]/2^index) - 2*floor(run_codes[0]/2^(index + 1)))
-    set wave = ( 0 $&level )
-    let w = 1
-    while w < windows
-      let level_next = supply*(floor(run_codes[w]/2^index) - 2*floor(run_codes[w]/2^(index + 1)))
-      let code_time  = (starts[w - 1] + cycles + starts[w] - 1)/2*per
-      let code_end   = code_time + code_edge
-      set wave = ( $wave $&code_time $&level $&code_end $&level_next )
-      let level = level_next
-      let w = w + 1
-    end
-    alter vb$&index pwl = [ $wave ]
-    let index = index + 1
-  end
 
   save v(dqs_out) v(xpath.slave_in) v(xpath.slave_out)
   tran $&step $&stop 0 $&step
@@ -409,44 +383,71 @@ while s < 2
     let w = w + 1
   end
 
-  * peak-to-peak spread of the rising and of the falling edges of each pair
-  let spreads = vector(2)
-  let k = 0
-  while k < pairs
-    let n_from = 2*k*cycles
-    let n_to   = 2*(k + 1)*cycles
-    if coincide = 1
-      let n_from = 0
-      let n_to   = edges
+  * Peak-to-peak spread of the rising and of the falling edges over a
+  * group of windows: the lock pair, the carry pair in either order, and
+  * the carry pair in both. Where the pairs coincide, all windows count
+  * for both.
+  let group_from = vector(4)
+  let group_to   = vector(4)
+  let group_from[0] = 0
+  let group_to[0]   = 2
+  let group_from[1] = 2
+  let group_to[1]   = 4
+  let group_from[2] = 4
+  let group_to[2]   = 6
+  let group_from[3] = 2
+  let group_to[3]   = windows
+  if coincide = 1
+    let group_from[0] = 0
+    let group_to[0]   = windows
+    let group_from[3] = 0
+  end
+  let groups = 1
+  if windows > 2
+    let groups = 4
+  end
+  let spreads = vector(4)
+  let g = 0
+  while g < groups
+    let n_from = group_from[g]*cycles
+    let n_to   = group_to[g]*cycles
+    if n_to > edges
+      let n_to = edges
     end
-    let rise_top    = rise_errors[n_from]
-    let rise_bottom = rise_errors[n_from]
-    let fall_top    = fall_errors[n_from]
-    let fall_bottom = fall_errors[n_from]
-    let n = n_from
-    while n < n_to
-      if rise_errors[n] > rise_top
-        let rise_top = rise_errors[n]
+    if n_from < n_to
+      let rise_top    = rise_errors[n_from]
+      let rise_bottom = rise_errors[n_from]
+      let fall_top    = fall_errors[n_from]
+      let fall_bottom = fall_errors[n_from]
+      let n = n_from
+      while n < n_to
+        if rise_errors[n] > rise_top
+          let rise_top = rise_errors[n]
+        end
+        if rise_errors[n] < rise_bottom
+          let rise_bottom = rise_errors[n]
+        end
+        if fall_errors[n] > fall_top
+          let fall_top = fall_errors[n]
+        end
+        if fall_errors[n] < fall_bottom
+          let fall_bottom = fall_errors[n]
+        end
+        let n = n + 1
       end
-      if rise_errors[n] < rise_bottom
-        let rise_bottom = rise_errors[n]
+      let spreads[g] = 1e12*(rise_top - rise_bottom)
+      if fall_top - fall_bottom > rise_top - rise_bottom
+        let spreads[g] = 1e12*(fall_top - fall_bottom)
       end
-      if fall_errors[n] > fall_top
-        let fall_top = fall_errors[n]
-      end
-      if fall_errors[n] < fall_bottom
-        let fall_bottom = fall_errors[n]
-      end
-      let n = n + 1
     end
-    let spreads[k] = 1e12*(rise_top - rise_bottom)
-    if fall_top - fall_bottom > rise_top - rise_bottom
-      let spreads[k] = 1e12*(fall_top - fall_bottom)
-    end
-    let k = k + 1
+    let g = g + 1
   end
   let lock_jitters[s]  = spreads[0]
-  let carry_jitters[s] = spreads[pairs - 1]
+  let carry_jitters[s] = spreads[3]
+  if s = 0
+    let order_spreads[0] = spreads[1]
+    let order_spreads[1] = spreads[2]
+  end
 
   let duties[s] = 100*mean(highs)/per
   let phases[s] = 100*vecmin(highs)/per
@@ -594,10 +595,6 @@ end
 * ------------------------------------------------------------------
 let lone_lock        = lones[0]
 let lone_lock_next   = lones[1]
-let path_lock        = paths[0]
-let path_lock_next   = paths[1]
-let path_carry       = paths[2]
-let path_carry_next  = paths[3]
 let code_step        = lones[1] - lones[0]
 let burst_history    = lones[0] - burst_clean
 let duty_sstl18      = duties[0]
@@ -631,12 +628,12 @@ if wrong_edges > 0
   let jitter_worst = 1e12*per
 end
 
-let lock_peak            = window_codes[0]
-let lock_trough          = window_codes[1]
-let slave_lock_peak      = probes[0]
-let slave_lock_trough    = probes[1]
-let jitter_lock_sstl18   = lock_jitters[0]
-let jitter_lock_sstl15   = lock_jitters[1]
+let lock_peak          = run_codes[0]
+let lock_trough        = run_codes[1]
+let slave_lock_peak    = probes[0]
+let slave_lock_trough  = probes[1]
+let jitter_lock_sstl18 = lock_jitters[0]
+let jitter_lock_sstl15 = lock_jitters[1]
 echo lock_code = $&lock_code
 echo wrong_edges = $&wrong_edges
 echo duty_sstl18_pct = $&duty_sstl18
@@ -649,27 +646,29 @@ echo lock_code_peak = $&lock_peak
 echo lock_code_trough = $&lock_trough
 echo slave_lone_lock_ps = $&lone_lock
 echo slave_lone_lock_next_ps = $&lone_lock_next
-echo path_lone_lock_ps = $&path_lock
-echo path_lone_lock_next_ps = $&path_lock_next
 echo slave_burst_lock_peak_ps = $&slave_lock_peak
 echo slave_burst_lock_trough_ps = $&slave_lock_trough
 echo jitter_lock_sstl18_ps = $&jitter_lock_sstl18
 echo jitter_lock_sstl15_ps = $&jitter_lock_sstl15
 echo jitter_lock_pair_ps = $&jitter_lock
 if per < 3e-9
-  let carry_peak           = window_codes[2]
-  let carry_trough         = window_codes[3]
-  let slave_carry_peak     = probes[2]
-  let slave_carry_trough   = probes[3]
-  let jitter_carry_sstl18  = carry_jitters[0]
-  let jitter_carry_sstl15  = carry_jitters[1]
+  let slave_carry_next_peak   = probes[2]
+  let slave_carry_trough      = probes[3]
+  let slave_carry_peak        = probes[4]
+  let slave_carry_next_trough = probes[5]
+  let jitter_carry_first      = order_spreads[0]
+  let jitter_carry_second     = order_spreads[1]
+  let jitter_carry_sstl18     = carry_jitters[0]
+  let jitter_carry_sstl15     = carry_jitters[1]
+  let sstl15_carry_peak       = run_codes[2]
   echo carry_code = $&carry_code
-  echo carry_code_peak = $&carry_peak
-  echo carry_code_trough = $&carry_trough
-  echo path_lone_carry_ps = $&path_carry
-  echo path_lone_carry_next_ps = $&path_carry_next
   echo slave_burst_carry_peak_ps = $&slave_carry_peak
   echo slave_burst_carry_trough_ps = $&slave_carry_trough
+  echo slave_burst_carry_next_peak_ps = $&slave_carry_next_peak
+  echo slave_burst_carry_next_trough_ps = $&slave_carry_next_trough
+  echo jitter_carry_low_trough_ps = $&jitter_carry_first
+  echo jitter_carry_high_trough_ps = $&jitter_carry_second
+  echo sstl15_carry_code_peak = $&sstl15_carry_peak
   echo jitter_carry_sstl18_ps = $&jitter_carry_sstl18
   echo jitter_carry_sstl15_ps = $&jitter_carry_sstl15
   echo jitter_carry_pair_ps = $&jitter_carry
