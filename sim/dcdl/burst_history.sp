@@ -10,7 +10,8 @@
 
 .param width = 550p
 .param edge  = 100p
-.param train = 11n
+.param lone  = 23.5n
+.param train = 27.5n
 .param space = 1.25n
 
 * ------------------------------------------------------------------
@@ -24,11 +25,12 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 
 vsupply  vdd  0  {vdd}
 
-* A long pulse, a lone strobe pulse after 3.5 ns idle, then six strobe
-* pulses at the 400 MHz spacing.
+* A long pulse, a lone strobe pulse after 20 ns idle, then six strobe
+* pulses at the 400 MHz spacing. The idle is long because a node left
+* floating keeps drifting for tens of nanoseconds.
 vsource  src  0  pwl(
 + 0.5n 0  {0.5n + edge} {vdd}  3.5n {vdd}  {3.5n + edge} 0
-+ 7n 0  {7n + edge} {vdd}  {7n + width} {vdd}  {7n + width + edge} 0
++ {lone} 0  {lone + edge} {vdd}  {lone + width} {vdd}  {lone + width + edge} 0
 + {train + 0*space} 0  {train + 0*space + edge} {vdd}  {train + 0*space + width} {vdd}  {train + 0*space + width + edge} 0
 + {train + 1*space} 0  {train + 1*space + edge} {vdd}  {train + 1*space + width} {vdd}  {train + 1*space + width + edge} 0
 + {train + 2*space} 0  {train + 2*space + edge} {vdd}  {train + 2*space + width} {vdd}  {train + 2*space + width + edge} 0
@@ -67,11 +69,12 @@ cslave_out  slave_out  0  1.5f
 * codes
 * ------------------------------------------------------------------
 
-* Rise 2 is the lone pulse and rise 8 the last of the burst.
+* Rise 2 is the lone pulse and rise 8 the last of the burst. The codes are
+* the lock codes at tt, ss, ff and ss, -40 C and their neighbours.
 .control
 set num_threads=1
 let half = supply/2
-foreach code 14 15 31
+foreach code 9 12 14 15 17 18 27 28 32 33 49 53
   let k = 0
   while k < 8
     let bit = floor($code/2^k) - 2*floor($code/2^(k+1))
@@ -79,7 +82,7 @@ foreach code 14 15 31
     alter vb$&k dc = $&level
     let k = k + 1
   end
-  tran 2p 18.5n 0 5p
+  tran 2p 36n 0 5p
   meas tran lone trig v(slave_in) val=$&half rise=2 targ v(slave_out) val=$&half rise=2
   meas tran burst trig v(slave_in) val=$&half rise=8 targ v(slave_out) val=$&half rise=8
   let lone_ps = lone*1e12
