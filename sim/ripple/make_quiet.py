@@ -11,7 +11,7 @@ NETLIST = ROOT / "build" / "netlist"
 
 
 # foot sizes of the starved copies, width and length in micrometres
-STARVED_COARSE = {r"XMm\dbne": (12, 0.15), r"XMm\ddne": (12, 0.15), r"XMg\ds\d+nb": (3, 0.15)}
+STARVED_COARSE = {r"XMm\dbne": (12, 0.15), r"XMm\ddne": (12, 0.15), r"XMg\ds\d+nb": (8, 0.15)}
 STARVED_FINE = {r"XMdrvna": (4.4, 0.15), r"XMdrvnb": (12, 0.15)}
 
 
