@@ -5,7 +5,7 @@
 .subckt quiet_bias vdd quiet_high quiet_low bias_n vss
 
 * ---------------------------------------------------------------- high level
-* vdd through about 230 kohm into 8 pF of gate, a corner near 90 kHz
+* vdd through 40 um of xhigh_po into 8 pF of gate, a few microseconds
 xhigh_r  vdd quiet_high vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 xhigh_c  vss quiet_high vss vss sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48
 

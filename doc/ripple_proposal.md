@@ -59,7 +59,7 @@ Five ways to lower the sensitivity were run on the slave cell, each against the 
 
 The MOS-capacitor loads of the fine section do not reduce the ripple term. The timed edge at the fine node falls from vdd, and over that swing every switched nfet_01v8 load stays in inversion, so it acts as a fixed capacitor. With all fifteen loads on, the slave moves 0.74 ps/mV against 0.65 ps/mV at code 9. The halved ripple term at code 15 in the review of the strobe path as signed off (finding J1) was taken from the strobe bench's split of jitter into its sources, and the split does not hold for the cell alone.
 
-Starving the pull-down stacks leaves the shares of the rising edges as they were. PMOS heads on a bias that follows vdd (a diode-connected PMOS with 4 pF to vdd) were tried at two sizes and at L = 0.5. Neither lowered the rising-edge shares, and both made the cell 150 to 250 ps slower, so the heads were dropped. The cause was not found. A compensation that only flattens each stage cannot reach the budget anyway. With the slave at zero, the rest of the path would still move 0.80 ps/mV at ss and more at −40 C. The slave must instead move the other way, which the feed-forward bias does.
+Starving the pull-down stacks leaves the shares of the rising edges as they were. PMOS heads on a bias that follows vdd (a diode-connected PMOS with 4 pF to vdd) were tried in three sizings, one of them at L = 0.5. None lowered the rising-edge shares, and all made the cell 120 to 250 ps slower, so the heads were dropped. The cause was not found. A compensation that only flattens each stage cannot reach the budget anyway. With the slave at zero, the rest of the path would still move 0.80 ps/mV at ss and more at −40 C. The slave must instead move the other way, which the feed-forward bias does.
 
 ## 4. Circuit
 
@@ -84,9 +84,9 @@ One quiet_bias block serves the master line and the slave. One slave_bias block 
 
 | Block | Device | Kit device | Size | Purpose |
 |---|---|---|---|---|
-| quiet_bias | xref_r | res_xhigh_po_0p35 | l = 10 | reference current from vdd, about 14 µA at ss |
+| quiet_bias | xref_r | res_xhigh_po_0p35 | l = 10 | reference current from vdd |
 | quiet_bias | xref_n | nfet_01v8 | 0.5 / 0.15 µm, diode | sets the foot bias, 0.875 V at ss and 0.937 V at ss, −40 C |
-| quiet_bias | xbias_r, xbias_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 48 × 5/4 µm | bias_n filter, corner near 90 kHz |
+| quiet_bias | xbias_r, xbias_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 48 × 5/4 µm | bias_n filter, 99 % settling in about 15 µs |
 | quiet_bias | xhigh_r, xhigh_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 48 × 5/4 µm | quiet_high, vdd filtered |
 | quiet_bias | xlow_r, xlow_c | res_xhigh_po_0p35, pfet_01v8 gate to vdd | l = 40, 48 × 5/4 µm | quiet_low, vss at DC with the vdd ripple on it |
 | slave_bias | xgate_r | res_xhigh_po_0p35 | l = 40 | amplifier gate held at bias_n at DC |
@@ -187,7 +187,7 @@ The proposal rests on the following assumptions, each of which a review can test
 1. A 10 MHz ripple is slow against a strobe edge, so a step of vdd held for 10 ns gives the same delay change as the ripple at the same level. The phase of the feed-forward is therefore not seen by these decks (section 9, item 1).
 2. The ripple is on vdd only. Ground bounce moves bias_n, which is referred to vss, and has not been studied.
 3. The code bits stay at a clean level, as in the budget deck. In the chip they come from logic on vdd, so their high level carries the ripple into the gates of the code inverters (now on the quiet levels) and no further.
-4. The loop takes out every change of vdd slower than the filters (corner near 90 kHz), since master and slave see the same bias at DC.
+4. The loop takes out every change of vdd slower than the filters (a time constant of a few microseconds), since master and slave see the same bias at DC.
 5. The slave sits at the lock code of the plain cell (9 at ss, 12 at ss, −40 C, 27 at tt, 49 at ff) in every column. With the feed-forward bias it is 6 ps slower at ss, 72 ps at ss, −40 C, 104 ps at tt and 111 ps at ff, so its own lock code is lower, and the sensitivity there has not been run.
 
 ## 9. Known failing cases and open points
