@@ -7,8 +7,9 @@ E {}
 T {------------------------------------------------------------------
 dcc_pulse.sch : one rising pulse per strobe edge
 ------------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
-T {A falling gate closes both windows only after the hold-off chain (about 0.5 ns at tt).
-The pulse of a last strobe edge that comes with the gate is then neither lost nor cut.} 200 -420 0 0 0.25 0.25 {}
+T {A falling gate stops new pulses after two long-channel stages (about 0.4 ns at tt), which is
+later than rx passes the last strobe edge and earlier than it passes the pad's return to VTT.
+A pulse already started holds its footer through out, so the gate never cuts it short.} 200 -420 0 0 0.25 0.25 {}
 T {Each strobe edge starts its own chain with a rising input, so both pulses are equally wide.
 in_b delays the falling edge by one stage to cancel the slower rising edge of rx.} 200 -340 0 0 0.25 0.25 {}
 T {The output stage equals a cell's, so the slave is driven as a master cell is.} 200 -260 0 0 0.25 0.25 {}
@@ -30,53 +31,41 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP2 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 900 -70 0 0 0.2 0.2 {}
+T {L=0.27: gate block delay} 900 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=gate_b}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=hold_dly1}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 1320 -70 0 0 0.2 0.2 {}
+T {L=0.27: gate block delay} 1320 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=hold_dly1}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=gate_b}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP3 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 1740 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP3 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.35: balances lost and extra edge margins} 1740 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=hold_dly1}
-C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=hold_dly2}
+C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=gate_late_b}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN3 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 2160 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=hold_dly2}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN3 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.35: balances lost and extra edge margins} 2160 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=gate_late_b}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=hold_dly1}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MP4 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 60 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 190 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=hold_dly2}
-C {lab_pin.sym} 20 250 0 1 {name=l27 lab=hold_dly3}
-C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MN4 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 480 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 190 0 1 {name=l29 lab=hold_dly3}
-C {lab_pin.sym} 400 220 0 0 {name=l30 lab=hold_dly2}
-C {lab_pin.sym} 440 250 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 440 220 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MP5 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 900 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 860 190 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 820 220 0 0 {name=l34 lab=hold_dly3}
-C {lab_pin.sym} 860 250 0 1 {name=l35 lab=gate_late_b}
-C {lab_pin.sym} 860 220 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=MN5 L=0.27 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {L=0.27: gate hold-off} 1320 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1280 190 0 1 {name=l37 lab=gate_late_b}
-C {lab_pin.sym} 1240 220 0 0 {name=l38 lab=hold_dly3}
-C {lab_pin.sym} 1280 250 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1280 220 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum: holds the footer, light on out} 60 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 190 0 1 {name=l25 lab=foot}
+C {lab_pin.sym} -20 220 0 0 {name=l26 lab=out}
+C {lab_pin.sym} 20 250 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 20 220 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MP21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum: keeper lets go during a pulse} 480 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 190 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 400 220 0 0 {name=l30 lab=out}
+C {lab_pin.sym} 440 250 0 1 {name=l31 lab=keep_mid}
+C {lab_pin.sym} 440 220 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 220 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum: static control} 1740 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 190 0 1 {name=l41 lab=vdd}
@@ -241,7 +230,7 @@ C {lab_pin.sym} 20 1350 0 1 {name=l147 lab=pulse_n}
 C {lab_pin.sym} 20 1320 0 1 {name=l148 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MP19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {minimum: holds pulse_n high} 480 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 1290 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 440 1290 0 1 {name=l149 lab=keep_mid}
 C {lab_pin.sym} 400 1320 0 0 {name=l150 lab=gate_en}
 C {lab_pin.sym} 440 1350 0 1 {name=l151 lab=pulse_n}
 C {lab_pin.sym} 440 1320 0 1 {name=l152 lab=vdd}
@@ -267,11 +256,8 @@ C {capa.sym} 320 1760 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire load
 C {lab_pin.sym} 320 1730 0 0 {name=l165 lab=hold_dly1}
 C {lab_pin.sym} 320 1790 0 0 {name=l166 lab=vss}
 C {capa.sym} 480 1760 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 480 1730 0 0 {name=l167 lab=hold_dly2}
+C {lab_pin.sym} 480 1730 0 0 {name=l167 lab=keep_mid}
 C {lab_pin.sym} 480 1790 0 0 {name=l168 lab=vss}
-C {capa.sym} 640 1760 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 1730 0 0 {name=l169 lab=hold_dly3}
-C {lab_pin.sym} 640 1790 0 0 {name=l170 lab=vss}
 C {capa.sym} 800 1760 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 800 1730 0 0 {name=l171 lab=gate_late_b}
 C {lab_pin.sym} 800 1790 0 0 {name=l172 lab=vss}
@@ -314,6 +300,6 @@ C {lab_pin.sym} 1120 1950 0 0 {name=l196 lab=vss}
 C {capa.sym} 1280 1920 0 0 {name=C19 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1280 1890 0 0 {name=l197 lab=foot}
 C {lab_pin.sym} 1280 1950 0 0 {name=l198 lab=vss}
-C {capa.sym} 1440 1920 0 0 {name=C20 m=1 value=1f footprint=1206 device="wire load"}
+C {capa.sym} 1440 1920 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1440 1890 0 0 {name=l199 lab=up_mid}
 C {lab_pin.sym} 1440 1950 0 0 {name=l200 lab=vss}
