@@ -630,3 +630,155 @@ the next table.
        step that comes from a decision launched at the old period.
      - make loop-transistor CORNER=ss
      - open
+
+7. Review of the strobe path as signed off
+==========================================
+
+The design that had passed sign-off on schematics at tt, ss and ff was read
+again, and its strobe path, logic and model were run at conditions that the
+project's benches did not use, on copies of its netlists. Eleven findings
+followed. The table gives each with the fix taken, the run that covers it
+and its status. Figures are from schematic netlists with estimated wire
+loads, or from the RTL where the logic bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 24 10
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - J1
+     - The strobe bench stepped the slave across the carry nearest the lock
+       code (15 to 16 at ss), a pair the slave never holds at 400 MHz and
+       the smallest step of the curve. Across the lock pair itself the same
+       bench gave 45.8 ps at ss, 32.8 ps at tt and 25.2 ps at ff against
+       35 ps.
+     - critical
+     - The bench steps the slave across the lock pair (the code its search
+       finds and the next) and across the carry nearest it, and
+       jitter_pp_ps is the worse pair. SSTL_18 takes the carry pair in both
+       orders, since the worse order changes between corners. The bench
+       also prints the ripple term, the code step and the burst history at
+       the lock code, with no row.
+     - bench strobe at every corner. With the delay cell of J4
+       (``signoff sim signoff/joist.toml strobe --corner C``, commit
+       6e4731a): 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff; ripple term,
+       code step and burst history at ss 28.2, 10.2 and −1.2 ps
+     - bench fixed; row missed at ss (J3)
+   * - J2
+     - The 10 MHz ripple peaked between bursts, so no edge saw more than
+       0.95 of the peak.
+     - minor
+     - BL8 bursts half a ripple period apart, with a ripple peak at the
+       third rising edge of the first, so the shorter code of each pair
+       meets the highest supply and the longer code the lowest.
+     - bench strobe
+     - fixed
+   * - J3
+     - At ss devices, 1.71 V and −40 C the path moves 2.14 ps/mV, and the
+       strobe bench gave 58.1 ps across the lock pair.
+     - major
+     - The rows duty_cold, min_pulse_cold and jitter_pp_cold judge the
+       strobe bench there. Supply-compensated delay cells are proposed
+       (doc/ripple_proposal.md) and reviewed (section 8), not yet built.
+     - bench strobe at ss, −40 C (commit 6e4731a): jitter 52.5 ps, ripple
+       term 47.2 ps, code step 15.0 ps; duty 51.48 % and shortest phase
+       48.48 % met
+     - open
+   * - J4
+     - A lone edge was 10 to 20 ps slower than an edge in a burst, since
+       the cell kept charge on floating stack nodes of disabled
+       multiplexer branches and on the fine node.
+     - major
+     - Each delayed branch has its own end NAND for its data PMOS, its
+       enables are tied on, and the first stack node of an off group is
+       held at vdd. A switched load on the coarse output stands in for the
+       off bypass stack node, so the fine span is the same with group 0
+       on and off.
+     - development deck burst_history (``signoff sim sim/dcdl.toml
+       burst_history``): at most 0.62 ps at ss and 0.98 ps at ss, −40 C
+       over twelve codes; bench strobe at the lock code: −1.6 ps at tt,
+       −1.2 ps at ss, −2.3 ps at ff, +0.3 ps at ss, −40 C (commit 6e4731a)
+     - fixed. The off bypass branch of a group that is on still follows
+       its tap (mux_stack_nodes)
+   * - J5
+     - With 200 ps pad edges and vref 30 mV below centre, a gate falling at
+       the end of the postamble let the pad's return to VTT through as an
+       extra pulse, since dcc_pulse shut its gate 556 ps after dqs_gate.
+     - major
+     - dcc_pulse blocks new pulses two stages after dqs_gate falls (397,
+       526 and 308 ps at tt, ss and ff), and a pulse that has started
+       holds its own footer, so the last strobe edge is never cut.
+       dcc_toggle's delayed reset still rebuilds the last pulse.
+     - development deck gate_window (``signoff sim sim/dcc.toml
+       gate_window``): 0 wrong edges in 216 cases at 400 MHz at tt, ss, ff
+       and ss, −40 C and at 250 MHz at tt and ss, also with the gate's
+       fall 75 ps outside the window (2 to 4 wrong edges a run before)
+     - fixed
+   * - J6
+     - Lock from reset loads the upper code of the dither pair, while the
+       transistor run measured the slave at the lower code only.
+     - minor
+     - The transistor run measures the slave at both codes of its pair,
+       prints both, and slave_delay_ps is the one further from 625 ps.
+     - bench loop
+     - fixed
+   * - J7
+     - The model missed the closed transistor loop by 26 to 63 %, since its
+       line was a fit of lone cells corrected at code 0 only.
+     - major
+     - The line is fitted from the master line in place at the codes
+       around both lock points of the 10 % step, and the settling run's
+       stand-ins share the fit.
+     - bench loop; make loop-transistor at tt, ss and ff once the design
+       settles (not rerun)
+     - fit done; closed-loop comparison open
+   * - J8
+     - A stop of 70 to 120 ns whose first ref8 fall met the watchdog's
+       freeze discarded the second decision after the return, and relock
+       took 37 to 40 cycles.
+     - minor
+     - Hold counts only while the freeze carries the present activity
+       count, so a freeze that arrives with or after that edge neither
+       discards a decision nor drops lock.
+     - logic bench case stop_race (RTL): 3,392 stops in 500 ps steps at
+       every phase and level at 2.5 and 4.0 ns, relock 31 cycles at most
+       (39 before)
+     - fixed
+   * - J9
+     - A reference step from 2.5 to 4.0 ns while locked walked the counter
+       one LSB every two decisions, and lock returned after 608 to 625
+       cycles.
+     - minor
+     - A step that takes the code more than 16 LSB from the centre of the
+       last lock restarts the search. The limit lies above the walk of a
+       10 % period step (about 10 LSB), so the settling run still walks,
+       and reference jitter never reaches it.
+     - logic bench case frequency_step (RTL), both directions: 224 to 241
+       cycles from the step, 88 after the restart; case reference_jitter,
+       0 restarts in 2 × 10,000 decisions
+     - listed miss against 128 cycles from the step (frequency_step_lock)
+   * - J10
+     - CI needed 313 minutes of CPU, so it could not pass within 120
+       minutes on two cores.
+     - major
+     - The loop bench finds its pair from the line in place and runs two
+       transistor decks, the strobe deck runs once a corner at 400 MHz,
+       and decks stop once their edges are through.
+     - CPU and wall time of the clean-clone CI run in the README
+     - see README, section 7
+   * - J11
+     - A 50 mV supply droop moves the master line by 3.3 codes at tt, and a
+       sudden shift of that size drops lock.
+     - minor
+     - None in the logic. The supply compensation of J3 cuts the line's
+       move at ss from 145 to 108 ps (3.1 to 2.7 codes) in its
+       development decks.
+     - logic bench case supply_droop (RTL): lock dropped in 5 of 8 shifts
+       of 120 to 125 ps, regained within 47 cycles, slave moved 4 codes in
+       one update, no restart
+     - open
