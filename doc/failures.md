@@ -45,6 +45,9 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | dcc_pulse adds −16 to −33 ps of skew, which follows rx_out's edge rate (−5 to −41 ps as the rx output inverter went from 1/1.2 to 4/4.8 um in development trials) | The rising strobe edge fires the pulse chain straight from the input, while the falling one first passes the in_b inverter, whose delay changes with the input slope | Open (rx_skew in the pending list) |
 | A trimmed dcc_pulse (gate stack 1.4 um, footer 2.1 um, pull-ups 1.05 um, input inverter 0.7/1.4 um) saved 13 uW in dcc_pulse and 2.6 uW in rx | The rx output's load and the pulse chain's slope changed together, and the SSTL_15 rise and fall skew at tt moved from −11.3 to −21.2 ps (`signoff sim sim/strobe_path.toml front --corner tt`) | Not taken |
 | With dcc_toggle and strobe_buffer narrowed, the path from slave output to dqs_out became 61 to 66 ps longer at ss (433/452 ps against 372/386 ps) and jitter_pp at ss rose from 21.07 to 22.76 ps | Smaller drive into the same loads | Kept, since the jitter row holds 12 ps of margin at ss. The path outside the slave is further from its 300 ps share at ss |
+| With 200 ps pad edges and vref 30 mV below centre, a dqs_gate falling at the end of the postamble left dqs_out high after the burst (2 to 4 wrong edges a run at 400 MHz at tt, ss, ff and ss, −40 C, and at 250 MHz at tt and ss, gate_window development deck) | dcc_pulse shut its gate only after a four-stage hold-off (558 ps at tt), longer than rx takes to pass the pad's return to VTT, and the same hold-off cut the last real pulse by up to 30 ps | New pulses are blocked two stages after the gate falls (397 ps at tt, second stage at L = 0.35), and a pulse that has started holds its own footer (0 wrong edges in 216 cases, also with the gate's fall 75 ps outside the window) |
+| A two-stage block with the footer hold alone made the last pulse up to about 80 ps short at tt | The keeper MP19 fought the hold device once the gate had closed | MP19 in series with a minimum PMOS gated by out |
+| Both block stages at L = 0.27 left a margin of only about 65 ps for losing the last edge at ff with SSTL_15, against about 140 ps on the extra-edge side | The block came too early at ff | Second block stage at L = 0.35, which brings both margins to about 90 ps or more. Note that the footer hold feeds back from out, so a blocked edge dips pulse_n to 1.12 V at ss at the end of the window (slave_in rises 23 mV) |
 
 ## 3. detector and tspc_div8
 
@@ -125,6 +128,10 @@ The next trials used the rx_wave development deck (`signoff sim sim/rx.toml rx_w
 | The arbiter deck stopped with "timestep too small" at its end time | The end time fell between steps of the breakpoint grid | End time rounded up to a 10 ps grid |
 | Logic power 0.924 mW at typical | The default clock tree used 22 clkbuf_16 for about 180 flip-flops | Tree built from clkbuf_4 and clkbuf_8 (0.818 mW). It is still above the plan's 0.30 mW, since the flip-flops' own clock power is about 0.39 mW |
 | The ref8 late source latency at ss was optimistic | The divider's rise at ss is slower cold (879 ps) than hot (786 ps) | The late latency uses 879 ps from the divider delay deck |
+| A reference stop of 70 to 120 ns whose first ref8 fall came on the same instant as the watchdog's freeze gave relock in 37 to 40 cycles | The freeze set hold one edge late, and the hold_taken flop then discarded the second decision after the return | Hold counts only while the freeze carries the present activity count (stop_race case, 31 cycles at most) |
+| The stop_race case moved its freeze time from stop to stop | A bus clock restarted within its pending half period toggled on its old timing | The bench waits one bus period before it restarts the bus clock |
+| A search restart as soon as lock dropped still took 136 cycles from a 2.5 to 4.0 ns reference step, and restarted on a 50 mV droop | A period step tells the loop nothing of its size until the code has walked | The restart was set at 16 LSB from the centre of the last lock, so a 10 % step and a droop still walk. Lock from the step within 128 cycles is a listed miss |
+| flow/run.sh stopped on its 2 % check of the logic power | The new controller moved logic power from 0.818 to 0.841 mW | flow/logic_power.txt written again from the flow run |
 
 ## 8. Delay cell
 
@@ -145,6 +152,18 @@ The figures are from the slave_pulse deck on schematic netlists, with the slave 
 | With those fine loads, a pulse inside a burst passed the slave at code 15 35.6 ps faster than a lone one at ss (21.3 ps before), and 10.3 ps faster at code 31 at tt (strobe bench) | The 3 um node pull-up could not recharge the fine node and its 15 loads between strobe pulses at ss. Before the next pulse the node reached 1.62 V and the loads 1.56 V, against 1.71 V after a long idle, so a burst pulse had less charge to remove. Wider transmission-gate PMOS devices made it worse (37.7 ps in a development probe of one cell) | Node pull-up widened to 9 um. The burst_history development deck (even 550 ps pulses every 1.25 ns) gives 4.6 ps at codes 14 and 15 at ss, and the strobe bench 16.6 ps at code 15 at ss. The code-0 delay of a cell rose by 35 ps at tt, 45 ps at ss and 27 ps at ff |
 | With the 9 um fine node pull-up, 250 ps pulses are lost in the slave at codes 14, 31, 142 and 255 at ss, 1.71 V, −40 C and at ff, 1.71 V, 125 C (1 out for 10 in), where the earlier cell lost them at codes 142 and 255 at the cold point only (slave_pulse development deck) | The stronger pull-up shortens the cell's falling delay, so the cell narrows a rising pulse by 80 to 210 ps | Open. The 550 ps pulses pass at every code at both points, and dcc_pulse makes 555 to 587 ps at ss |
 
+The next attempts removed the cell's memory of earlier pulses (burst history). They were run on development probe decks at ss, code 9, with 20 ns of idle before the lone pulse, against the earlier cell's 610 ps and 7.5 ps of burst history (schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Each branch as an inverter then a transmission gate (2 to 8 um) gave 0.1 to 1.9 ps of history but 726 to 938 ps of delay | The gate adds an RC stage and a swinging node per group, and wider gates add junction load | Not taken |
+| One transmission gate per branch into a shared inverter gave 714 ps (2 um) and 798 ps (4 um) | As above | Not taken |
+| Bypass enables moved next to the tap, with hold devices, gave 967 ps and 20.7 ps of history | The inner node of the enabled bypass follows the tap through the enable | Not taken |
+| NAND and NOR gating of both branches gave 0.06 ps of history, but code 0 at 578 ps (+73 ps) and 12 % more charge | One more gate stage per group | Not taken |
+| The delayed branch split off alone, untrimmed, moved the group weights by +38, +8.5, +32.6 and +0.4 ps at ss, and the group 0 carry by about 5 LSB | Only the off bypass branch still loads its tap | Weights trimmed again |
+| Trimmed with no load on the coarse output, the fine span was 6 to 7 % larger with group 0 on, and curve DNL reached −0.99 LSB at ss and −2.15 LSB at tt (not monotonic) | The off bypass stack node slows the coarse output | A switched load on the coarse output while group 0 is bypassed |
+| With that load behind a 2/4 um gate the curve met its rows at ss only (−0.84 LSB at tt, −1.07 LSB at ff, not monotonic) | Group 0's weight rose 3.2 % from ss to ff relative to group 3 | Load gate 0.42/0.84 um (1.3 % spread) and fine loads at L = 0.48. The cell then gives at most 0.62 ps of history at ss and curve DNL within −0.61 to +0.63 LSB at tt, ss and ff (curve deck of sim/dcdl.toml, one transient a code, schematic) |
+
 ## 9. Local supply
 
 The figures are from the development benches of sim/supply.toml (schematic). The proposal is described in doc/local_supply.md and its review in doc/design_review.rst, section 5.
@@ -154,6 +173,18 @@ The figures are from the development benches of sim/supply.toml (schematic). The
 | The rail fell 132 mV and the slave chain slowed by 100 ps in continuous reads at ss | The native follower carries no current when idle, so the rail sits at vdd, and under 0.45 mA its output resistance is about 120 Ω | Open. A bleed or ballast still leaves 38 mV between loads, so a closed-loop rail is needed |
 | With 0.4 mA on the rail at ss and −40 C, code 0 of the master line took 3.0 ns | The follower's gate is at 0.879 of vdd and the native device needs about 0.28 V more there | Open. A rail with a dropout under 0.1 V |
 | The line deck found an operating point with the rail at 0 V | A false solution after gmin stepping | A nodeset on the gate and the rail |
+
+The supply-compensated cells of doc/ripple_proposal.md were tried first on the slave cell alone, with the development decks of sim/ripple.toml (schematic, ss, code 9, delay cell before its burst-history fix).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With all fifteen fine loads on, the slave moved 0.74 ps/mV against 0.65 ps/mV at code 9 | The timed edge at the fine node falls from vdd, and over that swing every nfet_01v8 load stays in inversion, so it acts as a fixed capacitor | Compensation moved to the feet of the pull-down stacks |
+| Enable and stack gates on RC-filtered levels cut the sensitivity by only 7 % | The enable devices are wide and do not set the current | Foot devices resized to set the current on the filtered bias bias_n |
+| PMOS heads on a bias that follows vdd (three sizings) gave no gain in ps/mV and made the cell 120 to 250 ps slower | Not found | Dropped |
+| With a long-channel reference diode bias_n fell to 0.79 V and code 0 of the starved line reached 2.53 ns at ss | Too little gate drive on the feet | Reference diode back at L = 0.15 |
+| A 4 um foot made the fine stage 446 ps slow | Too little current for the fine node | 12 um foot with the data device at 4.4 um |
+| The feed-forward amplifier's drain sat at 20 V at tt with a single 1 um res_xhigh_po_0p35 load, and at 0.05 V with m = 4 | The model's voltage term goes negative at high voltage, and m on the resistor instance was not taken as parallel legs | Four explicit 4 um legs |
+| Coarse NAND feet of 3 um made the slave 222 ps slower at tt and 420 ps slower at ff, and over-compensated the path to +1.3 ps/mV at ff | The NAND feet set the coarse unit | 8 um feet |
 
 ## 10. Jitter row
 
@@ -166,6 +197,7 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 3 | Master line and slave chain on a local native-follower rail (development) | The slave chain's ripple sensitivity fell from 0.72 to 0.12 ps/mV at ss, but the rail moved 132 mV with load and the master line missed master_span_short at ss and −40 C, so it was not built in |
 | 4 | Fine span 0.92 to 0.97 of a coarse unit and the group ends trimmed, so the slave code step at the carry near lock is −0.9 to +2.7 ps for a lone edge | 15.9 ps at tt, 44.6 ps at ss and 19.4 ps at ff (strobe bench, `signoff sim signoff/joist.toml strobe` at each corner, schematic). At ss the lock sits at code 14 and the carry step is taken from code 15, where a burst pulse is 35.6 ps faster than a lone one |
 | 5 | Fine node pull-up widened from 3 to 9 um, so the fine loads settle between strobe pulses | 13.8 ps at tt, 21.0 ps at ss and 18.0 ps at ff (strobe bench in the clean-clone CI run of commit 5a4e2e7, schematic). The lock at ss moved to code 9 and the step is still taken from code 15, where a burst pulse is 16.6 ps faster than a lone one |
+| 6 (bench) | The bench stepped the slave across the carry nearest lock, which it never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. It now steps across the lock pair and the nearest carry, with the ripple peaking mid-burst and the carry taken in both orders | 36.1 ps at tt, 49.6 ps at ss, 26.6 ps at ff and 63.0 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit fe14ca2). At a carry the two codes differ by about 1 ps in the slave's rising delay but by 2 to 15 ps at dqs_out, and which order is worse changes between corners. The cause of that difference was not found |
+| 7 | Delay cell without burst history (section 8) | 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff and 52.5 ps at ss, 1.71 V, −40 C (same bench, commit 6e4731a). The burst history is −2.3 to +0.3 ps, so the ripple term (28.2 ps at ss, 47.2 ps at −40 C) and the code step (10.2 and 15.0 ps) are what remain |
 
-After attempt 5 the row is met at every corner. At ss the ripple term (26 ps from 1.31 ps/mV) is still above its 16 ps share, and the burst term at code 15 above its 5 ps share, so the margin there is smaller than at tt and ff. A rail with a small dropout and a low output impedance would restore the ripple share.
-
+After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected and the cell of attempt 7, the row is met at tt and ff but not at ss and at the slow-cold point. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.
