@@ -591,6 +591,123 @@ while c < 4
 end
 
 * ------------------------------------------------------------------
+* gate window, SSTL_18 then SSTL_15, clean supply
+* ------------------------------------------------------------------
+* One run for each standard and each side of vref (30 mV below and above
+* the pad's centre), with 200 ps pad edges on the lock code. Each run has
+* two BL8 bursts, and dqs_gate falls at either end of its window: the
+* last falling strobe edge in the first and the end of the postamble,
+* where the pad returns to VTT, in the second. They run at 400 MHz only.
+let gate_cycles = 4
+let gate_idle   = 3
+let gate_bursts = 2
+let gate_ramp   = 0.1e-9
+let gate_stop   = (short_start + gate_bursts*(gate_cycles + gate_idle) - 0.5)*per
+* These runs count edges and time none, so they take twice the burst
+* runs' step. At ss this halves their cost and moves no edge by 10 ps.
+let gate_step   = per/100
+
+set gate = ( 0 0 )
+let b = 0
+while b < gate_bursts
+  let start     = short_start + b*(gate_cycles + gate_idle)
+  let gate_up   = (start - 0.5)*per
+  let gate_up2  = gate_up + gate_edge
+  let gate_down = (start + gate_cycles - 0.5 + 0.5*b)*per
+  let gate_low2 = gate_down + gate_edge
+  set gate = ( $gate $&gate_up 0 $&gate_up2 $&gate_high $&gate_down $&gate_high $&gate_low2 0 )
+  let b = b + 1
+end
+alter @vgate[pwl] = [ $gate ]
+
+let gate_wrongs = 0*vector(2)
+let gate_runs = 0
+if per < 3e-9
+  let gate_runs = 4
+end
+let r = 0
+while r < gate_runs
+  let s    = floor(r/2)
+  let side = r - 2*s
+  if s = 0
+    let v_low  = 0.4
+    let v_high = 1.4
+  else
+    let v_low  = 0.35
+    let v_high = 1.15
+  end
+  let v_mid = (v_low + v_high)/2
+  let v_ref = v_mid - 0.03 + 0.06*side
+  alter @vvref[dc] = $&v_ref
+
+  set pad = ( 0 $&v_mid )
+  let b = 0
+  while b < gate_bursts
+    let start     = short_start + b*(gate_cycles + gate_idle)
+    let pre_start = (start - 1)*per - gate_ramp
+    let pre_low   = (start - 1)*per
+    set pad = ( $pad $&pre_start $&v_mid $&pre_low $&v_low )
+    let j = 0
+    while j < gate_cycles
+      let rise_at  = (start + j)*per
+      let fall_at  = rise_at + per/2
+      let rise_beg = rise_at - gate_ramp
+      let rise_end = rise_at + gate_ramp
+      let fall_beg = fall_at - gate_ramp
+      let fall_end = fall_at + gate_ramp
+      set pad = ( $pad $&rise_beg $&v_low $&rise_end $&v_high $&fall_beg $&v_high $&fall_end $&v_low )
+      let j = j + 1
+    end
+    let post_end  = (start + gate_cycles)*per
+    let post_idle = post_end + gate_ramp
+    set pad = ( $pad $&post_end $&v_low $&post_idle $&v_mid )
+    let b = b + 1
+  end
+  alter @vdqs[pwl] = [ $pad ]
+
+  save v(dqs_out)
+  tran $&gate_step $&gate_stop 0 $&gate_step
+
+  * Every window must hold exactly the burst's rising and falling edges,
+  * rising first. Edges are searched one past the burst to catch an extra
+  * pulse, and an edge not found counts as missing.
+  let b = 0
+  while b < gate_bursts
+    let start       = short_start + b*(gate_cycles + gate_idle)
+    let window_from = (start - 0.5)*per
+    let window_to   = (start + gate_cycles + gate_idle - 0.5)*per
+    let rises = 0
+    let drops = 0
+    let k = 1
+    while k <= gate_cycles + 1
+      let window_rise = 2*gate_stop
+      let window_fall = 2*gate_stop
+      meas tran window_rise when v(dqs_out)=$&half rise=$&k td=$&window_from
+      meas tran window_fall when v(dqs_out)=$&half fall=$&k td=$&window_from
+      if window_rise < window_to
+        let rises = rises + 1
+      end
+      if window_fall < window_to
+        let drops = drops + 1
+      end
+      if k = 1
+        let first_rise = window_rise
+        let first_fall = window_fall
+      end
+      let k = k + 1
+    end
+    let gate_wrongs[side] = gate_wrongs[side] + abs(rises - gate_cycles) + abs(drops - gate_cycles)
+    if first_fall <= first_rise
+      let gate_wrongs[side] = gate_wrongs[side] + 1
+    end
+    let b = b + 1
+  end
+
+  destroy all
+  let r = r + 1
+end
+
+* ------------------------------------------------------------------
 * figures
 * ------------------------------------------------------------------
 let lone_lock        = lones[0]
@@ -684,6 +801,10 @@ if per < 3e-9
     echo code_step_ps = $&code_step
     echo burst_history_ps = $&burst_history
   end
+  let wrong_low  = gate_wrongs[0]
+  let wrong_high = gate_wrongs[1]
+  echo wrong_edges_vref_low = $&wrong_low
+  echo wrong_edges_vref_high = $&wrong_high
 end
 .endc
 
