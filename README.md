@@ -140,3 +140,11 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py`, from the reports of the three runs, schematic). From the override to four codes above the fitted code it walked down to lock at 503.0 ns at tt, 490.7 ns at ss and 472.9 ns at ff, held lock, and relocked 11, 8 and 11 decisions after the period step. It dithered on 27/28, 9/10 and 48/49 before the step, one code below the model's pair, and its codes after the step are 25.8, 63.2 and 37.5 % from the model's (section 6 of `doc/design_review.rst`). At ss it moved 5 codes for the step where the model moves 7. The slave delay in its lock window was 614.2 to 614.9 ps at tt, 606.6 to 608.8 ps at ss and 618.5 to 620.0 ps at ff. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
 
 ![Closed loop on transistors at tt, ss and ff](doc/loop_transistor.png)
+
+## 8. Integration notes
+
+dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
+
+A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.4 ps at tt (3.40 codes) and 128.5 ps at ss (2.91 codes) (line bench, development runs of commit 8baa4f5, schematic), which is at the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 40 mV would stay inside the window, which is an estimate and was not run.
+
+A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.
