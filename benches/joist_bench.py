@@ -27,7 +27,7 @@ LINE_END = ["line_zero_ps", "line_rise_ps", "line_fall_ps"]
 LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
 DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
-SLAVE_ROUNDS   = 3          # searches for a pair that keeps the slave code
+LOCK_PERIODS_PS = (2500.0, 2750.0)   # both sides of the 10 % period step
 MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
 LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
 LAUNCH_PS      = 2 * LOCK_PERIOD_PS
@@ -83,8 +83,8 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     # driven by the launch and its last one carries the detector and route.
     if not figures["line_zero_ps"] > 0:
         raise model.ModelError(f"line delay in place {figures['line_zero_ps']:.4g} ps is not positive")
-    figures["line_end_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
-    show({"line_end_ps": figures["line_end_ps"]})
+    figures["line_end_zero_ps"] = figures["line_zero_ps"] - model.CELLS * figures["intrinsic_ps"]
+    show({"line_end_zero_ps": figures["line_end_zero_ps"]})
 
     # The offset deck drives line_out with a sharp edge. In place the last
     # cell drives it slowly, so the loop locks where the latch meets its
@@ -95,7 +95,45 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
     else:
         print(f"* the latch never set after a launch, line at code 0 {figures['line_zero_ps']:.0f} ps, "
               f"so the offset in place is not measured")
+
+    if "intrinsic_ps" in figures:
+        figures |= line_in_place(run_dir, figures)
     return figures
+
+
+def in_place_codes(line, offset_ps):
+    """Codes at the dither pairs of both periods of the period step, as the
+    line corrected at code 0 puts them. The line in place has run longer
+    than that line near lock at every corner, so each pair's lower code is
+    taken with the code below it."""
+    codes = set()
+    for period_ps in LOCK_PERIODS_PS:
+        low = model.pair_low(line, offset_ps, period_ps)
+        codes |= {code for code in (low - 1, low) if 0 <= code <= 255}
+    if len(codes) < 2:
+        codes.add(1)
+    return sorted(codes)
+
+
+def line_in_place(run_dir, figures):
+    """End and gain of the model's line, fitted to the master line in place
+    at the codes around both lock points."""
+    line = model.Line.from_figures(figures | {"line_end_ps": figures["line_end_zero_ps"]})
+    offset_ps = model_offset(figures)
+    codes = in_place_codes(line, offset_ps)
+    folder = run_dir / "line_codes"
+    folder.mkdir(parents=True, exist_ok=True)
+    body = folder / "line_codes.sp"
+    body.write_text(loop.line_codes_deck(codes))
+    found = spice.run_deck(body, folder, [loop.line_name(code) for code in codes], levels=ANALOG_LEVELS)
+    delays = {code: found[loop.line_name(code)] for code in codes}
+
+    fitted, residual = model.fit_in_place(line, delays)
+    print("* line in place by code, measured and fitted (ps):",
+          ", ".join(f"{code}: {delays[code]:.1f}/{fitted.line_ps(code):.1f}" for code in codes))
+    result = {"line_end_ps": fitted.end_ps, "line_gain": fitted.gain, "line_fit_residual_ps": residual}
+    show(result)
+    return result
 
 
 LOCK_FIGURES = ("lock_cycles_250", "lock_cycles_400", "relock_cycles")
@@ -221,9 +259,10 @@ def verilate(folder, top, sources, values):
 
 def fitted_model(folder, figures, offset_ps):
     """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
+    gain = figures.get("line_gain", 1.0)
     values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": figures["line_end_ps"] + offset_ps,
-              **{f"COARSE{bit}_PS": figures[f"coarse{bit}_ps"] for bit in range(4)},
-              **{f"FINE{bit}_PS": figures[f"fine{bit}_ps"] for bit in range(4)}}
+              **{f"COARSE{bit}_PS": gain * figures[f"coarse{bit}_ps"] for bit in range(4)},
+              **{f"FINE{bit}_PS": gain * figures[f"fine{bit}_ps"] for bit in range(4)}}
     return verilate(folder, "dev_loop", BEHAVIOURAL_SOURCES, values)
 
 
@@ -327,14 +366,24 @@ def dither_pair(decide, start, limit=8, width=2):
 def slave_code(pair_low, approach=MARGIN_CODES, decisions=48):
     """The slave code that the controller's averaging rule gives for a line
     whose decision turns over between pair_low and pair_low + 1, reached
-    from above as in the loop deck."""
+    from approach codes above the pair, or from reset where approach is None."""
     controller = Controller()
-    controller.start_counting(min(255, pair_low + 1 + approach))
+    if approach is None:
+        controller.rst_n = True
+    else:
+        controller.start_counting(min(255, max(0, pair_low + 1 + approach)))
     for _ in range(decisions):
         controller.edge(int(controller.code <= pair_low))
     if not controller.lock or controller.slave is None:
         raise model.ModelError(f"the controller did not lock on the pair at code {pair_low}")
     return controller.slave
+
+
+def worse_slave(delays_ps, target_ps=625.0):
+    """The slave delay further from T/4 of those given."""
+    if not delays_ps:
+        raise model.ModelError("no slave delay to judge")
+    return max(delays_ps, key=lambda delay: abs(delay - target_ps))
 
 
 def read_logic_power(path):
@@ -365,8 +414,8 @@ def block_power(found, meters):
 
 def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by_side=PARALLEL_RUNS):
     """Transistors alone at fixed codes: the dither pair is found by stepping
-    the master code, and the slave is measured at the code that the
-    controller's averaging rule puts on it."""
+    the master code, each deck with the slave on its own master code, so the
+    pair's two decks give the slave at both codes it takes in lock."""
     netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
     if not netlist.is_file():
         raise spice.SpiceError(f"netlist file missing: {netlist}")
@@ -378,94 +427,83 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
     slave_names = [f"slave_delay_{n}" for n in loop.CYCLES_SLAVE_EDGES]
     runs = {}
 
-    def run(master, slave, strobe):
-        key = (master, slave, strobe)
-        if key not in runs:
-            folder = run_dir / f"code{master}_slave{slave}{'' if strobe else '_idle'}"
+    def run(code):
+        if code not in runs:
+            folder = run_dir / f"code{code}"
             folder.mkdir(parents=True, exist_ok=True)
             body = folder / "cycles.sp"
-            body.write_text(loop.cycles_deck(master, slave, strobe=strobe, meters=[path for path, _ in meters]))
+            body.write_text(loop.cycles_deck(code, code, meters=[path for path, _ in meters]))
             names = ["ref8_period_ns", "decision_read", "line_delay", "power_mw",
                      *(loop.meter_name(n) for n in range(len(meters)))]
             found = spice.run_deck(body, folder, names, netlist=metered, levels=ANALOG_LEVELS, may_fail=slave_names)
             if abs(found["ref8_period_ns"] - 8 * 2.5) > 0.01 * 8 * 2.5:
-                raise model.ModelError(f"ref8 period {found['ref8_period_ns']:.4g} ns at code {master} "
+                raise model.ModelError(f"ref8 period {found['ref8_period_ns']:.4g} ns at code {code} "
                                        f"is not eight cycles")
             if not found["power_mw"] > 0:
-                raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {master} is not positive")
+                raise model.ModelError(f"supply power {found['power_mw']:.4g} mW at code {code} is not positive")
             found["decision"] = int(found["decision_read"] > vdd / 2)
             found["line_delay_ps"] = found["line_delay"] * 1e12
             if not 0 < found["line_delay_ps"] < 20000:
-                raise model.ModelError(f"line delay {found['line_delay_ps']:.4g} ps at code {master} is no delay")
-            print(f"* transistors at code {master}, slave {slave}, strobe {'running' if strobe else 'idle'}: "
-                  f"decision {found['decision']}")
-            runs[key] = found
-        return runs[key]
+                raise model.ModelError(f"line delay {found['line_delay_ps']:.4g} ps at code {code} is no delay")
+            print(f"* transistors at code {code}, slave on the same code, strobe running: "
+                  f"decision {found['decision']}, line {found['line_delay_ps']:.1f} ps "
+                  f"(model {line.line_ps(code) + offset_ps:.1f} ps with the offset)")
+            runs[code] = found
+        return runs[code]
 
     # the trials are independent, so they run side by side
-    def batch(codes, slave, strobe):
+    def batch(codes):
         with ThreadPoolExecutor(max(1, min(side_by_side, len(codes)))) as pool:
-            return list(pool.map(lambda code: run(code, slave, strobe), codes))
+            return list(pool.map(run, codes))
 
-    # Every trial runs with the strobe on, as the final check does, since at
-    # ff and a 50 ps step a code next to the pair read long with the strobe
-    # idle and short with it running. The first trials are the model's pair
-    # at the model's slave code. Where they do not hold the pair, the line
-    # delays they measure shift the model's line, and the search starts at
-    # the code that the shifted line puts at T. It is repeated from the pair
-    # it found when that pair puts the slave on another code.
-    model_low = max((code for code in range(256) if line.line_ps(code) + offset_ps < 2500.0), default=0)
-    slave = slave_code(model_low)
-    first = batch([model_low, model_low + 1], slave, True)
+    # Every trial runs with the strobe on, since at ff and a 50 ps step a
+    # code next to the pair read long with the strobe idle and short with it
+    # running. The first trials are the model's pair. Where they do not hold
+    # the pair, the line delays they measure shift the model's line, and the
+    # search starts at the code that the shifted line puts at T.
+    model_low = model.pair_low(line, offset_ps, LOCK_PERIOD_PS)
+    first = batch([model_low, model_low + 1])
     start = model_low
     if [found["decision"] for found in first] != [1, 0]:
         shift = sum(found["line_delay_ps"] - line.line_ps(code) for code, found in enumerate(first, model_low)) / 2
-        start = max((code for code in range(256) if line.line_ps(code) + shift + offset_ps < 2500.0), default=0)
-        slave = slave_code(start)
+        start = max((code for code in range(256) if line.line_ps(code) + shift + offset_ps < LOCK_PERIOD_PS),
+                    default=0)
         print(f"* line in place {shift:+.1f} ps from the model at codes {model_low} and {model_low + 1}, "
               f"search from code {start}")
-    for _ in range(SLAVE_ROUNDS):
-        known = {}
 
-        def decide(codes):
-            missing = [code for code in codes if code not in known]
-            for code, found in zip(missing, batch(missing, slave, True)):
-                known[code] = found["decision"]
-            return [known[code] for code in codes]
+    low, decisions = dither_pair(lambda codes: [found["decision"] for found in batch(codes)], start)
+    print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
+    if low is None:
+        print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
+        return {}
 
-        low, decisions = dither_pair(decide, start)
-        print("* decisions by master code:", ", ".join(f"{code}: {decisions[code]}" for code in sorted(decisions)))
-        if low is None:
-            print("joist_bench: no master code brings the line across T, so there is no slave figure", file=sys.stderr)
-            return {}
-        settled = slave_code(low)
-        print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
-              f"slave code {settled} (trials at slave code {slave})")
-        if settled == slave:
-            break
-        slave, start = settled, low
-    else:
-        raise model.ModelError(f"the slave code did not settle in {SLAVE_ROUNDS} searches")
+    # Lock from reset loads the slave with the upper code of the pair, a
+    # relock from above with the lower, and each deck of the pair already
+    # holds the slave on its own master code.
+    reset, relock = slave_code(low, approach=None), slave_code(low)
+    for name, code in (("lock from reset", reset), ("relock from above", relock)):
+        if code not in (low, low + 1):
+            raise model.ModelError(f"{name} puts the slave on code {code}, outside the pair {low} and {low + 1}")
+    print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
+          f"slave code {reset} from reset and {relock} on a relock from above")
+    pair = [runs[low], runs[low + 1]]
 
-    final = batch([low, low + 1], slave, True)
-    if [found["decision"] for found in final] != [1, 0]:
-        raise model.ModelError(f"decisions {[found['decision'] for found in final]} at codes {low} and {low + 1} "
-                               f"with the strobe running, expected [1, 0]")
-
-    worst = max(final, key=lambda found: found["power_mw"])
+    worst = max(pair, key=lambda found: found["power_mw"])
     blocks = block_power(worst, meters)
-    figures = {"dither_code": low, "slave_code": slave, "power_analog_mw": worst["power_mw"],
-               **{f"power_{name}_mw": value for name, value in blocks.items()}}
+    figures = {"dither_code": low, "slave_code_reset": reset, "slave_code_relock": relock,
+               "power_analog_mw": worst["power_mw"], **{f"power_{name}_mw": value for name, value in blocks.items()}}
 
     # The slave figure stands apart: where the slave loses or merges strobe
     # pulses it is left unprinted, so its row fails while the lock rows stand.
-    slave_delays = [found[name] * 1e12 for found in final for name in slave_names if name in found]
-    if len(slave_delays) == 2 * len(slave_names) and all(0 < value < 1250 for value in slave_delays):
-        figures |= {"slave_delay_ps": sum(slave_delays) / len(slave_delays),
-                    "slave_delay_spread_ps": max(slave_delays) - min(slave_delays)}
+    delays = [[found[name] * 1e12 for name in slave_names if name in found] for found in pair]
+    if all(len(values) == len(slave_names) and all(0 < value < 1250 for value in values) for values in delays):
+        means = [sum(values) / len(values) for values in delays]
+        every = delays[0] + delays[1]
+        figures |= {"slave_delay_low_ps": means[0], "slave_delay_high_ps": means[1],
+                    "slave_delay_ps": worse_slave(means), "slave_delay_spread_ps": max(every) - min(every)}
     else:
         print(f"* slave: strobe pulses in and out of the slave do not pair, no slave delay "
-              f"({len(slave_delays)} of {2 * len(slave_names)} measured)")
+              f"({len(delays[0])} and {len(delays[1])} of {len(slave_names)} measured)")
         print("joist_bench: the slave did not pass the strobe pulses one for one", file=sys.stderr)
 
     # Every other figure is printed before a bad logic power file fails the bench.

@@ -182,13 +182,15 @@ DIVIDER_GATES_PS = 1.0 + 3 * 2.0
 
 
 def standin_delays(figures):
-    """Delays of the line and divider stand-ins from the block runs, the
-    stand-ins' own gate delays and half of each output edge taken off."""
+    """Delays of the line and divider stand-ins from the block runs and the
+    model's fit of the line in place, the stand-ins' own gate delays and
+    half of each output edge taken off."""
     for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps"):
         if not 0 < figures[name] < 1000:
             raise ValueError(f"{name} = {figures[name]:.4g} is not an edge")
     weights = [figures[f"fine{bit}_ps"] for bit in range(4)] + [figures[f"coarse{bit}_ps"] for bit in range(4)]
-    delays = {f"w{bit}": 4.0 * weight for bit, weight in enumerate(weights)}
+    gain = figures.get("line_gain", 1.0)
+    delays = {f"w{bit}": 4.0 * gain * weight for bit, weight in enumerate(weights)}
     delays["intrinsic"] = (4.0 * figures["intrinsic_ps"] + figures["line_end_ps"]
                            - LINE_GATES_PS - figures["line_rise_ps"] / 2)
     delays["ref8"] = figures["ref8_delay_ps"] - DIVIDER_GATES_PS - figures["ref8_edge_ps"] / 2
@@ -372,6 +374,7 @@ quit
 # ------------------------------------------------------------------
 
 CYCLES_STOP_NS = 65.0
+CYCLES_READ_FALL = 3
 CYCLES_STROBE_NS = 5.0
 CYCLES_SLAVE_EDGES = range(9, 17)
 
@@ -389,15 +392,21 @@ cdqs_load dqs_out 0 100f
 
 * ---------------------------------------------------------------- analysis
 .option method=trap
+.csparam supply={{vdd}}
 .save v(ref8) v(decision) v(vdd) i(vdd) v(xjoist.xstrobe.slave_in) v(xjoist.xstrobe.slave_out)
 .save v(xjoist.launch) v(xjoist.line_out)
 {saves}
 
 * The decision is read on the third ref8 falling edge, as the controller
 * reads it, since the divider's first cycles after power-up are irregular
-* (the first high phase lasts 18 ns at ff).
+* (the first high phase lasts 18 ns at ff). The run stops just after that
+* edge, found by breakpoints on ref8 high and low in turn.
 .control
+let edge_low = supply*0.2
+let edge_high = supply*0.8
+stop when v(ref8) > $&edge_high
 tran {step}p {stop}n 0 {step}p
+{falls}
 let half = mean(v(vdd))/2
 meas tran ref8_fall2 when v(ref8)=$&half fall=2
 meas tran ref8_fall3 when v(ref8)=$&half fall=3
@@ -409,10 +418,9 @@ let ref8_period_ns = (ref8_fall3 - ref8_fall2)*1e9
 let power_mw = -supply_avg*supply_level*1e3
 print ref8_period_ns power_mw
 {meters}
+{slave}
 quit
 .endc
-
-{slave}
 """
 
 STROBE_RUNNING = """* ---------------------------------------------------------------- strobe
@@ -464,22 +472,114 @@ def cycles_deck(master_code, slave_code, period_ns=2.5, strobe=True, meters=(), 
     for code in (master_code, slave_code):
         if not 0 <= code <= 255:
             raise ValueError(f"code {code} is outside 0 to 255")
-    slave = "\n".join(f".meas tran slave_delay_{n} trig v(xjoist.xstrobe.slave_in) val={{vdd/2}} rise={n}"
-                       f" targ v(xjoist.xstrobe.slave_out) val={{vdd/2}} rise={n}" for n in CYCLES_SLAVE_EDGES) if strobe else ""
+    slave = "\n".join(f"meas tran slave_delay_{n} trig v(xjoist.xstrobe.slave_in) val=$&half rise={n}"
+                       f" targ v(xjoist.xstrobe.slave_out) val=$&half rise={n}" for n in CYCLES_SLAVE_EDGES) if strobe else ""
     codes = code_sources("code", master_code) + "\n" + code_sources("slave", slave_code)
     source = STROBE_RUNNING.format(start=CYCLES_STROBE_NS, period=period_ns) if strobe else IDLE_STROBE.strip()
     saves = "\n".join(f".save i(v.xjoist.{path}.vsupply)" for path in meters)
     reads = "\n".join(f"meas tran meter{number} avg i(v.xjoist.{path}.vsupply) from=$&ref8_fall2 to=$&ref8_fall3\n"
                        f"let {meter_name(number)} = meter{number}*supply_level*1e3\n"
                        f"print {meter_name(number)}" for number, path in enumerate(meters))
+    turns = ["$&edge_low", "$&edge_high"] * (CYCLES_READ_FALL - 1) + ["$&edge_low"]
+    falls = "\n".join(f"delete all\nstop when v(ref8) {'<' if level.endswith('low') else '>'} {level}\nresume"
+                      for level in turns)
     return "\n".join([
         "joist transistors started in lock",
         SUPPLY,
         REFERENCE.format(t0=f"{period_ns}n", t1=f"{period_ns}n", tstep=f"{10 * CYCLES_STOP_NS}n"),
         CYCLES.format(codes=codes, strobe=source, saves=saves, meters=reads, stop=CYCLES_STOP_NS, slave=slave,
-                      step=step_ps),
+                      step=step_ps, falls=falls),
         ".end",
     ]) + "\n"
+
+
+# ------------------------------------------------------------------
+# master line in place at the codes around lock
+# ------------------------------------------------------------------
+
+LINE_CODES = """joist master line in place at the codes around lock
+vdd       vdd       0 {{vdd}}
+vdd_bench vdd_bench 0 {{vdd}}
+vref_src  ref_src   0 pulse(0 {{vdd}} 0 30p 30p 1.22n 2.5n)
+rref_src  ref_src   ref_drive 50
+xref_buf1 ref_drive ref_mid vdd_bench 0 bench_inverter
+xref_buf2 ref_mid   ref     vdd_bench 0 bench_inverter
+
+.subckt bench_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* ---------------------------------------------------------------- strobe idle, slave code 0
+vdqs  dqs_src 0 0.4
+rdqs  dqs_src dqs_in 50
+vvref vref    0 0.9
+vgate dqs_gate 0 0
+
+{codes}
+
+xjoist ref dqs_in vref dqs_gate dqs_out ref8 decision
++      code0 code1 code2 code3 code4 code5 code6 code7 0 0 0 0 0 0 0 0 vdd 0 joist_analog
+cdqs_load dqs_out 0 100f
+
+* ---------------------------------------------------------------- analysis
+* Each run takes the first launch after 10 ns, as the line_end deck does,
+* and stops once line_out is past 0.8 of the supply. The breakpoints go
+* in turn (launch low, launch high, line high), so a launch already high at
+* 10 ns is not taken.
+.option method=trap
+.csparam supply={{vdd}}
+.save v(vdd) v(xjoist.launch) v(xjoist.line_out)
+
+.control
+let half = supply/2
+let low  = supply*0.2
+let high = supply*0.8
+{runs}
+quit
+.endc
+.end
+"""
+
+LINE_RUN = """
+* code {code}
+{alters}
+delete all
+stop when time > 10n when v(xjoist.launch) < $&low
+tran 10p {stop}n 0 10p
+delete all
+stop when v(xjoist.launch) > $&half
+resume
+delete all
+stop when v(xjoist.line_out) > $&high
+resume
+meas tran launch_{code} when v(xjoist.launch)=$&half rise=1 td=10n
+meas tran line_{code} when v(xjoist.line_out)=$&half rise=1 td=$&launch_{code}
+let line_code{code}_ps = (line_{code}-launch_{code})*1e12
+print line_code{code}_ps
+destroy all"""
+
+LINE_STOP_NS = 40.0
+
+
+def line_name(code):
+    return f"line_code{code}_ps"
+
+
+def line_codes_deck(codes):
+    """The master line in place at each code, one run a code, each stopped
+    once its edge is through."""
+    if not codes:
+        raise ValueError("no code to run")
+    for code in codes:
+        if not 0 <= code <= 255:
+            raise ValueError(f"code {code} is outside 0 to 255")
+    sources = "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(8))
+    runs = []
+    for code in codes:
+        alters = "\n".join(f"alter vcode{bit} dc = {'$&supply' if (code >> bit) & 1 else 0}" for bit in range(8))
+        runs.append(LINE_RUN.format(code=code, alters=alters, stop=LINE_STOP_NS))
+    return LINE_CODES.format(codes=sources, runs="\n".join(runs))
 
 
 # ------------------------------------------------------------------

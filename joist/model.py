@@ -34,6 +34,7 @@ class Line:
     coarse_ps: list      # code[7:4], unit weights 1, 2, 4, 8
     fine_ps: list        # code[3:0]
     end_ps: float = 0.0  # line in place less four lone cells
+    gain: float = 1.0    # code weights in place over lone-cell weights
 
     @classmethod
     def from_figures(cls, figures):
@@ -41,22 +42,52 @@ class Line:
             return cls(figures["intrinsic_ps"],
                        [figures[f"coarse{bit}_ps"] for bit in range(4)],
                        [figures[f"fine{bit}_ps"] for bit in range(4)],
-                       figures.get("line_end_ps", 0.0))
+                       figures.get("line_end_ps", 0.0), figures.get("line_gain", 1.0))
         except KeyError as missing:
             raise ModelError(f"cell weight {missing} was not measured") from None
 
-    def cell_ps(self, code):
+    def code_ps(self, code):
+        """Delay that a cell's code bits add, lone-cell weights."""
         if not 0 <= code <= 255:
             raise ModelError(f"code {code} outside 0 to 255")
         coarse = sum(weight for bit, weight in enumerate(self.coarse_ps) if code >> (bit + 4) & 1)
         fine = sum(weight for bit, weight in enumerate(self.fine_ps) if code >> bit & 1)
-        return self.intrinsic_ps + coarse + fine
+        return coarse + fine
+
+    def cell_ps(self, code):
+        return self.intrinsic_ps + self.code_ps(code)
 
     def line_ps(self, code):
-        return CELLS * self.cell_ps(code) + self.end_ps
+        return CELLS * (self.intrinsic_ps + self.gain * self.code_ps(code)) + self.end_ps
 
     def nearest_code(self, target_ps):
         return min(range(256), key=lambda code: abs(self.line_ps(code) - target_ps))
+
+
+def fit_in_place(line, delays):
+    """The line with its end and gain fitted by least squares to delays of
+    the line in place (ps by code), and the largest residual."""
+    codes = sorted(delays)
+    added = [CELLS * line.code_ps(code) for code in codes]
+    if len(codes) < 2 or max(added) - min(added) < 1e-6:
+        raise ModelError(f"the line in place at codes {codes} cannot give both end and gain")
+    if any(not math.isfinite(delays[code]) or delays[code] <= 0 for code in codes):
+        raise ModelError(f"line delays in place {delays} are not all delays")
+
+    # delay - 4 intrinsic = end + gain * added
+    rests = [delays[code] - CELLS * line.intrinsic_ps for code in codes]
+    mean_added, mean_rest = sum(added) / len(added), sum(rests) / len(rests)
+    gain = (sum((a - mean_added) * (r - mean_rest) for a, r in zip(added, rests))
+            / sum((a - mean_added) ** 2 for a in added))
+    fitted = dataclasses.replace(line, end_ps=mean_rest - gain * mean_added, gain=gain)
+    residual = max((fitted.line_ps(code) - delays[code] for code in codes), key=abs)
+    return fitted, residual
+
+
+def pair_low(line, offset_ps, period_ps):
+    """Highest code whose line is short of the period, the lower code of the
+    dither pair, held within 0 to 255."""
+    return max((code for code in range(256) if line.line_ps(code) + offset_ps < period_ps), default=0)
 
 
 @dataclasses.dataclass

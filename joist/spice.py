@@ -190,6 +190,18 @@ def leaf_paths(top, texts, leaves):
     return paths
 
 
+def run_counted(command, folder, environment):
+    """Output, exit status and CPU seconds of one child, its own rusage
+    taken as it is reaped, so decks that run side by side are told apart."""
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    with process.stdout:
+        output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(body_path, run_dir, figures=(), header=None, netlist=None, levels=(), may_fail=()):
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -206,13 +218,13 @@ def run_deck(body_path, run_dir, figures=(), header=None, netlist=None, levels=(
     (run_dir / ".spiceinit").write_text(SPICEINIT)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir.resolve()), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
+    output, returncode, cpu_s = run_counted(["ngspice", "-b", deck.name], run_dir, environment)
+    log.write_text(output + f"* ngspice CPU {cpu_s:.1f} s\n")
+    print(f"* {run_dir.name}/{stem}: {cpu_s:.1f} s of ngspice CPU", flush=True)
 
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck} (log {log})")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} on {deck} (log {log})")
     try:
-        return parse_log(done.stdout, figures, may_fail)
+        return parse_log(output, figures, may_fail)
     except SpiceError as error:
         raise SpiceError(f"{error} (log {log})") from None

@@ -34,13 +34,30 @@ def bench(monkeypatch, tmp_path, **changes):
                 figures[name] = value
 
     def canned(body, run_dir, figures=(), **options):
+        if Path(body).stem == "line_codes":
+            return in_place_delays(Path(body).read_text(), blocks, module.in_place)
         return blocks[Path(body).stem]
 
     monkeypatch.setattr(spice, "run_deck", canned)
     module.canned_blocks = blocks
+    module.in_place = (None, 1.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return module
+
+
+def in_place_delays(text, blocks, fit=(None, 1.0)):
+    """Figures of a line_codes deck for the codes written into it: the lone
+    cells with the end and gain given, the end by default as at code 0."""
+    import re
+
+    cells = blocks["cell_weights"]
+    line = model.Line.from_figures(cells)
+    end_ps, gain = fit
+    if end_ps is None:
+        end_ps = blocks["line_end"]["line_zero_ps"] - 4 * cells["intrinsic_ps"]
+    return {f"line_code{code}_ps": 4 * (line.intrinsic_ps + gain * line.code_ps(code)) + end_ps
+            for code in map(int, re.findall(r"^\* code (\d+)$", text, re.M))}
 
 
 def printed(text):
@@ -56,6 +73,22 @@ def test_model_stage_prints_figures(monkeypatch, tmp_path, capsys):
     assert figures["relock_cycles"] == "31"
     assert "rj_rms_ps" not in figures
     assert float(figures["detector_offset_ps"]) == 0.0
+
+
+def test_model_stage_fits_the_line_in_place(monkeypatch, tmp_path, capsys):
+    # in place 1030 + 12 * code ps, measured at the codes around 2.5 and
+    # 2.75 ns that the line corrected at code 0 (1000 + 10 * code) gives
+    module = bench(monkeypatch, tmp_path)
+    module.in_place = (30.0, 1.2)
+    assert module.main(["joist_bench.py", "model"]) == 0
+    out = capsys.readouterr().out
+    figures = printed(out)
+    assert float(figures["line_end_zero_ps"]) == 0.0
+    assert float(figures["line_end_ps"]) == pytest.approx(30.0) and float(figures["line_gain"]) == pytest.approx(1.2)
+    assert abs(float(figures["line_fit_residual_ps"])) < 1e-6
+    listed = out[out.index("line in place by code"):].splitlines()[0]
+    assert [int(item.split(":")[0]) for item in listed.split("(ps): ")[1].split(", ")] == [148, 149, 173, 174]
+    assert "149: 2818.0/2818.0" in listed
 
 
 def test_offset_sign(monkeypatch, tmp_path):
@@ -206,7 +239,7 @@ def test_lock_cycles_count_from_the_release(monkeypatch, tmp_path):
         module.lock_cycles(180e-9, schedule)
 
 
-def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None):
+def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None, slave_step=1.0):
     """A run_deck for cycles decks: the decision, power and meters follow the
     codes written into the deck."""
     import re
@@ -227,7 +260,7 @@ def canned_cycles(short_up_to, power, slave_ps=625.0, broken=None):
                  "line_delay": line_delay(code) * 1e-12, "power_mw": power(code)}
         found |= {f"meter{number}_mw": power(code) / meters for number in range(meters)}
         if strobe:
-            found |= {f"slave_delay_{edge}": (slave_ps + code - 146) * 1e-12 for edge in range(9, 17)}
+            found |= {f"slave_delay_{edge}": (slave_ps + slave_step * (code - 146)) * 1e-12 for edge in range(9, 17)}
         if broken and broken(code, strobe):
             raise spice.SpiceError("measure failed: decision_read")
         return found
@@ -247,17 +280,51 @@ def loop_bench(monkeypatch, tmp_path, run_deck):
 def test_transistor_run_finds_its_pair_and_takes_the_worse_power(monkeypatch, tmp_path, capsys, power, worst):
     module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, power))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
-    assert figures["dither_code"] == 146 and figures["slave_code"] == 146
+    assert figures["dither_code"] == 146
+    assert (figures["slave_code_reset"], figures["slave_code_relock"]) == (147, 146)
     assert figures["power_analog_mw"] == pytest.approx(worst)
     assert figures["power_mw"] == pytest.approx(worst + 0.214)
     assert sum(figures[f"power_{name}_mw"] for name in module.loop.POWER_BLOCKS) == pytest.approx(worst)
-    assert figures["slave_delay_ps"] == pytest.approx(625.5)
+    assert (figures["slave_delay_low_ps"], figures["slave_delay_high_ps"]) == pytest.approx((625.0, 626.0))
+    assert figures["slave_delay_ps"] == pytest.approx(626.0)
     assert figures["slave_delay_spread_ps"] == pytest.approx(1.0)
     # the model's pair, then the pair that its line delays predict, at its own slave code
     out = capsys.readouterr().out
     assert "from the model at codes 149 and 150, search from code 146" in out
     assert "decisions by master code: 146: 1, 147: 0\n" in out
     assert out.count("strobe running") == 4
+    # every deck runs once, its slave on its own master code
+    assert sorted(path.name for path in (tmp_path / "transistor").iterdir() if path.is_dir()) == \
+        ["code146", "code147", "code149", "code150"]
+    assert "slave code 147 from reset and 146 on a relock from above" in out
+
+
+@pytest.mark.parametrize("slave_step, low, high, worse", [(-20.0, 640.0, 620.0, 640.0), (20.0, 620.0, 640.0, 640.0),
+                                                          (-10.0, 625.0, 615.0, 615.0), (10.0, 615.0, 625.0, 615.0)])
+def test_transistor_run_judges_the_slave_on_the_worse_code(monkeypatch, tmp_path, slave_step, low, high, worse):
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, lambda code: 2.0, slave_ps=low,
+                                                                    slave_step=slave_step))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert (figures["slave_delay_low_ps"], figures["slave_delay_high_ps"]) == pytest.approx((low, high))
+    assert figures["slave_delay_ps"] == pytest.approx(worse)
+
+
+@pytest.mark.parametrize("delays, worse", [([610.0, 630.0], 610.0), ([630.0, 610.0], 610.0),
+                                           ([620.0, 632.0], 632.0), ([632.0, 620.0], 632.0)])
+def test_worse_slave_is_the_further_from_a_quarter_period(monkeypatch, tmp_path, delays, worse):
+    module = bench(monkeypatch, tmp_path)
+    assert module.worse_slave(delays) == worse
+    with pytest.raises(model.ModelError):
+        module.worse_slave([])
+
+
+def test_transistor_run_on_the_model_pair_runs_two_decks(monkeypatch, tmp_path, capsys):
+    # the line in place as the model has it: T between 149 and 150
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0))
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
+    assert figures["dither_code"] == 149
+    out = capsys.readouterr().out
+    assert out.count("strobe running") == 2 and "search from" not in out
 
 
 def test_transistor_run_searches_on_where_the_line_delays_mislead(monkeypatch, tmp_path, capsys):
@@ -271,7 +338,7 @@ def test_transistor_run_searches_on_where_the_line_delays_mislead(monkeypatch, t
 
     module, line = loop_bench(monkeypatch, tmp_path, run_deck)
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
-    assert figures["dither_code"] == 146 and figures["slave_code"] == 146
+    assert figures["dither_code"] == 146 and figures["slave_code_relock"] == 146
     assert "search from code 148" in capsys.readouterr().out
 
 
@@ -367,8 +434,8 @@ def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst
     module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, swap_power=swap_power))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
 
-    # pair 146 and 147 from the model's pair at 149, slave on the lower code
-    assert (figures["dither_code"], figures["slave_code"]) == (146, 146)
+    # pair 146 and 147 from the model's pair at 149, the slave on each code of the pair
+    assert (figures["dither_code"], figures["slave_code_reset"], figures["slave_code_relock"]) == (146, 147, 146)
 
     # worse of the pair's two supplies, whichever code draws it, plus the logic
     assert figures["power_analog_mw"] == pytest.approx(worst)
@@ -376,8 +443,11 @@ def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst
     assert figures["power_master_line_mw"] == pytest.approx(master_line)
     assert figures["power_slave_mw"] == pytest.approx(0.33)
 
-    # sixteen strobe pulses, 618 to 625 ps at one code and 630 to 637 at the other
-    assert figures["slave_delay_ps"] == pytest.approx(627.5, abs=1e-6)
+    # eight strobe pulses at each code, 618 to 625 ps at the lower and 630 to
+    # 637 at the upper, which is further from 625
+    assert figures["slave_delay_low_ps"] == pytest.approx(621.5, abs=1e-6)
+    assert figures["slave_delay_high_ps"] == pytest.approx(633.5, abs=1e-6)
+    assert figures["slave_delay_ps"] == pytest.approx(633.5, abs=1e-6)
     assert figures["slave_delay_spread_ps"] == pytest.approx(19.0, abs=1e-6)
 
 
@@ -570,7 +640,7 @@ def logged_blocks(monkeypatch, tmp_path, **replaced):
     """The model stage with each block deck answered by its canned log, or by
     the text given for it."""
     module = bench(monkeypatch, tmp_path)
-    texts = {deck: (BLOCK_LOGS / f"{deck}.log").read_text() for deck in BLOCKS}
+    texts = {deck: (BLOCK_LOGS / f"{deck}.log").read_text() for deck in [*BLOCKS, "line_codes"]}
     texts |= replaced
 
     def run_deck(body, run_dir, figures=(), may_fail=(), **options):
@@ -586,7 +656,8 @@ def test_model_from_canned_block_logs(monkeypatch, tmp_path, capsys):
     module = logged_blocks(monkeypatch, tmp_path)
     assert module.main(["joist_bench.py", "model"]) == 0
     figures = printed(capsys.readouterr().out)
-    assert float(figures["line_end_ps"]) == 0.0
+    assert float(figures["line_end_zero_ps"]) == 0.0
+    assert abs(float(figures["line_end_ps"])) < 1e-6 and float(figures["line_gain"]) == pytest.approx(1.0)
     assert float(figures["detector_offset_in_place_ps"]) == 0.0
     assert (figures["lock_cycles_250"], figures["lock_cycles_400"], figures["relock_cycles"]) == ("104", "104", "31")
 
@@ -598,7 +669,8 @@ def test_model_from_canned_logs_with_the_coarse_bus_shifted(monkeypatch, tmp_pat
     shifted = text.replace("intrinsic_ps = 250", "intrinsic_ps = 1100").replace("coarse0_ps = 40", "coarse0_ps = 0.2")
     line_end = (BLOCK_LOGS / "line_end.log").read_text().replace("line_zero_ps = 1.000000e+03", "line_zero_ps = 4.4e+03")
     line_end = line_end.replace("flip_margin_ps = 1.500000e+03", "flip_margin_ps = -1.9e+03")
-    module = logged_blocks(monkeypatch, tmp_path, cell_weights=shifted, line_end=line_end)
+    line_codes = "line_code0_ps = 4.4e+03\nline_code1_ps = 4.4101e+03\n"
+    module = logged_blocks(monkeypatch, tmp_path, cell_weights=shifted, line_end=line_end, line_codes=line_codes)
     assert module.main(["joist_bench.py", "model"]) == 0
     captured = capsys.readouterr()
     figures = printed(captured.out)
@@ -643,6 +715,8 @@ def loop_stage(monkeypatch, tmp_path, settling_log="settling.log", short="cycles
             return spice.parse_log((CASES / settling_log).read_text(), figures, may_fail)
         if stem == "cycles":
             return cycles(body, run_dir, figures, may_fail)
+        if stem == "line_codes":
+            return in_place_delays(Path(body).read_text(), BLOCKS)
         # the line of the other loop tests, 1000 + 10 * code ps
         text = (BLOCK_LOGS / f"{stem}.log").read_text().replace("coarse3_ps = 450", "coarse3_ps = 320")
         return spice.parse_log(text, figures, may_fail)
@@ -663,9 +737,10 @@ def test_loop_stage_on_canned_logs(monkeypatch, tmp_path, capsys, side_by_side):
     figures = printed(out)
     assert float(figures["lock_cycles"]) == pytest.approx(108.0)
     assert float(figures["trajectory_error_pct"]) == 0.0
-    assert (figures["dither_code"], figures["slave_code"]) == ("146", "146")
+    assert (figures["dither_code"], figures["slave_code_reset"], figures["slave_code_relock"]) == ("146", "147", "146")
     assert float(figures["power_mw"]) == pytest.approx(2.09 + 0.214)
-    assert float(figures["slave_delay_ps"]) == pytest.approx(627.5)
+    assert float(figures["slave_delay_ps"]) == pytest.approx(633.5)
+    assert float(figures["slave_delay_low_ps"]) == pytest.approx(621.5)
 
     # the settling figures print before the transistor figures
     names = [line.split(" = ")[0] for line in out.splitlines() if " = " in line]

@@ -219,3 +219,40 @@ def test_standin_delays_refuse_a_missing_edge():
 def test_standin_delays_refuse_a_line_shorter_than_its_gates():
     with pytest.raises(ValueError, match="no room"):
         loop.standin_delays(dict(STANDIN_FIGURES, intrinsic_ps=1.0, line_end_ps=-10.0))
+
+
+def test_standin_delays_share_the_fitted_gain():
+    # code weights in place 1.1 times the lone cell's, the end as fitted
+    delays = loop.standin_delays(dict(STANDIN_FIGURES, line_gain=1.1))
+    assert delays["w0"] == pytest.approx(4 * 1.1 * 7.0)
+    assert delays["w7"] == pytest.approx(4 * 1.1 * 1005.0)
+    assert delays["intrinsic"] == pytest.approx(4 * 369.0 + 35.0 - 17.0 - 30.0)
+    line = model.Line.from_figures(dict(STANDIN_FIGURES, line_gain=1.1))
+    code = 0b10010101
+    added = sum(delays[f"w{bit}"] for bit in range(8) if (code >> bit) & 1)
+    assert line.line_ps(code) == pytest.approx(delays["intrinsic"] + 17.0 + 30.0 + added)
+
+
+# ------------------------------------------------------------------
+# line in place and transistor decks
+# ------------------------------------------------------------------
+
+def test_line_codes_deck_sets_each_code():
+    text = loop.line_codes_deck([27, 160])
+    run = text[text.index("* code 160"):]
+    assert "alter vcode7 dc = $&supply" in run and "alter vcode5 dc = $&supply" in run
+    assert "alter vcode0 dc = 0" in run and "alter vcode6 dc = 0" in run
+    assert text.count("tran 10p") == 2 and "print line_code27_ps" in text and "print line_code160_ps" in text
+    with pytest.raises(ValueError):
+        loop.line_codes_deck([256])
+    with pytest.raises(ValueError):
+        loop.line_codes_deck([])
+
+
+def test_cycles_deck_stops_after_the_third_ref8_fall():
+    text = loop.cycles_deck(27, 28)
+    control = text[text.index(".control"):]
+    stops = [line for line in control.splitlines() if line.startswith("stop when")]
+    assert [line.split()[3] for line in stops] == [">", "<", ">", "<", ">", "<"]
+    assert control.index("tran 10p") < control.index("resume") < control.index("fall=3")
+    assert "vslave0 slave0 0 0" in text and "vslave2 slave2 0 {vdd}" in text

@@ -32,10 +32,27 @@ cdqs_load dqs_out 0 100f
 * A line that outlasts the launch never sets the latch, so the latch
 * measures may fail and the flip margin is then left unprinted.
 .option method=trap
+.csparam supply={vdd}
 .save v(vdd) v(xjoist.launch) v(xjoist.line_out) v(xjoist.xdetector.qlat) v(xjoist.xdetector.qrep)
 
 .control
+* The run stops once line_out has fallen after that launch. The breakpoints
+* go in turn, so a launch already high at 10 ns is not taken.
+let edge_low = supply*0.2
+let edge_half = supply/2
+let line_gone = supply*0.1
+stop when time > 10n when v(xjoist.launch) < $&edge_low
 tran 10p 40n 0 10p
+delete all
+stop when v(xjoist.launch) > $&edge_half
+resume
+delete all
+stop when v(xjoist.line_out) > $&edge_half
+resume
+delete all
+stop when v(xjoist.line_out) < $&line_gone when v(xjoist.launch) < $&edge_low
+resume
+
 let half = mean(v(vdd))/2
 let low  = mean(v(vdd))*0.2
 let high = mean(v(vdd))*0.8
