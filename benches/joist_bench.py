@@ -26,13 +26,13 @@ DIVIDER = ["ref8_edges_stopped_high", "ref8_edges_stopped_low", "ref8_period_ns"
 LINE_END = ["line_zero_ps", "line_rise_ps", "line_fall_ps"]
 LATCH    = ["latch_time", "replica_time", "flip_margin_ps"]
 
-DIVIDER_REF_NS = 2.5        # the divider deck runs ref at 400 MHz
+DIVIDER_REF_NS  = 2.5                # the divider deck runs ref at 400 MHz
+MARGIN_CODES    = 4                  # correction-sign codes beyond the dither pair
+LOCK_PERIOD_PS  = 2500.0             # the line_end deck runs ref at 400 MHz
 LOCK_PERIODS_PS = (2500.0, 2750.0)   # both sides of the 10 % period step
-MARGIN_CODES   = 4          # correction-sign codes beyond the dither pair
-LOCK_PERIOD_PS = 2500.0     # the line_end deck runs ref at 400 MHz
-LAUNCH_PS      = 2 * LOCK_PERIOD_PS
-SENSITIVITY    = 2.0        # relative delay per relative supply, ss
-LOGIC_POWER    = ROOT / "flow" / "logic_power.txt"
+LAUNCH_PS       = 2 * LOCK_PERIOD_PS
+SENSITIVITY     = 2.0                # relative delay per relative supply, ss
+LOGIC_POWER     = ROOT / "flow" / "logic_power.txt"
 
 # Decks that go side by side: the four block decks, then the settling run
 # beside the pairs of the transistor run. A shared machine can ask for
@@ -103,9 +103,9 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
 
 def in_place_codes(line, offset_ps):
     """Codes at the dither pairs of both periods of the period step, as the
-    line corrected at code 0 puts them. The line in place has run longer
-    than that line near lock at every corner, so each pair's lower code is
-    taken with the code below it."""
+    line corrected at code 0 puts them. Near lock the line in place has run
+    longer than that line, so each pair's lower code is taken with the code
+    below it."""
     codes = set()
     for period_ps in LOCK_PERIODS_PS:
         low = model.pair_low(line, offset_ps, period_ps)
@@ -116,8 +116,8 @@ def in_place_codes(line, offset_ps):
 
 
 def line_in_place(run_dir, figures):
-    """End and gain of the model's line, fitted to the master line in place
-    at the codes around both lock points."""
+    """End and gains of the model's line, fitted to the master line in
+    place at the codes around both lock points."""
     line = model.Line.from_figures(figures | {"line_end_ps": figures["line_end_zero_ps"]})
     offset_ps = model_offset(figures)
     codes = in_place_codes(line, offset_ps)
@@ -131,7 +131,8 @@ def line_in_place(run_dir, figures):
     fitted, residual = model.fit_in_place(line, delays)
     print("* line in place by code, measured and fitted (ps):",
           ", ".join(f"{code}: {delays[code]:.1f}/{fitted.line_ps(code):.1f}" for code in codes))
-    result = {"line_end_ps": fitted.end_ps, "line_gain": fitted.gain, "line_fit_residual_ps": residual}
+    result = {"line_end_ps": fitted.end_ps, "line_fine_gain": fitted.fine_gain,
+              "line_coarse_gain": fitted.coarse_gain, "line_fit_residual_ps": residual}
     show(result)
     return result
 
@@ -259,10 +260,10 @@ def verilate(folder, top, sources, values):
 
 def fitted_model(folder, figures, offset_ps):
     """The RTL with behavioural divider, detector and line, fitted to this corner's block runs."""
-    gain = figures.get("line_gain", 1.0)
+    fine_gain, coarse_gain = figures.get("line_fine_gain", 1.0), figures.get("line_coarse_gain", 1.0)
     values = {"INTRINSIC_PS": figures["intrinsic_ps"], "OFFSET_PS": figures["line_end_ps"] + offset_ps,
-              **{f"COARSE{bit}_PS": gain * figures[f"coarse{bit}_ps"] for bit in range(4)},
-              **{f"FINE{bit}_PS": gain * figures[f"fine{bit}_ps"] for bit in range(4)}}
+              **{f"COARSE{bit}_PS": coarse_gain * figures[f"coarse{bit}_ps"] for bit in range(4)},
+              **{f"FINE{bit}_PS": fine_gain * figures[f"fine{bit}_ps"] for bit in range(4)}}
     return verilate(folder, "dev_loop", BEHAVIOURAL_SOURCES, values)
 
 

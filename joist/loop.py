@@ -188,9 +188,10 @@ def standin_delays(figures):
     for name in ("line_rise_ps", "line_fall_ps", "ref8_edge_ps"):
         if not 0 < figures[name] < 1000:
             raise ValueError(f"{name} = {figures[name]:.4g} is not an edge")
-    weights = [figures[f"fine{bit}_ps"] for bit in range(4)] + [figures[f"coarse{bit}_ps"] for bit in range(4)]
-    gain = figures.get("line_gain", 1.0)
-    delays = {f"w{bit}": 4.0 * gain * weight for bit, weight in enumerate(weights)}
+    fine_gain, coarse_gain = figures.get("line_fine_gain", 1.0), figures.get("line_coarse_gain", 1.0)
+    weights = [fine_gain * figures[f"fine{bit}_ps"] for bit in range(4)] + \
+              [coarse_gain * figures[f"coarse{bit}_ps"] for bit in range(4)]
+    delays = {f"w{bit}": 4.0 * weight for bit, weight in enumerate(weights)}
     delays["intrinsic"] = (4.0 * figures["intrinsic_ps"] + figures["line_end_ps"]
                            - LINE_GATES_PS - figures["line_rise_ps"] / 2)
     delays["ref8"] = figures["ref8_delay_ps"] - DIVIDER_GATES_PS - figures["ref8_edge_ps"] / 2

@@ -6,6 +6,8 @@ import copy
 import dataclasses
 import math
 
+import numpy as np
+
 from joist.controller import Controller, Watchdog
 
 CELLS          = 4
@@ -33,8 +35,9 @@ class Line:
     intrinsic_ps: float
     coarse_ps: list      # code[7:4], unit weights 1, 2, 4, 8
     fine_ps: list        # code[3:0]
-    end_ps: float = 0.0  # line in place less four lone cells
-    gain: float = 1.0    # code weights in place over lone-cell weights
+    end_ps: float = 0.0        # line in place less four lone cells
+    fine_gain: float = 1.0     # fine weights in place over the lone cell's
+    coarse_gain: float = 1.0   # coarse weights in place over the lone cell's
 
     @classmethod
     def from_figures(cls, figures):
@@ -42,44 +45,56 @@ class Line:
             return cls(figures["intrinsic_ps"],
                        [figures[f"coarse{bit}_ps"] for bit in range(4)],
                        [figures[f"fine{bit}_ps"] for bit in range(4)],
-                       figures.get("line_end_ps", 0.0), figures.get("line_gain", 1.0))
+                       figures.get("line_end_ps", 0.0),
+                       figures.get("line_fine_gain", 1.0), figures.get("line_coarse_gain", 1.0))
         except KeyError as missing:
             raise ModelError(f"cell weight {missing} was not measured") from None
 
-    def code_ps(self, code):
-        """Delay that a cell's code bits add, lone-cell weights."""
+    def parts_ps(self, code):
+        """Fine and coarse delay that a lone cell's code bits add."""
         if not 0 <= code <= 255:
             raise ModelError(f"code {code} outside 0 to 255")
-        coarse = sum(weight for bit, weight in enumerate(self.coarse_ps) if code >> (bit + 4) & 1)
         fine = sum(weight for bit, weight in enumerate(self.fine_ps) if code >> bit & 1)
-        return coarse + fine
+        coarse = sum(weight for bit, weight in enumerate(self.coarse_ps) if code >> (bit + 4) & 1)
+        return fine, coarse
 
     def cell_ps(self, code):
-        return self.intrinsic_ps + self.code_ps(code)
+        return self.intrinsic_ps + sum(self.parts_ps(code))
 
     def line_ps(self, code):
-        return CELLS * (self.intrinsic_ps + self.gain * self.code_ps(code)) + self.end_ps
+        fine, coarse = self.parts_ps(code)
+        return CELLS * (self.intrinsic_ps + self.fine_gain * fine + self.coarse_gain * coarse) + self.end_ps
 
     def nearest_code(self, target_ps):
         return min(range(256), key=lambda code: abs(self.line_ps(code) - target_ps))
 
 
 def fit_in_place(line, delays):
-    """The line with its end and gain fitted by least squares to delays of
-    the line in place (ps by code), and the largest residual."""
+    """The line with its end and its fine and coarse gains fitted by least
+    squares to delays of the line in place (ps by code), and the largest
+    residual. A group whose bits are the same at every code given keeps the
+    lone cell's weights, its share going into the end."""
     codes = sorted(delays)
-    added = [CELLS * line.code_ps(code) for code in codes]
-    if len(codes) < 2 or max(added) - min(added) < 1e-6:
+    if len(codes) < 2:
         raise ModelError(f"the line in place at codes {codes} cannot give both end and gain")
     if any(not math.isfinite(delays[code]) or delays[code] <= 0 for code in codes):
         raise ModelError(f"line delays in place {delays} are not all delays")
 
-    # delay - 4 intrinsic = end + gain * added
-    rests = [delays[code] - CELLS * line.intrinsic_ps for code in codes]
-    mean_added, mean_rest = sum(added) / len(added), sum(rests) / len(rests)
-    gain = (sum((a - mean_added) * (r - mean_rest) for a, r in zip(added, rests))
-            / sum((a - mean_added) ** 2 for a in added))
-    fitted = dataclasses.replace(line, end_ps=mean_rest - gain * mean_added, gain=gain)
+    parts = [[CELLS * part for part in line.parts_ps(code)] for code in codes]
+    rests = np.array([delays[code] - CELLS * line.intrinsic_ps for code in codes])
+    varied = [group for group in range(2) if np.ptp([part[group] for part in parts]) > 1e-6]
+    if not varied:
+        raise ModelError(f"the line in place at codes {codes} cannot give both end and gain")
+    fixed = np.array([sum(part[group] for group in range(2) if group not in varied) for part in parts])
+    columns = np.column_stack([np.ones(len(codes)), *([part[group] for part in parts] for group in varied)])
+    if len(codes) < columns.shape[1]:
+        raise ModelError(f"the line in place at codes {codes} cannot give the end and both gains")
+    solution = np.linalg.lstsq(columns, rests - fixed, rcond=None)[0]
+
+    gains = [1.0, 1.0]
+    for group, gain in zip(varied, solution[1:]):
+        gains[group] = float(gain)
+    fitted = dataclasses.replace(line, end_ps=float(solution[0]), fine_gain=gains[0], coarse_gain=gains[1])
     residual = max((fitted.line_ps(code) - delays[code] for code in codes), key=abs)
     return fitted, residual
 

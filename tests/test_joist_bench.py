@@ -40,23 +40,25 @@ def bench(monkeypatch, tmp_path, **changes):
 
     monkeypatch.setattr(spice, "run_deck", canned)
     module.canned_blocks = blocks
-    module.in_place = (None, 1.0)
+    module.in_place = (None, 1.0, 1.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     return module
 
 
-def in_place_delays(text, blocks, fit=(None, 1.0)):
+def in_place_delays(text, blocks, fit=(None, 1.0, 1.0)):
     """Figures of a line_codes deck for the codes written into it: the lone
-    cells with the end and gain given, the end by default as at code 0."""
+    cells with the end and the fine and coarse gains given, the end by
+    default as at code 0."""
     import re
 
     cells = blocks["cell_weights"]
-    line = model.Line.from_figures(cells)
-    end_ps, gain = fit
+    end_ps, fine_gain, coarse_gain = fit
     if end_ps is None:
         end_ps = blocks["line_end"]["line_zero_ps"] - 4 * cells["intrinsic_ps"]
-    return {f"line_code{code}_ps": 4 * (line.intrinsic_ps + gain * line.code_ps(code)) + end_ps
+    line = model.Line.from_figures(cells | {"line_end_ps": end_ps, "line_fine_gain": fine_gain,
+                                            "line_coarse_gain": coarse_gain})
+    return {f"line_code{code}_ps": line.line_ps(code)
             for code in map(int, re.findall(r"^\* code (\d+)$", text, re.M))}
 
 
@@ -76,19 +78,22 @@ def test_model_stage_prints_figures(monkeypatch, tmp_path, capsys):
 
 
 def test_model_stage_fits_the_line_in_place(monkeypatch, tmp_path, capsys):
-    # in place 1030 + 12 * code ps, measured at the codes around 2.5 and
-    # 2.75 ns that the line corrected at code 0 (1000 + 10 * code) gives
+    # In place 30 ps of end, fine weights 1.2 and coarse weights 0.95 of the
+    # lone cell's, measured at the codes around 2.5 and 2.75 ns that the
+    # line corrected at code 0 (1000 + 10 * code ps) gives.
     module = bench(monkeypatch, tmp_path)
-    module.in_place = (30.0, 1.2)
+    module.in_place = (30.0, 1.2, 0.95)
     assert module.main(["joist_bench.py", "model"]) == 0
     out = capsys.readouterr().out
     figures = printed(out)
     assert float(figures["line_end_zero_ps"]) == 0.0
-    assert float(figures["line_end_ps"]) == pytest.approx(30.0) and float(figures["line_gain"]) == pytest.approx(1.2)
+    assert float(figures["line_end_ps"]) == pytest.approx(30.0)
+    assert float(figures["line_fine_gain"]) == pytest.approx(1.2)
+    assert float(figures["line_coarse_gain"]) == pytest.approx(0.95)
     assert abs(float(figures["line_fit_residual_ps"])) < 1e-6
     listed = out[out.index("line in place by code"):].splitlines()[0]
     assert [int(item.split(":")[0]) for item in listed.split("(ps): ")[1].split(", ")] == [148, 149, 173, 174]
-    assert "149: 2818.0/2818.0" in listed
+    assert "149: 2458.0/2458.0" in listed
 
 
 def test_offset_sign(monkeypatch, tmp_path):
@@ -657,7 +662,7 @@ def test_model_from_canned_block_logs(monkeypatch, tmp_path, capsys):
     assert module.main(["joist_bench.py", "model"]) == 0
     figures = printed(capsys.readouterr().out)
     assert float(figures["line_end_zero_ps"]) == 0.0
-    assert abs(float(figures["line_end_ps"])) < 1e-6 and float(figures["line_gain"]) == pytest.approx(1.0)
+    assert abs(float(figures["line_end_ps"])) < 1e-6 and float(figures["line_fine_gain"]) == pytest.approx(1.0)
     assert float(figures["detector_offset_in_place_ps"]) == 0.0
     assert (figures["lock_cycles_250"], figures["lock_cycles_400"], figures["relock_cycles"]) == ("104", "104", "31")
 

@@ -221,13 +221,15 @@ def test_standin_delays_refuse_a_line_shorter_than_its_gates():
         loop.standin_delays(dict(STANDIN_FIGURES, intrinsic_ps=1.0, line_end_ps=-10.0))
 
 
-def test_standin_delays_share_the_fitted_gain():
-    # code weights in place 1.1 times the lone cell's, the end as fitted
-    delays = loop.standin_delays(dict(STANDIN_FIGURES, line_gain=1.1))
+def test_standin_delays_share_the_fitted_gains():
+    # fine weights in place 1.1 times the lone cell's, coarse 0.9 times
+    delays = loop.standin_delays(dict(STANDIN_FIGURES, line_fine_gain=1.1, line_coarse_gain=0.9))
     assert delays["w0"] == pytest.approx(4 * 1.1 * 7.0)
-    assert delays["w7"] == pytest.approx(4 * 1.1 * 1005.0)
+    assert delays["w3"] == pytest.approx(4 * 1.1 * 57.0)
+    assert delays["w4"] == pytest.approx(4 * 0.9 * 123.0)
+    assert delays["w7"] == pytest.approx(4 * 0.9 * 1005.0)
     assert delays["intrinsic"] == pytest.approx(4 * 369.0 + 35.0 - 17.0 - 30.0)
-    line = model.Line.from_figures(dict(STANDIN_FIGURES, line_gain=1.1))
+    line = model.Line.from_figures(dict(STANDIN_FIGURES, line_fine_gain=1.1, line_coarse_gain=0.9))
     code = 0b10010101
     added = sum(delays[f"w{bit}"] for bit in range(8) if (code >> bit) & 1)
     assert line.line_ps(code) == pytest.approx(delays["intrinsic"] + 17.0 + 30.0 + added)

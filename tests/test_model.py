@@ -178,38 +178,45 @@ def test_line_end_adds_once_to_the_line():
 # line fitted in place
 # ------------------------------------------------------------------
 
-def in_place(end_ps, gain, codes):
-    return {code: 4 * 250.0 + end_ps + gain * 10.0 * code for code in codes}
+def in_place(end_ps, fine_gain, coarse_gain, codes):
+    return {code: 4 * (250.0 + fine_gain * 2.5 * (code & 15) + coarse_gain * 40.0 * (code >> 4)) + end_ps
+            for code in codes}
 
 
-def test_fit_in_place_recovers_end_and_gain():
-    # 30 ps of end and code weights 1.2 times the lone cell's: 1030 + 12 * code
-    fitted, residual = model.fit_in_place(LINEAR, in_place(30.0, 1.2, [148, 149, 150, 173, 174, 175]))
-    assert fitted.end_ps == pytest.approx(30.0) and fitted.gain == pytest.approx(1.2)
+def test_fit_in_place_recovers_end_and_gains():
+    # 30 ps of end, fine weights 1.2 and coarse weights 0.95 of the lone cell's
+    fitted, residual = model.fit_in_place(LINEAR, in_place(30.0, 1.2, 0.95, [148, 149, 173, 174]))
+    assert fitted.end_ps == pytest.approx(30.0)
+    assert (fitted.fine_gain, fitted.coarse_gain) == pytest.approx((1.2, 0.95))
     assert residual == pytest.approx(0.0, abs=1e-9)
-    assert fitted.line_ps(0) == pytest.approx(1030.0) and fitted.line_ps(100) == pytest.approx(2230.0)
-    assert fitted.cell_ps(100) == LINEAR.cell_ps(100)
+    assert fitted.line_ps(0) == pytest.approx(1030.0)
+    assert fitted.line_ps(0x21) == pytest.approx(1030.0 + 4 * (1.2 * 2.5 + 0.95 * 80.0))
+    assert fitted.cell_ps(0x21) == LINEAR.cell_ps(0x21)
 
 
 def test_fit_in_place_moves_the_pair():
     # 20 ps longer in place puts T = 2.5 ns two codes lower
     assert model.pair_low(LINEAR, 0.0, 2500.0) == 149
-    fitted, _ = model.fit_in_place(LINEAR, in_place(20.0, 1.0, [148, 149, 150, 173, 174]))
+    fitted, _ = model.fit_in_place(LINEAR, in_place(20.0, 1.0, 1.0, [148, 149, 173, 174]))
     assert model.pair_low(fitted, 0.0, 2500.0) == 147
     assert model.pair_low(fitted, 0.0, 2750.0) == 172
 
 
-def test_fit_in_place_gives_the_largest_residual_with_its_sign():
-    # 8 ps more at code 149: gain 1 - 500/47075, fit 5.34 ps short there
-    delays = in_place(0.0, 1.0, [148, 149, 150, 174])
-    delays[149] += 8.0
+def test_fit_in_place_keeps_a_group_that_does_not_change():
+    # Codes 148 to 150 share their coarse bits, so the coarse weights stay
+    # the lone cell's. 6 ps more at the middle code of three equally spaced
+    # ones: the fit rises 2 ps and falls 4 ps short there.
+    delays = in_place(0.0, 1.0, 1.0, [148, 149, 150])
+    delays[149] += 6.0
     fitted, residual = model.fit_in_place(LINEAR, delays)
-    assert fitted.gain == pytest.approx(1 - 500 / 47075)
-    assert residual == pytest.approx(62.5 * 500 / 47075 - 6.0)
+    assert (fitted.fine_gain, fitted.coarse_gain) == pytest.approx((1.0, 1.0))
+    assert fitted.end_ps == pytest.approx(2.0)
+    assert residual == pytest.approx(-4.0)
 
 
 @pytest.mark.parametrize("delays", [{150: 2500.0}, {150: 2500.0, 151: 2510.0, 152: float("nan")},
-                                    {150: 2500.0, 151: -1.0}, {}])
+                                    {150: 2500.0, 151: -1.0}, {}, {148: 2480.0, 173: 2730.0},
+                                    {150: 2500.0, 150 + 256: 2600.0}])
 def test_fit_in_place_refuses_too_few_or_bad_delays(delays):
     with pytest.raises(model.ModelError):
         model.fit_in_place(LINEAR, delays)
