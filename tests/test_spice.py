@@ -112,3 +112,22 @@ def test_run_missing_header_raises(tmp_path, monkeypatch):
 def test_run_missing_figure_raises(tmp_path):
     with pytest.raises(spice.SpiceError, match="fine0_ps"):
         run("standin_delay.sp", tmp_path, figures=["fine0_ps"])
+
+
+# ------------------------------------------------------------------
+# CPU of each run
+# ------------------------------------------------------------------
+
+def test_cpu_is_counted_for_the_child_alone(tmp_path):
+    busy = "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo done; exit 3"
+    output, status, cpu_s = spice.run_counted(["sh", "-c", busy], tmp_path, None)
+    assert output == "done\n" and status == 3 and cpu_s > 0.05
+    output, status, idle_s = spice.run_counted(["sh", "-c", "sleep 0.3; echo out; echo err >&2"], tmp_path, None)
+    assert output == "out\nerr\n" and status == 0 and idle_s < 0.05
+
+
+def test_deck_log_ends_with_its_cpu(tmp_path, capsys):
+    run("standin_delay.sp", tmp_path)
+    log = next(tmp_path.glob("*.log")).read_text()
+    assert log.splitlines()[-1].startswith("* ngspice CPU ") and log.rstrip().endswith(" s")
+    assert "s of ngspice CPU" in capsys.readouterr().out
