@@ -34,10 +34,11 @@ LAUNCH_PS       = 2 * LOCK_PERIOD_PS
 SENSITIVITY     = 2.0                # relative delay per relative supply, ss
 LOGIC_POWER     = ROOT / "flow" / "logic_power.txt"
 
-# Decks that go side by side: the four block decks, then the settling run
-# beside the pairs of the transistor run. A shared machine can ask for
-# fewer through JOIST_PARALLEL_RUNS.
-PARALLEL_RUNS  = int(os.environ.get("JOIST_PARALLEL_RUNS", "4"))
+# Decks that go side by side: the block decks, then the settling run beside
+# the two decks of each trial of the transistor run. The line in place runs
+# alone between them. A shared machine can ask for fewer through
+# JOIST_PARALLEL_RUNS.
+PARALLEL_RUNS   = int(os.environ.get("JOIST_PARALLEL_RUNS", "4"))
 
 
 def show(figures):
@@ -553,7 +554,7 @@ def loop_stage(run_dir, vdd, detector):
     # settling run, so the two go side by side and print their figures in
     # turn. Their comment lines may interleave.
     print(f"* settling run: {SETTLING_TITLES[detector]}")
-    print("* transistor run: joist_analog alone at fixed codes, 26 reference cycles each")
+    print("* transistor run: joist_analog alone at fixed codes, each to the third ref8 falling edge")
     errors = []
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(settling_run, run_dir, figures, line, offset_ps, vdd, detector),
