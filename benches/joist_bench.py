@@ -135,7 +135,15 @@ def line_in_place(run_dir, figures):
     result = {"line_end_ps": fitted.end_ps, "line_fine_gain": fitted.fine_gain,
               "line_coarse_gain": fitted.coarse_gain, "line_fit_residual_ps": residual}
     show(result)
-    return result
+    return result | {"line_in_place": delays}
+
+
+def measured_pair(delays, offset_ps, period_ps=LOCK_PERIOD_PS):
+    """Lower code of a pair of adjacent codes measured in place whose
+    decisions turn over at the period, or None."""
+    pairs = [code for code in sorted(delays) if code + 1 in delays
+             and delays[code] + offset_ps < period_ps <= delays[code + 1] + offset_ps]
+    return pairs[0] if pairs else None
 
 
 LOCK_FIGURES = ("lock_cycles_250", "lock_cycles_400", "relock_cycles")
@@ -414,7 +422,7 @@ def block_power(found, meters):
     return blocks
 
 
-def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by_side=PARALLEL_RUNS):
+def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by_side=PARALLEL_RUNS, in_place=None):
     """Transistors alone at fixed codes: the dither pair is found by stepping
     the master code, each deck with the slave on its own master code, so the
     pair's two decks give the slave at both codes it takes in lock."""
@@ -460,17 +468,21 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
 
     # Every trial runs with the strobe on, since at ff and a 50 ps step a
     # code next to the pair read long with the strobe idle and short with it
-    # running. The first trials are the model's pair. Where they do not hold
-    # the pair, the line delays they measure shift the model's line, and the
-    # search starts at the code that the shifted line puts at T.
+    # running. The first trials are the pair of the line in place where its
+    # deck measured both codes, else the model's pair, since at ff T falls
+    # within a picosecond of a code and the fit misses it by more. Where they
+    # do not hold the pair, the line delays they measure shift the model's
+    # line, and the search starts at the code that the shifted line puts at T.
     model_low = model.pair_low(line, offset_ps, LOCK_PERIOD_PS)
-    first = batch([model_low, model_low + 1])
-    start = model_low
+    placed_low = measured_pair(in_place or {}, offset_ps)
+    first_low = model_low if placed_low is None else placed_low
+    first = batch([first_low, first_low + 1])
+    start = first_low
     if [found["decision"] for found in first] != [1, 0]:
-        shift = sum(found["line_delay_ps"] - line.line_ps(code) for code, found in enumerate(first, model_low)) / 2
+        shift = sum(found["line_delay_ps"] - line.line_ps(code) for code, found in enumerate(first, first_low)) / 2
         start = max((code for code in range(256) if line.line_ps(code) + shift + offset_ps < LOCK_PERIOD_PS),
                     default=0)
-        print(f"* line in place {shift:+.1f} ps from the model at codes {model_low} and {model_low + 1}, "
+        print(f"* line in place {shift:+.1f} ps from the model at codes {first_low} and {first_low + 1}, "
               f"search from code {start}")
 
     low, decisions = dither_pair(lambda codes: [found["decision"] for found in batch(codes)], start)
@@ -486,8 +498,9 @@ def transistor_run(run_dir, line, offset_ps, vdd, logic_power_path=None, side_by
     for name, code in (("lock from reset", reset), ("relock from above", relock)):
         if code not in (low, low + 1):
             raise model.ModelError(f"{name} puts the slave on code {code}, outside the pair {low} and {low + 1}")
+    placed = "not measured" if placed_low is None else f"{placed_low} and {placed_low + 1}"
     print(f"* dither pair {low} and {low + 1}, model pair {model_low} and {model_low + 1}, "
-          f"slave code {reset} from reset and {relock} on a relock from above")
+          f"line in place {placed}, slave code {reset} from reset and {relock} on a relock from above")
     pair = [runs[low], runs[low + 1]]
 
     worst = max(pair, key=lambda found: found["power_mw"])
@@ -559,7 +572,7 @@ def loop_stage(run_dir, vdd, detector):
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(settling_run, run_dir, figures, line, offset_ps, vdd, detector),
                 pool.submit(transistor_run, run_dir / "transistor", line, offset_ps, vdd,
-                            side_by_side=max(1, PARALLEL_RUNS - 1))]
+                            side_by_side=max(1, PARALLEL_RUNS - 1), in_place=figures.get("line_in_place"))]
         for run in runs:
             try:
                 show(run.result())

@@ -323,6 +323,32 @@ def test_worse_slave_is_the_further_from_a_quarter_period(monkeypatch, tmp_path,
         module.worse_slave([])
 
 
+def test_transistor_run_starts_at_the_pair_of_the_line_in_place(monkeypatch, tmp_path, capsys):
+    # The model puts T between 149 and 150, the line in place between 146
+    # and 147, as the transistors do, so only the pair's two decks run.
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(146, lambda code: 2.0))
+    in_place = {146: 2495.0, 147: 2505.0, 171: 2745.0, 172: 2755.0}
+    figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt",
+                                    in_place=in_place)
+    assert figures["dither_code"] == 146
+    out = capsys.readouterr().out
+    assert out.count("strobe running") == 2 and "search from" not in out
+    assert "dither pair 146 and 147, model pair 149 and 150, line in place 146 and 147" in out
+
+
+@pytest.mark.parametrize("delays, offset_ps, low", [
+    ({145: 2480.0, 146: 2499.0, 147: 2501.0}, 0.0, 146),
+    ({145: 2480.0, 146: 2499.0, 147: 2501.0}, 2.0, 145),
+    ({145: 2480.0, 146: 2499.0, 147: 2501.0}, -2.0, None),
+    ({146: 2499.0, 148: 2520.0}, 0.0, None),
+    ({147: 2501.0, 146: 2499.0}, 0.0, 146),
+    ({}, 0.0, None),
+])
+def test_measured_pair_needs_both_codes_either_side_of_t(monkeypatch, tmp_path, delays, offset_ps, low):
+    module = bench(monkeypatch, tmp_path)
+    assert module.measured_pair(delays, offset_ps) == low
+
+
 def test_transistor_run_on_the_model_pair_runs_two_decks(monkeypatch, tmp_path, capsys):
     # the line in place as the model has it: T between 149 and 150
     module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.0))
