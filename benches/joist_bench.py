@@ -105,12 +105,13 @@ def blocks(run_dir, decks=tuple(BLOCK_DECKS)):
 def in_place_codes(line, offset_ps):
     """Codes at the dither pairs of both periods of the period step, as the
     line corrected at code 0 puts them. Near lock the line in place has run
-    longer than that line, so each pair's lower code is taken with the code
-    below it."""
+    up to one code longer than that line, so each pair's lower code is taken
+    with the code below it, and the pair before the step, which the
+    transistor run starts from, with its upper code too."""
     codes = set()
-    for period_ps in LOCK_PERIODS_PS:
+    for period_ps, steps in zip(LOCK_PERIODS_PS, ((-1, 0, 1), (-1, 0))):
         low = model.pair_low(line, offset_ps, period_ps)
-        codes |= {code for code in (low - 1, low) if 0 <= code <= 255}
+        codes |= {low + step for step in steps if 0 <= low + step <= 255}
     if len(codes) < 2:
         codes.add(1)
     return sorted(codes)

@@ -92,7 +92,7 @@ def test_model_stage_fits_the_line_in_place(monkeypatch, tmp_path, capsys):
     assert float(figures["line_coarse_gain"]) == pytest.approx(0.95)
     assert abs(float(figures["line_fit_residual_ps"])) < 1e-6
     listed = out[out.index("line in place by code"):].splitlines()[0]
-    assert [int(item.split(":")[0]) for item in listed.split("(ps): ")[1].split(", ")] == [148, 149, 173, 174]
+    assert [int(item.split(":")[0]) for item in listed.split("(ps): ")[1].split(", ")] == [148, 149, 150, 173, 174]
     assert "149: 2458.0/2458.0" in listed
 
 
