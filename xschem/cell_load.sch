@@ -174,3 +174,21 @@ C {lab_pin.sym} 2120 310 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2120 370 0 1 {name=l102 lab=g3_1_mid}
 C {lab_pin.sym} 2080 340 0 0 {name=l103 lab=c3}
 C {lab_pin.sym} 2120 340 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 340 0 0 {name=Mg3s16ppb L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23016 nrs=0.23016 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1.26: c3 gate load of the end NAND, as the cell} 2440 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 310 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 2420 370 0 1 {name=l106 lab=g3_endp}
+C {lab_pin.sym} 2380 340 0 0 {name=l107 lab=c3}
+C {lab_pin.sym} 2420 340 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 340 0 0 {name=Mg3s16pnb L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.13182 nrs=0.13182 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2.2: stack partner, as the cell} 2740 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 310 0 1 {name=l109 lab=g3_endp_mid}
+C {lab_pin.sym} 2720 370 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 2680 340 0 0 {name=l111 lab=c3}
+C {lab_pin.sym} 2720 340 0 1 {name=l112 lab=vss}
+C {capa.sym} 2400 560 0 0 {name=C20 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2400 530 0 0 {name=l113 lab=g3_endp}
+C {lab_pin.sym} 2400 590 0 0 {name=l114 lab=vss}
+C {capa.sym} 2480 560 0 0 {name=C21 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2480 530 0 0 {name=l115 lab=g3_endp_mid}
+C {lab_pin.sym} 2480 590 0 0 {name=l116 lab=vss}
