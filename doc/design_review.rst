@@ -616,10 +616,14 @@ the next table.
        step at every corner (28/29 against 27/28 at tt), as the loop
        bench's transistor search also finds.
      - minor
-     - The model's line is a fit of lone cells corrected at code 0 only.
-       A second correction from the line in place near lock would move it.
-     - loop bench transistor run and make loop-transistor
-     - open
+     - The model's line is now fitted to the master line in place at five
+       codes around both lock points (J7), so its pair is the transistors'
+       pair at tt (27/28) and ss (9/10). At ff the fit misses code 49 by
+       2 ps and the model's pair is one code low (48/49 against 49/50).
+     - bench loop (``signoff sim signoff/joist.toml loop --corner C``,
+       development runs of commit 553ced9 on the earlier delay cell);
+       make loop-transistor not rerun
+     - fixed at tt and ss, open at ff
    * - T3
      - At ss the loop moves 5 codes for the 250 ps step where the model
        moves 7, so it settles three codes below the model.

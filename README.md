@@ -95,12 +95,10 @@ The detector's replica output is loaded exactly as launch is, by a cell input on
 
 ## 5. The loop bench
 
-The closed loop on transistors runs for over an hour a corner, so the loop bench uses the two runs that the specification allows. Both start from the same block runs at the corner: unit weights of one cell, the divider with the reference stopped, and the master line in place at code 0, whose extra delay over four lone cells is added to the model's line and whose latch lead over the replica gives the detector's offset in place.
+The closed loop on transistors runs for over an hour a corner, so the loop bench uses the two runs that the specification allows. Both start from the same block runs at the corner: unit weights of one cell, the divider with the reference stopped, the master line in place at code 0, and the master line in place inside joist_analog at five codes around the two lock points of the 10 % period step (the pair at 2.5 ns and the codes either side, and the pair at 2.75 ns with the code below). The model's line is fitted to the codes in place by least squares, with an end delay and separate gains on the fine and coarse weights of the lone cell, and the latch lead over the replica at code 0 gives the detector's offset in place. The model and the settling run's stand-ins share that fit.
 
-1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the delays of the block runs (a buffer for the intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
-2. The transistor run. joist_analog alone runs for 26 reference cycles (65 ns) at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps. The decision is read on the third ref8 falling edge, and ref8 must count eight reference cycles. Four master codes around the model's dither pair run side by side at the slave code that the model's pair gives. Where the pair found gives the slave another code under the controller's averaging rule, the pair runs again at that code. slave_delay_ps is the mean over eight strobe pulses of both codes of the pair, and power_mw the worse code's analog supply power plus the logic's 0.818 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
-
-The transistor pair sits one code below the model's at tt (27/28, the line in place 27 ps longer than the model at the model's pair) and ss (9/10, 56 ps longer) and on the model's pair at ff (49/50), in the same CI run. The model's line is a fit of lone cells corrected at code 0 only, so the slave figure is taken where the transistors put the pair, not where the model does. The slave takes the lower code of the pair under the averaging rule, and the line in place is longer than four lone cells by its launch driver, detector load and route (32 ps at tt, 46 ps at ss), so a slave on the lock code runs short of T/4 by a quarter of that and by up to one code step. At ss this gives 606.2 ps, which meets slave_delay but misses the stretch row's 610 ps.
+1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the fitted delays (a buffer for the end and intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
+2. The transistor run. joist_analog alone runs at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps, until just after the third ref8 falling edge, where the decision is read. ref8 must count eight reference cycles. It starts from the pair that the line in place puts at T (or the model's pair where the deck did not measure both codes), and each deck runs the slave on its own master code, so the two decks of the pair give the slave delay at both codes. The lower code is the one that a relock from above loads and the upper code the one that lock from reset loads. slave_delay_ps is the one further from 625 ps, and slave_delay_low_ps and slave_delay_high_ps are both printed. power_mw is the worse code's analog supply power plus the logic's 0.841 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
 The settling run at tt of the clean-clone CI run of commit a6408fc is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
