@@ -786,3 +786,120 @@ loads, or from the RTL where the logic bench is named.
        of 120 to 125 ps, regained within 47 cycles, slave moved 4 codes in
        one update, no restart
      - open
+
+8. Review of the supply-compensation proposal
+=============================================
+
+The ripple term of J1 and J3 is to be cut by supply-compensated delay cells
+rather than a regulated rail (doc/ripple_proposal.md): the feet of the
+pull-down stacks of all five cells on a filtered bias bias_n, and the slave's
+feet on bias_slave, which adds an inverted share of the vdd ripple so that
+the slave slows as the rest of the path speeds up. Before anything was built
+in, a reviewer who had no part in it read the specification, the plan and
+the proposal and tried to break it with concrete cases, on the reworked delay
+cell of J4. The cases were simulated with the development decks of
+sim/review.toml (``signoff sim sim/review.toml BENCH --corner C``,
+schematic), on starved copies of the leaf netlists made by
+sim/ripple/make_quiet.py (sized copies with ``--replicas``). The proposal is
+not built into the product. Its findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+   * - Q1
+     - A slave code update that switches a coarse bit stops the cell or
+       throws its delay far off. At ss, −40 C, slave 14 to 16, every edge
+       after the update was lost until about 245 ns, and the delay then
+       fell from 1572 to 707 ps at 385 ns. The bias-level code copies are
+       PMOS devices with their source near 0.93 V, nearly off when cold,
+       and their gate charge comes from bias_slave, which fell 19 mV. At
+       tt (31 to 32) three edges were lost and bias_slave fell 49.7 mV.
+     - critical
+     - Every bias foot always on, with a fixed gate charge on bias_n and
+       bias_slave, and each stack enabled by a separate full-swing device
+       on the code; a code-update bench at every corner and crossing.
+     - codestep_sized at ss, −40 C and tt; codestep at ss
+   * - Q2
+     - A master code step moves the slave. At ss, master 15 to 16, bias_n
+       fell 15.4 mV and bias_slave rose 12.6 mV, and the slave went from
+       590.1 to 576.5 ps, still drifting 145 ns later (−23.5 ps at ss,
+       −40 C). bias_n recovers over microseconds, and a counter dithering
+       across a carry pulls it down on average.
+     - critical
+     - The Q1 fix, and any slow disturbance of bias_n passed to bias_slave
+       with the same sign and size.
+     - codestep_sized at ss; codestep at ss, −40 C
+   * - Q3
+     - With starved feet the curve fails. At ss, −40 C it is not monotonic
+       (15 to 16 is −15.1 ps, −2.29 LSB), and at ss DNL reaches +4.26 LSB.
+       The fine node falls only through the starved driver while the
+       coarse unit is starved on one of its two edges, so the fine span
+       moves from 0.87 to 1.09 of a coarse unit between the two points.
+     - critical
+     - Both edges starved alike, or the fine driver and NAND chains left
+       unstarved, with the curve run at tt, ss, ff and both crossings.
+     - carry_sized at ss and ss, −40 C
+   * - Q4
+     - The proposal's figures and its netlists belong to the cell before
+       J4, and its script missed the reworked cell's end NAND replicas,
+       which then carried the leading edge of groups 0 and 2 through a
+       weak stack (c0 unit 279 ps against 191 ps at ss, −40 C).
+     - major
+     - Replicas sized as feet (make_quiet.py ``--replicas``) and every
+       figure rerun on the reworked cell.
+     - carry at ss, −40 C
+   * - Q5
+     - The fed-forward slave is faster than the same cell on bias_n by 6.3
+       to 9.0 ps through a read at ss, −40 C, code 14, against 5 ps of
+       systematic slave error, since bias_slave has a high source
+       impedance and moves within an edge.
+     - major
+     - The same dynamic source impedance for master and slave feet, and
+       the mismatch bench rerun.
+     - burst at ss, −40 C
+   * - Q6
+     - The biases need at least 16 µs after the supply ramp, so a start
+       gated by rst_n alone would release the loop on unsettled biases,
+       and a counter on the bus clock would make lock from reset thousands
+       of cycles.
+     - major
+     - A bias-ready detector inside the IP that gates the start, the
+       power-up time in the datasheet, and a start-up bench through the
+       SAR.
+     - hand calculation on the proposal's bias deck
+   * - Q7
+     - The feed-forward has a high-pass of about 150 ns at ss, −40 C (gain
+       0.05 at 100 kHz, 0.76 at 10 MHz), so the strobe bench, whose first
+       burst comes 5 ns after the ripple starts, would judge it while it
+       settles, and its static ripple term would not see it at all.
+     - major
+     - The ripple started in its steady state (an envelope over at least
+       five time constants), with the added CPU time in the CI budget.
+     - phase at ss, −40 C (AC)
+   * - Q8
+     - The filtered code levels leak at 125 C: quiet_high is 189 mV below
+       vdd and quiet_low 188 mV above vss at ff, 1.71 V, 125 C with seven
+       starved cells attached.
+     - minor
+     - Code levels taken from the vdd logic, or a lower filter resistance,
+       with the path and curve run at that crossing.
+     - phase at ff, 1.71 V, 125 C and at ss (operating point)
+
+The feed-forward itself meets its aim. With a 20 mV peak-to-peak 10 MHz
+sine at ss, −40 C, code 14, the fed-forward path moved 7.7 ps peak to peak on
+rising edges and 3.9 ps on falling edges, against 16 ps (``ripple`` deck).
+Its phase at 10 MHz leads by 5 to 16 degrees over the corners, with a gain
+of 0.30 to 0.76. With static steps on the reworked cell the path moves −0.51
+and −0.18 ps/mV at ss, −40 C and −0.12 and −0.09 ps/mV at tt (rising and
+falling), so tt is not over-compensated. The review also found the reworked
+plain cell at ss, −40 C stepping +22.5 ps (+1.17 LSB) at 15 to 16, outside
+the ±0.8 LSB that the curve rows hold at tt, ss and ff (listed in
+signoff/pending as curve_dnl_cold). Not checked: the mismatch bench with
+starved feet, SSTL_15, the curve at tt and ff, duty and shortest phase, a
+whole strobe bench with the feed-forward, and area.

@@ -14,6 +14,9 @@ NETLIST = ROOT / "build" / "netlist"
 STARVED_COARSE = {r"XMm\dbne": (12, 0.15), r"XMm\ddne": (12, 0.15), r"XMg\ds\d+nb": (8, 0.15)}
 STARVED_FINE = {r"XMdrvna": (4.4, 0.15), r"XMdrvnb": (12, 0.15)}
 
+# The reworked cell's end NAND replicas (g*s*pnb) are feet too.
+REPLICA_FEET = {r"XMg\ds\d+p?nb": (8, 0.15)}
+
 
 def cards(path):
     """Device cards of a netlist with continuation lines joined."""
@@ -81,16 +84,20 @@ def starve(cell, bits, suffix, limit):
 
 
 def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "sim" / "ripple" / "quiet_cells.spice"
+    arguments = sys.argv[1:]
+    replicas = "--replicas" in arguments
+    arguments = [argument for argument in arguments if argument != "--replicas"]
+    target = Path(arguments[0]) if arguments else ROOT / "sim" / "ripple" / "quiet_cells.spice"
+    coarse = STARVED_COARSE | REPLICA_FEET if replicas else STARVED_COARSE
     text = ["* " + "-" * 66,
             "* quiet_cells.spice : delay cells with starved pull-down stacks",
             "* " + "-" * 66,
-            "* Made by sim/ripple/make_quiet.py from build/netlist.", ""]
-    text += starve("coarse_delay", {"c0", "c1", "c2", "c3"}, "_starved", STARVED_COARSE)
+            f"* Made by sim/ripple/make_quiet.py{' --replicas' if replicas else ''} from build/netlist.", ""]
+    text += starve("coarse_delay", {"c0", "c1", "c2", "c3"}, "_starved", coarse)
     text += [""]
     text += starve("fine_delay", {"f0", "f1", "f2", "f3"}, "_starved", STARVED_FINE)
     text += [""]
-    text += starve("cell_load", {"c3"}, "_starved", STARVED_COARSE)
+    text += starve("cell_load", {"c3"}, "_starved", coarse)
     target.write_text("\n".join(text) + "\n")
 
 
