@@ -25,14 +25,7 @@ class Controller:
         self.clear()
 
     def clear(self):
-        self.mode = "sar"
-        self.code = RESET_CODE
-        self.bit = 7
-        self.previous = None
-        self.lock = False
-        self.centred = False
-        self.range_low = False
-        self.range_high = False
+        self.restart()
         self.hold = False
         self.frozen = None
         self.slave = None
