@@ -668,11 +668,12 @@ loads, or from the RTL where the logic bench is named.
        orders, since the worse order changes between corners. The bench
        also prints the ripple term, the code step and the burst history at
        the lock code, with no row.
-     - bench strobe at every corner. With the delay cell of J4
-       (``signoff sim signoff/joist.toml strobe --corner C``, commit
-       6e4731a): 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff; ripple term,
-       code step and burst history at ss 28.2, 10.2 and −1.2 ps
-     - bench fixed; row missed at ss (J3)
+     - bench strobe at every corner (``signoff sim signoff/joist.toml
+       strobe --corner C``, commit fe14ca2): 36.1 ps at tt, 49.6 ps at ss,
+       26.6 ps at ff; ripple term, code step and burst history at ss 29.5,
+       10.3 and 10.1 ps. With the reworked cell of J4, not taken, 34.5,
+       40.9 and 26.1 ps (commit 6e4731a)
+     - bench fixed; row missed at tt and ss
    * - J2
      - The 10 MHz ripple peaked between bursts, so no edge saw more than
        0.95 of the peak.
@@ -689,26 +690,28 @@ loads, or from the RTL where the logic bench is named.
      - The rows duty_cold, min_pulse_cold and jitter_pp_cold judge the
        strobe bench there. Supply-compensated delay cells are proposed
        (doc/ripple_proposal.md) and reviewed (section 8), not yet built.
-     - bench strobe at ss, −40 C (commit 6e4731a): jitter 52.5 ps, ripple
-       term 47.2 ps, code step 15.0 ps; duty 51.48 % and shortest phase
-       48.48 % met
+     - bench strobe at ss, −40 C (commit fe14ca2): jitter 63.0 ps, ripple
+       term 46.3 ps, code step 10.1 ps, burst history 13.2 ps; duty
+       51.41 % and shortest phase 48.45 % met
      - open
    * - J4
      - A lone edge was 10 to 20 ps slower than an edge in a burst, since
        the cell kept charge on floating stack nodes of disabled
        multiplexer branches and on the fine node.
      - major
-     - Each delayed branch has its own end NAND for its data PMOS, its
-       enables are tied on, and the first stack node of an off group is
-       held at vdd. A switched load on the coarse output stands in for the
-       off bypass stack node, so the fine span is the same with group 0
-       on and off.
+     - A reworked cell was built and not taken: each delayed branch has
+       its own end NAND for its data PMOS, its enables are tied on, the
+       first stack node of an off group is held at vdd, and a switched
+       load on the coarse output stands in for the off bypass stack node.
+       It met the burst history and the curve rows, but it moved the lock
+       at ss onto the 15 to 16 carry, where the master line in place steps
+       back, and model_agreement failed (doc/failures.md, section 8).
      - development deck burst_history (``signoff sim sim/dcdl.toml
-       burst_history``): at most 0.62 ps at ss and 0.98 ps at ss, −40 C
-       over twelve codes; bench strobe at the lock code: −1.6 ps at tt,
-       −1.2 ps at ss, −2.3 ps at ff, +0.3 ps at ss, −40 C (commit 6e4731a)
-     - fixed. The off bypass branch of a group that is on still follows
-       its tap (mux_stack_nodes)
+       burst_history``) with the reworked cell: at most 0.62 ps at ss and
+       0.98 ps at ss, −40 C; bench strobe at the lock code −2.3 to +0.3 ps
+       (commit 6e4731a). With the product's cell the strobe bench gives
+       10.1 ps at ss and 13.2 ps at ss, −40 C (commit fe14ca2)
+     - open
    * - J5
      - With 200 ps pad edges and vref 30 mV below centre, a gate falling at
        the end of the postamble let the pad's return to VTT through as an
@@ -797,7 +800,7 @@ feet on bias_slave, which adds an inverted share of the vdd ripple so that
 the slave slows as the rest of the path speeds up. Before anything was built
 in, a reviewer who had no part in it read the specification, the plan and
 the proposal and tried to break it with concrete cases, on the reworked delay
-cell of J4. The cases were simulated with the development decks of
+cell of J4, which the product did not keep. The cases were simulated with the development decks of
 sim/review.toml (``signoff sim sim/review.toml BENCH --corner C``,
 schematic), on starved copies of the leaf netlists made by
 sim/ripple/make_quiet.py (sized copies with ``--replicas``). The proposal is
@@ -899,7 +902,7 @@ of 0.30 to 0.76. With static steps on the reworked cell the path moves −0.51
 and −0.18 ps/mV at ss, −40 C and −0.12 and −0.09 ps/mV at tt (rising and
 falling), so tt is not over-compensated. The review also found the reworked
 plain cell at ss, −40 C stepping +22.5 ps (+1.17 LSB) at 15 to 16, outside
-the ±0.8 LSB that the curve rows hold at tt, ss and ff (listed in
-signoff/pending as curve_dnl_cold). Not checked: the mismatch bench with
+the ±0.8 LSB that the curve rows hold at tt, ss and ff. That cell was not
+taken (J4), and the product's cell has not been run there. Not checked: the mismatch bench with
 starved feet, SSTL_15, the curve at tt and ff, duty and shortest phase, a
 whole strobe bench with the feed-forward, and area.

@@ -163,6 +163,7 @@ The next attempts removed the cell's memory of earlier pulses (burst history). T
 | The delayed branch split off alone, untrimmed, moved the group weights by +38, +8.5, +32.6 and +0.4 ps at ss, and the group 0 carry by about 5 LSB | Only the off bypass branch still loads its tap | Weights trimmed again |
 | Trimmed with no load on the coarse output, the fine span was 6 to 7 % larger with group 0 on, and curve DNL reached −0.99 LSB at ss and −2.15 LSB at tt (not monotonic) | The off bypass stack node slows the coarse output | A switched load on the coarse output while group 0 is bypassed |
 | With that load behind a 2/4 um gate the curve met its rows at ss only (−0.84 LSB at tt, −1.07 LSB at ff, not monotonic) | Group 0's weight rose 3.2 % from ss to ff relative to group 3 | Load gate 0.42/0.84 um (1.3 % spread) and fine loads at L = 0.48. The cell then gives at most 0.62 ps of history at ss and curve DNL within −0.61 to +0.63 LSB at tt, ss and ff (curve deck of sim/dcdl.toml, one transient a code, schematic) |
+| The reworked cell (at most 0.98 ps of history, curve rows met at tt, ss and ff in the curve bench) moved the lock at ss to 16/17, next to the 15 to 16 carry. In place the master line at ss read 2515.8 ps at code 15 and 2498.6 ps at code 16, so the loop had two crossings of T, the settling run locked on 14/15 while the transistors and the model held 16/17, and model_agreement reached 33.3 % at ss (clean-clone CI run of commit 0d9d3b4) | In place the fine weights are 18 % larger than a lone cell's at ss and the coarse weights 4 % larger (the loop bench's fit, fine gain 1.185 and coarse gain 1.038), so the fine span in place exceeds the coarse unit. The lone-cell benches drive the cell from a fine section at code 0, while in place each cell is driven by a cell on the same code. A run of the in-place deck at a 2 ps step gave code 15 within 1.5 ps of the 10 ps step | Not taken. The product keeps the earlier cell, whose lock codes (27, 9 and 49) lie away from a carry. The reworked cell is kept on its development branch, and its in-place fine span must be held below the coarse unit before it is taken again |
 
 ## 9. Local supply
 
@@ -198,6 +199,6 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 4 | Fine span 0.92 to 0.97 of a coarse unit and the group ends trimmed, so the slave code step at the carry near lock is −0.9 to +2.7 ps for a lone edge | 15.9 ps at tt, 44.6 ps at ss and 19.4 ps at ff (strobe bench, `signoff sim signoff/joist.toml strobe` at each corner, schematic). At ss the lock sits at code 14 and the carry step is taken from code 15, where a burst pulse is 35.6 ps faster than a lone one |
 | 5 | Fine node pull-up widened from 3 to 9 um, so the fine loads settle between strobe pulses | 13.8 ps at tt, 21.0 ps at ss and 18.0 ps at ff (strobe bench in the clean-clone CI run of commit 5a4e2e7, schematic). The lock at ss moved to code 9 and the step is still taken from code 15, where a burst pulse is 16.6 ps faster than a lone one |
 | 6 (bench) | The bench stepped the slave across the carry nearest lock, which it never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. It now steps across the lock pair and the nearest carry, with the ripple peaking mid-burst and the carry taken in both orders | 36.1 ps at tt, 49.6 ps at ss, 26.6 ps at ff and 63.0 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit fe14ca2). At a carry the two codes differ by about 1 ps in the slave's rising delay but by 2 to 15 ps at dqs_out, and which order is worse changes between corners. The cause of that difference was not found |
-| 7 | Delay cell without burst history (section 8) | 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff and 52.5 ps at ss, 1.71 V, −40 C (same bench, commit 6e4731a). The burst history is −2.3 to +0.3 ps, so the ripple term (28.2 ps at ss, 47.2 ps at −40 C) and the code step (10.2 and 15.0 ps) are what remain |
+| 7 | Delay cell without burst history (section 8), not taken | 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff and 52.5 ps at ss, 1.71 V, −40 C (same bench, commit 6e4731a). The burst history is −2.3 to +0.3 ps, so the ripple term (28.2 ps at ss, 47.2 ps at −40 C) and the code step (10.2 and 15.0 ps) are what remain |
 
-After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected and the cell of attempt 7, the row is met at tt and ff but not at ss and at the slow-cold point. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.
+After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected the row is missed at tt (36.1 ps) and ss (49.6 ps) and met at ff (26.6 ps), and the cell of attempt 7 would have met it at tt. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.

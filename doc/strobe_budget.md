@@ -36,18 +36,18 @@ The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_togg
 
 ## 3. Jitter budget at ss
 
-The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row, on the delay cell without burst history (`signoff sim signoff/joist.toml strobe --corner ss`, development run of commit 6e4731a, schematic). The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
+The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff sim signoff/joist.toml strobe --corner ss`, and `--at temp=-40`, development runs of commit fe14ca2, schematic). The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
 
 | Source | Budget | ss | ss, 1.71 V, −40 C |
 |---|---|---|---|
-| ripple, 20 mV × path sensitivity | ≤ 16 ps | 28.2 ps | 47.2 ps |
-| one slave code step across the lock pair | ≤ 12 ps | 10.2 ps (16 to 17) | 15.0 ps (15 to 16) |
-| burst history, lone edge against an edge in a burst | ≤ 5 ps | −1.2 ps | +0.3 ps |
-| peak to peak, measured | ≤ 35 ps | 40.9 ps | 52.5 ps |
+| ripple, 20 mV × path sensitivity | ≤ 16 ps | 29.5 ps | 46.3 ps |
+| one slave code step across the lock pair | ≤ 12 ps | 10.3 ps (9 to 10) | 10.1 ps (12 to 13) |
+| burst history, lone edge against an edge in a burst | ≤ 5 ps | 10.1 ps | 13.2 ps |
+| peak to peak, measured | ≤ 35 ps | 49.6 ps | 63.0 ps |
 
 Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz, and at ss code 15 lies about 50 ps above T/4. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
 
-With the burst history removed, the ripple term is what keeps the row from being met at ss and at the slow-cold point, where rx alone moves 0.64 ps/mV. The proposal for it is doc/ripple_proposal.md.
+The ripple term is the largest share at ss and at the slow-cold point, where rx alone moves 0.64 ps/mV. A delay cell without burst history brought the row to 40.9 ps at ss and 52.5 ps at the slow-cold point, but was not taken (doc/failures.md, section 8). The proposal for the ripple term is doc/ripple_proposal.md.
 
 ## 4. Duty path
 
