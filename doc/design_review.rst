@@ -198,8 +198,9 @@ five more cases. The table gives the state of each in the design as built.
 3. Changes made while building
 ==============================
 
-Two changes to the plan came from transistor runs. Each is given below with
-the case that forced it and the run that covers it.
+Two changes to the plan came from transistor runs, and a third case is still
+open. Each is given below with the case that forced it and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +232,23 @@ the case that forced it and the run that covers it.
        widened, and the weak data devices of the muxes were made wider.
      - development deck slave_pulse at tt, ss and ff; loop bench figure
        slave_delay_ps (596.5 to 640.8 ps, schematic)
+
+   * - C3
+     - In place at ss the master line steps back at the coarse carries
+       (2736.9 ps at code 15 against 2707.3 ps at code 16, 3371.0 ps at
+       code 31 against 3338.3 ps at code 32), since its fine weights in
+       place are 11 % larger than a lone cell's. In place each cell is
+       driven by a cell on the same code, while the lone-cell benches drive
+       it from a fine section at code 0, which is the likely cause and was
+       not measured apart. A reworked cell that moved the lock at
+       ss onto the 15 to 16 carry made the settling run lock on the other
+       crossing (model_agreement 33.3 % at ss).
+     - major
+     - None yet. The curve bench must drive its cell as placed, and the
+       fine span in place must be held below the coarse unit.
+     - the loop bench's line-in-place deck at codes 15, 16, 31 and 32 at
+       ss (commit d0ffcbd, development run); loop bench fit (fine gain
+       1.107 at ss); open in signoff/pending as line_monotonic_in_place
 
 4. Review of the first closed loop
 ==================================
