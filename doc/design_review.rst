@@ -750,7 +750,9 @@ loads, or from the RTL where the logic bench is named.
      - minor
      - The transistor run measures the slave at both codes of its pair,
        prints both, and slave_delay_ps is the one further from 625 ps.
-     - bench loop
+     - bench loop in the clean-clone CI run of commit d0ffcbd: 614.7 and
+       622.9 ps at tt, 607.7 and 617.8 ps at ss, 625.6 and 632.5 ps at ff
+       (lower and upper code)
      - fixed
    * - J7
      - The model missed the closed transistor loop by 26 to 63 %, since its
@@ -759,8 +761,10 @@ loads, or from the RTL where the logic bench is named.
      - The line is fitted from the master line in place at the codes
        around both lock points of the 10 % step, and the settling run's
        stand-ins share the fit.
-     - bench loop; make loop-transistor at tt, ss and ff once the design
-       settles (not rerun)
+     - bench loop in the clean-clone CI run of commit d0ffcbd: model pair
+       on the transistors' pair at tt and ss, one code low at ff;
+       trajectory error 0, 4.2 and 0 %. make loop-transistor at tt, ss
+       and ff once the design settles (not rerun)
      - fit done; closed-loop comparison open
    * - J8
      - A stop of 70 to 120 ns whose first ref8 fall met the watchdog's
@@ -792,10 +796,12 @@ loads, or from the RTL where the logic bench is named.
        minutes on two cores.
      - major
      - The loop bench finds its pair from the line in place and runs two
-       transistor decks, the strobe deck runs once a corner at 400 MHz,
-       and decks stop once their edges are through.
-     - CPU and wall time of the clean-clone CI run in the README
-     - see README, section 7
+       transistor decks, each stopped after the third ref8 fall, the slave
+       runs on each deck's own code so no deck runs twice, and the strobe
+       deck runs once a corner at 400 MHz.
+     - clean-clone CI run of commit d0ffcbd: 22.4 minutes on eight cores
+       and 130 minutes of CPU (README, section 7)
+     - fixed
    * - J11
      - A 50 mV supply droop moves the master line by 3.3 codes at tt, and a
        sudden shift of that size drops lock.
@@ -803,9 +809,11 @@ loads, or from the RTL where the logic bench is named.
      - None in the logic. The supply compensation of J3 cuts the line's
        move at ss from 145 to 108 ps (3.1 to 2.7 codes) in its
        development decks.
-     - logic bench case supply_droop (RTL): lock dropped in 5 of 8 shifts
-       of 120 to 125 ps, regained within 47 cycles, slave moved 4 codes in
-       one update, no restart
+     - line bench in the clean-clone CI run of commit d0ffcbd: 118.2 ps
+       (3.42 codes) at tt, 124.6 ps (2.85 codes) at ss, 107.7 ps (3.79
+       codes) at ff for 50 mV; logic bench case supply_droop (RTL): lock
+       dropped in 5 of 8 shifts of 120 to 125 ps, regained within 47
+       cycles, slave moved 4 codes in one update, no restart
      - open
 
 8. Review of the supply-compensation proposal

@@ -35,40 +35,44 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit a6408fc, except where the table names another run. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, which ended in SIGNOFF OPEN with the two jitter rows missed and every other binding row met. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
 | master_span_short | at most 2.25 ns | 2.063 ns | ss | line, schematic | met |
 | master_span_long | at least 4.4 ns | 7.878 ns | ff | line, schematic | met |
-| monotonic | at least 0 ps | 1.82 ps | ff | curve, schematic | met |
+| monotonic | at least 0 ps | 1.82 ps | ff | curve, schematic (one cell driven from a fine section at code 0) | met |
 | fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.161 and -0.079 LSB | ss, ff | curve, schematic | met |
-| curve_dnl_high | at most 0.8 LSB | 0.781 LSB | ss (0.131 at tt, 0.677 at ff) | curve, schematic | met |
-| curve_dnl_low | at least -0.8 LSB | -0.722 LSB | ff (-0.701 at tt, -0.064 at ss) | curve, schematic | met |
+| curve_dnl_high | at most 0.8 LSB | 0.781 LSB | ss (0.131 at tt) | curve, schematic | met |
+| curve_dnl_low | at least -0.8 LSB | -0.722 LSB | ff (-0.064 at ss) | curve, schematic | met |
 | cell_mismatch | within 30 ps, 3 sigma | -11.7 to 9.5 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.37 % | ss, 400 MHz (49.31 to 51.37 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
-| min_pulse | at least 45 % | 48.50 % | ss | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 22.76 ps | ss (14.90 at tt, 18.63 at ff) | strobe, schematic | met |
+| duty | 47 to 53 % | 51.35 % | ss, 400 MHz (49.30 to 51.35 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
+| min_pulse | at least 45 % | 48.52 % | ss, 400 MHz | strobe, schematic | met |
+| jitter_pp | at most 35 ps | 49.78 ps | ss (35.90 at tt, 27.72 at ff) | strobe, schematic | missed |
+| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.41 % and 48.47 % | ss, 1.71 V, −40 C | strobe, schematic | met |
+| jitter_pp_cold | at most 35 ps | 62.91 ps | ss, 1.71 V, −40 C | strobe, schematic | missed |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
-| lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 606.2 ps | ss (613.4 at tt, 624.7 at ff) | loop, transistor run at its own dither pair, schematic | met |
-| slave_delay_tight (stretch) | 610 to 640 ps | 606.2 ps | ss (met at tt and ff) | loop, transistor run, schematic | missed |
-| power | at most 3 mW | 2.54 mW | tt (1.72 mW analog, 0.818 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
-| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
+| lock_corners | at most 128 cycles | 116.5 cycles | tt (108.6 at ss, 116.4 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 607.7 ps | ss (614.7 at tt, 632.5 at ff) | loop, transistor run at its own dither pair, the worse of its two codes, schematic | met |
+| slave_delay_tight (stretch) | 610 to 640 ps | 607.7 ps | ss (met at tt and ff) | loop, transistor run, schematic | missed |
+| power | at most 3 mW | 2.58 mW | tt (1.73 mW analog, 0.841 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
+| model_agreement | at most 20 % | 4.2 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | | logic, RTL in Icarus | met |
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.511 and 0.071 ns | slow, fast | flow, stock OpenROAD flow | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with both SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, the slave code stepped across the carry nearest lock and 20 mV of 10 MHz ripple. Its development figures by block, and its duty error for 45 % and 55 % input duty, faster input edges and a vref offset, are in `doc/strobe_budget.md`. The jitter row has been met at every corner since the delay cell was trimmed (section 8 of `doc/failures.md`). The fine section now spans 0.93 to 0.98 of a coarse unit, so the slave's step at the carry near lock is −0.5 to +1.4 ps for a lone edge (strobe bench of the same run), and its node pull-up recharges the fine loads between strobe pulses. At ss the path moves 1.44 ps/mV (budget development deck, with dcc_toggle and strobe_buffer narrowed for power), and a burst pulse at code 15 is 16.6 ps faster than a lone one (8.1 ps at tt and ff), so the margin is smallest there (`doc/failures.md`, section 10).
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple peaking in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. At ss the lock pair 9/10 gives 49.78 ps and the carry pair 15/16 47.7 ps. The bench also prints the three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails 10 mV high and low) is 24.6, 29.5 and 18.9 ps at tt, ss and ff and 46.5 ps at ss, −40 C, the code step 8.3, 10.3, 7.0 and 10.1 ps, and the burst history of the slave 2.6, 10.1, −0.6 and 13.3 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
-Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins with the block runs' delays, so it checks the controller, the detector and their timing, while the line's fit is checked by the transistor run's own dither pair (section 5).
+Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply, and the jitter row, signed off until then, is now missed. The ripple term is the largest share, and the supply-compensated cells proposed for it (`doc/ripple_proposal.md`) were broken by their review and are not built (`doc/design_review.rst`, section 8). A delay cell without burst history brought jitter_pp to 34.5 ps at tt and 40.9 ps at ss but was not taken, since it moved the lock at ss onto a carry where the master line in place steps back (`doc/failures.md`, section 8).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.26 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.72 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer (0.13 mW of it the 100 fF load), 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, and 0.26 mW in the master line, detector and divider together (strobe_power development deck, `signoff sim sim/power.toml strobe_power --corner tt`).
+Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins sharing the model's fit of the line in place (section 5).
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the runs of commits c47e8d4 and a6408fc repeated exactly.
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.25 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.73 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.16 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (loop bench of the same run, at the pair's worse code).
+
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the runs of commits c47e8d4, a6408fc and d0ffcbd repeated exactly.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -100,6 +104,8 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the fitted delays (a buffer for the end and intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps, until just after the third ref8 falling edge, where the decision is read. ref8 must count eight reference cycles. It starts from the pair that the line in place puts at T (or the model's pair where the deck did not measure both codes), and each deck runs the slave on its own master code, so the two decks of the pair give the slave delay at both codes. The lower code is the one that a relock from above loads and the upper code the one that lock from reset loads. slave_delay_ps is the one further from 625 ps, and slave_delay_low_ps and slave_delay_high_ps are both printed. power_mw is the worse code's analog supply power plus the logic's 0.841 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
+In the clean-clone CI run of commit d0ffcbd the transistor pairs were 27/28 at tt, 9/10 at ss and 49/50 at ff. The model's pair was the same at tt and ss and one code low at ff (48/49), where the fit misses the line in place by up to 2.4 ps. The slave delay at the lower and upper code of the pair was 614.7 and 622.9 ps at tt, 607.7 and 617.8 ps at ss, and 625.6 and 632.5 ps at ff. The fit gives the fine weights in place 0.99, 1.11 and 1.01 times a lone cell's at tt, ss and ff, so at ss the fine span in place exceeds the coarse unit and the line steps back at the carries (`signoff/pending`, line_monotonic_in_place).
+
 The settling run at tt of the clean-clone CI run of commit a6408fc is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
@@ -126,11 +132,12 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Run | Time |
 |---|---|
 | Closed loop on transistors with the RTL in d_cosim through the 10 % period step (`make loop-transistor CORNER=tt`, and ss and ff, 979.5 ns simulated, the three corners side by side, one core each) | 93.4, 80.4 and 107.5 minutes of CPU at tt, ss and ff (112, 98 and 126 minutes wall clock), about 6 minutes of it the block runs; 4.2 to 6.4 s of CPU a simulated ns with the strobe idle and 8.6 to 11 s with it running |
-| Loop bench, one corner (three block decks side by side, then the settling run beside two or four transistor decks, two at a time) | 24 to 30 minutes in the CI run of commit a6408fc, started 15 to 17 minutes into the run; 16 to 18 minutes in the run of commit c47e8d4, whose settling run had a behavioural detector |
-| Model bench, one corner | 6 to 7 minutes in the CI run of commit a6408fc |
+| Loop bench, one corner (three block decks and the line in place at five codes, then the settling run beside the two transistor decks of the pair) | 14.7, 16.9 and 22.8 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, of which 4.3 to 7.0 minutes the line in place, 3.9 to 4.1 minutes the settling run and 2.5 to 3.4 minutes each transistor deck. At ff the model's pair was one code low, so a third transistor deck ran. It was 30 minutes of CPU at tt before the line was fitted in place (development run) |
+| Model bench, one corner | 5.9, 8.1 and 9.3 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, 4.2 to 7.0 minutes of it the line in place at five codes |
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
-| Strobe bench, one corner (400 MHz twice, once for the rows without a period and once for the duty row's, and 250 MHz), one core a run | 5 to 7 minutes a 400 MHz run and 2 to 4 minutes at 250 MHz in the CI run of commit a6408fc |
+| Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | about 2 to 2.5 minutes of CPU a 400 MHz run and under 1 minute at 250 MHz (development runs of commits fe14ca2 and 3b55940, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME (commit d0ffcbd, with up to two development decks of one core each sharing the machine for its first 15 minutes) | 22.4 minutes (1,345 s), and 130 minutes of CPU (7,816 s user and system, /usr/bin/time), so two cores need at least 65 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp and jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit ac5e5ae, the same code as a6408fc with its documents) | 45 minutes (2,676 s), of which the spec check took 2,517 s and the planted faults 109 s, and 313 minutes of CPU (18,762 s), so two cores would need at least 156 minutes. It ended in SIGNOFF PASS with every figure equal to the run of commit a6408fc |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
@@ -143,6 +150,6 @@ The closed transistor loop is plotted below against the model fitted to each cor
 
 dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
 
-A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.4 ps at tt (3.40 codes) and 128.5 ps at ss (2.91 codes) (line bench, development runs of commit 8baa4f5, schematic), which is at the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 40 mV would stay inside the window, which is an estimate and was not run.
+A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 118.2 ps at tt (3.42 codes), 124.6 ps at ss (2.85 codes) and 107.7 ps at ff (3.79 codes) (line bench, clean-clone CI run of commit d0ffcbd, schematic), which is at the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 35 mV would stay inside the window at every corner, which is an estimate and was not run.
 
 A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.
