@@ -686,10 +686,9 @@ loads, or from the RTL where the logic bench is named.
        orders, since the worse order changes between corners. The bench
        also prints the ripple term, the code step and the burst history at
        the lock code, with no row.
-     - bench strobe at every corner (``signoff sim signoff/joist.toml
-       strobe --corner C``, commit fe14ca2): 36.1 ps at tt, 49.6 ps at ss,
-       26.6 ps at ff; ripple term, code step and burst history at ss 29.5,
-       10.3 and 10.1 ps. With the reworked cell of J4, not taken, 34.5,
+     - bench strobe in the clean-clone CI run of commit d0ffcbd: 35.9 ps
+       at tt, 49.8 ps at ss, 27.7 ps at ff; ripple term, code step and
+       burst history at ss 29.5, 10.3 and 10.1 ps. With the reworked cell of J4, not taken, 34.5,
        40.9 and 26.1 ps (commit 6e4731a)
      - bench fixed; row missed at tt and ss
    * - J2
@@ -708,9 +707,9 @@ loads, or from the RTL where the logic bench is named.
      - The rows duty_cold, min_pulse_cold and jitter_pp_cold judge the
        strobe bench there. Supply-compensated delay cells are proposed
        (doc/ripple_proposal.md) and reviewed (section 8), not yet built.
-     - bench strobe at ss, −40 C (commit fe14ca2): jitter 63.0 ps, ripple
-       term 46.3 ps, code step 10.1 ps, burst history 13.2 ps; duty
-       51.41 % and shortest phase 48.45 % met
+     - bench strobe at ss, −40 C in the clean-clone CI run of commit
+       d0ffcbd: jitter 62.9 ps, ripple term 46.5 ps, code step 10.1 ps,
+       burst history 13.3 ps; duty 51.41 % and shortest phase 48.47 % met
      - open
    * - J4
      - A lone edge was 10 to 20 ps slower than an edge in a burst, since
@@ -728,7 +727,8 @@ loads, or from the RTL where the logic bench is named.
        burst_history``) with the reworked cell: at most 0.62 ps at ss and
        0.98 ps at ss, −40 C; bench strobe at the lock code −2.3 to +0.3 ps
        (commit 6e4731a). With the product's cell the strobe bench gives
-       10.1 ps at ss and 13.2 ps at ss, −40 C (commit fe14ca2)
+       10.1 ps at ss and 13.3 ps at ss, −40 C (clean-clone CI run of
+       commit d0ffcbd)
      - open
    * - J5
      - With 200 ps pad edges and vref 30 mV below centre, a gate falling at
@@ -742,7 +742,10 @@ loads, or from the RTL where the logic bench is named.
      - development deck gate_window (``signoff sim sim/dcc.toml
        gate_window``): 0 wrong edges in 216 cases at 400 MHz at tt, ss, ff
        and ss, −40 C and at 250 MHz at tt and ss, also with the gate's
-       fall 75 ps outside the window (2 to 4 wrong edges a run before)
+       fall 75 ps outside the window (2 to 4 wrong edges a run before);
+       bench strobe, both ends of the window with 200 ps edges and vref
+       30 mV either side, 0 wrong edges at tt, ss, ff and ss, −40 C
+       (clean-clone CI run of commit d0ffcbd)
      - fixed
    * - J6
      - Lock from reset loads the upper code of the dither pair, while the

@@ -36,14 +36,14 @@ The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_togg
 
 ## 3. Jitter budget at ss
 
-The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff sim signoff/joist.toml strobe --corner ss`, and `--at temp=-40`, development runs of commit fe14ca2, schematic). The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
+The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, schematic). The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
 
 | Source | Budget | ss | ss, 1.71 V, −40 C |
 |---|---|---|---|
-| ripple, 20 mV × path sensitivity | ≤ 16 ps | 29.5 ps | 46.3 ps |
+| ripple, 20 mV × path sensitivity | ≤ 16 ps | 29.5 ps | 46.5 ps |
 | one slave code step across the lock pair | ≤ 12 ps | 10.3 ps (9 to 10) | 10.1 ps (12 to 13) |
-| burst history, lone edge against an edge in a burst | ≤ 5 ps | 10.1 ps | 13.2 ps |
-| peak to peak, measured | ≤ 35 ps | 49.6 ps | 63.0 ps |
+| burst history, lone edge against an edge in a burst | ≤ 5 ps | 10.1 ps | 13.3 ps |
+| peak to peak, measured | ≤ 35 ps | 49.8 ps | 62.9 ps |
 
 Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz, and at ss code 15 lies about 50 ps above T/4. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
 
@@ -65,26 +65,23 @@ The skew aim is 10 ps at every corner and standard, and it is met only at ff wit
 
 ## 5. Strobe bench
 
-The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path. Four BL8 bursts are gated by dqs_gate, whose fall moves across the postamble. The slave code steps from N to N + 1 in the idle phase between the second and third burst, where N + 1 is the coarse carry (a multiple of 16) nearest the code that a search on lone edges puts at T/4. Where no carry lies within eight codes, N is that code itself. Jitter is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes two bursts, one on each code.
+The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple peaks at the third rising edge of the first burst, so alternate bursts meet the highest and the lowest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next), the longer code by its lone edge at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
-The figures of the bench are given in the next table, from the clean-clone CI run of commit a6408fc (`signoff run signoff/joist.toml`, schematics with estimated wire loads). The duty, shortest-phase and jitter rows are met at every corner.
+The figures of the bench are given in the next table, from the clean-clone CI run of commit d0ffcbd (`signoff run signoff/joist.toml`, schematics with estimated wire loads). The duty and shortest-phase rows are met at every corner and at ss, −40 C, and the jitter rows are missed at tt, ss and ss, −40 C.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 49.72 / 50.75 % | 49.90 / 51.37 % | 49.31 / 49.86 % |
-| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.91 / 50.53 % | 49.98 / 50.88 % | 49.55 / 49.95 % |
-| min_phase_pct at 400 MHz | 49.18 % | 48.50 % | 49.13 % |
-| jitter_pp_ps at 400 MHz (SSTL_18 / SSTL_15) | 14.90 / 13.36 ps | 22.76 / 21.60 ps | 18.63 / 18.37 ps |
-| lock code, code step N to N + 1 at 400 MHz | 27, 31 to 32 | 9, 15 to 16 | 49, 47 to 48 |
-| slave delay of a lone edge at N and N + 1 | 649.1 / 648.7 ps | 677.6 / 678.8 ps | 615.1 / 616.5 ps |
-| slave delay in a burst at N and N + 1 (rising edge) | 641.0 / 648.3 ps | 661.0 / 679.0 ps | 607.1 / 620.2 ps |
-| duty error, 45 % and 55 % input duty | −0.27 / −0.23 % | −0.31 / +0.17 % | −0.67 / −0.65 % |
-| duty error, 200 ps input edges | −0.02 % | +0.39 % | −0.57 % |
-| duty error, vref 30 mV above centre | −1.82 % | −1.75 % | −2.19 % |
-| lost or extra output edges | 0 | 0 | 0 |
-| run time at 400 MHz, one core | 5 min | 5 min | 7 min |
+| Figure | tt | ss | ff | ss, 1.71 V, −40 C |
+|---|---|---|---|---|
+| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 49.71 / 50.74 % | 49.88 / 51.35 % | 49.30 / 49.88 % | 49.33 / 51.41 % |
+| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.88 / 50.51 % | 49.98 / 50.87 % | 49.55 / 49.96 % | |
+| min_phase_pct at 400 MHz | 49.21 % | 48.52 % | 49.19 % | 48.47 % |
+| lock code, carry code at 400 MHz | 27, 31 | 9, 15 | 49, 47 | 12, 15 |
+| jitter across the lock pair, across the carry pair | 34.8 / 35.9 ps | 49.8 / 47.7 ps | 27.7 / 22.0 ps | 62.9 / 53.8 ps |
+| jitter_pp_ps | 35.9 ps | 49.8 ps | 27.7 ps | 62.9 ps |
+| ripple term, code step, burst history at the lock code | 24.6 / 8.3 / 2.6 ps | 29.5 / 10.3 / 10.1 ps | 18.9 / 7.0 / −0.6 ps | 46.5 / 10.1 / 13.3 ps |
+| jitter across the lock pair at 250 MHz (no row) | 41.2 ps | 47.8 ps | 33.5 ps | |
+| lost or extra output edges, gate sweep and gate window cases | 0 | 0 | 0 | 0 |
 
 ## 6. Crossings
 
