@@ -163,7 +163,7 @@ The next attempts removed the cell's memory of earlier pulses (burst history). T
 | The delayed branch split off alone, untrimmed, moved the group weights by +38, +8.5, +32.6 and +0.4 ps at ss, and the group 0 carry by about 5 LSB | Only the off bypass branch still loads its tap | Weights trimmed again |
 | Trimmed with no load on the coarse output, the fine span was 6 to 7 % larger with group 0 on, and curve DNL reached −0.99 LSB at ss and −2.15 LSB at tt (not monotonic) | The off bypass stack node slows the coarse output | A switched load on the coarse output while group 0 is bypassed |
 | With that load behind a 2/4 um gate the curve met its rows at ss only (−0.84 LSB at tt, −1.07 LSB at ff, not monotonic) | Group 0's weight rose 3.2 % from ss to ff relative to group 3 | Load gate 0.42/0.84 um (1.3 % spread) and fine loads at L = 0.48. The cell then gives at most 0.62 ps of history at ss and curve DNL within −0.61 to +0.63 LSB at tt, ss and ff (curve deck of sim/dcdl.toml, one transient a code, schematic) |
-| The reworked cell (at most 0.98 ps of history, curve rows met at tt, ss and ff in the curve bench) moved the lock at ss to 16/17, next to the 15 to 16 carry. In place the master line at ss read 2515.8 ps at code 15 and 2498.6 ps at code 16, so the loop had two crossings of T, the settling run locked on 14/15 while the transistors and the model held 16/17, and model_agreement reached 33.3 % at ss (clean-clone CI run of commit 0d9d3b4) | In place the fine weights are 18 % larger than a lone cell's at ss and the coarse weights 4 % larger (the loop bench's fit, fine gain 1.185 and coarse gain 1.038), so the fine span in place exceeds the coarse unit. The lone-cell benches drive the cell from a fine section at code 0, while in place each cell is driven by a cell on the same code. The in-place deck run again at a 2 ps step gave 2514.5 and 2495.7 ps, so the step back is no artefact of the 10 ps step | Not taken. The product keeps the earlier cell, whose lock codes (27, 9 and 49) lie away from a carry. The reworked cell is kept on its development branch, and its in-place fine span must be held below the coarse unit before it is taken again |
+| The reworked cell (at most 0.98 ps of history, curve rows met at tt, ss and ff in the curve bench) moved the lock at ss to 16/17, next to the 15 to 16 carry. In place the master line at ss read 2515.8 ps at code 15 and 2498.6 ps at code 16, so the loop had two crossings of T, the settling run locked on 14/15 while the transistors and the model held 16/17, and model_agreement reached 33.3 % at ss (clean-clone CI run of commit 0d9d3b4) | In place the fine weights are 18 % larger than a lone cell's at ss and the coarse weights 4 % larger (the loop bench's fit, fine gain 1.185 and coarse gain 1.038), so the fine span in place exceeds the coarse unit. The lone-cell benches drive the cell from a fine section at code 0, while in place each cell is driven by a cell on the same code. The in-place deck run again at a 2 ps step gave 2514.5 and 2495.7 ps, so the step back is no artefact of the 10 ps step | Not taken. The product keeps the earlier cell, whose lock codes (27, 9 and 49) lie away from a carry. The reworked cell stays in the history as commit f94d020, and its in-place fine span must be held below the coarse unit before it is taken again |
 
 ## 9. Local supply
 
