@@ -85,11 +85,13 @@ let gate_falls[3] = 0.5
 let gate_falls[4] = 0
 let gate_falls[5] = 0.25
 
-* The ripple peaks at the third rising edge of the first burst, so with
-* bursts half a ripple period apart every even burst meets the highest
-* supply and every odd one the lowest.
-let ripple_peak  = (first + cycles/2)*per
-let ripple_phase = 90 - 360*10e6*ripple_peak
+* The ripple's trough falls at the third rising edge of the first burst,
+* so with bursts half a ripple period apart every even burst meets the
+* lowest supply and every odd one the highest. Only the first burst starts
+* from a rested cell, and its first edge is the slowest through the slave,
+* so it carries the longer code at the trough.
+let ripple_trough = (first + cycles/2)*per
+let ripple_phase  = -90 - 360*10e6*ripple_trough
 
 * ------------------------------------------------------------------
 * slave code search
@@ -219,8 +221,8 @@ end
 * ------------------------------------------------------------------
 * bursts with ripple, SSTL_18 then SSTL_15
 * ------------------------------------------------------------------
-* The lock pair runs its shorter code, by the slave's lone edge, at the
-* peak and its longer code at the trough. Across a carry no lone edge
+* The lock pair runs its longer code, by the slave's lone edge, at the
+* trough and its shorter code at the peak. Across a carry no lone edge
 * tells which order is worse (the order changes between ss at 125 C and
 * at -40 C), so at 400 MHz the SSTL_18 run takes the carry pair in both
 * orders, and the SSTL_15 run takes the order that SSTL_18 found worse.
@@ -231,12 +233,12 @@ if lones[0] > lones[1]
   let lock_long  = lock_low
 end
 let run_codes = vector(6)
-let run_codes[0] = lock_short
-let run_codes[1] = lock_long
-let run_codes[2] = carry_code + 1
-let run_codes[3] = carry_code
-let run_codes[4] = carry_code
-let run_codes[5] = carry_code + 1
+let run_codes[0] = lock_long
+let run_codes[1] = lock_short
+let run_codes[2] = carry_code
+let run_codes[3] = carry_code + 1
+let run_codes[4] = carry_code + 1
+let run_codes[5] = carry_code
 
 alter @vripple[sin] = [ 0 $&amplitude 10meg 0 0 $&ripple_phase ]
 let step = per/200
@@ -267,8 +269,8 @@ while s < 2
   end
   if s = 1
     if order_spreads[1] > order_spreads[0]
-      let run_codes[2] = carry_code
-      let run_codes[3] = carry_code + 1
+      let run_codes[2] = carry_code + 1
+      let run_codes[3] = carry_code
     end
   end
   let edges = windows*cycles
@@ -745,10 +747,10 @@ if wrong_edges > 0
   let jitter_worst = 1e12*per
 end
 
-let lock_peak          = run_codes[0]
-let lock_trough        = run_codes[1]
-let slave_lock_peak    = probes[0]
-let slave_lock_trough  = probes[1]
+let lock_trough        = run_codes[0]
+let lock_peak          = run_codes[1]
+let slave_lock_trough  = probes[0]
+let slave_lock_peak    = probes[1]
 let jitter_lock_sstl18 = lock_jitters[0]
 let jitter_lock_sstl15 = lock_jitters[1]
 echo lock_code = $&lock_code
@@ -769,15 +771,15 @@ echo jitter_lock_sstl18_ps = $&jitter_lock_sstl18
 echo jitter_lock_sstl15_ps = $&jitter_lock_sstl15
 echo jitter_lock_pair_ps = $&jitter_lock
 if per < 3e-9
-  let slave_carry_next_peak   = probes[2]
-  let slave_carry_trough      = probes[3]
-  let slave_carry_peak        = probes[4]
-  let slave_carry_next_trough = probes[5]
+  let slave_carry_trough      = probes[2]
+  let slave_carry_next_peak   = probes[3]
+  let slave_carry_next_trough = probes[4]
+  let slave_carry_peak        = probes[5]
   let jitter_carry_first      = order_spreads[0]
   let jitter_carry_second     = order_spreads[1]
   let jitter_carry_sstl18     = carry_jitters[0]
   let jitter_carry_sstl15     = carry_jitters[1]
-  let sstl15_carry_peak       = run_codes[2]
+  let sstl15_carry_peak       = run_codes[3]
   echo carry_code = $&carry_code
   echo slave_burst_carry_peak_ps = $&slave_carry_peak
   echo slave_burst_carry_trough_ps = $&slave_carry_trough
