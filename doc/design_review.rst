@@ -686,18 +686,22 @@ loads, or from the RTL where the logic bench is named.
        orders, since the worse order changes between corners. The bench
        also prints the ripple term, the code step and the burst history at
        the lock code, with no row.
-     - bench strobe in the clean-clone CI run of commit d0ffcbd: 35.9 ps
-       at tt, 49.8 ps at ss, 27.7 ps at ff; ripple term, code step and
-       burst history at ss 29.5, 10.3 and 10.1 ps. With the reworked cell of J4, not taken, 34.5,
+     - bench strobe, development runs of commit de88812: 36.9 ps at tt,
+       52.0 ps at ss, 28.6 ps at ff, at least the sum of the ripple term,
+       code step and burst history at each corner (at ss 29.5, 10.3 and
+       10.1 ps). With the reworked cell of J4, not taken, 34.5,
        40.9 and 26.1 ps (commit 6e4731a)
      - bench fixed; row missed at tt and ss
    * - J2
      - The 10 MHz ripple peaked between bursts, so no edge saw more than
        0.95 of the peak.
      - minor
-     - BL8 bursts half a ripple period apart, with a ripple peak at the
-       third rising edge of the first, so the shorter code of each pair
-       meets the highest supply and the longer code the lowest.
+     - BL8 bursts half a ripple period apart, with the ripple trough at
+       the third rising edge of the first. The first burst starts from a
+       rested cell, whose first edge is the slowest, so it carries the
+       longer code at the trough and the next burst the shorter code at
+       the peak. With the rested burst at the peak instead the bench read
+       0.9 to 2.3 ps less, and 8.0 ps less at ss, −40 C.
      - bench strobe
      - fixed
    * - J3
@@ -707,9 +711,9 @@ loads, or from the RTL where the logic bench is named.
      - The rows duty_cold, min_pulse_cold and jitter_pp_cold judge the
        strobe bench there. Supply-compensated delay cells are proposed
        (doc/ripple_proposal.md) and reviewed (section 8), not yet built.
-     - bench strobe at ss, −40 C in the clean-clone CI run of commit
-       d0ffcbd: jitter 62.9 ps, ripple term 46.5 ps, code step 10.1 ps,
-       burst history 13.3 ps; duty 51.41 % and shortest phase 48.47 % met
+     - bench strobe at ss, −40 C, development run of commit de88812:
+       jitter 70.9 ps, ripple term 46.5 ps, code step 10.1 ps, burst
+       history 13.3 ps; duty 51.41 % and shortest phase 48.47 % met
      - open
    * - J4
      - A lone edge was 10 to 20 ps slower than an edge in a burst, since

@@ -199,6 +199,7 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 4 | Fine span 0.92 to 0.97 of a coarse unit and the group ends trimmed, so the slave code step at the carry near lock is −0.9 to +2.7 ps for a lone edge | 15.9 ps at tt, 44.6 ps at ss and 19.4 ps at ff (strobe bench, `signoff sim signoff/joist.toml strobe` at each corner, schematic). At ss the lock sits at code 14 and the carry step is taken from code 15, where a burst pulse is 35.6 ps faster than a lone one |
 | 5 | Fine node pull-up widened from 3 to 9 um, so the fine loads settle between strobe pulses | 13.8 ps at tt, 21.0 ps at ss and 18.0 ps at ff (strobe bench in the clean-clone CI run of commit 5a4e2e7, schematic). The lock at ss moved to code 9 and the step is still taken from code 15, where a burst pulse is 16.6 ps faster than a lone one |
 | 6 (bench) | The bench stepped the slave across the carry nearest lock, which it never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. It now steps across the lock pair and the nearest carry, with the ripple peaking mid-burst and the carry taken in both orders | 36.1 ps at tt, 49.6 ps at ss, 26.6 ps at ff and 63.0 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit fe14ca2). At a carry the two codes differ by about 1 ps in the slave's rising delay but by 2 to 15 ps at dqs_out, and which order is worse changes between corners. The cause of that difference was not found |
+| 6b (bench) | The rested first burst carried the shorter code at the ripple peak, so the slowest edge met the highest supply and the measured total fell short of the sum of the terms (62.9 ps against 69.9 ps at ss, −40 C). It now carries the longer code at the trough | 36.9 ps at tt, 52.0 ps at ss, 28.6 ps at ff and 70.9 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit de88812) |
 | 7 | Delay cell without burst history (section 8), not taken | 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff and 52.5 ps at ss, 1.71 V, −40 C (same bench, commit 6e4731a). The burst history is −2.3 to +0.3 ps, so the ripple term (28.2 ps at ss, 47.2 ps at −40 C) and the code step (10.2 and 15.0 ps) are what remain |
 
-After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected the row is missed at tt (36.1 ps) and ss (49.6 ps) and met at ff (26.6 ps), and the cell of attempt 7 would have met it at tt. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.
+After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected the row is missed at tt (36.9 ps) and ss (52.0 ps) and met at ff (28.6 ps), and the cell of attempt 7 would have met it at tt. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.

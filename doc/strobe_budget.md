@@ -36,14 +36,14 @@ The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_togg
 
 ## 3. Jitter budget at ss
 
-The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, schematic). The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
+The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, and the measured peak to peak from development runs of commit de88812, schematic). The measured total is at least the sum of the three terms, since the rested first burst carries the longer code at the ripple trough. The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
 
 | Source | Budget | ss | ss, 1.71 V, −40 C |
 |---|---|---|---|
 | ripple, 20 mV × path sensitivity | ≤ 16 ps | 29.5 ps | 46.5 ps |
 | one slave code step across the lock pair | ≤ 12 ps | 10.3 ps (9 to 10) | 10.1 ps (12 to 13) |
 | burst history, lone edge against an edge in a burst | ≤ 5 ps | 10.1 ps | 13.3 ps |
-| peak to peak, measured | ≤ 35 ps | 49.8 ps | 62.9 ps |
+| peak to peak, measured | ≤ 35 ps | 52.0 ps | 70.9 ps |
 
 Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz, and at ss code 15 lies about 50 ps above T/4. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
 
@@ -65,7 +65,7 @@ The skew aim is 10 ps at every corner and standard, and it is met only at ff wit
 
 ## 5. Strobe bench
 
-The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple peaks at the third rising edge of the first burst, so alternate bursts meet the highest and the lowest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next), the longer code by its lone edge at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
+The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple's trough falls at the third rising edge of the first burst, so alternate bursts meet the lowest and the highest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next). The first burst starts from a rested cell, whose first edge is the slowest, so it takes the longer code by its lone edge, at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
@@ -77,8 +77,8 @@ The figures of the bench are given in the next table, from the clean-clone CI ru
 | duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.88 / 50.51 % | 49.98 / 50.87 % | 49.55 / 49.96 % | |
 | min_phase_pct at 400 MHz | 49.21 % | 48.52 % | 49.19 % | 48.47 % |
 | lock code, carry code at 400 MHz | 27, 31 | 9, 15 | 49, 47 | 12, 15 |
-| jitter across the lock pair, across the carry pair | 34.8 / 35.9 ps | 49.8 / 47.7 ps | 27.7 / 22.0 ps | 62.9 / 53.8 ps |
-| jitter_pp_ps | 35.9 ps | 49.8 ps | 27.7 ps | 62.9 ps |
+| jitter across the lock pair, across the carry pair (commit de88812) | 36.9 / 35.9 ps | 52.0 / 48.2 ps | 28.6 / 22.0 ps | 70.9 / 53.7 ps |
+| jitter_pp_ps (commit de88812) | 36.9 ps | 52.0 ps | 28.6 ps | 70.9 ps |
 | ripple term, code step, burst history at the lock code | 24.6 / 8.3 / 2.6 ps | 29.5 / 10.3 / 10.1 ps | 18.9 / 7.0 / −0.6 ps | 46.5 / 10.1 / 13.3 ps |
 | jitter across the lock pair at 250 MHz (no row) | 41.2 ps | 47.8 ps | 33.5 ps | |
 | lost or extra output edges, gate sweep and gate window cases | 0 | 0 | 0 | 0 |
