@@ -35,7 +35,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, which ended in SIGNOFF OPEN with the two jitter rows missed and every other binding row met, except the jitter rows, which come from development runs of commit de88812. That commit puts the longer code of each pair in the first burst after rest at the ripple trough, which raised jitter_pp by 0.9 to 2.3 ps and jitter_pp_cold by 8.0 ps, and changed no other figure of the bench. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, which ended in SIGNOFF OPEN with the two jitter rows missed and every other binding row met, except the jitter rows, which come from development runs of commit de88812. That commit puts the longer code of each pair in the first burst after rest at the ripple trough, which raised jitter_pp by 0.9 to 2.3 ps and jitter_pp_cold by 8.0 ps, and moved no duty, phase or term figure. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The table gives every row of the specification with its worst figure over the co
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple peaking in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. The first burst starts from a rested cell, so its first edge is the slowest through the slave, and it carries the longer code of the lock pair at the ripple trough. At ss the lock pair 9/10 gives 52.05 ps and the carry pair 15/16 48.2 ps, at least the sum of the three terms below (49.9 ps), as at every other corner. The bench also prints the three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails 10 mV high and low) is 24.6, 29.5 and 18.9 ps at tt, ss and ff and 46.5 ps at ss, −40 C, the code step 8.3, 10.3, 7.0 and 10.1 ps, and the burst history of the slave 2.6, 10.1, −0.6 and 13.3 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple peaking in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. The first burst starts from a rested cell, so its first edge is the slowest through the slave, and it carries the longer code of the lock pair at the ripple trough. At ss the lock pair 9/10 gives 52.05 ps and the carry pair 15/16 48.2 ps. jitter_pp is at least the sum of the three terms below at every corner (52.05 against 49.9 ps at ss). The bench also prints the three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails 10 mV high and low) is 24.6, 29.5 and 18.9 ps at tt, ss and ff and 46.5 ps at ss, −40 C, the code step 8.3, 10.3, 7.0 and 10.1 ps, and the burst history of the slave 2.6, 10.1, −0.6 and 13.3 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
 Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply, and the jitter row, signed off until then, is now missed. The ripple term is the largest share, and the supply-compensated cells proposed for it (`doc/ripple_proposal.md`) were broken by their review and are not built (`doc/design_review.rst`, section 8). A delay cell without burst history brought jitter_pp to 34.5 ps at tt and 40.9 ps at ss but was not taken, since it moved the lock at ss onto a carry where the master line in place steps back (`doc/failures.md`, section 8).
 
