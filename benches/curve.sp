@@ -33,10 +33,12 @@ vb7  b7  0  0
 * ------------------------------------------------------------------
 * cell between a cell output and a cell input
 * ------------------------------------------------------------------
-* The driver is the fine section of a cell at code 0 (the part of a cell that
-* drives its output) and the load is a cell input stopped after its first
-* stage. Leaving out the rest of both saves most of the run.
-xdrive  launch 0 0 0 0 cell_in vdd 0 fine_delay
+* The driver is the fine section of a cell (the part of a cell that drives
+* its output) and the load is a cell input stopped after its first stage.
+* Leaving out the rest of both saves most of the run. The driver is set to
+* the cell's own fine code, as in the line, because the edge a cell receives
+* slows with the fine code of the cell before it.
+xdrive  launch b0 b1 b2 b3 cell_in vdd 0 fine_delay
 xcell   cell_in b0 b1 b2 b3 b4 b5 b6 b7 cell_out vdd 0 dcdl_cell
 xload   cell_out b7 vdd 0 cell_load
 

@@ -10,6 +10,7 @@ import pytest
 NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
 
 INPUTS = {"in", "c3"}
+REST_LEVELS = {"g3_end": "vss", "g3_endp": "c3_n"}
 FIRST_STAGE_NETS = ["c3_n", "g3_1", "g3_1_mid", "m3b_pu", "m3b_pd", "m3d_pu", "m3d_pd", "tap3"]
 
 
@@ -75,8 +76,9 @@ def mismatches(cell, load):
         on_first_stage = device["gate"] in INPUTS | {"c3_n"} or "tap3" in (device["drain"], device["source"])
         if not on_first_stage:
             continue
-        # The delayed tristate's data gates sit at vss, the level g3_end rests at.
-        gate = device["gate"] if device["gate"] in INPUTS | {"c3_n"} else "vss"
+        # The delayed branch's data gates sit at the levels that g3_end and
+        # g3_endp rest at: vss, and c3_n (low while the group is on).
+        gate = device["gate"] if device["gate"] in INPUTS | {"c3_n"} else REST_LEVELS.get(device["gate"], "vss")
         if load_devices.get(name) != device | {"gate": gate}:
             found.append(f"{name} differs or is missing")
     for name, device in load_devices.items():

@@ -68,7 +68,7 @@ C {lab_pin.sym} 1820 370 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1780 340 0 0 {name=l35 lab=g3_1}
 C {lab_pin.sym} 1820 340 0 1 {name=l36 lab=vss}
 T {group 3 multiplexer onto tap3} 0 560 0 0 0.3 0.3 {}
-T {The delayed branch keeps its drains on tap3 with its data gates at vss, the level that g3_end rests at between edges.} 0 590 0 0 0.2 0.2 {}
+T {The delayed branch has both data devices off while c3 is low, as in the cell, and holds tap3 high while c3 is high.} 0 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=Mm3bpe L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=8.0: enable, as the cell} 40 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 650 0 1 {name=l37 lab=vdd}
@@ -94,28 +94,28 @@ C {lab_pin.sym} 920 710 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 880 680 0 0 {name=l51 lab=c3_n}
 C {lab_pin.sym} 920 680 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 680 0 0 {name=Mm3dpe L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=8.0: enable, loads c3_n} 1240 660 0 0 0.2 0.2 {}
+T {W=8.0: always on, as the cell} 1240 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 650 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1220 710 0 1 {name=l54 lab=m3d_pu}
-C {lab_pin.sym} 1180 680 0 0 {name=l55 lab=c3_n}
+C {lab_pin.sym} 1180 680 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 680 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 680 0 0 {name=Mm3dpd L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=3.5: drain load on tap3} 1540 660 0 0 0.2 0.2 {}
+T {W=3.5: off while the cell group is off, as the cell} 1540 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 650 0 1 {name=l57 lab=m3d_pu}
 C {lab_pin.sym} 1520 710 0 1 {name=l58 lab=tap3}
-C {lab_pin.sym} 1480 680 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1480 680 0 0 {name=l59 lab=c3_n}
 C {lab_pin.sym} 1520 680 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 680 0 0 {name=Mm3dnd L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.4: drain load on tap3} 1840 660 0 0 0.2 0.2 {}
+T {W=2.4: off, drain load on tap3} 1840 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 650 0 1 {name=l61 lab=tap3}
 C {lab_pin.sym} 1820 710 0 1 {name=l62 lab=m3d_pd}
 C {lab_pin.sym} 1780 680 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 680 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 680 0 0 {name=Mm3dne L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=8.0: enable, loads c3} 2140 660 0 0 0.2 0.2 {}
+T {W=8.0: always on, as the cell} 2140 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 650 0 1 {name=l65 lab=m3d_pd}
 C {lab_pin.sym} 2120 710 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 2080 680 0 0 {name=l67 lab=c3}
+C {lab_pin.sym} 2080 680 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2120 680 0 1 {name=l68 lab=vss}
 T {gates on tap3} 0 900 0 0 0.3 0.3 {}
 T {Next-stage gates are tied as capacitors so that nothing beyond the first stage switches.} 0 930 0 0 0.2 0.2 {}
@@ -168,3 +168,27 @@ C {lab_pin.sym} 80 1390 0 0 {name=l98 lab=vss}
 C {capa.sym} 160 1360 0 0 {name=C8 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 160 1330 0 0 {name=l99 lab=tap3}
 C {lab_pin.sym} 160 1390 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 340 0 0 {name=Mg3s1hold L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=0.42: holds g3_1_mid at vdd while off} 2140 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 310 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 2120 370 0 1 {name=l102 lab=g3_1_mid}
+C {lab_pin.sym} 2080 340 0 0 {name=l103 lab=c3}
+C {lab_pin.sym} 2120 340 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 340 0 0 {name=Mg3s16ppb L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23016 nrs=0.23016 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1.26: c3 gate load of the end NAND, as the cell} 2440 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 310 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 2420 370 0 1 {name=l106 lab=g3_endp}
+C {lab_pin.sym} 2380 340 0 0 {name=l107 lab=c3}
+C {lab_pin.sym} 2420 340 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 340 0 0 {name=Mg3s16pnb L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.13182 nrs=0.13182 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2.2: stack partner, as the cell} 2740 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 310 0 1 {name=l109 lab=g3_endp_mid}
+C {lab_pin.sym} 2720 370 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 2680 340 0 0 {name=l111 lab=c3}
+C {lab_pin.sym} 2720 340 0 1 {name=l112 lab=vss}
+C {capa.sym} 2400 560 0 0 {name=C20 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2400 530 0 0 {name=l113 lab=g3_endp}
+C {lab_pin.sym} 2400 590 0 0 {name=l114 lab=vss}
+C {capa.sym} 2480 560 0 0 {name=C21 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2480 530 0 0 {name=l115 lab=g3_endp_mid}
+C {lab_pin.sym} 2480 590 0 0 {name=l116 lab=vss}

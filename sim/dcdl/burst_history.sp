@@ -74,7 +74,7 @@ cslave_out  slave_out  0  1.5f
 .control
 set num_threads=1
 let half = supply/2
-foreach code 9 12 14 15 17 18 27 28 32 33 49 53
+foreach code 6 7 8 9 22 23 24 25 43 44 45 46
   let k = 0
   while k < 8
     let bit = floor($code/2^k) - 2*floor($code/2^(k+1))
