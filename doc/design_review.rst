@@ -244,11 +244,17 @@ covers it.
        ss onto the 15 to 16 carry made the settling run lock on the other
        crossing (model_agreement 33.3 % at ss).
      - major
-     - None yet. The curve bench must drive its cell as placed, and the
-       fine span in place must be held below the coarse unit.
-     - the loop bench's line-in-place deck at codes 15, 16, 31 and 32 at
-       ss (commit d0ffcbd, development run); loop bench fit (fine gain
-       1.107 at ss); open in signoff/pending as line_monotonic_in_place
+     - The curve bench drives its cell as placed, with the driver's fine
+       section on the cell's own fine code. Driven so, the earlier cell
+       was not monotonic at any corner (smallest step −7.64 ps at tt). Two
+       inverters now buffer the fine node ahead of the output stage, so
+       each cell's fine span no longer depends on what it drives, and the
+       fine span in place is 0.89 to 0.94 of a coarse unit.
+     - bench curve as placed (commit fcccacb, development runs, schematic):
+       smallest step 3.35, 5.89 and 5.04 ps at tt, ss and ff; loop bench
+       fit: fine span in place 0.932, 0.935 and 0.894 of a coarse unit;
+       development deck line_carry at ss and ss, −40 C: every cell steps
+       alike at the carries, +39.1 ps for the line at 15 to 16 at ss
 
 4. Review of the first closed loop
 ==================================
@@ -720,20 +726,20 @@ loads, or from the RTL where the logic bench is named.
        the cell kept charge on floating stack nodes of disabled
        multiplexer branches and on the fine node.
      - major
-     - A reworked cell was built and not taken: each delayed branch has
-       its own end NAND for its data PMOS, its enables are tied on, the
-       first stack node of an off group is held at vdd, and a switched
-       load on the coarse output stands in for the off bypass stack node.
-       It met the burst history and the curve rows, but it moved the lock
-       at ss onto the 15 to 16 carry, where the master line in place steps
-       back, and model_agreement failed (doc/failures.md, section 8).
+     - Each delayed branch has its own end NAND for its data PMOS, its
+       enables are tied on, the first stack node of an off group is held
+       at vdd, and a switched load on the coarse output stands in for the
+       off bypass stack node. The first build of this cell moved the lock
+       at ss onto the 15 to 16 carry, where the master line in place then
+       stepped back, and model_agreement failed. It was taken once the
+       fine output was buffered and the fine span in place held below the
+       coarse unit (C3, doc/failures.md, section 8).
      - development deck burst_history (``signoff sim sim/dcdl.toml
-       burst_history``) with the reworked cell: at most 0.62 ps at ss and
-       0.98 ps at ss, −40 C; bench strobe at the lock code −2.3 to +0.3 ps
-       (commit 6e4731a). With the product's cell the strobe bench gives
-       10.1 ps at ss and 13.3 ps at ss, −40 C (clean-clone CI run of
-       commit d0ffcbd)
-     - open
+       burst_history``, commit fcccacb): at most 0.014 ps at the lock
+       codes and 1.07 ps over their neighbours at tt, ss, ff and ss,
+       −40 C; bench strobe at the lock code −1.06 ps at ss and −0.90 ps
+       at ss, −40 C (10.1 and 13.3 ps with the earlier cell)
+     - fixed
    * - J5
      - With 200 ps pad edges and vref 30 mV below centre, a gate falling at
        the end of the postamble let the pad's return to VTT through as an

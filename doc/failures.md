@@ -163,7 +163,18 @@ The next attempts removed the cell's memory of earlier pulses (burst history). T
 | The delayed branch split off alone, untrimmed, moved the group weights by +38, +8.5, +32.6 and +0.4 ps at ss, and the group 0 carry by about 5 LSB | Only the off bypass branch still loads its tap | Weights trimmed again |
 | Trimmed with no load on the coarse output, the fine span was 6 to 7 % larger with group 0 on, and curve DNL reached −0.99 LSB at ss and −2.15 LSB at tt (not monotonic) | The off bypass stack node slows the coarse output | A switched load on the coarse output while group 0 is bypassed |
 | With that load behind a 2/4 um gate the curve met its rows at ss only (−0.84 LSB at tt, −1.07 LSB at ff, not monotonic) | Group 0's weight rose 3.2 % from ss to ff relative to group 3 | Load gate 0.42/0.84 um (1.3 % spread) and fine loads at L = 0.48. The cell then gives at most 0.62 ps of history at ss and curve DNL within −0.61 to +0.63 LSB at tt, ss and ff (curve deck of sim/dcdl.toml, one transient a code, schematic) |
-| The reworked cell (at most 0.98 ps of history, curve rows met at tt, ss and ff in the curve bench) moved the lock at ss to 16/17, next to the 15 to 16 carry. In place the master line at ss read 2515.8 ps at code 15 and 2498.6 ps at code 16, so the loop had two crossings of T, the settling run locked on 14/15 while the transistors and the model held 16/17, and model_agreement reached 33.3 % at ss (clean-clone CI run of commit 0d9d3b4) | In place the fine weights are 18 % larger than a lone cell's at ss and the coarse weights 4 % larger (the loop bench's fit, fine gain 1.185 and coarse gain 1.038), so the fine span in place exceeds the coarse unit. The lone-cell benches drive the cell from a fine section at code 0, while in place each cell is driven by a cell on the same code. The in-place deck run again at a 2 ps step gave 2514.5 and 2495.7 ps, so the step back is no artefact of the 10 ps step | Not taken. The product keeps the earlier cell, whose lock codes (27, 9 and 49) lie away from a carry. The reworked cell stays in the history as commit f94d020, and its in-place fine span must be held below the coarse unit before it is taken again |
+| The reworked cell (at most 0.98 ps of history, curve rows met at tt, ss and ff in the curve bench) moved the lock at ss to 16/17, next to the 15 to 16 carry. In place the master line at ss read 2515.8 ps at code 15 and 2498.6 ps at code 16, so the loop had two crossings of T, the settling run locked on 14/15 while the transistors and the model held 16/17, and model_agreement reached 33.3 % at ss (clean-clone CI run of commit 0d9d3b4) | In place the fine weights are 18 % larger than a lone cell's at ss and the coarse weights 4 % larger (the loop bench's fit, fine gain 1.185 and coarse gain 1.038), so the fine span in place exceeds the coarse unit. The lone-cell benches drive the cell from a fine section at code 0, while in place each cell is driven by a cell on the same code. The in-place deck run again at a 2 ps step gave 2514.5 and 2495.7 ps, so the step back is no artefact of the 10 ps step | Not taken at first. The product kept the earlier cell, whose lock codes (27, 9 and 49) lay away from a carry, until the in-place fine span was held below the coarse unit (next table) |
+
+The cell of commit f94d020 was taken again once the curve bench drove its cell as placed (the driver's fine section on the cell's own fine code). The attempts below were run with `signoff sim signoff/joist.toml curve` and the line_carry deck of sim/dcdl.toml (the master line in place at codes 15/16, 31/32 and 47/48, cell by cell), schematic.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Driven as placed, the earlier cell (commit 5bc8b69) is not monotonic at any corner: the smallest step is −7.64, −6.15 and −3.94 ps and curve_dnl_low −1.96, −1.61 and −1.60 LSB at tt, ss and ff | The driver's fine section at code 0 gave the cell an input edge that it never sees in the line, so the fine weights in place were 11 % larger at ss than the bench measured | The curve bench drives its cell as placed |
+| The cell of commit f94d020 with fine loads at L = 0.48 steps +14.8 ps in the first cell of the line and −31.6 ps in the last at the 15/16 carry at ss, so the line in place still reads 2515.8 ps at code 15 and 2498.6 ps at code 16 | The fine output stage passes the fine node's slow edge on to the next cell, so the fine span of each cell depends on what it drives, and the end cells (launch driver, detector load) differ from the inner ones by 15 to 30 ps | Two inverters (1.26/0.64 µm, then 2.0/1.0 µm) between the fine node and the output stage, after which all four cells step alike (+9.7 to +9.8 ps a cell at 15/16, ss) |
+| Fine loads at L = 0.34 without the buffer put the fine span at 0.93 of a coarse unit at tt and ss but 0.87 at ff, and curve_dnl_high at ff at +1.285 LSB | Groups 0 and 2 weigh 1.5 to 3.8 % more than groups 1 and 3 at ff only, and with every ss carry held at 8 ps or more a fit of the fine and group scales leaves +1.13 LSB at best | Buffered fine output, fine loads at L = 0.43 and the group 1 load at L = 0.48 |
+| Transmission gates at L = 0.3, the group 0 load gate at L = 0.3 with its capacitor at L = 1.6, data PMOS of groups 0 and 2 at 5 µm and the feet Mm0dne and Mm2dne at 12 µm moved the group weights by corner by at most 0.5 % | Each moves every corner alike | Not taken |
+
+With the buffered fine output the cell gives a fine span in place of 0.932, 0.935 and 0.894 of a coarse unit at tt, ss and ff (the loop bench's in-place fit) and about 0.88 at ss, −40 C (line_carry), and at most 1.07 ps of burst history over the lock codes and their neighbours (burst_history deck). The cost is 93 ps more at code 0 at ss, which leaves master_span_short 38 ps of margin.
 
 ## 9. Local supply
 
