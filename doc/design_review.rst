@@ -625,15 +625,26 @@ the next table.
      - Status
    * - T1
      - The loop locks and relocks at every corner, but the codes after the
-       step are 25.8 % (tt), 63.2 % (ss) and 37.5 % (ff) from the model's,
-       against the 20 % that model_agreement allows the settling run.
+       step are 25.8 % (tt), 20.0 % (ss) and 34.3 % (ff) from the model's
+       (commit fcccacb), against the 20 % that model_agreement allows the
+       settling run. At every corner the transistors start up the ramp
+       about two decisions after the model. The settling run, with the same
+       RTL and detector but the line and divider as stand-ins, follows the
+       model exactly at tt (0 %).
      - major
-     - None yet. The sign-off rows come from the settling run and the
-       transistor run, and slave_delay is taken at the transistors' own
-       dither pair, so no row depends on the model's line.
-     - make loop-transistor at tt, ss and ff (lock at 503.0, 490.7 and
-       472.9 ns, relock in 11, 8 and 11 decisions); plot
-       doc/loop_transistor.png
+     - None yet. The comparison aligns the model's step on the first
+       counter step after the release, and in these runs the period step
+       fell two reference cycles before a ref8 edge, where the settling
+       run's falls on one, so the model may step one decision early or
+       late. Shifting the model's step by one decision either way was
+       tried on the recorded runs and gave 12.9 or 38.7 % at tt, so the
+       alignment alone does not explain it, and the metric is unchanged.
+       The sign-off rows come from the settling run and the transistor
+       run, and slave_delay is taken at the transistors' own pair, so no
+       row depends on this comparison.
+     - make loop-transistor at tt, ss and ff, commit fcccacb (lock at
+       493.1, 480.8 and 483.0 ns, relock in 11, 9 and 13 decisions, 50.6,
+       45.4 and 59.5 minutes of CPU); plot doc/loop_transistor.png
      - open
    * - T2
      - The model's pair sits one code above the transistors' before the
@@ -646,18 +657,20 @@ the next table.
        2 ps and the model's pair is one code low (48/49 against 49/50).
      - bench loop (``signoff sim signoff/joist.toml loop --corner C``,
        development runs of commit 553ced9 on the earlier delay cell);
-       make loop-transistor not rerun
+       make loop-transistor at commit fcccacb: the pair before the step is
+       the fitted line's at tt (23/24) and ss (6/7), and at ff the run
+       dithers over 43 to 45 around the fitted pair 44/45
      - fixed at tt and ss, open at ff
    * - T3
-     - At ss the loop moves 5 codes for the 250 ps step where the model
-       moves 7, so it settles three codes below the model.
+     - At ss the loop moved 5 codes for the 250 ps step where the model
+       moved 7, so it settled three codes below the model (earlier delay
+       cell, commit 5bc8b69).
      - major
-     - Not found. Two causes are possible and neither has been measured:
-       fine weights in place near codes 9 to 15 at ss about a quarter
-       larger than the lone cell's, or a first recorded code after the
-       step that comes from a decision launched at the old period.
-     - make loop-transistor CORNER=ss
-     - open
+     - With the fine span in place held below the coarse unit (C3) the
+       loop moves 6 codes at ss and settles one code below the model,
+       where the fitted line at code 13 lies 1.0 ps above T.
+     - make loop-transistor CORNER=ss, commit fcccacb
+     - open (T1)
 
 7. Review of the strobe path as signed off
 ==========================================
@@ -777,8 +790,8 @@ loads, or from the RTL where the logic bench is named.
      - bench loop in the clean-clone CI run of commit d0ffcbd: model pair
        on the transistors' pair at tt and ss, one code low at ff;
        trajectory error 0, 4.2 and 0 %. make loop-transistor at tt, ss
-       and ff once the design settles (not rerun)
-     - fit done; closed-loop comparison open
+       and ff, commit fcccacb: 25.8, 20.0 and 34.3 % (section 6, T1)
+     - fit done; closed-loop comparison missed at tt and ff
    * - J8
      - A stop of 70 to 120 ns whose first ref8 fall met the watchdog's
        freeze discarded the second decision after the return, and relock

@@ -131,7 +131,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 
 | Run | Time |
 |---|---|
-| Closed loop on transistors with the RTL in d_cosim through the 10 % period step (`make loop-transistor CORNER=tt`, and ss and ff, 979.5 ns simulated, the three corners side by side, one core each) | 93.4, 80.4 and 107.5 minutes of CPU at tt, ss and ff (112, 98 and 126 minutes wall clock), about 6 minutes of it the block runs; 4.2 to 6.4 s of CPU a simulated ns with the strobe idle and 8.6 to 11 s with it running |
+| Closed loop on transistors with the RTL in d_cosim through the 10 % period step (`make loop-transistor CORNER=tt`, and ss and ff, commit fcccacb, 979.5 ns simulated, the three corners side by side, one core each) | 50.6, 45.4 and 59.5 minutes of ngspice CPU at tt, ss and ff (50, 45 and 59 minutes wall clock), about 8 to 10 minutes of it the block runs. The run of commit 5bc8b69 with the earlier delay cell took 93.4, 80.4 and 107.5 minutes |
 | Loop bench, one corner (three block decks and the line in place at five codes, then the settling run beside the two transistor decks of the pair) | 14.7, 16.9 and 22.8 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, of which 4.3 to 7.0 minutes the line in place, 3.9 to 4.1 minutes the settling run and 2.5 to 3.4 minutes each transistor deck. At ff the model's pair was one code low, so a third transistor deck ran. It was 30 minutes of CPU at tt before the line was fitted in place (development run) |
 | Model bench, one corner | 5.9, 8.1 and 9.3 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, 4.2 to 7.0 minutes of it the line in place at five codes |
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
@@ -142,7 +142,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
-The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py`, from the reports of the three runs, schematic). From the override to four codes above the fitted code it walked down to lock at 503.0 ns at tt, 490.7 ns at ss and 472.9 ns at ff, held lock, and relocked 11, 8 and 11 decisions after the period step. It dithered on 27/28, 9/10 and 48/49 before the step, one code below the model's pair, and its codes after the step are 25.8, 63.2 and 37.5 % from the model's (section 6 of `doc/design_review.rst`). At ss it moved 5 codes for the step where the model moves 7. The slave delay in its lock window was 614.2 to 614.9 ps at tt, 606.6 to 608.8 ps at ss and 618.5 to 620.0 ps at ff. Because it runs well over 30 minutes a corner, sign-off uses the two runs of section 5.
+The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py tt=1.8 ss=1.71 ff=1.89`, from the reports of the three runs of commit fcccacb, schematic). From the override to four codes above the fitted code it walked down to lock at 493.1 ns at tt, 480.8 ns at ss and 483.0 ns at ff, held lock on 23/24, 6/7 and 43 to 45, and relocked 11, 9 and 13 decisions after the period step. The slave delay in its lock window was 621.8 to 622.1 ps at tt, 620.2 to 621.4 ps at ss and 619.4 to 620.9 ps at ff. Its codes after the step are 25.8, 20.0 and 34.3 % from the model's against the 20 % that model_agreement allows the settling run, so the comparison is missed at tt and ff. At every corner the transistors start up the ramp about two decisions after the model, and at ss they settle one code below it (`doc/design_review.rst`, section 6). Because it runs about an hour a corner, sign-off uses the two runs of section 5.
 
 ![Closed loop on transistors at tt, ss and ff](doc/loop_transistor.png)
 
