@@ -1,0 +1,44 @@
+* comp_bias : start-up, levels and current of the compensation bias
+* ------------------------------------------------------------------
+* comp_bias.sp : start-up and current of the compensation bias
+* ------------------------------------------------------------------
+
+.include $ROOT/sim/ripple/comp_stage.spice
+
+.csparam supply={vdd}
+.option method=trap
+
+* ------------------------------------------------------------------
+* supply ramp from 0 V in 1 us
+* ------------------------------------------------------------------
+vsupply vdd 0 pwl(0 0 1u {vdd})
+xbias   vdd bias_comp 0 comp_bias
+
+* The feet of the stage load bias_comp.
+cfeet   bias_comp 0 20f
+
+.control
+op
+let op_drain_v = v(xbias.drain)
+let op_bias_comp_v = v(bias_comp)
+let op_bias_dc_v = v(xbias.bias_dc)
+save v(bias_comp) v(xbias.bias_dc) v(xbias.drain) i(vsupply)
+tran 10n 40u 0 20n
+meas tran bias_comp_v find v(bias_comp) at=40u
+meas tran drain_v     find v(xbias.drain) at=40u
+let low_99 = 0.99*bias_comp_v
+meas tran settle_low  when v(bias_comp)=$&low_99 cross=last
+meas tran bias_peak   max v(bias_comp) from=1u to=40u
+meas tran supply_current avg i(vsupply) from=35u to=40u
+let settle_us = 1e6*settle_low
+let overshoot_mv = 1e3*(bias_peak - bias_comp_v)
+let bias_current_ua = -1e6*supply_current
+let bias_power_uw   = bias_current_ua*supply
+foreach figure op_drain_v op_bias_comp_v op_bias_dc_v bias_comp_v drain_v settle_us overshoot_mv bias_current_ua bias_power_uw
+  let value = $figure
+  echo $figure = $&value
+end
+quit
+.endc
+
+.end
