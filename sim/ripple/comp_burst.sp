@@ -4,7 +4,6 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/sim/ripple/comp_stage.spice
-.include $ROOT/build/netlist/strobe_buffer.spice
 
 .param spacing = 50n
 .csparam supply={vdd}

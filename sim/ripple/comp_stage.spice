@@ -5,6 +5,9 @@
 .param foot     = 2.4
 .param foot_out = 2.8
 .param divide   = 16
+.param amp      = 5.4
+.param leg      = 4
+.param hold     = 40
 
 * ------------------------------------------------------------------
 * foot bias
@@ -22,19 +25,20 @@ xfilter_c vss bias_dc vss vss sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.
 * ---------------------------------------------------------------- amplifier
 * Common-source stage whose gate holds bias_dc at DC and a share of the
 * vdd ripple through xcouple, so its drain moves against vdd at 10 MHz.
-xgate_r   bias_dc gate vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+xgate_r   bias_dc gate vss sky130_fd_pr__res_xhigh_po_0p35 l={hold}
 xcouple   vdd  gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdivide   gate vss  sky130_fd_pr__cap_mim_m3_1 w={divide} l={divide}
-xamp      drain gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
-* Four 4 um legs, never one short leg. The kit's voltage term of a short
-* xhigh_po body turns negative at high voltage and once gave a 20 V drain.
-xload1    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xload2    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xload3    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l=4
-xload4    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+xamp      drain gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={amp} nf=1 ad={0.29*amp} as={0.29*amp} pd={2*amp + 0.58} ps={2*amp + 0.58}
+* Four legs of at least 4 um, never one short leg. The kit's voltage term
+* of a short xhigh_po body turns negative at high voltage and once gave a
+* 20 V drain.
+xload1    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l={leg}
+xload2    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l={leg}
+xload3    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l={leg}
+xload4    vdd drain vss sky130_fd_pr__res_xhigh_po_0p35 l={leg}
 
 * ---------------------------------------------------------------- injection
-xhold     bias_dc bias_comp vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+xhold     bias_dc bias_comp vss sky130_fd_pr__res_xhigh_po_0p35 l={hold}
 xinject   drain bias_comp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 cdc       bias_dc   vss 2f

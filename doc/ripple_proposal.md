@@ -2,208 +2,219 @@
 
 ## 1. Design
 
-The ripple term of the jitter row is cut by supply-compensated delay cells, and no regulated rail is placed. In every pull-down stack of the five DCDL cells the foot device is widened and its gate moved to a filtered bias (bias_n), so the stack current no longer follows vdd. The slave cell alone then takes its foot bias from a small amplifier that adds the vdd ripple, inverted and scaled, to that bias (bias_slave). A higher vdd so lowers the slave's foot current, and the slave slows by about as much as the rest of the path (rx, dcc_pulse, dcc_toggle, strobe_buffer) speeds up. At DC bias_slave equals bias_n through a resistor that carries no current, so slave and master cells keep the same delay at every code (section 9, item 3 gives the exception), and the loop still takes out every slow change of vdd.
+The ripple term of the jitter row is cancelled by a compensation stage in the strobe path whose delay rises with vdd. The stage (comp_stage) is placed between dcc_toggle and strobe_buffer and contains two current-starved inverters in series. The NMOS foot of each inverter has its gate on bias_comp, which a small bias block (comp_bias) makes from a filtered DC level and the vdd ripple, inverted and scaled by an AC-coupled common-source amplifier of the kind first run for the slave (section 4). A higher vdd lowers bias_comp, so the stage slows by about as much as rx, dcc_pulse, the slave, dcc_toggle and strobe_buffer speed up.
 
-The first figures are from schematics with estimated wire loads, on copies of the project's netlists, and are listed in the next table. The ripple term is the sensitivity times 20 mV, as in the budget. Section 5 gives each run.
+The five DCDL cells, the master line, the detector and the loop are unchanged. The stage is outside the loop, so its DC delay adds to the insertion delay from pad to dqs_out and does not move the slave's delay against T/4. Changes of vdd much slower than the amplifier's coupling (about 120 ns) are not cancelled, as in the present path.
 
-| Figure | Present design | Proposal | Budget |
+The first figures are given in the next table, from schematics with estimated wire loads and an SSTL_18 source. Sensitivity is the change of the pad to dqs_out delay for a step of vdd (section 5.1), and the sine figures are the peak-to-peak spread of that delay under a 20 mV peak-to-peak 10 MHz ripple (section 5.2).
+
+| Figure | Present path | With the stage | Budget |
 |---|---|---|---|
-| whole path at ss, rising / falling strobe edge (ps/mV) | −1.44 / −1.33 | −0.48 / −0.38 | 0.8 in magnitude |
-| whole path at ss, −40 C, rising / falling (ps/mV) | −2.27 / −1.92 | −0.39 / −0.06 | 0.8 in magnitude |
-| whole path at tt, rising / falling (ps/mV) | −1.22 / −1.14 | +0.17 / +0.23 | |
-| whole path at ff, rising / falling (ps/mV) | −0.94 / −0.86 | −0.20 / −0.24 | |
-| ripple term at ss (ps) | 28.9 | 9.6 | 16 |
-| ripple term at ss, −40 C (ps) | 45.5 | 7.8 | 16 |
+| pad to dqs_out at tt, rising / falling (ps/mV) | −1.22 / −1.14 | −0.03 / −0.08 | 0.8 in magnitude |
+| pad to dqs_out at ss, rising / falling (ps/mV) | −1.45 / −1.34 | −0.27 / −0.28 | 0.8 in magnitude |
+| pad to dqs_out at ff, rising / falling (ps/mV) | −0.94 / −0.87 | −0.16 / −0.18 | 0.8 in magnitude |
+| pad to dqs_out at ss, −40 C, rising / falling (ps/mV) | −2.28 / −1.93 | −0.19 / −0.03 | 0.8 in magnitude |
+| pad to dqs_out at ff, 1.71 V, 125 C, rising / falling (ps/mV) | −1.10 / −1.01 | −0.54 / −0.53 | 0.8 in magnitude |
+| worst of the SSTL_15 runs (ps/mV) | −1.87 | −0.56 | 0.8 in magnitude |
+| sine at ss, worse edge (ps p-p) | 28.8 | 7.4 | 16 |
+| sine at ss, −40 C, worse edge (ps p-p) | 45.6 | 13.2 | 16 |
 
-## 2. Where the path moves with the supply
+## 2. Placement
 
-The slave cell at the lock code runs through four bypass multiplexer stages of the coarse section, the fine section's driver and its output inverter. The next table splits its delay and sensitivity by stage at ss (code 9) and at ss, −40 C (code 12). Each node is timed at half the nominal supply, so a stage that ends on a falling edge shows a small share and the stage after it a large one. Only the sum of such a pair has a meaning.
+The stage is placed after dcc_toggle for three reasons. First, dcc_toggle gives a square wave with phases of 1.25 ns at 400 MHz, and every strobe edge passes exactly one starved pull-down (the rising dqs_out edge through the first inverter, the falling edge through the second). The two edges are matched by the foot widths, and the duty cycle stays at 49.2 to 50.0 % with SSTL_18 (section 5.4). Second, on the pulse path between dcc_pulse and the slave the stage would have to keep the width of pulses of 555 to 587 ps at ss, and the slave already loses pulses narrowed to 250 ps at some codes. An A-B pair whose two halves differ by corner would narrow them further. Third, the slave is driven by a cell output stage, as a master cell is. A stage in front of it would change its input edge and its match to the master cells, which was the fault of finding Q5 in the earlier proposal. After dcc_toggle the stage touches neither the slave nor the loop.
 
-| Stage | Edge at its output | Delay at ss (ps) | ps/mV at ss | Delay at ss, −40 C (ps) | ps/mV at ss, −40 C |
-|---|---|---|---|---|---|
-| multiplexer 3 | falling | 72.7 | −0.007 | 59.9 | −0.022 |
-| multiplexer 2 | rising | 72.2 | −0.123 | 80.4 | −0.162 |
-| multiplexer 1 | falling | 85.8 | −0.016 | 65.5 | −0.022 |
-| multiplexer 0 | rising | 86.3 | −0.147 | 96.3 | −0.189 |
-| fine node | falling | 164.6 | −0.043 | 128.5 | −0.039 |
-| cell output | rising | 123.6 | −0.311 | 176.4 | −0.443 |
-| whole cell | | 605.1 | −0.647 | 606.9 | −0.876 |
+## 3. Circuit
 
-The largest share is the fine section's output inverter, driven by the slowly falling fine node, with 0.31 ps/mV at ss and 0.44 ps/mV at −40 C. The rising edges, driven by PMOS devices whose source is vdd, carry nearly all the rest.
+### 3.1 Stage
 
-The path outside the slave moves as much again. The next table gives each block at ss, −40 C from the strobe path's budget deck (`signoff sim sim/strobe_path.toml budget --corner ss_cold`, slave on code 12), beside the figures at ss of the strobe path budget, section 2.
+The devices of comp_stage are listed in the following table. Both inverters use kit devices with junction areas, and the netlist is sim/ripple/comp_stage.spice.
 
-| Block | ps/mV at ss, rising / falling | ps/mV at ss, −40 C, rising / falling |
-|---|---|---|
-| rx | −0.26 / −0.16 | −0.64 / −0.34 |
-| dcc_pulse | −0.15 / −0.22 | −0.23 / −0.28 |
-| slave | −0.65 / −0.64 | −0.88 / −0.86 |
-| dcc_toggle | −0.22 / −0.20 | −0.28 / −0.28 |
-| strobe_buffer | −0.16 / −0.12 | −0.25 / −0.16 |
-| pad to dqs_out | −1.44 / −1.34 | −2.27 / −1.92 |
-
-At ss, −40 C rx alone moves 0.64 ps/mV, 80 % of the budget of the whole path.
-
-## 3. Compensation that was tried
-
-Five ways to lower the sensitivity were run on the slave cell, each against the unchanged cell in the same run, with the development deck stages (the feed-forward with the deck forward). They are listed in the following table in the order they were tried.
-
-| Change | Slave delay at ss, code 9 (ps) | Slave ps/mV at ss | Result |
+| Device | Kit device | W / L (µm) | Purpose |
 |---|---|---|---|
-| none (present cell) | 605.1 | −0.647 | |
-| all fine loads on, code 15 | 664.2 | −0.739 | the nfet_01v8 loads do not compensate |
-| enable and stack gates on RC-filtered levels (quiet_high, quiet_low) | 597.7 | −0.603 | 7 % less, kept |
-| NMOS feet on the filtered bias bias_n | 614.8 | −0.486 | 25 % less, kept |
-| feet as above and PMOS heads on a bias that follows vdd | 863.1 | −0.422 | 250 ps slower for 13 % more, dropped |
-| feet as above, slave feet on bias_slave (feed-forward) | 612.8 | +0.259 | sign reversed, kept |
+| xpa | pfet_01v8 | 2 / 0.15 | first inverter pull-up, falling dqs_out edge |
+| xna | nfet_01v8 | 2 / 0.15 | first inverter pull-down |
+| xfa | nfet_01v8 | 2.4 / 0.15, gate on bias_comp | starved foot, rising dqs_out edge |
+| xpb | pfet_01v8 | 3 / 0.15 | second inverter pull-up, rising dqs_out edge |
+| xnb | nfet_01v8 | 3 / 0.15 | second inverter pull-down |
+| xfb | nfet_01v8 | 2.8 / 0.15, gate on bias_comp | starved foot, falling dqs_out edge |
 
-The MOS-capacitor loads of the fine section do not reduce the ripple term. The timed edge at the fine node falls from vdd, and over that swing every switched nfet_01v8 load stays in inversion, so it acts as a fixed capacitor. With all fifteen loads on, the slave moves 0.74 ps/mV against 0.65 ps/mV at code 9. The halved ripple term at code 15 in the review of the strobe path as signed off (finding J1) was taken from the strobe bench's split of jitter into its sources, and the split does not hold for the cell alone.
+The second foot is wider than the first. Its falling ramp drives strobe_buffer directly, and the slow ramp delays the buffer and adds to its supply sensitivity, so with equal feet the falling edge was over-compensated (section 6). The wire loads are 1.5 fF inside the stage and 2 fF on toggle_out and on the stage output.
 
-Starving the pull-down stacks leaves the shares of the rising edges as they were. PMOS heads on a bias that follows vdd (a diode-connected PMOS with 4 pF to vdd) were tried in three sizings, one of them at L = 0.5. None lowered the rising-edge shares, and all made the cell 120 to 250 ps slower, so the heads were dropped. The cause was not found. A compensation that only flattens each stage cannot reach the budget anyway. With the slave at zero, the rest of the path would still move 0.80 ps/mV at ss and more at −40 C. The slave must instead move the other way, which the feed-forward bias does.
+### 3.2 Bias
 
-## 4. Circuit
+comp_bias serves the stage alone. Its devices are listed in the following table.
 
-### 4.1 Starved cells
+| Device | Kit device | Size | Purpose |
+|---|---|---|---|
+| xref_r | res_xhigh_po_0p35 | l = 10 | reference current from vdd |
+| xref_n | nfet_01v8 | 0.5 / 0.15 µm, diode | sets the foot level |
+| xfilter_r, xfilter_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 24 × 5 / 4 µm | bias_dc, the reference with the ripple filtered out |
+| xgate_r | res_xhigh_po_0p35 | l = 40 | amplifier gate held at bias_dc at DC |
+| xcouple, xdivide | cap_mim_m3_1 | 10 × 10 and 16 × 16 µm | share of the vdd ripple on the amplifier gate, sets the gain |
+| xamp | nfet_01v8 | 5.4 / 0.15 µm | common-source amplifier |
+| xload1 to xload4 | res_xhigh_po_0p35 | four legs of l = 4 in parallel | amplifier load to vdd |
+| xhold | res_xhigh_po_0p35 | l = 40 | bias_comp held at bias_dc at DC, no current |
+| xinject | cap_mim_m3_1 | 12 × 12 µm | adds the drain ripple to bias_comp |
 
-The cells keep their present schematic and sizes except for the devices in the next table. The changes apply to coarse_delay, fine_delay and cell_load, so all five DCDL cells and both load cells stay identical. The development copies in sim/ripple/quiet_cells.spice are made by sim/ripple/make_quiet.py from the leaf netlists that `make netlists` builds, and must be made again when a leaf changes.
+The amplifier is the one run for the slave, with xdivide raised from 13 × 13 µm to 16 × 16 µm because bias_comp carries only the two feet and so takes a larger share of the drain ripple. The load is four legs, never one short leg, because a single 1 µm leg once gave a false operating point with the drain at 20 V.
 
-| Device | Present | Proposal |
-|---|---|---|
-| foot of each multiplexer stack (m0bne to m3bne, m0dne to m3dne) | W = 8 µm, gate on the code bit or its inverse | W = 12 µm, gate on a code copy whose high level is bias_n |
-| foot of each coarse NAND stage (g*s*nb) | W = 2.2 µm, gate on vdd or on the code bit | W = 8 µm, gate on bias_n or on the code copy at bias_n |
-| fine driver (drvna, drvnb) | 2.2 / 2.2 µm, foot gate on vdd | 4.4 / 12 µm, foot gate on bias_n |
-| code bit inverters | on vdd | on quiet_high and quiet_low, plus two inverters a bit on bias_n for the feet |
-| transmission gates and PMOS enables | code bit or inverse | the copies on quiet_high and quiet_low |
-| discharge devices of the fine loads | inverse code bit | the copy at bias_n |
+## 4. The earlier proposal
 
-Each code bit gains three inverters (six devices), so a cell gains 48 devices. The fine section is the drawn block, so its layout and extraction must be redone.
-
-### 4.2 Bias blocks
-
-One quiet_bias block serves the master line and the slave. One slave_bias block serves the slave and its load cell. Both are in sim/ripple as SPICE subcircuits and use kit devices only. Their devices are listed in the following table.
-
-| Block | Device | Kit device | Size | Purpose |
-|---|---|---|---|---|
-| quiet_bias | xref_r | res_xhigh_po_0p35 | l = 10 | reference current from vdd |
-| quiet_bias | xref_n | nfet_01v8 | 0.5 / 0.15 µm, diode | sets the foot bias, 0.875 V at ss and 0.937 V at ss, −40 C |
-| quiet_bias | xbias_r, xbias_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 48 × 5/4 µm | bias_n filter, 99 % settling in about 15 µs |
-| quiet_bias | xhigh_r, xhigh_c | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 48 × 5/4 µm | quiet_high, vdd filtered |
-| quiet_bias | xlow_r, xlow_c | res_xhigh_po_0p35, pfet_01v8 gate to vdd | l = 40, 48 × 5/4 µm | quiet_low, vss at DC with the vdd ripple on it |
-| slave_bias | xgate_r | res_xhigh_po_0p35 | l = 40 | amplifier gate held at bias_n at DC |
-| slave_bias | xcouple, xdivide | cap_mim_m3_1 | 10 × 10 and 13 × 13 µm | share of the vdd ripple on the amplifier gate, sets the gain |
-| slave_bias | xamp | nfet_01v8 | 5.4 / 0.15 µm | common-source amplifier, drain at 0.41 V at ss |
-| slave_bias | xload | res_xhigh_po_0p35 | four legs of l = 4 in parallel | amplifier load to vdd |
-| slave_bias | xhold | res_xhigh_po_0p35 | l = 40 | bias_slave held at bias_n at DC, no current |
-| slave_bias | xinject | cap_mim_m3_1 | 12 × 12 µm | adds the drain ripple to bias_slave |
-
-With a 20 mV step of vdd at ss, bias_slave moves −12.9 mV (gain −0.65), while bias_n and quiet_high move less than 0.3 mV within 10 ns. The gain is set by the ratio of xcouple to xdivide and must be set by design at the corners that bind (section 9, item 2).
+The earlier proposal starved the feet of all five DCDL cells on a filtered bias and fed the vdd ripple forward into the slave's feet. Its review (the project's design review, section 8) showed that the bias-level code copies stall the slave on a coarse code update (Q1), that a master code step moves the slave through the shared bias (Q2), that starved feet break the monotonic code-delay curve (Q3), and that the fed-forward slave no longer matches the master cells (Q5). It was dropped. Its feed-forward amplifier worked (7.7 ps peak to peak on a 20 mV, 10 MHz sine at ss, −40 C), and it is reused here on a stage that the loop does not contain.
 
 ## 5. First figures
 
-Each figure below was made by `signoff sim sim/ripple.toml BENCH --corner C` in this worktree, on schematics with estimated wire loads (development decks, no row). Sensitivity is the change of delay for a step of vdd of ±10 mV at 0.2 ns, with rx on vdd and every later block on vdd_path stepped together, taken on edges 7 to 13 ns after the step. The filters hold their level over that time as they would under a 10 MHz ripple. The code bits stay at the clean level.
+Every figure in this section was made by `signoff sim sim/ripple.toml BENCH --corner C` in this worktree, from schematics with estimated wire loads (development decks, no row). Each corner ran the slave on its lock code: 27 at tt, 9 at ss, 49 at ff and 12 at ss, −40 C. At ff, 1.71 V, 125 C the code is 31, estimated by interpolating the master line's span at that point (1.554 ns at code 0, 9.341 ns at code 255) to 2.5 ns, since no lock code has been measured there.
 
-The next table gives the slave cell and the whole path (pad to dqs_out, SSTL_18 at 400 MHz) with the plain cell, the starved cell and the starved cell with the feed-forward bias. The slave sits on the plain cell's lock code at each corner.
+### 5.1 Static sensitivity
 
-| Figure | Corner, code | Plain | Starved | Starved with feed-forward | Runs |
-|---|---|---|---|---|---|
-| slave delay (ps) | ss, 9 | 606.5 | 616.4 | 612.8 | path, forward |
-| slave ps/mV | ss, 9 | −0.649 | −0.492 | +0.259 | path, forward |
-| path delay, rising (ps) | ss, 9 | 1401.2 | 1410.9 | 1407.2 | path, forward |
-| path ps/mV, rising / falling | ss, 9 | −1.445 / −1.334 | −1.279 / −1.169 | −0.478 / −0.381 | path, forward |
-| slave delay (ps) | ss, −40 C, 12 | 608.3 | 688.1 | 680.4 | path, forward |
-| slave ps/mV | ss, −40 C, 12 | −0.878 | −0.773 | +0.829 | path, forward |
-| path delay, rising (ps) | ss, −40 C, 12 | 1425.8 | 1510.7 | 1502.7 | path, forward |
-| path ps/mV, rising / falling | ss, −40 C, 12 | −2.273 / −1.923 | −2.096 / −1.742 | −0.391 / −0.064 | path, forward |
-| slave delay (ps) | tt, 27 | 613.1 | | 716.7 | forward |
-| slave ps/mV | tt, 27 | −0.623 | | +0.673 | forward |
-| path ps/mV, rising / falling | tt, 27 | −1.220 / −1.137 | | +0.166 / +0.234 | forward |
-| slave delay (ps) | ff, 49 | 622.0 | | 733.1 | forward |
-| slave ps/mV | ff, 49 | −0.510 | | +0.219 | forward |
-| path ps/mV, rising / falling | ff, 49 | −0.941 / −0.863 | | −0.195 / −0.237 | forward |
+The deck comp runs the present path (strobe_path) and the path with the stage (strobe_path_comp) side by side from one SSTL_18 pad at 400 MHz into 100 fF each. vdd, vdd_path and the stage's supply step together by ±10 mV at 0.2 ns, and the edges are taken 7 to 13 ns after the step, inside the amplifier's coupling time constant. The results are given in the following table.
 
-The feed-forward gain is set by the amplifier's transconductance against xload, so it changes with corner. bias_slave moved −11.1, −12.9, −15.3 and −7.2 mV for a 20 mV step of vdd at tt, ss, ss, −40 C and ff. The gain rises at ss, −40 C, where the path needs most. The amplifier drain sat at 0.49, 0.41, 0.32 and 0.44 V at the same corners, close to the edge of saturation at ss, −40 C. At tt and ff the slave's lock code reaches the coarse NAND stages, whose feet are starved as well, so the starved slave is 104 ps slower at tt on code 27 and 111 ps slower at ff on code 49, and its own lock code is lower there.
+| Corner | Code | Source | Present path, rising / falling (ps/mV) | With the stage, rising / falling (ps/mV) | Stage alone, rising / falling (ps/mV) | bias_comp for +20 mV (mV) |
+|---|---|---|---|---|---|---|
+| tt | 27 | SSTL_18 | −1.223 / −1.140 | −0.027 / −0.077 | +1.076 / +0.678 | −18.0 |
+| ss | 9 | SSTL_18 | −1.449 / −1.338 | −0.269 / −0.276 | +1.049 / +0.700 | −18.9 |
+| ff | 49 | SSTL_18 | −0.944 / −0.865 | −0.155 / −0.183 | +0.715 / +0.496 | −12.5 |
+| ss, −40 C | 12 | SSTL_18 | −2.279 / −1.929 | −0.185 / −0.029 | +1.878 / +0.810 | −22.3 |
+| ff, 1.71 V, 125 C | 31 | SSTL_18 | −1.098 / −1.006 | −0.542 / −0.530 | +0.488 / +0.476 | −8.4 |
+| ss, −40 C | 12 | SSTL_15 | −1.872 / −1.810 | +0.224 / +0.091 | +1.879 / +0.809 | −22.3 |
+| tt | 27 | SSTL_15 | −1.135 / −1.096 | +0.062 / −0.033 | +1.076 / +0.677 | −18.0 |
+| ss | 9 | SSTL_15 | −1.331 / −1.283 | −0.151 / −0.222 | +1.050 / +0.699 | −18.9 |
+| ff | 49 | SSTL_15 | −0.865 / −0.859 | −0.077 / −0.178 | +0.715 / +0.495 | −12.5 |
+| ff, 1.71 V, 125 C | 31 | SSTL_15 | −0.989 / −1.031 | −0.432 / −0.556 | +0.488 / +0.476 | −8.4 |
 
-The columns plain and starved of the runs path and line were made with the coarse NAND feet at 3 µm and a single 1 µm leg for xload, before the last change. The NAND stages do not switch at codes below 16 and xload is not in those decks, so those figures stand. The forward runs were repeated with the final circuit.
+The stage alone is timed from toggle_out to its output at half the supply. Its figures do not add up to the difference of the two paths, because the starved falling ramp at the stage output also delays strobe_buffer and gives it a positive sensitivity of its own. Only the pad to dqs_out figure has a meaning for the budget.
 
-The runs that made these figures are listed in the next table. Each took one core.
+At every corner the path with the stage is within ±0.55 ps/mV on both edges. The largest figure is at ff, 1.71 V, 125 C, where the amplifier's gain is lowest (bias_comp moves −8.4 mV for 20 mV of vdd against −22.3 mV at ss, −40 C). The gain follows the corners in the right direction, rising where the path moves most.
 
-| Run | Command | Time |
-|---|---|---|
-| stages at ss | `signoff sim sim/ripple.toml stages --corner ss` | about 3.5 min |
-| stages at ss, −40 C | `signoff sim sim/ripple.toml stages --corner ss_cold --at code=12` | 2.1 min |
-| path at ss | `signoff sim sim/ripple.toml path --corner ss` | 2.7 min |
-| forward at ss | `signoff sim sim/ripple.toml forward --corner ss` | 3.0 min |
-| forward at tt | `signoff sim sim/ripple.toml forward --corner tt --at code=27 --at code_other=27` | 3.2 min |
-| forward at ff | `signoff sim sim/ripple.toml forward --corner ff --at code=49 --at code_other=49` | 3.3 min |
-| stages at ss, code 15 | `signoff sim sim/ripple.toml stages --corner ss --at code=15` | 3.3 min |
-| path at ss, −40 C | `signoff sim sim/ripple.toml path --corner ss_cold --at code=12 --at code_other=12` | 2.8 min |
-| forward at ss, −40 C | `signoff sim sim/ripple.toml forward --corner ss_cold --at code=12 --at code_other=12` | 3.1 min |
-| budget at ss, −40 C | `signoff sim sim/strobe_path.toml budget --corner ss_cold` | 1.5 min |
-| line at ss | `signoff sim sim/ripple.toml line --corner ss` | 4.8 min |
-| line at ss, −40 C | `signoff sim sim/ripple.toml line --corner ss_cold --at lock=12` | 4.8 min |
-| bias at tt, ss, ff, ss, −40 C, ff, 1.71 V, 125 C | `signoff sim sim/ripple.toml bias --corner C` | 2 s each |
+### 5.2 Sinusoidal ripple
 
-Two rows of the table in section 3 (quiet gates alone, PMOS heads) came from earlier states of the stages deck that are not kept.
+The deck comp_sine runs both paths with a 20 mV peak-to-peak 10 MHz sine on every rail from time zero. The strobe starts at 800 ns, over five time constants of the amplifier's coupling, and the pad to dqs_out delay of every edge over one ripple period (40 strobe periods) is taken. The results are given in the following table.
 
-## 6. Line and cost
-
-The master line keeps the quiet bias_n on all four cells, so it becomes flatter but does not change sign. Its span and its response to a fast 50 mV droop of vdd (a step held by the filters, finding J11) are given in the next table from the development deck line. The line is driven by a cell at code 0 and loaded by the detector latch, as in the line bench, and the droop is taken at the lock code. Codes are counted in the mean fine step from code 0 to the lock code.
-
-| Figure | Corner | Plain | Starved | Limit |
+| Corner | Code | Present path, rising / falling (ps p-p) | With the stage, rising / falling (ps p-p) | bias_comp (mV p-p) |
 |---|---|---|---|---|
-| line at code 0 (ns) | ss | 2.062 | 2.126 | at most 2.25 (master_span_short) |
-| line at code 9 (ns) | ss | 2.478 | 2.488 | |
-| shift for a 50 mV droop at code 9 (ps) | ss | +145.2 | +108.5 | |
-| the same in codes | ss | 3.1 | 2.7 | lock is dropped beyond 3 |
-| line at code 0 (ns) | ss, −40 C | 1.944 | 2.121 | below 2.5 for lock at 400 MHz |
-| line at code 12 (ns) | ss, −40 C | 2.488 | 2.797 | |
-| shift for a 50 mV droop at code 12 (ps) | ss, −40 C | +195.8 | +152.7 | |
-| the same in codes | ss, −40 C | 4.3 | 2.7 | lock is dropped beyond 3 |
+| ss | 9 | 28.8 / 26.7 | 7.4 / 7.1 | 49.6 |
+| ss, −40 C | 12 | 45.6 / 38.6 | 12.4 / 13.2 | 49.2 |
 
-The starved feet cost 64 ps of the 188 ps of margin on master_span_short at ss. At ss, −40 C the starved line is 177 ps slower at code 0 and still 379 ps short of the 2.5 ns period, and its lock code falls to about 7 (estimated from the mean fine step). The line's own sensitivity falls by a quarter at ss and a third at −40 C only, so finding J11 is not closed by this change, although the shift at −40 C comes back inside the lock window. A second slave_bias with about half the gain on the master's feet would flatten the line as well, and has not been run. The span at code 255 (master_span_long, binding at ff) was not run.
+Both are inside the 16 ps ripple share, but the sine leaves more than the static steps predict (3.7 and 5.5 ps at ss, −40 C and ss). The cause is the phase of the feed-forward. A sine fitted to the edge list that the deck prints puts the compensation term (the path with the stage less the present path) 15 degrees ahead of its ideal phase on both edges at both corners, with an amplitude of 1.06 and 0.95 times that of the present path at ss, −40 C and ss. The fit was made outside the project and is not a deck figure. The lead comes from the two high-pass sections, xgate_r with xcouple and xdivide, and xhold with xinject, each at about 120 ns. A 15 degree lead alone leaves about a quarter of the cancelled term, which is the residue seen. Longer xgate_r and xhold lower the lead. With both at l = 120 (`--at hold=120`), so three times the time constant, and the strobe started at 1.2 µs, the sine at ss, −40 C gave the figures in the next table. The fit then puts the lead at 6 to 7 degrees, and the compensation term at 1.08 and 1.18 times the present path on the rising and falling edges, so over-compensation becomes the larger share of the residue. This run measured times to seven digits, which at 1.2 µs limits its delays to 1 ps steps.
 
-The cost in power and area is given in the following table. The power of the bias blocks is from the bias deck. The area is estimated from the device sizes and has not been drawn.
+| Corner | Code | xgate_r, xhold | Present path, rising / falling (ps p-p) | With the stage, rising / falling (ps p-p) | bias_comp (mV p-p) |
+|---|---|---|---|---|---|
+| ss, −40 C | 12 | l = 40 | 45.6 / 38.6 | 12.4 / 13.2 | 49.2 |
+| ss, −40 C | 12 | l = 120 | 45 / 39 | 7 / 9 | 48.5 |
+
+### 5.3 Burst history
+
+The deck comp_burst drives comp_stage and its bias from an inverter of the strength of the dcc_toggle output, into strobe_buffer and 100 fF, with six BL8 bursts (four 400 MHz periods) starting 50 ns apart on a clean supply. The first burst follows rest from the operating point, and its first edge is the lone edge. The results are given in the following table.
+
+| Corner | Lone edge, rising / falling dqs_out (ps) | Largest change of a burst edge from the lone edge (ps) | bias_comp within an edge, up / down (mV) | bias_comp carried to the last burst (mV) |
+|---|---|---|---|---|
+| tt | 222.3 / 153.5 | +0.10 | +23.8 / −9.7 | −0.04 |
+| ss | 244.0 / 177.2 | +0.05 | +21.5 / −8.4 | −0.05 |
+| ff | 195.4 / 137.5 | +0.19 | +23.4 / −9.6 | −0.05 |
+| ss, −40 C | 267.1 / 168.5 | +0.04, −0.04 | +18.4 / −8.7 | −0.03 |
+| ff, 1.71 V, 125 C | 225.7 / 179.7 | +0.12 | +23.7 / −9.0 | −0.07 |
+
+The starved feet kick bias_comp by up to 24 mV through their gate-drain capacitance on every edge. Every burst edge is within 0.2 ps of the lone edge, so the kick has decayed by the next edge, and at most 0.07 mV is left when the last burst starts. The burst history of the stage is below 0.2 ps at every corner, against a budget of 5 ps for the whole path.
+
+### 5.4 Delay, duty and spread
+
+The stage's DC delay, the duty cycle and shortest phase of dqs_out at 400 MHz, and the amplifier's operating point are given in the following table, from the nominal run of the deck comp. The operating point was found with no nodeset at every corner.
+
+| Corner | Stage delay, rising / falling (ps) | Present path, rising / falling (ps) | With the stage, rising / falling (ps) | Duty (%) | Shortest phase (ps) | Amplifier drain (V) | bias_comp (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 224.9 / 163.2 | 1240.7 / 1234.3 | 1466.7 / 1460.9 | 49.73 | 1243.3 | 0.493 | 0.877 |
+| ss | 246.0 / 189.8 | 1405.6 / 1404.8 | 1651.4 / 1653.8 | 49.95 | 1239.9 | 0.409 | 0.874 |
+| ff | 199.0 / 144.1 | 1115.9 / 1099.0 | 1316.0 / 1298.2 | 49.24 | 1230.9 | 0.444 | 0.870 |
+| ss, −40 C | 272.2 / 183.2 | 1430.4 / 1415.6 | 1701.4 / 1690.2 | 49.38 | 1223.3 | 0.322 | 0.937 |
+| ff, 1.71 V, 125 C | 228.0 / 186.9 | 1248.2 / 1241.4 | 1479.0 / 1469.3 | 49.57 | 1239.2 | 0.636 | 0.799 |
+| ss, −40 C, SSTL_15 | 272.2 / 183.2 | 1394.7 / 1432.7 | 1665.6 / 1707.3 | 51.47 | 1209.5 | 0.322 | 0.937 |
+| tt, SSTL_15 | 224.9 / 163.2 | 1239.9 / 1260.1 | 1465.9 / 1486.7 | 50.77 | 1230.7 | 0.493 | 0.877 |
+| ss, SSTL_15 | 246.0 / 189.8 | 1400.0 / 1436.6 | 1645.8 / 1685.6 | 51.42 | 1211.3 | 0.409 | 0.874 |
+| ff, SSTL_15 | 199.0 / 144.2 | 1122.1 / 1120.0 | 1322.2 / 1319.3 | 49.81 | 1245.4 | 0.444 | 0.870 |
+| ff, 1.71 V, 125 C, SSTL_15 | 228.0 / 186.9 | 1256.9 / 1257.7 | 1487.8 / 1485.7 | 49.86 | 1246.5 | 0.636 | 0.799 |
+
+The stage adds 199 to 275 ps to the pad to dqs_out delay over these corners, a spread of 76 ps. The duty cycle and shortest phase are taken over two periods of dqs_out after the step, on a clean nominal supply, and stay inside the duty row (50 ± 3 %, no phase below 1125 ps). They have not been taken across a code step. With SSTL_15 the present path's rising and falling delays already differ by 37 ps at ss (the skew of rx), and the stage changes that difference by 3 ps. The amplifier drain sits at 0.32 V at ss, −40 C, near the edge of saturation, as on the slave.
+
+### 5.5 Start-up and power
+
+The deck comp_bias ramps vdd from 0 V in 1 µs with comp_bias alone, loaded by 20 fF for the feet, and takes the time at which bias_comp last crosses 99 % of its level at 40 µs. It also solves the operating point with no nodeset. The results are given in the following table.
+
+| Corner | Operating point, drain / bias_comp (V) | Settling to 99 % after the ramp (µs) | Overshoot (mV) | Current (µA) | Power (µW) |
+|---|---|---|---|---|---|
+| tt | 0.493 / 0.877 | 8.3 | 0 | 191.5 | 344.7 |
+| ss | 0.409 / 0.874 | 10.4 | 0 | 164.9 | 282.0 |
+| ff | 0.444 / 0.870 | 6.4 | 0 | 249.3 | 471.2 |
+| ss, −40 C | 0.322 / 0.937 | 10.6 | 0 | 174.5 | 298.4 |
+| ff, 1.71 V, 125 C | 0.636 / 0.799 | 6.3 | 0 | 187.7 | 320.9 |
+
+The operating point without a nodeset matched the settled end of the ramp at every corner, and no false point was found. The ramp starts from 0 V, so the settling time counts from the start of the ramp.
+
+### 5.6 Runs
+
+The runs that made these figures are listed in the next table, with their CPU time on one core each.
+
+| Run | Command | CPU time |
+|---|---|---|
+| static, SSTL_18 | `signoff sim sim/ripple.toml comp --corner tt --at code=27` (and `--corner ss --at code=9`, `--corner ff --at code=49`, `--corner ss_cold --at code=12`, `--corner ff_hot --at code=31`) | 2.6, 2.9, 3.3, 2.9 and 2.7 min |
+| static, SSTL_15 | the same with `--at source=15` at ss_cold, ff_hot, ss, tt and ff | 3.6, 3.2, 2.9, 2.8 and 3.3 min |
+| sine | `signoff sim sim/ripple.toml comp_sine --corner ss --at code=9` (and `--corner ss_cold --at code=12`) | 11.1 and 9.6 min |
+| sine, longer coupling | `signoff sim sim/ripple.toml comp_sine --corner ss_cold --at code=12 --at hold=120 --at settle=1.2e-6` | 12.8 min |
+| static, half amplifier | `signoff sim sim/ripple.toml comp --corner C --at code=N --at amp=2.7 --at leg=8` at ss_cold, ff_hot and tt | 3.8, 3.7 and 3.5 min |
+| start-up, half amplifier | `signoff sim sim/ripple.toml comp_bias --corner C --at amp=2.7 --at leg=8` at tt, ss_cold, ff_hot and ff | about 2 s each |
+| start-up, longer coupling | `signoff sim sim/ripple.toml comp_bias --corner C --at hold=120` at ss_cold and ff_hot | about 2 s each |
+| burst | `signoff sim sim/ripple.toml comp_burst --corner C` at tt, ss, ff, ss_cold and ff_hot | about 20 s each |
+| start-up and power | `signoff sim sim/ripple.toml comp_bias --corner C` at the same corners | about 2 s each |
+
+The corners ss_cold and ff_hot of sim/corners.toml are ss devices at 1.71 V and −40 C, and ff devices at 1.71 V and 125 C.
+
+## 6. Design notes
+
+The following failures were met while sizing the stage, with the deck comp at tt, ss, −40 C and ff, and with the deck comp_sine at ss, −40 C.
+
+| Case | Cause | Fix |
+|---|---|---|
+| With a 2 µm first foot, a 4 µm second foot and the second inverter at 4 µm, the stage's rising delay was 299 ps and its falling delay 138 ps at tt, and the path moved +1.38 ps/mV rising against −0.06 ps/mV falling | the first inverter drove 8 µm of gate on half the foot width of the second | second inverter reduced to 3 µm, feet 2.4 and 2.4 µm |
+| With equal feet of 2.4 µm and xdivide at 13 µm the path moved +0.73 / +1.42 ps/mV at ss, −40 C, over-compensated on both edges and most on the falling one | the amplifier gain was 1.57 at ss, −40 C, higher than on the slave, since bias_comp carries little gate, and the slow falling ramp of the second inverter delays strobe_buffer with a sensitivity of its own | xdivide raised to 16 µm for about three quarters of the gain |
+| With the second foot at 3.2 µm the duty cycle fell to 48.1 % at ss, −40 C, and the falling edge moved −0.35 ps/mV against −0.19 rising | the falling edge became 44 ps faster than the rising one | second foot set to 2.8 µm, which gives 49.4 % and −0.03 ps/mV |
+| With the final sizes the 10 MHz sine left 12.4 / 13.2 ps at ss, −40 C, against 3.7 ps from the static steps | the feed-forward leads by about 15 degrees through its two high-pass sections, which the static steps cannot see | longer xgate_r and xhold (section 8, item 2) |
+
+## 7. Cost
+
+The cost in power and area is given in the following table. The area is estimated from the device sizes and has not been drawn.
 
 | Item | Figure | Source |
 |---|---|---|
-| quiet_bias and slave_bias current (µA) | 192 at tt, 165 at ss, 174 at ss, −40 C, 249 at ff, 188 at ff, 1.71 V, 125 C | bias deck |
-| quiet_bias and slave_bias power (µW) | 345 at tt, 471 at ff | bias deck |
-| quiet_bias area | about 3,100 µm², mostly the three 960 µm² gate filters | estimate |
-| slave_bias area | about 450 µm², the MIM capacitors can sit over the devices | estimate |
-| each DCDL cell | 48 code inverter devices more and wider feet, about 15 % more device area | estimate |
-| switching power of the cells with the wider feet | not measured | |
-| fine section | its layout must be redrawn | |
+| comp_bias current (µA) | 191.5 at tt, 164.9 at ss, 249.3 at ff, 174.5 at ss, −40 C, 187.7 at ff, 1.71 V, 125 C | deck comp_bias |
+| comp_bias and comp_stage power at 400 MHz (µW) | 381.6 at tt, 316.5 at ss, 511.5 at ff, 330.0 at ss, −40 C, 358.1 at ff, 1.71 V, 125 C | deck comp, nominal run, current of the stage's own supply |
+| power row at tt (mW) | about 2.96 against 3, from 2.58 in the last CI run plus 0.38 | estimate |
+| comp_bias area | about 800 µm², of which 480 µm² the filter gate, with the 500 µm² of MIM capacitors over the devices | estimate |
+| comp_stage area | six devices, below 20 µm² | estimate |
 
-## 7. Regulated rail
+Most of the power is the amplifier, and it takes nearly all of the power row's margin at tt. Half the amplifier width on load legs of twice the length (`--at amp=2.7 --at leg=8`) keeps the gain at half the current, and was run with static steps at three corners, as given in the next table. Its drain sits higher, further from the edge of saturation, and its gain at ff, 1.71 V, 125 C is higher than the full amplifier's. The sine, the burst and the SSTL_15 cases have not been run with it.
 
-A local regulated rail for the master line and the path after rx was the other choice. It is not proposed, for the reasons below, each of which follows from a figure measured here.
+| Corner | Code | Drain (V) | bias_comp for +20 mV (mV) | With the stage, rising / falling (ps/mV) | Duty (%) | Stage and bias power (µW) | Bias settling (µs) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 0.593 | −18.2 | −0.101 / −0.165 | 49.66 | 207.4 | 8.3 |
+| ss, −40 C | 12 | 0.449 | −22.6 | −0.285 / −0.162 | 49.29 | 175.0 | 10.3 |
+| ff, 1.71 V, 125 C | 31 | 0.766 | −11.6 | −0.393 / −0.413 | 49.51 | 191.3 | 6.4 |
 
-First, rx stays on vdd in that scheme, and at ss, −40 C rx alone moves 0.64 ps/mV (section 2). Everything on the rail, which moves 1.63 ps/mV at ss, −40 C on vdd, must then be brought below 0.16 ps/mV, so the rail must reject 10 MHz by a factor of about 10 (20 dB) at that corner. Second, the master line sets how far the rail may sit below vdd. With its cells at 1.64 V the plain line at code 0 takes 2.214 ns at ss against 2.25 ns (`signoff sim sim/ripple.toml line --corner ss --at vdd=1.64`, 5.2 min), so the rail may sit no more than about 75 mV below a vdd of 1.71 V, and the ripple trough takes 10 mV of that. Third, a pass device with so little headroom works in its linear region and gives no rejection of its own, so the 20 dB must come from a loop with gain at 10 MHz, driving a pass gate of several hundred femtofarads, at ss and −40 C. The failing cases P2 to P9 of the review of the first rail (load steps, start-up, relock, level shifting, area) would all still have to be answered on top. The compensation proposed here has no rail, no dropout, no level shift and no load current, and needs neither a rail-ready signal nor a ballast.
+With it the power row at tt would be about 2.79 mW against 3 mW (estimate). The operating point was found with no nodeset at tt, ss, −40 C, ff and ff, 1.71 V, 125 C (deck comp_bias), and no false point was found.
 
-## 8. Assumptions
+## 8. Open points
 
-The proposal rests on the following assumptions, each of which a review can test.
-
-1. A 10 MHz ripple is slow against a strobe edge, so a step of vdd held for 10 ns gives the same delay change as the ripple at the same level. The phase of the feed-forward is therefore not seen by these decks (section 9, item 1).
-2. The ripple is on vdd only. Ground bounce moves bias_n, which is referred to vss, and has not been studied.
-3. The code bits stay at a clean level, as in the budget deck. In the chip they come from logic on vdd, so their high level carries the ripple into the gates of the code inverters (now on the quiet levels) and no further.
-4. The loop takes out every change of vdd slower than the filters (a time constant of a few microseconds), since master and slave see the same bias at DC.
-5. The slave sits at the lock code of the plain cell (9 at ss, 12 at ss, −40 C, 27 at tt, 49 at ff) in every column. With the feed-forward bias it is 6 ps slower at ss, 72 ps at ss, −40 C, 104 ps at tt and 111 ps at ff, so its own lock code is lower, and the sensitivity there has not been run.
-
-## 9. Known failing cases and open points
-
-The following cases are known to fail or have not been run. Each must be closed before the change is built into the leaf schematics.
+The following points have not been run or are known to fall short. Each must be closed before the stage is built into the product.
 
 | Item | Case | State |
 |---|---|---|
-| 1 | The amplifier drain is driven through xload into xinject and the slave's feet, which puts a pole in the feed-forward path. A phase lag of 8 degrees at 10 MHz would leave 14 % of the cancelled term (1.7 ps/mV at ss, −40 C) in quadrature, about 5 ps peak to peak. The steps of these decks cannot see it, so the strobe bench must be run with a real 10 MHz ripple. | not run |
-| 2 | The gain of slave_bias and the slave's sensitivity to bias_slave both change with corner, and the path's residue ranges from −0.48 to +0.23 ps/mV over tt, ss, ff and ss, −40 C. The crossing ff, 1.71 V, 125 C and the SSTL_15 source were not run. | four corners run |
-| 3 | bias_slave is held at DC only through xhold. The slave's feet couple charge into it on every edge, and during a continuous strobe it sat 1.1 to 1.8 mV above bias_n over tt, ss, ff and ss, −40 C (deck forward). With the slave's 1.2 ps per mV of bias_slave at ss (from the same runs) that is about 2 ps, and it should decay over about 100 ns after a burst (estimate from xhold and the node's capacitance). This is a burst history term (finding J4). | measured in a continuous strobe only |
-| 4 | The starved feet run at about 0.3 V of overdrive, so their mismatch moves the delay more than in the present cells. The slave_offset row (30 ps at 3 sigma) must be rerun with the mismatch bench. | not run |
-| 5 | The fine section's LSB, the coarse step and the curve's DNL change with the starved feet. The curve bench must be rerun at every corner. | not run |
-| 6 | After a 1 µs supply ramp the bias lines reach 99 % of their level within 16 µs at every corner (bias deck at tt, ss, ff, ss, −40 C and ff, 1.71 V, 125 C), and the delay of every cell follows them. rst_n must be held for that long by a counter on the bus clock (800 cycles at 50 MHz), or the first SAR result drifts. The loop has not been run through a power-up. | bias deck run, loop not run |
-| 7 | The fine section is the drawn block. Its layout, LVS and extraction must be redone, and the extracted fine section placed back in all five cells. | not done |
-| 8 | quiet_high and quiet_low carry only gate charge and leakage. At ss they sat at 1.692 V and 17 mV, so leakage drops 18 mV across each filter resistor. At ff and 125 C the leakage is larger and has not been measured. | ss and ss, −40 C only |
-| 9 | rx still runs on vdd and is not compensated. Its share is cancelled only through the slave, so an rx that moves differently at SSTL_15 leaves a residue. | SSTL_18 only |
-| 10 | The first run at tt found a false operating point with the amplifier drain at 20 V, on a single 1 µm leg of res_xhigh_po_0p35. The load is now four 4 µm legs, and the operating point must be checked at every corner and crossing without a nodeset. | fixed, crossings not run |
-| 11 | The bias blocks add 345 µW at tt, which takes the plan's power estimate from 1.85 to about 2.2 mW against 3 mW. Most of it is the amplifier, whose current sets the pole of item 1. | estimate |
+| 1 | The stage and its bias add 0.38 mW at tt, which takes the power row from 2.58 mW to about 2.96 mW against 3 mW. The half amplifier (section 7) cuts this to 0.21 mW, and was run with static steps at tt, ss, −40 C and ff, 1.71 V, 125 C only. Its drain pole moves, so its phase at 10 MHz must be run with the sine. | three corners run |
+| 2 | The feed-forward leads by about 15 degrees at 10 MHz, so the sine leaves 12.4 and 13.2 ps at ss, −40 C against 3.7 ps from the static steps. With xgate_r and xhold at l = 120 (`--at hold=120`) the sine at ss, −40 C gave 7 and 9 ps (section 5.2), and the static steps gave +0.05 / +0.21 ps/mV at ss, −40 C and −0.41 / −0.40 ps/mV at ff, 1.71 V, 125 C (`signoff sim sim/ripple.toml comp --corner ss_cold --at code=12 --at hold=120`, 3.1 min, and `--corner ff_hot --at code=31 --at hold=120`, 3.4 min). The remaining residue is over-compensation of 8 to 18 %, which a slightly larger xdivide would take out. The longer resistors triple the coupling time constant to about 360 ns. After the supply ramp bias_comp then settles in 13.2 µs at ss, −40 C with 41 mV of overshoot, and in 7.4 µs at ff, 1.71 V, 125 C (deck comp_bias with `--at hold=120`), with the operating point found at both. The other corners and SSTL_15 have not been run with them. | two corners run |
+| 3 | bias_comp settles to 99 % 6.3 to 10.6 µs after a 1 µs supply ramp, while lock from reset takes at most 128 reference cycles. The stage is outside the loop, so lock is not disturbed, but reads before the bias settles see a stage delay off its final value, or a stalled stage while bias_comp is still low. A bias-ready condition for the first read, or the power-up time in the datasheet, is needed, and a start-up bench through the first reads has not been run. | not run |
+| 4 | The sine was run at ss and ss, −40 C only, with SSTL_18. tt, ff, ff, 1.71 V, 125 C and every SSTL_15 case were run with static steps only. | two corners run |
+| 5 | The strobe bench (jitter_pp with the lock pair, the carry pair, bursts and the ripple's phase, and duty across a code step) has not been run on the path with the stage, because the product is not changed before review. | not run |
+| 6 | The feet run at low overdrive, so their mismatch moves the stage delay and the duty cycle. The duty row with mismatch and the crossings of passives against transistors (ss_lowrc, ff_highrc), which move the amplifier's load and so its gain, have not been run. | not run |
+| 7 | The stage adds 199 to 275 ps of insertion delay from pad to dqs_out, and its spread over corners is 76 ps. The datasheet must carry it. | measured |
+| 8 | The ripple is on vdd only. bias_comp is referred to vss, so ground bounce enters the stage directly, and it has not been studied. | not run |
+| 9 | The lock code at ff, 1.71 V, 125 C is an estimate (31), and the path there has the least margin (−0.54 ps/mV SSTL_18, −0.56 ps/mV SSTL_15), since the amplifier's gain is lowest hot. | estimate |
+| 10 | The amplifier drain sits at 0.32 V at ss, −40 C, near the edge of saturation. | measured |
+| 11 | The stage and its bias are SPICE in sim/ripple only. An xschem leaf, its layout and an extracted run are needed before the stage enters the product. | not done |
