@@ -96,7 +96,7 @@ The deck comp_sine runs both paths with a 20 mV peak-to-peak 10 MHz sine on ever
 | ss | 9 | 28.8 / 26.7 | 7.4 / 7.1 | 49.6 |
 | ss, −40 C | 12 | 45.6 / 38.6 | 12.4 / 13.2 | 49.2 |
 
-Both are inside the 16 ps ripple share, but the sine leaves more than the static steps predict (3.7 and 5.5 ps at ss, −40 C and ss). The cause is the phase of the feed-forward. A sine fitted to the edge list that the deck prints puts the compensation term (the path with the stage less the present path) 15 degrees ahead of its ideal phase on both edges at both corners, with an amplitude of 1.06 and 0.95 times that of the present path at ss, −40 C and ss. The fit was made outside the project and is not a deck figure. The lead comes from the two high-pass sections, xgate_r with xcouple and xdivide, and xhold with xinject, each at about 120 ns. A 15 degree lead alone leaves about a quarter of the cancelled term, which is the residue seen. Longer xgate_r and xhold lower the lead. With both at l = 120 (`--at hold=120`), so three times the time constant, and the strobe started at 1.2 µs, the sine at ss, −40 C gave the figures in the next table. The fit then puts the lead at 6 to 7 degrees, and the compensation term at 1.08 and 1.18 times the present path on the rising and falling edges, so over-compensation becomes the larger share of the residue. This run measured times to seven digits, which at 1.2 µs limits its delays to 1 ps steps.
+Both are inside the 16 ps ripple share, but the sine leaves more than the static steps predict (3.7 and 5.5 ps at ss, −40 C and ss). The cause is the phase of the feed-forward. A sine fitted to the edge list that the deck prints puts the compensation term (the path with the stage less the present path) 15 degrees ahead of its ideal phase on both edges at both corners, with an amplitude of 1.06 and 0.95 times that of the present path at ss, −40 C and ss. The fit was made outside the project and is not a deck figure. The lead comes from the two high-pass sections, xgate_r with xcouple and xdivide, and xhold with xinject, whose time constants are about 120 ns each if the lead is shared equally (estimate). A 15 degree lead alone leaves about a quarter of the cancelled term, which is the residue seen. Longer xgate_r and xhold lower the lead. With both at l = 120 (`--at hold=120`), so three times the time constant, and the strobe started at 1.2 µs, the sine at ss, −40 C gave the figures in the next table. The fit then puts the lead at 6 to 7 degrees, and the compensation term at 1.08 and 1.18 times the present path on the rising and falling edges, so over-compensation becomes the larger share of the residue. This run measured times to seven digits, which at 1.2 µs limits its delays to 1 ps steps.
 
 | Corner | Code | xgate_r, xhold | Present path, rising / falling (ps p-p) | With the stage, rising / falling (ps p-p) | bias_comp (mV p-p) |
 |---|---|---|---|---|---|
