@@ -190,7 +190,9 @@ and buffer without the stage, and takes every figure against the ideal 400 MHz
 train. It does not hold the rest of the path. Not run: the strobe bench on the
 path with the stage, duty across a code step, the half amplifier with the sine
 or bursts, SSTL_15 with the sine, a slow droop, a fast 50 mV droop through the
-coupling time (the deck droop at ss, −40 C, code 12, did not finish in time),
-a lone edge against a burst in the whole path (the proposal's comp_burst
-drives the stage from an inverter), power-up through the first reads, false
-operating points beyond the proposal's own, leakage at 125 C, and area.
+coupling time (the deck droop at ss, −40 C, code 12, was stopped by signoff
+after 30 minutes without a figure, since its 900 ns at a 5 ps step is too
+long), a lone edge against a burst in the whole path (the proposal's
+comp_burst drives the stage from an inverter), power-up through the first
+reads, false operating points beyond the proposal's own, leakage at 125 C, and
+area.
