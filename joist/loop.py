@@ -432,7 +432,7 @@ vvref    vref    0 0.9
 vgate    dqs_gate 0 pwl(0 0 2n 0 2.05n {{vdd}})"""
 
 # leaf blocks whose supply current is read on its own
-POWER_BLOCKS = ("rx", "dcc_pulse", "slave", "dcc_toggle", "strobe_buffer", "master_line", "detector", "divider")
+POWER_BLOCKS = ("rx", "dcc_pulse", "slave", "dcc_toggle", "compensation", "strobe_buffer", "master_line", "detector", "divider")
 
 
 def power_block(path, chain):
@@ -446,6 +446,8 @@ def power_block(path, chain):
         return "divider"
     if leaf in ("rx", "dcc_pulse", "dcc_toggle", "strobe_buffer", "detector"):
         return leaf
+    if leaf in ("comp_stage", "comp_bias"):
+        return "compensation"
     if "replica" in path.split(".")[0]:
         return "detector"
     if leaf in ("coarse_delay", "fine_delay", "cell_load"):

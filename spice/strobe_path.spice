@@ -11,7 +11,12 @@ xrx          dqs_in vref rx_out vdd vss rx
 xpulse       rx_out dqs_gate slave_in vdd_path vss dcc_pulse
 xslave       slave_in slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 slave_out vdd_path vss dcdl_cell
 xtoggle      slave_out dqs_gate toggle_out vdd_path vss dcc_toggle
-xbuffer      toggle_out dqs_out vdd_path vss strobe_buffer
+xcomp        toggle_out comp_out vdd_path bias_comp vss comp_stage
+xbuffer      comp_out dqs_out vdd_path vss strobe_buffer
+
+* The stage slows as vdd_path rises, by about as much as the blocks
+* before and after it speed up. Its bias serves it alone.
+xcomp_bias   vdd_path bias_comp vss comp_bias
 
 * dcc_pulse ends in a cell output stage and the slave loads a cell input,
 * so the slave is driven and loaded as a master cell is.

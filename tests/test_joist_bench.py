@@ -392,16 +392,18 @@ def test_transistor_run_without_a_line_delay_fails(monkeypatch, tmp_path):
 
 
 def test_transistor_run_power_by_block(monkeypatch, tmp_path):
-    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 1.9))
+    module, line = loop_bench(monkeypatch, tmp_path, canned_cycles(149, lambda code: 2.1))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
-    # 19 metered leaves of 0.1 mW each: nine in the master line with its
+    # 21 metered leaves of 0.1 mW each: nine in the master line with its
     # dummy load, the detector and its replica load, three in the slave with
-    # its load
+    # its load, and the compensation stage with its bias
     assert figures["power_master_line_mw"] == pytest.approx(0.9)
     assert figures["power_detector_mw"] == pytest.approx(0.2)
     assert figures["power_slave_mw"] == pytest.approx(0.3)
     assert figures["power_rx_mw"] == pytest.approx(0.1)
     assert figures["power_divider_mw"] == pytest.approx(0.1)
+    assert figures["power_compensation_mw"] == pytest.approx(0.2)
+    assert figures["power_strobe_buffer_mw"] == pytest.approx(0.1)
 
 
 def test_transistor_run_fails_on_a_failed_measure(monkeypatch, tmp_path):
@@ -460,7 +462,7 @@ def logged_cycles(short_up_to, short="cycles_short.log", long="cycles_long.log",
     return run_deck
 
 
-@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.09, 0.99), (True, 2.09, 0.99)])
+@pytest.mark.parametrize("swap_power, worst, master_line", [(False, 2.31, 0.99), (True, 2.31, 0.99)])
 def test_canned_logs_give_known_figures(monkeypatch, tmp_path, swap_power, worst, master_line):
     module, line = loop_bench(monkeypatch, tmp_path, logged_cycles(146, swap_power=swap_power))
     figures = module.transistor_run(tmp_path / "transistor", line, 0.0, 1.8, CASES / "logic_power.txt")
@@ -769,7 +771,7 @@ def test_loop_stage_on_canned_logs(monkeypatch, tmp_path, capsys, side_by_side):
     assert float(figures["lock_cycles"]) == pytest.approx(108.0)
     assert float(figures["trajectory_error_pct"]) == 0.0
     assert (figures["dither_code"], figures["slave_code_reset"], figures["slave_code_relock"]) == ("146", "147", "146")
-    assert float(figures["power_mw"]) == pytest.approx(2.09 + 0.214)
+    assert float(figures["power_mw"]) == pytest.approx(2.31 + 0.214)
     assert float(figures["slave_delay_ps"]) == pytest.approx(633.5)
     assert float(figures["slave_delay_low_ps"]) == pytest.approx(621.5)
 
@@ -783,7 +785,7 @@ def test_loop_stage_prints_the_transistor_figures_when_the_settling_run_fails(mo
     assert module.main(["joist_bench.py", "loop"]) == 1
     captured = capsys.readouterr()
     figures = printed(captured.out)
-    assert "lock_cycles" not in figures and float(figures["power_mw"]) == pytest.approx(2.09 + 0.214)
+    assert "lock_cycles" not in figures and float(figures["power_mw"]) == pytest.approx(2.31 + 0.214)
     assert "lock_window" in captured.err
 
 

@@ -26,8 +26,8 @@ rtrain  train_src train 50
 xdrive_pa drive_a train vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrive_na drive_a train 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cdrive_a  drive_a 0 2f
-xbias     vdd bias_comp 0 comp_bias
-xstage    drive_a stage_out vdd bias_comp 0 comp_stage
+xbias     vdd bias_comp 0 comp_bias_dev
+xstage    drive_a stage_out vdd bias_comp 0 comp_stage_dev
 cstage    stage_out 0 2f
 xbuffer_a stage_out out_stage vdd 0 strobe_buffer
 cload_a   out_stage 0 100f

@@ -12,7 +12,7 @@
 * supply ramp from 0 V in 1 us
 * ------------------------------------------------------------------
 vsupply vdd 0 pwl(0 0 1u {vdd})
-xbias   vdd bias_comp 0 comp_bias
+xbias   vdd bias_comp 0 comp_bias_dev
 
 * The feet of the stage load bias_comp.
 cfeet   bias_comp 0 20f
@@ -21,7 +21,7 @@ cfeet   bias_comp 0 20f
 * a second copy on a steady supply for the operating point
 * ------------------------------------------------------------------
 vsteady vdd_steady 0 {vdd}
-xcheck  vdd_steady check_comp 0 comp_bias
+xcheck  vdd_steady check_comp 0 comp_bias_dev
 ccheck  check_comp 0 20f
 
 .control

@@ -33,8 +33,8 @@ xdrive_n drive train 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 cdrive   drive 0 2f
 
 * ---------------------------------------------------------------- stage
-xbias    vdd bias_comp 0 comp_bias
-xstage   drive stage_out vdd bias_comp 0 comp_stage
+xbias    vdd bias_comp 0 comp_bias_dev
+xstage   drive stage_out vdd bias_comp 0 comp_stage_dev
 cstage   stage_out 0 2f
 xbuffer  stage_out dqs_out vdd 0 strobe_buffer
 cload    dqs_out 0 100f

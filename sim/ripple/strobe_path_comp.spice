@@ -11,12 +11,12 @@ xrx          dqs_in vref rx_out vdd vss rx
 xpulse       rx_out dqs_gate slave_in vdd_path vss dcc_pulse
 xslave       slave_in slave0 slave1 slave2 slave3 slave4 slave5 slave6 slave7 slave_out vdd_path vss dcdl_cell
 xtoggle      slave_out dqs_gate toggle_out vdd_path vss dcc_toggle
-xcomp        toggle_out comp_out vdd_comp bias_comp vss comp_stage
+xcomp        toggle_out comp_out vdd_comp bias_comp vss comp_stage_dev
 xbuffer      comp_out dqs_out vdd_path vss strobe_buffer
 
 * The stage and its bias run on their own pin, tied to vdd_path in the
 * chip, so the benches can read their current alone.
-xcomp_bias   vdd_comp bias_comp vss comp_bias
+xcomp_bias   vdd_comp bias_comp vss comp_bias_dev
 
 * dcc_pulse ends in a cell output stage and the slave loads a cell input,
 * so the slave is driven and loaded as a master cell is.
@@ -36,7 +36,5 @@ cslave4    slave4    vss 2f
 cslave5    slave5    vss 2f
 cslave6    slave6    vss 2f
 cslave7    slave7    vss 2f
-ctoggle    toggle_out vss 2f
-ccomp_out  comp_out   vss 2f
 
 .ends strobe_path_comp

@@ -5,6 +5,12 @@
 .subckt cell_load in c3 vdd vss
 rload in vss 1k
 .ends cell_load
+.subckt comp_bias vdd bias_comp vss
+rload bias_comp vss 1k
+.ends comp_bias
+.subckt comp_stage in out vdd bias_comp vss
+rload out vss 1k
+.ends comp_stage
 .subckt coarse_delay in c0 c1 c2 c3 out vdd vss
 rload out vss 1k
 .ends coarse_delay
