@@ -21,7 +21,8 @@ strobe : DQS path from pad to dqs_out, duty, shortest phase and jitter
 * The ripple source feeds both rails of the path. The pad source, gate
 * driver and code drivers stay on the clean level.
 vcore   vdd_core  0         {vdd}
-vripple vdd_ip    vdd_core  sin(0 {ripple} 10meg)
+vstep   vdd_step  vdd_core  pwl(0 0 1n 0)
+vripple vdd_ip    vdd_step  sin(0 {ripple} 10meg)
 
 * ------------------------------------------------------------------
 * pad, reference and gate
@@ -48,6 +49,15 @@ vb5     slave5    0         pwl(0 0 1n 0)
 vb6     slave6    0         pwl(0 0 1n 0)
 vb7     slave7    0         pwl(0 0 1n 0)
 
+* Breakpoints that hold the step to at most 10 ps inside each burst
+* window, so the run can take long steps while nothing switches.
+vtick0  tick0     0         pulse(0 1 1 1p 1p 1p 4p 0)
+vtick1  tick1     0         pulse(0 1 1 1p 1p 1p 4p 0)
+vtick2  tick2     0         pulse(0 1 1 1p 1p 1p 4p 0)
+vtick3  tick3     0         pulse(0 1 1 1p 1p 1p 4p 0)
+vtick4  tick4     0         pulse(0 1 1 1p 1p 1p 4p 0)
+vtick5  tick5     0         pulse(0 1 1 1p 1p 1p 4p 0)
+
 * ------------------------------------------------------------------
 * strobe path, as placed in joist_analog
 * ------------------------------------------------------------------
@@ -68,8 +78,13 @@ let gate_high  = supply
 * the lock pair, and the carry pair follows in four bursts (SSTL_18) or
 * two (SSTL_15). The 250 MHz run serves the duty row alone and takes the
 * lock pair only.
+* The ripple runs from time zero and the first burst waits 1.2 us for it,
+* over seven time constants of the stage's feed-forward coupling (about
+* 140 ns each at tt, estimated from its resistors and capacitors), so
+* every burst meets the ripple's steady state.
 let cycles  = 4
-let first   = 2
+let settle  = 1.2e-6
+let first   = floor(settle/per + 0.5) + 2
 let spacing = floor(50e-9/per + 0.5)
 let starts  = vector(6)
 let w = 0
@@ -182,7 +197,9 @@ delete all
 * ripple term
 * ------------------------------------------------------------------
 * A lone edge from pad to dqs_out on the lock code, with the path's
-* rails held at the ripple's peak and then at its trough.
+* rails stepped to the ripple's peak and then to its trough. The step
+* comes 15 ns before the edge, after the stage's amplifier has settled
+* and well inside its coupling time, as a 10 MHz ripple meets it.
 let term_lost   = 0
 let ripple_term = 0
 if per < 3e-9
@@ -194,20 +211,21 @@ if per < 3e-9
     alter vb$&index pwl = [ 0 $&level 1 $&level ]
     let index = index + 1
   end
-  set gate = ( 0 0 0.2e-09 0 0.3e-09 $&supply )
+  set gate = ( 0 0 14.2e-09 0 14.3e-09 $&supply )
   alter @vgate[pwl] = [ $gate ]
-  set pad = ( 0 0.4 0.7e-09 0.4 1.3e-09 1.4 )
+  set pad = ( 0 0.4 14.7e-09 0.4 15.3e-09 1.4 )
   alter @vdqs[pwl] = [ $pad ]
-  let path_stop  = 1.0e-9 + 1.2*per
+  alter @vripple[sin] = [ 0 0 10meg ]
+  let path_stop  = 15.0e-9 + 1.2*per
   let path_edges = vector(2)
   let side = 0
   while side < 2
     let offset = amplitude*(1 - 2*side)
-    alter @vripple[sin] = [ $&offset 0 10meg ]
+    alter @vstep[pwl] = [ 0 0 0.2e-09 0 0.3e-09 $&offset ]
     tran 5p $&path_stop 0 5p
     let path_edge = 0
     meas tran path_edge when v(dqs_out)=$&half rise=1
-    if path_edge < 1.0e-9
+    if path_edge < 15.0e-9
       let term_lost = term_lost + 1
     end
     let path_edges[side] = path_edge
@@ -215,6 +233,7 @@ if per < 3e-9
     let side = side + 1
   end
   let ripple_term = 1e12*(path_edges[1] - path_edges[0])
+  alter @vstep[pwl] = [ 0 0 1e-09 0 ]
   delete all
 end
 
@@ -241,8 +260,9 @@ let run_codes[4] = carry_code + 1
 let run_codes[5] = carry_code
 
 alter @vripple[sin] = [ 0 $&amplitude 10meg 0 0 $&ripple_phase ]
-let step = per/200
-let ramp = 0.3e-9
+let step   = per/200
+let coarse = 0.5e-9
+let ramp   = 0.3e-9
 
 let duties        = vector(2)
 let phases        = vector(2)
@@ -334,8 +354,23 @@ while s < 2
   end
   alter @vdqs[pwl] = [ $pad ]
 
+  * ticks every two steps from a period before the preamble to well after
+  * the last output edge
+  let tick = 2*step
+  let tick_width = 4*tick
+  let tick_count = ceil((cycles + 4)*per/tick_width)
+  let w = 0
+  while w < 6
+    let tick_from = (starts[w] - 2)*per
+    if w >= windows
+      let tick_from = 1
+    end
+    alter @vtick$&w[pulse] = [ 0 1 $&tick_from $&tick $&tick $&tick $&tick_width $&tick_count ]
+    let w = w + 1
+  end
+
   save v(dqs_out) v(xpath.slave_in) v(xpath.slave_out)
-  tran $&step $&stop 0 $&step
+  tran $&step $&stop 0 $&coarse
 
   * output edges against the source grid, rising on k T and falling on k T + T/2
   * Low times count only inside a window, so the rest start at one period.
