@@ -365,7 +365,7 @@ while s < 2
     if w >= windows
       let tick_from = 1
     end
-    alter @vtick$&w[pulse] = [ 0 1 $&tick_from $&tick $&tick $&tick $&tick_width $&tick_count ]
+    alter vtick$&w pulse = [ 0 1 $&tick_from $&tick $&tick $&tick $&tick_width $&tick_count ]
     let w = w + 1
   end
 
