@@ -386,10 +386,18 @@ while s < 2
     let j = 0
     while j < cycles
       let count    = j + 1
+      * Edges are timed from the window's start, since a measure keeps
+      * seven digits, and a time past 1 us would keep only whole ps.
       let out_rise = -1
       let out_fall = -1
-      meas tran out_rise when v(dqs_out)=$&half rise=$&count td=$&window_from
-      meas tran out_fall when v(dqs_out)=$&half fall=$&count td=$&window_from
+      meas tran out_rise trig at=$&window_from targ v(dqs_out) val=$&half rise=$&count td=$&window_from
+      meas tran out_fall trig at=$&window_from targ v(dqs_out) val=$&half fall=$&count td=$&window_from
+      if out_rise >= 0
+        let out_rise = out_rise + window_from
+      end
+      if out_fall >= 0
+        let out_fall = out_fall + window_from
+      end
       if out_fall < 0
         let wrong = wrong + 1
         let out_fall = out_rise
@@ -501,8 +509,8 @@ while s < 2
       let probe_in  = 0
       let probe_out = 0
       meas tran probe_in  when v(xpath.slave_in)=$&half  rise=1 td=$&probe_at
-      meas tran probe_out when v(xpath.slave_out)=$&half rise=1 td=$&probe_in
-      let probes[w] = 1e12*(probe_out - probe_in)
+      meas tran probe_out trig v(xpath.slave_in) val=$&half rise=1 td=$&probe_at targ v(xpath.slave_out) val=$&half rise=1 td=$&probe_in
+      let probes[w] = 1e12*probe_out
       let w = w + 1
     end
   end
