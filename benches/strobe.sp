@@ -79,9 +79,9 @@ let gate_high  = supply
 * two (SSTL_15). The 250 MHz run serves the duty row alone and takes the
 * lock pair only.
 * The ripple runs from time zero and the first burst waits 1.2 us for it,
-* over seven time constants of the stage's feed-forward coupling (about
-* 140 ns each at tt, estimated from its resistors and capacitors), so
-* every burst meets the ripple's steady state.
+* so every burst meets its steady state. That is over seven time constants
+* of the slower coupling section of comp_bias (about 140 ns at tt and
+* 160 ns with high resistance, estimated from its resistor and capacitors).
 let cycles  = 4
 let settle  = 1.2e-6
 let first   = floor(settle/per + 0.5) + 2

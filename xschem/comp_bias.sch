@@ -55,13 +55,13 @@ C {lab_pin.sym} 440 190 0 1 {name=l22 lab=drain}
 C {lab_pin.sym} 400 220 0 0 {name=l23 lab=gate}
 C {lab_pin.sym} 440 250 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 220 0 0 {name=RLOAD1 L=5.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {L=5.4: load, gain set by its ratio to RREF} 900 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 220 0 0 {name=RLOAD1 L=6.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {L=6.2: load, gain set by its ratio to RREF} 900 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 190 0 1 {name=l26 lab=drain}
 C {lab_pin.sym} 840 250 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 220 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 220 0 0 {name=RLOAD2 L=5.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {L=5.4: second leg, never one short leg} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 220 0 0 {name=RLOAD2 L=6.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {L=6.2: second leg, never one short leg} 1320 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 190 0 1 {name=l29 lab=drain}
 C {lab_pin.sym} 1260 250 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1240 220 0 0 {name=l31 lab=vss}

@@ -7,7 +7,7 @@
 .param diode    = 1
 .param ref      = 16
 .param amp      = 2
-.param leg      = 5.4
+.param leg      = 6.2
 .param couple   = 16
 .param divide   = 6
 .param hold     = 40
