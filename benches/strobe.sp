@@ -354,8 +354,9 @@ while s < 2
   end
   alter @vdqs[pwl] = [ $pad ]
 
-  * ticks every two steps from a period before the preamble to well after
-  * the last output edge
+  * Ticks every two steps, from a period before the preamble to well after
+  * the last output edge. Ticks every four steps moved jitter_pp by 1.9 ps
+  * at tt.
   let tick = 2*step
   let tick_width = 4*tick
   let tick_count = ceil((cycles + 4)*per/tick_width)
