@@ -218,3 +218,50 @@ The following points have not been run or are known to fall short. Each must be 
 | 9 | The lock code at ff, 1.71 V, 125 C is an estimate (31), and the path there has the least margin (−0.54 ps/mV SSTL_18, −0.56 ps/mV SSTL_15), since the amplifier's gain is lowest hot. | estimate |
 | 10 | The amplifier drain sits at 0.32 V at ss, −40 C, near the edge of saturation. | measured |
 | 11 | The stage and its bias are SPICE in sim/ripple only. An xschem leaf, its layout and an extracted run are needed before the stage enters the product. | not done |
+
+## 9. As built
+
+The stage entered the product as the xschem leaves comp_stage and comp_bias, placed in strobe_path between dcc_toggle and strobe_buffer with both on vdd_path. Review findings R1, R2 and R6 changed the bias. The reference diode, the amplifier and the starved feet share L = 0.5 µm, so the amplifier current and the foot currents are width ratios of the reference current, and the diode and feet have 7 to 11 times the area of the first design. The amplifier gate follows most of the vdd ripple through a large coupling capacitor. Its resistor load carries 20 µA, so the drain sits 0.3 to 0.5 V below vdd and stays in saturation, and the gain is the ratio of the load legs to the reference resistor times the amplifier's gm/I. The devices that changed are listed in the following table. The filter, xgate_r, xhold, xinject and the four inverter devices are as in section 3.
+
+| Device | Kit device | Size | Purpose |
+|---|---|---|---|
+| RREF | res_xhigh_po_0p35 | l = 16 | reference current from vdd |
+| MREF | nfet_01v8 | 1 / 0.5 µm, diode | sets bias_dc, matched to MAMP and the feet |
+| CCOUPLE, CDIVIDE | cap_mim_m3_1 | 16 × 16 and 6 × 6 µm | most of the vdd ripple onto the amplifier gate |
+| MAMP | nfet_01v8 | 2 / 0.5 µm | common-source amplifier at twice the reference current |
+| RLOAD1, RLOAD2 | res_xhigh_po_0p35 | two legs of l = 6.2 in parallel | amplifier load to vdd |
+| MFA | nfet_01v8 | 7.8 / 0.5 µm | starved foot, rising dqs_out edge |
+| MFB | nfet_01v8 | 9 / 0.5 µm | starved foot, falling dqs_out edge |
+
+The development netlist sim/ripple/comp_stage.spice holds the same devices, node for node, under the names comp_stage_dev and comp_bias_dev, with its sizes as parameters.
+
+### 9.1 Figures
+
+The strobe bench's figures with the stage are given in the following table, from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` (schematic, estimated wire loads). The bench now lets the ripple run 1.2 µs before the first burst, and the ripple term steps the rails 15 ns before its edge. The figures before the stage are from the bench and path of commit 100cca3 at the same corners.
+
+| Corner | jitter_pp before / with the stage (ps) | Ripple term (ps) | Code step (ps) | Burst history (ps) | Duty (%) | Shortest phase (%) | Wrong edges |
+|---|---|---|---|---|---|---|---|
+| tt | 36.91 / 14.26 | 5.35 | 8.33 | 2.59 | 51.00 | 48.98 | 0 |
+| ss | 52.05 / 30.39 | 15.05 | 10.27 | 10.08 | 51.70 | 48.22 | 0 |
+| ff | 28.63 / 12.26 | −0.83 | 6.99 | −0.60 | 49.45 | 49.32 | 0 |
+| ss, 1.71 V, −40 C | 70.93 / 28.18 | 1.26 | 10.11 | 13.31 | 51.75 | 48.13 | 0 |
+
+The power, mismatch, crossing and large-step figures are given in the next table. The static sensitivity is taken by the deck comp (sim/review2.toml, bench crossing) 7 to 13 ns after a ±10 mV step of every rail, on the path with the stage. The mismatch runs drive the stage from an inverter into strobe_buffer (sim/review2.toml, bench stage_mismatch, 30 fixed-seed samples).
+
+| Figure | Result | Run |
+|---|---|---|
+| loop bench power row at tt | 2.657 mW, of which 85.6 µW the stage and bias | `signoff sim signoff/joist.toml loop --corner tt -j 2`, legs at l = 5.4 (comp_bias draws 49.6 µW at l = 5.4 and 49.4 µW at l = 6.2, deck comp_bias at tt) |
+| duty at 250 MHz, ss | 51.08 %, shortest phase 48.90 %, no wrong edge | `signoff sim signoff/joist.toml strobe --corner ss --at period=4e-9 --at temp=125` |
+| duty over 30 samples, ss, −40 C / tt | 48.54 to 49.35 % / 49.30 to 49.82 % (48.36 to 48.70 % and 49.15 to 49.40 % without the stage) | `signoff sim sim/review2.toml stage_mismatch --corner ss_cold --samples 30 -j 2`, and `--corner tt` |
+| bias_comp step for +20 mV over 30 samples, ss, −40 C / tt | −35.4 to −48.8 mV (−41.8 nominal) / −28.5 to −36.5 mV (−32.2 nominal) | the same runs |
+| amplifier drain over 30 samples, ss, −40 C / tt | 1.21 to 1.39 V / 1.28 to 1.43 V | the same runs |
+| path with the stage, rising / falling (ps/mV) | −0.06 / −0.09 at tt, −0.56 / −0.51 at ss, +0.26 / +0.18 at ff | `signoff sim sim/review2.toml crossing --corner tt --at code=27` (ss code 9, ff code 49) |
+| path with the stage at ss_lowrc / ff_highrc (ps/mV) | −1.07 / −1.00 and +1.46 / +1.28, bias_comp step −19.0 and −47.8 mV | `signoff sim sim/review2.toml crossing --corner ss_lowrc --at code=9` and `--corner ff_highrc --at code=49` |
+| jitter_pp at ss_lowrc / ff_highrc | 41.65 ps (ripple term 23.88 ps) / 37.27 ps (ripple term −21.17 ps) | `signoff sim sim/strobe_corners.toml strobe --corner ss_lowrc --at period=2.5e-9` (and `--corner ff_highrc`) |
+| path with the stage for ±50 mV, ss, −40 C (ps/mV) | +2.07 rising, +3.76 falling, bias_comp −206 mV for 100 mV | `signoff sim sim/review2.toml large_step --corner ss_cold --at code=12 --at step=50m` |
+
+Every figure is from schematics with estimated wire loads. The stage adds 120 to 167 ps to the pad to dqs_out delay at tt, ss and ff (deck comp).
+
+### 9.2 Open points
+
+The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
