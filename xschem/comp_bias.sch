@@ -8,9 +8,10 @@ T {------------------------------------------------------------------
 comp_bias.sch : foot bias with inverted vdd ripple
 ------------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
 T {bias_comp is bias_dc at DC. At 10 MHz the amplifier adds the vdd ripple to it,
-inverted and scaled by the ratio of the load legs to the reference resistor.} 200 -420 0 0 0.25 0.25 {}
-T {The amplifier drain sits about 0.3 V below vdd, so it stays in saturation with
-mismatch and at every corner.} 200 -300 0 0 0.25 0.25 {}
+inverted and scaled by the ratio of the load legs to the reference resistor
+and by the gm/I of the amplifier.} 200 -420 0 0 0.25 0.25 {}
+T {The amplifier drain sits 0.3 to 0.5 V below vdd, so it stays in saturation
+with mismatch and at every corner run.} 200 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {opin.sym} -200 -370 0 0 {name=p2 lab=bias_comp}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=vss}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 400 220 0 0 {name=l23 lab=gate}
 C {lab_pin.sym} 440 250 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l25 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 220 0 0 {name=RLOAD1 L=6.2 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-T {L=6.2: load, gain set by its ratio to RREF} 900 150 0 0 0.2 0.2 {}
+T {L=6.2: load, its ratio to RREF sets the gain} 900 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 190 0 1 {name=l26 lab=drain}
 C {lab_pin.sym} 840 250 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 220 0 0 {name=l28 lab=vss}
