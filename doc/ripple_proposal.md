@@ -237,7 +237,7 @@ The development netlist sim/ripple/comp_stage.spice holds the same devices, node
 
 ### 9.1 Figures
 
-The strobe bench's figures with the stage are given in the following table, from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` (schematic, estimated wire loads). The bench now lets the ripple run 1.2 µs before the first burst, and the ripple term steps the rails 15 ns before its edge. The figures before the stage are from the bench and path of commit 100cca3 at the same corners.
+The strobe bench's figures with the stage are given in the following table, from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` (schematic, estimated wire loads). The bench now lets the ripple run 1.2 µs before the first burst, and the ripple term steps the rails 15 ns before its edge. The ss, −40 C row adds `--at temp=-40`. The figures before the stage are from the bench and path of commit 100cca3 at the same corners.
 
 | Corner | jitter_pp before / with the stage (ps) | Ripple term (ps) | Code step (ps) | Burst history (ps) | Duty (%) | Shortest phase (%) | Wrong edges |
 |---|---|---|---|---|---|---|---|
@@ -258,10 +258,11 @@ The power, mismatch, crossing and large-step figures are given in the next table
 | path with the stage, rising / falling (ps/mV) | −0.06 / −0.09 at tt, −0.56 / −0.51 at ss, +0.26 / +0.18 at ff | `signoff sim sim/review2.toml crossing --corner tt --at code=27` (ss code 9, ff code 49) |
 | path with the stage at ss_lowrc / ff_highrc (ps/mV) | −1.07 / −1.00 and +1.46 / +1.28, bias_comp step −19.0 and −47.8 mV | `signoff sim sim/review2.toml crossing --corner ss_lowrc --at code=9` and `--corner ff_highrc --at code=49` |
 | jitter_pp at ss_lowrc / ff_highrc | 41.65 ps (ripple term 23.88 ps) / 37.27 ps (ripple term −21.17 ps) | `signoff sim sim/strobe_corners.toml strobe --corner ss_lowrc --at period=2.5e-9` (and `--corner ff_highrc`) |
+| 20 mV, 10 MHz sine settled for 800 ns, ss, −40 C, code 12 | 19.7 / 20.3 ps peak to peak, rising / falling, bias_comp 105.9 mV peak to peak (45.6 / 38.6 ps for the present path and 12.4 / 13.2 ps for the first design, section 5.2) | `signoff sim sim/ripple.toml comp_sine --corner ss_cold --at code=12` |
 | path with the stage for ±50 mV, ss, −40 C (ps/mV) | +2.07 rising, +3.76 falling, bias_comp −206 mV for 100 mV | `signoff sim sim/review2.toml large_step --corner ss_cold --at code=12 --at step=50m` |
 
-Every figure is from schematics with estimated wire loads. The stage adds 120 to 167 ps to the pad to dqs_out delay at tt, ss and ff (deck comp).
+Every figure is from schematics with estimated wire loads. The stage adds 120 to 167 ps to the pad to dqs_out delay at tt, ss and ff, against the present path of section 5.4 (deck comp).
 
 ### 9.2 Open points
 
-The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
+The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The load legs were lengthened from l = 5.4 to 6.2 to take jitter_pp at ss from 34.08 to 30.39 ps, which over-compensates the cold corner (jitter_pp 19.29 ps at l = 5.4 and 28.18 ps at l = 6.2, and the sine above). The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
