@@ -250,7 +250,7 @@ The power, mismatch, crossing and large-step figures are given in the next table
 
 | Figure | Result | Run |
 |---|---|---|
-| loop bench power row at tt | 2.657 mW, of which 85.5 µW the stage and bias (2.58 mW without them) | `signoff sim signoff/joist.toml loop --corner tt -j 3` |
+| loop bench power row at tt | 2.657 mW, of which 85.5 µW the stage and bias (2.58 mW without them in the clean-clone CI run of commit d0ffcbd) | `signoff sim signoff/joist.toml loop --corner tt -j 3` |
 | duty at 250 MHz, ss | 51.08 %, shortest phase 48.90 %, no wrong edge | `signoff sim signoff/joist.toml strobe --corner ss --at period=4e-9 --at temp=125` |
 | duty over 30 samples, ss, −40 C / tt | 48.54 to 49.35 % / 49.30 to 49.82 % (48.36 to 48.70 % and 49.15 to 49.40 % without the stage) | `signoff sim sim/review2.toml stage_mismatch --corner ss_cold --samples 30 -j 2`, and `--corner tt` |
 | bias_comp step for +20 mV over 30 samples, ss, −40 C / tt | −35.4 to −48.8 mV (−41.8 nominal) / −28.5 to −36.5 mV (−32.2 nominal) | the same runs |
