@@ -198,6 +198,19 @@ The supply-compensated cells of doc/ripple_proposal.md were tried first on the s
 | The feed-forward amplifier's drain sat at 20 V at tt with a single 1 um res_xhigh_po_0p35 load, and at 0.05 V with m = 4 | The model's voltage term goes negative at high voltage, and m on the resistor instance was not taken as parallel legs | Four explicit 4 um legs |
 | Coarse NAND feet of 3 um made the slave 222 ps slower at tt and 420 ps slower at ff, and over-compensated the path to +1.3 ps/mV at ff | The NAND feet set the coarse unit | 8 um feet |
 
+The compensation stage of doc/ripple_proposal.md (two starved inverters after dcc_toggle on a fed-forward bias) met the following failures, on the development decks of sim/ripple.toml and sim/review2.toml and the strobe bench (schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A 2 µm first foot and a 4 µm second foot with a 4 µm second inverter gave stage delays of 299 and 138 ps at tt, and the path moved +1.38 and −0.06 ps/mV | The first inverter drove 8 µm of gate with half the foot | Second inverter at 3 µm |
+| At ss, −40 C the path was over-compensated to +0.73 and +1.42 ps/mV | bias_comp carries only the two feet, so it took most of the drain ripple (gain 1.57), and the slow falling ramp gave strobe_buffer a positive sensitivity of its own | Larger divider capacitor in the first design, and a separate gain setting in the built one |
+| With a 3.2 µm second foot the duty fell to 48.1 % at ss, −40 C | Unequal edges through the two feet | 2.8 µm in the first design |
+| Over 30 mismatch samples at ss, −40 C the amplifier drain spanned 0.10 to 0.98 V and the duty fell to 40.5 % (review item R1) | One 0.5/0.15 µm reference diode set both the amplifier current and the foot bias, and the feet ran at low overdrive | Reference, amplifier and feet at L = 0.5 with the drain 0.3 to 0.5 V below vdd, duty 48.54 to 49.35 % over the same samples |
+| A PMOS diode load put the amplifier drain at 0.24 to 0.37 V, in triode, and bias_comp stepped +4 mV for +20 mV of vdd | The diode's source-gate voltage plus the NMOS saturation voltage does not fit in 1.71 V | A resistor load dropping about 0.4 V, with the gate coupled to vdd |
+| Load legs at l = 5.4 left jitter_pp at 34.08 ps at ss (ripple term 18.05 ps) | The feed-forward gain is lowest at 125 C | Legs at l = 6.2 (30.39 ps at ss with the earlier cell), which raised the cold figure from 19.29 to 28.18 ps |
+| The strobe bench's jitter came out in whole picoseconds once the ripple ran 1.2 µs before the first burst | A measure keeps seven digits, so an absolute time past 1 µs resolves 1 ps | Burst edges timed from the start of their window |
+| The feed-forward gain follows the xhigh_po resistance, and jitter_pp reaches 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (review item R2) | The reference current, and with it the gm/I of the amplifier and feet, follows the resistor | Open |
+
 ## 10. Jitter row
 
 The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple. The attempts below are recorded with their figures (schematic). Each is a change of the design, and the bench of the later ones is the sign-off strobe bench on the placed path, which also steps the slave code across the carry nearest lock, so its figures are not comparable one for one with the first.
