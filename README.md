@@ -14,10 +14,10 @@ The analog blocks are transistor schematics. The logic, in double boxes, is Syst
                          ╔═╧═════════════════╗  code[7:0] ──────────────► master_line
  phyupd_req ◄────────────╣ joist_ctrl        ║  slave_code[7:0] ───────┐
  phyupd_ack ────────────►║ ref/8 domain      ║                         ▼
-                         ╚═╤═════════════════╝     dqs_in ─► rx ─► dcc_pulse ─► dcdl_cell ─► dcc_toggle ─► strobe_buffer ─► dqs_out
- bus_clk ─►╔══════════════╗│ freeze, relock,                 vref ─┘    ▲ dqs_gate           (slave)       ▲ dqs_gate        (100 fF)
-           ║ joist_regs   ╠┘ override, readback
-           ╚══════════════╝
+                         ╚═╤═════════════════╝     dqs_in ─► rx ─► dcc_pulse ─► dcdl_cell ─► dcc_toggle ─► comp_stage ─► strobe_buffer ─► dqs_out
+ bus_clk ─►╔══════════════╗│ freeze, relock,                 vref ─┘    ▲ dqs_gate           ▲ dqs_gate    ▲ bias_comp     (100 fF)
+           ║ joist_regs   ╠┘ override, readback                                 (slave)
+           ╚══════════════╝                                                                                  comp_bias
 ```
 
 The blocks are listed in the next table with the file that holds each one.
@@ -26,6 +26,7 @@ The blocks are listed in the next table with the file that holds each one.
 |---|---|---|
 | rx | xschem leaf | xschem/rx.sch |
 | dcc_pulse, dcc_toggle, strobe_buffer | xschem leaves | xschem/dcc_pulse.sch, xschem/dcc_toggle.sch, xschem/strobe_buffer.sch |
+| comp_stage, comp_bias (supply-ripple compensation) | xschem leaves | xschem/comp_stage.sch, xschem/comp_bias.sch |
 | coarse_delay, fine_delay | xschem leaves | xschem/coarse_delay.sch, xschem/fine_delay.sch |
 | cell_load (a cell input stopped after its first stage) | xschem leaf | xschem/cell_load.sch |
 | detector, tspc_div8 | xschem leaves | xschem/detector.sch, xschem/tspc_div8.sch |

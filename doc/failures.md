@@ -225,5 +225,8 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 6 (bench) | The bench stepped the slave across the carry nearest lock, which it never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. It now steps across the lock pair and the nearest carry, with the ripple peaking mid-burst and the carry taken in both orders | 36.1 ps at tt, 49.6 ps at ss, 26.6 ps at ff and 63.0 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit fe14ca2). At a carry the two codes differ by about 1 ps in the slave's rising delay but by 2 to 15 ps at dqs_out, and which order is worse changes between corners. The cause of that difference was not found |
 | 6b (bench) | The rested first burst carried the shorter code at the ripple peak, so the slowest edge met the highest supply and the measured total fell short of the sum of the terms (62.9 ps against 69.9 ps at ss, −40 C). It now carries the longer code at the trough | 36.9 ps at tt, 52.0 ps at ss, 28.6 ps at ff and 70.9 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, schematic, commit de88812) |
 | 7 | Delay cell without burst history (section 8), not taken | 34.5 ps at tt, 40.9 ps at ss, 26.1 ps at ff and 52.5 ps at ss, 1.71 V, −40 C (same bench, commit 6e4731a). The burst history is −2.3 to +0.3 ps, so the ripple term (28.2 ps at ss, 47.2 ps at −40 C) and the code step (10.2 and 15.0 ps) are what remain |
+| 8 | Compensation stage after dcc_toggle (doc/ripple_proposal.md) on the earlier delay cell | 14.26 ps at tt, 30.39 ps at ss, 12.26 ps at ff and 28.18 ps at ss, 1.71 V, −40 C (same bench, commit ce0a484). Every row met, but that cell is not monotonic in place (section 8) |
+| 9 | The stage with the buffered delay cell without burst history (section 8) | 11.31 ps at tt, 23.34 ps at ss and 41.00 ps at ss, 1.71 V, −40 C (same bench, commit 972988f). At −40 C the lock pair gives 12.5 ps, but the carry pair 15/16 steps 20.2 ps, since the fine span in place is about 0.88 of a coarse unit there |
+| 10 | Fine loads lengthened from L = 0.43 to 0.45 and 0.46 on top of attempt 9 | 38.91 and 38.02 ps at ss, 1.71 V, −40 C, the carry step falling only to 19.1 ps, while curve_dnl_low at ss fell from −0.41 to −0.55 and −0.62 LSB (`signoff sim signoff/joist.toml curve --corner ss`). Not taken |
 
-After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. With the bench corrected the row is missed at tt (36.9 ps) and ss (52.0 ps) and met at ff (28.6 ps), and the cell of attempt 7 would have met it at tt. The ripple term alone exceeds its 16 ps share there, and shortening the path outside the slave cannot bring it down, since the slave alone moves 0.65 ps/mV at ss. The supply-compensated cells of doc/ripple_proposal.md are the next attempt.
+After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. The compensation stage of attempt 8 takes the ripple term out at every locked corner, and with the delay cell of attempt 9 jitter_pp is met at tt, ss and ff. jitter_pp_cold is missed on the carry pair at −40 C only, where the fine span in place falls to about 0.88 of a coarse unit and the carry step is two fine steps. Lengthening every fine load moves the span at every corner alike (attempt 10), so the span at −40 C can only be raised by a fine weight that grows against the coarse one as the temperature falls.
