@@ -1,6 +1,6 @@
 # joist
 
-joist is a quarter-cycle all-digital delay-locked loop for the DQS read strobe of a DDR2/DDR3 memory controller, built at transistor level in SKY130 (1.8 V ± 5 %, -40 to 125 C). It takes a 250 to 400 MHz reference (500 to 800 MT/s). A master delay line of four identical cells is locked to one reference period by an 8-bit successive-approximation search, which then becomes an up/down counter that steps only when two decisions agree. A fifth, matched cell on the same code delays the strobe by T/4. Both strobe edges are turned into rising pulses before that cell and merged, and a toggle after it rebuilds the square wave, so the cell's own rise and fall skew never reaches the output duty cycle.
+joist is a quarter-cycle all-digital delay-locked loop for the DQS read strobe of a DDR2/DDR3 memory controller, built at transistor level in SKY130 (1.8 V ± 5 %, -40 to 125 C). It takes a 250 to 400 MHz reference (500 to 800 MT/s). A master delay line of four identical cells is locked to one reference period by an 8-bit successive-approximation search, which then becomes an up/down counter that steps only when two decisions agree. A fifth, matched cell on the same code delays the strobe by T/4. Both strobe edges are turned into rising pulses before that cell and merged, and a toggle after it rebuilds the square wave, so the cell's own rise and fall skew never reaches the output duty cycle. Two starved inverters after the toggle, whose feet take a bias that falls as the supply rises, slow the strobe by about as much as the rest of the path speeds up, so 10 MHz supply ripple barely moves dqs_out.
 
 ## 1. Block diagram
 
@@ -36,28 +36,28 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, which ended in SIGNOFF OPEN with the two jitter rows missed and every other binding row met, except the jitter rows, which come from development runs of commit de88812. That commit puts the longer code of each pair in the first burst after rest at the ripple trough, which raised jitter_pp by 0.9 to 2.3 ps and jitter_pp_cold by 8.0 ps, and moved no duty, phase or term figure. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, which ended in SIGNOFF OPEN with jitter_pp_cold missed and every other binding row met. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
-| master_span_short | at most 2.25 ns | 2.063 ns | ss | line, schematic | met |
-| master_span_long | at least 4.4 ns | 7.878 ns | ff | line, schematic | met |
-| monotonic | at least 0 ps | 1.82 ps | ff | curve, schematic (one cell driven from a fine section at code 0) | met |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.161 and -0.079 LSB | ss, ff | curve, schematic | met |
-| curve_dnl_high | at most 0.8 LSB | 0.781 LSB | ss (0.131 at tt) | curve, schematic | met |
-| curve_dnl_low | at least -0.8 LSB | -0.722 LSB | ff (-0.064 at ss) | curve, schematic | met |
-| cell_mismatch | within 30 ps, 3 sigma | -11.7 to 9.5 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.35 % | ss, 400 MHz (49.30 to 51.35 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
-| min_pulse | at least 45 % | 48.52 % | ss, 400 MHz | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 52.05 ps | ss (36.91 at tt, 28.63 at ff) | strobe, schematic, development runs of commit de88812 | missed |
-| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.41 % and 48.47 % | ss, 1.71 V, −40 C | strobe, schematic | met |
-| jitter_pp_cold | at most 35 ps | 70.93 ps | ss, 1.71 V, −40 C | strobe, schematic, development run of commit de88812 | missed |
+| master_span_short | at most 2.25 ns | 2.212 ns | ss | line, schematic | met |
+| master_span_long | at least 4.4 ns | 7.963 ns | ff | line, schematic | met |
+| monotonic | at least 0 ps | 3.35 ps | tt (5.89 at ss, 5.04 at ff) | curve, schematic, the cell driven as placed | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.143 and -0.072 LSB | ss, ff | curve, schematic | met |
+| curve_dnl_high | at most 0.8 LSB | 0.631 LSB | ff (0.114 at tt) | curve, schematic | met |
+| curve_dnl_low | at least -0.8 LSB | -0.577 LSB | tt (-0.223 at ff) | curve, schematic | met |
+| cell_mismatch | within 30 ps, 3 sigma | -11.2 to 12.8 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
+| duty | 47 to 53 % | 51.78 % | ss, 400 MHz (49.48 to 51.78 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
+| min_pulse | at least 45 % | 48.21 % | ss, 400 MHz | strobe, schematic | met |
+| jitter_pp | at most 35 ps | 23.34 ps | ss (11.31 at tt, 22.87 at ff) | strobe, schematic | met |
+| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.81 % and 48.16 % | ss, 1.71 V, −40 C | strobe, schematic | met |
+| jitter_pp_cold | at most 35 ps | 41.00 ps | ss, 1.71 V, −40 C | strobe, schematic | missed |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
-| lock_corners | at most 128 cycles | 116.5 cycles | tt (108.6 at ss, 116.4 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 607.7 ps | ss (614.7 at tt, 632.5 at ff) | loop, transistor run at its own dither pair, the worse of its two codes, schematic | met |
-| slave_delay_tight (stretch) | 610 to 640 ps | 607.7 ps | ss (met at tt and ff) | loop, transistor run, schematic | missed |
-| power | at most 3 mW | 2.58 mW | tt (1.73 mW analog, 0.841 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
-| model_agreement | at most 20 % | 4.2 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
+| lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 632.4 ps | ff (629.7 at tt, 619.0 at ss) | loop, transistor run at its own dither pair, the code further from 625 ps, schematic | met |
+| slave_delay_tight (stretch) | 610 to 640 ps | 632.4 ps | ff | loop, transistor run, schematic | met |
+| power | at most 3 mW | 2.59 mW | tt (1.75 mW analog, 0.841 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
+| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt, 9.7 % at ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -65,15 +65,17 @@ The table gives every row of the specification with its worst figure over the co
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple peaking in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. The first burst starts from a rested cell, so its first edge is the slowest through the slave, and it carries the longer code of the lock pair at the ripple trough. At ss the lock pair 9/10 gives 52.05 ps and the carry pair 15/16 48.2 ps. jitter_pp is at least the sum of the three terms below at every corner (52.05 against 49.9 ps at ss). The bench also prints the three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails 10 mV high and low) is 24.6, 29.5 and 18.9 ps at tt, ss and ff and 46.5 ps at ss, −40 C, the code step 8.3, 10.3, 7.0 and 10.1 ps, and the burst history of the slave 2.6, 10.1, −0.6 and 13.3 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first burst and peaks in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. The first burst starts from a rested cell and carries the longer code of the lock pair at the ripple trough. At the lock pair the bench gives 11.31, 22.23 and 6.60 ps at tt, ss and ff and 12.54 ps at ss, −40 C, and across the carry pair 10.55, 23.34, 22.87 and 41.00 ps. It also prints three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails stepped 10 mV high and low inside the coupling time of comp_bias) is 5.21, 14.25, −0.23 and 0.90 ps, the code step 8.72, 10.05, 6.20 and 10.07 ps, and the burst history of the slave −1.90, −1.06, −2.47 and −0.90 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
-Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only (the milder order at tt and ss), and put the ripple peaks between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply, and the jitter row, signed off until then, is now missed. The ripple term is the largest share, and the supply-compensated cells proposed for it (`doc/ripple_proposal.md`) were broken by their review and are not built (`doc/design_review.rst`, section 8). A delay cell without burst history brought jitter_pp to 34.5 ps at tt and 40.9 ps at ss but was not taken, since it moved the lock at ss onto a carry where the master line in place steps back (`doc/failures.md`, section 8).
+jitter_pp_cold is missed on the carry pair 15/16 alone. At ss, −40 C the fine span in place is about 0.88 of a coarse unit, so the slave steps 20.2 ps at that carry, two fine steps, and the SSTL_15 run adds its rx skew (`doc/failures.md`, section 10, attempts 8 to 10). The compensation stage's gain also follows the resistor corner (`signoff/pending`, ripple_resistor_corner).
+
+Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only, and put the ripple peaks between bursts. Its 22.76 ps at ss therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. On the corrected bench the earlier path gave 52.05 ps at ss and 70.93 ps at ss, −40 C (development runs of commit de88812), with a ripple term of 29.5 and 46.5 ps. The compensation stage (`doc/ripple_proposal.md`, reviewed in `doc/design_review.rst`, section 9) takes that term out, and the delay cell without burst history takes out the slave's 10.1 and 13.3 ps.
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins sharing the model's fit of the line in place (section 5).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.24 ps at tt, +0.48 ps at ss and +0.25 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.73 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.67 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.16 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (loop bench of the same run, at the pair's worse code).
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.35 ps at tt, +1.03 ps at ss and +0.16 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.75 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.62 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.09 mW in the compensation stage and its bias, 0.15 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (loop bench of the same run, at the pair's worse code).
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 1203b17, whose curve figures the runs of commits c47e8d4, a6408fc and d0ffcbd repeated exactly.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 138f874, with each cell driven as placed.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -105,9 +107,9 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the fitted delays (a buffer for the end and intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps, until just after the third ref8 falling edge, where the decision is read. ref8 must count eight reference cycles. It starts from the pair that the line in place puts at T (or the model's pair where the deck did not measure both codes), and each deck runs the slave on its own master code, so the two decks of the pair give the slave delay at both codes. The lower code is the one that a relock from above loads and the upper code the one that lock from reset loads. slave_delay_ps is the one further from 625 ps, and slave_delay_low_ps and slave_delay_high_ps are both printed. power_mw is the worse code's analog supply power plus the logic's 0.841 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
-In the clean-clone CI run of commit d0ffcbd the transistor pairs were 27/28 at tt, 9/10 at ss and 49/50 at ff. The model's pair was the same at tt and ss and one code low at ff (48/49), where the fit misses the line in place by up to 2.4 ps. The slave delay at the lower and upper code of the pair was 614.7 and 622.9 ps at tt, 607.7 and 617.8 ps at ss, and 625.6 and 632.5 ps at ff. The fit gives the fine weights in place 0.99, 1.11 and 1.01 times a lone cell's at tt, ss and ff, so at ss the fine span in place exceeds the coarse unit and the line steps back at the carries (`signoff/pending`, line_monotonic_in_place).
+In the clean-clone CI run of commit 138f874 the transistor pairs were 23/24 at tt, 6/7 at ss and 44/45 at ff, and the model's pair was the same at every corner. The slave delay at the lower and upper code of the pair was 621.0 and 629.7 ps at tt, 619.0 and 629.1 ps at ss, and 626.2 and 632.4 ps at ff. The fit gives the fine weights in place 0.96, 0.99 and 1.01 times a lone cell's at tt, ss and ff, since the fine output is buffered, so each cell's fine span no longer depends on what it drives.
 
-The settling run at tt of the clean-clone CI run of commit a6408fc is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+The settling run at tt of the clean-clone CI run of commit 138f874 is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
 
@@ -124,7 +126,7 @@ Each block's shortest bench was run once outside CI at slow and cold (ss devices
 | detector | `signoff sim sim/det.toml detector_offset` | offset −8.48 ps | −5.0 ps |
 | tspc_div8 | `signoff sim sim/det.toml divider_stop` and `div_delay` | no ref8 edge with ref stopped high or low; ref to ref8 879/590 ps | none; 574/461 ps |
 
-Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since no block holds a kit resistor or capacitor and the wire loads are fixed estimates. The strobe path at ss and −40 C moves 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, so the jitter row is further out of reach there. The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
+Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias does hold both, and its feed-forward gain follows the resistor, so the strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), against 30.39 ps at ss on the same commit. This is open in `signoff/pending` as ripple_resistor_corner. Without the compensation stage the strobe path at ss and −40 C moved 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, which is why the cold rows judge that point. With the stage the strobe bench's ripple term there is 0.9 ps (commit 972988f). The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
 
 ## 7. Run times
 
@@ -136,8 +138,9 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Loop bench, one corner (three block decks and the line in place at five codes, then the settling run beside the two transistor decks of the pair) | 14.7, 16.9 and 22.8 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, of which 4.3 to 7.0 minutes the line in place, 3.9 to 4.1 minutes the settling run and 2.5 to 3.4 minutes each transistor deck. At ff the model's pair was one code low, so a third transistor deck ran. It was 30 minutes of CPU at tt before the line was fitted in place (development run) |
 | Model bench, one corner | 5.9, 8.1 and 9.3 minutes of ngspice CPU at tt, ss and ff in the CI run of commit d0ffcbd, 4.2 to 7.0 minutes of it the line in place at five codes |
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
-| Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | about 2 to 2.5 minutes of CPU a 400 MHz run and under 1 minute at 250 MHz (development runs of commits fe14ca2 and 3b55940, one core) |
+| Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | 190 to 240 s of CPU a 400 MHz run and 71 s at 250 MHz with the ripple run for 1.2 µs before the first burst, against 150 to 220 s and 42 s before (development runs of commit ce0a484, /usr/bin/time, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 138f874) | 27.2 minutes (1,633 s), of which the spec check took 1,548 s and the planted faults 56 s, and 186.7 minutes of CPU (11,203 s user and system, /usr/bin/time), so two cores need at least 94 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit d0ffcbd, with up to two development decks of one core each sharing the machine for its first 15 minutes) | 22.4 minutes (1,345 s), and 130 minutes of CPU (7,816 s user and system, /usr/bin/time), so two cores need at least 65 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp and jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit ac5e5ae, the same code as a6408fc with its documents) | 45 minutes (2,676 s), of which the spec check took 2,517 s and the planted faults 109 s, and 313 minutes of CPU (18,762 s), so two cores would need at least 156 minutes. It ended in SIGNOFF PASS with every figure equal to the run of commit a6408fc |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
@@ -151,6 +154,6 @@ The closed transistor loop is plotted below against the model fitted to each cor
 
 dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
 
-A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 118.2 ps at tt (3.42 codes), 124.6 ps at ss (2.85 codes) and 107.7 ps at ff (3.79 codes) (line bench, clean-clone CI run of commit d0ffcbd, schematic), which is at the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 35 mV would stay inside the window at every corner, which is an estimate and was not run.
+A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.1 ps at tt (3.49 codes, code 23), 125.1 ps at ss (2.73 codes, code 7) and 106.2 ps at ff (4.55 codes, code 44) (line bench, clean-clone CI run of commit 138f874, schematic), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 33 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
 
 A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.

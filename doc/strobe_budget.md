@@ -12,11 +12,16 @@ The blocks are listed in signal order in the table below.
 | dcc_pulse | one rising pulse for each strobe edge, ending in a cell output stage that drives the slave | vdd_path |
 | slave (dcdl_cell) | T/4 delay on slave_code, loaded by a cell input and dcc_toggle | vdd_path |
 | dcc_toggle | static master-slave toggle, reset while dqs_gate is low | vdd_path |
+| comp_stage | two inverters with starved NMOS feet on bias_comp, so its delay rises with the supply | vdd_path |
 | strobe_buffer | two-stage driver into 100 fF | vdd_path |
+
+comp_bias makes bias_comp from a diode reference, a filter and an AC-coupled common-source amplifier that adds the vdd ripple, inverted and scaled, to the filtered level. Each strobe edge passes exactly one starved pull-down of comp_stage, so the duty cycle is kept. The stage's design and review are in doc/ripple_proposal.md and doc/design_review.rst, section 9.
 
 dcc_pulse starts each pulse from a rising input. The rising strobe edge drives its trigger device straight from rx, and the falling edge drives it through one inverter (in_b). Each edge also starts its own chain of three long-channel inverters (L = 0.27 µm) that ends the pulse, so the pulses of both edges have the same width. The inverter in_b makes the falling edge one stage later, and the trip point of the rx output inverter is set so that rx makes the rising edge later by about as much. The output stage of dcc_pulse is the 2.6/1 µm inverter of a cell's fine section, so the slave is driven as a master cell is, and no separate slave driver is placed.
 
 ## 2. Delay and supply sensitivity
+
+The figures of this section are those of the path before comp_stage was placed, and show what the stage must cancel. The path with the stage moves −0.06/−0.09 ps/mV at tt, −0.56/−0.51 ps/mV at ss and +0.26/+0.18 ps/mV at ff (review2 crossing deck on the built leaves, commit ce0a484, doc/design_review.rst, section 9).
 
 Each block's delay was taken in place with a continuous SSTL_18 strobe at 400 MHz and the slave on the code whose lone edge is nearest below T/4. Sensitivity is the change of delay from vdd − 10 mV to vdd + 10 mV over 20 mV, with vdd and vdd_path moved together. A negative value means a higher supply makes the block faster. The figures come from the development deck sim/strobe/budget.sp on schematics with estimated wire loads, run as `signoff sim sim/strobe_path.toml budget --corner ss` and `--corner tt`.
 
@@ -65,7 +70,7 @@ The skew aim is 10 ps at every corner and standard, and it is met only at ff wit
 
 ## 5. Strobe bench
 
-The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple's trough falls at the third rising edge of the first burst, so alternate bursts meet the lowest and the highest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next). The first burst starts from a rested cell, whose first edge is the slowest, so it takes the longer code by its lone edge, at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
+The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path and runs for 1.2 µs before the first burst, over seven time constants of the slower coupling section of comp_bias, so the feed-forward is judged in its steady state. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple's trough falls at the third rising edge of the first burst, so alternate bursts meet the lowest and the highest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next). The first burst starts from a rested cell, whose first edge is the slowest, so it takes the longer code by its lone edge, at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
@@ -92,4 +97,4 @@ The development deck front was also run once at the two crossings of the supply 
 | ss, 1.71 V, −40 C | `signoff sim sim/strobe_path.toml front --corner ss --at temp=-40` | +17.9 | −33.0 | 587 / 558 |
 | ff, 1.71 V, 125 C | `signoff sim sim/strobe_path.toml front --corner ff --at vdd=1.71 --at temp=125` | +15.6 | +8.2 | 393 / 371 |
 
-The strobe path has no passive devices other than the estimated wire loads, so no comparison of passives against transistors applies.
+comp_bias holds kit resistors and MIM capacitors, and its feed-forward gain follows the resistor. The strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), which is open in signoff/pending as ripple_resistor_corner.
