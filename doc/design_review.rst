@@ -708,9 +708,10 @@ loads, or from the RTL where the logic bench is named.
      - bench strobe, development runs of commit de88812: 36.9 ps at tt,
        52.0 ps at ss, 28.6 ps at ff, at least the sum of the ripple term,
        code step and burst history at each corner (at ss 29.5, 10.3 and
-       10.1 ps). With the reworked cell of J4, not taken, 34.5,
-       40.9 and 26.1 ps (commit 6e4731a)
-     - bench fixed; row missed at tt and ss
+       10.1 ps). With the compensation stage (section 9) and the delay
+       cell without burst history (J4): 11.31, 23.34 and 22.87 ps
+       (clean-clone CI run of commit 138f874)
+     - fixed; row met
    * - J2
      - The 10 MHz ripple peaked between bursts, so no edge saw more than
        0.95 of the peak.
@@ -728,12 +729,15 @@ loads, or from the RTL where the logic bench is named.
        strobe bench gave 58.1 ps across the lock pair.
      - major
      - The rows duty_cold, min_pulse_cold and jitter_pp_cold judge the
-       strobe bench there. Supply-compensated delay cells are proposed
-       (doc/ripple_proposal.md) and reviewed (section 8), not yet built.
-     - bench strobe at ss, −40 C, development run of commit de88812:
-       jitter 70.9 ps, ripple term 46.5 ps, code step 10.1 ps, burst
-       history 13.3 ps; duty 51.41 % and shortest phase 48.47 % met
-     - open
+       strobe bench there. Supply-compensated delay cells were proposed
+       and broken by their review (section 8). A compensation stage after
+       dcc_toggle was proposed, reviewed (section 9) and built.
+     - bench strobe at ss, −40 C, clean-clone CI run of commit 138f874:
+       ripple term 0.90 ps (46.5 ps before), code step 10.07 ps, burst
+       history −0.90 ps; jitter across the lock pair 12.54 ps, across the
+       carry pair 15/16 41.00 ps, where the fine span in place is about
+       0.88 of a coarse unit; duty 51.81 % and shortest phase 48.16 % met
+     - ripple fixed; jitter_pp_cold missed on the carry pair
    * - J4
      - A lone edge was 10 to 20 ps slower than an edge in a burst, since
        the cell kept charge on floating stack nodes of disabled
@@ -776,9 +780,9 @@ loads, or from the RTL where the logic bench is named.
      - minor
      - The transistor run measures the slave at both codes of its pair,
        prints both, and slave_delay_ps is the one further from 625 ps.
-     - bench loop in the clean-clone CI run of commit d0ffcbd: 614.7 and
-       622.9 ps at tt, 607.7 and 617.8 ps at ss, 625.6 and 632.5 ps at ff
-       (lower and upper code)
+     - bench loop in the clean-clone CI run of commit 138f874: 621.0 and
+       629.7 ps at tt, 619.0 and 629.1 ps at ss, 626.2 and 632.4 ps at ff
+       (lower and upper code), so slave_delay_tight is met
      - fixed
    * - J7
      - The model missed the closed transistor loop by 26 to 63 %, since its

@@ -41,18 +41,20 @@ The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_togg
 
 ## 3. Jitter budget at ss
 
-The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit d0ffcbd, and the measured peak to peak from development runs of commit de88812, schematic). The measured total is at least the sum of the three terms, since the rested first burst carries the longer code at the ripple trough. The ripple term is a lone edge from pad to dqs_out with the rails held 10 mV above and below nominal, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
+The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, schematic). The ripple term is a lone edge from pad to dqs_out with the rails stepped 10 mV above and below nominal inside the coupling time of comp_bias, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
 
 | Source | Budget | ss | ss, 1.71 V, −40 C |
 |---|---|---|---|
-| ripple, 20 mV × path sensitivity | ≤ 16 ps | 29.5 ps | 46.5 ps |
-| one slave code step across the lock pair | ≤ 12 ps | 10.3 ps (9 to 10) | 10.1 ps (12 to 13) |
-| burst history, lone edge against an edge in a burst | ≤ 5 ps | 10.1 ps | 13.3 ps |
-| peak to peak, measured | ≤ 35 ps | 52.0 ps | 70.9 ps |
+| ripple, 20 mV × path sensitivity | ≤ 16 ps | 14.25 ps | 0.90 ps |
+| one slave code step across the lock pair | ≤ 12 ps | 10.05 ps (6 to 7) | 10.07 ps (6 to 7) |
+| burst history, lone edge against an edge in a burst | ≤ 5 ps | −1.06 ps | −0.90 ps |
+| peak to peak across the lock pair, measured | | 22.23 ps | 12.54 ps |
+| peak to peak across the carry pair, measured | | 23.34 ps (15 to 16) | 41.00 ps (15 to 16) |
+| jitter_pp, the worse pair | ≤ 35 ps | 23.34 ps | 41.00 ps |
 
-Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz, and at ss code 15 lies about 50 ps above T/4. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss (14.90 ps at tt, 18.63 ps at ff) therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
+At ss, −40 C the carry pair alone misses the row. The fine span in place is about 0.88 of a coarse unit there, so the slave steps 20.2 ps from code 15 to 16, two fine steps, and the SSTL_15 run adds its rx skew. The earlier path, without comp_stage and with the delay cell that kept burst history, gave 52.0 ps at ss and 70.9 ps at ss, −40 C (development runs of commit de88812), with ripple terms of 29.5 and 46.5 ps and burst history of 10.1 and 13.3 ps.
 
-The ripple term is the largest share at ss and at the slow-cold point, where rx alone moves 0.64 ps/mV. A delay cell without burst history brought the row to 40.9 ps at ss and 52.5 ps at the slow-cold point, but was not taken (doc/failures.md, section 8). The proposal for the ripple term is doc/ripple_proposal.md.
+Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
 
 ## 4. Duty path
 
@@ -74,18 +76,18 @@ The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
-The figures of the bench are given in the next table, from the clean-clone CI run of commit d0ffcbd (`signoff run signoff/joist.toml`, schematics with estimated wire loads). The duty and shortest-phase rows are met at every corner and at ss, −40 C, and the jitter rows are missed at tt, ss and ss, −40 C.
+The figures of the bench are given in the next table, from the clean-clone CI run of commit 138f874 (`signoff run signoff/joist.toml`, schematics with estimated wire loads). Every strobe row is met at every corner except jitter_pp_cold.
 
 | Figure | tt | ss | ff | ss, 1.71 V, −40 C |
 |---|---|---|---|---|
-| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 49.71 / 50.74 % | 49.88 / 51.35 % | 49.30 / 49.88 % | 49.33 / 51.41 % |
-| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 49.88 / 50.51 % | 49.98 / 50.87 % | 49.55 / 49.96 % | |
-| min_phase_pct at 400 MHz | 49.21 % | 48.52 % | 49.19 % | 48.47 % |
-| lock code, carry code at 400 MHz | 27, 31 | 9, 15 | 49, 47 | 12, 15 |
-| jitter across the lock pair, across the carry pair (commit de88812) | 36.9 / 35.9 ps | 52.0 / 48.2 ps | 28.6 / 22.0 ps | 70.9 / 53.7 ps |
-| jitter_pp_ps (commit de88812) | 36.9 ps | 52.0 ps | 28.6 ps | 70.9 ps |
-| ripple term, code step, burst history at the lock code | 24.6 / 8.3 / 2.6 ps | 29.5 / 10.3 / 10.1 ps | 18.9 / 7.0 / −0.6 ps | 46.5 / 10.1 / 13.3 ps |
-| jitter across the lock pair at 250 MHz (no row) | 41.2 ps | 47.8 ps | 33.5 ps | |
+| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 50.00 / 51.05 % | 50.35 / 51.78 % | 49.48 / 50.06 % | 49.79 / 51.81 % |
+| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 50.09 / 50.74 % | 50.19 / 51.07 % | 49.69 / 50.09 % | |
+| min_phase_pct at 400 MHz | 48.93 % | 48.21 % | 49.40 % | 48.16 % |
+| lock code, carry code at 400 MHz | 23, 31 | 6, 15 | 44, 47 | 6, 15 |
+| jitter across the lock pair, across the carry pair | 11.31 / 10.55 ps | 22.23 / 23.34 ps | 6.60 / 22.87 ps | 12.54 / 41.00 ps |
+| jitter_pp_ps | 11.31 ps | 23.34 ps | 22.87 ps | 41.00 ps |
+| ripple term, code step, burst history at the lock code | 5.21 / 8.72 / −1.90 ps | 14.25 / 10.05 / −1.06 ps | −0.23 / 6.20 / −2.47 ps | 0.90 / 10.07 / −0.90 ps |
+| jitter across the lock pair at 250 MHz (no row) | 18.0 ps | 27.73 ps | 12.63 ps | |
 | lost or extra output edges, gate sweep and gate window cases | 0 | 0 | 0 | 0 |
 
 ## 6. Crossings
