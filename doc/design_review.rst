@@ -829,18 +829,19 @@ loads, or from the RTL where the logic bench is named.
        transistor decks, each stopped after the third ref8 fall, the slave
        runs on each deck's own code so no deck runs twice, and the strobe
        deck runs once a corner at 400 MHz.
-     - clean-clone CI run of commit d0ffcbd: 22.4 minutes on eight cores
-       and 130 minutes of CPU (README, section 7)
+     - clean-clone CI run of commit 138f874: 27.2 minutes on eight cores
+       and 186.7 minutes of CPU, with the strobe bench's ripple run for
+       1.2 µs before its first burst (README, section 7)
      - fixed
    * - J11
      - A 50 mV supply droop moves the master line by 3.3 codes at tt, and a
        sudden shift of that size drops lock.
      - minor
-     - None in the logic. The supply compensation of J3 cuts the line's
-       move at ss from 145 to 108 ps (3.1 to 2.7 codes) in its
-       development decks.
-     - line bench in the clean-clone CI run of commit d0ffcbd: 118.2 ps
-       (3.42 codes) at tt, 124.6 ps (2.85 codes) at ss, 107.7 ps (3.79
+     - None. The compensation stage that was built acts on the strobe
+       path only, and the starved cells that would have cut the line's
+       move were broken by their review (section 8).
+     - line bench in the clean-clone CI run of commit 138f874: 122.1 ps
+       (3.49 codes) at tt, 125.1 ps (2.73 codes) at ss, 106.2 ps (4.55
        codes) at ff for 50 mV; logic bench case supply_droop (RTL): lock
        dropped in 5 of 8 shifts of 120 to 125 ps, regained within 47
        cycles, slave moved 4 codes in one update, no restart
