@@ -266,3 +266,7 @@ Every figure is from schematics with estimated wire loads. The stage adds 120 to
 ### 9.2 Open points
 
 The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The load legs were lengthened from l = 5.4 to 6.2 to take jitter_pp at ss from 34.08 to 30.39 ps, which over-compensates the cold corner (jitter_pp 19.29 ps at l = 5.4 and 28.18 ps at l = 6.2, and the sine above). The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
+
+### 9.2 With the delay cell without burst history
+
+The figures of section 9.1 were taken with the earlier delay cell. With the buffered delay cell without burst history the strobe bench gives jitter_pp of 11.31 ps at tt, 23.34 ps at ss and 22.87 ps at ff, and 41.00 ps at ss, 1.71 V, −40 C, where the carry pair 15/16 misses the cold row while the lock pair gives 12.54 ps (clean-clone CI run of commit 138f874, schematic). The ripple terms are 5.21, 14.25, −0.23 and 0.90 ps, and the stage with its bias draws 85.5 µW at tt in the loop bench, where the power row is 2.59 mW.
