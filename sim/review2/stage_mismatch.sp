@@ -48,7 +48,7 @@ while s < 3
   let level = supply + (s - 1)*delta
   set wave = ( 0 $&supply 0.2e-9 $&supply 0.3e-9 $&level )
   alter @vsupply[pwl] = [ $wave ]
-  save v(train) v(drive_a) v(out_stage) v(out_bare) v(bias_comp) v(xbias.drain)
+  save v(train) v(drive_a) v(out_stage) v(out_bare) v(bias_comp) v(xbias.xleaf.drain)
   tran 2p 14n 0 2p
 
 * ---------------------------------------------------------------- delays
@@ -67,7 +67,7 @@ while s < 3
   let delays[base + 3] = b_rise - in_fall
 
   if s = 1
-    meas tran drain_start find v(xbias.drain) at=0.1e-9
+    meas tran drain_start find v(xbias.xleaf.drain) at=0.1e-9
     meas tran bias_start  find v(bias_comp) at=0.1e-9
     let extra[0] = drain_start
     let extra[1] = bias_start

@@ -81,7 +81,7 @@ while s < 3
   alter @vcore[pwl] = [ $wave ]
   alter @vpath[pwl] = [ $wave ]
   alter @vcomp[pwl] = [ $wave ]
-  save v(dqs_in) v(out_plain) v(out_comp) v(xcomp.toggle_out) v(xcomp.comp_out) v(xcomp.bias_comp) v(xcomp.xcomp_bias.drain) v(xcomp.xcomp_bias.bias_dc) i(vcomp)
+  save v(dqs_in) v(out_plain) v(out_comp) v(xcomp.toggle_out) v(xcomp.comp_out) v(xcomp.bias_comp) v(xcomp.xcomp_bias.xleaf.drain) v(xcomp.xcomp_bias.xleaf.bias_dc) i(vcomp)
   tran 2p 14n 0 2p
   let from = 9.5e-9
   meas tran pad_rise  when v(dqs_in)=$&threshold rise=1 td=$&from
@@ -106,9 +106,9 @@ while s < 3
 * Figures go into vectors made before the first run, since destroy
 * clears every vector of the run's own plot.
   if s = 1
-    meas tran drain_start find v(xcomp.xcomp_bias.drain) at=0.1e-9
+    meas tran drain_start find v(xcomp.xcomp_bias.xleaf.drain) at=0.1e-9
     meas tran bias_start  find v(xcomp.bias_comp) at=0.1e-9
-    meas tran dc_start    find v(xcomp.xcomp_bias.bias_dc) at=0.1e-9
+    meas tran dc_start    find v(xcomp.xcomp_bias.xleaf.bias_dc) at=0.1e-9
     meas tran comp_current avg i(vcomp) from=4e-9 to=14e-9
     meas tran rise_1 when v(out_comp)=$&half rise=1 td=4e-9
     meas tran fall_1 when v(out_comp)=$&half fall=1 td=$&rise_1

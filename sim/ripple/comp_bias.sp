@@ -27,13 +27,13 @@ ccheck  check_comp 0 20f
 .control
 let operating = vector(3)
 op
-let operating[0] = v(xcheck.drain)
+let operating[0] = v(xcheck.xleaf.drain)
 let operating[1] = v(check_comp)
-let operating[2] = v(xcheck.bias_dc)
-save v(bias_comp) v(xbias.bias_dc) v(xbias.drain) i(vsupply)
+let operating[2] = v(xcheck.xleaf.bias_dc)
+save v(bias_comp) v(xbias.xleaf.bias_dc) v(xbias.xleaf.drain) i(vsupply)
 tran 10n 40u 0 20n
 meas tran bias_comp_v find v(bias_comp) at=40u
-meas tran drain_v     find v(xbias.drain) at=40u
+meas tran drain_v     find v(xbias.xleaf.drain) at=40u
 let low_99 = 0.99*bias_comp_v
 meas tran settle_low  when v(bias_comp)=$&low_99 cross=last
 meas tran bias_peak   max v(bias_comp) from=1u to=40u

@@ -233,7 +233,7 @@ The stage entered the product as the xschem leaves comp_stage and comp_bias, pla
 | MFA | nfet_01v8 | 7.8 / 0.5 µm | starved foot, rising dqs_out edge |
 | MFB | nfet_01v8 | 9 / 0.5 µm | starved foot, falling dqs_out edge |
 
-The development netlist sim/ripple/comp_stage.spice holds the same devices, node for node, under the names comp_stage_dev and comp_bias_dev, with its sizes as parameters.
+The development decks reach the leaves through sim/ripple/comp_stage.spice, whose subcircuits comp_stage_dev and comp_bias_dev only wrap comp_stage and comp_bias, so no device is written twice. The sweeps of section 5 and of the review (``--at amp=``, ``--at hold=`` and the like) were run on an earlier copy with its sizes as parameters, and the wrappers no longer take them.
 
 ### 9.1 Figures
 
