@@ -21,8 +21,7 @@ strobe : DQS path from pad to dqs_out, duty, shortest phase and jitter
 * The ripple source feeds both rails of the path. The pad source, gate
 * driver and code drivers stay on the clean level.
 vcore   vdd_core  0         {vdd}
-vstep   vdd_step  vdd_core  pwl(0 0 1n 0)
-vripple vdd_ip    vdd_step  sin(0 {ripple} 10meg)
+vripple vdd_ip    vdd_core  sin(0 {ripple} 10meg)
 
 * ------------------------------------------------------------------
 * pad, reference and gate
@@ -100,11 +99,13 @@ let gate_falls[3] = 0.5
 let gate_falls[4] = 0
 let gate_falls[5] = 0.25
 
-* The ripple's trough falls at the third rising edge of the first burst,
-* so with bursts half a ripple period apart every even burst meets the
-* lowest supply and every odd one the highest. Only the first burst starts
-* from a rested cell, and its first edge is the slowest through the slave,
-* so it carries the longer code at the trough.
+* The path's longest delay under the ripple falls at the third rising edge
+* of the first burst, so with bursts half a ripple period apart every even
+* burst meets the slowest phase and every odd one the fastest. The phase is
+* the supply's trough until the ripple run below finds it, since the
+* compensation stage can shift it. Only the first burst starts from a
+* rested cell, and its first edge is the slowest through the slave, so it
+* carries the longer code at the slowest phase.
 let ripple_trough = (first + cycles/2)*per
 let ripple_phase  = -90 - 360*10e6*ripple_trough
 
@@ -194,46 +195,110 @@ end
 delete all
 
 * ------------------------------------------------------------------
-* ripple term
+* ripple term and slowest phase
 * ------------------------------------------------------------------
-* A lone edge from pad to dqs_out on the lock code, with the path's
-* rails stepped to the ripple's peak and then to its trough. The step
-* comes 15 ns before the edge, after the stage's amplifier has settled
-* and well inside its coupling time, as a 10 MHz ripple meets it.
-let term_lost   = 0
-let ripple_term = 0
+* On the lock code, with the ripple settled and its trough at the first
+* pad edge, sixteen pad edges 6.25 ns apart sample the path over one
+* ripple period, rising edges every 45 degrees and falling edges between.
+* The term is the larger peak-to-peak spread of the rising and of the
+* falling delays. The rising edge with the longest delay sets the phase
+* of the bursts.
+let term_lost    = 0
+let ripple_term  = 0
+let sample_gap   = 6.25e-9
+let sample_count = 16
+let slow_sample  = 0
+let slow_phase   = 0
 if per < 3e-9
   save v(dqs_out)
-  stop when v(dqs_out) > $&stop_level
   let index = 0
   while index < 8
     let level = supply*(floor(lock_low/2^index) - 2*floor(lock_low/2^(index + 1)))
     alter vb$&index pwl = [ 0 $&level 1 $&level ]
     let index = index + 1
   end
-  set gate = ( 0 0 14.2e-09 0 14.3e-09 $&supply )
+  set gate = ( 0 $&supply 1 $&supply )
   alter @vgate[pwl] = [ $gate ]
-  set pad = ( 0 0.4 14.7e-09 0.4 15.3e-09 1.4 )
+
+  let sample_from  = settle
+  let sample_ramp  = 0.3e-9
+  let sample_phase = -90 - 360*10e6*sample_from
+  alter @vripple[sin] = [ 0 $&amplitude 10meg 0 0 $&sample_phase ]
+  set pad = ( 0 0.4 )
+  let k = 0
+  while k < sample_count
+    let edge_at  = sample_from + k*sample_gap
+    let edge_beg = edge_at - sample_ramp
+    let edge_end = edge_at + sample_ramp
+    if k - 2*floor(k/2) = 0
+      set pad = ( $pad $&edge_beg 0.4 $&edge_end 1.4 )
+    else
+      set pad = ( $pad $&edge_beg 1.4 $&edge_end 0.4 )
+    end
+    let k = k + 1
+  end
   alter @vdqs[pwl] = [ $pad ]
-  alter @vripple[sin] = [ 0 0 10meg ]
-  let path_stop  = 15.0e-9 + 1.2*per
-  let path_edges = vector(2)
-  let side = 0
-  while side < 2
-    let offset = amplitude*(1 - 2*side)
-    alter @vstep[pwl] = [ 0 0 0.2e-09 0 0.3e-09 $&offset ]
-    tran 5p $&path_stop 0 5p
-    let path_edge = 0
-    meas tran path_edge when v(dqs_out)=$&half rise=1
-    if path_edge < 15.0e-9
+
+  let sample_step  = per/200
+  let sample_tick  = 2*sample_step
+  let sample_width = 4*sample_tick
+  let sample_stop  = sample_from + sample_count*sample_gap
+  let tick_from    = sample_from - per
+  let tick_count   = ceil((sample_stop - tick_from)/sample_width)
+  alter vtick0 pulse = [ 0 1 $&tick_from $&sample_tick $&sample_tick $&sample_tick $&sample_width $&tick_count ]
+  tran $&sample_step $&sample_stop 0 0.5e-9
+
+  * Each delay runs from the pad edge to the next crossing of dqs_out,
+  * whichever way the toggle turns, and is measured from the edge itself
+  * to keep its digits.
+  let delays = vector(sample_count)
+  let k = 0
+  while k < sample_count
+    let edge_at = sample_from + k*sample_gap
+    let sample_delay = -1
+    meas tran sample_delay trig at=$&edge_at targ v(dqs_out) val=$&half cross=1 td=$&edge_at
+    if sample_delay <= 0
       let term_lost = term_lost + 1
     end
-    let path_edges[side] = path_edge
-    destroy all
-    let side = side + 1
+    if sample_delay >= sample_gap
+      let term_lost = term_lost + 1
+    end
+    let delays[k] = sample_delay
+    let k = k + 1
   end
-  let ripple_term = 1e12*(path_edges[1] - path_edges[0])
-  alter @vstep[pwl] = [ 0 0 1e-09 0 ]
+
+  let rise_top    = delays[0]
+  let rise_bottom = delays[0]
+  let fall_top    = delays[1]
+  let fall_bottom = delays[1]
+  let k = 0
+  while k < sample_count
+    if k - 2*floor(k/2) = 0
+      if delays[k] > rise_top
+        let rise_top    = delays[k]
+        let slow_sample = k
+      end
+      if delays[k] < rise_bottom
+        let rise_bottom = delays[k]
+      end
+    else
+      if delays[k] > fall_top
+        let fall_top = delays[k]
+      end
+      if delays[k] < fall_bottom
+        let fall_bottom = delays[k]
+      end
+    end
+    let k = k + 1
+  end
+  let ripple_term = 1e12*(rise_top - rise_bottom)
+  if fall_top - fall_bottom > rise_top - rise_bottom
+    let ripple_term = 1e12*(fall_top - fall_bottom)
+  end
+  let slow_phase   = 360*10e6*slow_sample*sample_gap
+  let ripple_phase = -90 - 360*10e6*(ripple_trough - slow_sample*sample_gap)
+  destroy all
+  alter @vripple[sin] = [ 0 0 10meg ]
   delete all
 end
 
@@ -844,6 +909,7 @@ if per < 3e-9
   echo term_lost_edges = $&term_lost
   if term_lost = 0
     echo ripple_term_ps = $&ripple_term
+    echo slowest_phase_deg = $&slow_phase
     echo code_step_ps = $&code_step
     echo burst_history_ps = $&burst_history
   end

@@ -154,6 +154,8 @@ The closed transistor loop is plotted below against the model fitted to each cor
 
 dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
 
+comp_bias settles within 6.95 µs of a 1 µs supply ramp at tt, ss, ff, ss, −40 C and ff, 1.71 V, 125 C (99 % of its level, `signoff sim sim/ripple.toml comp_bias --corner C`, commit 47530da, schematic). Until then the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 10 µs after power-up before the first read calibration that relies on the strobe timing.
+
 A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.1 ps at tt (3.49 codes, code 23), 125.1 ps at ss (2.73 codes, code 7) and 106.2 ps at ff (4.55 codes, code 44) (line bench, clean-clone CI run of commit 138f874, schematic), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 33 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
 
 A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.
