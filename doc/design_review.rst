@@ -709,8 +709,9 @@ loads, or from the RTL where the logic bench is named.
        52.0 ps at ss, 28.6 ps at ff, at least the sum of the ripple term,
        code step and burst history at each corner (at ss 29.5, 10.3 and
        10.1 ps). With the compensation stage (section 9) and the delay
-       cell without burst history (J4): 11.31, 23.34 and 22.87 ps
-       (clean-clone CI run of commit 138f874)
+       cell without burst history (J4): 16.27, 23.34 and 25.57 ps, the
+       bursts on the slowest phase of the settled ripple (commit
+       f279ffc)
      - fixed; row met
    * - J2
      - The 10 MHz ripple peaked between bursts, so no edge saw more than
@@ -732,11 +733,12 @@ loads, or from the RTL where the logic bench is named.
        strobe bench there. Supply-compensated delay cells were proposed
        and broken by their review (section 8). A compensation stage after
        dcc_toggle was proposed, reviewed (section 9) and built.
-     - bench strobe at ss, −40 C, clean-clone CI run of commit 138f874:
-       ripple term 0.90 ps (46.5 ps before), code step 10.07 ps, burst
-       history −0.90 ps; jitter across the lock pair 12.54 ps, across the
-       carry pair 15/16 41.00 ps, where the fine span in place is about
-       0.88 of a coarse unit; duty 51.81 % and shortest phase 48.16 % met
+     - bench strobe at ss, −40 C, commit f279ffc: ripple term 14.75 ps
+       on the settled sine (46.5 ps before the stage), code step
+       10.07 ps, burst history −0.90 ps; jitter across the lock pair
+       32.02 ps, across the carry pair 15/16 41.38 ps, where the fine span
+       in place is about 0.88 of a coarse unit; duty 51.81 % and shortest
+       phase 48.15 % met
      - ripple fixed; jitter_pp_cold missed on the carry pair
    * - J4
      - A lone edge was 10 to 20 ps slower than an edge in a burst, since
@@ -1198,16 +1200,26 @@ review's own decks on the built leaves (commit ce0a484, delay cell of commit
    * - R3
      - The delay cell without burst history (J4) takes the slave's term
        out of the cold budget, and the load legs at l = 6.2 set the gain
-       at ss, 125 C.
-     - strobe bench at ss, −40 C: jitter_pp_cold 28.18 ps with the
-       earlier cell (ripple term 1.26 ps, code step 10.11 ps, burst
-       history 13.31 ps)
-     - fixed
+       at ss, 125 C, which over-compensates at −40 C.
+     - strobe bench at ss, −40 C, commit f279ffc: ripple term 14.75 ps on
+       the settled sine, code step 10.07 ps, burst history −0.90 ps,
+       32.02 ps across the lock pair and 41.38 ps across the carry pair
+       (28.18 ps with the earlier cell on the bench that met the ripple
+       at the supply extremes only)
+     - open
    * - R4
-     - The strobe bench runs the ripple for 1.2 µs before the first
-       burst (over seven time constants of the slower coupling section)
-       and takes its ripple term from a step 15 ns before the edge.
-     - bench strobe
+     - The strobe bench runs the ripple for 1.2 µs before its first
+       measurement (over seven time constants of the slower coupling
+       section). The first build took the ripple term from a step of the
+       rails held inside the coupling time and met the bursts at the
+       supply's peak and trough, which saw the stage's gain but not its
+       phase. The bench now samples the path every 45 degrees over one
+       settled ripple period for the ripple term and puts the bursts on
+       the slowest phase it finds.
+     - bench strobe, commit f279ffc: slowest phase 90, 0 and 135 degrees
+       after the trough at tt, ss and ff and 180 degrees at ss, −40 C;
+       ripple term 5.60, 10.44, 10.85 and 14.75 ps (0.90 ps at ss, −40 C
+       from the step)
      - fixed
    * - R5
      - None. The stage is stated as linear over the ripple only.

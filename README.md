@@ -36,7 +36,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, which ended in SIGNOFF OPEN with jitter_pp_cold missed and every other binding row met. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, which ended in SIGNOFF OPEN with jitter_pp_cold missed and every other binding row met, except the strobe rows, which come from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` at commit f279ffc. That commit samples the path over a settled ripple period and puts the bursts at the slowest phase it finds, which the compensation stage moves off the supply trough. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
@@ -47,11 +47,11 @@ The table gives every row of the specification with its worst figure over the co
 | curve_dnl_high | at most 0.8 LSB | 0.631 LSB | ff (0.114 at tt) | curve, schematic | met |
 | curve_dnl_low | at least -0.8 LSB | -0.577 LSB | tt (-0.223 at ff) | curve, schematic | met |
 | cell_mismatch | within 30 ps, 3 sigma | -11.2 to 12.8 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.78 % | ss, 400 MHz (49.48 to 51.78 % over corners and both periods, the worse standard of each run) | strobe, schematic | met |
+| duty | 47 to 53 % | 51.78 % | ss, 400 MHz (49.48 to 51.78 % over corners and both periods in the CI run, the worse standard of each run) | strobe, schematic | met |
 | min_pulse | at least 45 % | 48.21 % | ss, 400 MHz | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 23.34 ps | ss (11.31 at tt, 22.87 at ff) | strobe, schematic | met |
-| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.81 % and 48.16 % | ss, 1.71 V, −40 C | strobe, schematic | met |
-| jitter_pp_cold | at most 35 ps | 41.00 ps | ss, 1.71 V, −40 C | strobe, schematic | missed |
+| jitter_pp | at most 35 ps | 25.57 ps | ff (16.27 at tt, 23.34 at ss) | strobe, schematic | met |
+| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.81 % and 48.15 % | ss, 1.71 V, −40 C | strobe, schematic | met |
+| jitter_pp_cold | at most 35 ps | 41.38 ps | ss, 1.71 V, −40 C | strobe, schematic | missed |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
 | lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
 | slave_delay | 595 to 655 ps | 632.4 ps | ff (629.7 at tt, 619.0 at ss) | loop, transistor run at its own dither pair, the code further from 625 ps, schematic | met |
@@ -65,9 +65,11 @@ The table gives every row of the specification with its worst figure over the co
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first burst and peaks in the middle of a burst. It steps the slave across the lock pair (the code its search finds and the next) and across the carry nearest it, and jitter_pp is the worse pair. The first burst starts from a rested cell and carries the longer code of the lock pair at the ripple trough. At the lock pair the bench gives 11.31, 22.23 and 6.60 ps at tt, ss and ff and 12.54 ps at ss, −40 C, and across the carry pair 10.55, 23.34, 22.87 and 41.00 ps. It also prints three terms at the lock code with no row: the ripple term (a lone edge from pad to dqs_out with the rails stepped 10 mV high and low inside the coupling time of comp_bias) is 5.21, 14.25, −0.23 and 0.90 ps, the code step 8.72, 10.05, 6.20 and 10.07 ps, and the burst history of the slave −1.90, −1.06, −2.47 and −0.90 ps, against budgets of 16, 12 and 5 ps. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first measurement. It first samples the path on the lock code with sixteen pad edges over one settled ripple period, rising edges every 45 degrees, and the ripple term is the larger peak-to-peak spread of the rising and of the falling delays. The rising edge with the longest delay sets the phase of the bursts, so the first burst, which starts from a rested cell and carries the longer code of the lock pair, meets the slowest phase and the next the fastest. The slowest phase is the supply trough at ss, 90 degrees after it at tt, 135 degrees at ff and 180 degrees (the supply peak) at ss, −40 C, where the stage over-compensates. The bench steps the slave across the lock pair and across the carry nearest it, and jitter_pp is the worse pair. At the lock pair it gives 16.27, 22.23 and 21.99 ps at tt, ss and ff and 32.02 ps at ss, −40 C, and across the carry pair 14.53, 23.34, 25.57 and 41.38 ps. The three terms at the lock code, printed with no row, are the ripple term (5.60, 10.44, 10.85 and 14.75 ps), the code step (8.72, 10.05, 6.19 and 10.07 ps) and the burst history of the slave (−1.90, −1.06, −2.47 and −0.90 ps), against budgets of 16, 12 and 5 ps. The lock pair's jitter is at least the sum of the first two at every corner. The phase is found to 45 degrees, so a burst may meet the slowest phase up to 22.5 degrees off it. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
-jitter_pp_cold is missed on the carry pair 15/16 alone. At ss, −40 C the fine span in place is about 0.88 of a coarse unit, so the slave steps 20.2 ps at that carry, two fine steps, and the SSTL_15 run adds its rx skew (`doc/failures.md`, section 10, attempts 8 to 10). The compensation stage's gain also follows the resistor corner (`signoff/pending`, ripple_resistor_corner).
+Up to commit 138f874 the bench took its ripple term from a step of the rails held inside the stage's coupling time, and put the bursts at the supply's peak and trough. That saw the stage's static gain but not its phase. At ss, −40 C it gave a ripple term of 0.90 ps and 12.54 ps across the lock pair, where the settled sine now gives 14.75 and 32.02 ps.
+
+jitter_pp_cold is missed on the carry pair 15/16. At ss, −40 C the fine span in place is about 0.88 of a coarse unit, so the slave steps 20.2 ps at that carry, two fine steps, and the SSTL_15 run adds its rx skew (`doc/failures.md`, section 10, attempts 8 to 11). The compensation stage's gain also follows the resistor corner (`signoff/pending`, ripple_resistor_corner).
 
 Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only, and put the ripple peaks between bursts. Its 22.76 ps at ss therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. On the corrected bench the earlier path gave 52.05 ps at ss and 70.93 ps at ss, −40 C (development runs of commit de88812), with a ripple term of 29.5 and 46.5 ps. The compensation stage (`doc/ripple_proposal.md`, reviewed in `doc/design_review.rst`, section 9) takes that term out, and the delay cell without burst history takes out the slave's 10.1 and 13.3 ps.
 
@@ -126,7 +128,7 @@ Each block's shortest bench was run once outside CI at slow and cold (ss devices
 | detector | `signoff sim sim/det.toml detector_offset` | offset −8.48 ps | −5.0 ps |
 | tspc_div8 | `signoff sim sim/det.toml divider_stop` and `div_delay` | no ref8 edge with ref stopped high or low; ref to ref8 879/590 ps | none; 574/461 ps |
 
-Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias does hold both, and its feed-forward gain follows the resistor, so the strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), against 30.39 ps at ss on the same commit. This is open in `signoff/pending` as ripple_resistor_corner. Without the compensation stage the strobe path at ss and −40 C moved 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, which is why the cold rows judge that point. With the stage the strobe bench's ripple term there is 0.9 ps (commit 972988f). The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
+Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias does hold both, and its feed-forward gain follows the resistor, so the strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), against 30.39 ps at ss on the same commit. This is open in `signoff/pending` as ripple_resistor_corner. Without the compensation stage the strobe path at ss and −40 C moved 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, which is why the cold rows judge that point. With the stage the strobe bench's ripple term there is 14.75 ps on the settled sine (commit f279ffc). The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
 
 ## 7. Run times
 

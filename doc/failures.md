@@ -228,5 +228,6 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 8 | Compensation stage after dcc_toggle (doc/ripple_proposal.md) on the earlier delay cell | 14.26 ps at tt, 30.39 ps at ss, 12.26 ps at ff and 28.18 ps at ss, 1.71 V, −40 C (same bench, commit ce0a484). Every row met, but that cell is not monotonic in place (section 8) |
 | 9 | The stage with the buffered delay cell without burst history (section 8) | 11.31 ps at tt, 23.34 ps at ss and 41.00 ps at ss, 1.71 V, −40 C (same bench, commit 972988f). At −40 C the lock pair gives 12.5 ps, but the carry pair 15/16 steps 20.2 ps, since the fine span in place is about 0.88 of a coarse unit there |
 | 10 | Fine loads lengthened from L = 0.43 to 0.45 and 0.46 on top of attempt 9 | 38.91 and 38.02 ps at ss, 1.71 V, −40 C, the carry step falling only to 19.1 ps, while curve_dnl_low at ss fell from −0.41 to −0.55 and −0.62 LSB (`signoff sim signoff/joist.toml curve --corner ss`). Not taken |
+| 11 (bench) | The bench took its ripple term from a step of the rails held inside the stage's coupling time and met the bursts at the supply's peak and trough. That sees the stage's static gain but not its phase, and with the stage the slowest phase moves off the supply trough (90 degrees at tt, 135 degrees at ff, the supply peak at ss, −40 C). The bench now samples the path over one settled ripple period and puts the bursts at the slowest phase it finds | 16.27 ps at tt, 23.34 ps at ss, 25.57 ps at ff and 41.38 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, commit f279ffc), against 11.31, 23.34, 22.87 and 41.00 ps on the bench before. Across the lock pair at ss, −40 C it is 32.02 ps against 12.54 ps, and the ripple term 14.75 ps against 0.90 ps |
 
-After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. The compensation stage of attempt 8 takes the ripple term out at every locked corner, and with the delay cell of attempt 9 jitter_pp is met at tt, ss and ff. jitter_pp_cold is missed on the carry pair at −40 C only, where the fine span in place falls to about 0.88 of a coarse unit and the carry step is two fine steps. Lengthening every fine load moves the span at every corner alike (attempt 10), so the span at −40 C can only be raised by a fine weight that grows against the coarse one as the temperature falls.
+After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. The compensation stage of attempt 8 cuts the ripple term to 5.6 to 14.8 ps on the settled sine (attempt 11), and with the delay cell of attempt 9 jitter_pp is met at tt, ss and ff. jitter_pp_cold is missed at −40 C, where the stage over-compensates and the fine span in place falls to about 0.88 of a coarse unit, so the carry step is two fine steps. Lengthening every fine load moves the span at every corner alike (attempt 10), so the span at −40 C can only be raised by a fine weight that grows against the coarse one as the temperature falls.

@@ -269,4 +269,4 @@ The gain still follows the resistor corner. The load current is a ratio of the r
 
 ### 9.2 With the delay cell without burst history
 
-The figures of section 9.1 were taken with the earlier delay cell. With the buffered delay cell without burst history the strobe bench gives jitter_pp of 11.31 ps at tt, 23.34 ps at ss and 22.87 ps at ff, and 41.00 ps at ss, 1.71 V, −40 C, where the carry pair 15/16 misses the cold row while the lock pair gives 12.54 ps (clean-clone CI run of commit 138f874, schematic). The ripple terms are 5.21, 14.25, −0.23 and 0.90 ps, and the stage with its bias draws 85.5 µW at tt in the loop bench, where the power row is 2.59 mW.
+The figures of section 9.1 were taken with the earlier delay cell, on a bench that took the ripple term from a step of the rails and met the bursts at the supply's peak and trough, so they show the stage's gain but not its phase. With the buffered delay cell without burst history, and the bench sampling the path over one settled ripple period and placing the bursts on its slowest phase, jitter_pp is 16.27 ps at tt, 23.34 ps at ss and 25.57 ps at ff, and 41.38 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9`, commit f279ffc, schematic). The ripple terms on the settled sine are 5.60, 10.44, 10.85 and 14.75 ps, and the slowest phase lies 90, 0, 135 and 180 degrees after the supply trough, so the stage over-compensates at ss, −40 C. The stage with its bias draws 85.5 µW at tt in the loop bench, where the power row is 2.59 mW (clean-clone CI run of commit 138f874).

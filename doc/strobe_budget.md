@@ -41,18 +41,19 @@ The slave was on code 9 at ss and 27 at tt (run of commit a6408fc, with dcc_togg
 
 ## 3. Jitter budget at ss
 
-The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench at the lock code with no row (`signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, schematic). The ripple term is a lone edge from pad to dqs_out with the rails stepped 10 mV above and below nominal inside the coupling time of comp_bias, the code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
+The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV peak-to-peak ripple at 10 MHz. The budget at ss is split as in the table below. Each figure is printed by the strobe bench with no row (`signoff sim signoff/joist.toml strobe --corner ss --at period=2.5e-9`, commit f279ffc, schematic). The ripple term is the larger peak-to-peak spread of the rising and of the falling delays from pad to dqs_out, sampled on the lock code every 45 degrees over one settled ripple period. The code step is the slave's lone edge at N + 1 less that at N, and the burst history is the slave's lone edge less its edge in a burst, on a clean supply.
 
 | Source | Budget | ss | ss, 1.71 V, −40 C |
 |---|---|---|---|
-| ripple, 20 mV × path sensitivity | ≤ 16 ps | 14.25 ps | 0.90 ps |
+| ripple, on the settled sine | ≤ 16 ps | 10.44 ps | 14.75 ps |
+| slowest phase, after the supply trough | | 0 degrees | 180 degrees |
 | one slave code step across the lock pair | ≤ 12 ps | 10.05 ps (6 to 7) | 10.07 ps (6 to 7) |
 | burst history, lone edge against an edge in a burst | ≤ 5 ps | −1.06 ps | −0.90 ps |
-| peak to peak across the lock pair, measured | | 22.23 ps | 12.54 ps |
-| peak to peak across the carry pair, measured | | 23.34 ps (15 to 16) | 41.00 ps (15 to 16) |
-| jitter_pp, the worse pair | ≤ 35 ps | 23.34 ps | 41.00 ps |
+| peak to peak across the lock pair, measured | | 22.23 ps | 32.02 ps |
+| peak to peak across the carry pair, measured | | 23.34 ps (15 to 16) | 41.38 ps (15 to 16) |
+| jitter_pp, the worse pair | ≤ 35 ps | 23.34 ps | 41.38 ps |
 
-At ss, −40 C the carry pair alone misses the row. The fine span in place is about 0.88 of a coarse unit there, so the slave steps 20.2 ps from code 15 to 16, two fine steps, and the SSTL_15 run adds its rx skew. The earlier path, without comp_stage and with the delay cell that kept burst history, gave 52.0 ps at ss and 70.9 ps at ss, −40 C (development runs of commit de88812), with ripple terms of 29.5 and 46.5 ps and burst history of 10.1 and 13.3 ps.
+The lock pair's measured jitter is at least the sum of the ripple term and the code step at both points. At ss, −40 C the stage over-compensates, so the slowest phase is the supply peak, and the carry pair misses the row. The fine span in place is about 0.88 of a coarse unit there, so the slave steps 20.2 ps from code 15 to 16, two fine steps, and the SSTL_15 run adds its rx skew. Up to commit 138f874 the bench took the ripple term from a step of the rails held inside the stage's coupling time and met the bursts at the supply's peak and trough. It saw the stage's static gain but not its phase, and gave 0.90 ps of ripple term and 12.54 ps across the lock pair at ss, −40 C. The earlier path, without comp_stage and with the delay cell that kept burst history, gave 52.0 ps at ss and 70.9 ps at ss, −40 C (development runs of commit de88812), with ripple terms of 29.5 and 46.5 ps and burst history of 10.1 and 13.3 ps.
 
 Up to commit 9fc5988 the bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss, 31 to 32 at tt, 47 to 48 at ff). The slave never holds those codes at 400 MHz. Each code of that pair also met one supply extreme only, which at tt and ss was the milder order, and the ripple peaked between bursts. Its 22.76 ps at ss therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. The bench now steps the slave across the lock pair and across the nearest carry, in BL8 bursts half a ripple period apart with a ripple peak in the middle of the first, so that the longer code of each pair meets the lowest supply. SSTL_18 takes the carry pair in both orders, since the worse order changes between corners, and jitter_pp is the worse pair.
 
@@ -72,22 +73,22 @@ The skew aim is 10 ps at every corner and standard, and it is met only at ff wit
 
 ## 5. Strobe bench
 
-The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path and runs for 1.2 µs before the first burst, over seven time constants of the slower coupling section of comp_bias, so the feed-forward is judged in its steady state. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the ripple's trough falls at the third rising edge of the first burst, so alternate bursts meet the lowest and the highest supply. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next). The first burst starts from a rested cell, whose first edge is the slowest, so it takes the longer code by its lone edge, at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
+The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with 0.6 ns edges, first at SSTL_18 (0.4 to 1.4 V, vref 0.9 V) and then at SSTL_15 (0.35 to 1.15 V, vref 0.75 V). A 20 mV peak-to-peak 10 MHz ripple is added to both rails of the path and runs for 1.2 µs before the first measurement, over seven time constants of the slower coupling section of comp_bias, so the feed-forward is judged in its steady state. Sixteen pad edges over one ripple period then find the slowest phase of the path on the lock code, and the bursts are placed on it. BL8 bursts half a ripple period (50 ns) apart are gated by dqs_gate, whose fall moves across the postamble, and the slowest phase falls at the third rising edge of the first burst, so alternate bursts meet the slowest and the fastest phase. The slave code steps in the idle phase between bursts. The first two bursts carry the lock pair (the largest code whose lone edge is at most T/4, and the next). The first burst starts from a rested cell, whose first edge is the slowest, so it takes the longer code by its lone edge, at the trough. The last two carry the coarse carry nearest it (16k + 15 to 16k + 16), which the SSTL_18 run takes in both orders and the SSTL_15 run in the order that SSTL_18 found worse. Jitter of a pair is the larger peak-to-peak spread of the rising and of the falling output edges against the source's own edges, and jitter_pp is the worse pair. Duty and shortest phase are taken over all output cycles, and each row takes the worse standard. A lost or extra output edge sets the row figures to fail. At 250 MHz only the duty row is judged, so that run takes the lock pair in two bursts. At 400 MHz four further runs drop dqs_gate at the last falling strobe edge and at the end of the postamble, with 200 ps pad edges and vref 30 mV below and above the centre, on a clean supply, and print their wrong edges with no row.
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
-The figures of the bench are given in the next table, from the clean-clone CI run of commit 138f874 (`signoff run signoff/joist.toml`, schematics with estimated wire loads). Every strobe row is met at every corner except jitter_pp_cold.
+The figures of the bench are given in the next table, from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` at commit f279ffc for 400 MHz and from the clean-clone CI run of commit 138f874 for 250 MHz (schematics with estimated wire loads). Every strobe row is met at every corner except jitter_pp_cold.
 
 | Figure | tt | ss | ff | ss, 1.71 V, −40 C |
 |---|---|---|---|---|
-| duty_pct at 400 MHz (SSTL_18 / SSTL_15) | 50.00 / 51.05 % | 50.35 / 51.78 % | 49.48 / 50.06 % | 49.79 / 51.81 % |
+| duty_pct at 400 MHz, worse standard | 51.06 % | 51.78 % | 49.49 % | 51.81 % |
 | duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 50.09 / 50.74 % | 50.19 / 51.07 % | 49.69 / 50.09 % | |
-| min_phase_pct at 400 MHz | 48.93 % | 48.21 % | 49.40 % | 48.16 % |
+| min_phase_pct at 400 MHz | 48.94 % | 48.21 % | 49.41 % | 48.15 % |
 | lock code, carry code at 400 MHz | 23, 31 | 6, 15 | 44, 47 | 6, 15 |
-| jitter across the lock pair, across the carry pair | 11.31 / 10.55 ps | 22.23 / 23.34 ps | 6.60 / 22.87 ps | 12.54 / 41.00 ps |
-| jitter_pp_ps | 11.31 ps | 23.34 ps | 22.87 ps | 41.00 ps |
-| ripple term, code step, burst history at the lock code | 5.21 / 8.72 / −1.90 ps | 14.25 / 10.05 / −1.06 ps | −0.23 / 6.20 / −2.47 ps | 0.90 / 10.07 / −0.90 ps |
-| jitter across the lock pair at 250 MHz (no row) | 18.0 ps | 27.73 ps | 12.63 ps | |
+| slowest phase after the supply trough | 90 degrees | 0 degrees | 135 degrees | 180 degrees |
+| jitter across the lock pair, across the carry pair | 16.27 / 14.53 ps | 22.23 / 23.34 ps | 21.99 / 25.57 ps | 32.02 / 41.38 ps |
+| jitter_pp_ps | 16.27 ps | 23.34 ps | 25.57 ps | 41.38 ps |
+| ripple term, code step, burst history at the lock code | 5.60 / 8.72 / −1.90 ps | 10.44 / 10.05 / −1.06 ps | 10.85 / 6.19 / −2.47 ps | 14.75 / 10.07 / −0.90 ps |
 | lost or extra output edges, gate sweep and gate window cases | 0 | 0 | 0 | 0 |
 
 ## 6. Crossings
