@@ -128,7 +128,7 @@ Each block's shortest bench was run once outside CI at slow and cold (ss devices
 | detector | `signoff sim sim/det.toml detector_offset` | offset −8.48 ps | −5.0 ps |
 | tspc_div8 | `signoff sim sim/det.toml divider_stop` and `div_delay` | no ref8 edge with ref stopped high or low; ref to ref8 879/590 ps | none; 574/461 ps |
 
-Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias does hold both, and its feed-forward gain follows the resistor, so the strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), against 30.39 ps at ss on the same commit. This is open in `signoff/pending` as ripple_resistor_corner. Without the compensation stage the strobe path at ss and −40 C moved 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, which is why the cold rows judge that point. With the stage the strobe bench's ripple term there is 14.75 ps on the settled sine (commit f279ffc). The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
+Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias does hold both, and its feed-forward gain follows the resistor, so the strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell and the bench that met the supply extremes only, schematic), against 30.39 ps at ss on the same commit. This is open in `signoff/pending` as ripple_resistor_corner. Without the compensation stage the strobe path at ss and −40 C moved 2.14 ps/mV, well above its 1.31 ps/mV at ss and 125 C, which is why the cold rows judge that point. With the stage the strobe bench's ripple term there is 14.75 ps on the settled sine (commit f279ffc). The slave_pulse deck also drives the cell with 250 ps pulses, narrower than the 555 to 587 ps that dcc_pulse makes at ss. Since the fine node pull-up was widened to 9 um, those are lost at every code from 14 up at both points (doc/failures.md, section 8).
 
 ## 7. Run times
 
