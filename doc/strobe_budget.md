@@ -100,4 +100,4 @@ The development deck front was also run once at the two crossings of the supply 
 | ss, 1.71 V, −40 C | `signoff sim sim/strobe_path.toml front --corner ss --at temp=-40` | +17.9 | −33.0 | 587 / 558 |
 | ff, 1.71 V, 125 C | `signoff sim sim/strobe_path.toml front --corner ff --at vdd=1.71 --at temp=125` | +15.6 | +8.2 | 393 / 371 |
 
-comp_bias holds kit resistors and MIM capacitors, and its feed-forward gain follows the resistor. The strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell, schematic), which is open in signoff/pending as ripple_resistor_corner.
+comp_bias holds kit resistors and MIM capacitors, and its feed-forward gain follows the resistor. The strobe bench gives jitter_pp 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit ce0a484 with the earlier delay cell and the bench that met the supply extremes only, schematic), which is open in signoff/pending as ripple_resistor_corner.
