@@ -10,9 +10,9 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim logic logic-power devloop loop-transistor test datasheet clean
+.PHONY: all netlists layout cosim logic logic-power devloop loop-transistor test datasheet clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 # ------------------------------------------------------------------
 # leaf netlists from xschem
@@ -24,6 +24,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------
+# drawn fine section, Magic
+# ------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/mag/fine_delay.mag
+
+# Magic exits 0 after a failed script, so the log is searched
+build/mag/fine_delay.mag: mag/fine_delay.tcl
+	@mkdir -p build/mag
+	LAYOUT_DIR=build/mag magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mag/fine_delay.log 2>&1 </dev/null
+	@grep 'Magic DRC errors' build/mag/fine_delay.log
+	@grep -q ' 0 Magic DRC errors' build/mag/fine_delay.log && test -f $@ || { rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------
 # logic: d_cosim model and Icarus benches

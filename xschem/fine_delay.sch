@@ -77,14 +77,14 @@ C {lab_pin.sym} 320 370 0 1 {name=l45 lab=node}
 C {lab_pin.sym} 320 310 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 280 340 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 320 340 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 340 0 0 {name=Mdrvna L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.2: copy of the coarse unit} 640 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 340 0 0 {name=Mdrvna L=0.15 W=2.84 nf=1 mult=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 nrd=0.1021 nrs=0.1021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2.84: coarse unit widened for the drawn node, trims the fine span} 640 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 310 0 1 {name=l49 lab=node}
 C {lab_pin.sym} 620 370 0 1 {name=l50 lab=node_mid}
 C {lab_pin.sym} 580 340 0 0 {name=l51 lab=in}
 C {lab_pin.sym} 620 340 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=Mdrvnb L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.2: copy of the coarse unit} 940 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=Mdrvnb L=0.15 W=2.84 nf=1 mult=1 ad=0.8236 as=0.8236 pd=6.26 ps=6.26 nrd=0.1021 nrs=0.1021 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2.84: coarse unit widened for the drawn node, trims the fine span} 940 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 310 0 1 {name=l53 lab=node_mid}
 C {lab_pin.sym} 920 370 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 880 340 0 0 {name=l55 lab=vdd}
@@ -119,8 +119,8 @@ C {lab_pin.sym} 620 650 0 1 {name=l73 lab=load1}
 C {lab_pin.sym} 620 710 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 580 680 0 0 {name=l75 lab=f0_n}
 C {lab_pin.sym} 620 680 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 680 0 0 {name=Ms1cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 680 0 0 {name=Ms1cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 650 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 920 710 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 880 680 0 0 {name=l79 lab=load1}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 620 990 0 1 {name=l89 lab=load2}
 C {lab_pin.sym} 620 1050 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 580 1020 0 0 {name=l91 lab=f1_n}
 C {lab_pin.sym} 620 1020 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=Ms2cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=Ms2cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 990 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 920 1050 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 880 1020 0 0 {name=l95 lab=load2}
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1820 990 0 1 {name=l105 lab=load3}
 C {lab_pin.sym} 1820 1050 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1780 1020 0 0 {name=l107 lab=f1_n}
 C {lab_pin.sym} 1820 1020 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1020 0 0 {name=Ms3cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1020 0 0 {name=Ms3cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 990 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2120 1050 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2080 1020 0 0 {name=l111 lab=load3}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 620 1330 0 1 {name=l121 lab=load4}
 C {lab_pin.sym} 620 1390 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 580 1360 0 0 {name=l123 lab=f2_n}
 C {lab_pin.sym} 620 1360 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1360 0 0 {name=Ms4cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1360 0 0 {name=Ms4cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1330 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 920 1390 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 880 1360 0 0 {name=l127 lab=load4}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1820 1330 0 1 {name=l137 lab=load5}
 C {lab_pin.sym} 1820 1390 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1780 1360 0 0 {name=l139 lab=f2_n}
 C {lab_pin.sym} 1820 1360 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1360 0 0 {name=Ms5cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1360 0 0 {name=Ms5cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1330 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2120 1390 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 2080 1360 0 0 {name=l143 lab=load5}
@@ -239,8 +239,8 @@ C {lab_pin.sym} 620 1670 0 1 {name=l153 lab=load6}
 C {lab_pin.sym} 620 1730 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 580 1700 0 0 {name=l155 lab=f2_n}
 C {lab_pin.sym} 620 1700 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=Ms6cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=Ms6cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1670 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 920 1730 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 880 1700 0 0 {name=l159 lab=load6}
@@ -263,8 +263,8 @@ C {lab_pin.sym} 1820 1670 0 1 {name=l169 lab=load7}
 C {lab_pin.sym} 1820 1730 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 1780 1700 0 0 {name=l171 lab=f2_n}
 C {lab_pin.sym} 1820 1700 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=Ms7cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=Ms7cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1670 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 2120 1730 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 2080 1700 0 0 {name=l175 lab=load7}
@@ -287,8 +287,8 @@ C {lab_pin.sym} 620 2010 0 1 {name=l185 lab=load8}
 C {lab_pin.sym} 620 2070 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 580 2040 0 0 {name=l187 lab=f3_n}
 C {lab_pin.sym} 620 2040 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2040 0 0 {name=Ms8cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2040 0 0 {name=Ms8cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2010 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 920 2070 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 880 2040 0 0 {name=l191 lab=load8}
@@ -311,8 +311,8 @@ C {lab_pin.sym} 1820 2010 0 1 {name=l201 lab=load9}
 C {lab_pin.sym} 1820 2070 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 1780 2040 0 0 {name=l203 lab=f3_n}
 C {lab_pin.sym} 1820 2040 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=Ms9cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=Ms9cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2010 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 2120 2070 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 2080 2040 0 0 {name=l207 lab=load9}
@@ -335,8 +335,8 @@ C {lab_pin.sym} 620 2350 0 1 {name=l217 lab=load10}
 C {lab_pin.sym} 620 2410 0 1 {name=l218 lab=vss}
 C {lab_pin.sym} 580 2380 0 0 {name=l219 lab=f3_n}
 C {lab_pin.sym} 620 2380 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2380 0 0 {name=Ms10cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2380 0 0 {name=Ms10cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2350 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 920 2410 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 880 2380 0 0 {name=l223 lab=load10}
@@ -359,8 +359,8 @@ C {lab_pin.sym} 1820 2350 0 1 {name=l233 lab=load11}
 C {lab_pin.sym} 1820 2410 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 1780 2380 0 0 {name=l235 lab=f3_n}
 C {lab_pin.sym} 1820 2380 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=Ms11cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=Ms11cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2350 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 2120 2410 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 2080 2380 0 0 {name=l239 lab=load11}
@@ -383,8 +383,8 @@ C {lab_pin.sym} 620 2690 0 1 {name=l249 lab=load12}
 C {lab_pin.sym} 620 2750 0 1 {name=l250 lab=vss}
 C {lab_pin.sym} 580 2720 0 0 {name=l251 lab=f3_n}
 C {lab_pin.sym} 620 2720 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2720 0 0 {name=Ms12cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2720 0 0 {name=Ms12cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2690 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 920 2750 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 880 2720 0 0 {name=l255 lab=load12}
@@ -407,8 +407,8 @@ C {lab_pin.sym} 1820 2690 0 1 {name=l265 lab=load13}
 C {lab_pin.sym} 1820 2750 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1780 2720 0 0 {name=l267 lab=f3_n}
 C {lab_pin.sym} 1820 2720 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=Ms13cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=Ms13cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2690 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 2120 2750 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 2080 2720 0 0 {name=l271 lab=load13}
@@ -431,8 +431,8 @@ C {lab_pin.sym} 620 3030 0 1 {name=l281 lab=load14}
 C {lab_pin.sym} 620 3090 0 1 {name=l282 lab=vss}
 C {lab_pin.sym} 580 3060 0 0 {name=l283 lab=f3_n}
 C {lab_pin.sym} 620 3060 0 1 {name=l284 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3060 0 0 {name=Ms14cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 940 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3060 0 0 {name=Ms14cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 940 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 3030 0 1 {name=l285 lab=vss}
 C {lab_pin.sym} 920 3090 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 880 3060 0 0 {name=l287 lab=load14}
@@ -455,78 +455,12 @@ C {lab_pin.sym} 1820 3030 0 1 {name=l297 lab=load15}
 C {lab_pin.sym} 1820 3090 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 1780 3060 0 0 {name=l299 lab=f3_n}
 C {lab_pin.sym} 1820 3060 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3060 0 0 {name=Ms15cap L=0.43 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.42 L=0.43: one fine LSB, span held below a coarse unit in place} 2140 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3060 0 0 {name=Ms15cap L=0.43 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.26 L=0.43: one fine LSB, drawn as three fingers, span 0.9 to 1.0 of a coarse unit} 2140 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 3030 0 1 {name=l301 lab=vss}
 C {lab_pin.sym} 2120 3090 0 1 {name=l302 lab=vss}
 C {lab_pin.sym} 2080 3060 0 0 {name=l303 lab=load15}
 C {lab_pin.sym} 2120 3060 0 1 {name=l304 lab=vss}
-C {capa.sym} -400 2400 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 2370 0 0 {name=l305 lab=f0_n}
-C {lab_pin.sym} -400 2430 0 0 {name=l306 lab=vss}
-C {capa.sym} -320 2400 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -320 2370 0 0 {name=l307 lab=f1_n}
-C {lab_pin.sym} -320 2430 0 0 {name=l308 lab=vss}
-C {capa.sym} -240 2400 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -240 2370 0 0 {name=l309 lab=f2_n}
-C {lab_pin.sym} -240 2430 0 0 {name=l310 lab=vss}
-C {capa.sym} -160 2400 0 0 {name=C4 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -160 2370 0 0 {name=l311 lab=f3_n}
-C {lab_pin.sym} -160 2430 0 0 {name=l312 lab=vss}
-C {capa.sym} -80 2400 0 0 {name=C5 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -80 2370 0 0 {name=l313 lab=node}
-C {lab_pin.sym} -80 2430 0 0 {name=l314 lab=vss}
-C {capa.sym} 0 2400 0 0 {name=C6 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2370 0 0 {name=l315 lab=node_mid}
-C {lab_pin.sym} 0 2430 0 0 {name=l316 lab=vss}
-C {capa.sym} 80 2400 0 0 {name=C7 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 80 2370 0 0 {name=l317 lab=load1}
-C {lab_pin.sym} 80 2430 0 0 {name=l318 lab=vss}
-C {capa.sym} 160 2400 0 0 {name=C8 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 160 2370 0 0 {name=l319 lab=load2}
-C {lab_pin.sym} 160 2430 0 0 {name=l320 lab=vss}
-C {capa.sym} 240 2400 0 0 {name=C9 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 240 2370 0 0 {name=l321 lab=load3}
-C {lab_pin.sym} 240 2430 0 0 {name=l322 lab=vss}
-C {capa.sym} 320 2400 0 0 {name=C10 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 2370 0 0 {name=l323 lab=load4}
-C {lab_pin.sym} 320 2430 0 0 {name=l324 lab=vss}
-C {capa.sym} 400 2400 0 0 {name=C11 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 2370 0 0 {name=l325 lab=load5}
-C {lab_pin.sym} 400 2430 0 0 {name=l326 lab=vss}
-C {capa.sym} 480 2400 0 0 {name=C12 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 480 2370 0 0 {name=l327 lab=load6}
-C {lab_pin.sym} 480 2430 0 0 {name=l328 lab=vss}
-C {capa.sym} 560 2400 0 0 {name=C13 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 560 2370 0 0 {name=l329 lab=load7}
-C {lab_pin.sym} 560 2430 0 0 {name=l330 lab=vss}
-C {capa.sym} 640 2400 0 0 {name=C14 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 2370 0 0 {name=l331 lab=load8}
-C {lab_pin.sym} 640 2430 0 0 {name=l332 lab=vss}
-C {capa.sym} 720 2400 0 0 {name=C15 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 2370 0 0 {name=l333 lab=load9}
-C {lab_pin.sym} 720 2430 0 0 {name=l334 lab=vss}
-C {capa.sym} 800 2400 0 0 {name=C16 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 2370 0 0 {name=l335 lab=load10}
-C {lab_pin.sym} 800 2430 0 0 {name=l336 lab=vss}
-C {capa.sym} 880 2400 0 0 {name=C17 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 880 2370 0 0 {name=l337 lab=load11}
-C {lab_pin.sym} 880 2430 0 0 {name=l338 lab=vss}
-C {capa.sym} 960 2400 0 0 {name=C18 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 2370 0 0 {name=l339 lab=load12}
-C {lab_pin.sym} 960 2430 0 0 {name=l340 lab=vss}
-C {capa.sym} 1040 2400 0 0 {name=C19 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1040 2370 0 0 {name=l341 lab=load13}
-C {lab_pin.sym} 1040 2430 0 0 {name=l342 lab=vss}
-C {capa.sym} 1120 2400 0 0 {name=C20 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1120 2370 0 0 {name=l343 lab=load14}
-C {lab_pin.sym} 1120 2430 0 0 {name=l344 lab=vss}
-C {capa.sym} -400 2520 0 0 {name=C21 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 2490 0 0 {name=l345 lab=load15}
-C {lab_pin.sym} -400 2550 0 0 {name=l346 lab=vss}
-C {capa.sym} -400 2640 0 0 {name=C22 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 2610 0 0 {name=l347 lab=out}
-C {lab_pin.sym} -400 2670 0 0 {name=l348 lab=vss}
 T {node buffer, two stages} 1800 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 340 0 0 {name=Mbufap L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23016 nrs=0.23016 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=1.26/0.64: the output edge is rebuilt here, so its slope no longer follows the fine code into the next cell} 1840 320 0 0 0.2 0.2 {}
@@ -550,9 +484,3 @@ C {lab_pin.sym} 2720 310 0 1 {name=l414 lab=node_b}
 C {lab_pin.sym} 2720 370 0 1 {name=l415 lab=vss}
 C {lab_pin.sym} 2680 340 0 0 {name=l416 lab=node_a}
 C {lab_pin.sym} 2720 340 0 1 {name=l417 lab=vss}
-C {capa.sym} -320 2640 0 0 {name=C23 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -320 2610 0 0 {name=l420 lab=node_a}
-C {lab_pin.sym} -320 2670 0 0 {name=l421 lab=vss}
-C {capa.sym} -240 2640 0 0 {name=C24 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} -240 2610 0 0 {name=l422 lab=node_b}
-C {lab_pin.sym} -240 2670 0 0 {name=l423 lab=vss}
