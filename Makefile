@@ -10,7 +10,7 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout cosim logic logic-power devloop loop-transistor test datasheet clean
+.PHONY: all netlists layout layout-plot cosim logic logic-power devloop loop-transistor test datasheet clean
 
 all: netlists layout cosim
 
@@ -39,6 +39,12 @@ build/mag/fine_delay.mag: mag/fine_delay.tcl
 	LAYOUT_DIR=build/mag magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mag/fine_delay.log 2>&1 </dev/null
 	@grep 'Magic DRC errors' build/mag/fine_delay.log
 	@grep -q ' 0 Magic DRC errors' build/mag/fine_delay.log && test -f $@ || { rm -f $@; exit 1; }
+
+# picture of the drawn section for the documents, KLayout's Python module
+PYTHON_EXE ?= python3
+
+layout-plot: build/mag/fine_delay.mag
+	$(PYTHON_EXE) tools/layout_plot.py build/mag/fine_delay.gds doc/fine_delay_layout.png
 
 # ------------------------------------------------------------------
 # logic: d_cosim model and Icarus benches

@@ -76,22 +76,27 @@ def show(figures):
         print(f"{name} = {value:.4g}")
 
 
-def main():
+def post(tool, file_name, read, figures):
+    """Figures of the run's file, or of the file named on the command line."""
     # signoff starts the post script in the project root, beside no run
     if len(sys.argv) > 1:
         path = sys.argv[1]
     elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "curve.csv")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], file_name)
     else:
-        print("curve_post: give the curve file, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        print(f"{tool}: give the delay file, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
         return 1
     try:
-        figures = curve_figures(read_curve(path))
+        values = figures(read(path))
     except (OSError, ValueError) as error:
-        print(f"curve_post: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
-    show(figures)
+    show(values)
     return 0
+
+
+def main():
+    return post("curve_post", "curve.csv", read_curve, curve_figures)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from curve_post import post    # noqa: E402
+
 FINE   = 16
 COARSE = (0, 15)
 EDGES  = ("rise", "fall")
@@ -84,26 +87,8 @@ def read_delays(path):
     return sections
 
 
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-
-
 def main():
-    if len(sys.argv) > 1:
-        path = sys.argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "fine.csv")
-    else:
-        print("fine_post: give the delay file, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
-        return 1
-    try:
-        figures = fine_figures(read_delays(path))
-    except (OSError, ValueError) as error:
-        print(f"fine_post: {error}", file=sys.stderr)
-        return 1
-    show(figures)
-    return 0
+    return post("fine_post", "fine.csv", read_delays, fine_figures)
 
 
 if __name__ == "__main__":

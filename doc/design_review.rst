@@ -48,11 +48,14 @@ project's pending list.
      - major
      - The fine node is driven by the coarse unit's own gate, the fine span is
        held at 0.9 to 1.0 unit and the budget uses the largest step.
-     - curve bench figure max_step_ps at every corner. Open: 37.5 ps at tt,
-       45.4 ps at ss and 36.5 ps at ff (CI run of commit 8e75c96), about five
-       fine LSB at the largest carry, since the fine span is about 0.8 of a
-       coarse unit. The fine node's pull-up is wider than the coarse unit's
-       since the strobe fix (C2), so only its timed pull-down is a copy
+     - curve bench figure max_step_ps at every corner, with the drawn fine
+       section extracted in every cell: 9.03, 16.55 and 7.07 ps at tt, ss
+       and ff (``signoff sim signoff/joist.toml curve --corner C``,
+       development runs of commit 348067d), 1.1, 1.8 and 1.1 fine LSB, with
+       the fine span 0.967, 0.920 and 0.948 of a coarse unit (doc/failures.md,
+       section 11). The fine node's pull-up is wider than the coarse unit's
+       since the strobe fix (C2), and its pull-down was widened from 2.2 to
+       2.84 um for the drawn node's wiring, so neither is a copy any more
    * - R4
      - A latch set and reset by the two edges of one signal passes any skew,
        and a 50 % source tests nothing.
@@ -308,10 +311,12 @@ its status. Figures are from schematic netlists with estimated wire loads.
        development runs). An earlier development cell with
        static multiplexers was not taken, since it widened every strobe
        pulse (L4).
-     - curve bench in the clean-clone CI run of commit 5a4e2e7
-       (schematic): dnl_max_lsb +0.13, +0.78 and +0.67, dnl_min_lsb
-       −0.71, −0.06 and −0.73 at tt, ss and ff; rows curve_dnl_high and
-       curve_dnl_low
+     - curve bench with the drawn fine section extracted in every cell
+       (development runs of commit 348067d): dnl_max_lsb +0.14, +0.66 and
+       +0.09, dnl_min_lsb −0.57, −0.13 and −0.66 at tt, ss and ff; rows
+       curve_dnl_high and curve_dnl_low. Extracted, the first drawing gave
+       +3.55 to +4.62 LSB again, until the gate capacitors were widened
+       (doc/failures.md, section 11)
      - met
    * - L3
      - The rising strobe edge took 38 to 49 ps longer than the falling

@@ -1,16 +1,6 @@
 # ------------------------------------------------------------------
 # fine_delay.tcl : Magic layout of the fine delay section
 # ------------------------------------------------------------------
-#
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#       mag/fine_delay.tcl   (writes $env(LAYOUT_DIR)/fine_delay.mag)
-#
-# One row between a vss rail (bottom) and a vdd rail (top), so the
-# section abuts the coarse section of its own cell on the left and the
-# next cell on the right. Gates run horizontally across strips of
-# diffusion, so one poly line serves a whole binary group. The code bits
-# cross the whole row on metal2 at fixed heights, and the five cells share
-# them by abutment.
 
 # ------------------------------------------------------------------
 # drawing helpers, um
@@ -418,6 +408,8 @@ rect locali [fmt [expr {$out_c - 0.085}]] [expr {$y_link - 0.085}] [fmt [expr {$
 cut mcon [fmt [expr {$width - 0.385}]] $y_link
 rect metal1 [fmt [expr {$width - 0.53}]] [expr {$y_link - 0.115}] $width [expr {$y_link + 0.115}]
 
+# Abutting cells share the rails and the code tracks, so both cross the
+# whole row.
 rails $width
 for {set bit 0} {$bit < 4} {incr bit} {
     set y [lindex $track $bit]

@@ -4,7 +4,7 @@ joist is a quarter-cycle all-digital delay-locked loop for the DQS read strobe o
 
 ## 1. Block diagram
 
-The analog blocks are transistor schematics. The logic, in double boxes, is SystemVerilog that runs inside ngspice through d_cosim with Verilator.
+The analog blocks are transistor schematics, and the fine section of the delay cell is also drawn, so every bench simulates its extracted netlist in all five cells (section 4). The logic, in double boxes, is SystemVerilog that runs inside ngspice through d_cosim with Verilator.
 
 ```
  ref ──┬──────────────► detector ──launch──► master_line (4 × dcdl_cell) ──┐
@@ -27,7 +27,7 @@ The blocks are listed in the next table with the file that holds each one.
 | rx | xschem leaf | xschem/rx.sch |
 | dcc_pulse, dcc_toggle, strobe_buffer | xschem leaves | xschem/dcc_pulse.sch, xschem/dcc_toggle.sch, xschem/strobe_buffer.sch |
 | comp_stage, comp_bias (supply-ripple compensation) | xschem leaves | xschem/comp_stage.sch, xschem/comp_bias.sch |
-| coarse_delay, fine_delay | xschem leaves | xschem/coarse_delay.sch, xschem/fine_delay.sch |
+| coarse_delay, fine_delay | xschem leaves, fine_delay also drawn in Magic | xschem/coarse_delay.sch, xschem/fine_delay.sch, mag/fine_delay.tcl |
 | cell_load (a cell input stopped after its first stage) | xschem leaf | xschem/cell_load.sch |
 | detector, tspc_div8 | xschem leaves | xschem/detector.sch, xschem/tspc_div8.sch |
 | dcdl_cell, master_line, strobe_path, joist_analog | SPICE | spice/ |
@@ -36,28 +36,29 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, those of the model bench from the phase-domain model fitted to schematic block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Each comes from `signoff run signoff/joist.toml` in the clean-clone CI run of commit 138f874, which ended in SIGNOFF OPEN with jitter_pp_cold missed and every other binding row met, except the strobe rows, which come from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` at commit f279ffc. That commit samples the path over a settled ripple period and puts the bursts at the slowest phase it finds, which the compensation stage moves off the supply trough. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The rows of the analog benches come from `signoff sim signoff/joist.toml BENCH --corner C`, one bench and one corner a run, at commit 348067d, the curve rows from the same bench and commit with a copy of the configuration that differs only in the order of its tables. The logic and flow rows come from the clean-clone CI run of commit 138f874, since neither bench holds the fine section. fine_dnl_drawn comes from `signoff run signoff/fine_delay.toml` at the same commit, which ended in SIGNOFF PASS. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
-| master_span_short | at most 2.25 ns | 2.212 ns | ss | line, schematic | met |
-| master_span_long | at least 4.4 ns | 7.963 ns | ff | line, schematic | met |
-| monotonic | at least 0 ps | 3.35 ps | tt (5.89 at ss, 5.04 at ff) | curve, schematic, the cell driven as placed | met |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.143 and -0.072 LSB | ss, ff | curve, schematic | met |
-| curve_dnl_high | at most 0.8 LSB | 0.631 LSB | ff (0.114 at tt) | curve, schematic | met |
-| curve_dnl_low | at least -0.8 LSB | -0.577 LSB | tt (-0.223 at ff) | curve, schematic | met |
-| cell_mismatch | within 30 ps, 3 sigma | -11.2 to 12.8 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic | met |
-| duty | 47 to 53 % | 51.78 % | ss, 400 MHz (49.48 to 51.78 % over corners and both periods in the CI run, the worse standard of each run) | strobe, schematic | met |
-| min_pulse | at least 45 % | 48.21 % | ss, 400 MHz | strobe, schematic | met |
-| jitter_pp | at most 35 ps | 25.57 ps | ff (16.27 at tt, 23.34 at ss) | strobe, schematic | met |
-| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.81 % and 48.15 % | ss, 1.71 V, −40 C | strobe, schematic | met |
-| jitter_pp_cold | at most 35 ps | 41.38 ps | ss, 1.71 V, −40 C | strobe, schematic | missed |
-| lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim) | met |
-| lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 632.4 ps | ff (629.7 at tt, 619.0 at ss) | loop, transistor run at its own dither pair, the code further from 625 ps, schematic | met |
-| slave_delay_tight (stretch) | 610 to 640 ps | 632.4 ps | ff | loop, transistor run, schematic | met |
-| power | at most 3 mW | 2.59 mW | tt (1.75 mW analog, 0.841 mW logic) | loop, transistor run, schematic, and the flow's power report | met |
-| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt, 9.7 % at ff) | loop, model against the settling run | met |
+| master_span_short | at most 2.25 ns | 2.192 ns | ss | line, schematic, fine section extracted | met |
+| master_span_long | at least 4.4 ns | 7.958 ns | ff | line, schematic, fine section extracted | met |
+| monotonic | at least 0 ps | 2.20 ps | ff (3.43 at tt, 8.70 at ss) | curve, schematic, fine section extracted, the cell driven as placed | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.165 and -0.128 LSB | ss, ff | curve, schematic, fine section extracted | met |
+| curve_dnl_high | at most 0.8 LSB | 0.656 LSB | ss (0.141 at tt, 0.088 at ff) | curve, schematic, fine section extracted | met |
+| curve_dnl_low | at least -0.8 LSB | -0.661 LSB | ff (-0.567 at tt, -0.130 at ss) | curve, schematic, fine section extracted | met |
+| fine_dnl_drawn | at most 0.8 LSB | 0.390 LSB | ss (0.305 at tt, 0.246 at ff), the falling edge | fine, extracted fine section between a coarse stage and a cell input | met |
+| cell_mismatch | within 30 ps, 3 sigma | -11.6 to 13.6 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic, fine sections extracted | met |
+| duty | 47 to 53 % | 51.78 % | ss, 400 MHz (49.49 to 51.78 % over corners and both periods, the worse standard of each run) | strobe, schematic, slave's fine section extracted | met |
+| min_pulse | at least 45 % | 48.20 % | ss, 400 MHz | strobe, schematic, slave's fine section extracted | met |
+| jitter_pp | at most 35 ps | 30.25 ps | ss (14.42 at tt, 22.26 at ff) | strobe, schematic, slave's fine section extracted | met |
+| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 51.80 % and 48.06 % | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | met |
+| jitter_pp_cold | at most 35 ps | 48.86 ps | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | missed |
+| lock_typical | at most 128 cycles | 108.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim), fine sections extracted | met |
+| lock_corners | at most 128 cycles | 116.6 cycles | ss (108.5 at tt, 108.4 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 633.4 ps | tt (632.8 at ss, 632.2 at ff) | loop, transistor run at its own dither pair, the code further from 625 ps, fine sections extracted | met |
+| slave_delay_tight (stretch) | 610 to 640 ps | 633.4 ps | tt | loop, transistor run, fine sections extracted | met |
+| power | at most 3 mW | 2.70 mW | tt (1.85 mW analog, 0.841 mW logic) | loop, transistor run, fine sections extracted, and the flow's power report | met |
+| model_agreement | at most 20 % | 19.5 % | ff (3.7 % at tt, 17.6 % at ss) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -65,25 +66,25 @@ The table gives every row of the specification with its worst figure over the co
 | flow_violations | 0 | 0 | | flow, stock OpenROAD flow | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first measurement. It first samples the path on the lock code with sixteen pad edges over one settled ripple period, rising edges every 45 degrees, and the ripple term is the larger peak-to-peak spread of the rising and of the falling delays. The rising edge with the longest delay sets the phase of the bursts, so the first burst, which starts from a rested cell and carries the longer code of the lock pair, meets the slowest phase and the next the fastest. The slowest phase is the supply trough at ss, 90 degrees after it at tt, 135 degrees at ff and 180 degrees (the supply peak) at ss, −40 C, where the stage over-compensates. The bench steps the slave across the lock pair and across the carry nearest it, and jitter_pp is the worse pair. At the lock pair it gives 16.27, 22.23 and 21.99 ps at tt, ss and ff and 32.02 ps at ss, −40 C, and across the carry pair 14.53, 23.34, 25.57 and 41.38 ps. The three terms at the lock code, printed with no row, are the ripple term (5.60, 10.44, 10.85 and 14.75 ps), the code step (8.72, 10.05, 6.19 and 10.07 ps) and the burst history of the slave (−1.90, −1.06, −2.47 and −0.90 ps), against budgets of 16, 12 and 5 ps. The lock pair's jitter is at least the sum of the first two at every corner. The phase is found to 45 degrees, so a burst may meet the slowest phase up to 22.5 degrees off it. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first measurement. It first samples the path on the lock code with sixteen pad edges over one settled ripple period, rising edges every 45 degrees, and the ripple term is the larger peak-to-peak spread of the rising and of the falling delays. The rising edge with the longest delay sets the phase of the bursts, so the first burst, which starts from a rested cell and carries the longer code of the lock pair, meets the slowest phase and the next the fastest. The slowest phase is the supply trough at ss, 45 degrees after it at tt, 135 degrees at ff and 180 degrees (the supply peak) at ss, −40 C, where the stage over-compensates. The bench steps the slave across the lock pair and across the carry nearest it, and jitter_pp is the worse pair. At the lock pair it gives 14.42, 22.90 and 22.26 ps at tt, ss and ff and 30.88 ps at ss, −40 C, and across the carry pair 12.19, 30.25, 21.01 and 48.86 ps. The three terms at the lock code, printed with no row, are the ripple term (5.47, 11.26, 10.92 and 14.75 ps), the code step (8.27, 11.44, 6.76 and 10.19 ps) and the burst history of the slave (−1.70, −0.61, −2.65 and −0.34 ps), against budgets of 16, 12 and 5 ps. The lock pair's jitter is at least the sum of the first two at every corner. The phase is found to 45 degrees, so a burst may meet the slowest phase up to 22.5 degrees off it. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
 Up to commit 138f874 the bench took its ripple term from a step of the rails held inside the stage's coupling time, and put the bursts at the supply's peak and trough. That saw the stage's static gain but not its phase. At ss, −40 C it gave a ripple term of 0.90 ps and 12.54 ps across the lock pair, where the settled sine now gives 14.75 and 32.02 ps.
 
-jitter_pp_cold is missed on the carry pair 15/16. At ss, −40 C the fine span in place is about 0.88 of a coarse unit, so the slave steps 20.2 ps at that carry, two fine steps, and the SSTL_15 run adds its rx skew (`doc/failures.md`, section 10, attempts 8 to 11). The compensation stage's gain also follows the resistor corner (`signoff/pending`, ripple_resistor_corner).
+jitter_pp_cold is missed on the carry pair 15/16, and jitter_pp at ss is also set by that carry. With the drawn fine section the fine span is 0.920 of a coarse unit at ss against 0.967 at tt (curve bench), where the schematic gave 0.935 and 0.932, and it is lower again at −40 C, so the slave's step at that carry grows with the cold and the SSTL_15 run adds its rx skew. The schematic section gave 23.34 and 41.38 ps on the carry pair at ss and at ss, −40 C (commit f279ffc) (`doc/failures.md`, section 10, attempts 8 to 11). The compensation stage's gain also follows the resistor corner (`signoff/pending`, ripple_resistor_corner).
 
 Up to commit 9fc5988 the strobe bench stepped the slave across the coarse carry nearest the code whose lone edge is nearest below T/4 (15 to 16 at ss), which the slave never holds at 400 MHz, met each code with one supply extreme only, and put the ripple peaks between bursts. Its 22.76 ps at ss therefore measured neither the code step that the loop makes nor the worst meeting of code and supply. On the corrected bench the earlier path gave 52.05 ps at ss and 70.93 ps at ss, −40 C (development runs of commit de88812), with a ripple term of 29.5 and 46.5 ps. The compensation stage (`doc/ripple_proposal.md`, reviewed in `doc/design_review.rst`, section 9) takes that term out, and the delay cell without burst history takes out the slave's 10.1 and 13.3 ps.
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins sharing the model's fit of the line in place (section 5).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +0.35 ps at tt, +1.03 ps at ss and +0.16 ps at ff (loop bench of the same run, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.75 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.62 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.09 mW in the compensation stage and its bias, 0.15 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (loop bench of the same run, at the pair's worse code).
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +4.42 ps at tt, +5.98 ps at ss and +3.14 ps at ff (loop bench runs of commit 348067d, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.85 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.70 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.09 mW in the compensation stage and its bias, 0.17 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (same loop bench run, at the pair's worse code). The wider gate capacitors and pull-down of the drawn fine section added 0.08 mW in the slave and 0.02 mW in the master line.
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the clean-clone CI run of commit 138f874, with each cell driven as placed.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench runs of commit 348067d, with each cell driven as placed and the fine section extracted.
 
 ![Code-delay curve](doc/curve.png)
 
 ## 3. Use
 
-The project needs `signoff`, the sign-off tool installed on the build machine, besides ngspice 45, xschem, Verilator 5, Icarus Verilog, Yosys, OpenROAD-flow-scripts and the SKY130 PDK under `PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. Every item that is not met yet, or not built yet, stands in `signoff/pending` with its reason, and `signoff run` prints those items as open.
+The project needs `signoff`, the sign-off tool installed on the build machine, besides ngspice 45, xschem, Magic, netgen, KLayout, Verilator 5, Icarus Verilog, Yosys, OpenROAD-flow-scripts and the SKY130 PDK under `PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. Every item that is not met yet, or not built yet, stands in `signoff/pending` with its reason, and `signoff run` prints those items as open.
 
 Two commands do all the set-up. The first builds the netlists and the co-simulation model, reruns the whole sign-off and writes `doc/datasheet.md` from its results. The second builds what the tests need and runs them.
 
@@ -96,7 +97,20 @@ make test
 
 ## 4. Design rules
 
-Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. `joist_analog` adds 10 fF on the launch, replica and line routes and 5 fF on each master code bit. `strobe_path`, the one subcircuit of the strobe path that joist_analog places and the strobe bench instantiates, adds 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load. Every block of the strobe path after rx runs on its vdd_path port, which joist_analog ties to vdd.
+Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads of the schematic leaves are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. The fine section carries none, since it is simulated from its extraction. `joist_analog` adds 10 fF on the launch, replica and line routes and 5 fF on each master code bit. `strobe_path`, the one subcircuit of the strobe path that joist_analog places and the strobe bench instantiates, adds 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load. Every block of the strobe path after rx runs on its vdd_path port, which joist_analog ties to vdd.
+
+The fine section is the one drawn block. `mag/fine_delay.tcl`, run by `make layout`, places every device and wire by coordinates in Magic and writes `build/mag/fine_delay.mag` and its GDS. The section is one row between a vss rail at the bottom and a vdd rail at the top, so each cell's coarse section abuts it on the left and the next cell on the right. Gates run across strips of diffusion, so one poly line serves each binary group of loads, and each load's gate capacitor is drawn as three fingers of 0.42 um along its strip. The pins are given in the next table, in um from the lower left corner.
+
+| Pin | Layer | Place |
+|---|---|---|
+| in | metal1 | left edge, 3.505 to 3.735 |
+| out | metal1 | right edge, 3.505 to 3.735 |
+| f0, f1, f2, f3 | metal2, 0.26 wide across the whole row | centred at 0.82, 1.26, 1.70 and 2.14 |
+| vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 5.94 to 6.42 |
+
+`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The row is 48.49 um wide and 6.42 um high, and its area from the LVS run is 326.34 um² (wells included). The extraction puts 8.75 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 1.21 fF on each load net. Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
+
+![Drawn fine section](doc/fine_delay_layout.png)
 
 Every load that stands only for a cell input is cell_load: the dummy after line_out, the slave's load, the detector's replica load and the loads in the benches. It holds the input devices of a cell, with their first-stage outputs loaded as in the cell, so nothing beyond the first stage switches. Against a whole coarse section as load, the cell delay moves by at most 0.04 ps over the 256 codes at tt (curve bench and `signoff sim sim/cellload.toml load_match --corner tt`, development runs).
 
@@ -109,15 +123,15 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the fitted delays (a buffer for the end and intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps, until just after the third ref8 falling edge, where the decision is read. ref8 must count eight reference cycles. It starts from the pair that the line in place puts at T (or the model's pair where the deck did not measure both codes), and each deck runs the slave on its own master code, so the two decks of the pair give the slave delay at both codes. The lower code is the one that a relock from above loads and the upper code the one that lock from reset loads. slave_delay_ps is the one further from 625 ps, and slave_delay_low_ps and slave_delay_high_ps are both printed. power_mw is the worse code's analog supply power plus the logic's 0.841 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
-In the clean-clone CI run of commit 138f874 the transistor pairs were 23/24 at tt, 6/7 at ss and 44/45 at ff, and the model's pair was the same at every corner. The slave delay at the lower and upper code of the pair was 621.0 and 629.7 ps at tt, 619.0 and 629.1 ps at ss, and 626.2 and 632.4 ps at ff. The fit gives the fine weights in place 0.96, 0.99 and 1.01 times a lone cell's at tt, ss and ff, since the fine output is buffered, so each cell's fine span no longer depends on what it drives.
+In the loop bench runs of commit 348067d, with the fine section extracted, the transistor pairs were 24/25 at tt, 7/8 at ss and 43/44 at ff. The slave delay at the lower and upper code of the pair was 625.2 and 633.4 ps at tt, 621.9 and 632.8 ps at ss, and 625.5 and 632.2 ps at ff. The fit gives the fine weights in place 1.05, 1.05 and 1.13 times a lone cell's and the coarse weights 1.00, 1.00 and 1.05 times at tt, ss and ff. The schematic section gave 0.96, 0.99 and 1.01 for the fine weights (clean-clone CI run of commit 138f874).
 
-The settling run at tt of the clean-clone CI run of commit 138f874 is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+The settling run at tt of the loop bench run of commit 348067d is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
 
 ## 6. Crossings
 
-Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it.
+Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it. None was run again with the drawn fine section.
 
 | Block | Run | ss, 1.71 V, −40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
@@ -142,13 +156,14 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Curve bench, 256 codes, one corner, in four parts side by side (`benches/curve_run.py`) | 9 to 12 minutes in the CI run of commit a6408fc; 638 s of ngspice analysis time at tt with one core a part (686 s before the runs started at time zero, development runs). As one run before these changes it took 37 minutes at tt |
 | Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | 190 to 240 s of CPU a 400 MHz run and 71 s at 250 MHz with the ripple run for 1.2 µs before the first burst, against 150 to 220 s and 42 s before (development runs of commit ce0a484, /usr/bin/time, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
+| Configuration of the drawn fine section (`signoff run signoff/fine_delay.toml -j 3`: DRC, LVS, extraction, the fine bench at tt, ss and ff and the layout fault, commit 348067d) | 1.6 minutes (95 s) and 4.5 minutes of CPU (269 s user and system, /usr/bin/time) |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 138f874) | 27.2 minutes (1,633 s), of which the spec check took 1,548 s and the planted faults 56 s, and 186.7 minutes of CPU (11,203 s user and system, /usr/bin/time), so two cores need at least 94 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit d0ffcbd, with up to two development decks of one core each sharing the machine for its first 15 minutes) | 22.4 minutes (1,345 s), and 130 minutes of CPU (7,816 s user and system, /usr/bin/time), so two cores need at least 65 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp and jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit ac5e5ae, the same code as a6408fc with its documents) | 45 minutes (2,676 s), of which the spec check took 2,517 s and the planted faults 109 s, and 313 minutes of CPU (18,762 s), so two cores would need at least 156 minutes. It ended in SIGNOFF PASS with every figure equal to the run of commit a6408fc |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
-The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py tt=1.8 ss=1.71 ff=1.89`, from the reports of the three runs of commit fcccacb, schematic). From the override to four codes above the fitted code it walked down to lock at 493.1 ns at tt, 480.8 ns at ss and 483.0 ns at ff, held lock on 23/24, 6/7 and 43 to 45, and relocked 11, 9 and 13 decisions after the period step. The slave delay in its lock window was 621.8 to 622.1 ps at tt, 620.2 to 621.4 ps at ss and 619.4 to 620.9 ps at ff. Its codes after the step are 25.8, 20.0 and 34.3 % from the model's against the 20 % that model_agreement allows the settling run, so the comparison is missed at tt and ff. At every corner the transistors start up the ramp about two decisions after the model, and at ss they settle one code below it (`doc/design_review.rst`, section 6). Because it runs about an hour a corner, sign-off uses the two runs of section 5.
+The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py tt=1.8 ss=1.71 ff=1.89`, from the reports of the three runs of commit fcccacb, schematic). From the override to four codes above the fitted code it walked down to lock at 493.1 ns at tt, 480.8 ns at ss and 483.0 ns at ff, held lock on 23/24, 6/7 and 43 to 45, and relocked 11, 9 and 13 decisions after the period step. The slave delay in its lock window was 621.8 to 622.1 ps at tt, 620.2 to 621.4 ps at ss and 619.4 to 620.9 ps at ff. Its codes after the step are 25.8, 20.0 and 34.3 % from the model's against the 20 % that model_agreement allows the settling run, so the comparison is missed at tt and ff. At every corner the transistors start up the ramp about two decisions after the model, and at ss they settle one code below it (`doc/design_review.rst`, section 6). Because it runs about an hour a corner, sign-off uses the two runs of section 5. It has not been run again with the drawn fine section.
 
 ![Closed loop on transistors at tt, ss and ff](doc/loop_transistor.png)
 
@@ -158,6 +173,6 @@ dqs_gate must rise in the read preamble and may fall anywhere from the last fall
 
 comp_bias settles within 6.95 µs of a 1 µs supply ramp at tt, ss, ff, ss, −40 C and ff, 1.71 V, 125 C (99 % of its level, `signoff sim sim/ripple.toml comp_bias --corner C`, commit 47530da, schematic). Until then the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 10 µs after power-up before the first read calibration that relies on the strobe timing.
 
-A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.1 ps at tt (3.49 codes, code 23), 125.1 ps at ss (2.73 codes, code 7) and 106.2 ps at ff (4.55 codes, code 44) (line bench, clean-clone CI run of commit 138f874, schematic), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 33 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
+A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 123.9 ps at tt (3.68 codes, code 24), 124.4 ps at ss (2.72 codes, code 7) and 106.3 ps at ff (3.75 codes, code 44) (line bench runs of commit 348067d, schematic with the fine section extracted), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 33 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
 
 A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.

@@ -231,3 +231,19 @@ The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple.
 | 11 (bench) | The bench took its ripple term from a step of the rails held inside the stage's coupling time and met the bursts at the supply's peak and trough. That sees the stage's static gain but not its phase, and with the stage the slowest phase moves off the supply trough (90 degrees at tt, 135 degrees at ff, the supply peak at ss, −40 C). The bench now samples the path over one settled ripple period and puts the bursts at the slowest phase it finds | 16.27 ps at tt, 23.34 ps at ss, 25.57 ps at ff and 41.38 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe` at each corner, commit f279ffc), against 11.31, 23.34, 22.87 and 41.00 ps on the bench before. Across the lock pair at ss, −40 C it is 32.02 ps against 12.54 ps, and the ripple term 14.75 ps against 0.90 ps |
 
 After attempt 5 the row was met at every corner on the bench of that time, which attempt 6 showed to be wrong. The compensation stage of attempt 8 cuts the ripple term to 5.6 to 14.8 ps on the settled sine (attempt 11), and with the delay cell of attempt 9 jitter_pp is met at tt, ss and ff. jitter_pp_cold is missed at −40 C, where the stage over-compensates and the fine span in place falls to about 0.88 of a coarse unit, so the carry step is two fine steps. Lengthening every fine load moves the span at every corner alike (attempt 10), so the span at −40 C can only be raised by a fine weight that grows against the coarse one as the temperature falls.
+
+## 11. Drawn fine section
+
+The fine section is drawn by `mag/fine_delay.tcl` as one row between a vss rail and a vdd rail. The figures are from `signoff run` of `signoff/fine_delay.toml` with `--only drawn` (Magic's extraction, capacitance only) and from `signoff sim signoff/joist.toml curve` and `line` with the extracted section in every cell.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first script gave 220 errors in Magic's rules: li.5 at the ends of every contact row and at single contacts, a poly notch beside the f1 input contact, a poly contact 0.195 um from the always-off pull-up's pdiff, and pdiff enclosure under 0.04 um at the ends of contact rows | Contact rows ended flush with their li, a contact pad 0.03 um above a gate line left a notch, licon.9 asks 0.235 um to P-diffusion, and the row count left 0.035 um at each end | Contact rows run their li 0.08 um past the end contacts and keep 0.125 um of diffusion, single contacts get 0.33 um pads, the notch is filled, and the tie contact moved to 0.235 um. Zero errors in both decks and an LVS match from then on |
+| The code tracks at 0.70 to 0.75 um put their contact li 0.105 um from the vss rail's li | The li of a stacked contact runs 0.165 um past its centre | Tracks at 0.82, 1.26, 1.70 and 2.14 um |
+| Extracted, the fine span fell to 0.66, 0.73 and 0.73 of a coarse unit at ff, tt and ss (0.894 to 0.935 on the schematic), and curve_dnl_high reached +3.55 to +4.62 LSB | The schematic carried 1 fF to ground on each load net. Drawn, a load net has 0.77 fF, of which 0.18 fF is to the node itself and does not load it, and the transmission gate shares its diffusion with the discharge device, so the load junctions are a third smaller | Gate capacitor W from 0.42 to 1.26 um, drawn as three fingers along each slice's strip, which raises the row by 1.42 um |
+| The node carried 9.9 fF of wiring against the 1 fF estimated, the code-0 delay of a cell rose by 13.7 ps at ss, and master_span_short read 2.270 ns at ss against 2.25 | The node wire crosses the whole row (41 um), and most of its capacitance is fringe to the substrate and the n-well, so narrowing the wire from 0.23 to 0.14 um and moving the f3 track away took it only to 8.75 fF | Pull-down stack widened from 2.2 to 2.84 um, which gives 2.192 ns at ss |
+| With three fingers and a 2.6 um stack the fine span was 1.049, 1.003 and 1.027 of a coarse unit at tt, ss and ff, and the curve was not monotonic (−6.95 ps at tt) | A wider capacitor behind the same gates adds less than in proportion, which the development deck's estimate did not show | Stack at 2.8 um, which gave 0.980 at tt but curve_dnl_low −0.85 LSB at ff, where one coarse unit was 0.99 of the fine span, then 2.84 um |
+
+| With the drawn section jitter_pp at ss rose from 23.34 to 30.25 ps and jitter_pp_cold from 41.38 to 48.86 ps, both on the carry pair 15/16 (`signoff sim signoff/joist.toml strobe --corner ss`, commit 348067d) | Drawn, the fine span is 0.920 of a coarse unit at ss and 0.967 at tt, where the schematic gave 0.935 and 0.932, so the slave steps further at the carry at ss and further again at −40 C. Every size tried (stack 2.6 to 2.84 um, capacitor W 0.42 to 1.68 um and L 0.43 to 0.7 um in the development deck) moves the span at every corner alike, and ff already sets curve_dnl_low at −0.66 LSB | Open. jitter_pp is met at every corner, and jitter_pp_cold stays in `signoff/pending` |
+
+With the pull-down stack at 2.84 um the fine span is 0.967, 0.920 and 0.948 of a coarse unit at tt, ss and ff, averaged over the sixteen coarse settings of the curve (0.959 to 0.973, 0.899 to 0.941 and 0.933 to 0.978 setting by setting), and the curve rows are met at every corner. The node's wiring is still the largest of its loads after the fifteen transmission gates.

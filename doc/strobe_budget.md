@@ -77,18 +77,18 @@ The sign-off bench benches/strobe.sp drives strobe_path from a 50 Ω source with
 
 At 400 MHz the bench also prints the output duty error against the input for 45 % and 55 % input duty, for 200 ps input edges and for vref 30 mV above the centre of the pad swing, on a clean supply.
 
-The figures of the bench are given in the next table, from `signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9` at commit f279ffc for 400 MHz and from the clean-clone CI run of commit 138f874 for 250 MHz (schematics with estimated wire loads). Every strobe row is met at every corner except jitter_pp_cold.
+The figures of the bench are given in the next table, from `signoff sim signoff/joist.toml strobe --corner C` at commit 348067d, with the slave's fine section extracted from its layout and the rest of the path from schematics with estimated wire loads. Every strobe row is met at every corner except jitter_pp_cold. With the schematic fine section (commit f279ffc) jitter_pp was 16.27, 23.34 and 25.57 ps at tt, ss and ff and 41.38 ps at ss, 1.71 V, −40 C. The drawn section's fine span is lower against the coarse unit at ss than at tt, which raises the carry pair at ss (doc/failures.md, section 11).
 
 | Figure | tt | ss | ff | ss, 1.71 V, −40 C |
 |---|---|---|---|---|
-| duty_pct at 400 MHz, worse standard | 51.06 % | 51.78 % | 49.49 % | 51.81 % |
-| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 50.09 / 50.74 % | 50.19 / 51.07 % | 49.69 / 50.09 % | |
-| min_phase_pct at 400 MHz | 48.94 % | 48.21 % | 49.41 % | 48.15 % |
-| lock code, carry code at 400 MHz | 23, 31 | 6, 15 | 44, 47 | 6, 15 |
-| slowest phase after the supply trough | 90 degrees | 0 degrees | 135 degrees | 180 degrees |
-| jitter across the lock pair, across the carry pair | 16.27 / 14.53 ps | 22.23 / 23.34 ps | 21.99 / 25.57 ps | 32.02 / 41.38 ps |
-| jitter_pp_ps | 16.27 ps | 23.34 ps | 25.57 ps | 41.38 ps |
-| ripple term, code step, burst history at the lock code | 5.60 / 8.72 / −1.90 ps | 10.44 / 10.05 / −1.06 ps | 10.85 / 6.19 / −2.47 ps | 14.75 / 10.07 / −0.90 ps |
+| duty_pct at 400 MHz, worse standard | 51.05 % | 51.78 % | 49.49 % | 51.80 % |
+| duty_pct at 250 MHz (SSTL_18 / SSTL_15) | 50.06 / 50.75 % | 50.21 / 51.08 % | 49.74 / 50.05 % | |
+| min_phase_pct at 400 MHz | 48.93 % | 48.20 % | 49.38 % | 48.06 % |
+| lock code, carry code at 400 MHz | 24, 31 | 7, 15 | 44, 47 | 6, 15 |
+| slowest phase after the supply trough | 45 degrees | 0 degrees | 135 degrees | 180 degrees |
+| jitter across the lock pair, across the carry pair | 14.42 / 12.19 ps | 22.90 / 30.25 ps | 22.26 / 21.01 ps | 30.88 / 48.86 ps |
+| jitter_pp_ps | 14.42 ps | 30.25 ps | 22.26 ps | 48.86 ps |
+| ripple term, code step, burst history at the lock code | 5.47 / 8.27 / −1.70 ps | 11.26 / 11.44 / −0.61 ps | 10.92 / 6.76 / −2.65 ps | 14.75 / 10.19 / −0.34 ps |
 | lost or extra output edges, gate sweep and gate window cases | 0 | 0 | 0 | 0 |
 
 ## 6. Crossings
