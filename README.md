@@ -157,6 +157,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | 190 to 240 s of CPU a 400 MHz run and 71 s at 250 MHz with the ripple run for 1.2 µs before the first burst, against 150 to 220 s and 42 s before (development runs of commit ce0a484, /usr/bin/time, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
 | Configuration of the drawn fine section (`signoff run signoff/fine_delay.toml -j 3`: DRC, LVS, extraction, the fine bench at tt, ss and ff and the layout fault, commit 348067d) | 1.6 minutes (95 s) and 4.5 minutes of CPU (269 s user and system, /usr/bin/time) |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 3d9191f, the fine section drawn and extracted in every bench) | 34.9 minutes (2,093 s) and 227 minutes of CPU (13,620 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for; two cores need at least 114 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with jitter_pp_cold missed and listed in `signoff/pending`, and every figure equal to the development runs of commit 348067d. The run of commit 8f7f365 with the schematic fine section took 24.7 minutes and 171 minutes of CPU. The growth is open in `signoff/pending` as ci_time |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 138f874) | 27.2 minutes (1,633 s), of which the spec check took 1,548 s and the planted faults 56 s, and 186.7 minutes of CPU (11,203 s user and system, /usr/bin/time), so two cores need at least 94 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit d0ffcbd, with up to two development decks of one core each sharing the machine for its first 15 minutes) | 22.4 minutes (1,345 s), and 130 minutes of CPU (7,816 s user and system, /usr/bin/time), so two cores need at least 65 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp and jitter_pp_cold missed and listed in `signoff/pending` |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit ac5e5ae, the same code as a6408fc with its documents) | 45 minutes (2,676 s), of which the spec check took 2,517 s and the planted faults 109 s, and 313 minutes of CPU (18,762 s), so two cores would need at least 156 minutes. It ended in SIGNOFF PASS with every figure equal to the run of commit a6408fc |
