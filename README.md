@@ -108,7 +108,7 @@ The fine section is the one drawn block. `mag/fine_delay.tcl`, run by `make layo
 | f0, f1, f2, f3 | metal2, 0.26 wide across the whole row | centred at 0.82, 1.26, 1.70 and 2.14 |
 | vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 5.94 to 6.42 |
 
-`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The row is 48.49 um wide and 6.42 um high, and its area from the LVS run is 326.34 um² (wells included). The extraction puts 8.75 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 1.21 fF on each load net. Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
+`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The row is 48.49 um wide and 6.42 um high, and its area from the LVS run is 326.34 um² (wells included). The extraction puts 8.75 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 1.21 fF on a load net on average. Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
 
 ![Drawn fine section](doc/fine_delay_layout.png)
 
