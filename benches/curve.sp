@@ -14,6 +14,10 @@
 .csparam code_first={first_code}
 .csparam code_end={end_code}
 
+* 1 runs only both ends of each fine section (codes 16c and 16c + 15)
+.param fine_ends = 0
+.csparam ends_only={fine_ends}
+
 * ------------------------------------------------------------------
 * supply, launch edge and code bits
 * ------------------------------------------------------------------
@@ -79,7 +83,13 @@ while code < code_end
   * goes on from the const plot
   setplot const
   destroy all
-  let code = code + 1
+  let step = 1
+  if ends_only > 0
+    if code - 16*floor(code/16) = 0
+      let step = 15
+    end
+  end
+  let code = code + step
 end
 .endc
 

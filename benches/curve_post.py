@@ -37,6 +37,7 @@ def curve_figures(delays_ps):
     curve_dnl = [step / span_lsb - 1 for step in steps]
 
     return {
+        **coarse_figures(dict(enumerate(delays))),
         "min_step_ps": min(steps),
         "max_step_ps": max(steps),
         "fine_dnl_max_lsb": max(dnl),
@@ -46,8 +47,36 @@ def curve_figures(delays_ps):
     }
 
 
-def read_curve(path):
-    """Delays in code order from a file of 'code delay_ps' rows under a header."""
+def coarse_figures(delays_by_code):
+    """Fine span against the mean coarse unit, and the carry steps, from the
+    delays at both ends of every fine section."""
+    try:
+        starts = [float(delays_by_code[coarse * FINE]) for coarse in range(CODES // FINE)]
+        ends = [float(delays_by_code[coarse * FINE + FINE - 1]) for coarse in range(CODES // FINE)]
+    except KeyError as missing:
+        raise ValueError(f"no delay at code {missing}") from None
+    if not all(math.isfinite(value) for value in starts + ends):
+        raise ValueError("a fine-section end holds a delay that is not finite")
+
+    # mean coarse unit over the curve, at fine code 0
+    unit = (starts[-1] - starts[0]) / (len(starts) - 1)
+    if unit <= 0:
+        raise ValueError("curve has no coarse span")
+
+    ratios = [(end - start) / unit for start, end in zip(starts, ends)]
+    carries = [start - end for end, start in zip(ends, starts[1:])]
+    return {
+        "coarse_unit_ps": unit,
+        "fine_ratio": sum(ratios) / len(ratios),
+        "fine_ratio_min": min(ratios),
+        "fine_ratio_max": max(ratios),
+        "carry_step_min_ps": min(carries),
+    }
+
+
+def read_codes(path, codes):
+    """Delays by code from a file of 'code delay_ps' rows, which must hold
+    exactly the given codes once each."""
     delays = {}
     rows = 0
     with open(path) as handle:
@@ -63,12 +92,17 @@ def read_curve(path):
                 raise ValueError(f"{path} line {number} is not a code and a delay: {line.strip()}") from None
             delays[code] = delay
             rows += 1
-    if rows != CODES or sorted(delays) != list(range(CODES)):
-        raise ValueError(f"{path} does not hold codes 0 to {CODES - 1} once each")
-    ordered = [delays[code] for code in range(CODES)]
-    if min(ordered) <= 0:
+    if rows != len(codes) or sorted(delays) != sorted(codes):
+        raise ValueError(f"{path} does not hold the expected {len(codes)} codes once each")
+    if min(delays.values()) <= 0:
         raise ValueError(f"{path} holds a failed measurement")
-    return ordered
+    return delays
+
+
+def read_curve(path):
+    """Delays in code order from a file of 'code delay_ps' rows under a header."""
+    delays = read_codes(path, range(CODES))
+    return [delays[code] for code in range(CODES)]
 
 
 def show(figures):

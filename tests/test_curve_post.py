@@ -123,3 +123,64 @@ def test_read_curve_refuses_a_garbled_row(tmp_path, row):
 def test_read_curve_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         load().read_curve(tmp_path / "curve.csv")
+
+
+def ends_of(delays):
+    return {code: delays[code] for code in range(256) if code % 16 in (0, 15)}
+
+
+def test_fine_ratio_of_a_known_curve():
+    # fine span 90 ps against a 95 ps coarse unit, carry step 5 ps
+    figures = load().coarse_figures(ends_of(ideal()))
+    assert figures["coarse_unit_ps"] == pytest.approx(95.0)
+    assert figures["fine_ratio"] == pytest.approx(90.0 / 95.0)
+    assert figures["fine_ratio_min"] == pytest.approx(90.0 / 95.0)
+    assert figures["carry_step_min_ps"] == pytest.approx(5.0)
+    assert curve_figures(ideal())["fine_ratio"] == pytest.approx(90.0 / 95.0)
+
+
+def test_fine_ratio_halves_with_the_fine_step():
+    figures = load().coarse_figures(ends_of(ideal(fine_ps=3.0)))
+    assert figures["fine_ratio"] == pytest.approx(45.0 / 95.0)
+    assert figures["carry_step_min_ps"] == pytest.approx(50.0)
+
+
+def test_short_carry_found_at_either_end():
+    # a carry 12 ps short, first low in the curve, then high
+    for carry in (16, 240):
+        delays = ideal()
+        for code in range(carry, 256):
+            delays[code] -= 12.0
+        figures = load().coarse_figures(ends_of(delays))
+        assert figures["carry_step_min_ps"] == pytest.approx(-7.0)
+        assert figures["coarse_unit_ps"] == pytest.approx(95.0 - 12.0 / 15)
+
+
+def test_ratio_extremes_in_either_order():
+    low, high = ideal(), ideal()
+    for code in range(0 * 16 + 15, 256):
+        low[code] -= 9.0
+    for code in range(1 * 16, 256):
+        low[code] += 9.0
+    for code in range(15 * 16 + 15, 256):
+        high[code] += 9.0
+    figures_low = load().coarse_figures(ends_of(low))
+    figures_high = load().coarse_figures(ends_of(high))
+    assert figures_low["fine_ratio_min"] == pytest.approx(81.0 / 95.0)
+    assert figures_high["fine_ratio_max"] == pytest.approx(99.0 / 95.0)
+
+
+def test_fine_ratio_refuses_a_missing_end():
+    delays = ends_of(ideal())
+    del delays[127]
+    with pytest.raises(ValueError):
+        load().coarse_figures(delays)
+
+
+def test_read_codes_wants_the_given_codes(tmp_path):
+    delays = ideal()
+    codes = sorted(ends_of(delays))
+    path = write_curve(tmp_path / "ends.csv", [f"{code} {delays[code]}" for code in codes])
+    assert load().read_codes(path, codes)[31] == pytest.approx(delays[31])
+    with pytest.raises(ValueError):
+        load().read_codes(path, codes[:-1])

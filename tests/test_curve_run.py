@@ -80,3 +80,23 @@ def test_merge_fails_on_a_failed_measure(tmp_path):
     parts[1].write_text(parts[1].read_text().replace("70 720.0", "70 -1000000000000.0"))
     with pytest.raises(ValueError):
         module.merge(parts, tmp_path / "curve.csv")
+
+
+def test_ends_parts_hold_both_ends_of_every_fine_section():
+    module = load()
+    assert len(module.ENDS_CODES) == 32
+    assert module.ENDS_BOUNDS[0][0] == 0 and module.ENDS_BOUNDS[-1][1] == 256
+    assert all(first % 16 == 0 for first, _ in module.ENDS_BOUNDS)
+    text = (BENCHES / "curve.sp").read_text()
+    assert ".param fine_ends = 1\n" in module.part_deck(text, 0, 128, ends=True)
+    assert ".param fine_ends = 0\n" in module.part_deck(text, 0, 128)
+
+
+def test_merge_of_the_ends(tmp_path):
+    module = load()
+    codes = module.ENDS_CODES
+    parts = [write_part(tmp_path / "part0.csv", codes[:16]), write_part(tmp_path / "part1.csv", codes[16:])]
+    delays = module.merge(parts, tmp_path / "curve.csv", codes)
+    assert delays[255] == pytest.approx(300.0 + 6.0 * 255)
+    with pytest.raises(ValueError):
+        module.merge(parts[:1], tmp_path / "curve.csv", codes)
