@@ -10,7 +10,7 @@ XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout layout-plot cosim logic logic-power devloop loop-transistor test datasheet clean
+.PHONY: all netlists fine-wires layout layout-plot cosim logic logic-power devloop loop-transistor test datasheet clean
 
 all: netlists layout cosim
 
@@ -45,6 +45,25 @@ PYTHON_EXE ?= python3
 
 layout-plot: build/mag/fine_delay.mag
 	$(PYTHON_EXE) tools/layout_plot.py build/mag/fine_delay.gds doc/fine_delay_layout.png
+
+# ------------------------------------------------------------------
+# fine section with its estimated wiring, development benches only
+# ------------------------------------------------------------------
+
+# The schematic must equal the layout for LVS, so the wiring of the drawn
+# section (capacitance-only extraction) is added to a copy of its netlist.
+FINE_NODE_WIRE := 8.75f
+FINE_LOAD_WIRE := 1.2f
+
+fine-wires: build/fine_wires/fine_delay.spice
+
+build/fine_wires/fine_delay.spice: $(NETLISTS)
+	@mkdir -p build/fine_wires
+	for leaf in $(LEAVES); do ln -sf ../netlist/$$leaf.spice build/fine_wires/$$leaf.spice; done
+	rm -f $@
+	awk '/^\.ends/ { for (k = 1; k <= 15; k++) print "Cwire" k " load" k " vss $(FINE_LOAD_WIRE)"; \
+	    print "Cwire_node node vss $(FINE_NODE_WIRE)" } { print }' build/netlist/fine_delay.spice > $@
+	@test $$(grep -c '^Cwire' $@) -eq 16 || { echo "fine_delay netlist has no single .ends"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------
 # logic: d_cosim model and Icarus benches

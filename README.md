@@ -93,7 +93,7 @@ make datasheet
 make test
 ```
 
-`bash .ci/run` is what continuous integration runs. It installs the packages, builds everything from source, runs `make test` and then `signoff run` on every configuration in `signoff/`. Development benches of single blocks are in `sim/`, one configuration for each block (for example `signoff sim sim/det.toml detector_offset --corner ss`), and `make devloop` closes the loop on behavioural blocks around the RTL.
+`bash .ci/run` is what continuous integration runs. It installs the packages, builds everything from source, runs `make test` and then `signoff run` on every configuration in `signoff/`. Development benches of single blocks are in `sim/`, one configuration for each block (for example `signoff sim sim/det.toml detector_offset --corner ss`), and `make devloop` closes the loop on behavioural blocks around the RTL. `sim/fine_wires.toml` runs the delay-cell benches with the drawn fine section's wiring added to its schematic netlist, which `make fine-wires` writes to `build/fine_wires/`.
 
 ## 4. Design rules
 

@@ -247,3 +247,32 @@ The fine section is drawn by `mag/fine_delay.tcl` as one row between a vss rail 
 | With the drawn section jitter_pp at ss rose from 23.34 to 30.25 ps and jitter_pp_cold from 41.38 to 48.86 ps, both on the carry pair 15/16 (`signoff sim signoff/joist.toml strobe --corner ss`, commit 348067d) | Drawn, the fine span is 0.920 of a coarse unit at ss and 0.967 at tt, where the schematic gave 0.935 and 0.932, so the slave steps further at the carry at ss and further again at −40 C. Every size tried (stack 2.6 to 2.84 um, capacitor W 0.42 to 1.68 um and L 0.43 to 0.7 um in the development deck) moves the span at every corner alike, and ff already sets curve_dnl_low at −0.66 LSB | Open. jitter_pp is met at every corner, and jitter_pp_cold stays in `signoff/pending` |
 
 With the pull-down stack at 2.84 um the fine span is 0.967, 0.920 and 0.948 of a coarse unit at tt, ss and ff, averaged over the sixteen coarse settings of the curve (0.959 to 0.973, 0.899 to 0.941 and 0.933 to 0.978 setting by setting), and the curve rows are met at every corner. The node's wiring is still the largest of its loads after the fifteen transmission gates.
+
+The fine weight against the coarse unit was then searched again on the schematic, with the drawn section's wiring added to a copy of its netlist (8.75 fF on the node and 1.2 fF on each load net, `make fine-wires`). The next table gives the fine ratio at the five corners of sim/corners.toml as the mean over the sixteen coarse settings, with the lowest and highest setting in parentheses and then the shortest carry step. Each row is a ratio run (`signoff sim sim/fine_wires.toml ratio --corner C`, or its equivalent with the arrangement netlisted in place of the section) on the coarse section of commit 2bf1ea4. Widths are in um, and every load keeps L = 0.43.
+
+| Arrangement | tt | ss | ff | ss, −40 C | ff, 1.71 V, 125 C | Cause of the spread | Taken |
+|---|---|---|---|---|---|---|---|
+| Section of commit 2bf1ea4: stack 2.84/2.84, gates 0.42, loads 1.26/0.43, first buffer 1.26/0.64 | 0.987 (0.986 to 0.988), +0.4 ps | 0.936 (0.932 to 0.941), +6.6 ps | 0.999 (0.996 to 1.001), −3.3 ps | 0.916 (0.913 to 0.918), +7.9 ps | 1.049 (1.048 to 1.050), −15.4 ps | The gates' on-resistance near mid-swing shields the loads most at ss and least at ff | Starting point |
+| Gates replaced by ideal switches (diagnostic) | 1.306 (1.303 to 1.308), −39.3 ps | 1.354 (1.352 to 1.355), −59.3 ps | 1.218 (1.212 to 1.224), −25.5 ps | 1.159 (1.157 to 1.161), −31.0 ps | 1.307 (1.303 to 1.311), −46.3 ps | Unshielded, the span follows temperature, 0.89 of its tt value at ss, −40 C | Diagnostic only |
+| Gates at 0.84 | 1.406 (1.397 to 1.415), −52.1 ps | 1.429 (1.418 to 1.440), −71.8 ps | 1.343 (1.336 to 1.349), −38.7 ps | 1.345 (1.331 to 1.360), −62.5 ps | 1.398 (1.391 to 1.404), −57.7 ps | Less shielding turns the process spread round, and the gates' own capacitance raises the span | No |
+| Low-Vt gates, nfet_01v8_lvt 0.42/0.15 and pfet_01v8_lvt 0.84/0.35 | 1.656 (1.646 to 1.665), −83.8 ps | 1.621 (1.611 to 1.632), −102.3 ps | 1.588 (1.581 to 1.594), −63.8 ps | 1.489 (1.474 to 1.504), −85.7 ps | 1.641 (1.635 to 1.647), −87.0 ps | Less shielding and more gate capacitance, with ss, −40 C at 0.90 of tt | No |
+| First buffer at 2.52/0.42 (higher threshold) | 0.811 (0.810 to 0.812), +22.6 ps | 0.788 (0.785 to 0.791), +30.3 ps | 0.812 (0.807 to 0.817), +16.0 ps | 0.721 (0.720 to 0.721), +40.1 ps | 0.844 (0.842 to 0.846), +9.4 ps | Shorter timed swing, ss, −40 C at 0.89 of tt | No |
+| First buffer at 0.42/1.26 (lower threshold) | 1.432 (1.427 to 1.437), −55.4 ps | 1.464 (1.457 to 1.471), −77.6 ps | 1.343 (1.340 to 1.345), −38.7 ps | 1.296 (1.289 to 1.303), −54.8 ps | 1.491 (1.486 to 1.496), −69.0 ps | Longer timed swing, less shielded, cold low | No |
+| One pull-down device 1.6 | 1.095 (1.087 to 1.103), −13.3 ps | 1.006 (0.997 to 1.016), −4.9 ps | 1.155 (1.149 to 1.161), −19.6 ps | 1.016 (1.003 to 1.028), −8.4 ps | 1.122 (1.117 to 1.127), −24.6 ps | The single device turns the temperature spread round (cold above hot), process spread stays | Not alone |
+| One pull-down device 1.6, gates 0.84 | 1.543 (1.528 to 1.557), −69.7 ps | 1.521 (1.507 to 1.536), −86.9 ps | 1.532 (1.519 to 1.544), −58.6 ps | 1.491 (1.469 to 1.514), −86.5 ps | 1.481 (1.471 to 1.491), −68.3 ps | Spread 4.2 %, span far above the band | No |
+| One pull-down device 1.6, gates 0.63 | 1.367 (1.355 to 1.380), −47.5 ps | 1.330 (1.316 to 1.343), −56.4 ps | 1.381 (1.370 to 1.391), −42.9 ps | 1.343 (1.323 to 1.363), −62.1 ps | 1.330 (1.322 to 1.338), −49.9 ps | Spread 3.8 %, the 1.71 V points lowest | No |
+| One pull-down device 1.6, gates 0.84, loads W 0.74 | 1.272 (1.260 to 1.284), −35.7 ps | 1.266 (1.254 to 1.279), −46.3 ps | 1.243 (1.233 to 1.252), −28.9 ps | 1.209 (1.190 to 1.228), −40.0 ps | 1.214 (1.206 to 1.222), −36.0 ps | Smaller loads are shielded less, so cold falls again (5.2 %) | No |
+| One pull-down device 2.4, gates 0.63 | 0.947 (0.947 to 0.948), +5.5 ps | 0.907 (0.905 to 0.910), +11.1 ps | 0.964 (0.961 to 0.968), +0.4 ps | 0.916 (0.911 to 0.921), +8.6 ps | 0.920 (0.917 to 0.922), +0.2 ps | A stronger driver shields the loads more at ss (6.2 %) | No |
+| One pull-down device 2.8, gates 0.84 | 0.949 (0.948 to 0.951), +5.5 ps | 0.920 (0.919 to 0.922), +9.2 ps | 0.948 (0.943 to 0.952), +2.2 ps | 0.896 (0.892 to 0.899), +12.0 ps | 0.908 (0.905 to 0.912), +1.7 ps | The 1.71 V points low (5.9 %) | No |
+| One pull-down device 2.8, low-Vt gates 0.42 (PMOS at L 0.35) | 0.886 (0.879 to 0.893), +13.7 ps | 0.736 (0.729 to 0.742), +38.7 ps | 0.935 (0.926 to 0.944), +3.7 ps | 0.824 (0.821 to 0.828), +24.1 ps | 0.833 (0.824 to 0.841), +11.1 ps | The long low-Vt PMOS shields strongly at ss | No |
+| One pull-down device 4.8 at L 0.3, gates 0.63 | 0.765 (0.756 to 0.773), +29.0 ps | 0.729 (0.723 to 0.736), +40.5 ps | 0.775 (0.764 to 0.786), +20.8 ps | 0.678 (0.670 to 0.686), +48.8 ps | 0.816 (0.809 to 0.823), +13.4 ps | The longer pull-down follows mobility, hot high (20 %) | No |
+| One pull-down device 1.6, gates 0.63, first buffer 2.52/0.42 | 1.160 (1.149 to 1.171), −21.4 ps | 1.131 (1.119 to 1.143), −24.7 ps | 1.172 (1.164 to 1.180), −21.4 ps | 1.175 (1.156 to 1.193), −34.2 ps | 1.102 (1.096 to 1.108), −22.3 ps | The high threshold turns temperature round with one device, hot now low | No |
+| One pull-down device 1.6, gates 0.63, loads W 0.5, first buffer 1.6/0.5 | 0.957 (0.950 to 0.965), +3.8 ps | 0.937 (0.929 to 0.946), +5.8 ps | 0.940 (0.936 to 0.945), +2.3 ps | 0.933 (0.919 to 0.947), +5.2 ps | 0.901 (0.897 to 0.904), +1.9 ps | ff, 1.71 V, 125 C low (6.2 %) | No |
+| Stack 2.2/4.4, gates 0.63, loads W 0.5, first buffer 1.6/0.5 | 0.896 (0.891 to 0.900), +11.6 ps | 0.884 (0.878 to 0.890), +14.5 ps | 0.843 (0.842 to 0.843), +12.6 ps | 0.868 (0.859 to 0.877), +15.9 ps | 0.872 (0.870 to 0.873), +5.7 ps | The stack raises the hot points and lowers ff (6.3 %) | No |
+| Stack 1.9/6.0, gates 0.63, loads W 0.5, first buffer 1.6/0.5 | 0.943 (0.937 to 0.950), +5.6 ps | 0.929 (0.921 to 0.937), +7.2 ps | 0.901 (0.898 to 0.904), +6.4 ps | 0.915 (0.903 to 0.927), +8.2 ps | 0.915 (0.912 to 0.919), +0.2 ps | Spread 4.7 %, ff lowest | No |
+| Stack 1.9/6.0, gates 0.5, loads W 0.5, first buffer 1.6/0.5 | 0.841 (0.837 to 0.845), +18.4 ps | 0.813 (0.807 to 0.819), +25.7 ps | 0.810 (0.809 to 0.811), +15.8 ps | 0.817 (0.808 to 0.825), +24.3 ps | 0.825 (0.823 to 0.826), +11.2 ps | The four corners within 1.8 %, tt 3.9 % above the lowest | No, span 0.84 |
+| Stack 1.9/6.0, gates 0.84 NMOS and 0.42 PMOS, loads W 0.5, first buffer 1.6/0.5 | 0.916 (0.911 to 0.921), +8.9 ps | 0.863 (0.856 to 0.870), +17.7 ps | 0.890 (0.887 to 0.892), +7.5 ps | 0.929 (0.917 to 0.941), +5.8 ps | 0.854 (0.851 to 0.856), +7.7 ps | A narrow PMOS raises cold and lowers the hot points (8.9 %) | No |
+| Stack 1.9/6.0, gates 0.5, loads W 0.82, first buffer 1.6/0.5 | 0.966 (0.960 to 0.972), +2.8 ps | 0.928 (0.921 to 0.936), +7.4 ps | 0.943 (0.941 to 0.945), +2.1 ps | 0.945 (0.934 to 0.956), +3.2 ps | 0.960 (0.957 to 0.963), −5.0 ps | Spread 4.0 %, ss lowest | First commit, replaced |
+| Stack 1.9/6.0, gates 0.56, loads W 0.76, first buffer 1.6/0.5 | 0.997 (0.990 to 1.003), −1.1 ps | 0.970 (0.962 to 0.979), +0.8 ps | 0.972 (0.970 to 0.975), −0.9 ps | 0.979 (0.967 to 0.991), −2.3 ps | 0.986 (0.983 to 0.990), −8.2 ps | Spread 2.8 %, above the band | No |
+| Stack 1.9/6.0, gates 0.56, loads W 0.67, first buffer 1.6/0.5 | 0.960 (0.954 to 0.966), +3.5 ps | 0.935 (0.928 to 0.943), +6.3 ps | 0.933 (0.930 to 0.935), +3.2 ps | 0.940 (0.928 to 0.951), +4.2 ps | 0.947 (0.944 to 0.950), −3.5 ps | Spread 3.0 % | No |
+| Stack 1.9/6.0, gates 0.56, loads W 0.68, first buffer 1.6/0.5 | 0.964 (0.958 to 0.971), +3.0 ps | 0.939 (0.931 to 0.947), +5.7 ps | 0.937 (0.935 to 0.939), +2.8 ps | 0.944 (0.932 to 0.956), +3.4 ps | 0.951 (0.948 to 0.954), −4.0 ps | Spread 2.9 %, tt highest, ff lowest | Taken |
