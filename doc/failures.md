@@ -176,6 +176,30 @@ The cell of commit f94d020 was taken again once the curve bench drove its cell a
 
 With the buffered fine output the cell gives a fine span in place of 0.932, 0.935 and 0.894 of a coarse unit at tt, ss and ff (the loop bench's in-place fit) and about 0.88 at ss, −40 C (line_carry), and at most 1.07 ps of burst history over the lock codes and their neighbours (burst_history deck). The cost is 93 ps more at code 0 at ss, which leaves master_span_short 38 ps of margin.
 
+The next attempts held every coarse step d(16(c + 1)) − d(16c) near the mean coarse unit (d(240) − d(0))/15 at tt, ss and ff and at the two crossings, ss, 1.71 V, −40 C and ff, 1.71 V, 125 C. They were run with the ratio bench of sim/dcdl.toml and with development runs of the same curve deck at the sixteen codes 16c only, both on schematic netlists with the fine section from its schematic. At commit 2bf1ea4 the smallest step was 0.930 of a unit (7 to 8) at ff, 1.71 V, 125 C and 0.971 (5 to 6) at ss, 1.71 V, −40 C, so the curve stepped back 6.53 ps at the 7 to 8 carry at ff, 1.71 V, 125 C.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ff, 1.71 V, 125 C group 3 weighed 0.44 % less than 8 units and the 7 to 8 step was 0.930 of a unit (0.999 at tt). At ss, 1.71 V, −40 C group 0 weighed 1.5 % more than a unit (0.7 % less at tt) and the 5 to 6 step was 0.971 | The multiplexers drift against the NAND stages. From tt to ff, 1.71 V, 125 C a multiplexer with a rising output (groups 2 and 0) gains 0.03 to 0.06 of a unit and one with a falling output (groups 3 and 1) loses 0.03 to 0.04, and the bypass branches gain more than the delayed ones. The fine section's delay also differs between group 0 on and off, by 0.015 of a unit at tt, 0.030 at ff, 1.71 V, 125 C and 0.008 at ss, 1.71 V, −40 C (node timing at codes 112 and 128) | The rows below |
+| Trimming the end-stage loads alone could not lift the smallest step above 0.982 of a unit at the five points (a linear program over the trims and the measured steps) | The end-stage loads move every point nearly alike (those of groups 3 and 1 within 0.1 % of the group weight) | Not taken alone |
+| Moving group 3's end loads to its fifteenth stage sped its end node from 80 to 55 ps (20 to 80 %) but left the spread of the 7 to 8 step over the five points at 0.068 of a unit (0.069 before) | The slope at the multiplexer input does not set the drift | Not taken |
+| Delayed-branch NMOS of group 3 at 1.6 um and of group 1 at 2.9 um and delayed-branch PMOS of group 2 at 5.6 um, with the loads trimmed again, gave steps of 0.983 to 1.054 of a unit and kept the fine span, but the 7 to 8 step still read 1.054 at ss against 0.986 at ff, 1.71 V, 125 C | These devices move both hot points alike, so the 0.068 spread stays. At ss the largest step would need a fine span of 0.942 of a unit for curve_dnl_high | Not taken |
+| Development runs with wider data devices whose nrd and nrs were left at the old width's value gave group 0 1.5 % more weight and the 7 to 8 step 0.047 of a unit less at tt than the same schematic with nrd = nrs = 0.29/W | Not found. The mux data devices are sensitive to their diffusion squares in the models | Every trial carries nrd = nrs = 0.29/W, as the schematic does |
+| The cell taken (next paragraph) lowers the fine span in place by 0.025 to 0.030 of a unit at every point, so curve_dnl_high at ss reads 1.077 LSB with the drawn fine section (fine span 0.896 against 0.920 before, `signoff sim signoff/joist.toml curve --corner ss`, commit 729ecd1) | The stronger group 0 delayed branch and the weaker load gate give the fine section a faster input edge in both states of group 0, and the fine span grows with a slower input edge | Open. The fine span must be set against this coarse section |
+| A fixed load on the coarse output (L = 0.8 um, two gates) restored the fine span to 0.935 of a unit at tt | It slows the input edge of the fine section in both states | Not taken, since it adds 11.8 ps at code 0 at tt and 14.5 ps at ss to every cell |
+
+The cell of commit 729ecd1 widens the delayed-branch PMOS of groups 0 and 2 to 5.0 and 5.4 um and the delayed-branch NMOS of group 1 to 3.2 um, and narrows the PMOS of the group 0 load gate to 0.42 um. The weights are trimmed on the timed end node of each group, with new loads on g0_endp and g2_endp (L = 0.41 and 0.44 um) and the group 1 end loads at L = 0.46 um. The next table gives the smallest and largest coarse step in units of the mean coarse unit and the ratio bench's figures before and after (`signoff sim sim/dcdl.toml ratio --corner C`, schematic, commits 2bf1ea4 and 729ecd1).
+
+| Point | Steps before | Steps after | carry_step_min_ps before | carry_step_min_ps after | fine_ratio before | fine_ratio after |
+|---|---|---|---|---|---|---|
+| tt | 0.992 to 1.016 | 0.991 to 1.021 | 6.64 | 10.18 | 0.941 | 0.910 |
+| ss | 0.981 to 1.027 | 0.994 to 1.017 | 15.28 | 22.39 | 0.883 | 0.855 |
+| ff | 0.979 to 1.026 | 0.993 to 1.029 | 2.73 | 8.07 | 0.944 | 0.913 |
+| ss, 1.71 V, −40 C | 0.971 to 1.016 | 0.993 to 1.024 | 15.27 | 23.66 | 0.875 | 0.849 |
+| ff, 1.71 V, 125 C | 0.930 to 1.019 | 0.992 to 1.040 | −6.53 | 4.57 | 0.979 | 0.954 |
+
+The code-0 delay of a cell rises by 3.6 ps at tt and 3.9 ps at ss (ratio bench), and with the drawn fine section master_span_short reads 2.2054 ns at ss and master_span_long 7.939 ns at ff (`signoff sim signoff/joist.toml line` at each corner, commit 729ecd1).
+
 ## 9. Local supply
 
 The figures are from the development benches of sim/supply.toml (schematic). The proposal is described in doc/local_supply.md and its review in doc/design_review.rst, section 5.
