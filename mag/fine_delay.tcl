@@ -3,6 +3,32 @@
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
+# device sizes, um
+# ------------------------------------------------------------------
+
+# transmission gate halves and discharge, one strip a slice
+set tg_n_width      0.42
+set tg_p_width      0.42
+set tg_flavour      ""
+set discharge_width 0.42
+
+# gate capacitor of one fine LSB
+set cap_width       1.26
+set cap_length      0.43
+set cap_fingers     1
+
+# node driver
+set stack_width     2.84
+set pullup_width    9.0
+set pullup_fingers  2
+set tie_width       1.26
+
+# node buffer and output stage, nmos and pmos
+set buffer_a        {0.64 1.26}
+set buffer_b        {1.00 2.00}
+set buffer_out      {1.00 2.60}
+
+# ------------------------------------------------------------------
 # drawing helpers, um
 # ------------------------------------------------------------------
 
@@ -60,23 +86,46 @@ proc contact_row {type x0 x1 y} {
     return [list $left $right]
 }
 
+# column of diffusion contacts inside y0 to y1 at x, li over them
+# running 0.08 um past the end contacts; returns the li's ends
+proc contact_column {type x y0 y1} {
+    set count [expr {int(floor(($y1 - $y0 - 0.29) / 0.34)) + 1}]
+    set first [expr {($y0 + $y1) / 2.0 - ($count - 1) * 0.17}]
+    for {set i 0} {$i < $count} {incr i} {
+        cut $type $x [fmt [expr {$first + $i * 0.34}]]
+    }
+    set low  [expr {$first - 0.165}]
+    set high [expr {$first + ($count - 1) * 0.34 + 0.165}]
+    rect locali [fmt [expr {$x - 0.085}]] [fmt $low] [fmt [expr {$x + 0.085}]] [fmt $high]
+    return [list $low $high]
+}
+
+# li to metal1 along a li bar from x0 to x1, metal1 bar over it
+proc mcon_row {x0 x1 y} {
+    set count [expr {int(floor(($x1 - $x0 - 0.29) / 0.36)) + 1}]
+    set first [expr {($x0 + $x1) / 2.0 - ($count - 1) * 0.18}]
+    for {set i 0} {$i < $count} {incr i} {
+        cut mcon [fmt [expr {$first + $i * 0.36}]] $y
+    }
+    rect metal1 [fmt $x0] [fmt [expr {$y - 0.115}]] [fmt $x1] [fmt [expr {$y + 0.115}]]
+}
+
 # ------------------------------------------------------------------
 # heights, um
 # ------------------------------------------------------------------
 
 set rail        0.48
 
-# Each slice's gate capacitor is drawn as fingers of W = 0.42 along its
-# strip, and every finger past the first raises the row by 0.71 um.
-set cap_fingers 3
-set dy          [expr {($cap_fingers - 1) * 0.71}]
+# The gate capacitor is turned so that its W runs up the row below the
+# slice's strip, and the row grows with the height of one finger.
+set cap_height  [expr {$cap_width / $cap_fingers}]
+set cap_top     [expr {0.70 + $cap_height}]
+set dy          [expr {max(0.0, $cap_height - 0.375)}]
 set height      [expr {5.00 + $dy}]
 
 # nmos region
 set n_bottom    0.70
 set n_cut_a     0.845
-set n_cap_0     0.985
-set n_cap_1     1.415
 set n_cut_b     [expr {1.555 + $dy}]
 set n_fn_0      [expr {1.695 + $dy}]
 set n_fn_1      [expr {1.845 + $dy}]
@@ -107,6 +156,21 @@ set node_1      [expr {2.815 + $dy}]
 set track       {0.82 1.26 1.70 2.14}
 
 # ------------------------------------------------------------------
+# slice widths, um
+# ------------------------------------------------------------------
+
+set strip_width [expr {max($tg_n_width, $tg_p_width)}]
+set cap_span    [expr {$cap_fingers * ($cap_length + 0.28) + 0.25}]
+set cap_reach   [expr {$cap_span - $cap_length / 2.0 + 0.01}]
+set pitch       [expr {max(1.25, $cap_span + 0.29, $strip_width + 0.83)}]
+
+# The strip carries the discharge device and the nmos half at one width.
+if {abs($discharge_width - $tg_n_width) > 0.001} {
+    puts "fine_delay: discharge width $discharge_width differs from the nmos half $tg_n_width"
+    quit -noprompt
+}
+
+# ------------------------------------------------------------------
 # placement helpers
 # ------------------------------------------------------------------
 
@@ -127,48 +191,66 @@ proc li_up {x y0 y1} {
 # ------------------------------------------------------------------
 # one load slice: transmission gate, discharge and gate capacitor
 # ------------------------------------------------------------------
-# strip of 0.42 um from sx, so W = 0.42 for all four devices
 
 proc slice {sx} {
-    global n_bottom n_cut_a n_cap_0 n_cap_1 n_cut_b n_load n_node n_top
-    global p_bottom p_cut_a p_cut_b p_short node_0 node_1 rail cap_fingers
+    global n_bottom n_cut_b n_load n_node n_top n_f_0 n_f_1
+    global p_bottom p_cut_a p_cut_b p_gate_a0 p_gate_a1 p_short node_0 node_1
+    global tg_n_width tg_p_width tg_flavour cap_length cap_fingers cap_top cap_span
     set mid [expr {$sx + 0.21}]
-    set vss_cuts {}
+
+    # strips and their contacts
+    rect ndiff $sx [fmt [expr {$n_cut_b - 0.145}]] [fmt [expr {$sx + $tg_n_width}]] $n_top
+    set vss_row [contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_cut_b]
+    contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_load
+    contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_node
+    rect pdiff $sx $p_bottom [fmt [expr {$sx + $tg_p_width}]] $p_short
+    contact_row pdc $sx [expr {$sx + $tg_p_width}] $p_cut_a
+    contact_row pdc $sx [expr {$sx + $tg_p_width}] $p_cut_b
+    if {$tg_flavour eq "lvt"} {
+        rect nfetlvt $sx $n_f_0 [fmt [expr {$sx + $tg_n_width}]] $n_f_1
+        rect pfetlvt $sx $p_gate_a0 [fmt [expr {$sx + $tg_p_width}]] $p_gate_a1
+    }
+
+    # gate capacitor below the strip, gates up the row
+    set gate_x    [expr {$sx - 0.275}]
+    set cap_right [expr {$gate_x + $cap_length / 2.0 + 0.265}]
+    set cap_left  [expr {$cap_right - $cap_span}]
+    set step      [expr {$cap_length + 0.28}]
+    rect ndiff [fmt $cap_left] $n_bottom [fmt $cap_right] [fmt $cap_top]
     for {set k 0} {$k <= $cap_fingers} {incr k} {
-        lappend vss_cuts [expr {$n_cut_a + $k * 0.71}]
+        set x [expr {$cap_right - 0.125 - $k * $step}]
+        contact_column ndc [fmt $x] $n_bottom $cap_top
+        li_up $x 0 [expr {$cap_top - 0.125}]
     }
-
-    # diffusion and contacts
-    rect ndiff $sx $n_bottom [fmt [expr {$sx + 0.42}]] $n_top
-    foreach y [concat $vss_cuts [list $n_load $n_node]] { cut ndc $mid [fmt $y] }
-    rect pdiff $sx $p_bottom [fmt [expr {$sx + 0.42}]] $p_short
-    foreach y [list $p_cut_a $p_cut_b] { cut pdc $mid $y }
-
-    # gate capacitor fingers, L = 0.43, contacted beside the strip
     for {set k 0} {$k < $cap_fingers} {incr k} {
-        set y0 [expr {$n_cap_0 + $k * 0.71}]
-        rect poly [fmt [expr {$sx - 0.44}]] [fmt $y0] [fmt [expr {$sx + 0.55}]] [fmt [expr {$y0 + 0.43}]]
-        cut pc [fmt [expr {$sx - 0.275}]] [fmt [expr {$y0 + 0.215}]]
+        set x [expr {$gate_x - $k * $step}]
+        rect poly [fmt [expr {$x - $cap_length / 2.0}]] [fmt [expr {$n_bottom - 0.13}]] \
+                  [fmt [expr {$x + $cap_length / 2.0}]] [fmt [expr {$cap_top + 0.13}]]
     }
+    set pc_y [expr {$cap_top + 0.275}]
+    set bar_left [expr {$gate_x - ($cap_fingers - 1) * $step - $cap_length / 2.0}]
+    rect poly [fmt $bar_left] [fmt [expr {$cap_top + 0.13}]] \
+              [fmt [expr {$sx - 0.11}]] [fmt [expr {$cap_top + 0.28}]]
+    rect poly [fmt [expr {$sx - 0.44}]] [fmt $cap_top] [fmt [expr {$sx - 0.11}]] [fmt $pc_y]
+    polycut $gate_x $pc_y
+
+    # vss: the capacitor's side nearest the strip runs up to the discharge source
+    set side [expr {$cap_right - 0.125}]
+    li_up $side 0 [expr {$n_cut_b + 0.085}]
+    rect locali [fmt [expr {$side - 0.085}]] [fmt [expr {$n_cut_b - 0.085}]] \
+                [fmt [lindex $vss_row 1]] [fmt [expr {$n_cut_b + 0.085}]]
 
     # node: li bridge between the two strips, up to the node wire
     rect locali [fmt [expr {$sx + 0.125}]] [fmt [expr {$n_node - 0.165}]] \
                 [fmt [expr {$sx + 0.295}]] [fmt [expr {$p_cut_a + 0.165}]]
     mcon_at $mid [expr {($node_0 + $node_1) / 2.0}]
 
-    # load: strap on the left, over the capacitor contact
-    rect locali [fmt [expr {$sx - 0.36}]] 1.035 [fmt [expr {$sx - 0.19}]] [fmt [expr {$p_cut_b + 0.085}]]
+    # load: strap on the left from the capacitor contact
+    rect locali [fmt [expr {$sx - 0.36}]] [fmt [expr {$pc_y - 0.165}]] [fmt [expr {$sx - 0.19}]] [fmt [expr {$p_cut_b + 0.085}]]
     rect locali [fmt [expr {$sx - 0.36}]] [fmt [expr {$n_load - 0.085}]] \
                 [fmt [expr {$sx + 0.375}]] [fmt [expr {$n_load + 0.085}]]
     rect locali [fmt [expr {$sx - 0.36}]] [fmt [expr {$p_cut_b - 0.085}]] \
                 [fmt [expr {$sx + 0.375}]] [fmt [expr {$p_cut_b + 0.085}]]
-
-    # vss: every capacitor side, strap on the right down to the rail
-    foreach y $vss_cuts {
-        rect locali [fmt [expr {$sx + 0.045}]] [fmt [expr {$y - 0.085}]] \
-                    [fmt [expr {$sx + 0.635}]] [fmt [expr {$y + 0.085}]]
-    }
-    rect locali [fmt [expr {$sx + 0.465}]] 0 [fmt [expr {$sx + 0.635}]] [fmt [expr {$n_cut_b + 0.085}]]
 }
 
 # ------------------------------------------------------------------
@@ -216,6 +298,7 @@ proc code_inverter {ix y_track} {
 
 proc group {gx bit count} {
     global track n_fn_0 n_fn_1 n_f_0 n_f_1 p_gate_a0 p_gate_a1 node_0 node_1
+    global strip_width cap_reach pitch
     set y_track [lindex $track $bit]
 
     set ix [expr {$gx + 0.54}]
@@ -223,11 +306,12 @@ proc group {gx bit count} {
 
     # fn spine joins the discharge and pmos gate lines
     set vx  [expr {$ix + 1.30}]
-    set sx0 [expr {$vx + 0.80}]
-    set sxl [expr {$sx0 + ($count - 1) * 1.25}]
+    set sx0 [expr {$vx + 0.045 + $cap_reach}]
+    set sxl [expr {$sx0 + ($count - 1) * $pitch}]
+    set end [expr {$sxl + $strip_width + 0.13}]
     rect poly [fmt $vx] $n_fn_0 [fmt [expr {$vx + 0.15}]] $p_gate_a1
-    rect poly [fmt $vx] $n_fn_0 [fmt [expr {$sxl + 0.55}]] $n_fn_1
-    rect poly [fmt $vx] $p_gate_a0 [fmt [expr {$sxl + 0.55}]] $p_gate_a1
+    rect poly [fmt $vx] $n_fn_0 [fmt $end] $n_fn_1
+    rect poly [fmt $vx] $p_gate_a0 [fmt $end] $p_gate_a1
     set y_spine [expr {($node_0 + $node_1) / 2.0}]
     polycut [expr {$vx + 0.075}] $y_spine
     rect locali [fmt [expr {$out - 0.085}]] [fmt [expr {$y_spine - 0.085}]] \
@@ -235,16 +319,16 @@ proc group {gx bit count} {
 
     # slices
     for {set k 0} {$k < $count} {incr k} {
-        slice [fmt [expr {$sx0 + $k * 1.25}]]
+        slice [fmt [expr {$sx0 + $k * $pitch}]]
     }
 
     # f line, contacted past the last strip
-    set fx [expr {$sxl + 0.90}]
+    set fx [expr {$sxl + $strip_width + 0.48}]
     rect poly [fmt [expr {$sx0 - 0.30}]] $n_f_0 [fmt [expr {$fx + 0.165}]] $n_f_1
     polycut $fx [expr {($n_f_0 + $n_f_1) / 2.0}]
     drop_to_track $fx [expr {($n_f_0 + $n_f_1) / 2.0}] $y_track
 
-    return [expr {$sxl + 1.82}]
+    return [expr {$sxl + $strip_width + 1.40}]
 }
 
 # ------------------------------------------------------------------
@@ -253,69 +337,103 @@ proc group {gx bit count} {
 # returns the x where the first group may start
 
 proc driver {} {
-    global n_f_0 n_f_1 n_node p_bottom p_cut_a p_gate_a0 p_gate_a1 p_cut_b
-    global p_gate_b0 p_gate_b1 p_cut_c p_top p_short height node_0 node_1 dy
+    global n_f_0 n_f_1 n_node n_cut_b p_bottom p_cut_a p_gate_a0 p_gate_a1 p_cut_b
+    global p_gate_b0 p_gate_b1 p_cut_c p_top p_short height rail node_0 node_1 dy
+    global stack_width pullup_width pullup_fingers tie_width
     set y_in [expr {($n_f_0 + $n_f_1) / 2.0}]
+    set stack_right [expr {0.90 + $stack_width}]
+    set pullup_right [expr {0.90 + $pullup_width / $pullup_fingers}]
 
-    # in: spine from the port up to all three gate lines
+    # in: spine on the left, contacted beside the stack and between the pull-up gates
     rect poly 0.40 $n_f_0 0.55 $p_gate_b1
-    polycut 0.475 $y_in
-    li_up 0.475 [expr {$y_in - 0.165}] [expr {$y_in + 0.165}]
-    cut mcon 0.475 $y_in
+    rect poly 0.31 $p_gate_a0 0.64 $p_gate_b1
+    foreach y [list $y_in $p_cut_b] {
+        polycut 0.475 $y
+        li_up 0.475 [expr {$y - 0.165}] [expr {$y + 0.165}]
+        cut mcon 0.475 $y
+    }
     rect metal1 0.00 [expr {$y_in - 0.115}] 0.62 [expr {$y_in + 0.115}]
+    rect metal1 0.33 [expr {$y_in - 0.115}] 0.62 [expr {$p_cut_b + 0.115}]
 
-    # pull-down stack, W = 2.84: in over a gate held at vdd
-    rect ndiff 0.90 [expr {1.44 + $dy}] 3.74 [expr {2.56 + $dy}]
-    rect poly 0.40 $n_f_0 3.87 $n_f_1
-    rect poly 0.77 [expr {1.725 + $dy}] 4.32 [expr {1.875 + $dy}]
-    set node_row [contact_row ndc 0.90 3.74 $n_node]
-    set vss_row  [contact_row ndc 0.90 3.74 [expr {1.585 + $dy}]]
+    # pull-down stack: in over a gate held at vdd
+    rect ndiff 0.90 [expr {1.44 + $dy}] [fmt $stack_right] [expr {2.56 + $dy}]
+    rect poly 0.40 $n_f_0 [fmt [expr {$stack_right + 0.13}]] $n_f_1
+    set node_row [contact_row ndc 0.90 $stack_right $n_node]
+    set vss_row  [contact_row ndc 0.90 $stack_right [expr {1.585 + $dy}]]
+
+    # source row to the rail along its length, drain row to the node wire
+    mcon_row [lindex $vss_row 0] [lindex $vss_row 1] [expr {1.585 + $dy}]
+    rect metal1 [fmt [lindex $vss_row 0]] 0 [fmt [lindex $vss_row 1]] [expr {1.585 + $dy}]
     foreach x {1.20 2.30 3.40} {
-        li_up $x 0 [expr {1.67 + $dy}]
         cut mcon $x $n_node
         rect metal1 [fmt [expr {$x - 0.145}]] [expr {$n_node - 0.115}] [fmt [expr {$x + 0.145}]] $node_1
     }
-    polycut 4.155 [expr {1.80 + $dy}]
-    li_up 4.155 [expr {1.635 + $dy}] [expr {$p_cut_a + 0.085}]
 
-    # pull-up, W = 9 as two gates of 4.5 between vdd rows
-    rect pdiff 0.90 $p_bottom 5.40 $p_top
-    rect poly 0.40 $p_gate_a0 5.53 $p_gate_a1
-    rect poly 0.40 $p_gate_b0 5.53 $p_gate_b1
-    set low_row  [contact_row pdc 0.90 5.40 $p_cut_a]
-    set mid_row  [contact_row pdc 0.90 5.06 $p_cut_b]
-    set high_row [contact_row pdc 0.90 5.40 $p_cut_c]
-    rect locali 4.07 [expr {$p_cut_a - 0.085}] [lindex $low_row 1] [expr {$p_cut_a + 0.085}]
-    rect locali [lindex $low_row 1] [expr {$p_cut_a - 0.085}] 5.62 [expr {$p_cut_a + 0.085}]
-    rect locali [lindex $high_row 1] [expr {$p_cut_c - 0.085}] 5.62 [expr {$p_cut_c + 0.085}]
-    rect locali 5.45 [expr {$p_cut_a - 0.085}] 5.62 $height
-    foreach x {1.40 2.60 3.80 4.80} {
-        cut mcon $x $p_cut_b
-        rect metal1 [fmt [expr {$x - 0.145}]] $node_0 [fmt [expr {$x + 0.145}]] [expr {$p_cut_b + 0.115}]
+    # gate held at vdd
+    set tie_x [expr {$stack_right + 0.415}]
+    rect poly 0.77 [expr {1.725 + $dy}] [fmt [expr {$tie_x + 0.165}]] [expr {1.875 + $dy}]
+    polycut [fmt $tie_x] [expr {1.80 + $dy}]
+    li_up $tie_x [expr {1.635 + $dy}] [expr {$p_cut_a + 0.085}]
+
+    # pull-up as fingers between vdd rows, node row in the middle
+    rect pdiff 0.90 $p_bottom [fmt $pullup_right] $p_top
+    rect poly 0.40 $p_gate_a0 [fmt [expr {$pullup_right + 0.13}]] $p_gate_a1
+    rect poly 0.40 $p_gate_b0 [fmt [expr {$pullup_right + 0.13}]] $p_gate_b1
+    set low_row  [contact_row pdc 0.90 $pullup_right $p_cut_a]
+    set mid_row  [contact_row pdc 0.90 $pullup_right $p_cut_b]
+    set high_row [contact_row pdc 0.90 $pullup_right $p_cut_c]
+    set left  [lindex $low_row 0]
+    set right [lindex $low_row 1]
+
+    # high vdd row to the rail in metal1
+    mcon_row $left $right $p_cut_c
+    rect metal1 [fmt $left] $p_cut_c [fmt $right] [expr {$height - $rail}]
+
+    # The node straps cross the low vdd row, so that row is cut into
+    # pieces of metal1, each fed from the high row through metal2.
+    set straps 3
+    set gap    0.51
+    set piece  [expr {($right - $left - $straps * $gap) / ($straps + 1)}]
+    for {set k 0} {$k <= $straps} {incr k} {
+        set x0 [expr {$left + $k * ($piece + $gap)}]
+        set x1 [expr {$x0 + $piece}]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        mcon_row $x0 $x1 $p_cut_a
+        via_at [fmt $xc] $p_cut_a
+        via_at [fmt $xc] $p_cut_c
+        rect metal2 [fmt [expr {$xc - 0.13}]] $p_cut_a [fmt [expr {$xc + 0.13}]] $p_cut_c
+        if {$k < $straps} {
+            set sx [expr {$x1 + $gap / 2.0}]
+            cut mcon [fmt $sx] $p_cut_b
+            rect metal1 [fmt [expr {$sx - 0.115}]] $node_0 [fmt [expr {$sx + 0.115}]] [expr {$p_cut_b + 0.145}]
+        }
     }
-    rect locali 1.20 [expr {$p_cut_c - 0.085}] 1.37 $height
 
-    # always-off pull-up, W = 1.26, as in a coarse unit
-    rect pdiff 5.90 $p_bottom 7.16 $p_short
-    rect poly 5.77 $p_gate_a0 7.645 $p_gate_a1
-    set node_b [contact_row pdc 5.90 7.16 $p_cut_a]
-    set vdd_b  [contact_row pdc 5.90 7.16 $p_cut_b]
-    polycut 7.48 [expr {($p_gate_a0 + $p_gate_a1) / 2.0}]
-    rect locali [lindex $vdd_b 0] [expr {$p_cut_b - 0.085}] 7.565 [expr {$p_cut_b + 0.085}]
-    li_up 7.48 [expr {$p_cut_a + 0.05}] $height
-    li_up 6.53 [expr {$p_cut_b - 0.085}] $height
-    cut mcon 6.53 $p_cut_a
-    rect metal1 6.385 $node_0 6.675 [expr {$p_cut_a + 0.115}]
+    # always-off pull-up, as in a coarse unit
+    set tx [expr {$pullup_right + 0.50}]
+    set tie_right [expr {$tx + $tie_width}]
+    rect pdiff [fmt $tx] $p_bottom [fmt $tie_right] $p_short
+    rect poly [fmt [expr {$tx - 0.13}]] $p_gate_a0 [fmt [expr {$tie_right + 0.485}]] $p_gate_a1
+    set node_b [contact_row pdc $tx $tie_right $p_cut_a]
+    set vdd_b  [contact_row pdc $tx $tie_right $p_cut_b]
+    set gate_b [expr {$tie_right + 0.32}]
+    polycut [fmt $gate_b] [expr {($p_gate_a0 + $p_gate_a1) / 2.0}]
+    rect locali [fmt [lindex $vdd_b 0]] [expr {$p_cut_b - 0.085}] [fmt [expr {$gate_b + 0.085}]] [expr {$p_cut_b + 0.085}]
+    li_up $gate_b [expr {$p_cut_a + 0.05}] $height
+    li_up [expr {$tx + 0.63}] [expr {$p_cut_b - 0.085}] $height
+    cut mcon [fmt [expr {$tx + 0.63}]] $p_cut_a
+    rect metal1 [fmt [expr {$tx + 0.485}]] $node_0 [fmt [expr {$tx + 0.775}]] [expr {$p_cut_a + 0.115}]
 
-    return 7.90
+    return [expr {$tie_right + 0.74}]
 }
 
 # ------------------------------------------------------------------
-# output inverter; input contact at y_in, output li returned
+# output inverter; input at y_in, x of its output metal1 returned
 # ------------------------------------------------------------------
 
-proc buffer_stage {bx wn wp y_in} {
+proc buffer_stage {bx sizes y_in} {
     global n_bottom n_cut_a p_bottom p_cut_a p_gate_a0 p_gate_a1 p_cut_b p_short height
+    lassign $sizes wn wp
 
     rect ndiff $bx $n_bottom [fmt [expr {$bx + $wn}]] 1.42
     rect pdiff $bx $p_bottom [fmt [expr {$bx + $wp}]] $p_short
@@ -324,17 +442,30 @@ proc buffer_stage {bx wn wp y_in} {
     set pout    [contact_row pdc $bx [expr {$bx + $wp}] $p_cut_a]
     set vdd_row [contact_row pdc $bx [expr {$bx + $wp}] $p_cut_b]
 
+    # gates
+    set spine [expr {$bx - 0.375}]
     rect poly [fmt [expr {$bx - 0.45}]] 0.985 [fmt [expr {$bx + $wn + 0.13}]] 1.135
     rect poly [fmt [expr {$bx - 0.45}]] $p_gate_a0 [fmt [expr {$bx + $wp + 0.13}]] $p_gate_a1
     rect poly [fmt [expr {$bx - 0.45}]] 0.985 [fmt [expr {$bx - 0.30}]] $p_gate_a1
-    polycut [expr {$bx - 0.375}] $y_in
+    polycut [fmt $spine] $y_in
+    li_up $spine [expr {$y_in - 0.165}] [expr {$y_in + 0.165}]
+    mcon_at [fmt $spine] $y_in
 
+    # supplies along the rows
+    foreach {row y} [list $vss_row $n_cut_a $vdd_row $p_cut_b] {
+        mcon_row [lindex $row 0] [lindex $row 1] $y
+    }
     rect locali [fmt [lindex $vss_row 0]] 0 [fmt [lindex $vss_row 1]] [expr {$n_cut_a + 0.085}]
+    rect metal1 [fmt [lindex $vss_row 0]] 0 [fmt [lindex $vss_row 1]] $n_cut_a
     rect locali [fmt [lindex $vdd_row 0]] [expr {$p_cut_b - 0.085}] [fmt [lindex $vdd_row 1]] $height
+    rect metal1 [fmt [lindex $vdd_row 0]] $p_cut_b [fmt [lindex $vdd_row 1]] $height
 
-    set left  [expr {max([lindex $nout 0], [lindex $pout 0])}]
-    rect locali [fmt $left] 1.19 [fmt [expr {$left + 0.17}]] [expr {$p_cut_a + 0.085}]
-    return [expr {$left + 0.085}]
+    # output rows joined in metal1 on their common left end
+    set left [expr {max([lindex $nout 0], [lindex $pout 0])}]
+    cut mcon [fmt [expr {$left + 0.115}]] 1.275
+    cut mcon [fmt [expr {$left + 0.115}]] $p_cut_a
+    rect metal1 [fmt $left] 1.13 [fmt [expr {$left + 0.23}]] [expr {$p_cut_a + 0.145}]
+    return [expr {$left + 0.115}]
 }
 
 # ------------------------------------------------------------------
@@ -386,27 +517,23 @@ set x [group $x 2 4]
 set x [group $x 1 2]
 set x [group $x 0 1]
 
-# buffer and output stage
+# buffer and output stage, linked in metal1
 set y_node [expr {($node_0 + $node_1) / 2.0}]
+set y_link [expr {2.20 + $dy}]
 set bx_a [expr {$x + 0.54}]
-set out_a [buffer_stage $bx_a 0.64 1.26 $y_node]
-mcon_at [fmt [expr {$bx_a - 0.375}]] $y_node
-li_up [expr {$bx_a - 0.375}] [expr {$y_node - 0.165}] [expr {$y_node + 0.165}]
+set out_a [buffer_stage $bx_a $buffer_a $y_node]
 rect metal1 1.00 $node_0 [fmt [expr {$bx_a - 0.23}]] $node_1
 
-set y_link [expr {2.20 + $dy}]
-set bx_b [expr {$bx_a + 1.26 + 1.00}]
-set out_b [buffer_stage $bx_b 1.00 2.00 $y_link]
-rect locali [fmt [expr {$out_a - 0.085}]] [expr {$y_link - 0.085}] [fmt [expr {$bx_b - 0.21}]] [expr {$y_link + 0.085}]
+set bx_b [expr {$bx_a + [lindex $buffer_a 1] + 1.00}]
+set out_b [buffer_stage $bx_b $buffer_b $y_link]
+rect metal1 [fmt [expr {$out_a - 0.115}]] [expr {$y_link - 0.115}] [fmt [expr {$bx_b - 0.23}]] [expr {$y_link + 0.115}]
 
-set bx_c [expr {$bx_b + 2.00 + 1.00}]
-set out_c [buffer_stage $bx_c 1.00 2.60 $y_link]
-rect locali [fmt [expr {$out_b - 0.085}]] [expr {$y_link - 0.085}] [fmt [expr {$bx_c - 0.21}]] [expr {$y_link + 0.085}]
+set bx_c [expr {$bx_b + [lindex $buffer_b 1] + 1.00}]
+set out_c [buffer_stage $bx_c $buffer_out $y_link]
+rect metal1 [fmt [expr {$out_b - 0.115}]] [expr {$y_link - 0.115}] [fmt [expr {$bx_c - 0.23}]] [expr {$y_link + 0.115}]
 
-set width [fmt [expr {$bx_c + 2.60 + 0.60}]]
-rect locali [fmt [expr {$out_c - 0.085}]] [expr {$y_link - 0.085}] [fmt [expr {$width - 0.30}]] [expr {$y_link + 0.085}]
-cut mcon [fmt [expr {$width - 0.385}]] $y_link
-rect metal1 [fmt [expr {$width - 0.53}]] [expr {$y_link - 0.115}] $width [expr {$y_link + 0.115}]
+set width [fmt [expr {$bx_c + [lindex $buffer_out 1] + 0.60}]]
+rect metal1 [fmt [expr {$out_c - 0.115}]] [expr {$y_link - 0.115}] $width [expr {$y_link + 0.115}]
 
 # Abutting cells share the rails and the code tracks, so both cross the
 # whole row.
@@ -437,7 +564,7 @@ drc check
 drc catchup
 set errors [drc list count total]
 puts "fine_delay: [drc listall why]"
-puts "fine_delay: $errors Magic DRC errors, width $width um"
+puts "fine_delay: $errors Magic DRC errors, width $width um, height [fmt $height] um"
 
 set folder build/mag
 if {[info exists env(LAYOUT_DIR)]} { set folder $env(LAYOUT_DIR) }

@@ -65,7 +65,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 lab=f3}
 C {lab_pin.sym} 2120 0 0 1 {name=l40 lab=vss}
 T {node driver, coarse unit pull-down, wider pull-up} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=Mdrvpa L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=Mdrvpa L=0.15 W=9 nf=2 mult=1 ad=1.305 as=2.61 pd=9.58 ps=19.16 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=9: node and loads reach vdd between strobe pulses} 40 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=node}
 C {lab_pin.sym} 20 310 0 1 {name=l42 lab=vdd}
