@@ -7,24 +7,25 @@
 # ------------------------------------------------------------------
 
 # transmission gate halves and discharge, one strip a slice
-set tg_n_width      0.42
-set tg_p_width      0.42
+set tg_n_width      0.56
+set tg_p_width      0.56
 set tg_flavour      ""
 set discharge_width 0.42
 
 # gate capacitor of one fine LSB
-set cap_width       1.26
+set cap_width       0.68
 set cap_length      0.43
 set cap_fingers     1
 
-# node driver
-set stack_width     2.84
+# node driver: pull-down on in, its foot held on by vdd
+set stack_in_width  1.9
+set stack_foot      6.0
 set pullup_width    9.0
 set pullup_fingers  2
 set tie_width       1.26
 
 # node buffer and output stage, nmos and pmos
-set buffer_a        {0.64 1.26}
+set buffer_a        {0.50 1.60}
 set buffer_b        {1.00 2.00}
 set buffer_out      {1.00 2.60}
 
@@ -121,7 +122,11 @@ set rail        0.48
 set cap_height  [expr {$cap_width / $cap_fingers}]
 set cap_top     [expr {0.70 + $cap_height}]
 set dy          [expr {max(0.0, $cap_height - 0.375)}]
-set height      [expr {5.00 + $dy}]
+# A strip that widens between the discharge and the nmos half needs
+# 0.25 um of diffusion below the nmos gate, so the rows above move up.
+set jog         [expr {abs($tg_n_width - $discharge_width) > 0.001 ? 0.045 : 0.0}]
+set dz          [expr {$dy + $jog}]
+set height      [expr {5.00 + $dz}]
 
 # nmos region
 set n_bottom    0.70
@@ -130,27 +135,27 @@ set n_cut_b     [expr {1.555 + $dy}]
 set n_fn_0      [expr {1.695 + $dy}]
 set n_fn_1      [expr {1.845 + $dy}]
 set n_load      [expr {1.985 + $dy}]
-set n_f_0       [expr {2.125 + $dy}]
-set n_f_1       [expr {2.275 + $dy}]
-set n_node      [expr {2.415 + $dy}]
-set n_top       [expr {2.56 + $dy}]
+set n_f_0       [expr {2.125 + $dz}]
+set n_f_1       [expr {2.275 + $dz}]
+set n_node      [expr {2.415 + $dz}]
+set n_top       [expr {2.56 + $dz}]
 
 # pmos region
-set well_bottom [expr {2.90 + $dy}]
-set p_bottom    [expr {3.08 + $dy}]
-set p_cut_a     [expr {3.225 + $dy}]
-set p_gate_a0   [expr {3.365 + $dy}]
-set p_gate_a1   [expr {3.515 + $dy}]
-set p_cut_b     [expr {3.655 + $dy}]
-set p_gate_b0   [expr {3.795 + $dy}]
-set p_gate_b1   [expr {3.945 + $dy}]
-set p_cut_c     [expr {4.085 + $dy}]
-set p_top       [expr {4.23 + $dy}]
-set p_short     [expr {3.80 + $dy}]
+set well_bottom [expr {2.90 + $dz}]
+set p_bottom    [expr {3.08 + $dz}]
+set p_cut_a     [expr {3.225 + $dz}]
+set p_gate_a0   [expr {3.365 + $dz}]
+set p_gate_a1   [expr {3.515 + $dz}]
+set p_cut_b     [expr {3.655 + $dz}]
+set p_gate_b0   [expr {3.795 + $dz}]
+set p_gate_b1   [expr {3.945 + $dz}]
+set p_cut_c     [expr {4.085 + $dz}]
+set p_top       [expr {4.23 + $dz}]
+set p_short     [expr {3.80 + $dz}]
 
 # node wire, narrower than its contacts' metal1
-set node_0      [expr {2.675 + $dy}]
-set node_1      [expr {2.815 + $dy}]
+set node_0      [expr {2.675 + $dz}]
+set node_1      [expr {2.815 + $dz}]
 
 # code tracks on metal2, f0 to f3
 set track       {0.82 1.26 1.70 2.14}
@@ -159,16 +164,10 @@ set track       {0.82 1.26 1.70 2.14}
 # slice widths, um
 # ------------------------------------------------------------------
 
-set strip_width [expr {max($tg_n_width, $tg_p_width)}]
+set strip_width [expr {max($tg_n_width, $tg_p_width, $discharge_width)}]
 set cap_span    [expr {$cap_fingers * ($cap_length + 0.28) + 0.25}]
 set cap_reach   [expr {$cap_span - $cap_length / 2.0 + 0.01}]
-set pitch       [expr {max(1.25, $cap_span + 0.29, $strip_width + 0.83)}]
-
-# The strip carries the discharge device and the nmos half at one width.
-if {abs($discharge_width - $tg_n_width) > 0.001} {
-    puts "fine_delay: discharge width $discharge_width differs from the nmos half $tg_n_width"
-    quit -noprompt
-}
+set pitch       [expr {max(1.25, $cap_span + 0.29, $strip_width + 0.69)}]
 
 # ------------------------------------------------------------------
 # placement helpers
@@ -193,15 +192,17 @@ proc li_up {x y0 y1} {
 # ------------------------------------------------------------------
 
 proc slice {sx} {
-    global n_bottom n_cut_b n_load n_node n_top n_f_0 n_f_1
+    global n_bottom n_cut_b n_fn_1 n_load n_node n_top n_f_0 n_f_1
     global p_bottom p_cut_a p_cut_b p_gate_a0 p_gate_a1 p_short node_0 node_1
-    global tg_n_width tg_p_width tg_flavour cap_length cap_fingers cap_top cap_span
+    global tg_n_width tg_p_width tg_flavour discharge_width cap_length cap_fingers cap_top cap_span
     set mid [expr {$sx + 0.21}]
 
-    # strips and their contacts
-    rect ndiff $sx [fmt [expr {$n_cut_b - 0.145}]] [fmt [expr {$sx + $tg_n_width}]] $n_top
-    set vss_row [contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_cut_b]
-    contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_load
+    # strips and their contacts, the nmos strip widening at the load contact
+    set widen [expr {$n_fn_1 + 0.075}]
+    rect ndiff $sx [fmt [expr {$n_cut_b - 0.145}]] [fmt [expr {$sx + $discharge_width}]] $n_top
+    rect ndiff $sx [fmt $widen] [fmt [expr {$sx + $tg_n_width}]] $n_top
+    set vss_row [contact_row ndc $sx [expr {$sx + $discharge_width}] $n_cut_b]
+    contact_row ndc $sx [expr {$sx + min($tg_n_width, $discharge_width)}] $n_load
     contact_row ndc $sx [expr {$sx + $tg_n_width}] $n_node
     rect pdiff $sx $p_bottom [fmt [expr {$sx + $tg_p_width}]] $p_short
     contact_row pdc $sx [expr {$sx + $tg_p_width}] $p_cut_a
@@ -339,9 +340,8 @@ proc group {gx bit count} {
 proc driver {} {
     global n_f_0 n_f_1 n_node n_cut_b p_bottom p_cut_a p_gate_a0 p_gate_a1 p_cut_b
     global p_gate_b0 p_gate_b1 p_cut_c p_top p_short height rail node_0 node_1 dy
-    global stack_width pullup_width pullup_fingers tie_width
+    global stack_in_width stack_foot pullup_width pullup_fingers tie_width n_top
     set y_in [expr {($n_f_0 + $n_f_1) / 2.0}]
-    set stack_right [expr {0.90 + $stack_width}]
     set pullup_right [expr {0.90 + $pullup_width / $pullup_fingers}]
 
     # in: spine on the left, contacted beside the stack and between the pull-up gates
@@ -355,25 +355,43 @@ proc driver {} {
     rect metal1 0.00 [expr {$y_in - 0.115}] 0.62 [expr {$y_in + 0.115}]
     rect metal1 0.33 [expr {$y_in - 0.115}] 0.62 [expr {$p_cut_b + 0.115}]
 
-    # pull-down stack: in over a gate held at vdd
-    rect ndiff 0.90 [expr {1.44 + $dy}] [fmt $stack_right] [expr {2.56 + $dy}]
-    rect poly 0.40 $n_f_0 [fmt [expr {$stack_right + 0.13}]] $n_f_1
-    set node_row [contact_row ndc 0.90 $stack_right $n_node]
-    set vss_row  [contact_row ndc 0.90 $stack_right [expr {1.585 + $dy}]]
+    # pull-down stack: in over its foot, a gate held at vdd
+    set in_right   [expr {0.90 + $stack_in_width}]
+    set foot_right [expr {0.90 + $stack_foot}]
+    set foot_top   [expr {1.80 + $dy}]
+    set y_vss      [expr {1.51 + $dy}]
+    rect ndiff 0.90 [expr {1.365 + $dy}] [fmt $in_right] $n_top
+    rect ndiff 0.90 [expr {1.365 + $dy}] [fmt $foot_right] [expr {$foot_top + 0.25}]
+    rect poly 0.40 $n_f_0 [fmt [expr {$in_right + 0.13}]] $n_f_1
+    set node_row [contact_row ndc 0.90 $in_right $n_node]
+    set vss_row  [contact_row ndc 0.90 $foot_right $y_vss]
 
     # source row to the rail along its length, drain row to the node wire
-    mcon_row [lindex $vss_row 0] [lindex $vss_row 1] [expr {1.585 + $dy}]
-    rect metal1 [fmt [lindex $vss_row 0]] 0 [fmt [lindex $vss_row 1]] [expr {1.585 + $dy}]
-    foreach x {1.20 2.30 3.40} {
-        cut mcon $x $n_node
+    mcon_row [lindex $vss_row 0] [lindex $vss_row 1] $y_vss
+    rect metal1 [fmt [lindex $vss_row 0]] 0 [fmt [lindex $vss_row 1]] $y_vss
+    set drains [expr {max(1, round($stack_in_width / 1.1))}]
+    for {set k 0} {$k < $drains} {incr k} {
+        set x [expr {0.90 + ($k + 0.5) * $stack_in_width / $drains}]
+        cut mcon [fmt $x] $n_node
         rect metal1 [fmt [expr {$x - 0.145}]] [expr {$n_node - 0.115}] [fmt [expr {$x + 0.145}]] $node_1
     }
 
-    # gate held at vdd
-    set tie_x [expr {$stack_right + 0.415}]
-    rect poly 0.77 [expr {1.725 + $dy}] [fmt [expr {$tie_x + 0.165}]] [expr {1.875 + $dy}]
-    polycut [fmt $tie_x] [expr {1.80 + $dy}]
-    li_up $tie_x [expr {1.635 + $dy}] [expr {$p_cut_a + 0.085}]
+    # The foot's gate is tied to vdd through the row's pull-up li where
+    # the foot is short, else through the always-off pull-up's gate.
+    set tie_gate [expr {$pullup_right + 0.50 + $tie_width + 0.32}]
+    set tie_x [expr {$foot_right + 0.415}]
+    set tie_top [expr {$p_cut_a + 0.085}]
+    if {$tie_x > $pullup_right - 0.30} {
+        if {$tie_x > $tie_gate} {
+            puts "fine_delay: the foot reaches past the always-off pull-up's gate"
+            quit -noprompt
+        }
+        set tie_x   $tie_gate
+        set tie_top [expr {$p_cut_a + 0.05}]
+    }
+    rect poly 0.77 [expr {$foot_top - 0.15}] [fmt [expr {$tie_x + 0.165}]] $foot_top
+    polycut [fmt $tie_x] [expr {$foot_top - 0.075}]
+    li_up $tie_x [expr {$foot_top - 0.24}] $tie_top
 
     # pull-up as fingers between vdd rows, node row in the middle
     rect pdiff 0.90 $p_bottom [fmt $pullup_right] $p_top
@@ -519,7 +537,7 @@ set x [group $x 0 1]
 
 # buffer and output stage, linked in metal1
 set y_node [expr {($node_0 + $node_1) / 2.0}]
-set y_link [expr {2.20 + $dy}]
+set y_link [expr {($n_f_0 + $n_f_1) / 2.0}]
 set bx_a [expr {$x + 0.54}]
 set out_a [buffer_stage $bx_a $buffer_a $y_node]
 rect metal1 1.00 $node_0 [fmt [expr {$bx_a - 0.23}]] $node_1
