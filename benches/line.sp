@@ -98,23 +98,36 @@ while bit >= 0
   meas tran search_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
   if search_s <= lock_period
     let code = trial
+    let delays[0] = search_s
+    let delays[1] = 0
+  else
+    if bit = 0
+      if search_s < search_stop
+        let delays[1] = search_s
+      end
+    end
   end
   let bit = bit - 1
 end
 
 * line at that code and the next, then at that code 50 mV low
+* The search has already run the code it settled on and, where its last
+* trial failed, the code above, both with the same deck and stop. Only a
+* code it did not run is run here.
 let droop_code = code
 while pick < 2
-  let trial = droop_code + pick
-  let index = 0
-  while index < 8
-    let level = supply*(floor(trial/2^index) - 2*floor(trial/2^(index + 1)))
-    alter vb$&index dc = $&level
-    let index = index + 1
+  if delays[pick] = 0
+    let trial = droop_code + pick
+    let index = 0
+    while index < 8
+      let level = supply*(floor(trial/2^index) - 2*floor(trial/2^(index + 1)))
+      alter vb$&index dc = $&level
+      let index = index + 1
+    end
+    tran 2p $&search_stop 0 10p
+    meas tran line_code_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+    let delays[pick] = line_code_s
   end
-  tran 2p $&search_stop 0 10p
-  meas tran line_code_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
-  let delays[pick] = line_code_s
   let pick = pick + 1
 end
 
