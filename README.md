@@ -164,6 +164,37 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Whole `.ci/run` on eight cores, clean clone, empty HOME (commit a6408fc, with two development runs of up to four processes sharing the machine for its first 15 minutes) | 48 minutes (2,900 s), of which the spec check took 2,734 s and the planted faults 112 s, and 321 minutes of CPU (19,290 s), so two cores would need at least 161 minutes. It ended in SIGNOFF PASS. The run of commit c47e8d4 took 40 minutes |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 1203b17) | 36 minutes (2,173 s), of which the spec check took 2,010 s and the planted faults 119 s, over the 30 minutes aimed for. It ended in SIGNOFF PASS. The wall times of its single runs add up to about 340 minutes, with up to 14 processes sharing the cores, so the time on two cores was not established. The run of commit 5a4e2e7 took 95 minutes |
 
+Each bench was also run alone on one core, to show where the CPU time of the sign-off goes. The next table gives the user and system time of `signoff sim signoff/joist.toml BENCH --corner C -j 1 --out DIR` under `/usr/bin/time`, pinned to one core with taskset and with JOIST_PARALLEL_RUNS=1. The fine bench came from `signoff sim signoff/fine_delay.toml fine`, the logic bench from `make -s logic` and the flow from `bash flow/run.sh` with FLOW_CORES=1. Every bench simulates the schematic netlists with the fine section extracted. The before column is commit 2bf1ea4 and the after column commit 56aecb2, which changes the line bench alone. Other runs shared the machine throughout, with a load average of about 6.5 for the loop to mismatch runs and 8 to 12 for the line runs. The same line-in-place deck took 372 s in the loop bench and 411 s in the model bench, so a figure of one run can be off by 10 % or more, and the after column of the line bench is longer only because of the load.
+
+| Bench | Corner | CPU before (s) | CPU after (s) | Largest parts (s of ngspice CPU) |
+|---|---|---|---|---|
+| loop | tt | 1,493 | not rerun | settling run 500, line in place at five codes 372, transistor decks 238 and 273, line_end 83, cell_weights 17, divider_stop 5 |
+| model | tt | 545 | not rerun | line in place 411, line_end 84, detector_offset 23, cell_weights 19, divider_stop 5 |
+| curve | tt | 538 | not rerun | four parts of 129 to 142 |
+| strobe | tt | 711 | not rerun | 400 MHz, 250 MHz and 400 MHz at −40 C (the last runs at ss alone in sign-off) |
+| mismatch | tt | 779 | not rerun | 30 samples of about 26 s |
+| line | tt | 148 | 238 | 13 transient runs before, 11 after |
+| line | ss | 207 | 234 | 13 transient runs before, 12 after |
+| fine | tt | 67 | not rerun | 64 runs of the drawn section |
+| logic | none | 35 | not rerun | Icarus, three benches |
+| flow | none | 403 | not rerun | stock flow on one core |
+
+The line bench's search already runs the code that it settles on and, where its last trial fails, the code above, with the same deck and stop. The droop pair now takes those two delays from the search and runs only a code that the search did not, which saves up to two of its thirteen runs. At tt the two runs left out are 6.3 of the 53.9 ns that the deck simulates (12 %), and at ss, where the search ends on an odd code, one run of 3.2 of 55.2 ns (6 %). The tt decks that signoff wrote for the two runs above were then run by ngspice in turn on one core, old and new twice over at a load average of about 12, and took 175.3 and 181.0 s of CPU with the old deck against 153.8 and 168.6 s with the new one (7 to 12 % less), with the same figures. The line figures before and after the change are listed in the next table (same signoff runs as above).
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| min_delay_ns (master_span_short) | 1.70693 | 1.70693 | 2.19211 | 2.19211 |
+| max_delay_ns (master_span_long) | 9.78994 | 9.78994 | 12.394 | 12.394 |
+| droop_code | 24 | 24 | 7 | 7 |
+| droop_line_ps | 2472.86 | 2472.86 | 2455.12 | 2455.12 |
+| droop_step_ps | 33.651 | 33.651 | 45.751 | 45.751 |
+| droop_move_ps | 123.893 | 123.893 | 124.434 | 124.434 |
+| droop_move_lsb | 3.6817 | 3.6817 | 2.71981 | 2.71981 |
+
+Most of the time goes to decks of the master line in place. The loop and model benches each run line_end and the line at five codes inside joist_analog, about 455 s a bench at tt, and every run starts from its operating point and waits 15.4 ns for the first launch after 10 ns at the fixed 10 ps step. In that deck of the loop bench run above, taken at code 24 alone with ngspice's rusage, 48 s of its 75 s of transient analysis went to device evaluation over 1,890 time points, so its cost follows the number of devices and the step rather than any work that could be left out. Benches share no results, so the two benches cannot share these runs. In one mismatch sample, rerun the same way, about 7 s of its 33 s went to reading and expanding the netlist and the rest to 617 time points of the transient.
+
+Several other routes were tried or checked and not taken. KLU in place of the default solver took 81.6 s against 79.3 s on that line-in-place run, with 2,938 time points against 1,890. ng_nomodcheck and norefvalue, which signoff sets for its own decks, did not shorten the parsing of that deck (4.6 s against 4.2 s). The settling run goes on 21 ns after the sixteenth ref8 edge after the period step, which is the last sample that the comparison reads, but this is 2 % of the run and the stop is shared with the closed transistor loop. The model bench's detector_offset deck (23 s) serves the model only where line_end finds no latch, and it was kept because its figure is cited in the design review. The routes found save little, so whether the clean-clone run meets its aims depends on the cost of the extracted fine section itself.
+
 The closed transistor loop is plotted below against the model fitted to each corner (`python3 sim/loop/plot_loop.py tt=1.8 ss=1.71 ff=1.89`, from the reports of the three runs of commit fcccacb, schematic). From the override to four codes above the fitted code it walked down to lock at 493.1 ns at tt, 480.8 ns at ss and 483.0 ns at ff, held lock on 23/24, 6/7 and 43 to 45, and relocked 11, 9 and 13 decisions after the period step. The slave delay in its lock window was 621.8 to 622.1 ps at tt, 620.2 to 621.4 ps at ss and 619.4 to 620.9 ps at ff. Its codes after the step are 25.8, 20.0 and 34.3 % from the model's against the 20 % that model_agreement allows the settling run, so the comparison is missed at tt and ff. At every corner the transistors start up the ramp about two decisions after the model, and at ss they settle one code below it (`doc/design_review.rst`, section 6). Because it runs about an hour a corner, sign-off uses the two runs of section 5. It has not been run again with the drawn fine section.
 
 ![Closed loop on transistors at tt, ss and ff](doc/loop_transistor.png)
