@@ -276,3 +276,20 @@ The fine weight against the coarse unit was then searched again on the schematic
 | Stack 1.9/6.0, gates 0.56, loads W 0.76, first buffer 1.6/0.5 | 0.997 (0.990 to 1.003), −1.1 ps | 0.970 (0.962 to 0.979), +0.8 ps | 0.972 (0.970 to 0.975), −0.9 ps | 0.979 (0.967 to 0.991), −2.3 ps | 0.986 (0.983 to 0.990), −8.2 ps | Spread 2.8 %, above the band | No |
 | Stack 1.9/6.0, gates 0.56, loads W 0.67, first buffer 1.6/0.5 | 0.960 (0.954 to 0.966), +3.5 ps | 0.935 (0.928 to 0.943), +6.3 ps | 0.933 (0.930 to 0.935), +3.2 ps | 0.940 (0.928 to 0.951), +4.2 ps | 0.947 (0.944 to 0.950), −3.5 ps | Spread 3.0 % | No |
 | Stack 1.9/6.0, gates 0.56, loads W 0.68, first buffer 1.6/0.5 | 0.964 (0.958 to 0.971), +3.0 ps | 0.939 (0.931 to 0.947), +5.7 ps | 0.937 (0.935 to 0.939), +2.8 ps | 0.944 (0.932 to 0.956), +3.4 ps | 0.951 (0.948 to 0.954), −4.0 ps | Spread 2.9 %, tt highest, ff lowest | Taken |
+
+No arrangement tried holds the span within less than 2.8 % over the five corners, and tt is the highest point in every arrangement near the band, so the band of 0.93 to 0.97 is met with about 0.7 % to spare at each end. Two levers set the spread. The gate width sets the process term, since narrow gates shield the loads more at ss and wide gates less, and a wide foot in the pull-down stack with the higher first-buffer threshold cancels most of the temperature term. The stack of 1.9/6.0 um, gates of 0.56 um, loads of W 0.68 um and a first buffer of 1.6/0.5 um were built into the schematic. With the estimated wiring its curve bench gives the figures of the next table (`signoff sim sim/fine_wires.toml curve --corner C`, schematic, commit f114662).
+
+| Corner | fine_ratio (settings) | carry_step_min_ps | min_step_ps | fine_dnl, LSB | curve_dnl, LSB |
+|---|---|---|---|---|---|
+| tt | 0.964 (0.958 to 0.971) | +2.97 | +2.97 | −0.092 to +0.154 | −0.625 to +0.193 |
+| ss | 0.939 (0.931 to 0.947) | +5.69 | +5.69 | −0.085 to +0.188 | −0.431 to +0.281 |
+| ff | 0.937 (0.935 to 0.939) | +2.75 | +2.75 | −0.093 to +0.130 | −0.576 to +0.335 |
+| ss, −40 C | 0.944 (0.932 to 0.956) | +3.42 | +3.42 | −0.103 to +0.099 | −0.671 to +0.217 |
+| ff, 1.71 V, 125 C | 0.951 (0.948 to 0.954) | −3.99 | −3.99 | −0.084 to +0.106 | −1.524 to +0.125 |
+
+The master line at ss gives master_span_short 2.146 ns with the estimated wiring, against 2.145 ns for the section of commit 2bf1ea4 (`signoff sim sim/fine_wires.toml line --corner ss`, schematic). The node and loads still recharge between strobe pulses. The burst_history deck at the lock codes and their neighbours gives 0.05 to 2.01 ps at ss and 0.06 to 2.75 ps at ss, −40 C, the largest at codes 43 to 46, against 0.90 to 8.45 ps at ss for the section of commit 2bf1ea4 with the same wiring. The failures that remain with this arrangement are given in the next table (`signoff sim sim/fine_wires.toml fine_edges` and `curve`, schematic with the estimated wiring).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Across the fine codes of coarse setting 0 the cell's rising minus falling delay grows by 73.3 ps at tt, 90.6 ps at ss and 101.2 ps at ss, −40 C (96.4 and 99.2 ps at ss and ss, −40 C with the section of commit 2bf1ea4), so each cell narrows the slave's pulses by that much at code 15 and by 39 to 50 ps at the lock codes of ss and ss, −40 C | The falling span is set by the 9 um pull-up and is 61 ps against a rising span of 152 ps at ss | Open. Equal spans need a pull-up about three times weaker, which would no longer recharge the node and loads between strobe pulses |
+| At ff, 1.71 V, 125 C the curve steps back by 3.99 ps at a carry, and curve_dnl reaches −1.524 LSB | The span is 0.951 of a coarse unit there, so that carry is short in the coarse section | Open, in the coarse section |
