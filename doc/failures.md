@@ -185,7 +185,8 @@ The next attempts held every coarse step d(16(c + 1)) − d(16c) near the mean c
 | Moving group 3's end loads to its fifteenth stage sped its end node from 80 to 55 ps (20 to 80 %) but left the spread of the 7 to 8 step over the five points at 0.068 of a unit (0.069 before) | The slope at the multiplexer input does not set the drift | Not taken |
 | Delayed-branch NMOS of group 3 at 1.6 um and of group 1 at 2.9 um and delayed-branch PMOS of group 2 at 5.6 um, with the loads trimmed again, gave steps of 0.983 to 1.054 of a unit and kept the fine span, but the 7 to 8 step still read 1.054 at ss against 0.986 at ff, 1.71 V, 125 C | These devices move both hot points alike, so the 0.068 spread stays. At ss the largest step would need a fine span of 0.942 of a unit for curve_dnl_high | Not taken |
 | Development runs with wider data devices whose nrd and nrs were left at the old width's value gave group 0 1.5 % more weight and the 7 to 8 step 0.047 of a unit less at tt than the same schematic with nrd = nrs = 0.29/W | Not found. The mux data devices are sensitive to their diffusion squares in the models | Every trial carries nrd = nrs = 0.29/W, as the schematic does |
-| The cell taken (next paragraph) lowers the fine span in place by 0.025 to 0.030 of a unit at every point, so curve_dnl_high at ss reads 1.077 LSB with the drawn fine section (fine span 0.896 against 0.920 before, `signoff sim signoff/joist.toml curve --corner ss`, commit 729ecd1) | The stronger group 0 delayed branch and the weaker load gate give the fine section a faster input edge in both states of group 0, and the fine span grows with a slower input edge | Open. The fine span must be set against this coarse section |
+| The cell taken (next paragraph) lowers the fine span in place by 0.025 to 0.030 of a unit at every point, so curve_dnl_high reads 1.077 LSB at ss and 0.894 LSB at ff with the drawn fine section (fine span 0.896 and 0.921 of a unit, against 0.920 and about 0.948 before). At tt the curve gives −0.292 to +0.443 LSB (`signoff sim signoff/joist.toml curve` at each corner, commit 729ecd1) | The stronger group 0 delayed branch and the weaker load gate give the fine section a faster input edge in both states of group 0, and the fine span grows with a slower input edge | Open. The fine span must be set against this coarse section |
+| The burst_history deck gives 0.23 to 0.77 ps of history at codes 6 to 9 and 22 to 25 at ss but 2.52 to 4.04 ps at codes 43 to 46 (`signoff sim sim/dcdl.toml burst_history --corner ss`, commit 729ecd1). The cell of commit 2bf1ea4 gives 3.91 ps at code 46 in the same deck | Not investigated. The coarse change adds 0.13 ps at code 46 | Open |
 | A fixed load on the coarse output (L = 0.8 um, two gates) restored the fine span to 0.935 of a unit at tt | It slows the input edge of the fine section in both states | Not taken, since it adds 11.8 ps at code 0 at tt and 14.5 ps at ss to every cell |
 
 The cell of commit 729ecd1 widens the delayed-branch PMOS of groups 0 and 2 to 5.0 and 5.4 um and the delayed-branch NMOS of group 1 to 3.2 um, and narrows the PMOS of the group 0 load gate to 0.42 um. The weights are trimmed on the timed end node of each group, with new loads on g0_endp and g2_endp (L = 0.41 and 0.44 um) and the group 1 end loads at L = 0.46 um. The next table gives the smallest and largest coarse step in units of the mean coarse unit and the ratio bench's figures before and after (`signoff sim sim/dcdl.toml ratio --corner C`, schematic, commits 2bf1ea4 and 729ecd1).
