@@ -22,14 +22,13 @@ xmpmirror  bias_comp pgate vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=16   nf=1 a
 * carries the coupled vdd ripple, so the diode current, and with it
 * every foot, falls by the ratio MSUB over MREF times the divider.
 xmref      bias_comp bias_comp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xmsub      bias_comp gate      vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmsub      bias_comp gate      vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * ---------------------------------------------------------------- DC level and coupling
 xrfilter   bias_comp bias_dc vss sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1 m=1
 xmfilter   vss     bias_dc vss  vss  sky130_fd_pr__nfet_01v8 L=4   W=5    nf=1 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=12
 xrgate     bias_dc gate    vss  sky130_fd_pr__res_xhigh_po_0p35 L=80 mult=1 m=1
 xccouple   vdd     gate    sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-xcdivide   gate    vss     sky130_fd_pr__cap_mim_m3_1 W=6  L=6  MF=1 m=1
 
 * ---------------------------------------------------------------- wire loads
 cbias      bias_comp vss 2f

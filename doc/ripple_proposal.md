@@ -267,6 +267,52 @@ Every figure is from schematics with estimated wire loads. The stage adds 120 to
 
 The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The load legs were lengthened from l = 5.4 to 6.2 to take jitter_pp at ss from 34.08 to 30.39 ps, which over-compensates the cold corner (jitter_pp 19.29 ps at l = 5.4 and 28.18 ps at l = 6.2, and the sine above). The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
 
-### 9.2 With the delay cell without burst history
+### 9.3 With the delay cell without burst history
 
 The figures of section 9.1 were taken with the earlier delay cell, on a bench that took the ripple term from a step of the rails and met the bursts at the supply's peak and trough, so they show the stage's gain but not its phase. With the buffered delay cell without burst history, and the bench sampling the path over one settled ripple period and placing the bursts on its slowest phase, jitter_pp is 16.27 ps at tt, 23.34 ps at ss and 25.57 ps at ff, and 41.38 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9`, commit f279ffc, schematic). The ripple terms on the settled sine are 5.60, 10.44, 10.85 and 14.75 ps, and the slowest phase lies 90, 0, 135 and 180 degrees after the supply trough, so the stage over-compensates at ss, −40 C. The stage with its bias draws 85.5 µW at tt in the loop bench, where the power row is 2.59 mW (clean-clone CI run of commit 138f874).
+
+## 10. Gain set by like devices
+
+### 10.1 Design
+
+This section proposes a bias for comp_bias whose ripple gain is set by ratios of like devices, to replace the bias of section 9 without a change to comp_stage, its placement or the rest of the path. The stage is still the two starved inverters after dcc_toggle with feet of 7.8 and 9 µm at L = 0.5 µm on bias_comp (section 9).
+
+bias_comp is the gate of an nfet_01v8 diode (MREF) of the feet's length, fed by a PMOS mirror. A second nfet_01v8 of the same length (MSUB) is placed beside the diode and takes its share of the mirror current. Its gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and split the mirror current by their width ratio k. At 10 MHz the mirror current is held constant, and a MIM capacitor couples a share c of the vdd ripple onto the gate of MSUB. MSUB then takes more current exactly when vdd rises, and MREF, whose current density the feet copy, gives up the same amount. Because both devices have the same gm/I, bias_comp moves by
+
+Δbias_comp = −k c Δvdd
+
+for any corner, temperature or current density. k is the width ratio of two nfet_01v8 of one length, and c is a MIM capacitor against the gate of MSUB, whose share is about 3 %. The feet follow MREF's current density, so their relative current change is gm/I of the reference density times Δbias_comp. That term and the path's own supply sensitivity are both properties of the devices, and they move together with process, supply and temperature.
+
+The reference current comes from an nfet_01v8 with its gate on vdd (MNREF, 0.42 / 8 µm), into a PMOS diode, so it follows the drive of the path's own devices and no resistor sets it. A resistor and a PMOS gate capacitor to vdd hold the mirror gate at a fixed source-gate voltage at 10 MHz, so the ripple of the reference current does not reach bias_comp. The mirror gives eight times the reference current. Resistors remain in the circuit only where they set time constants (the mirror gate filter, bias_dc and the coupling), and they move the phase of the compensation by a few degrees but not its gain.
+
+The circuit is the development netlist sim/like/comp_bias.spice, which replaces the product's comp_bias leaf. `sim/like/netlists.sh` links the product netlists of build/netlist into build/like with that one cell exchanged, and sim/like.toml runs the existing development decks (comp, comp_sine, comp_bias, large_step and stage_mismatch) and the sign-off strobe bench on them, so no circuit of the path is copied. The deck bias_gain (sim/like/bias_gain.sp) runs the bias alone with the stage's feet as its load.
+
+### 10.2 Circuit
+
+The devices of the proposed comp_bias are listed in the following table. Every MOS device carries its junction areas.
+
+| Device | Kit device | Size | Purpose |
+|---|---|---|---|
+| MNREF | nfet_01v8 | 0.42 / 8 µm, gate on vdd | reference current, set by the device drive |
+| MPDIODE | pfet_01v8 | 2 / 1 µm, diode | mirror input |
+| RMIRROR | res_xhigh_po_0p35 | l = 40 | mirror gate filter, time constant only |
+| CMIRROR | pfet_01v8 gate to vdd | 4 × 5 / 4 µm | holds the mirror gate to vdd at 10 MHz |
+| MPMIRROR | pfet_01v8 | 16 / 1 µm | eight times the reference into bias_comp |
+| MREF | nfet_01v8 | 1 / 0.5 µm, diode | sets bias_comp, matched to the feet |
+| MSUB | nfet_01v8 | 2.2 / 0.5 µm | takes k = 2.2 times the diode current, gate carries the coupled ripple |
+| RFILTER, MFILTER | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 12 × 5 / 4 µm | bias_dc, bias_comp with the ripple filtered out |
+| RGATE | res_xhigh_po_0p35 | l = 80 | MSUB gate held at bias_dc at DC |
+| CCOUPLE | cap_mim_m3_1 | 16 × 16 µm | vdd ripple onto the MSUB gate, c = 0.97 |
+
+The wire loads are 2 fF on bias_comp and 1 fF on each inner net. The bias holds no MIM divider against the feet's gate capacitance and no resistor load, so the two terms of finding K11 that followed the resistor and capacitor corners are gone.
+
+### 10.3 The regulated rail
+
+The other route is one regulated rail for the master line and the whole path after rx. It cannot meet the figures, for the following reasons, which are estimates from recorded figures and were not simulated.
+
+1. The rail may sit at most about 23 mV below vdd at ss, 1.71 V, the code-0 margin of the master line (finding K15). The 20 mV peak-to-peak ripple takes vdd 10 mV below its mean at the trough, so the pass device has about 13 mV left for the load current, the error amplifier's offset and the load regulation.
+2. With 13 mV across it the pass device is deep in triode and passes the ripple like a resistor. The rejection must then come from loop gain at 10 MHz alone. At ss, −40 C the path moves about 2.2 ps/mV, so the rail may carry at most about 7 mV of the 20 mV against the 16 ps ripple budget, which needs a loop gain of about 3 at 10 MHz and a unity-gain frequency above 30 MHz.
+3. The master line and the path after rx draw about 0.78 mA at tt (1.41 mW by block in the loop bench of commit 348067d), with the edges of strobe_buffer into 100 fF at 400 MHz on top. A pass device of a few tens of ohms at 13 mV is some hundreds of micrometres of pfet_01v8, and its gate must be driven at over 30 MHz.
+4. The set point must follow the mean of vdd over 1.71 to 1.89 V within those 13 mV, so it is a filtered vdd less a fixed drop, and the error amplifier's own offset spread takes a large part of that drop.
+
+The native-follower rail tried earlier (doc/failures.md, section 9) moved 132 mV with load. The like-device bias costs about 68 µW at tt and keeps the master line on vdd, so it is the route proposed.
