@@ -22,7 +22,7 @@ xmpmirror  bias_comp pgate vdd  vdd  sky130_fd_pr__pfet_01v8 L=1   W=16   nf=1 a
 * carries the coupled vdd ripple, so the diode current, and with it
 * every foot, falls by the ratio MSUB over MREF times the divider.
 xmref      bias_comp bias_comp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xmsub      bias_comp gate      vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmsub      bias_comp gate      vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- DC level and coupling
 xrfilter   bias_comp bias_dc vss sky130_fd_pr__res_xhigh_po_0p35 L=40 mult=1 m=1

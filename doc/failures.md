@@ -211,6 +211,13 @@ The compensation stage of doc/ripple_proposal.md (two starved inverters after dc
 | The strobe bench's jitter came out in whole picoseconds once the ripple ran 1.2 µs before the first burst | A measure keeps seven digits, so an absolute time past 1 µs resolves 1 ps | Burst edges timed from the start of their window |
 | The feed-forward gain follows the xhigh_po resistance, and jitter_pp reaches 41.65 ps at ss_lowrc and 37.27 ps at ff_highrc (review item R2) | The reference current, and with it the gm/I of the amplifier and feet, follows the resistor | Open |
 
+The like-device bias of doc/ripple_proposal.md (section 10) met the following failures, on the strobe bench of sim/like.toml (schematic, fine section from its schematic).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With a mirror of four times the reference, jitter_pp was 70.77 ps at ss_lowrc, 61.07 ps across the lock pair, with a ripple term of 19.30 ps at the supply peak | The feet took about half the current of the built bias (about 27 µA at ss), so the stage was slow and its gm/I high, and bias_comp, a diode node of a few microamperes, did not recover from the feet's kick between edges (likely cause, not separated by a run) | Mirror of eight times the reference, which gave 27.01 ps at ss_lowrc with a ripple term of 5.17 ps |
+| With k = 2 and a 6 × 6 µm divider capacitor (gain 1.60 to 1.78) the ripple term was 15.61 ps at ss, −40 C with the slowest phase at the supply trough, within 0.4 ps of the 16 ps budget | The path was under-compensated at every corner run (slowest phase at the trough at tt, ss, ff and ss, −40 C) | Divider capacitor removed and MSUB at 2.2 µm (gain 2.01 to 2.27), which gave 6.95 ps there |
+
 ## 10. Jitter row
 
 The jitter row allows 35 ps peak to peak at 400 MHz with 20 mV of 10 MHz ripple. The attempts below are recorded with their figures (schematic). Each is a change of the design, and the bench of the later ones is the sign-off strobe bench on the placed path, which also steps the slave code across the carry nearest lock, so its figures are not comparable one for one with the first.

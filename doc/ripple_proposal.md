@@ -299,7 +299,7 @@ The devices of the proposed comp_bias are listed in the following table. Every M
 | CMIRROR | pfet_01v8 gate to vdd | 4 × 5 / 4 µm | holds the mirror gate to vdd at 10 MHz |
 | MPMIRROR | pfet_01v8 | 16 / 1 µm | eight times the reference into bias_comp |
 | MREF | nfet_01v8 | 1 / 0.5 µm, diode | sets bias_comp, matched to the feet |
-| MSUB | nfet_01v8 | 2.2 / 0.5 µm | takes k = 2.2 times the diode current, gate carries the coupled ripple |
+| MSUB | nfet_01v8 | 2 / 0.5 µm | takes k = 2 times the diode current, gate carries the coupled ripple |
 | RFILTER, MFILTER | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 12 × 5 / 4 µm | bias_dc, bias_comp with the ripple filtered out |
 | RGATE | res_xhigh_po_0p35 | l = 80 | MSUB gate held at bias_dc at DC |
 | CCOUPLE | cap_mim_m3_1 | 16 × 16 µm | vdd ripple onto the MSUB gate, c = 0.97 |
