@@ -217,6 +217,7 @@ The like-device bias of doc/ripple_proposal.md (section 10) met the following fa
 |---|---|---|
 | With a mirror of four times the reference, jitter_pp was 70.77 ps at ss_lowrc, 61.07 ps across the lock pair, with a ripple term of 19.30 ps at the supply peak | The feet took about half the current of the built bias (about 27 µA at ss), so the stage was slow and its gm/I high, and bias_comp, a diode node of a few microamperes, did not recover from the feet's kick between edges (likely cause, not separated by a run) | Mirror of eight times the reference, which gave 27.01 ps at ss_lowrc with a ripple term of 5.17 ps |
 | With k = 2 and a 6 × 6 µm divider capacitor (gain 1.60 to 1.78) the ripple term was 15.61 ps at ss, −40 C with the slowest phase at the supply trough, within 0.4 ps of the 16 ps budget | The path was under-compensated at every corner run (slowest phase at the trough at tt, ss, ff and ss, −40 C) | Divider capacitor removed and MSUB at 2.2 µm (gain 2.01 to 2.27), which gave 6.95 ps there |
+| With the divider capacitor removed and MSUB at 2.2 µm (gain 2.01 to 2.27) jitter_pp was 38.69 ps at ss, 26.48 ps across the lock pair, with a ripple term of 6.89 ps at the supply peak and a code step of 10.04 ps | Over-compensation at ss. Why the lock pair exceeds the sum of its terms by 9.6 ps was not found | MSUB at 2 µm without the divider (gain 1.82 to 2.04), which gave 29.82 ps at ss with a ripple term of 3.20 ps |
 
 ## 10. Jitter row
 

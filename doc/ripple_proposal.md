@@ -277,11 +277,11 @@ The figures of section 9.1 were taken with the earlier delay cell, on a bench th
 
 This section proposes a bias for comp_bias whose ripple gain is set by ratios of like devices, to replace the bias of section 9 without a change to comp_stage, its placement or the rest of the path. The stage is still the two starved inverters after dcc_toggle with feet of 7.8 and 9 µm at L = 0.5 µm on bias_comp (section 9).
 
-bias_comp is the gate of an nfet_01v8 diode (MREF) of the feet's length, fed by a PMOS mirror. A second nfet_01v8 of the same length (MSUB) is placed beside the diode and takes its share of the mirror current. Its gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and split the mirror current by their width ratio k. At 10 MHz the mirror current is held constant, and a MIM capacitor couples a share c of the vdd ripple onto the gate of MSUB. MSUB then takes more current exactly when vdd rises, and MREF, whose current density the feet copy, gives up the same amount. Because both devices have the same gm/I, bias_comp moves by
+bias_comp is the gate of an nfet_01v8 diode (MREF) of the feet's length, fed by a PMOS mirror. A second nfet_01v8 of the same length (MSUB) is placed beside the diode and takes its share of the mirror current. Its gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and split the mirror current by their width ratio k. At 10 MHz the mirror current is held constant, and a MIM capacitor couples a share c of the vdd ripple onto the gate of MSUB. MSUB then takes more current when vdd rises, and MREF, whose current density the feet copy, gives up the same amount. Because both devices have the same gm/I, bias_comp moves by
 
 Δbias_comp = −k c Δvdd
 
-for any corner, temperature or current density. k is the width ratio of two nfet_01v8 of one length, and c is a MIM capacitor against the gate of MSUB, whose share is about 3 %. The feet follow MREF's current density, so their relative current change is gm/I of the reference density times Δbias_comp. That term and the path's own supply sensitivity are both properties of the devices, and they move together with process, supply and temperature.
+to first order at any corner, temperature or current density. k is the width ratio of two nfet_01v8 of one length, and c is a MIM capacitor against the gate of MSUB, whose share is about 3 %, so k c is about 1.94. The measured gain is 1.82 to 2.04 over the seven corners of section 10.4, the rest coming from the output conductance of MSUB and the mirror and from the gate-drain capacitance of MSUB. The feet follow MREF's current density, so their relative current change is gm/I of the reference density times Δbias_comp. That term and the path's own supply sensitivity are both properties of the devices, and they move together with process, supply and temperature.
 
 The reference current comes from an nfet_01v8 with its gate on vdd (MNREF, 0.42 / 8 µm), into a PMOS diode, so it follows the drive of the path's own devices and no resistor sets it. A resistor and a PMOS gate capacitor to vdd hold the mirror gate at a fixed source-gate voltage at 10 MHz, so the ripple of the reference current does not reach bias_comp. The mirror gives eight times the reference current. Resistors remain in the circuit only where they set time constants (the mirror gate filter, bias_dc and the coupling), and they move the phase of the compensation by a few degrees but not its gain.
 
@@ -316,3 +316,63 @@ The other route is one regulated rail for the master line and the whole path aft
 4. The set point must follow the mean of vdd over 1.71 to 1.89 V within those 13 mV, so it is a filtered vdd less a fixed drop, and the error amplifier's own offset spread takes a large part of that drop.
 
 The native-follower rail tried earlier (doc/failures.md, section 9) moved 132 mV with load. The like-device bias costs about 68 µW at tt and keeps the master line on vdd, so it is the route proposed.
+
+### 10.4 Figures
+
+The figures of the proposed bias (commit 4e17ddc) are given in the following table. They come from the sign-off strobe bench run on it, `signoff sim sim/like.toml strobe --corner C`, with schematics, estimated wire loads and the fine section from its schematic, as in sim/strobe_corners.toml. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones. The bias gain (bias_comp ripple per vdd ripple) and its lead over the inverted vdd ripple are from `signoff sim sim/like.toml bias_gain --corner C`, which runs the bias alone into the stage's feet under the same sine, and the bias power is that run's operating point.
+
+| Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | bias_comp per vdd | Lead (deg) | Bias power (µW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 5.05 | 0 | 13.45 | 13.72 | 51.09 | 48.89 | −1.91 | 4.9 | 67.8 |
+| ss | 11 | 3.20 | 0 | 11.96 | 29.82 | 51.80 | 48.19 | −2.01 | 2.8 | 38.8 |
+| ff | 47 | 8.30 | 0 | 13.75 | 13.75 | 49.58 | 49.52 | −1.83 | 6.8 | 118.9 |
+| ss, 1.71 V, −40 C | 10 | 12.25 | 0 | 19.58 | 37.12 | 51.92 | 48.03 | −2.04 | 5.5 | 53.1 |
+| ff, 1.71 V, 125 C | 29 | 2.76 | 0 | 11.29 | 11.29 | 50.29 | 49.67 | −1.82 | 5.4 | 50.6 |
+| ss_lowrc | 11 | 3.52 | 0 | 12.09 | 29.48 | 51.79 | 48.20 | −1.97 | 4.8 | 38.8 |
+| ff_highrc | 47 | 8.85 | 0 | 13.72 | 13.72 | 49.58 | 49.51 | −1.85 | 4.7 | 118.9 |
+
+The ripple term is within 16 ps at every corner and both crossings, and it no longer follows the resistor corner (3.52 ps at ss_lowrc against 3.20 ps at ss, 8.85 ps at ff_highrc against 8.30 ps at ff). The largest residue is at ss, 1.71 V, −40 C, where the path is still under-compensated. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 37.12 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 19.58 ps there.
+
+The deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`) ramps vdd from 0 V in 1 µs into the bias alone. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
+
+The static steps and the mismatch spread were run at ss, 1.71 V, −40 C, where the path moves most, and are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
+
+| Figure | Result | Run |
+|---|---|---|
+| path with the stage at code 10, rising / falling (ps/mV) | −0.35 / −0.14, against 0.8 in magnitude | `signoff sim sim/like.toml comp --corner ss_cold --at code=10` |
+| bias_comp for +20 mV of vdd (mV) | −39.6 | the same run |
+| duty at 400 MHz, shortest phase (%, ps) | 49.82, 1245.4 | the same run |
+| stage and bias power at 400 MHz (µW) | 84.2 | the same run |
+| bias_comp for +20 mV over 30 samples (mV) | −36.3 to −43.8 (σ 1.97) | `signoff sim sim/like.toml stage_mismatch --corner ss_cold --samples 30 -j 1` |
+| duty over 30 samples (%) | 48.60 to 49.44, against 48.45 to 48.73 without the stage | the same run |
+| bias_comp and MNREF drain over 30 samples (V) | 0.852 to 0.871 and 0.378 to 0.393 | the same run |
+
+The bias of section 9 gave the ripple terms in the next table, for comparison. The crossing figures are those of finding K11 (sim/strobe_corners.toml, schematic). The others are the README's at commit 348067d, with the fine section extracted, and so differ from the rows above in the fine section as well.
+
+| Corner | Ripple term, bias of section 9 (ps) | Ripple term, proposed bias (ps) |
+|---|---|---|
+| tt | 5.47 | 5.05 |
+| ss | 11.26 | 3.20 |
+| ff | 10.92 | 8.30 |
+| ss, 1.71 V, −40 C | 14.75 | 12.25 |
+| ss_lowrc | 19.97 | 3.52 |
+| ff_highrc | 26.65 | 8.85 |
+
+### 10.5 Design notes
+
+Three sizings were run on the strobe bench before the one above, and each is a row of doc/failures.md, section 9. A mirror of four times the reference starved the feet at ss and gave 70.77 ps at ss_lowrc. With k = 2 and a 6 × 6 µm MIM divider on the MSUB gate the gain was 1.60 to 1.78, and the path was under-compensated at every corner (15.61 ps at ss, −40 C). With the divider left out and k = 2.2 it was over-compensated at ss, where jitter_pp rose to 38.69 ps. The sizing with the divider (commit aa98afd) was also run at tt, ss, ff, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc, with jitter_pp of 16.61, 26.99, 15.81, 14.01, 27.01 and 15.30 ps and ripple terms of 6.96, 5.05, 9.54, 3.72, 5.17 and 9.84 ps.
+
+### 10.6 Open points
+
+The following points are open. Each must be closed before the bias is built into the product.
+
+| Item | Case | State |
+|---|---|---|
+| 1 | The static steps (deck comp) were run at ss, 1.71 V, −40 C only. The sine deck comp_sine, the large steps, the burst deck and the SSTL_15 static cases have not been run on the proposed bias. The strobe bench's ripple term is the settled-sine figure that the jitter row depends on. | one corner run |
+| 2 | The reference current follows the device corner and vdd, from about 23 µA at ss to 63 µA at ff (bias power 38.8 to 118.9 µW), so the stage's delay and the bias power spread more than with the resistor reference. The bias alone draws 67.8 µW at tt, and the stage with the bias of section 9 drew 85.5 µW in the loop bench at tt. The loop bench and its power row have not been run with the proposed bias. | not run |
+| 3 | Every corner is still on the under-compensated side (slowest phase at the trough), most at ss, 1.71 V, −40 C (12.25 ps). k is the one trim, and 2.2 over-compensated ss. | measured |
+| 4 | The lead of the coupling is 2.8 to 6.8 degrees and follows RGATE against the MIM capacitor, so it still moves with the resistor corner. A lead of 5 degrees leaves about 9 % of the cancelled term (estimate). | measured |
+| 5 | MREF and MSUB set the gain by their width ratio, so they must be drawn as a common-centroid pair. The mismatch run covers ss, 1.71 V, −40 C only, and the strobe bench has not been run with mismatch. | one corner run |
+| 6 | bias_comp is a diode node of 7 to 19 µA, so the feet's kick on every edge decays through MREF's own gm. The burst history of the slave in the strobe bench is −2.0 to +0.7 ps, but the stage's own burst history (deck comp_burst) has not been run. | not run |
+| 7 | The carry pair at ss, −40 C (37.12 ps) is the fine weight's carry step (finding K6) and is not met by any ripple compensation. | open |
+| 8 | Changes of vdd slower than about 1 MHz are not compensated, as with the bias of section 9, and ground bounce enters through bias_comp, which is referred to vss. | not run |
