@@ -335,7 +335,7 @@ The ripple term is within 16 ps at every corner and both crossings, and it no lo
 
 The deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`) ramps vdd from 0 V in 1 µs into the bias alone. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
 
-The static steps were run at ss, 1.71 V, −40 C, where the path moves most, and at both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
+The static steps were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
 
 | Figure | Result | Run |
 |---|---|---|
@@ -343,6 +343,8 @@ The static steps were run at ss, 1.71 V, −40 C, where the path moves most, and
 | bias_comp for +20 mV of vdd (mV) | −39.6 | the same run |
 | duty at 400 MHz, shortest phase (%, ps) | 49.82, 1245.4 | the same run |
 | stage and bias power at 400 MHz (µW) | 84.2 | the same run |
+| path with the stage at tt, code 27, rising / falling (ps/mV) | −0.15 / −0.14, bias_comp −36.6 mV for +20 mV, duty 50.02 %, stage and bias 103.8 µW | `signoff sim sim/like.toml comp --corner tt --at code=27` |
+| path with the stage at ss, code 11, rising / falling (ps/mV) | +0.20 / +0.24, bias_comp −39.0 mV for +20 mV, duty 50.29 %, stage and bias 72.6 µW | `signoff sim sim/like.toml comp --corner ss --at code=11` |
 | path with the stage at ss_lowrc, code 11, rising / falling (ps/mV) | +0.12 / +0.16, bias_comp −37.5 mV for +20 mV, duty 50.29 %, stage and bias 72.6 µW (−1.07 / −1.00 and −19.0 mV with the bias and delay cell of section 9.1) | `signoff sim sim/like.toml comp --corner ss_lowrc --at code=11` |
 | path with the stage at ff_highrc, code 47, rising / falling (ps/mV) | −0.34 / −0.33, bias_comp −35.6 mV for +20 mV, duty 49.56 %, stage and bias 157.6 µW (+1.46 / +1.28 and −47.8 mV with the bias and delay cell of section 9.1) | `signoff sim sim/like.toml comp --corner ff_highrc --at code=47` |
 | bias_comp for +20 mV over 30 samples (mV) | −36.3 to −43.8 (σ 1.97) | `signoff sim sim/like.toml stage_mismatch --corner ss_cold --samples 30 -j 1` |
@@ -370,8 +372,8 @@ The following points are open. Each must be closed before the bias is built into
 
 | Item | Case | State |
 |---|---|---|
-| 1 | The static steps (deck comp) were run at ss, 1.71 V, −40 C, ss_lowrc and ff_highrc only. The sine deck comp_sine, the large steps, the burst deck and the SSTL_15 static cases have not been run on the proposed bias. The strobe bench's ripple term is the settled-sine figure that the jitter row depends on. | three corners run |
-| 2 | The reference current follows the device corner and vdd, from about 23 µA at ss to 63 µA at ff (bias power 38.8 to 118.9 µW), so the stage's delay and the bias power spread more than with the resistor reference. The bias alone draws 67.8 µW at tt, and the stage with the bias of section 9 drew 85.5 µW in the loop bench at tt. The loop bench and its power row have not been run with the proposed bias. | not run |
+| 1 | The static steps (deck comp) were run at tt, ss, ss, 1.71 V, −40 C, ss_lowrc and ff_highrc, and not at ff or ff, 1.71 V, 125 C. The sine deck comp_sine, the large steps, the burst deck and the SSTL_15 static cases have not been run on the proposed bias. The strobe bench's ripple term is the settled-sine figure that the jitter row depends on. | five corners run |
+| 2 | The reference current follows the device corner and vdd, from about 23 µA at ss to 63 µA at ff (bias power 38.8 to 118.9 µW), so the stage's delay and the bias power spread more than with the resistor reference. The stage and bias draw 103.8 µW at tt at 400 MHz (deck comp), and the stage with the bias of section 9 drew 85.5 µW in the loop bench at tt. The loop bench and its power row have not been run with the proposed bias. | not run |
 | 3 | Every corner is still on the under-compensated side (slowest phase at the trough), most at ss, 1.71 V, −40 C (12.25 ps). k is the one trim, and 2.2 over-compensated ss. | measured |
 | 4 | The lead of the coupling is 2.8 to 6.8 degrees and follows RGATE against the MIM capacitor, so it still moves with the resistor corner. A lead of 5 degrees leaves about 9 % of the cancelled term (estimate). | measured |
 | 5 | MREF and MSUB set the gain by their width ratio, so they must be drawn as a common-centroid pair. The mismatch run covers ss, 1.71 V, −40 C only, and the strobe bench has not been run with mismatch. | one corner run |
