@@ -15,3 +15,5 @@ done
 
 rm build/like/comp_bias.spice
 ln -s ../../sim/like/comp_bias.spice build/like/comp_bias.spice
+rm build/like/comp_stage.spice
+ln -s ../../sim/like/comp_stage.spice build/like/comp_stage.spice

@@ -4,16 +4,18 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/spice/dcdl_cell.spice
-.include $ROOT/spice/strobe_path.spice
+.include $ROOT/sim/ripple/strobe_path_plain.spice
 .include $ROOT/sim/ripple/comp_stage.spice
 .include $ROOT/sim/ripple/strobe_path_comp.spice
 
 .param code   = 9
 .param source = 18
 .param step   = 10m
+.param stop   = 14n
 .csparam supply={vdd}
 .csparam delta={step}
 .csparam lock_code={code}
+.csparam stop_time={stop}
 .csparam sstl={source}
 
 .option method=trap
@@ -51,7 +53,7 @@ vs7 s7 0 0
 * ------------------------------------------------------------------
 * both paths into the strobe load
 * ------------------------------------------------------------------
-xplain   dqs_in vref dqs_gate s0 s1 s2 s3 s4 s5 s6 s7 out_plain vdd_core vdd_path 0 strobe_path
+xplain   dqs_in vref dqs_gate s0 s1 s2 s3 s4 s5 s6 s7 out_plain vdd_core vdd_path 0 strobe_path_plain
 xcomp    dqs_in vref dqs_gate s0 s1 s2 s3 s4 s5 s6 s7 out_comp vdd_core vdd_path vdd_comp 0 strobe_path_comp
 cplain   out_plain 0 100f
 ccomp    out_comp  0 100f
@@ -74,6 +76,7 @@ end
 * ------------------------------------------------------------------
 let delays = vector(18)
 let extra = vector(9)
+let counts = vector(6)
 let s = 0
 while s < 3
   let level = supply + (s - 1)*delta
@@ -82,7 +85,7 @@ while s < 3
   alter @vpath[pwl] = [ $wave ]
   alter @vcomp[pwl] = [ $wave ]
   save v(dqs_in) v(out_plain) v(out_comp) v(xcomp.toggle_out) v(xcomp.comp_out) v(xcomp.bias_comp) v(xcomp.xcomp_bias.xleaf.drain) v(xcomp.xcomp_bias.xleaf.bias_dc) i(vcomp)
-  tran 2p 14n 0 2p
+  tran 2p $&stop_time 0 2p
   let from = 9.5e-9
   meas tran pad_rise  when v(dqs_in)=$&threshold rise=1 td=$&from
   meas tran pad_fall  when v(dqs_in)=$&threshold fall=1 td=$&pad_rise
@@ -129,6 +132,18 @@ while s < 3
   end
   meas tran bias_level avg v(xcomp.bias_comp) from=7e-9 to=14e-9
   let extra[6 + s] = bias_level
+
+* ---------------------------------------------------------------- edges after the step
+* Rising edges of both outputs are counted from 3 ns to the end, so a
+* starved stage shows as edges missing against the plain path.
+  let late = time ge 3e-9
+  let points = length(time)
+  let plain_high = (v(out_plain) gt half)*late
+  let comp_high = (v(out_comp) gt half)*late
+  let plain_step = plain_high[1,points - 1] - plain_high[0,points - 2]
+  let comp_step = comp_high[1,points - 1] - comp_high[0,points - 2]
+  let counts[2*s] = mean(plain_step gt 0.5)*(points - 1)
+  let counts[2*s + 1] = mean(comp_step gt 0.5)*(points - 1)
   destroy all
   let s = s + 1
 end
@@ -151,6 +166,24 @@ let stage_power_uw = extra[3]
 let duty_percent = extra[4]
 let shortest_ps = extra[5]
 let bias_comp_step_mv = 1e3*(extra[8] - extra[6])
+
+* ---------------------------------------------------------------- shifts and edges by sign
+let k = 0
+foreach name plain_path_rise_ plain_path_fall_ comp_path_rise_ comp_path_fall_ stage_rise_ stage_fall_
+  let up_ps = 1e12*(delays[12 + k] - delays[6 + k])
+  let down_ps = 1e12*(delays[k] - delays[6 + k])
+  echo $name"up_ps" = $&up_ps
+  echo $name"down_ps" = $&down_ps
+  let k = k + 1
+end
+let edges_lost_down = counts[0] - counts[1]
+let edges_lost_nominal = counts[2] - counts[3]
+let edges_lost_up = counts[4] - counts[5]
+let plain_edges_up = counts[4]
+foreach figure edges_lost_down edges_lost_nominal edges_lost_up plain_edges_up
+  let value = $figure
+  echo $figure = $&value
+end
 foreach figure drain_v bias_comp_v bias_dc_v bias_comp_step_mv duty_percent shortest_ps stage_power_uw
   let value = $figure
   echo $figure = $&value
