@@ -10,8 +10,8 @@ comp_stage.sch : starved inverter pair that cancels vdd ripple
 T {Only the pull-downs are starved, so each strobe edge passes exactly one starved foot
 and the duty cycle is kept. A lower bias_comp slows the stage as a higher vdd
 speeds up the rest of the path.} 200 -420 0 0 0.25 0.25 {}
-T {The feet share L=0.5 with the diode of comp_bias, so their current is a ratio of
-widths to the reference at every corner.} 200 -300 0 0 0.25 0.25 {}
+T {The feet are unit fingers of the diode of comp_bias, so their current is a ratio of
+finger counts to the reference at every corner.} 200 -300 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -370 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=vdd}
@@ -29,8 +29,8 @@ C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=middle}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=foot_a}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MFA L=0.5 W=7.8 nf=1 mult=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 nrd=0.0372 nrs=0.0372 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=7.8 L=0.5: starved foot, rising output edge} 900 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MFA L=0.5 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m=8 of the bias's 1 / 0.5 unit: starved foot, rising output edge} 900 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=foot_a}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=bias_comp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=vss}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=middle}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=foot_b}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MFB L=0.5 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=9 L=0.5: wider, its slow ramp also delays strobe_buffer} 2160 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MFB L=0.5 W=1 nf=1 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m=9 of the unit: wider, its slow ramp also delays strobe_buffer} 2160 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=foot_b}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=bias_comp}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=vss}
