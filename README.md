@@ -1,6 +1,6 @@
 # joist
 
-joist is a quarter-cycle all-digital delay-locked loop for the DQS read strobe of a DDR2/DDR3 memory controller, built at transistor level in SKY130 (1.8 V ± 5 %, -40 to 125 C). It takes a 250 to 400 MHz reference (500 to 800 MT/s). A master delay line of four identical cells is locked to one reference period by an 8-bit successive-approximation search, which then becomes an up/down counter that steps only when two decisions agree. A fifth, matched cell on the same code delays the strobe by T/4. Both strobe edges are turned into rising pulses before that cell and merged, and a toggle after it rebuilds the square wave, so the cell's own rise and fall skew never reaches the output duty cycle. Two starved inverters after the toggle, whose feet take a bias that falls as the supply rises, slow the strobe by about as much as the rest of the path speeds up, so 10 MHz supply ripple barely moves dqs_out.
+joist is a quarter-cycle all-digital delay-locked loop for the DQS read strobe of a DDR2/DDR3 memory controller, built at transistor level in SKY130 (1.8 V ± 5 %, -40 to 125 C). It takes a 250 to 400 MHz reference (500 to 800 MT/s). A master delay line of four identical cells is locked to one reference period by an 8-bit successive-approximation search, which then becomes an up/down counter that steps only when two decisions agree. A fifth, matched cell on the same code delays the strobe by T/4. Both strobe edges are turned into rising pulses before that cell and merged, and a toggle after it rebuilds the square wave, so the cell's own rise and fall skew never reaches the output duty cycle. Two starved inverters after the toggle, whose feet take a bias that falls as the supply rises, slow the strobe by about as much as the rest of the path speeds up, so 10 MHz supply ripple barely moves dqs_out. The bias falls by at most about 40 mV, so a large supply step cannot starve the stage.
 
 ## 1. Block diagram
 

@@ -218,6 +218,11 @@ The like-device bias of doc/ripple_proposal.md (section 10) met the following fa
 | With a mirror of four times the reference, jitter_pp was 70.77 ps at ss_lowrc, 61.07 ps across the lock pair, with a ripple term of 19.30 ps at the supply peak | The feet took about half the current of the built bias (about 27 µA at ss), so the stage was slow and its gm/I high, and bias_comp, a diode node of a few microamperes, did not recover from the feet's kick between edges (likely cause, not separated by a run) | Mirror of eight times the reference, which gave 27.01 ps at ss_lowrc with a ripple term of 5.17 ps |
 | With k = 2 and a 6 × 6 µm divider capacitor (gain 1.60 to 1.78) the ripple term was 15.61 ps at ss, −40 C with the slowest phase at the supply trough, within 0.4 ps of the 16 ps budget | The path was under-compensated at every corner run (slowest phase at the trough at tt, ss, ff and ss, −40 C) | Divider capacitor removed and MSUB at 2.2 µm (gain 2.01 to 2.27), which gave 6.95 ps there |
 | With the divider capacitor removed and MSUB at 2.2 µm (gain 2.01 to 2.27) jitter_pp was 38.69 ps at ss, 26.48 ps across the lock pair, with a ripple term of 6.89 ps at the supply peak and a code step of 10.04 ps | Over-compensation at ss. Why the lock pair exceeds the sum of its terms by 9.6 ps was not found | MSUB at 2 µm without the divider (gain 1.82 to 2.04), which gave 29.82 ps at ss with a ripple term of 3.20 ps |
+| A fast +50 mV step at ss, 1.71 V, −40 C starved the stage, bias_comp averaged 0.578 V against 0.862 V and dqs_out had no edge from 9.85 to 40 ns (review finding F1, deck large_step, commit c560eb3) | MREF carried only 8.1 of the 26.6 µA on bias_comp, and MSUB's gate followed the step through CCOUPLE for about 0.24 µs, so MSUB took nearly all the current | MSUB on its own share leg with its excess mirrored back into bias_comp, so MREF keeps its own leg. bias_comp falls by at most 39.8 mV and no edge is lost at ±20, ±30 and ±50 mV (`signoff sim sim/like.toml large_step --corner ss_cold --at code=10 --at step=S`, commit 11c3c4c) |
+| Steps of +20 and +30 mV at ss, 1.71 V, −40 C moved the path +27.6 and +121.5 ps against about −40 and −60 ps without the stage (review finding F2, deck large_step, commit c560eb3) | The foot current falls in proportion to a large share of itself, and the stage's delay follows its inverse | The same floor, which gives +19.8 and −2.1 ps. The V shape at ±20 mV (+19.8 and +18.7 ps) is open |
+| The ratio k followed the device corner (2.285 at ss, −40 C against 2.131 at ff, 1.71 V, 125 C) (review finding F3) | MREF, MSUB and the feet were single devices of 1, 2, 7.8 and 9 µm | Every nfet_01v8 at L = 0.5 µm built from one 1 µm finger |
+| Under sim/like.toml the step deck's plain path held the stage as well, so it gave no uncompensated reference (review finding F4) | The product strobe_path took in the stage when it was built, and the deck still ran it as the plain path | The deck runs sim/ripple/strobe_path_plain.spice, the path without the stage |
+| The first sizing of the floor (own leg 3, share leg 13, return mirror of one finger each side) gave a bias gain of −1.37 at ss, −40 C and bias_comp at 0.924 V (`signoff sim sim/like.toml bias_gain --corner ss_cold`, a sizing that was not committed) | The return diode held its node at 0.25 V, so the NMOS of the return mirror was near triode and its current rose with vdd, and the legs gave MREF 14.6 µA | Return mirror of 4 to 5 fingers (node at 0.51 V) and legs of 2 and 8 fingers, which gave a gain of −2.04 there (same deck, commit 11c3c4c) |
 
 ## 10. Jitter row
 

@@ -275,21 +275,23 @@ The figures of section 9.1 were taken with the earlier delay cell, on a bench th
 
 ### 10.1 Design
 
-This section proposes a bias for comp_bias whose ripple gain is set by ratios of like devices, to replace the bias of section 9 without a change to comp_stage, its placement or the rest of the path. The stage is still the two starved inverters after dcc_toggle with feet of 7.8 and 9 µm at L = 0.5 µm on bias_comp (section 9).
+This section proposes a bias for comp_bias whose ripple gain is set by ratios of like devices, to replace the bias of section 9 without a change to the stage's placement or the rest of the path. The stage is still the two starved inverters after dcc_toggle, with feet at L = 0.5 µm on bias_comp (section 9). The feet are drawn as 8 and 9 unit fingers of 1 / 0.5 µm, the unit of the bias's own nfet_01v8 devices.
 
-bias_comp is the gate of an nfet_01v8 diode (MREF) of the feet's length, fed by a PMOS mirror. A second nfet_01v8 of the same length (MSUB) is placed beside the diode and takes its share of the mirror current. Its gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and split the mirror current by their width ratio k. At 10 MHz the mirror current is held constant, and a MIM capacitor couples a share c of the vdd ripple onto the gate of MSUB. MSUB then takes more current when vdd rises, and MREF, whose current density the feet copy, gives up the same amount. Because both devices have the same gm/I, bias_comp moves by
+bias_comp is the gate of an nfet_01v8 diode (MREF, one unit finger), fed by two legs of a PMOS mirror. The own leg feeds bias_comp directly. The share leg feeds a second node, where MSUB (two unit fingers) takes most of it, and the current that MSUB leaves is mirrored back into bias_comp. MSUB's gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and MSUB carries k = 2 times the diode current. At 10 MHz the mirror currents are held constant, and a MIM capacitor couples a share c = 0.97 of the vdd ripple onto the gate of MSUB. MSUB then takes more of the share leg when vdd rises, and MREF, whose current density the feet copy, gives up the same amount times the gain g of the return mirror. Because MREF and MSUB have the same gm/I, bias_comp moves by
 
-Δbias_comp = −k c Δvdd
+Δbias_comp = −g k c Δvdd
 
-to first order at any corner, temperature or current density. k is the width ratio of two nfet_01v8 of one length, and c is a MIM capacitor against the gate of MSUB, whose share is about 3 %, so k c is about 1.94. The measured gain is 1.82 to 2.04 over the seven corners of section 10.4, the rest coming from the output conductance of MSUB and the mirror and from the gate-drain capacitance of MSUB. The feet follow MREF's current density, so their relative current change is gm/I of the reference density times Δbias_comp. That term and the path's own supply sensitivity are both properties of the devices, and they move together with process, supply and temperature.
+to first order at any corner, temperature or current density. The return mirror is 5 to 4 unit fingers, so g is 1.25 less its own mismatch of drain voltage, and g k c is about 2.
 
-The reference current comes from an nfet_01v8 with its gate on vdd (MNREF, 0.42 / 8 µm), into a PMOS diode, so it follows the drive of the path's own devices and no resistor sets it. A resistor and a PMOS gate capacitor to vdd hold the mirror gate at a fixed source-gate voltage at 10 MHz, so the ripple of the reference current does not reach bias_comp. The mirror gives eight times the reference current. Resistors remain in the circuit only where they set time constants (the mirror gate filter, bias_dc and the coupling), and they move the phase of the compensation by a few degrees but not its gain.
+A large supply step can take the whole share leg from MREF, but never the own leg, which is about 60 % of the diode current. bias_comp therefore falls by at most 40 to 55 mV whatever the step, so the feet are never starved and the stage can slow the strobe by a bounded amount only. The ripple of 20 mV peak to peak moves bias_comp by about ±20 mV, inside that limit, and a step of more than about +20 mV is clipped.
 
-The circuit is the development netlist sim/like/comp_bias.spice, which replaces the product's comp_bias leaf. `sim/like/netlists.sh` links the product netlists of build/netlist into build/like with that one cell exchanged, and sim/like.toml runs the existing development decks (comp, comp_sine, comp_bias, large_step and stage_mismatch) and the sign-off strobe bench on them, so no circuit of the path is copied. The deck bias_gain (sim/like/bias_gain.sp) runs the bias alone with the stage's feet as its load.
+The reference current comes from an nfet_01v8 with its gate on vdd (MNREF, 0.42 / 8 µm) into a PMOS diode. MNREF is in triode (drain at 0.39 to 0.64 V), so the reference is set by MNREF and the PMOS diode together, and it follows the drive of the path's own devices with no resistor to set it. A resistor and a PMOS gate capacitor to vdd hold the mirror gate at a fixed source-gate voltage at 10 MHz, so the ripple of the reference current does not reach bias_comp. Resistors remain only where they set time constants (the mirror gate filter, bias_dc and the coupling), and they move the phase of the compensation by a few degrees but not its gain.
+
+The circuit is the development netlist sim/like/comp_bias.spice, with the stage of sim/like/comp_stage.spice. `sim/like/netlists.sh` links the product netlists of build/netlist into build/like with those two cells exchanged, and sim/like.toml runs the existing development decks (comp, comp_sine, comp_bias, large_step and stage_mismatch) and the sign-off strobe bench on them, so no circuit of the path is copied. The deck bias_gain (sim/like/bias_gain.sp) runs the bias alone with the stage's feet as its load. The step deck comp runs the strobe path without the stage (sim/ripple/strobe_path_plain.spice) beside the path with it, as its uncompensated reference.
 
 ### 10.2 Circuit
 
-The devices of the proposed comp_bias are listed in the following table. Every MOS device carries its junction areas.
+The devices of comp_bias are listed in the following table. Every MOS device carries its junction areas, and the nfet_01v8 devices at L = 0.5 µm are unit fingers of 1 µm.
 
 | Device | Kit device | Size | Purpose |
 |---|---|---|---|
@@ -297,9 +299,12 @@ The devices of the proposed comp_bias are listed in the following table. Every M
 | MPDIODE | pfet_01v8 | 2 / 1 µm, diode | mirror input |
 | RMIRROR | res_xhigh_po_0p35 | l = 40 | mirror gate filter, time constant only |
 | CMIRROR | pfet_01v8 gate to vdd | 4 × 5 / 4 µm | holds the mirror gate to vdd at 10 MHz |
-| MPMIRROR | pfet_01v8 | 16 / 1 µm | eight times the reference into bias_comp |
-| MREF | nfet_01v8 | 1 / 0.5 µm, diode | sets bias_comp, matched to the feet |
-| MSUB | nfet_01v8 | 2 / 0.5 µm | takes k = 2 times the diode current, gate carries the coupled ripple |
+| MPOWN | pfet_01v8 | 2 × 1 / 1 µm | own leg of MREF, the current floor |
+| MPSHARE | pfet_01v8 | 8 × 1 / 1 µm | share leg, most of it taken by MSUB |
+| MREF | nfet_01v8 | 1 × 1 / 0.5 µm, diode | sets bias_comp, a unit finger of the feet |
+| MSUB | nfet_01v8 | 2 × 1 / 0.5 µm | k = 2, gate carries the coupled ripple |
+| MEXCESS, MEXMIRROR | nfet_01v8 | 1 × 1 / 0.5 µm each | diode and mirror for what MSUB leaves of the share leg |
+| MPTURN, MPEXCESS | pfet_01v8 | 4 and 5 × 1 / 1 µm | return mirror into bias_comp, g = 1.25 |
 | RFILTER, MFILTER | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 12 × 5 / 4 µm | bias_dc, bias_comp with the ripple filtered out |
 | RGATE | res_xhigh_po_0p35 | l = 80 | MSUB gate held at bias_dc at DC |
 | CCOUPLE | cap_mim_m3_1 | 16 × 16 µm | vdd ripple onto the MSUB gate, c = 0.97 |
@@ -319,7 +324,25 @@ The native-follower rail tried earlier (doc/failures.md, section 9) moved 132 mV
 
 ### 10.4 Figures
 
-The figures of the proposed bias (commit 4e17ddc) are given in the following table. They come from the sign-off strobe bench run on it, `signoff sim sim/like.toml strobe --corner C`, with schematics, estimated wire loads and the fine section from its schematic, as in sim/strobe_corners.toml. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones. The bias gain (bias_comp ripple per vdd ripple) and its lead over the inverted vdd ripple are from `signoff sim sim/like.toml bias_gain --corner C`, which runs the bias alone into the stage's feet under the same sine, and the bias power is that run's operating point.
+The figures of the bias of sections 10.1 and 10.2 are given in the following table. They come from the sign-off strobe bench with schematics, estimated wire loads and the fine section from its schematic. The rows marked product were run on the product netlists of commit decae8d (`signoff sim signoff/joist.toml strobe --corner ss --schematic`, which also holds the ss, −40 C run, and `signoff sim sim/strobe_corners.toml strobe --corner C`), and the rows marked development on the development netlist of commit 11c3c4c (`signoff sim sim/like.toml strobe --corner C`), which is the same circuit apart from its device names. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones.
+
+| Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 3.35 | 180 | 12.28 | 14.13 | 51.24 | 48.76 | product |
+| ss | 11 | 5.29 | 225 | 19.08 | 32.15 | 51.97 | 48.02 | product |
+| ff | 47 | 4.54 | 0 | 9.85 | 9.85 | 49.64 | 49.57 | product |
+| ss, 1.71 V, −40 C | 10 | 7.54 | 0 | 14.67 | 41.13 | 52.09 | 47.86 | product |
+| ss, 1.71 V, −40 C | 10 | 7.51 | 0 | 14.40 | 40.90 | 52.12 | 47.84 | development |
+| ff, 1.71 V, 125 C | 29 | 2.41 | 0 | 11.74 | 11.74 | 50.42 | 49.55 | product |
+| ss_lowrc | 11 | 4.08 | 225 | 17.37 | 30.61 | 52.01 | 47.98 | development |
+| ss_lowrc | SSLOWRC_ROW | product |
+| ff_highrc | 47 | 4.68 | 0 | 10.08 | 10.08 | 49.64 | 49.57 | product |
+
+The ripple term is 2.41 to 7.54 ps against the 16 ps budget at every corner run, and the largest residue, at ss, 1.71 V, −40 C, fell from 12.25 ps with the first sizing to 7.54 ps. The duty is 49.64 to 52.12 % and the shortest phase at least 47.84 %. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 41.13 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 14.67 ps there. The 250 MHz run of the same product configuration at ss gave lock code 48 and 16.66 ps across the lock pair.
+
+The bias alone was run under the same sine with the stage's feet as its load (`signoff sim sim/like.toml bias_gain --corner C`). The gain of bias_comp against the vdd ripple is −2.02 to −2.09 at the seven corners (tt, ss, ff, ss, 1.71 V, −40 C, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc), with a lead of −6.3 to +3.0 degrees over the inverted vdd ripple. The bias draws 51.0 µW at ss and ss_lowrc, 68.1 µW at ss, −40 C, 85.1 µW at tt and 142.1 µW at ff and ff_highrc. bias_comp is 0.780 to 0.892 V and MNREF's drain 0.388 to 0.640 V. After a 1 µs supply ramp at ss, 1.71 V, −40 C (`signoff sim sim/like.toml comp_bias --corner ss_cold`) bias_comp settles to 99 % of its level 1.25 µs after the start of the ramp and overshoots by 85.5 mV, and the operating point found with no nodeset equals the settled level (0.879 V).
+
+The first sizing of this bias (commit c560eb3), with MSUB on bias_comp itself and MREF, MSUB and the feet of unequal widths, gave the figures below, from `signoff sim sim/like.toml strobe --corner C` and `signoff sim sim/like.toml bias_gain --corner C`. The bias gain (bias_comp ripple per vdd ripple) and its lead over the inverted vdd ripple come from the bias alone into the stage's feet under the same sine.
 
 | Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | bias_comp per vdd | Lead (deg) | Bias power (µW) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -331,11 +354,11 @@ The figures of the proposed bias (commit 4e17ddc) are given in the following tab
 | ss_lowrc | 11 | 3.52 | 0 | 12.09 | 29.48 | 51.79 | 48.20 | −1.97 | 4.8 | 38.8 |
 | ff_highrc | 47 | 8.85 | 0 | 13.72 | 13.72 | 49.58 | 49.51 | −1.85 | 4.7 | 118.9 |
 
-The ripple term is within 16 ps at every corner and both crossings, and it no longer follows the resistor corner (3.52 ps at ss_lowrc against 3.20 ps at ss, 8.85 ps at ff_highrc against 8.30 ps at ff). The largest residue is at ss, 1.71 V, −40 C, where the path is still under-compensated. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 37.12 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 19.58 ps there.
+With the first sizing the ripple term was within 16 ps at every corner and both crossings, and it no longer followed the resistor corner (3.52 ps at ss_lowrc against 3.20 ps at ss, 8.85 ps at ff_highrc against 8.30 ps at ff). The largest residue was at ss, 1.71 V, −40 C, where the path was under-compensated. Across the carry pair 15/16 jitter_pp was 37.12 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 19.58 ps there.
 
-The deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`) ramps vdd from 0 V in 1 µs into the bias alone. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
+For the first sizing the deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`), which ramps vdd from 0 V in 1 µs into the bias alone, gave the following. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
 
-The static steps were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
+The static steps of the first sizing were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
 
 | Figure | Result | Run |
 |---|---|---|
@@ -351,32 +374,57 @@ The static steps were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and
 | duty over 30 samples (%) | 48.60 to 49.44, against 48.45 to 48.73 without the stage | the same run |
 | bias_comp and MNREF drain over 30 samples (V) | 0.852 to 0.871 and 0.378 to 0.393 | the same run |
 
-The bias of section 9 gave the ripple terms in the next table, for comparison. The crossing figures are those of finding K11 (sim/strobe_corners.toml, schematic). The others are the README's at commit 348067d, with the fine section extracted, and so differ from the rows above in the fine section as well.
+The bias of section 9 and the first sizing gave the ripple terms in the next table, for comparison. The crossing figures are those of finding K11 (sim/strobe_corners.toml, schematic). The others are the README's at commit 348067d, with the fine section extracted, and so differ from the rows above in the fine section as well.
 
-| Corner | Ripple term, bias of section 9 (ps) | Ripple term, proposed bias (ps) |
+| Corner | Ripple term, bias of section 9 (ps) | Ripple term, first sizing (ps) | Ripple term, built bias (ps) |
+|---|---|---|---|
+| tt | 5.47 | 5.05 | 3.35 |
+| ss | 11.26 | 3.20 | 5.29 |
+| ff | 10.92 | 8.30 | 4.54 |
+| ss, 1.71 V, −40 C | 14.75 | 12.25 | 7.54 |
+| ss_lowrc | 19.97 | 3.52 | 4.08 |
+| ff_highrc | 26.65 | 8.85 | 4.68 |
+
+### 10.5 Supply steps
+
+The step deck comp (`signoff sim sim/like.toml large_step --corner ss_cold --at code=10 --at step=S --at stop=T`, development netlist of commit 11c3c4c) steps every rail by +S and by −S at 0.2 ns and holds it. It takes the first rising and falling edge after 9.5 ns, within the coupling time constant of about 0.24 µs, so the coupled step is at its largest. The plain path is the strobe path without the stage, and an edge is counted lost when the path with the stage gives fewer rising edges than the plain path from 3 ns to the end of the run. The shifts at ss, 1.71 V, −40 C and code 10 are given in the following table, rising edge first.
+
+| Step (mV) | Plain path (ps) | Path with the stage (ps) | bias_comp, 7 to 14 ns (mV) | Edges lost | Run to |
+|---|---|---|---|---|---|
+| +50 | −107.7 / −94.8 | −45.3 / −34.0 | −39.6 | 0 of 15 | 40 ns |
+| +30 | −67.2 / −58.5 | −2.1 / +5.7 | −39.8 | 0 of 15 | 40 ns |
+| +20 | −45.7 / −39.5 | +19.8 / +25.5 | −39.4 | 0 of 7 | 20 ns |
+| −20 | +49.9 / +41.6 | +18.7 / +11.1 | +34.3 | 0 | 20 ns |
+| −30 | +76.5 / +63.1 | +36.8 / +24.3 | +48.2 | 0 | 40 ns |
+| −50 | +133.9 / +107.3 | +84.2 / +58.7 | +71.0 | 0 | 40 ns |
+
+No edge is lost, and the path with the stage moves less than the plain path for every step and both edges. bias_comp falls by at most 39.8 mV at ss, 1.71 V, −40 C, where the share leg is used up, so a step above about +20 mV is clipped and the path is under-compensated there. At +20 mV the response is still V-shaped (+19.8 ps rising for +20 mV against +18.7 ps for −20 mV), because the stage's delay follows the inverse of the foot current.
+
+### 10.6 Review findings
+
+An independent review of the first sizing (commit c560eb3) worked supply steps, mirror ratios and the deck at ss, 1.71 V, −40 C and raised four findings. They are listed with their fixes in the following table.
+
+| Finding | Case | Fix |
 |---|---|---|
-| tt | 5.47 | 5.05 |
-| ss | 11.26 | 3.20 |
-| ff | 10.92 | 8.30 |
-| ss, 1.71 V, −40 C | 14.75 | 12.25 |
-| ss_lowrc | 19.97 | 3.52 |
-| ff_highrc | 26.65 | 8.85 |
+| F1, critical | A fast +50 mV step starved the stage and the strobe was lost. bias_comp averaged 0.578 V over 7 to 14 ns against 0.862 V, and dqs_out had no edge from 9.85 to 40 ns. MREF carried 8.1 of the 26.6 µA mirror current, and MSUB's gate followed vdd through CCOUPLE for about 0.24 µs, so a rise of about 40 mV let MSUB take nearly all of it | MSUB draws on its own share leg, and what it leaves is mirrored back into bias_comp (MEXCESS, MEXMIRROR, MPTURN, MPEXCESS). MREF keeps its own leg of about 60 % of its current, so bias_comp falls by at most 39.8 mV and no edge is lost at ±20, ±30 or ±50 mV (section 10.5) |
+| F2, major | Steps of 20 to 30 mV were over-compensated and the response was V-shaped, +121.5 ps for +30 mV with the stage at +165 ps | The same floor. For +30 mV the path now moves −2.1 ps against −67.2 ps without the stage. The V shape remains at ±20 mV (+19.8 and +18.7 ps), since the stage's delay follows the inverse of the foot current, and no trim of k removes it |
+| F3, minor | MREF (1 µm), MSUB (2 µm) and the feet (7.8 and 9 µm) differed in width, so k followed the device corner (2.285 at ss, −40 C against 2.131 at ff, 1.71 V, 125 C) | Every nfet_01v8 at L = 0.5 µm is a unit finger of 1 µm: MREF one, MSUB two, MEXCESS and MEXMIRROR one each, the feet 8 and 9. MSUB carries 1.98 times MREF's current at ss, −40 C, ff, 1.71 V, 125 C and ff, 1.89 V, −40 C (operating point of a development probe, not a recorded run) |
+| F4, minor | The text gave a mirror of eight where the circuit gave 6.0, a share of about 3 % where c is 0.97, and MNREF as a current source where it is in triode. Under sim/like.toml the deck comp's plain path held the stage as well | Section 10.1 rewritten. The deck comp now runs sim/ripple/strobe_path_plain.spice, the path without the stage, as its plain path, so the earlier static-step rows of section 10.4 that quote a plain figure are not an uncompensated reference |
 
-### 10.5 Design notes
+### 10.7 Design notes
 
 Three sizings were run on the strobe bench before the one above, and each is a row of doc/failures.md, section 9. A mirror of four times the reference starved the feet at ss and gave 70.77 ps at ss_lowrc. With k = 2 and a 6 × 6 µm MIM divider on the MSUB gate the gain was 1.60 to 1.78, and the path was under-compensated at every corner (15.61 ps at ss, −40 C). With the divider left out and k = 2.2 it was over-compensated at ss, where jitter_pp rose to 38.69 ps. The sizing with the divider (commit aa98afd) was also run at tt, ss, ff, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc, with jitter_pp of 16.61, 26.99, 15.81, 14.01, 27.01 and 15.30 ps and ripple terms of 6.96, 5.05, 9.54, 3.72, 5.17 and 9.84 ps.
 
-### 10.6 Open points
+### 10.8 Open points
 
-The following points are open. Each must be closed before the bias is built into the product.
+The bias is built into the product (xschem/comp_bias.sch, with the feet of xschem/comp_stage.sch as unit fingers). The following points are open.
 
 | Item | Case | State |
 |---|---|---|
-| 1 | The static steps (deck comp) were run at tt, ss, ss, 1.71 V, −40 C, ss_lowrc and ff_highrc, and not at ff or ff, 1.71 V, 125 C. The sine deck comp_sine, the large steps, the burst deck and the SSTL_15 static cases have not been run on the proposed bias. The strobe bench's ripple term is the settled-sine figure that the jitter row depends on. | five corners run |
-| 2 | The reference current follows the device corner and vdd, from about 23 µA at ss to 63 µA at ff (bias power 38.8 to 118.9 µW), so the stage's delay and the bias power spread more than with the resistor reference. The stage and bias draw 103.8 µW at tt at 400 MHz (deck comp), and the stage with the bias of section 9 drew 85.5 µW in the loop bench at tt. The loop bench and its power row have not been run with the proposed bias. | not run |
-| 3 | Every corner is still on the under-compensated side (slowest phase at the trough), most at ss, 1.71 V, −40 C (12.25 ps). k is the one trim, and 2.2 over-compensated ss. | measured |
-| 4 | The lead of the coupling is 2.8 to 6.8 degrees and follows RGATE against the MIM capacitor, so it still moves with the resistor corner. A lead of 5 degrees leaves about 9 % of the cancelled term (estimate). | measured |
-| 5 | MREF and MSUB set the gain by their width ratio, so they must be drawn as a common-centroid pair. The mismatch run covers ss, 1.71 V, −40 C only, and the strobe bench has not been run with mismatch. | one corner run |
-| 6 | bias_comp is a diode node of 7 to 19 µA, so the feet's kick on every edge decays through MREF's own gm. The burst history of the slave in the strobe bench is −2.0 to +0.7 ps, but the stage's own burst history (deck comp_burst) has not been run. | not run |
-| 7 | The carry pair at ss, −40 C (37.12 ps) is the fine weight's carry step (finding K6) and is not met by any ripple compensation. | open |
-| 8 | Changes of vdd slower than about 1 MHz are not compensated, as with the bias of section 9, and ground bounce enters through bias_comp, which is referred to vss. | not run |
+| 1 | The large steps were run at ss, 1.71 V, −40 C only. The static steps at ±10 mV, the sine deck comp_sine, the burst deck comp_burst and the mismatch deck stage_mismatch have not been run on the mended bias. | one corner run |
+| 2 | The reference current follows the device corner and vdd, and the bias draws 51.0 to 142.1 µW over the seven corners (deck bias_gain), against 38.8 to 118.9 µW for the first sizing. The loop bench and its power row have not been run with the mended bias. | not run |
+| 3 | The response to a step is V-shaped at ss, 1.71 V, −40 C (+19.8 ps for +20 mV, +18.7 ps for −20 mV on the rising edge), because the stage's delay follows the inverse of the foot current. It is part of the ripple term there. | measured |
+| 4 | Steps above about +20 mV are clipped by the floor and are then under-compensated (−45.3 ps for +50 mV against −107.7 ps without the stage). | measured |
+| 5 | MREF, MSUB and the return mirror set the gain by finger counts, so they must be drawn as common-centroid groups. The strobe bench has not been run with mismatch. | not run |
+| 6 | The carry pair 15/16 at ss, −40 C (41.13 ps) is the fine weight's carry step (finding K6) and is not met by any ripple compensation. | open |
+| 7 | Changes of vdd slower than about 1 MHz are not compensated, as with the bias of section 9, and ground bounce enters through bias_comp, which is referred to vss. | not run |
