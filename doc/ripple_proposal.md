@@ -281,7 +281,7 @@ bias_comp is the gate of an nfet_01v8 diode (MREF, one unit finger), fed by two 
 
 Δbias_comp = −g k c Δvdd
 
-to first order at any corner, temperature or current density. The return mirror is 5 to 4 unit fingers, so g is 1.25 less its own mismatch of drain voltage, and g k c is about 2.
+to first order at any corner, temperature or current density. The return mirror is 5 to 4 unit fingers, which trims the measured gain to −2.02 to −2.09 at seven corners (section 10.4). The nominal ratios give g k c = 2.4, and where the difference is lost was not separated by a run.
 
 A large supply step can take the whole share leg from MREF, but never the own leg, which is about 60 % of the diode current. bias_comp therefore falls by at most 40 to 55 mV whatever the step, so the feet are never starved and the stage can slow the strobe by a bounded amount only. The ripple of 20 mV peak to peak moves bias_comp by about ±20 mV, inside that limit, and a step of more than about +20 mV is clipped.
 
