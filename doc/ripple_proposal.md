@@ -324,7 +324,7 @@ The native-follower rail tried earlier (doc/failures.md, section 9) moved 132 mV
 
 ### 10.4 Figures
 
-The figures of the bias of sections 10.1 and 10.2 are given in the following table. They come from the sign-off strobe bench with schematics, estimated wire loads and the fine section from its schematic. The rows marked product were run on the product netlists of commit decae8d (`signoff sim signoff/joist.toml strobe --corner ss --schematic`, which also holds the ss, −40 C run, and `signoff sim sim/strobe_corners.toml strobe --corner C`), and the rows marked development on the development netlist of commit 11c3c4c (`signoff sim sim/like.toml strobe --corner C`), which is the same circuit apart from its device names. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones.
+The figures of the bias of sections 10.1 and 10.2 are given in the following table. They come from the sign-off strobe bench with schematics, estimated wire loads and the fine section from its schematic. The rows marked product were run on the product netlists of commit decae8d (`signoff sim signoff/joist.toml strobe --corner ss --schematic`, which also holds the ss, −40 C run, and `signoff sim sim/strobe_corners.toml strobe --corner C`), and the rows marked development on the development netlist of commit 11c3c4c (`signoff sim sim/like.toml strobe --corner C`), which is the same circuit apart from its device names and the diffusion squares (nrd, nrs) that the schematic adds. That difference moves the ripple term by 0.03 ps at ss, −40 C and 0.47 ps at ss_lowrc. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones.
 
 | Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -335,7 +335,7 @@ The figures of the bias of sections 10.1 and 10.2 are given in the following tab
 | ss, 1.71 V, −40 C | 10 | 7.51 | 0 | 14.40 | 40.90 | 52.12 | 47.84 | development |
 | ff, 1.71 V, 125 C | 29 | 2.41 | 0 | 11.74 | 11.74 | 50.42 | 49.55 | product |
 | ss_lowrc | 11 | 4.08 | 225 | 17.37 | 30.61 | 52.01 | 47.98 | development |
-| ss_lowrc | SSLOWRC_ROW | product |
+| ss_lowrc | 11 | 4.55 | 225 | 17.17 | 30.67 | 51.97 | 48.03 | product |
 | ff_highrc | 47 | 4.68 | 0 | 10.08 | 10.08 | 49.64 | 49.57 | product |
 
 The ripple term is 2.41 to 7.54 ps against the 16 ps budget at every corner run, and the largest residue, at ss, 1.71 V, −40 C, fell from 12.25 ps with the first sizing to 7.54 ps. The duty is 49.64 to 52.12 % and the shortest phase at least 47.84 %. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 41.13 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 14.67 ps there. The 250 MHz run of the same product configuration at ss gave lock code 48 and 16.66 ps across the lock pair.
@@ -382,7 +382,7 @@ The bias of section 9 and the first sizing gave the ripple terms in the next tab
 | ss | 11.26 | 3.20 | 5.29 |
 | ff | 10.92 | 8.30 | 4.54 |
 | ss, 1.71 V, −40 C | 14.75 | 12.25 | 7.54 |
-| ss_lowrc | 19.97 | 3.52 | 4.08 |
+| ss_lowrc | 19.97 | 3.52 | 4.55 |
 | ff_highrc | 26.65 | 8.85 | 4.68 |
 
 ### 10.5 Supply steps
