@@ -387,7 +387,7 @@ The bias of section 9 and the first sizing gave the ripple terms in the next tab
 
 ### 10.5 Supply steps
 
-The step deck comp (`signoff sim sim/like.toml large_step --corner ss_cold --at code=10 --at step=S --at stop=T`, development netlist of commit 11c3c4c) steps every rail by +S and by −S at 0.2 ns and holds it. It takes the first rising and falling edge after 9.5 ns, within the coupling time constant of about 0.24 µs, so the coupled step is at its largest. The plain path is the strobe path without the stage, and an edge is counted lost when the path with the stage gives fewer rising edges than the plain path from 3 ns to the end of the run. The shifts at ss, 1.71 V, −40 C and code 10 are given in the following table, rising edge first.
+The step deck comp (`signoff sim sim/like.toml large_step --corner ss_cold --at code=10 --at step=S --at stop=T`, development netlist of commit 11c3c4c, which lacks only the diffusion squares of the product netlist) steps every rail by +S and by −S at 0.2 ns and holds it. It takes the first rising and falling edge after 9.5 ns, within the coupling time constant of about 0.24 µs, so the coupled step is at its largest. The plain path is the strobe path without the stage, and an edge is counted lost when the path with the stage gives fewer rising edges than the plain path from 3 ns to the end of the run. The shifts at ss, 1.71 V, −40 C and code 10 are given in the following table, rising edge first.
 
 | Step (mV) | Plain path (ps) | Path with the stage (ps) | bias_comp, 7 to 14 ns (mV) | Edges lost | Run to |
 |---|---|---|---|---|---|
