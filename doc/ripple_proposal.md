@@ -267,6 +267,164 @@ Every figure is from schematics with estimated wire loads. The stage adds 120 to
 
 The gain still follows the resistor corner. The load current is a ratio of the reference, but the reference current, and with it the overdrive of MAMP and of the feet and the stage's delay, rises at low resistance. At ss_lowrc the bias_comp step falls to −19.0 mV from −28.4 mV at ss, and at ff_highrc it rises to −47.8 mV from −34.6 mV at ff, so the jitter row would be missed at both crossings. A reference and a load made of like MOS devices would remove the resistor from the gain, and has not been tried. The load legs were lengthened from l = 5.4 to 6.2 to take jitter_pp at ss from 34.08 to 30.39 ps, which over-compensates the cold corner (jitter_pp 19.29 ps at l = 5.4 and 28.18 ps at l = 6.2, and the sine above). The compensation is also far from linear for ±50 mV steps, since the feed-forward gain is about twice that of the first design.
 
-### 9.2 With the delay cell without burst history
+### 9.3 With the delay cell without burst history
 
 The figures of section 9.1 were taken with the earlier delay cell, on a bench that took the ripple term from a step of the rails and met the bursts at the supply's peak and trough, so they show the stage's gain but not its phase. With the buffered delay cell without burst history, and the bench sampling the path over one settled ripple period and placing the bursts on its slowest phase, jitter_pp is 16.27 ps at tt, 23.34 ps at ss and 25.57 ps at ff, and 41.38 ps at ss, 1.71 V, −40 C (`signoff sim signoff/joist.toml strobe --corner C --at period=2.5e-9`, commit f279ffc, schematic). The ripple terms on the settled sine are 5.60, 10.44, 10.85 and 14.75 ps, and the slowest phase lies 90, 0, 135 and 180 degrees after the supply trough, so the stage over-compensates at ss, −40 C. The stage with its bias draws 85.5 µW at tt in the loop bench, where the power row is 2.59 mW (clean-clone CI run of commit 138f874).
+
+## 10. Gain set by like devices
+
+### 10.1 Design
+
+This section proposes a bias for comp_bias whose ripple gain is set by ratios of like devices, to replace the bias of section 9 without a change to the stage's placement or the rest of the path. The stage is still the two starved inverters after dcc_toggle, with feet at L = 0.5 µm on bias_comp (section 9). The feet are drawn as 8 and 9 unit fingers of 1 / 0.5 µm, the unit of the bias's own nfet_01v8 devices.
+
+bias_comp is the gate of an nfet_01v8 diode (MREF, one unit finger), fed by two legs of a PMOS mirror. The own leg feeds bias_comp directly. The share leg feeds a second node, where MSUB (two unit fingers) takes most of it, and the current that MSUB leaves is mirrored back into bias_comp. MSUB's gate is held at the filtered level bias_dc at DC, so MREF and MSUB run at one current density and MSUB carries k = 2 times the diode current. At 10 MHz the mirror currents are held constant, and a MIM capacitor couples a share c = 0.97 of the vdd ripple onto the gate of MSUB. MSUB then takes more of the share leg when vdd rises, and MREF, whose current density the feet copy, gives up the same amount times the gain g of the return mirror. Because MREF and MSUB have the same gm/I, bias_comp moves by
+
+Δbias_comp = −g k c Δvdd
+
+to first order at any corner, temperature or current density. The return mirror is 5 to 4 unit fingers, which trims the measured gain to −2.02 to −2.09 at seven corners (section 10.4). The nominal ratios give g k c = 2.4, and where the difference is lost was not separated by a run.
+
+A large supply step can take the whole share leg from MREF, but never the own leg, which is about 60 % of the diode current. bias_comp therefore falls by at most 40 to 55 mV whatever the step, so the feet are never starved and the stage can slow the strobe by a bounded amount only. The ripple of 20 mV peak to peak moves bias_comp by about ±20 mV, inside that limit, and a step of more than about +20 mV is clipped.
+
+The reference current comes from an nfet_01v8 with its gate on vdd (MNREF, 0.42 / 8 µm) into a PMOS diode. MNREF is in triode (drain at 0.39 to 0.64 V), so the reference is set by MNREF and the PMOS diode together, and it follows the drive of the path's own devices with no resistor to set it. A resistor and a PMOS gate capacitor to vdd hold the mirror gate at a fixed source-gate voltage at 10 MHz, so the ripple of the reference current does not reach bias_comp. Resistors remain only where they set time constants (the mirror gate filter, bias_dc and the coupling), and they move the phase of the compensation by a few degrees but not its gain.
+
+The circuit is the development netlist sim/like/comp_bias.spice, with the stage of sim/like/comp_stage.spice. `sim/like/netlists.sh` links the product netlists of build/netlist into build/like with those two cells exchanged, and sim/like.toml runs the existing development decks (comp, comp_sine, comp_bias, large_step and stage_mismatch) and the sign-off strobe bench on them, so no circuit of the path is copied. The deck bias_gain (sim/like/bias_gain.sp) runs the bias alone with the stage's feet as its load. The step deck comp runs the strobe path without the stage (sim/ripple/strobe_path_plain.spice) beside the path with it, as its uncompensated reference.
+
+### 10.2 Circuit
+
+The devices of comp_bias are listed in the following table. Every MOS device carries its junction areas, and the nfet_01v8 devices at L = 0.5 µm are unit fingers of 1 µm.
+
+| Device | Kit device | Size | Purpose |
+|---|---|---|---|
+| MNREF | nfet_01v8 | 0.42 / 8 µm, gate on vdd | reference current, set by the device drive |
+| MPDIODE | pfet_01v8 | 2 / 1 µm, diode | mirror input |
+| RMIRROR | res_xhigh_po_0p35 | l = 40 | mirror gate filter, time constant only |
+| CMIRROR | pfet_01v8 gate to vdd | 4 × 5 / 4 µm | holds the mirror gate to vdd at 10 MHz |
+| MPOWN | pfet_01v8 | 2 × 1 / 1 µm | own leg of MREF, the current floor |
+| MPSHARE | pfet_01v8 | 8 × 1 / 1 µm | share leg, most of it taken by MSUB |
+| MREF | nfet_01v8 | 1 × 1 / 0.5 µm, diode | sets bias_comp, a unit finger of the feet |
+| MSUB | nfet_01v8 | 2 × 1 / 0.5 µm | k = 2, gate carries the coupled ripple |
+| MEXCESS, MEXMIRROR | nfet_01v8 | 1 × 1 / 0.5 µm each | diode and mirror for what MSUB leaves of the share leg |
+| MPTURN, MPEXCESS | pfet_01v8 | 4 and 5 × 1 / 1 µm | return mirror into bias_comp, g = 1.25 |
+| RFILTER, MFILTER | res_xhigh_po_0p35, nfet_01v8 gate | l = 40, 12 × 5 / 4 µm | bias_dc, bias_comp with the ripple filtered out |
+| RGATE | res_xhigh_po_0p35 | l = 80 | MSUB gate held at bias_dc at DC |
+| CCOUPLE | cap_mim_m3_1 | 16 × 16 µm | vdd ripple onto the MSUB gate, c = 0.97 |
+
+The wire loads are 2 fF on bias_comp and 1 fF on each inner net. The bias holds no MIM divider against the feet's gate capacitance and no resistor load, so the two terms of finding K11 that followed the resistor and capacitor corners are gone.
+
+### 10.3 The regulated rail
+
+The other route is one regulated rail for the master line and the whole path after rx. It cannot meet the figures, for the following reasons, which are estimates from recorded figures and were not simulated.
+
+1. The rail may sit at most about 23 mV below vdd at ss, 1.71 V, the code-0 margin of the master line (finding K15). The 20 mV peak-to-peak ripple takes vdd 10 mV below its mean at the trough, so the pass device has about 13 mV left for the load current, the error amplifier's offset and the load regulation.
+2. With 13 mV across it the pass device is deep in triode and passes the ripple like a resistor. The rejection must then come from loop gain at 10 MHz alone. At ss, −40 C the path moves about 2.2 ps/mV, so the rail may carry at most about 7 mV of the 20 mV against the 16 ps ripple budget, which needs a loop gain of about 3 at 10 MHz and a unity-gain frequency above 30 MHz.
+3. The master line and the path after rx draw about 0.78 mA at tt (1.41 mW by block in the loop bench of commit 348067d), with the edges of strobe_buffer into 100 fF at 400 MHz on top. A pass device of a few tens of ohms at 13 mV is some hundreds of micrometres of pfet_01v8, and its gate must be driven at over 30 MHz.
+4. The set point must follow the mean of vdd over 1.71 to 1.89 V within those 13 mV, so it is a filtered vdd less a fixed drop, and the error amplifier's own offset spread takes a large part of that drop.
+
+The native-follower rail tried earlier (doc/failures.md, section 9) moved 132 mV with load. The like-device bias costs about 68 µW at tt and keeps the master line on vdd, so it is the route proposed.
+
+### 10.4 Figures
+
+The figures of the bias of sections 10.1 and 10.2 are given in the following table. They come from the sign-off strobe bench with schematics, estimated wire loads and the fine section from its schematic. The rows marked product were run on the product netlists of commit decae8d (`signoff sim signoff/joist.toml strobe --corner ss --schematic`, which also holds the ss, −40 C run, and `signoff sim sim/strobe_corners.toml strobe --corner C`), and the rows marked development on the development netlist of commit 11c3c4c (`signoff sim sim/like.toml strobe --corner C`), which is the same circuit apart from its device names and the diffusion squares (nrd, nrs) that the schematic adds. That difference moves the ripple term by 0.03 ps at ss, −40 C and 0.47 ps at ss_lowrc. The ripple term is the larger peak-to-peak spread of the rising and of the falling pad to dqs_out delay over one period of the settled 20 mV, 10 MHz sine, against the 16 ps ripple budget, and the slowest phase is counted from the supply trough. jitter_pp is the worse of the lock pair and the carry pair nearest it. ss_lowrc is ss devices at 1.71 V and 125 C with low resistors and capacitors, and ff_highrc is ff devices at 1.89 V and −40 C with high ones.
+
+| Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 3.35 | 180 | 12.28 | 14.13 | 51.24 | 48.76 | product |
+| ss | 11 | 5.29 | 225 | 19.08 | 32.15 | 51.97 | 48.02 | product |
+| ff | 47 | 4.54 | 0 | 9.85 | 9.85 | 49.64 | 49.57 | product |
+| ss, 1.71 V, −40 C | 10 | 7.54 | 0 | 14.67 | 41.13 | 52.09 | 47.86 | product |
+| ss, 1.71 V, −40 C | 10 | 7.51 | 0 | 14.40 | 40.90 | 52.12 | 47.84 | development |
+| ff, 1.71 V, 125 C | 29 | 2.41 | 0 | 11.74 | 11.74 | 50.42 | 49.55 | product |
+| ss_lowrc | 11 | 4.08 | 225 | 17.37 | 30.61 | 52.01 | 47.98 | development |
+| ss_lowrc | 11 | 4.55 | 225 | 17.17 | 30.67 | 51.97 | 48.03 | product |
+| ff_highrc | 47 | 4.68 | 0 | 10.08 | 10.08 | 49.64 | 49.57 | product |
+
+The ripple term is 2.41 to 7.54 ps against the 16 ps budget at every corner run, and the largest residue, at ss, 1.71 V, −40 C, fell from 12.25 ps with the first sizing to 7.54 ps. The duty is 49.64 to 52.12 % and the shortest phase at least 47.84 %. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 41.13 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 14.67 ps there. The 250 MHz run of the same product configuration at ss gave lock code 48 and 16.66 ps across the lock pair.
+
+The bias alone was run under the same sine with the stage's feet as its load (`signoff sim sim/like.toml bias_gain --corner C`). The gain of bias_comp against the vdd ripple is −2.02 to −2.09 at the seven corners (tt, ss, ff, ss, 1.71 V, −40 C, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc), with a lead of −6.3 to +3.0 degrees over the inverted vdd ripple. The bias draws 51.0 µW at ss and ss_lowrc, 68.1 µW at ss, −40 C, 85.1 µW at tt and 142.1 µW at ff and ff_highrc. bias_comp is 0.780 to 0.892 V and MNREF's drain 0.388 to 0.640 V. After a 1 µs supply ramp at ss, 1.71 V, −40 C (`signoff sim sim/like.toml comp_bias --corner ss_cold`) bias_comp settles to 99 % of its level 1.25 µs after the start of the ramp and overshoots by 85.5 mV, and the operating point found with no nodeset equals the settled level (0.879 V).
+
+The first sizing of this bias (commit c560eb3), with MSUB on bias_comp itself and MREF, MSUB and the feet of unequal widths, gave the figures below, from `signoff sim sim/like.toml strobe --corner C` and `signoff sim sim/like.toml bias_gain --corner C`. The bias gain (bias_comp ripple per vdd ripple) and its lead over the inverted vdd ripple come from the bias alone into the stage's feet under the same sine.
+
+| Corner | Lock code | Ripple term (ps p-p) | Slowest phase (deg) | Lock pair (ps) | jitter_pp (ps) | Duty (%) | Shortest phase (%) | bias_comp per vdd | Lead (deg) | Bias power (µW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 5.05 | 0 | 13.45 | 13.72 | 51.09 | 48.89 | −1.91 | 4.9 | 67.8 |
+| ss | 11 | 3.20 | 0 | 11.96 | 29.82 | 51.80 | 48.19 | −2.01 | 2.8 | 38.8 |
+| ff | 47 | 8.30 | 0 | 13.75 | 13.75 | 49.58 | 49.52 | −1.83 | 6.8 | 118.9 |
+| ss, 1.71 V, −40 C | 10 | 12.25 | 0 | 19.58 | 37.12 | 51.92 | 48.03 | −2.04 | 5.5 | 53.1 |
+| ff, 1.71 V, 125 C | 29 | 2.76 | 0 | 11.29 | 11.29 | 50.29 | 49.67 | −1.82 | 5.4 | 50.6 |
+| ss_lowrc | 11 | 3.52 | 0 | 12.09 | 29.48 | 51.79 | 48.20 | −1.97 | 4.8 | 38.8 |
+| ff_highrc | 47 | 8.85 | 0 | 13.72 | 13.72 | 49.58 | 49.51 | −1.85 | 4.7 | 118.9 |
+
+With the first sizing the ripple term was within 16 ps at every corner and both crossings, and it no longer followed the resistor corner (3.52 ps at ss_lowrc against 3.20 ps at ss, 8.85 ps at ff_highrc against 8.30 ps at ff). The largest residue was at ss, 1.71 V, −40 C, where the path was under-compensated. Across the carry pair 15/16 jitter_pp was 37.12 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 19.58 ps there.
+
+For the first sizing the deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`), which ramps vdd from 0 V in 1 µs into the bias alone, gave the following. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
+
+The static steps of the first sizing were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
+
+| Figure | Result | Run |
+|---|---|---|
+| path with the stage at code 10, rising / falling (ps/mV) | −0.35 / −0.14, against 0.8 in magnitude | `signoff sim sim/like.toml comp --corner ss_cold --at code=10` |
+| bias_comp for +20 mV of vdd (mV) | −39.6 | the same run |
+| duty at 400 MHz, shortest phase (%, ps) | 49.82, 1245.4 | the same run |
+| stage and bias power at 400 MHz (µW) | 84.2 | the same run |
+| path with the stage at tt, code 27, rising / falling (ps/mV) | −0.15 / −0.14, bias_comp −36.6 mV for +20 mV, duty 50.02 %, stage and bias 103.8 µW | `signoff sim sim/like.toml comp --corner tt --at code=27` |
+| path with the stage at ss, code 11, rising / falling (ps/mV) | +0.20 / +0.24, bias_comp −39.0 mV for +20 mV, duty 50.29 %, stage and bias 72.6 µW | `signoff sim sim/like.toml comp --corner ss --at code=11` |
+| path with the stage at ss_lowrc, code 11, rising / falling (ps/mV) | +0.12 / +0.16, bias_comp −37.5 mV for +20 mV, duty 50.29 %, stage and bias 72.6 µW (−1.07 / −1.00 and −19.0 mV with the bias and delay cell of section 9.1) | `signoff sim sim/like.toml comp --corner ss_lowrc --at code=11` |
+| path with the stage at ff_highrc, code 47, rising / falling (ps/mV) | −0.34 / −0.33, bias_comp −35.6 mV for +20 mV, duty 49.56 %, stage and bias 157.6 µW (+1.46 / +1.28 and −47.8 mV with the bias and delay cell of section 9.1) | `signoff sim sim/like.toml comp --corner ff_highrc --at code=47` |
+| bias_comp for +20 mV over 30 samples (mV) | −36.3 to −43.8 (σ 1.97) | `signoff sim sim/like.toml stage_mismatch --corner ss_cold --samples 30 -j 1` |
+| duty over 30 samples (%) | 48.60 to 49.44, against 48.45 to 48.73 without the stage | the same run |
+| bias_comp and MNREF drain over 30 samples (V) | 0.852 to 0.871 and 0.378 to 0.393 | the same run |
+
+The bias of section 9 and the first sizing gave the ripple terms in the next table, for comparison. The crossing figures are those of finding K11 (sim/strobe_corners.toml, schematic). The others are the README's at commit 348067d, with the fine section extracted, and so differ from the rows above in the fine section as well.
+
+| Corner | Ripple term, bias of section 9 (ps) | Ripple term, first sizing (ps) | Ripple term, built bias (ps) |
+|---|---|---|---|
+| tt | 5.47 | 5.05 | 3.35 |
+| ss | 11.26 | 3.20 | 5.29 |
+| ff | 10.92 | 8.30 | 4.54 |
+| ss, 1.71 V, −40 C | 14.75 | 12.25 | 7.54 |
+| ss_lowrc | 19.97 | 3.52 | 4.55 |
+| ff_highrc | 26.65 | 8.85 | 4.68 |
+
+### 10.5 Supply steps
+
+The step deck comp (`signoff sim sim/like.toml large_step --corner ss_cold --at code=10 --at step=S --at stop=T`, development netlist of commit 11c3c4c, which lacks only the diffusion squares of the product netlist) steps every rail by +S and by −S at 0.2 ns and holds it. It takes the first rising and falling edge after 9.5 ns, within the coupling time constant of about 0.24 µs, so the coupled step is at its largest. The plain path is the strobe path without the stage, and an edge is counted lost when the path with the stage gives fewer rising edges than the plain path from 3 ns to the end of the run. The shifts at ss, 1.71 V, −40 C and code 10 are given in the following table, rising edge first.
+
+| Step (mV) | Plain path (ps) | Path with the stage (ps) | bias_comp, 7 to 14 ns (mV) | Edges lost | Run to |
+|---|---|---|---|---|---|
+| +50 | −107.7 / −94.8 | −45.3 / −34.0 | −39.6 | 0 of 15 | 40 ns |
+| +30 | −67.2 / −58.5 | −2.1 / +5.7 | −39.8 | 0 of 15 | 40 ns |
+| +20 | −45.7 / −39.5 | +19.8 / +25.5 | −39.4 | 0 of 7 | 20 ns |
+| −20 | +49.9 / +41.6 | +18.7 / +11.1 | +34.3 | 0 | 20 ns |
+| −30 | +76.5 / +63.1 | +36.8 / +24.3 | +48.2 | 0 | 40 ns |
+| −50 | +133.9 / +107.3 | +84.2 / +58.7 | +71.0 | 0 | 40 ns |
+
+No edge is lost, and the path with the stage moves less than the plain path for every step and both edges. bias_comp falls by at most 39.8 mV at ss, 1.71 V, −40 C, where the share leg is used up, so a step above about +20 mV is clipped and the path is under-compensated there. At +20 mV the response is still V-shaped (+19.8 ps rising for +20 mV against +18.7 ps for −20 mV), because the stage's delay follows the inverse of the foot current.
+
+### 10.6 Review findings
+
+An independent review of the first sizing (commit c560eb3) worked supply steps, mirror ratios and the deck at ss, 1.71 V, −40 C and raised four findings. They are listed with their fixes in the following table.
+
+| Finding | Case | Fix |
+|---|---|---|
+| F1, critical | A fast +50 mV step starved the stage and the strobe was lost. bias_comp averaged 0.578 V over 7 to 14 ns against 0.862 V, and dqs_out had no edge from 9.85 to 40 ns. MREF carried 8.1 of the 26.6 µA mirror current, and MSUB's gate followed vdd through CCOUPLE for about 0.24 µs, so a rise of about 40 mV let MSUB take nearly all of it | MSUB draws on its own share leg, and what it leaves is mirrored back into bias_comp (MEXCESS, MEXMIRROR, MPTURN, MPEXCESS). MREF keeps its own leg of about 60 % of its current, so bias_comp falls by at most 39.8 mV and no edge is lost at ±20, ±30 or ±50 mV (section 10.5) |
+| F2, major | Steps of 20 to 30 mV were over-compensated and the response was V-shaped, +121.5 ps for +30 mV with the stage at +165 ps | The same floor. For +30 mV the path now moves −2.1 ps against −67.2 ps without the stage. The V shape remains at ±20 mV (+19.8 and +18.7 ps), since the stage's delay follows the inverse of the foot current, and no trim of k removes it |
+| F3, minor | MREF (1 µm), MSUB (2 µm) and the feet (7.8 and 9 µm) differed in width, so k followed the device corner (2.285 at ss, −40 C against 2.131 at ff, 1.71 V, 125 C) | Every nfet_01v8 at L = 0.5 µm is a unit finger of 1 µm: MREF one, MSUB two, MEXCESS and MEXMIRROR one each, the feet 8 and 9. MSUB carries 1.98 times MREF's current at ss, −40 C, ff, 1.71 V, 125 C and ff, 1.89 V, −40 C (operating point of a development probe, not a recorded run) |
+| F4, minor | The text gave a mirror of eight where the circuit gave 6.0, a share of about 3 % where c is 0.97, and MNREF as a current source where it is in triode. Under sim/like.toml the deck comp's plain path held the stage as well | Section 10.1 rewritten. The deck comp now runs sim/ripple/strobe_path_plain.spice, the path without the stage, as its plain path, so the earlier static-step rows of section 10.4 that quote a plain figure are not an uncompensated reference |
+
+### 10.7 Design notes
+
+Three sizings were run on the strobe bench before the one above, and each is a row of doc/failures.md, section 9. A mirror of four times the reference starved the feet at ss and gave 70.77 ps at ss_lowrc. With k = 2 and a 6 × 6 µm MIM divider on the MSUB gate the gain was 1.60 to 1.78, and the path was under-compensated at every corner (15.61 ps at ss, −40 C). With the divider left out and k = 2.2 it was over-compensated at ss, where jitter_pp rose to 38.69 ps. The sizing with the divider (commit aa98afd) was also run at tt, ss, ff, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc, with jitter_pp of 16.61, 26.99, 15.81, 14.01, 27.01 and 15.30 ps and ripple terms of 6.96, 5.05, 9.54, 3.72, 5.17 and 9.84 ps.
+
+### 10.8 Open points
+
+The bias is built into the product (xschem/comp_bias.sch, with the feet of xschem/comp_stage.sch as unit fingers). The following points are open.
+
+| Item | Case | State |
+|---|---|---|
+| 1 | The large steps were run at ss, 1.71 V, −40 C only. The static steps at ±10 mV, the sine deck comp_sine, the burst deck comp_burst and the mismatch deck stage_mismatch have not been run on the mended bias. | one corner run |
+| 2 | The reference current follows the device corner and vdd, and the bias draws 51.0 to 142.1 µW over the seven corners (deck bias_gain), against 38.8 to 118.9 µW for the first sizing. The loop bench and its power row have not been run with the mended bias. | not run |
+| 3 | The response to a step is V-shaped at ss, 1.71 V, −40 C (+19.8 ps for +20 mV, +18.7 ps for −20 mV on the rising edge), because the stage's delay follows the inverse of the foot current. It is part of the ripple term there. | measured |
+| 4 | Steps above about +20 mV are clipped by the floor and are then under-compensated (−45.3 ps for +50 mV against −107.7 ps without the stage). | measured |
+| 5 | MREF, MSUB and the return mirror set the gain by finger counts, so they must be drawn as common-centroid groups. The strobe bench has not been run with mismatch. | not run |
+| 6 | The carry pair 15/16 at ss, −40 C (41.13 ps) is the fine weight's carry step (finding K6) and is not met by any ripple compensation. | open |
+| 7 | Changes of vdd slower than about 1 MHz are not compensated, as with the bias of section 9, and ground bounce enters through bias_comp, which is referred to vss. | not run |
