@@ -13,7 +13,7 @@ set tg_flavour      ""
 set discharge_width 0.42
 
 # gate capacitor of one fine LSB
-set cap_width       0.96
+set cap_width       0.98
 set cap_length      0.43
 set cap_fingers     1
 

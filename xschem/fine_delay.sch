@@ -119,8 +119,8 @@ C {lab_pin.sym} 620 650 0 1 {name=l73 lab=load1}
 C {lab_pin.sym} 620 710 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 580 680 0 0 {name=l75 lab=f0_n}
 C {lab_pin.sym} 620 680 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 680 0 0 {name=Ms1cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 680 0 0 {name=Ms1cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 650 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 920 710 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 880 680 0 0 {name=l79 lab=load1}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 620 990 0 1 {name=l89 lab=load2}
 C {lab_pin.sym} 620 1050 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 580 1020 0 0 {name=l91 lab=f1_n}
 C {lab_pin.sym} 620 1020 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=Ms2cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1020 0 0 {name=Ms2cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 990 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 920 1050 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 880 1020 0 0 {name=l95 lab=load2}
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1820 990 0 1 {name=l105 lab=load3}
 C {lab_pin.sym} 1820 1050 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1780 1020 0 0 {name=l107 lab=f1_n}
 C {lab_pin.sym} 1820 1020 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1020 0 0 {name=Ms3cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1020 0 0 {name=Ms3cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 990 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2120 1050 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2080 1020 0 0 {name=l111 lab=load3}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 620 1330 0 1 {name=l121 lab=load4}
 C {lab_pin.sym} 620 1390 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 580 1360 0 0 {name=l123 lab=f2_n}
 C {lab_pin.sym} 620 1360 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1360 0 0 {name=Ms4cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1360 0 0 {name=Ms4cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1330 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 920 1390 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 880 1360 0 0 {name=l127 lab=load4}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1820 1330 0 1 {name=l137 lab=load5}
 C {lab_pin.sym} 1820 1390 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1780 1360 0 0 {name=l139 lab=f2_n}
 C {lab_pin.sym} 1820 1360 0 1 {name=l140 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1360 0 0 {name=Ms5cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1360 0 0 {name=Ms5cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1330 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2120 1390 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 2080 1360 0 0 {name=l143 lab=load5}
@@ -239,8 +239,8 @@ C {lab_pin.sym} 620 1670 0 1 {name=l153 lab=load6}
 C {lab_pin.sym} 620 1730 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 580 1700 0 0 {name=l155 lab=f2_n}
 C {lab_pin.sym} 620 1700 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=Ms6cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=Ms6cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1670 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 920 1730 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 880 1700 0 0 {name=l159 lab=load6}
@@ -263,8 +263,8 @@ C {lab_pin.sym} 1820 1670 0 1 {name=l169 lab=load7}
 C {lab_pin.sym} 1820 1730 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 1780 1700 0 0 {name=l171 lab=f2_n}
 C {lab_pin.sym} 1820 1700 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=Ms7cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1700 0 0 {name=Ms7cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1670 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 2120 1730 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 2080 1700 0 0 {name=l175 lab=load7}
@@ -287,8 +287,8 @@ C {lab_pin.sym} 620 2010 0 1 {name=l185 lab=load8}
 C {lab_pin.sym} 620 2070 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 580 2040 0 0 {name=l187 lab=f3_n}
 C {lab_pin.sym} 620 2040 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2040 0 0 {name=Ms8cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2040 0 0 {name=Ms8cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2010 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 920 2070 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 880 2040 0 0 {name=l191 lab=load8}
@@ -311,8 +311,8 @@ C {lab_pin.sym} 1820 2010 0 1 {name=l201 lab=load9}
 C {lab_pin.sym} 1820 2070 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 1780 2040 0 0 {name=l203 lab=f3_n}
 C {lab_pin.sym} 1820 2040 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=Ms9cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=Ms9cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2010 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 2120 2070 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 2080 2040 0 0 {name=l207 lab=load9}
@@ -335,8 +335,8 @@ C {lab_pin.sym} 620 2350 0 1 {name=l217 lab=load10}
 C {lab_pin.sym} 620 2410 0 1 {name=l218 lab=vss}
 C {lab_pin.sym} 580 2380 0 0 {name=l219 lab=f3_n}
 C {lab_pin.sym} 620 2380 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2380 0 0 {name=Ms10cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2380 0 0 {name=Ms10cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2350 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 920 2410 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 880 2380 0 0 {name=l223 lab=load10}
@@ -359,8 +359,8 @@ C {lab_pin.sym} 1820 2350 0 1 {name=l233 lab=load11}
 C {lab_pin.sym} 1820 2410 0 1 {name=l234 lab=vss}
 C {lab_pin.sym} 1780 2380 0 0 {name=l235 lab=f3_n}
 C {lab_pin.sym} 1820 2380 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=Ms11cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=Ms11cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2350 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 2120 2410 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 2080 2380 0 0 {name=l239 lab=load11}
@@ -383,8 +383,8 @@ C {lab_pin.sym} 620 2690 0 1 {name=l249 lab=load12}
 C {lab_pin.sym} 620 2750 0 1 {name=l250 lab=vss}
 C {lab_pin.sym} 580 2720 0 0 {name=l251 lab=f3_n}
 C {lab_pin.sym} 620 2720 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2720 0 0 {name=Ms12cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2720 0 0 {name=Ms12cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 2690 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 920 2750 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 880 2720 0 0 {name=l255 lab=load12}
@@ -407,8 +407,8 @@ C {lab_pin.sym} 1820 2690 0 1 {name=l265 lab=load13}
 C {lab_pin.sym} 1820 2750 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 1780 2720 0 0 {name=l267 lab=f3_n}
 C {lab_pin.sym} 1820 2720 0 1 {name=l268 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=Ms13cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2720 0 0 {name=Ms13cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 2690 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 2120 2750 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 2080 2720 0 0 {name=l271 lab=load13}
@@ -431,8 +431,8 @@ C {lab_pin.sym} 620 3030 0 1 {name=l281 lab=load14}
 C {lab_pin.sym} 620 3090 0 1 {name=l282 lab=vss}
 C {lab_pin.sym} 580 3060 0 0 {name=l283 lab=f3_n}
 C {lab_pin.sym} 620 3060 0 1 {name=l284 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3060 0 0 {name=Ms14cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 940 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3060 0 0 {name=Ms14cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 940 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 3030 0 1 {name=l285 lab=vss}
 C {lab_pin.sym} 920 3090 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 880 3060 0 0 {name=l287 lab=load14}
@@ -455,8 +455,8 @@ C {lab_pin.sym} 1820 3030 0 1 {name=l297 lab=load15}
 C {lab_pin.sym} 1820 3090 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 1780 3060 0 0 {name=l299 lab=f3_n}
 C {lab_pin.sym} 1820 3060 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 3060 0 0 {name=Ms15cap L=0.43 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0.30208 nrs=0.30208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.96 L=0.43: one fine LSB, sized on the drawn section} 2140 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3060 0 0 {name=Ms15cap L=0.43 W=0.98 nf=1 mult=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 nrd=0.29592 nrs=0.29592 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.98 L=0.43: one fine LSB, sized on the drawn section} 2140 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 3030 0 1 {name=l301 lab=vss}
 C {lab_pin.sym} 2120 3090 0 1 {name=l302 lab=vss}
 C {lab_pin.sym} 2080 3060 0 0 {name=l303 lab=load15}
