@@ -99,18 +99,29 @@ make test
 
 Leaf cells are xschem schematics, netlisted by the build into `build/netlist/`. Every device carries its junction areas (for nf = 1, ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um). Wire loads of the schematic leaves are estimated by one rule. Every internal signal net of a leaf carries 1 fF to ground and every output port 2 fF. The fine section carries none, since it is simulated from its extraction. `joist_analog` adds 10 fF on the launch, replica and line routes and 5 fF on each master code bit. `strobe_path`, the one subcircuit of the strobe path that joist_analog places and the strobe bench instantiates, adds 2 fF on each slave code bit, and 2.5 fF and 1.5 fF on the slave's input and output, which matches the master cells' mean extra load. Every block of the strobe path after rx runs on its vdd_path port, which joist_analog ties to vdd.
 
-The fine section is the one drawn block. `mag/fine_delay.tcl`, run by `make layout`, places every device and wire by coordinates in Magic and writes `build/mag/fine_delay.mag` and its GDS. The section is one row between a vss rail at the bottom and a vdd rail at the top, so each cell's coarse section abuts it on the left and the next cell on the right. Gates run across strips of diffusion, so one poly line serves each binary group of loads, and each load's gate capacitor is drawn as three fingers of 0.42 um along its strip. The pins are given in the next table, in um from the lower left corner.
+The fine section is the one drawn block. `mag/fine_delay.tcl`, run by `make layout`, places every device and wire by coordinates in Magic and writes `build/mag/fine_delay.mag` and its GDS. The sizes of the transmission gates, loads, driver and buffers are named values at the top of the script. The section is one row between a vss rail at the bottom and a vdd rail at the top, so each cell's coarse section abuts it on the left and the next cell on the right. Gates run across strips of diffusion, so one poly line serves each binary group of loads. Each load's gate capacitor is one device below its strip, turned so that its width runs up the row, and the height of the row follows that width. The source rows of the node driver and of the buffer stages reach their rails in metal1 along their whole length, and the stages are linked in metal1. The pins are given in the next table, in um from the lower left corner.
 
 | Pin | Layer | Place |
 |---|---|---|
-| in | metal1 | left edge, 3.505 to 3.735 |
-| out | metal1 | right edge, 3.505 to 3.735 |
+| in | metal1 | left edge, 2.435 to 2.665 |
+| out | metal1 | right edge, 2.435 to 2.665 |
 | f0, f1, f2, f3 | metal2, 0.26 wide across the whole row | centred at 0.82, 1.26, 1.70 and 2.14 |
-| vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 5.94 to 6.42 |
+| vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 4.87 to 5.35 |
 
-`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The row is 48.49 um wide and 6.42 um high, and its area from the LVS run is 326.34 um² (wells included). The extraction puts 8.75 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 1.21 fF on a load net on average. Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
+`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The area of the section is its abutment box, 49.39 um by 5.35 um or 264.24 um². The figure fine_delay.area_um2 of the LVS run, 279.07 um², is the GDS bounding box, which also holds the n-well's overhang of 0.20 um at each side and 0.18 um at the top and the tap implant 0.075 um below the vss rail. The capacitance-only extraction holds 79 devices (the schematic's 78, with the pull-up drawn as two fingers) and 218 capacitors. It puts 9.77 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 0.75 fF on a load net on average. fine_dnl_drawn is 0.475, 0.557 and 0.397 LSB at tt, ss and ff (`signoff run signoff/fine_delay.toml -j 2`, commit da22f6f, SIGNOFF PASS). The figures of section 2 come from the first drawing with the earlier sizes and have not been run again. Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
 
 ![Drawn fine section](doc/fine_delay_layout.png)
+
+The section extracted with wire resistance is run by the development configuration `sim/rcx.toml`, which places the drawn section in every cell of the line bench, the ratio bench (`benches/curve_run.py --ends`) and the fine bench. Resistance is its default, and `-D extraction=c` gives sign-off's capacitance-only extraction, for example `signoff sim sim/rcx.toml ratio --corner ss -D extraction=c`. With resistance the extraction holds 79 devices, 638 capacitors and 1,589 resistors. The next table gives the ratio bench with the section extracted both ways, from development runs of commit da22f6f with the coarse section and cell input from their schematics, each pinned to one core. The code-0 delay is one cell's rising delay at code 0, the fine span is the mean over the sixteen fine sections, and ff_hot is ff devices at 1.71 V and 125 C.
+
+| Corner | Code-0 delay, C / RC | Fine span, C / RC | fine_ratio, C / RC | Shortest carry step, C / RC |
+|---|---|---|---|---|
+| tt | 423.7 / 446.8 ps | 107.3 / 109.4 ps | 0.848 / 0.865 | 17.9 / 15.3 ps |
+| ss | 545.7 / 569.6 ps | 134.8 / 136.8 ps | 0.841 / 0.854 | 21.3 / 19.3 ps |
+| ff | 329.9 / 351.2 ps | 83.5 / 85.4 ps | 0.804 / 0.822 | 16.6 / 14.5 ps |
+| ff_hot | 411.1 / 432.6 ps | 101.8 / 102.7 ps | 0.836 / 0.843 | 10.2 / 8.8 ps |
+
+Resistance adds 21 to 24 ps to a cell at code 0 and raises fine_ratio by at most 0.018 (at ff), and fine_ratio stays below 1 at every point. Both extractions put it below the band of 0.93 to 0.97 that the schematic with estimated wiring gives. With resistance the line bench gives a min_delay_ns of 2.317 ns at ss, so master_span_short is missed by 67 ps, against 2.218 ns capacitance only. Its max_delay_ns at ff is 8.005 ns with resistance and 7.910 ns without, well above 4.4 ns. The line bench was not run at tt or ff_hot.
 
 Every load that stands only for a cell input is cell_load: the dummy after line_out, the slave's load, the detector's replica load and the loads in the benches. It holds the input devices of a cell, with their first-stage outputs loaded as in the cell, so nothing beyond the first stage switches. Against a whole coarse section as load, the cell delay moves by at most 0.04 ps over the 256 codes at tt (curve bench and `signoff sim sim/cellload.toml load_match --corner tt`, development runs).
 

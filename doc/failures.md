@@ -247,3 +247,13 @@ The fine section is drawn by `mag/fine_delay.tcl` as one row between a vss rail 
 | With the drawn section jitter_pp at ss rose from 23.34 to 30.25 ps and jitter_pp_cold from 41.38 to 48.86 ps, both on the carry pair 15/16 (`signoff sim signoff/joist.toml strobe --corner ss`, commit 348067d) | Drawn, the fine span is 0.920 of a coarse unit at ss and 0.967 at tt, where the schematic gave 0.935 and 0.932, so the slave steps further at the carry at ss and further again at −40 C. Every size tried (stack 2.6 to 2.84 um, capacitor W 0.42 to 1.68 um and L 0.43 to 0.7 um in the development deck) moves the span at every corner alike, and ff already sets curve_dnl_low at −0.66 LSB | Open. jitter_pp is met at every corner, and jitter_pp_cold stays in `signoff/pending` |
 
 With the pull-down stack at 2.84 um the fine span is 0.967, 0.920 and 0.948 of a coarse unit at tt, ss and ff, averaged over the sixteen coarse settings of the curve (0.959 to 0.973, 0.899 to 0.941 and 0.933 to 0.978 setting by setting), and the curve rows are met at every corner. The node's wiring is still the largest of its loads after the fifteen transmission gates.
+
+The section was then redrawn so that its source rows reach the rails in metal1, and drawn again to the sizes of commit f114662 (gates of 0.56 um, loads of W 0.68 um, a pull-down of 1.9 um on in over a 6.0 um foot). The failures of that work are listed in the next table. Their delays are from the fine bench at tt (`signoff sim sim/rcx.toml fine --corner tt`, with resistance and with `-D extraction=c`) on the earlier sizes, except where a row names another run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first redrawing, with metal1 over every contact row of the driver and the buffers, a metal2 line taking in to the far ends of the input gates and the buffer inputs contacted at both gates, was slower than the first drawing. The code-0 delay was 228.4/186.7 ps (rise/fall) capacitance only and 254.0/207.5 ps with resistance, against 200.4/163.5 and 241.0/202.4 ps | The added metal raised the wiring capacitance more than it cut resistance. The node went from 8.75 to 11.60 fF, in from 0.86 to 2.54 fF (0.65 fF of it to the node), and node_a and node_b by 1.15 and 1.38 fF | Metal1 only on the source rows and the supply paths, the node and the stage inputs contacted as before, and the links in metal1. This gave 205.8/167.8 ps capacitance only and 235.2/193.6 ps with resistance (commit 986a2d8) |
+| Taking in to the far ends of the pull-up gates in metal2 over the vdd plate, with each buffer input contacted at both gates and joined in li, gave 213.4/174.0 ps and 239.8/194.7 ps | The route put 1.45 fF more on in, which cost more than the lower gate resistance saved. Metal1 over the capacitors' vss sides changed nothing (235.3 ps) | Both dropped. The input poly is contacted at its near end only, beside the stack and between the two pull-up gates, so the review's contacts at both ends are not drawn |
+| With resistance the code-0 delay stayed 29 ps above the capacitance-only figure at tt, master_span_short read 2.345 ns at ss and fine_ratio 1.046 at tt, with a carry step of −7.16 ps (line and ratio benches of `sim/rcx.toml`, commit 986a2d8) | Shorting the resistors of one net at a time in the extracted netlist took 8.4 ps off the rising delay for vss, 6.2 ps for vdd, 5.1 ps for in and 2.5 to 3.2 ps each for node, node_a and node_b. Most of it is the resistance of the diffusion contacts and of the stages' gate poly, which the schematic does not hold | Open. With the sizes of commit f114662 master_span_short reads 2.317 ns at ss with resistance, and fine_ratio is 0.822 to 0.865 (README section 4, commit da22f6f) |
+| The strip that widens from the 0.42 um discharge device to the 0.56 um nmos half broke poly.7 | The widened part held only 0.14 um of diffusion below the nmos gate, against 0.25 um | The strip widens 0.075 um above the discharge gate, and every row from the nmos gate up moves 0.045 um higher |
+| Drawn with low-threshold transmission gates (tg_flavour set to lvt), the row gave 30 errors in Magic's rules | The discharge gate lies 0.28 um from the nmos half, against 0.415 um between a low-threshold device and a standard one (lvtn.3b), and a low-threshold pmos needs L of at least 0.35 um | Open. The sizes of commit f114662 keep standard devices |
