@@ -1235,3 +1235,224 @@ review's own decks on the built leaves (commit ce0a484, delay cell of commit
      - bench loop at tt: the stage and bias draw 85.5 µW, power row
        2.657 mW
      - fixed
+
+
+10. Review of the drawn fine section and the compensation stage
+===============================================================
+
+The design with the drawn fine section and the compensation stage (commit
+0f6c204) was read again against the specification and the plan, and each
+finding was worked with a concrete case. The findings of the loop, the
+model and the logic (K1 to K4, K9, K10 and K14) are not yet acted on and
+stay open in ``signoff/pending``. The fine section, the coarse carries and
+the compensation bias were changed, and the findings K13 and K15 to K17
+came from a review of those changes before they were built. The findings
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - K1
+     - The transistor loop's code trajectory is compared from the first
+       ref8 rise at or after the step less T/2, so in seven of eight ref8
+       phases the first compared record is the last decision launched
+       before the step. At tt it gives 28.6 % as compared and 0.0 % with
+       the first record corrected.
+     - major
+     - Start the comparison at the first record launched after the step,
+       from the run's own code and decision, over sixteen decisions.
+       Open (loop_transistor_trajectory).
+     - make loop-transistor at tt, ss and ff, not yet rerun
+   * - K2
+     - The settling run's stand-ins take the model's own fitted line, so
+       model_agreement cannot see an error of the line. A line gain of 2
+       or 0.5 gives 57 and 71 % against the transistor loop but passes.
+     - major
+     - Stand-ins from the delays in place, a timing check on the start
+       of the ramp, and a planted error of the model's line gain.
+       Open (model_line_blind).
+     - none yet
+   * - K3
+     - At ss the model holds 11/12 where the settling run dithers over 11
+       to 13, since code 12 lies 0.6 ps beyond T, inside the fit's
+       2.3 ps residual.
+     - minor
+     - Flag a code within the residual and take the pair from the line
+       in place. Open (model_pair_residual).
+     - none yet
+   * - K4
+     - The model names the launch and sample edges k and k+1 after ref8
+       rises, where the launch flop makes them k+1 and k+2.
+     - minor
+     - Relabel in the model. Open (model_launch_edge).
+     - none yet
+   * - K5
+     - Extracted with resistance, the first drawing was about 40 ps a
+       cell slower and master_span_short read 2.356 ns at ss. The
+       driver's source rows reached the rails through local
+       interconnect alone, the input poly was contacted once and the
+       stages were linked in local interconnect.
+     - major
+     - Source rows strapped to the metal1 rails along their length, the
+       pull-up input contacted between its gates, stages linked in
+       metal1, each load one device. Open: with resistance the redrawn
+       section still reads 2.317 ns at ss (fine_delay_resistance).
+     - ``signoff sim sim/rcx.toml line --corner ss`` (resistance and
+       capacitance), recorded in README section 4
+   * - K6
+     - The fine span does not follow the coarse unit: 0.920 of a unit at
+       ss and 0.967 at tt (extracted), about 0.88 at ss, −40 C, where
+       the carry step is two fine steps.
+     - major
+     - A pull-down stack with a wide foot, wider gates and a higher
+       first-buffer threshold, with loads sized on the drawn section.
+       Open: the extracted span is 0.915 to 0.969 of a unit over the
+       five points against 0.93 to 0.97 (fine_ratio_band).
+     - curve bench at tt, ss, ff and both crossings (fine_ratio)
+   * - K7
+     - Over the fine codes the section's rise-minus-fall delay grows by
+       78 ps at tt, which narrows the slave's pulses.
+     - minor
+     - Open: 73 ps at tt and 39 to 50 ps at the lock codes of ss and
+       ss, −40 C, since the 9 µm pull-up that recharges the node sets
+       the falling span (slave_pulse_width).
+     - fine_edges deck of sim/fine_wires.toml, schematic with the
+       estimated wiring
+   * - K8
+     - The area was the GDS bounding box with its well overhang, and the
+       schematic's nf did not match the drawn fingers.
+     - minor
+     - The area is given as the abutment box with the overhang named
+       beside it, and nf matches the drawing (pull-up nf = 2, one
+       device a load). Fixed.
+     - README section 4, LVS of ``signoff run signoff/fine_delay.toml``
+   * - K9
+     - ``late`` and ``discard`` reach about fifteen controller flops from
+       bus_clk with no synchroniser.
+     - major
+     - Synchronisers clocked by ref and cleared with hold (K14). Open
+       (bus_crossings).
+     - none yet
+   * - K10
+     - Lock after a 2.5 to 4.0 ns step takes 224 to 244 cycles.
+     - minor
+     - Open (frequency_step_lock).
+     - logic bench case frequency_step
+   * - K11
+     - The compensation's gain followed the resistor corner: ripple term
+       19.97 and 26.65 ps and jitter_pp 43.08 and 45.03 ps at ss_lowrc
+       and ff_highrc.
+     - major
+     - comp_bias rebuilt with its gain set by finger ratios of like
+       devices and a current floor (section 11). Fixed: ripple term
+       4.55 and 4.68 ps at ss_lowrc and ff_highrc.
+     - ``signoff sim sim/strobe_corners.toml strobe --corner C``
+   * - K12
+     - Held out: the compensation and the path past their budget at the
+       slow-cold point with faster pad edges. Its conditions are not
+       given.
+     - held out
+     - Not worked.
+     - none
+   * - K13
+     - Neither first route for a tracking fine weight holds at both
+       crossings. Channel-side loads on the next node gave 0.81 at ss,
+       −40 C.
+     - critical
+     - Twenty-four arrangements tabulated at five points
+       (doc/failures.md, section 11). None held the span within 2.8 %
+       on the schematic. Open with K6.
+     - ratio bench of sim/dcdl.toml and sim/fine_wires.toml
+   * - K14
+     - A synchroniser clocked by ref8 would take relock to about 48
+       cycles and lock from reset to 176.
+     - critical
+     - Clock the synchronisers with ref. Open with K9.
+     - none yet
+   * - K15
+     - A rail for the path after rx alone splits the slave from the
+       master by about 59 ps at ff.
+     - major
+     - No rail is built. The rail route was judged unable to meet the
+       ripple budget within a 23 mV dropout (doc/ripple_proposal.md,
+       section 10.3, estimate), and the slave stays on vdd with the
+       master. Fixed by the choice of route.
+     - slave_delay in the loop bench
+   * - K16
+     - Capacitance-only sign-off leaves the fine ratio no room for the
+       span's growth with resistance.
+     - major
+     - The redrawn section extracted with resistance gives a fine ratio
+       below 1 at tt, ss, ff and ff, 1.71 V, 125 C. Open with K5.
+     - ``signoff sim sim/rcx.toml ratio --corner C``
+   * - K17
+     - The 7 to 8 carry is 0.91 of a one-bit step at ff, 1.71 V, 125 C,
+       so the curve steps back about 7 ps there.
+     - major
+     - Delayed-branch drivers of groups 0 to 2 widened and the group
+       ends trimmed, so every coarse step is 0.991 to 1.040 of the mean
+       unit at the five points. The curve at both crossings is recorded.
+     - ratio bench of sim/dcdl.toml at five points; curve bench at both
+       crossings
+
+
+11. Review of the like-device compensation bias
+===============================================
+
+The proposal of doc/ripple_proposal.md, section 10, replaces the bias of
+the compensation stage by one whose ripple gain is the width ratio k of two
+nfet_01v8 at one current density times a capacitor share c, with its
+current from an nfet_01v8 whose gate is on vdd. Before it was built, it
+was read against the specification and the plan, apart from its own work,
+and worked at the mixed resistor corners, at ss, −40 C and under large
+supply steps, on the proposal's development netlists (sim/like.toml,
+schematic). The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - F1
+     - A fast +50 mV step at ss, −40 C starves the stage and the strobe
+       is lost. bias_comp averaged 0.578 V over 7 to 14 ns against
+       0.862 V, and dqs_out had no edge from 9.85 to 40 ns. MREF carried
+       8.1 of the 26.6 µA mirror current, and MSUB's gate followed vdd
+       for about 0.24 µs.
+     - critical
+     - MSUB draws on its own leg and what it leaves is mirrored back, and
+       MREF keeps a leg of its own, so bias_comp falls by at most
+       39.8 mV. Fixed: no edge lost at ±20, ±30 and ±50 mV.
+     - ``signoff sim sim/like.toml large_step --corner ss_cold --at
+       code=10 --at step=S``
+   * - F2
+     - Steps of 20 to 30 mV were over-compensated with a V-shaped
+       response: +27.6 ps for +20 mV and +121.5 ps for +30 mV.
+     - major
+     - The same floor: −2.1 ps for +30 mV against −67.2 ps without the
+       stage. Open in part: +19.8 and +18.7 ps remain at ±20 mV
+       (ripple_large_step).
+     - the same deck
+   * - F3
+     - MREF, MSUB and the feet differed in width, so k moved 2.285 to
+       2.131 between ss, −40 C and ff, 1.71 V, 125 C.
+     - minor
+     - Every nfet_01v8 at L = 0.5 µm is a 1 µm unit finger. Fixed.
+     - netlist read; bias_gain at seven corners, gain −2.02 to −2.09
+   * - F4
+     - The text gave a mirror of eight where the circuit gave 6.0 and
+       c as 3 % where it is 0.97, and the deck's plain path held the
+       stage.
+     - minor
+     - Text corrected and the plain path restored. Fixed.
+     - deck comp
