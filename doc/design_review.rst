@@ -1313,7 +1313,9 @@ are given in the following table.
      - A pull-down stack with a wide foot, wider gates and a higher
        first-buffer threshold, with loads sized on the drawn section.
        Open: the extracted span is 0.915 to 0.969 of a unit over the
-       five points against 0.93 to 0.97 (fine_ratio_band).
+       five points against 0.93 to 0.97 (fine_ratio_band). The carry
+       pair that set jitter_pp_cold now steps less, and the row is met
+       (24.25 ps at ss, −40 C).
      - curve bench at tt, ss, ff and both crossings (fine_ratio)
    * - K7
      - Over the fine codes the section's rise-minus-fall delay grows by
@@ -1389,7 +1391,10 @@ are given in the following table.
        span's growth with resistance.
      - major
      - The redrawn section extracted with resistance gives a fine ratio
-       below 1 at tt, ss, ff and ff, 1.71 V, 125 C. Open with K5.
+       below 1 at tt, ss, ff and ff, 1.71 V, 125 C, at most 0.018 above
+       the capacitance-only figure (loads at W 0.68). The band is not
+       narrowed, since the capacitance-only span already misses it
+       (K6). Open with K5.
      - ``signoff sim sim/rcx.toml ratio --corner C``
    * - K17
      - The 7 to 8 carry is 0.91 of a one-bit step at ff, 1.71 V, 125 C,
@@ -1397,9 +1402,12 @@ are given in the following table.
      - major
      - Delayed-branch drivers of groups 0 to 2 widened and the group
        ends trimmed, so every coarse step is 0.991 to 1.040 of the mean
-       unit at the five points. The curve at both crossings is recorded.
-     - ratio bench of sim/dcdl.toml at five points; curve bench at both
-       crossings
+       unit at the five points. Fixed: the curve is monotonic at both
+       crossings (9.52 ps at ss, −40 C and 3.08 ps at ff, 1.71 V,
+       125 C), and curve_dnl_high reads +0.849 LSB at ss, −40 C
+       (curve_crossing_dnl).
+     - ratio bench of sim/dcdl.toml at five points; ``signoff sim
+       signoff/joist.toml curve`` at both crossings, commit 40973ad
 
 
 11. Review of the like-device compensation bias

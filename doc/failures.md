@@ -341,3 +341,18 @@ The section was then redrawn so that its source rows reach the rails in metal1, 
 | With resistance the code-0 delay stayed 29 ps above the capacitance-only figure at tt, master_span_short read 2.345 ns at ss and fine_ratio 1.046 at tt, with a carry step of −7.16 ps (line and ratio benches of `sim/rcx.toml`, commit 986a2d8) | Shorting the resistors of one net at a time in the extracted netlist took 8.4 ps off the rising delay for vss, 6.2 ps for vdd, 5.1 ps for in and 2.5 to 3.2 ps each for node, node_a and node_b. Most of it is the resistance of the diffusion contacts and of the stages' gate poly, which the schematic does not hold | Open. With the sizes of commit f114662 master_span_short reads 2.317 ns at ss with resistance, and fine_ratio is 0.822 to 0.865 (README section 4, commit da22f6f) |
 | The strip that widens from the 0.42 um discharge device to the 0.56 um nmos half broke poly.7 | The widened part held only 0.14 um of diffusion below the nmos gate, against 0.25 um | The strip widens 0.075 um above the discharge gate, and every row from the nmos gate up moves 0.045 um higher |
 | Drawn with low-threshold transmission gates (tg_flavour set to lvt), the row gave 30 errors in Magic's rules | The discharge gate lies 0.28 um from the nmos half, against 0.415 um between a low-threshold device and a standard one (lvtn.3b), and a low-threshold pmos needs L of at least 0.35 um | Open. The sizes of commit f114662 keep standard devices |
+
+The redrawn section was then simulated from its own extraction with the coarse section of commit 729ecd1, and its span fell well below the schematic's. The loads were widened on the drawn section alone. The next table gives the fine ratio over the sixteen coarse settings and the shortest carry at each corner (ratio bench of `sim/rcx.toml` with `-D extraction=c`, capacitance only, development runs with the cells of commit c196758 but for the load width).
+
+| Loads | tt | ss | ff | ss, −40 C | ff, 1.71 V, 125 C | Taken |
+|---|---|---|---|---|---|---|
+| W 0.68 (commit da22f6f) | 0.826, +20.5 ps | 0.822, +27.8 ps | 0.782, +21.4 ps | 0.764, +38.3 ps | 0.819, +20.8 ps | No |
+| W 0.88 | 0.923, +8.0 ps | 0.912, +13.2 ps | 0.881, +11.0 ps | 0.865, +21.4 ps | 0.916, +8.9 ps | No |
+| W 0.96 | 0.960, +3.3 ps | 0.946, +7.6 ps | 0.919, +7.0 ps | 0.905, +14.7 ps | 0.954, +4.3 ps | No |
+| W 0.98 | 0.969, +2.1 ps | 0.955, +6.2 ps | 0.929, +5.9 ps | 0.915, +13.0 ps | 0.963, +3.1 ps | Yes |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Extracted, the section of commit f114662 gave a fine ratio of 0.764 to 0.826 against 0.937 to 0.964 on the schematic with the estimated wiring | A drawn load net carries 0.76 fF against the 1.2 fF estimated, and the transmission gates share their diffusion with the discharge device, so the load junctions are smaller than the schematic's rule gives. About a third of the switched charge in the estimate was wiring | Loads widened to W 0.98 on the drawn section. The spread over the five corners is then 5.4 %, against 2.9 % on the schematic, since the smaller share of linear wiring leaves ss, −40 C lowest |
+| With the loads at W 0.96 curve_dnl_high read +0.860 LSB at ff (`signoff run signoff/joist.toml`, development run of commit 93f447c, stopped after the curve, line and mismatch benches) | The fine ratio at ff, 0.919, is the lowest of the signed-off corners, and group 2's step there is 1.029 of the mean unit, so that carry is 11.4 ps against an LSB of 6.5 ps | W 0.98, which puts the carries at −0.738 LSB at tt and +0.704 LSB at ff (from the ratio bench's delays) |
+| At ss, 1.71 V, −40 C the curve gives curve_dnl_high +0.849 LSB (`signoff sim signoff/joist.toml curve --corner ss --at temp=-40`, commit 40973ad) | The fine ratio there is 0.915, so the carries are up to 19.2 ps against an LSB of 10.4 ps | Open (pending curve_crossing_dnl). The curve is monotonic there (9.52 ps) |
