@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l50 lab=node_mid}
 C {lab_pin.sym} 580 340 0 0 {name=l51 lab=in}
 C {lab_pin.sym} 620 340 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 340 0 0 {name=Mdrvnb L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=6.0: wide foot, the span then tracks the coarse unit over temperature} 940 320 0 0 0.2 0.2 {}
+T {W=6.0: wide foot, narrows the span's spread over temperature} 940 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 310 0 1 {name=l53 lab=node_mid}
 C {lab_pin.sym} 920 370 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 880 340 0 0 {name=l55 lab=vdd}
@@ -102,13 +102,13 @@ C {lab_pin.sym} 1520 370 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1480 340 0 0 {name=l63 lab=node_b}
 C {lab_pin.sym} 1520 340 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=Ms1tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 660 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 650 0 1 {name=l65 lab=node}
 C {lab_pin.sym} 20 710 0 1 {name=l66 lab=load1}
 C {lab_pin.sym} -20 680 0 0 {name=l67 lab=f0}
 C {lab_pin.sym} 20 680 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 680 0 0 {name=Ms1tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 660 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 710 0 1 {name=l69 lab=node}
 C {lab_pin.sym} 320 650 0 1 {name=l70 lab=load1}
 C {lab_pin.sym} 280 680 0 0 {name=l71 lab=f0_n}
@@ -126,13 +126,13 @@ C {lab_pin.sym} 920 710 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 880 680 0 0 {name=l79 lab=load1}
 C {lab_pin.sym} 920 680 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=Ms2tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 1000 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 990 0 1 {name=l81 lab=node}
 C {lab_pin.sym} 20 1050 0 1 {name=l82 lab=load2}
 C {lab_pin.sym} -20 1020 0 0 {name=l83 lab=f1}
 C {lab_pin.sym} 20 1020 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1020 0 0 {name=Ms2tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 1000 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1050 0 1 {name=l85 lab=node}
 C {lab_pin.sym} 320 990 0 1 {name=l86 lab=load2}
 C {lab_pin.sym} 280 1020 0 0 {name=l87 lab=f1_n}
@@ -150,13 +150,13 @@ C {lab_pin.sym} 920 1050 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 880 1020 0 0 {name=l95 lab=load2}
 C {lab_pin.sym} 920 1020 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1020 0 0 {name=Ms3tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 1000 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 990 0 1 {name=l97 lab=node}
 C {lab_pin.sym} 1220 1050 0 1 {name=l98 lab=load3}
 C {lab_pin.sym} 1180 1020 0 0 {name=l99 lab=f1}
 C {lab_pin.sym} 1220 1020 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1020 0 0 {name=Ms3tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 1000 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1050 0 1 {name=l101 lab=node}
 C {lab_pin.sym} 1520 990 0 1 {name=l102 lab=load3}
 C {lab_pin.sym} 1480 1020 0 0 {name=l103 lab=f1_n}
@@ -174,13 +174,13 @@ C {lab_pin.sym} 2120 1050 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 2080 1020 0 0 {name=l111 lab=load3}
 C {lab_pin.sym} 2120 1020 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=Ms4tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 1340 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1330 0 1 {name=l113 lab=node}
 C {lab_pin.sym} 20 1390 0 1 {name=l114 lab=load4}
 C {lab_pin.sym} -20 1360 0 0 {name=l115 lab=f2}
 C {lab_pin.sym} 20 1360 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1360 0 0 {name=Ms4tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 1340 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1390 0 1 {name=l117 lab=node}
 C {lab_pin.sym} 320 1330 0 1 {name=l118 lab=load4}
 C {lab_pin.sym} 280 1360 0 0 {name=l119 lab=f2_n}
@@ -198,13 +198,13 @@ C {lab_pin.sym} 920 1390 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 880 1360 0 0 {name=l127 lab=load4}
 C {lab_pin.sym} 920 1360 0 1 {name=l128 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1360 0 0 {name=Ms5tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 1340 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1330 0 1 {name=l129 lab=node}
 C {lab_pin.sym} 1220 1390 0 1 {name=l130 lab=load5}
 C {lab_pin.sym} 1180 1360 0 0 {name=l131 lab=f2}
 C {lab_pin.sym} 1220 1360 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1360 0 0 {name=Ms5tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 1340 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1390 0 1 {name=l133 lab=node}
 C {lab_pin.sym} 1520 1330 0 1 {name=l134 lab=load5}
 C {lab_pin.sym} 1480 1360 0 0 {name=l135 lab=f2_n}
@@ -222,13 +222,13 @@ C {lab_pin.sym} 2120 1390 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 2080 1360 0 0 {name=l143 lab=load5}
 C {lab_pin.sym} 2120 1360 0 1 {name=l144 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=Ms6tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 1680 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1670 0 1 {name=l145 lab=node}
 C {lab_pin.sym} 20 1730 0 1 {name=l146 lab=load6}
 C {lab_pin.sym} -20 1700 0 0 {name=l147 lab=f2}
 C {lab_pin.sym} 20 1700 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=Ms6tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 1680 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l149 lab=node}
 C {lab_pin.sym} 320 1670 0 1 {name=l150 lab=load6}
 C {lab_pin.sym} 280 1700 0 0 {name=l151 lab=f2_n}
@@ -246,13 +246,13 @@ C {lab_pin.sym} 920 1730 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 880 1700 0 0 {name=l159 lab=load6}
 C {lab_pin.sym} 920 1700 0 1 {name=l160 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=Ms7tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 1680 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1670 0 1 {name=l161 lab=node}
 C {lab_pin.sym} 1220 1730 0 1 {name=l162 lab=load7}
 C {lab_pin.sym} 1180 1700 0 0 {name=l163 lab=f2}
 C {lab_pin.sym} 1220 1700 0 1 {name=l164 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1700 0 0 {name=Ms7tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 1680 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1730 0 1 {name=l165 lab=node}
 C {lab_pin.sym} 1520 1670 0 1 {name=l166 lab=load7}
 C {lab_pin.sym} 1480 1700 0 0 {name=l167 lab=f2_n}
@@ -270,13 +270,13 @@ C {lab_pin.sym} 2120 1730 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 2080 1700 0 0 {name=l175 lab=load7}
 C {lab_pin.sym} 2120 1700 0 1 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2040 0 0 {name=Ms8tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 2020 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2010 0 1 {name=l177 lab=node}
 C {lab_pin.sym} 20 2070 0 1 {name=l178 lab=load8}
 C {lab_pin.sym} -20 2040 0 0 {name=l179 lab=f3}
 C {lab_pin.sym} 20 2040 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2040 0 0 {name=Ms8tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 2020 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2070 0 1 {name=l181 lab=node}
 C {lab_pin.sym} 320 2010 0 1 {name=l182 lab=load8}
 C {lab_pin.sym} 280 2040 0 0 {name=l183 lab=f3_n}
@@ -294,13 +294,13 @@ C {lab_pin.sym} 920 2070 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 880 2040 0 0 {name=l191 lab=load8}
 C {lab_pin.sym} 920 2040 0 1 {name=l192 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2040 0 0 {name=Ms9tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 2020 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2010 0 1 {name=l193 lab=node}
 C {lab_pin.sym} 1220 2070 0 1 {name=l194 lab=load9}
 C {lab_pin.sym} 1180 2040 0 0 {name=l195 lab=f3}
 C {lab_pin.sym} 1220 2040 0 1 {name=l196 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2040 0 0 {name=Ms9tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 2020 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2070 0 1 {name=l197 lab=node}
 C {lab_pin.sym} 1520 2010 0 1 {name=l198 lab=load9}
 C {lab_pin.sym} 1480 2040 0 0 {name=l199 lab=f3_n}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 2120 2070 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 2080 2040 0 0 {name=l207 lab=load9}
 C {lab_pin.sym} 2120 2040 0 1 {name=l208 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=Ms10tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 2360 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2350 0 1 {name=l209 lab=node}
 C {lab_pin.sym} 20 2410 0 1 {name=l210 lab=load10}
 C {lab_pin.sym} -20 2380 0 0 {name=l211 lab=f3}
 C {lab_pin.sym} 20 2380 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2380 0 0 {name=Ms10tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 2360 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2410 0 1 {name=l213 lab=node}
 C {lab_pin.sym} 320 2350 0 1 {name=l214 lab=load10}
 C {lab_pin.sym} 280 2380 0 0 {name=l215 lab=f3_n}
@@ -342,13 +342,13 @@ C {lab_pin.sym} 920 2410 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 880 2380 0 0 {name=l223 lab=load10}
 C {lab_pin.sym} 920 2380 0 1 {name=l224 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2380 0 0 {name=Ms11tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 2360 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2350 0 1 {name=l225 lab=node}
 C {lab_pin.sym} 1220 2410 0 1 {name=l226 lab=load11}
 C {lab_pin.sym} 1180 2380 0 0 {name=l227 lab=f3}
 C {lab_pin.sym} 1220 2380 0 1 {name=l228 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2380 0 0 {name=Ms11tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 2360 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2410 0 1 {name=l229 lab=node}
 C {lab_pin.sym} 1520 2350 0 1 {name=l230 lab=load11}
 C {lab_pin.sym} 1480 2380 0 0 {name=l231 lab=f3_n}
@@ -366,13 +366,13 @@ C {lab_pin.sym} 2120 2410 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 2080 2380 0 0 {name=l239 lab=load11}
 C {lab_pin.sym} 2120 2380 0 1 {name=l240 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=Ms12tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 2700 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2690 0 1 {name=l241 lab=node}
 C {lab_pin.sym} 20 2750 0 1 {name=l242 lab=load12}
 C {lab_pin.sym} -20 2720 0 0 {name=l243 lab=f3}
 C {lab_pin.sym} 20 2720 0 1 {name=l244 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2720 0 0 {name=Ms12tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 2700 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2750 0 1 {name=l245 lab=node}
 C {lab_pin.sym} 320 2690 0 1 {name=l246 lab=load12}
 C {lab_pin.sym} 280 2720 0 0 {name=l247 lab=f3_n}
@@ -390,13 +390,13 @@ C {lab_pin.sym} 920 2750 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 880 2720 0 0 {name=l255 lab=load12}
 C {lab_pin.sym} 920 2720 0 1 {name=l256 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2720 0 0 {name=Ms13tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 2700 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2690 0 1 {name=l257 lab=node}
 C {lab_pin.sym} 1220 2750 0 1 {name=l258 lab=load13}
 C {lab_pin.sym} 1180 2720 0 0 {name=l259 lab=f3}
 C {lab_pin.sym} 1220 2720 0 1 {name=l260 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2720 0 0 {name=Ms13tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 2700 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2750 0 1 {name=l261 lab=node}
 C {lab_pin.sym} 1520 2690 0 1 {name=l262 lab=load13}
 C {lab_pin.sym} 1480 2720 0 0 {name=l263 lab=f3_n}
@@ -414,13 +414,13 @@ C {lab_pin.sym} 2120 2750 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 2080 2720 0 0 {name=l271 lab=load13}
 C {lab_pin.sym} 2120 2720 0 1 {name=l272 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3060 0 0 {name=Ms14tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 40 3040 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 40 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3030 0 1 {name=l273 lab=node}
 C {lab_pin.sym} 20 3090 0 1 {name=l274 lab=load14}
 C {lab_pin.sym} -20 3060 0 0 {name=l275 lab=f3}
 C {lab_pin.sym} 20 3060 0 1 {name=l276 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 3060 0 0 {name=Ms14tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 340 3040 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 340 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 3090 0 1 {name=l277 lab=node}
 C {lab_pin.sym} 320 3030 0 1 {name=l278 lab=load14}
 C {lab_pin.sym} 280 3060 0 0 {name=l279 lab=f3_n}
@@ -438,13 +438,13 @@ C {lab_pin.sym} 920 3090 0 1 {name=l286 lab=vss}
 C {lab_pin.sym} 880 3060 0 0 {name=l287 lab=load14}
 C {lab_pin.sym} 920 3060 0 1 {name=l288 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3060 0 0 {name=Ms15tn L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1240 3040 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1240 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 3030 0 1 {name=l289 lab=node}
 C {lab_pin.sym} 1220 3090 0 1 {name=l290 lab=load15}
 C {lab_pin.sym} 1180 3060 0 0 {name=l291 lab=f3}
 C {lab_pin.sym} 1220 3060 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 3060 0 0 {name=Ms15tp L=0.15 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0.51786 nrs=0.51786 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.56: shields the load alike at ss and ff} 1540 3040 0 0 0.2 0.2 {}
+T {W=0.56: balances load shielding between ss and ff} 1540 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 3090 0 1 {name=l293 lab=node}
 C {lab_pin.sym} 1520 3030 0 1 {name=l294 lab=load15}
 C {lab_pin.sym} 1480 3060 0 0 {name=l295 lab=f3_n}
