@@ -201,9 +201,8 @@ five more cases. The table gives the state of each in the design as built.
 3. Changes made while building
 ==============================
 
-Two changes to the plan came from transistor runs, and a third case is still
-open. Each is given below with the case that forced it and the run that
-covers it.
+The changes below came from transistor runs. Each is given with the case
+that forced it and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +257,13 @@ covers it.
        fit: fine span in place 0.932, 0.935 and 0.894 of a coarse unit;
        development deck line_carry at ss and ss, −40 C: every cell steps
        alike at the carries, +39.1 ps for the line at 15 to 16 at ss
+   * - C4
+     - A slave step setting code bit 6 with dqs_gate low put a 440 to
+       850 ps pulse on dqs_out.
+     - critical
+     - Group 2 rests as when on: switched at its second stage, with a NOR
+       pull-down end.
+     - rows idle_update, idle_update_cold and idle_update_hot
 
 4. Review of the first closed loop
 ==================================

@@ -125,8 +125,8 @@ C {lab_pin.sym} 20 990 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 20 1050 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} -20 1020 0 0 {name=l71 lab=tap3}
 C {lab_pin.sym} 20 1020 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1020 0 0 {name=Mg2s1na_load L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.1318 nrs=0.1318 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.2: gate of the group 2 NAND} 340 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1020 0 0 {name=Mg2s1na_load L=0.15 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.26364 nrs=0.26364 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.1: gate of the group 2 first stage} 340 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 990 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 320 1050 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 280 1020 0 0 {name=l75 lab=tap3}
