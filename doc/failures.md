@@ -359,7 +359,7 @@ The redrawn section was then simulated from its own extraction with the coarse s
 
 ## 12. Slave code steps with the strobe idle
 
-The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corner C`, with `--at temp=-40` at ss and `--at temp=125` at ff), which steps the slave code through kit buffers with dqs_gate low and the pad held low, and from a development deck that times one cell at eight codes, driven as in the curve bench (schematic coarse section, fine section from its schematic).
+The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corner C`, with `--at temp=-40` at ss and `--at temp=125` at ff; the failure and the figure for group 0 before the change from its first version of 24 steps on commit 97903a9), which steps the slave code through kit buffers with dqs_gate low and the pad held low, and from a development deck that times one cell at eight codes, driven as in the curve bench (schematic coarse section, fine section from its schematic).
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -367,4 +367,4 @@ The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corn
 | Switched at its second stage with its first stage as before, the cell was 2.3 ps slower at every code with group 2 off, and with the NOR end 2.45 ps slower at every code with it on (tt) | The first stage now switches while group 2 is off, so tap3 carries its Miller charge in both states. With the NOR the end node g2_end falls through one device instead of two, and g2_endp and tap2 came 1.5 and 2.45 ps later at code 255 (node timing of the development deck, not traced further) | The first stage's pull-down narrowed to 1.1 um, which only the trailing edge uses, and its load capacitor lengthened to L = 0.87 to restore the group 2 weight. Every code of the eight timed lies within 1.5 ps of the earlier cell at tt, ss and ff, and every carry within 1.0 ps |
 | The NOR's pull-down at 1.1 um instead of 2.2 um made group 2 9.7 ps lighter at tt | It takes gate load off g2_7, whose stage is slowed by its load capacitor | Not taken. The NOR keeps 2.2 um, which loads g2_7 as before |
 
-Group 0 also takes an input that rests high (tap1), but its chain is one stage before its end NAND, so g0_endp falls for about one stage while the bypass is still turning off. Left as it is, it moves the coarse output by at most 0.105 V (at ff, 1.89 V, 125 C) and dqs_out not at all, against 0.094 V before the change.
+Group 0 also takes an input that rests high (tap1), but its chain is one stage before its end NAND, so g0_endp falls for about one stage while the bypass is still turning off. Left as it is, it moves the coarse output by at most 0.099 V (at ff, 1.89 V, 125 C, CI run of commit bf4998a) and dqs_out not at all, against 0.094 V before the change.
