@@ -152,11 +152,11 @@ The settling run at tt of the loop bench in the CI run of commit bf4998a is plot
 
 ## 6. Crossings
 
-Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it. None but the code-delay curve was run again with the drawn fine section. Every row of the table predates commit bf4998a, which changes coarse group 2 and moves every code timed at tt, ss and ff by at most 1.5 ps (`doc/failures.md`, section 12).
+Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it. None but the code-delay curve was run again with the drawn fine section. Every row but the code-delay curve predates commit bf4998a, which changes coarse group 2 and moves every code timed at tt, ss and ff by at most 1.5 ps (`doc/failures.md`, section 12).
 
 | Block | Run | ss, 1.71 V, −40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
-| code-delay curve, fine section extracted | `signoff sim signoff/joist.toml curve --corner ss --at temp=-40` (and `--corner ff --at vdd=1.71 --at temp=125`), commit 40973ad | fine ratio 0.915, smallest step 9.52 ps, curve DNL −0.081 to +0.849 LSB (over 0.8, pending curve_crossing_dnl) | fine ratio 0.963, smallest step 3.08 ps, curve DNL −0.594 to +0.304 LSB |
+| code-delay curve, fine section extracted, code bits from ideal sources | `signoff sim signoff/joist.toml curve --corner ss --at temp=-40` (and `--corner ff --at vdd=1.71 --at temp=125`), commit bf4998a | fine ratio 0.914, smallest step 9.51 ps, curve DNL −0.082 to +0.790 LSB (pending curve_crossing_dnl) | fine ratio 0.964, smallest step 3.07 ps, curve DNL −0.595 to +0.178 LSB |
 | master line | `signoff sim signoff/joist.toml line --corner ss --at temp=-40` (and `--corner ff --at vdd=1.71 --at temp=125`) | code 0 1.945 ns, code 255 12.66 ns | code 0 1.554 ns, code 255 9.341 ns |
 | strobe path | `signoff sim sim/strobe_path.toml budget` at the same points | pad to dqs_out 1363/1350 ps (rise/fall), 2.14/1.84 ps/mV; rx 239/194 ps | 1175/1171 ps, 0.98/0.92 ps/mV |
 | rx and dcc_pulse | `signoff sim sim/strobe_path.toml front` | skew +17.9 ps (SSTL_18), −33.0 ps (SSTL_15); pulses 587/558 ps pass the slave at code 255 and 250 MHz | skew +15.6 and +8.2 ps; pulses 393/371 ps pass |

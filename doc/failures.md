@@ -355,7 +355,7 @@ The redrawn section was then simulated from its own extraction with the coarse s
 |---|---|---|
 | Extracted, the section of commit f114662 gave a fine ratio of 0.764 to 0.826 against 0.937 to 0.964 on the schematic with the estimated wiring | A drawn load net carries 0.76 fF against the 1.2 fF estimated, and the transmission gates share their diffusion with the discharge device, so the load junctions are smaller than the schematic's rule gives. About a third of the switched charge in the estimate was wiring | Loads widened to W 0.98 on the drawn section. The spread over the five corners is then 5.4 %, against 2.9 % on the schematic, since the smaller share of linear wiring leaves ss, −40 C lowest |
 | With the loads at W 0.96 curve_dnl_high read +0.860 LSB at ff (`signoff run signoff/joist.toml`, development run of commit 93f447c, stopped after the curve, line and mismatch benches) | The fine ratio at ff, 0.919, is the lowest of the signed-off corners, and group 2's step there is 1.029 of the mean unit, so that carry is 11.4 ps against an LSB of 6.5 ps | W 0.98, which puts the carries at −0.738 LSB at tt and +0.704 LSB at ff (from the ratio bench's delays) |
-| At ss, 1.71 V, −40 C the curve gives curve_dnl_high +0.849 LSB (`signoff sim signoff/joist.toml curve --corner ss --at temp=-40`, commit 40973ad) | The fine ratio there is 0.915, so the carries are up to 19.2 ps against an LSB of 10.4 ps | Open (pending curve_crossing_dnl). The curve is monotonic there (9.52 ps) |
+| At ss, 1.71 V, −40 C the curve gives curve_dnl_high +0.849 LSB (`signoff sim signoff/joist.toml curve --corner ss --at temp=-40`, commit 40973ad) | The fine ratio there is 0.915, so the carries are up to 19.2 ps against an LSB of 10.4 ps | Open (pending curve_crossing_dnl). The curve is monotonic there (9.52 ps). With coarse group 2 of commit bf4998a it reads +0.790 LSB there, with the code bits from ideal sources (section 12) |
 
 ## 12. Slave code steps with the strobe idle
 
