@@ -15,8 +15,10 @@ idle : slave code steps with the strobe idle, edges at dqs_out
 * ------------------------------------------------------------------
 vsupply  vdd       0         {vdd}
 
-* pad held at the SSTL_18 low level, no read
-vdqs     dqs_src   0         0.4
+* pad level, the SSTL_18 low level unless a run sets it (VTT is 0.9)
+.param pad_idle = 0.4
+
+vdqs     dqs_src   0         {pad_idle}
 rdqs     dqs_src   dqs_in    50
 cpad     dqs_in    0         1p
 
@@ -69,7 +71,7 @@ let dwell     = 3e-9
 * ------------------------------------------------------------------
 * Each step below is taken from the code before it. Together they raise
 * and drop every code bit, the carries of each coarse group among them.
-compose codes values 63 64 63 128 72 128 127 128 0 64 0 255 0 15 16 15 79 80 191 192 85
+compose codes values 63 64 63 128 72 128 127 128 0 64 0 255 0 15 16 15 79 80 31 32 191 192
 let steps = length(codes) - 1
 let stop  = settle + steps*dwell
 
@@ -93,7 +95,8 @@ end
 * ------------------------------------------------------------------
 * run and write
 * ------------------------------------------------------------------
-tran 10p $&stop 0 20p
+* A 20 ps ceiling ended some runs in a time-step failure at the stop time.
+tran 10p $&stop 0 10p
 
 echo from to start_s stop_s threshold_v > idle_steps.csv
 let k = 1

@@ -227,7 +227,7 @@ The closed transistor loop is plotted below against the model fitted to each cor
 
 dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
 
-The slave code changes only while dqs_gate is low, and such a change moves neither dqs_out nor the slave's output. The idle bench steps the placed strobe path through 20 slave codes, raising and dropping every code bit, with each bit driven through sky130_fd_sc_hd__buf_2 and the pad held at the SSTL_18 low level. It counts no edge at dqs_out, slave_out or the coarse output at tt, ss, ff, ss, 1.71 V, −40 C and ff, 1.89 V, 125 C, and the coarse output moves by at most 0.099 V, at ff, 1.89 V, 125 C, where group 0 is switched on (CI run of commit bf4998a, schematic, slave's fine section extracted).
+The slave code changes only while dqs_gate is low, and such a change puts no edge on dqs_out or on the slave's output. The idle bench steps the placed strobe path through 21 slave codes, raising and dropping every code bit and taking the carry of each coarse group, with each bit driven through sky130_fd_sc_hd__buf_2 and the pad held at the SSTL_18 low level. dqs_out does not move, the slave's output moves by at most 15 mV and the coarse output by at most 0.106 V, at ff, 1.89 V, 125 C, where group 0 is switched on (`signoff sim signoff/joist.toml idle` at tt, ss and ff and at both crossings, schematic, slave's fine section extracted). The same holds with the pad at VTT (`--at pad_idle=0.9` at tt, ss, −40 C and ff, 125 C) and at the corners ss_lowrc, ff_highrc and ff, 1.71 V, 125 C (`signoff sim sim/strobe_corners.toml idle --corner C`), all development runs.
 
 comp_bias sets bias_comp from a diode fed by a mirror, with no coupling capacitor to charge, so it settles within 1.25 µs of a 1 µs supply ramp at ss, −40 C with 85.5 mV of overshoot (99 % of its level, `signoff sim sim/like.toml comp_bias --corner ss_cold`, commit 11c3c4c, schematic), and within 1.04 to 1.12 µs at seven corners in its first sizing (doc/ripple_proposal.md, section 10). The earlier bias took 6.95 µs. Until it settles the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 2 µs after power-up before the first read calibration that relies on the strobe timing; only ss, −40 C has been run with the built bias.
 

@@ -359,12 +359,14 @@ The redrawn section was then simulated from its own extraction with the coarse s
 
 ## 12. Slave code steps with the strobe idle
 
-The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corner C`, with `--at temp=-40` at ss and `--at temp=125` at ff; the failure and the figure for group 0 before the change from its first version of 24 steps on commit 97903a9), which steps the slave code through kit buffers with dqs_gate low and the pad held low, and from a development deck that times one cell at eight codes, driven as in the curve bench (schematic coarse section, fine section from its schematic).
+The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corner C`, with `--at temp=-40` at ss and `--at temp=125` at ff), which steps the slave code through kit buffers with dqs_gate low and the pad held low, and from a development deck that times one cell at eight codes, driven as in the curve bench (schematic coarse section, fine section from its schematic). The pulse widths were read from the bench's first version of 24 steps on commit 97903a9, and the 21-step bench gives 14 edges at ss on that commit.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | A slave step that sets code bit 6 put a full-swing pulse on dqs_out with no strobe at the pad. The pulse was 600 and 580 ps wide at tt for 63 to 64 and 128 to 72, 780 and 760 ps at ss, 460 and 440 ps at ff, 850 and 830 ps at ss, 1.71 V, −40 C and 470 and 460 ps at ff, 1.89 V, 125 C. Every step of the bench that sets bit 6 gave one pulse, and no other step did | Group 2 takes tap3, which rests high while the strobe is idle, but the group was switched off at its first stage, so an off group rested in the state of a low input. When c2 rose, the end NAND g2_endp fell at once and its branch drove tap2 high until the chain turned over about 0.45 ns later at tt. dcc_toggle passes the pulse, since with dqs_gate low its reset holds only its feedback node | Group 2 is switched at its second stage, its first stage always follows tap3, and its pull-down end is a NOR held low by c2_n. An off group then rests as an on one does with its input at rest, so switching it moves no tap. The bench gives no edge at dqs_out, slave_out or the coarse output at the five points |
-| Switched at its second stage with its first stage as before, the cell was 2.3 ps slower at every code with group 2 off, and with the NOR end 2.45 ps slower at every code with it on (tt) | The first stage now switches while group 2 is off, so tap3 carries its Miller charge in both states. With the NOR the end node g2_end falls through one device instead of two, and g2_endp and tap2 came 1.5 and 2.45 ps later at code 255 (node timing of the development deck, not traced further) | The first stage's pull-down narrowed to 1.1 um, which only the trailing edge uses, and its load capacitor lengthened to L = 0.87 to restore the group 2 weight. Every code of the eight timed lies within 1.5 ps of the earlier cell at tt, ss and ff, and every carry within 1.0 ps |
+| Switched at its second stage with its first stage as before, the cell was 2.3 ps slower at every code with group 2 off, and with the NOR end 2.45 ps slower at every code with it on (tt) | The first stage now switches while group 2 is off, so tap3 carries its Miller charge in both states. With the NOR the end node g2_end falls through one device instead of two, and g2_endp and tap2 came 1.5 and 2.45 ps later at code 255 (node timing of the development deck, not traced further) | The first stage's pull-down narrowed to 1.1 um, which only the trailing edge uses, and its load capacitor lengthened to L = 0.87 to restore the group 2 weight. Every code of the eight timed lies within 1.5 ps of the earlier cell at tt, ss and ff, and the three group 2 carries within 1.0 ps. In the curve bench at tt every code is within 0.49 ps and every step within 0.13 ps of the earlier cell (commits 97903a9 and bf4998a) |
 | The NOR's pull-down at 1.1 um instead of 2.2 um made group 2 9.7 ps lighter at tt | It takes gate load off g2_7, whose stage is slowed by its load capacitor | Not taken. The NOR keeps 2.2 um, which loads g2_7 as before |
 
-Group 0 also takes an input that rests high (tap1), but its chain is one stage before its end NAND, so g0_endp falls for about one stage while the bypass is still turning off. Left as it is, it moves the coarse output by at most 0.099 V (at ff, 1.89 V, 125 C, CI run of commit bf4998a) and dqs_out not at all, against 0.094 V before the change.
+Group 0 also takes an input that rests high (tap1), but its chain is one stage before its end NAND, so g0_endp falls for about one stage while the bypass is still turning off. Left as it is, it moves the coarse output by at most 0.106 V (at ff, 1.89 V, 125 C) and dqs_out not at all, against 0.094 V before the change in the 24-step bench.
+
+The 20-step version of the bench held its run to a 20 ps step ceiling, and with a twenty-first step (the carry into group 1) every run ended in a time-step failure at the stop time. The bench now takes at most 10 ps steps, which doubles its time points.
