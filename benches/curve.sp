@@ -4,6 +4,7 @@
 * blocks
 * ------------------------------------------------------------------
 .include $ROOT/spice/dcdl_cell.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .option method=trap
 .csparam supply={vdd}
@@ -25,14 +26,26 @@ vsupply  vdd  0  {vdd}
 vlaunch  src  0  pulse(0 {vdd} 0 100p 100p 20n 40n)
 rsource  src  launch  50
 
-vb0  b0  0  0
-vb1  b1  0  0
-vb2  b2  0  0
-vb3  b3  0  0
-vb4  b4  0  0
-vb5  b5  0  0
-vb6  b6  0  0
-vb7  b7  0  0
+* Each code bit comes from a DC level through a kit buffer, as the
+* logic's flip-flops drive it: the switching fine node kicks the code
+* lines through the transmission gates, which an ideal source would hide.
+vb0  level0  0  0
+vb1  level1  0  0
+vb2  level2  0  0
+vb3  level3  0  0
+vb4  level4  0  0
+vb5  level5  0  0
+vb6  level6  0  0
+vb7  level7  0  0
+
+xbuf0  level0  0 0 vdd vdd  b0  sky130_fd_sc_hd__buf_2
+xbuf1  level1  0 0 vdd vdd  b1  sky130_fd_sc_hd__buf_2
+xbuf2  level2  0 0 vdd vdd  b2  sky130_fd_sc_hd__buf_2
+xbuf3  level3  0 0 vdd vdd  b3  sky130_fd_sc_hd__buf_2
+xbuf4  level4  0 0 vdd vdd  b4  sky130_fd_sc_hd__buf_2
+xbuf5  level5  0 0 vdd vdd  b5  sky130_fd_sc_hd__buf_2
+xbuf6  level6  0 0 vdd vdd  b6  sky130_fd_sc_hd__buf_2
+xbuf7  level7  0 0 vdd vdd  b7  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------
 * cell between a cell output and a cell input

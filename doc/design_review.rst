@@ -264,6 +264,13 @@ that forced it and the run that covers it.
      - Group 2 rests as when on: switched at its second stage, with a NOR
        pull-down end.
      - rows idle_update, idle_update_cold and idle_update_hot
+   * - C5
+     - At 1.89 V, 125 C the curve stepped back 3.7 ps at carries out of
+       fine code 15.
+     - major
+     - Narrower pmos and wider nmos gate halves. The curve bench drives
+       its code bits through kit buffers.
+     - rows monotonic and monotonic_hot
 
 4. Review of the first closed loop
 ==================================

@@ -7,18 +7,18 @@
 # ------------------------------------------------------------------
 
 # transmission gate halves and discharge, one strip a slice
-set tg_n_width      0.56
-set tg_p_width      0.56
+set tg_n_width      0.7
+set tg_p_width      0.42
 set tg_flavour      ""
 set discharge_width 0.42
 
 # gate capacitor of one fine LSB
-set cap_width       0.98
+set cap_width       1.07
 set cap_length      0.43
 set cap_fingers     1
 
 # node driver: pull-down on in, its foot held on by vdd
-set stack_in_width  1.9
+set stack_in_width  2.0
 set stack_foot      6.0
 set pullup_width    9.0
 set pullup_fingers  2

@@ -100,3 +100,11 @@ def test_merge_of_the_ends(tmp_path):
     assert delays[255] == pytest.approx(300.0 + 6.0 * 255)
     with pytest.raises(ValueError):
         module.merge(parts[:1], tmp_path / "curve.csv", codes)
+
+
+def test_code_bits_come_through_kit_buffers():
+    lines = [line.split() for line in (BENCHES / "curve.sp").read_text().splitlines()]
+    buffers = [words for words in lines if words and words[-1] == "sky130_fd_sc_hd__buf_2"]
+    assert sorted(words[6] for words in buffers) == [f"b{bit}" for bit in range(8)]
+    sources = [words for words in lines if words and words[0].lower().startswith("v")]
+    assert not any(net in (f"b{bit}" for bit in range(8)) for words in sources for net in words[1:3])

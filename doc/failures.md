@@ -370,3 +370,43 @@ The figures are from the idle bench (`signoff sim signoff/joist.toml idle --corn
 Group 0 also takes an input that rests high (tap1), but its chain is one stage before its end NAND, so g0_endp falls for about one stage while the bypass is still turning off. Left as it is, it moves the coarse output by at most 0.106 V (at ff, 1.89 V, 125 C) and dqs_out not at all, against 0.094 V before the change in the 24-step bench.
 
 The 20-step version of the bench held its run to a 20 ps step ceiling, and with a twenty-first step (the carry into group 1) every run ended in a time-step failure at the stop time. The bench now takes at most 10 ps steps, which doubles its time points.
+
+## 13. Fine span at the high supply and 125 C
+
+The figures are from the ratio bench with the drawn section of each arrangement extracted capacitance only (`signoff sim sim/rcx.toml ratio --corner C -D extraction=c --at vdd=V --at temp=T`, both ends of every fine section, code bits through sky130_fd_sc_hd__buf_2, coarse section of commit 1026223) and from the curve bench of `signoff/joist.toml`. The crossings are the twelve corners of tt, ss and ff devices, 1.71 and 1.89 V and −40 and 125 C. The fine ratio is the fine span over the mean coarse unit, averaged over the sixteen coarse settings.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At 1.89 V and 125 C the curve stepped back at the carries out of fine code 15, by 3.51 ps with typical and 3.71 ps with fast devices (clean-clone CI run of commit bf4998a), and the locked row monotonic_hot was missed | The fine span grew faster than the coarse unit with supply and with temperature. With the code bits driven, the fine ratio ran from 0.867 at ff, 1.71 V, −40 C to 0.996 at ff, 1.89 V, 125 C over the twelve crossings. Wider pmos halves in the transmission gates raise the span's growth with temperature and wider nmos halves lower it (next table) | The pmos halves narrowed from 0.56 to 0.42 um and the nmos halves widened to 0.70 um, the pull-down on in widened from 1.9 to 2.0 um and the loads to W 1.07 um. The fine ratio runs from 0.867 to 0.957 over the crossings, and every carry steps forward by at least 2.51 ps |
+| The curve bench held the code bits with ideal sources, and its fine ratio was 3 % high at tt (0.970 against 0.939 driven) and 3 % at ff (0.929 against 0.899) | The switching fine node kicks the code lines through the transmission gates, and an ideal source takes the kick without moving | Each code bit comes through sky130_fd_sc_hd__buf_2 from a DC level |
+| With the nmos halves at 0.84 um the ratio ran from 0.894 to 0.982, but master_span_short read 2.256 ns at ss (line bench, `-D extraction=c`) | Wider strips lengthen the row and put more diffusion on the node | nmos halves at 0.70 um with the pull-down at 2.0 um, which gives 2.223 ns |
+| curve_dnl_high reads about 1.4 LSB at ss and ff with the code bits driven | The fine ratio is 0.877 at ss and 0.892 at ff, so every carry is about 0.9 LSB long at ss, and the coarse steps into groups 2 and 3 are 1.018 and 1.032 of the mean unit there. The span still spreads by 10 % over the crossings, mostly with supply (4 to 7 % from 1.71 to 1.89 V) | Open. A ratio high enough for 0.8 LSB at ss and ff would step back at 1.89 V, 125 C |
+
+The next table gives the arrangements tried, each with its lowest and highest fine ratio and the shortest carry step. The first ten changed one size of the section of commit 1026223 (gates 0.56/0.56 um, loads W 0.98, pull-down 1.9 um over a 6.0 um foot, first buffer 1.6/0.5 um) and were run at six points (tt, ss, ss and ff at 1.71 V, −40 C, tt and ff at 1.89 V, 125 C), the rest at the twelve crossings or at seven points (the six and ff). Widths are in um.
+
+| Arrangement | Points | Lowest | Highest | Shortest carry | Taken |
+|---|---|---|---|---|---|
+| Section of commit 1026223 | 12 | 0.867, ff, 1.71 V, −40 C | 0.996, ff, 1.89 V, 125 C | −1.56 ps | Starting point |
+| nmos halves 0.42 | 6 | 0.783, ss, 1.71 V, −40 C | 0.965, ff, 1.89 V, 125 C | +1.75 ps | No |
+| nmos halves 0.84 | 6 | 0.936, ff, 1.71 V, −40 C | 1.057, tt, 1.89 V, 125 C | −9.01 ps | No |
+| pmos halves 0.42 | 6 | 0.823, ff, 1.71 V, −40 C | 0.919, ff, 1.89 V, 125 C | +6.62 ps | No, span low |
+| pmos halves 0.84 | 6 | 0.930, ff, 1.71 V, −40 C | 1.116, tt, 1.89 V, 125 C | −16.11 ps | No |
+| Loads W 0.53 at L 0.8 | 6 | 0.859, ff, 1.71 V, −40 C | 0.985, ff, 1.89 V, 125 C | −0.44 ps | No |
+| First buffer 2.0/0.42 | 6 | 0.835, ff, 1.71 V, −40 C | 0.943, ff, 1.89 V, 125 C | +4.23 ps | No |
+| First buffer 1.2/0.7 | 6 | 0.908, ff, 1.71 V, −40 C | 1.088, ff, 1.89 V, 125 C | −11.56 ps | No |
+| Pull-down 2.5 | 6 | 0.701, ff, 1.71 V, −40 C | 0.814, ff, 1.89 V, 125 C | +17.65 ps | No |
+| Foot 3.0 | 6 | 0.996, ff, 1.71 V, −40 C | 1.144, tt, 1.89 V, 125 C | −19.39 ps | No |
+| pmos 0.42, nmos 0.84 | 12 | 0.894, ff, 1.71 V, −40 C | 0.982, ff, 1.89 V, 125 C | −0.07 ps | No, master_span_short |
+| pmos 0.42, nmos 0.84, first buffer 2.0/0.42 | 12 | 0.858, ss, 1.71 V, 125 C | 0.949, ss, 1.89 V, −40 C | +4.76 ps | No |
+| pmos 0.42, nmos 1.1, first buffer 2.0/0.42 | 12 | 0.895, ff, 1.71 V, 125 C | 1.004, ss, 1.89 V, −40 C | −2.48 ps | No, cold now high |
+| pmos 0.42, nmos 1.1, first buffer 1.8/0.45 | 7 | 0.922, ff, 1.71 V, −40 C | 0.994, ff, 1.89 V, 125 C | −1.40 ps | No |
+| pmos 0.5, nmos 0.84, first buffer 1.8/0.47 | 12 | 0.904, ff, 1.71 V, −40 C | 0.994, ff, 1.89 V, 125 C | −1.38 ps | No |
+| pmos 0.42, nmos 0.84, foot 3.0, pull-down 2.2 | 12 | 0.931, ff, 1.71 V, −40 C | 1.023, tt, 1.89 V, 125 C | −4.95 ps | No |
+| pmos 0.42, nmos 0.84, second buffer 2.4/0.7 | 12 | 0.899, ff, 1.71 V, −40 C | 0.994, ff, 1.89 V, 125 C | −1.42 ps | No |
+| pmos 0.42, nmos 1.0, first buffer 1.8/0.45 | 12 | 0.903, ff, 1.71 V, −40 C | 0.993, ss, 1.89 V, −40 C | −0.97 ps | No |
+| pmos 0.42, nmos 0.70 | 12 | 0.862, ff, 1.71 V, −40 C | 0.953, ff, 1.89 V, 125 C | +3.04 ps | No, master_span_short 2.236 ns against 2.223 |
+| pmos 0.42, nmos 0.84, pull-down 2.0, loads W 1.02 | 12 | 0.877, ff, 1.71 V, −40 C | 0.963, ff, 1.89 V, 125 C | +1.90 ps | No, master_span_short 2.242 ns against 2.223 |
+| pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.10 | 12 | 0.880, ff, 1.71 V, −40 C | 0.971, ff, 1.89 V, 125 C | +0.99 ps | No, carry margin |
+| pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.07 | 12 | 0.867, ff, 1.71 V, −40 C | 0.957, ff, 1.89 V, 125 C | +2.51 ps | Yes |
+
+A narrow pmos half turns the temperature term round and a wide nmos half brings the span back up, but no size tried moves the supply term, so every arrangement near the band spreads by 10 % over the crossings. The taken sizes keep 2.5 ps at the worst carry, since extraction with resistance raised the ratio by up to 0.018 on the earlier section (README section 4).
