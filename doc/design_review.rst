@@ -1325,11 +1325,12 @@ are given in the following table.
      - major
      - A pull-down stack with a wide foot, wider gates and a higher
        first-buffer threshold, with loads sized on the drawn section.
-       Open: the extracted span is 0.915 to 0.969 of a unit over the
-       five points against 0.93 to 0.97 (fine_ratio_band). The carry
-       pair that set jitter_pp_cold now steps less, and the row is met
-       (24.25 ps at ss, −40 C).
-     - curve bench at tt, ss, ff and both crossings (fine_ratio)
+       Open: with the code bits driven the extracted span is 0.867 to
+       0.957 of a unit over the twelve crossings against 0.93 to 0.97
+       (fine_ratio_band, doc/failures.md, section 13). The carry pair
+       that set jitter_pp_cold now steps less, and the row is met
+       (22.24 ps at ss, −40 C).
+     - curve bench at tt, ss, ff and the twelve crossings (fine_ratio)
    * - K7
      - Over the fine codes the section's rise-minus-fall delay grows by
        78 ps at tt, which narrows the slave's pulses.
@@ -1405,9 +1406,10 @@ are given in the following table.
      - major
      - The redrawn section extracted with resistance gives a fine ratio
        below 1 at tt, ss, ff and ff, 1.71 V, 125 C, at most 0.018 above
-       the capacitance-only figure (loads at W 0.68). The band is not
-       narrowed, since the capacitance-only span already misses it
-       (K6). Open with K5.
+       the capacitance-only figure (loads at W 0.68), and with the sizes
+       of doc/failures.md, section 13, 0.955 and 0.969 at tt and ff,
+       1.89 V, 125 C. The band is not narrowed, since the
+       capacitance-only span already misses it (K6). Open with K5.
      - ``signoff sim sim/rcx.toml ratio --corner C``
    * - K17
      - The 7 to 8 carry is 0.91 of a one-bit step at ff, 1.71 V, 125 C,

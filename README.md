@@ -36,30 +36,30 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. Every figure comes from the clean-clone CI run of commit bf4998a (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with monotonic_hot missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The curve bench drives each code bit through sky130_fd_sc_hd__buf_2 from a DC level, as the logic drives them. Every figure comes from the clean-clone CI run of commit 6e69390 (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
-| master_span_short | at most 2.25 ns | 2.225 ns | ss | line, schematic, fine section extracted | met |
-| master_span_long | at least 4.4 ns | 7.951 ns | ff | line, schematic, fine section extracted | met |
-| monotonic | at least 0 ps | 2.07 ps | tt (6.17 at ss, 5.96 at ff) | curve, schematic, fine section extracted, the cell driven as placed | met |
-| monotonic_hot | at least 0 ps | −3.71 ps | ff, 1.89 V, 125 C (−3.51 at tt, 1.89 V, 125 C) | curve, schematic, fine section extracted, the cell driven as placed | missed |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.102 and -0.065 LSB | ss, ff | curve, schematic, fine section extracted | met |
-| curve_dnl_high | at most 0.8 LSB | 0.740 LSB | ff (0.096 at tt, 0.176 at ss) | curve, schematic, fine section extracted | met |
-| curve_dnl_low | at least -0.8 LSB | -0.738 LSB | tt (-0.383 at ss, -0.079 at ff) | curve, schematic, fine section extracted | met |
-| fine_dnl_drawn | at most 0.8 LSB | 0.526 LSB | ss (0.435 at tt, 0.357 at ff), the falling edge | fine, extracted fine section between a coarse stage and a cell input | met |
-| cell_mismatch | within 30 ps, 3 sigma | -13.0 to 12.8 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic, fine sections extracted | met |
+| master_span_short | at most 2.25 ns | 2.223 ns | ss | line, schematic, fine section extracted | met |
+| master_span_long | at least 4.4 ns | 7.952 ns | ff | line, schematic, fine section extracted | met |
+| monotonic | at least 0 ps | 4.28 ps | ff (5.57 at tt, 7.28 at ss) | curve, schematic, fine section extracted, the cell driven as placed | met |
+| monotonic_hot | at least 0 ps | 2.51 ps | ff, 1.89 V, 125 C (4.85 at tt, 1.89 V, 125 C) | curve, schematic, fine section extracted, the cell driven as placed | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.097 and -0.301 LSB | ff, ff | curve, schematic, fine section extracted | met |
+| curve_dnl_high | at most 0.8 LSB | 1.391 LSB | ss (0.632 at tt, 1.353 at ff) | curve, schematic, fine section extracted | missed |
+| curve_dnl_low | at least -0.8 LSB | -0.337 LSB | ff (-0.294 at tt, -0.268 at ss) | curve, schematic, fine section extracted | met |
+| fine_dnl_drawn | at most 0.8 LSB | 0.367 LSB | ss (0.296 at tt, 0.252 at ff), the falling edge | fine, extracted fine section between a coarse stage and a cell input | met |
+| cell_mismatch | within 30 ps, 3 sigma | -12.9 to 12.7 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic, fine sections extracted | met |
 | duty | 47 to 53 % | 51.99 % | ss, 400 MHz (49.63 to 51.99 % over corners and both periods) | strobe, schematic, slave's fine section extracted | met |
 | min_pulse | at least 45 % | 48.01 % | ss, 400 MHz | strobe, schematic, slave's fine section extracted | met |
-| jitter_pp | at most 35 ps | 21.67 ps | ss (11.28 at tt, 9.49 at ff) | strobe, schematic, slave's fine section extracted | met |
-| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 52.08 % and 47.92 % | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | met |
-| jitter_pp_cold | at most 35 ps | 24.57 ps | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | met |
+| jitter_pp | at most 35 ps | 24.32 ps | ss (11.65 at tt, 9.61 at ff) | strobe, schematic, slave's fine section extracted | met |
+| duty_cold, min_pulse_cold | 47 to 53 %, at least 45 % | 52.08 % and 47.91 % | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | met |
+| jitter_pp_cold | at most 35 ps | 22.24 ps | ss, 1.71 V, −40 C | strobe, schematic, slave's fine section extracted | met |
 | lock_typical | at most 128 cycles | 116.5 cycles | tt | loop, settling run (joist_analog on transistors but the line and divider, RTL in d_cosim), fine sections extracted | met |
-| lock_corners | at most 128 cycles | 116.5 cycles | tt (108.6 at ss, 116.4 at ff) | loop, settling run | met |
-| slave_delay | 595 to 655 ps | 635.6 ps | ss (631.5 at tt, 628.8 at ff) | loop, transistor run at its own dither pair, the code further from 625 ps, fine sections extracted | met |
-| slave_delay_tight (stretch) | 610 to 640 ps | 635.6 ps | ss | loop, transistor run, fine sections extracted | met |
-| power | at most 3 mW | 2.75 mW | tt (1.91 mW analog, 0.841 mW logic) | loop, transistor run, fine sections extracted, and the flow's power report | met |
-| model_agreement | at most 20 % | 5.3 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
+| lock_corners | at most 128 cycles | 116.6 cycles | ss (116.5 at tt, 116.4 at ff) | loop, settling run | met |
+| slave_delay | 595 to 655 ps | 631.9 ps | ss (630.9 at tt, 629.1 at ff) | loop, transistor run at its own dither pair, the code further from 625 ps, fine sections extracted | met |
+| slave_delay_tight (stretch) | 610 to 640 ps | 631.9 ps | ss | loop, transistor run, fine sections extracted | met |
+| power | at most 3 mW | 2.76 mW | tt (1.92 mW analog, 0.841 mW logic) | loop, transistor run, fine sections extracted, and the flow's power report | met |
+| model_agreement | at most 20 % | 17.6 % | ss (0 % at tt and ff) | loop, model against the settling run | met |
 | lock_250, lock_400 | at most 128 cycles | 104 cycles | every corner | model | met |
 | relock | at most 40 cycles | 31 cycles | every corner | model | met |
 | random_jitter (stretch) | at most 2 ps | not estimated | | model | open |
@@ -68,27 +68,27 @@ The table gives every row of the specification with its worst figure over the co
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.637 and 0.084 ns | slow, fast | flow, stock OpenROAD flow | met |
 | idle_update, idle_update_cold, idle_update_hot (rows of the project) | no edge | 0 edges | tt, ss, ff, ss, 1.71 V, −40 C and ff, 1.89 V, 125 C | idle, schematic, slave's fine section extracted | met |
 
-The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first measurement. It first samples the path on the lock code with sixteen pad edges over one settled ripple period, rising edges every 45 degrees, and the ripple term is the larger peak-to-peak spread of the rising and of the falling delays. The rising edge with the longest delay sets the phase of the bursts, so the first burst, which starts from a rested cell and carries the longer code of the lock pair, meets the slowest phase and the next the fastest. The bench steps the slave across the lock pair and across the carry nearest it, and jitter_pp is the worse pair. The next table gives its figures in the CI run of commit bf4998a.
+The strobe bench runs the placed strobe path (the subcircuit strobe_path) with SSTL_18 and SSTL_15 sources, the gate's fall swept across the postamble, and 20 mV of 10 MHz ripple that runs for 1.2 µs before the first measurement. It first samples the path on the lock code with sixteen pad edges over one settled ripple period, rising edges every 45 degrees, and the ripple term is the larger peak-to-peak spread of the rising and of the falling delays. The rising edge with the longest delay sets the phase of the bursts, so the first burst, which starts from a rested cell and carries the longer code of the lock pair, meets the slowest phase and the next the fastest. The bench steps the slave across the lock pair and across the carry nearest it, and jitter_pp is the worse pair. The next table gives its figures in the CI run of commit 6e69390.
 
 | Figure | tt | ss | ff | ss, 1.71 V, −40 C | Budget |
 |---|---|---|---|---|---|
-| lock code, carry code | 23, 31 | 5, 15 | 43, 47 | 5, 15 | |
+| lock code, carry code | 23, 31 | 6, 15 | 43, 47 | 5, 15 | |
 | slowest phase after the supply trough (degrees) | 0 | 225 | 0 | 0 | |
-| ripple term (ps) | 3.07 | 5.08 | 3.77 | 7.39 | 16 |
-| code step (ps) | 8.49 | 10.22 | 6.31 | 10.20 | 12 |
-| burst history of the slave (ps) | −1.79 | −1.11 | −2.22 | −0.97 | 5 |
-| lock pair (ps) | 10.89 | 21.67 | 9.49 | 14.47 | |
-| carry pair (ps) | 11.28 | 16.07 | 8.47 | 24.57 | |
+| ripple term (ps) | 3.03 | 5.18 | 3.86 | 6.77 | 16 |
+| code step (ps) | 8.26 | 9.97 | 6.33 | 10.63 | 12 |
+| burst history of the slave (ps) | −1.80 | −1.02 | −2.20 | −0.81 | 5 |
+| lock pair (ps) | 10.96 | 20.46 | 9.61 | 15.27 | |
+| carry pair (ps) | 11.65 | 24.32 | 7.96 | 22.24 | |
 
-At ss the lock pair is at least the sum of the ripple term and the code step, but at tt, ff and ss, −40 C it is 0.7, 0.6 and 3.1 ps below that sum (`signoff/pending`, strobe_term_sum). The phase is found to 45 degrees, so a burst may meet the slowest phase up to 22.5 degrees off it. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
+At ss the lock pair is at least the sum of the ripple term and the code step, but at tt, ff and ss, −40 C it is 0.3, 0.6 and 2.1 ps below that sum (`signoff/pending`, strobe_term_sum). The phase is found to 45 degrees, so a burst may meet the slowest phase up to 22.5 degrees off it. The gate-window cases (200 ps pad edges, vref 30 mV either side of centre, the gate falling at the last strobe edge and at the end of the postamble) gave no wrong edge at any corner.
 
-jitter_pp_cold was missed on the carry pair 15/16 up to commit 0f6c204 (48.86 ps), since the fine span was 0.920 of a coarse unit at ss and about 0.88 at ss, −40 C, so the slave stepped about two fine steps at the carry. The fine section was redesigned so that its span follows the coarse unit more closely (0.955 at ss and 0.915 at ss, −40 C, section 4 and `doc/failures.md`, section 11), the coarse carries were trimmed (`doc/failures.md`, section 8), and the compensation bias now sets its gain by finger ratios of like devices (`doc/ripple_proposal.md`, section 10), which gives a ripple term of 7.39 ps at ss, −40 C against 14.75 ps before. The carry pair at ss, −40 C fell to 24.57 ps.
+jitter_pp_cold was missed on the carry pair 15/16 up to commit 0f6c204 (48.86 ps), since the fine span was 0.920 of a coarse unit at ss and about 0.88 at ss, −40 C, so the slave stepped about two fine steps at the carry. The fine section was redesigned so that its span follows the coarse unit more closely (section 4 and `doc/failures.md`, sections 11 and 13), the coarse carries were trimmed (`doc/failures.md`, section 8), and the compensation bias now sets its gain by finger ratios of like devices (`doc/ripple_proposal.md`, section 10), which gives a ripple term of 6.77 ps at ss, −40 C against 14.75 ps before. The carry pair at ss, −40 C fell to 22.24 ps. At ss the carry pair now sets jitter_pp (24.32 ps), since the fine span there is 0.877 of a coarse unit.
 
 Lock counts from the bus edge that releases the override, so it includes the crossing of the release into the ref8 domain. The model agreement compares the model with the settling run, whose detector, strobe path and slave are transistors and whose line and divider are stand-ins sharing the model's fit of the line in place (section 5). That fit also sets the stand-ins, so the row does not see an error of the line (`signoff/pending`, model_line_blind).
 
-The open items and their reasons are in `signoff/pending`. The detector's offset in place is +4.03 ps at tt, +5.57 ps at ss and +2.83 ps at ff (CI run of commit bf4998a, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.91 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.72 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.12 mW in the compensation stage and its bias, 0.17 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (same run, at the pair's worse code).
+The open items and their reasons are in `signoff/pending`. The detector's offset in place is +4.02 ps at tt, +5.58 ps at ss and +2.83 ps at ff (CI run of commit 6e69390, taken from the line in place at code 0 and the latch's lead over its replica there, not by bisection in place), against a budget of 20 ps. The analog power at tt is 1.92 mW, above the 1.55 mW that the plan budgets for the analog blocks. By block it is 0.73 mW in the slave, 0.34 mW in rx, 0.18 mW in strobe_buffer, 0.14 mW in dcc_pulse, 0.13 mW in dcc_toggle, 0.12 mW in the compensation stage and its bias, 0.17 mW in the master line, 0.06 mW in the detector and 0.06 mW in the divider (same run, at the pair's worse code).
 
-The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the CI run of commit bf4998a, with each cell driven as placed and the fine section extracted.
+The plots in this file are made by `tools/plots.py` from the run folders of the runs they name. The curve below is from the curve bench of the CI run of commit 6e69390, with each cell driven as placed, the code bits driven through kit buffers and the fine section extracted.
 
 ![Code-delay curve](doc/curve.png)
 
@@ -113,12 +113,12 @@ The fine section is the one drawn block. `mag/fine_delay.tcl`, run by `make layo
 
 | Pin | Layer | Place |
 |---|---|---|
-| in | metal1 | left edge, 2.735 to 2.965 |
-| out | metal1 | right edge, 2.735 to 2.965 |
+| in | metal1 | left edge, 2.825 to 3.055 |
+| out | metal1 | right edge, 2.825 to 3.055 |
 | f0, f1, f2, f3 | metal2, 0.26 wide across the whole row | centred at 0.82, 1.26, 1.70 and 2.14 |
-| vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 5.17 to 5.65 |
+| vss, vdd | metal1 and li rails, 0.48 wide across the whole row, with their taps | 0 to 0.48 and 5.26 to 5.74 |
 
-`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The area of the section is its abutment box, 49.39 um by 5.65 um or 279.05 um². The figure fine_delay.area_um2 of the LVS run, 294.01 um², is the GDS bounding box, which also holds the n-well's overhang of 0.20 um at each side and 0.18 um at the top and the tap implant 0.075 um below the vss rail. The capacitance-only extraction holds 79 devices (the schematic's 78, with the pull-up drawn as two fingers) and 217 capacitors. It puts 9.63 fF of wiring on the node, the largest of its loads after the fifteen transmission gates, and 0.76 fF on a load net on average. fine_dnl_drawn is 0.435, 0.526 and 0.357 LSB at tt, ss and ff, always on the falling edge, whose span is 45.5 ps against 121.0 ps rising at tt (`signoff run signoff/fine_delay.toml`, commit c196758, SIGNOFF PASS). Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
+`signoff/fine_delay.toml` judges the drawn section alone. It shows zero errors in the kit's KLayout deck and in Magic's full rules, matches the schematic in netgen, extracts capacitance only, and meets fine_dnl_drawn at tt, ss and ff with the fine bench, which drives the section from a coarse section at coarse codes 0 and 15 into a cell input. The area of the section is its abutment box, 51.49 um by 5.74 um or 295.55 um². The figure fine_delay.area_um2 of the LVS run, 311.08 um², is the GDS bounding box, which also holds the n-well's overhang of 0.20 um at each side and 0.18 um at the top and the tap implant 0.075 um below the vss rail. The capacitance-only extraction holds 79 devices (the schematic's 78, with the pull-up drawn as two fingers) and 231 capacitors, with 78.7 fF of wiring in all (the pex figure fine_delay.wiring_fF). The drawing of commit c196758 put 9.63 fF of it on the node, the largest of the node's loads after the fifteen transmission gates, and 0.76 fF on a load net on average, and these shares were not measured again at the present sizes. fine_dnl_drawn is 0.296, 0.367 and 0.252 LSB at tt, ss and ff, always on the falling edge, whose span is 47.4 ps against 120.5 ps rising at tt (`signoff run signoff/fine_delay.toml`, commit 6e69390, SIGNOFF PASS). Its planted fault draws every transmission gate's pmos gate line from the code bit instead of its complement, and LVS fails on it. The picture below is made by `make layout-plot` (`tools/layout_plot.py`, with KLayout's Python module under `PYTHON_EXE`) from the GDS that the script writes.
 
 ![Drawn fine section](doc/fine_delay_layout.png)
 
@@ -131,7 +131,7 @@ The section extracted with wire resistance is run by the development configurati
 | ff | 329.9 / 351.2 ps | 83.5 / 85.4 ps | 0.804 / 0.822 | 16.6 / 14.5 ps |
 | ff_hot | 411.1 / 432.6 ps | 101.8 / 102.7 ps | 0.836 / 0.843 | 10.2 / 8.8 ps |
 
-Resistance adds 21 to 24 ps to a cell at code 0 and raises fine_ratio by at most 0.018 (at ff), and fine_ratio stays below 1 at every point. Both extractions put it below the band of 0.93 to 0.97 that the schematic with estimated wiring gives. With resistance the line bench gives a min_delay_ns of 2.317 ns at ss, so master_span_short is missed by 67 ps, against 2.218 ns capacitance only. Its max_delay_ns at ff is 8.005 ns with resistance and 7.910 ns without, well above 4.4 ns. The line bench was not run at tt or ff_hot. The loads were then widened to W 0.98 on the capacitance-only extraction with the trimmed coarse section (doc/failures.md, section 11), which gives a fine ratio of 0.969, 0.955 and 0.929 at tt, ss and ff, 0.915 at ss, 1.71 V, −40 C and 0.963 at ff, 1.71 V, 125 C, still outside the band at ff and at ss, −40 C (pending fine_ratio_band). The wider loads leave code 0 unchanged, and the runs with resistance were not repeated with them.
+Resistance adds 21 to 24 ps to a cell at code 0 and raises fine_ratio by at most 0.018 (at ff), and fine_ratio stays below 1 at every point. Both extractions put it below the band of 0.93 to 0.97 that the schematic with estimated wiring gives. With resistance the line bench gives a min_delay_ns of 2.317 ns at ss, so master_span_short is missed by 67 ps, against 2.218 ns capacitance only. Its max_delay_ns at ff is 8.005 ns with resistance and 7.910 ns without, well above 4.4 ns. The line bench was not run at tt or ff_hot. The loads were later widened on the capacitance-only extraction (doc/failures.md, section 11), and the section was then resized so that its span stays below a coarse unit at 1.89 V, 125 C, with pmos gate halves of 0.42 um, nmos halves of 0.70 um, a pull-down of 2.0 um on in and loads of W 1.07 um (doc/failures.md, section 13). With the code bits driven through kit buffers its fine ratio is 0.923, 0.877 and 0.892 at tt, ss and ff and 0.867 to 0.957 over the twelve crossings of section 6, outside the band at ss and ff (pending fine_ratio_band). With resistance the ratio bench gives 0.955 at tt and 0.969 at ff, both at 1.89 V, 125 C, 0.014 and 0.012 above capacitance only, and every carry steps forward (3.18 and 1.23 ps, `signoff sim sim/rcx.toml ratio --corner tt,ff --at vdd=1.89 --at temp=125`, commit 6e69390). The line bench with resistance was not run at these sizes.
 
 Every load that stands only for a cell input is cell_load: the dummy after line_out, the slave's load, the detector's replica load and the loads in the benches. It holds the input devices of a cell, with their first-stage outputs loaded as in the cell, so nothing beyond the first stage switches. Against a whole coarse section as load, the cell delay moves by at most 0.017 ps at the ten codes of `signoff sim sim/cellload.toml load_match --corner tt` (development run of commit bf4998a).
 
@@ -144,19 +144,18 @@ The closed loop on transistors runs for over an hour a corner, so the loop bench
 1. The settling run. joist_analog runs on transistors with the strobe idle, except the master line and the divider. These are stand-ins of XSPICE gates with the fitted delays (a buffer for the end and intrinsic delay, a weight and bypass for each code bit, and a ripple count of eight reference edges), whose bridges drive line_out and ref8 with the edges of the block runs. The RTL runs in d_cosim. The run starts in counter mode at the fitted code nearest 2.5 ns plus four LSB (an override write and its release), holds lock, then takes a 10 % period step to 2.75 ns. It gives lock_cycles, counted from the bus edge that releases the override, and trajectory_error_pct against the model.
 2. The transistor run. joist_analog alone runs at 400 MHz with the strobe running and the codes held, at a time step of at most 10 ps, until just after the third ref8 falling edge, where the decision is read. ref8 must count eight reference cycles. It starts from the pair that the line in place puts at T (or the model's pair where the deck did not measure both codes), and each deck runs the slave on its own master code, so the two decks of the pair give the slave delay at both codes. The lower code is the one that a relock from above loads and the upper code the one that lock from reset loads. slave_delay_ps is the one further from 625 ps, and slave_delay_low_ps and slave_delay_high_ps are both printed. power_mw is the worse code's analog supply power plus the logic's 0.841 mW at typical from `flow/logic_power.txt` (generated from the flow's power report, ref8 at 50 MHz). The analog power is also printed by block.
 
-In the loop bench of the CI run of commit bf4998a, with the fine section extracted, the transistor pairs were 23/24 at tt, 6/7 at ss and 43/44 at ff, each equal to the model's pair and to the pair of the line in place. The slave delay at the lower and upper code of the pair was 623.0 and 631.5 ps at tt, 625.3 and 635.6 ps at ss, and 622.6 and 628.8 ps at ff. The fit gives the fine weights in place 0.98, 1.01 and 1.00 times a lone cell's and the coarse weights 1.00, 1.00 and 0.99 times at tt, ss and ff, against 1.05, 1.05 and 1.13 for the fine weights with the section of commit 348067d.
+In the loop bench of the CI run of commit 6e69390, with the fine section extracted, the transistor pairs were 23/24 at tt, 6/7 at ss and 43/44 at ff, each equal to the model's pair and to the pair of the line in place. The slave delay at the lower and upper code of the pair was 622.7 and 630.9 ps at tt, 622.0 and 631.9 ps at ss, and 622.9 and 629.1 ps at ff. The fit gives the fine weights in place 0.98, 1.01 and 1.00 times a lone cell's and the coarse weights 1.00, 1.00 and 0.99 times at tt, ss and ff, against 1.05, 1.05 and 1.13 for the fine weights with the section of commit 348067d.
 
-The settling run at tt of the loop bench in the CI run of commit bf4998a is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
+The settling run at tt of the loop bench in the CI run of commit 6e69390 is plotted below, with the detector, strobe path and slave on transistors and the line and divider stand-ins. The SAR runs from reset, the override then presets the code four LSB above the line's nearest code to 2.5 ns, and after its release the counter walks to lock, holds it, and follows the 10 % period step.
 
 ![Settling run at tt](doc/lock.png)
 
 ## 6. Crossings
 
-Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it. None but the code-delay curve was run again with the drawn fine section. Every row but the code-delay curve predates commit bf4998a, which changes coarse group 2 and moves every code timed at tt, ss and ff by at most 1.5 ps (`doc/failures.md`, section 12).
+Each block's shortest bench was run once outside CI at slow and cold (ss devices, 1.71 V, −40 C) and at fast and hot with a low supply (ff devices, 1.71 V, 125 C). The figures below come from schematic netlists with estimated wire loads, from the commands given with each. No row is judged at these points. The master line and slave cell rows were run with the delay cell of commit 5a4e2e7, and the other rows with the cell before its fine section was trimmed, so the strobe path row predates it. None was run again with the drawn fine section. Every row predates commit bf4998a, which changes coarse group 2 and moves every code timed at tt, ss and ff by at most 1.5 ps (`doc/failures.md`, section 12), and commit 6e69390, which resizes the fine section.
 
 | Block | Run | ss, 1.71 V, −40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
-| code-delay curve, fine section extracted, code bits from ideal sources | `signoff sim signoff/joist.toml curve --corner ss --at temp=-40` (and `--corner ff --at vdd=1.71 --at temp=125`), commit bf4998a | fine ratio 0.914, smallest step 9.51 ps, curve DNL −0.082 to +0.790 LSB (pending curve_crossing_dnl) | fine ratio 0.964, smallest step 3.07 ps, curve DNL −0.595 to +0.178 LSB |
 | master line | `signoff sim signoff/joist.toml line --corner ss --at temp=-40` (and `--corner ff --at vdd=1.71 --at temp=125`) | code 0 1.945 ns, code 255 12.66 ns | code 0 1.554 ns, code 255 9.341 ns |
 | strobe path | `signoff sim sim/strobe_path.toml budget` at the same points | pad to dqs_out 1363/1350 ps (rise/fall), 2.14/1.84 ps/mV; rx 239/194 ps | 1175/1171 ps, 0.98/0.92 ps/mV |
 | rx and dcc_pulse | `signoff sim sim/strobe_path.toml front` | skew +17.9 ps (SSTL_18), −33.0 ps (SSTL_15); pulses 587/558 ps pass the slave at code 255 and 250 MHz | skew +15.6 and +8.2 ps; pulses 393/371 ps pass |
@@ -164,7 +163,24 @@ Each block's shortest bench was run once outside CI at slow and cold (ss devices
 | detector | `signoff sim sim/det.toml detector_offset` | offset −8.48 ps | −5.0 ps |
 | tspc_div8 | `signoff sim sim/det.toml divider_stop` and `div_delay` | no ref8 edge with ref stopped high or low; ref to ref8 879/590 ps | none; 574/461 ps |
 
-Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias holds both, and its gain is now set by finger ratios of like devices, so the strobe bench (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit 40973ad, fine section extracted) gives a ripple term of 4.34 ps and jitter_pp 19.76 ps at ss_lowrc and 3.72 ps and 9.45 ps at ff_highrc. The bias of commit 0f6c204, whose gain followed the xhigh_po resistance, gave ripple terms of 19.97 and 26.65 ps and jitter_pp of 43.08 and 45.03 ps there. The first rows of the table were run with the cells of their own commits and were not run again with the new fine section, coarse trims and bias, except the curve.
+Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias holds both, and its gain is now set by finger ratios of like devices, so the strobe bench (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit 40973ad, fine section extracted) gives a ripple term of 4.34 ps and jitter_pp 19.76 ps at ss_lowrc and 3.72 ps and 9.45 ps at ff_highrc. The bias of commit 0f6c204, whose gain followed the xhigh_po resistance, gave ripple terms of 19.97 and 26.65 ps and jitter_pp of 43.08 and 45.03 ps there. The first rows of the table were run with the cells of their own commits and were not run again with the new fine section, coarse trims and bias.
+
+The code-delay curve was run at every crossing of tt, ss and ff devices, 1.71 and 1.89 V and −40 and 125 C, with the fine section extracted and each code bit driven through sky130_fd_sc_hd__buf_2 (`signoff sim signoff/joist.toml curve --corner C --at vdd=V --at temp=T`, development runs on commit 6e69390). Four of the points are those of sign-off (ss, ff and the two of monotonic_hot), and their figures equal those of the CI run of commit 6e69390. The next table gives the fine ratio, the smallest step and the curve DNL at each. The curve is monotonic at every crossing, and its carries exceed the 0.8 LSB of curve_dnl_high at seven of them (`signoff/pending`, curve_dnl_high and curve_crossing_dnl).
+
+| Devices | Supply | Temperature | Fine ratio | Smallest step | Curve DNL |
+|---|---|---|---|---|---|
+| tt | 1.71 V | −40 C | 0.914 | 5.91 ps | −0.325 to +0.672 LSB |
+| tt | 1.71 V | 125 C | 0.890 | 6.39 ps | −0.253 to +1.096 LSB |
+| tt | 1.89 V | −40 C | 0.943 | 4.57 ps | −0.367 to +0.317 LSB |
+| tt | 1.89 V | 125 C | 0.942 | 4.85 ps | −0.349 to +0.597 LSB |
+| ss | 1.71 V | −40 C | 0.907 | 7.00 ps | −0.324 to +0.897 LSB |
+| ss | 1.71 V | 125 C | 0.877 | 7.28 ps | −0.268 to +1.391 LSB |
+| ss | 1.89 V | −40 C | 0.940 | 5.86 ps | −0.300 to +0.549 LSB |
+| ss | 1.89 V | 125 C | 0.917 | 6.58 ps | −0.232 to +1.069 LSB |
+| ff | 1.71 V | −40 C | 0.867 | 4.93 ps | −0.357 to +1.712 LSB |
+| ff | 1.71 V | 125 C | 0.894 | 5.62 ps | −0.255 to +1.327 LSB |
+| ff | 1.89 V | −40 C | 0.892 | 4.28 ps | −0.337 to +1.353 LSB |
+| ff | 1.89 V | 125 C | 0.957 | 2.51 ps | −0.624 to +0.284 LSB |
 
 ## 7. Run times
 
@@ -179,7 +195,8 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | 190 to 240 s of CPU a 400 MHz run and 71 s at 250 MHz with the ripple run for 1.2 µs before the first burst, against 150 to 220 s and 42 s before (development runs of commit ce0a484, /usr/bin/time, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
 | Configuration of the drawn fine section (`signoff run signoff/fine_delay.toml -j 3`: DRC, LVS, extraction, the fine bench at tt, ss and ff and the layout fault, commit 348067d) | 1.6 minutes (95 s) and 4.5 minutes of CPU (269 s user and system, /usr/bin/time) |
-| Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit bf4998a: group 2 of the coarse section rests as when on, the idle bench, and the locked row monotonic_hot, which adds two curve runs) | 87.2 minutes (5,233 s), of which the joist spec check took 4,808 s and its planted faults 152 s, and 577 minutes of CPU (34,628 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with monotonic_hot missed. The machine was slower than for the earlier rows: the fine bench at tt, whose deck and netlist this commit does not change, took 147 s of CPU at a load average of about 1.5 (`signoff sim signoff/fine_delay.toml fine --corner tt`) against 67 s in the next table. Open in `signoff/pending` as ci_time |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit 6e69390: the fine section resized, the curve bench's code bits through kit buffers) | 31.8 minutes (1,908 s), of which the joist spec check took 1,756 s and its planted faults 51 s, and 222.7 minutes of CPU (13,360 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for, so two cores need at least 111 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed. Its benches are those of the run of commit bf4998a but for the idle bench's 10 ps steps and the curve bench's kit buffers, so most of the 87.2 minutes of that run is put down to a slower machine, which was not measured again. Open in `signoff/pending` as ci_time |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit bf4998a: group 2 of the coarse section rests as when on, the idle bench, and the locked row monotonic_hot, which adds two curve runs) | 87.2 minutes (5,233 s), of which the joist spec check took 4,808 s and its planted faults 152 s, and 577 minutes of CPU (34,628 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with monotonic_hot missed. The machine was slower than for the earlier rows: the fine bench at tt, whose deck and netlist this commit does not change, took 147 s of CPU at a load average of about 1.5 (`signoff sim signoff/fine_delay.toml fine --corner tt`) against 67 s in the next table. |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it (commit 40973ad: the fine section redrawn with one device a load, 79 extracted devices a section against 109, the coarse carries trimmed and the like-device bias; two development curve runs of four processes each shared the machine for its first two minutes) | 26.5 minutes (1,590 s), of which the joist spec check took 1,450 s and its planted faults 51 s, and 175.7 minutes of CPU (10,543 s user and system, /usr/bin/time), within the 30 minutes and 200 minutes of CPU aimed for, so two cores need at least 88 minutes against 120. It ended in SIGNOFF PASS for fine_delay and for joist |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 3d9191f, the fine section drawn and extracted in every bench) | 34.9 minutes (2,093 s) and 227 minutes of CPU (13,620 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for; two cores need at least 114 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with jitter_pp_cold missed and listed in `signoff/pending`, and every figure equal to the development runs of commit 348067d. The run of commit 8f7f365 with the schematic fine section took 24.7 minutes and 171 minutes of CPU. The growth is open in `signoff/pending` as ci_time |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 138f874) | 27.2 minutes (1,633 s), of which the spec check took 1,548 s and the planted faults 56 s, and 186.7 minutes of CPU (11,203 s user and system, /usr/bin/time), so two cores need at least 94 minutes against 120. It ended in SIGNOFF OPEN, with jitter_pp_cold missed and listed in `signoff/pending` |
@@ -231,6 +248,6 @@ The slave code changes only while dqs_gate is low, and such a change puts no edg
 
 comp_bias sets bias_comp from a diode fed by a mirror, with no coupling capacitor to charge, so it settles within 1.25 µs of a 1 µs supply ramp at ss, −40 C with 85.5 mV of overshoot (99 % of its level, `signoff sim sim/like.toml comp_bias --corner ss_cold`, commit 11c3c4c, schematic), and within 1.04 to 1.12 µs at seven corners in its first sizing (doc/ripple_proposal.md, section 10). The earlier bias took 6.95 µs. Until it settles the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 2 µs after power-up before the first read calibration that relies on the strobe timing; only ss, −40 C has been run with the built bias.
 
-A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 121.9 ps at tt (3.71 codes, code 24), 123.4 ps at ss (2.97 codes, code 6) and 106.2 ps at ff (4.06 codes, code 44) (line bench in the CI run of commit bf4998a, schematic with the fine section extracted), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 30 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
+A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.6 ps at tt (3.72 codes, code 24), 124.8 ps at ss (2.96 codes, code 7) and 106.5 ps at ff (4.12 codes, code 44) (line bench in the CI run of commit 6e69390, schematic with the fine section extracted), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 30 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
 
 A change of the reference frequency while locked restarts the search once the code has moved more than 16 LSB from the centre of the last lock. For a step from 2.5 to 4.0 ns, or back, lock returns 224 to 241 cycles after the step, 88 after the restart (logic bench case frequency_step, RTL). The PHY should therefore wait 256 reference cycles for lock after it changes the memory clock, or force a relock through the register, which restarts the search at once.

@@ -409,4 +409,4 @@ The next table gives the arrangements tried, each with its lowest and highest fi
 | pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.10 | 12 | 0.880, ff, 1.71 V, −40 C | 0.971, ff, 1.89 V, 125 C | +0.99 ps | No, carry margin |
 | pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.07 | 12 | 0.867, ff, 1.71 V, −40 C | 0.957, ff, 1.89 V, 125 C | +2.51 ps | Yes |
 
-A narrow pmos half turns the temperature term round and a wide nmos half brings the span back up, but no size tried moves the supply term, so every arrangement near the band spreads by 10 % over the crossings. The taken sizes keep 2.5 ps at the worst carry, since extraction with resistance raised the ratio by up to 0.018 on the earlier section (README section 4).
+A narrow pmos half turns the temperature term round and a wide nmos half brings the span back up, but no size tried moves the supply term, so every arrangement near the band spreads by 10 % over the crossings. The taken sizes keep 2.5 ps at the worst carry, since extraction with resistance raised the ratio by up to 0.018 on the earlier section (README section 4). With resistance the taken sizes give 0.955 at tt and 0.969 at ff, both at 1.89 V, 125 C, and their shortest carries are 3.18 and 1.23 ps.
