@@ -195,7 +195,7 @@ The times below are wall-clock times on this machine, eight cores shared by ever
 | Strobe bench, one corner (400 MHz once, 250 MHz once, and 400 MHz at ss, −40 C for the cold rows), one core a run | 190 to 240 s of CPU a 400 MHz run and 71 s at 250 MHz with the ripple run for 1.2 µs before the first burst, against 150 to 220 s and 42 s before (development runs of commit ce0a484, /usr/bin/time, one core) |
 | Development deck slave_pulse, one corner | about 4 to 6 minutes |
 | Configuration of the drawn fine section (`signoff run signoff/fine_delay.toml -j 3`: DRC, LVS, extraction, the fine bench at tt, ss and ff and the layout fault, commit 348067d) | 1.6 minutes (95 s) and 4.5 minutes of CPU (269 s user and system, /usr/bin/time) |
-| Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit 6e69390: the fine section resized, the curve bench's code bits through kit buffers) | 31.8 minutes (1,908 s), of which the joist spec check took 1,756 s and its planted faults 51 s, and 222.7 minutes of CPU (13,360 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for, so two cores need at least 111 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed. Its benches are those of the run of commit bf4998a but for the idle bench's 10 ps steps and the curve bench's kit buffers, so most of the 87.2 minutes of that run is put down to a slower machine, which was not measured again. Open in `signoff/pending` as ci_time |
+| Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit 6e69390: the fine section resized, the curve bench's code bits through kit buffers) | 31.8 minutes (1,908 s), of which the joist spec check took 1,756 s and its planted faults 51 s, and 222.7 minutes of CPU (13,360 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for, so two cores need at least 111 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed. Its benches are those of the run of commit bf4998a but for the idle bench's 10 ps steps and the curve bench's kit buffers, so most of the 87.2 minutes of that run is put down to a slower machine, which was not measured again. The run of commit 36830a0, which changes only documents, took 26.7 minutes (1,603 s) and 185.3 minutes of CPU (11,119 s) with every figure equal. Open in `signoff/pending` as ci_time |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it, no other runs on the machine (commit bf4998a: group 2 of the coarse section rests as when on, the idle bench, and the locked row monotonic_hot, which adds two curve runs) | 87.2 minutes (5,233 s), of which the joist spec check took 4,808 s and its planted faults 152 s, and 577 minutes of CPU (34,628 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with monotonic_hot missed. The machine was slower than for the earlier rows: the fine bench at tt, whose deck and netlist this commit does not change, took 147 s of CPU at a load average of about 1.5 (`signoff sim signoff/fine_delay.toml fine --corner tt`) against 67 s in the next table. |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, ../shared beside it (commit 40973ad: the fine section redrawn with one device a load, 79 extracted devices a section against 109, the coarse carries trimmed and the like-device bias; two development curve runs of four processes each shared the machine for its first two minutes) | 26.5 minutes (1,590 s), of which the joist spec check took 1,450 s and its planted faults 51 s, and 175.7 minutes of CPU (10,543 s user and system, /usr/bin/time), within the 30 minutes and 200 minutes of CPU aimed for, so two cores need at least 88 minutes against 120. It ended in SIGNOFF PASS for fine_delay and for joist |
 | Whole `.ci/run` on eight cores, clean clone, empty HOME, no other runs on the machine (commit 3d9191f, the fine section drawn and extracted in every bench) | 34.9 minutes (2,093 s) and 227 minutes of CPU (13,620 s user and system, /usr/bin/time), over the 30 minutes and 200 minutes of CPU aimed for; two cores need at least 114 minutes against 120. It ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with jitter_pp_cold missed and listed in `signoff/pending`, and every figure equal to the development runs of commit 348067d. The run of commit 8f7f365 with the schematic fine section took 24.7 minutes and 171 minutes of CPU. The growth is open in `signoff/pending` as ci_time |
