@@ -26,9 +26,9 @@ vsupply  vdd  0  {vdd}
 vlaunch  src  0  pulse(0 {vdd} 0 100p 100p 20n 40n)
 rsource  src  launch  50
 
-* Each code bit comes from a DC level through a kit buffer, as the
-* logic's flip-flops drive it: the switching fine node kicks the code
-* lines through the transmission gates, which an ideal source would hide.
+* Each code bit comes from a DC level through a kit buffer in place of
+* the logic's flip-flop. The switching fine node kicks the code lines
+* through the transmission gates, and an ideal source would hide that.
 vb0  level0  0  0
 vb1  level1  0  0
 vb2  level2  0  0

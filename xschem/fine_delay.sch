@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 710 0 1 {name=l66 lab=load1}
 C {lab_pin.sym} -20 680 0 0 {name=l67 lab=f0}
 C {lab_pin.sym} 20 680 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 680 0 0 {name=Ms1tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 660 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 710 0 1 {name=l69 lab=node}
 C {lab_pin.sym} 320 650 0 1 {name=l70 lab=load1}
 C {lab_pin.sym} 280 680 0 0 {name=l71 lab=f0_n}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 20 1050 0 1 {name=l82 lab=load2}
 C {lab_pin.sym} -20 1020 0 0 {name=l83 lab=f1}
 C {lab_pin.sym} 20 1020 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1020 0 0 {name=Ms2tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 1000 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1050 0 1 {name=l85 lab=node}
 C {lab_pin.sym} 320 990 0 1 {name=l86 lab=load2}
 C {lab_pin.sym} 280 1020 0 0 {name=l87 lab=f1_n}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1220 1050 0 1 {name=l98 lab=load3}
 C {lab_pin.sym} 1180 1020 0 0 {name=l99 lab=f1}
 C {lab_pin.sym} 1220 1020 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1020 0 0 {name=Ms3tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 1000 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1050 0 1 {name=l101 lab=node}
 C {lab_pin.sym} 1520 990 0 1 {name=l102 lab=load3}
 C {lab_pin.sym} 1480 1020 0 0 {name=l103 lab=f1_n}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 20 1390 0 1 {name=l114 lab=load4}
 C {lab_pin.sym} -20 1360 0 0 {name=l115 lab=f2}
 C {lab_pin.sym} 20 1360 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1360 0 0 {name=Ms4tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 1340 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1390 0 1 {name=l117 lab=node}
 C {lab_pin.sym} 320 1330 0 1 {name=l118 lab=load4}
 C {lab_pin.sym} 280 1360 0 0 {name=l119 lab=f2_n}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1220 1390 0 1 {name=l130 lab=load5}
 C {lab_pin.sym} 1180 1360 0 0 {name=l131 lab=f2}
 C {lab_pin.sym} 1220 1360 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1360 0 0 {name=Ms5tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 1340 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 1340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1390 0 1 {name=l133 lab=node}
 C {lab_pin.sym} 1520 1330 0 1 {name=l134 lab=load5}
 C {lab_pin.sym} 1480 1360 0 0 {name=l135 lab=f2_n}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 20 1730 0 1 {name=l146 lab=load6}
 C {lab_pin.sym} -20 1700 0 0 {name=l147 lab=f2}
 C {lab_pin.sym} 20 1700 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=Ms6tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 1680 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1730 0 1 {name=l149 lab=node}
 C {lab_pin.sym} 320 1670 0 1 {name=l150 lab=load6}
 C {lab_pin.sym} 280 1700 0 0 {name=l151 lab=f2_n}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1220 1730 0 1 {name=l162 lab=load7}
 C {lab_pin.sym} 1180 1700 0 0 {name=l163 lab=f2}
 C {lab_pin.sym} 1220 1700 0 1 {name=l164 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1700 0 0 {name=Ms7tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 1680 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 1680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 1730 0 1 {name=l165 lab=node}
 C {lab_pin.sym} 1520 1670 0 1 {name=l166 lab=load7}
 C {lab_pin.sym} 1480 1700 0 0 {name=l167 lab=f2_n}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 20 2070 0 1 {name=l178 lab=load8}
 C {lab_pin.sym} -20 2040 0 0 {name=l179 lab=f3}
 C {lab_pin.sym} 20 2040 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2040 0 0 {name=Ms8tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 2020 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2070 0 1 {name=l181 lab=node}
 C {lab_pin.sym} 320 2010 0 1 {name=l182 lab=load8}
 C {lab_pin.sym} 280 2040 0 0 {name=l183 lab=f3_n}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l194 lab=load9}
 C {lab_pin.sym} 1180 2040 0 0 {name=l195 lab=f3}
 C {lab_pin.sym} 1220 2040 0 1 {name=l196 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2040 0 0 {name=Ms9tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 2020 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 2020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2070 0 1 {name=l197 lab=node}
 C {lab_pin.sym} 1520 2010 0 1 {name=l198 lab=load9}
 C {lab_pin.sym} 1480 2040 0 0 {name=l199 lab=f3_n}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 20 2410 0 1 {name=l210 lab=load10}
 C {lab_pin.sym} -20 2380 0 0 {name=l211 lab=f3}
 C {lab_pin.sym} 20 2380 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2380 0 0 {name=Ms10tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 2360 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2410 0 1 {name=l213 lab=node}
 C {lab_pin.sym} 320 2350 0 1 {name=l214 lab=load10}
 C {lab_pin.sym} 280 2380 0 0 {name=l215 lab=f3_n}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 1220 2410 0 1 {name=l226 lab=load11}
 C {lab_pin.sym} 1180 2380 0 0 {name=l227 lab=f3}
 C {lab_pin.sym} 1220 2380 0 1 {name=l228 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2380 0 0 {name=Ms11tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 2360 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2410 0 1 {name=l229 lab=node}
 C {lab_pin.sym} 1520 2350 0 1 {name=l230 lab=load11}
 C {lab_pin.sym} 1480 2380 0 0 {name=l231 lab=f3_n}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 20 2750 0 1 {name=l242 lab=load12}
 C {lab_pin.sym} -20 2720 0 0 {name=l243 lab=f3}
 C {lab_pin.sym} 20 2720 0 1 {name=l244 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2720 0 0 {name=Ms12tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 2700 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 2750 0 1 {name=l245 lab=node}
 C {lab_pin.sym} 320 2690 0 1 {name=l246 lab=load12}
 C {lab_pin.sym} 280 2720 0 0 {name=l247 lab=f3_n}
@@ -396,7 +396,7 @@ C {lab_pin.sym} 1220 2750 0 1 {name=l258 lab=load13}
 C {lab_pin.sym} 1180 2720 0 0 {name=l259 lab=f3}
 C {lab_pin.sym} 1220 2720 0 1 {name=l260 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2720 0 0 {name=Ms13tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 2700 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 2700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 2750 0 1 {name=l261 lab=node}
 C {lab_pin.sym} 1520 2690 0 1 {name=l262 lab=load13}
 C {lab_pin.sym} 1480 2720 0 0 {name=l263 lab=f3_n}
@@ -420,7 +420,7 @@ C {lab_pin.sym} 20 3090 0 1 {name=l274 lab=load14}
 C {lab_pin.sym} -20 3060 0 0 {name=l275 lab=f3}
 C {lab_pin.sym} 20 3060 0 1 {name=l276 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 3060 0 0 {name=Ms14tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 340 3040 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 340 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 3090 0 1 {name=l277 lab=node}
 C {lab_pin.sym} 320 3030 0 1 {name=l278 lab=load14}
 C {lab_pin.sym} 280 3060 0 0 {name=l279 lab=f3_n}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1220 3090 0 1 {name=l290 lab=load15}
 C {lab_pin.sym} 1180 3060 0 0 {name=l291 lab=f3}
 C {lab_pin.sym} 1220 3060 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 3060 0 0 {name=Ms15tp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=0.42: narrow, so the span gains less on the coarse unit with supply and heat} 1540 3040 0 0 0.2 0.2 {}
+T {W=0.42: narrow, so the span gains less on the coarse unit with heat} 1540 3040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 3090 0 1 {name=l293 lab=node}
 C {lab_pin.sym} 1520 3030 0 1 {name=l294 lab=load15}
 C {lab_pin.sym} 1480 3060 0 0 {name=l295 lab=f3_n}

@@ -36,7 +36,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The curve bench drives each code bit through sky130_fd_sc_hd__buf_2 from a DC level, as the logic drives them. Every figure comes from the clean-clone CI run of commit 6e69390 (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The curve bench drives each code bit through sky130_fd_sc_hd__buf_2 from a DC level, in place of the logic's flip-flops. Every figure comes from the clean-clone CI run of commit 6e69390 (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Each block's shortest bench was run once outside CI at slow and cold (ss devices
 | detector | `signoff sim sim/det.toml detector_offset` | offset −8.48 ps | −5.0 ps |
 | tspc_div8 | `signoff sim sim/det.toml divider_stop` and `div_delay` | no ref8 edge with ref stopped high or low; ref to ref8 879/590 ps | none; 574/461 ps |
 
-Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias holds both, and its gain is now set by finger ratios of like devices, so the strobe bench (`signoff sim sim/strobe_corners.toml strobe --corner C`, commit 40973ad, fine section extracted) gives a ripple term of 4.34 ps and jitter_pp 19.76 ps at ss_lowrc and 3.72 ps and 9.45 ps at ff_highrc. The bias of commit 0f6c204, whose gain followed the xhigh_po resistance, gave ripple terms of 19.97 and 26.65 ps and jitter_pp of 43.08 and 45.03 ps there. The first rows of the table were run with the cells of their own commits and were not run again with the new fine section, coarse trims and bias.
+Passives against transistors (ss devices with low resistance and capacitance, ff devices with high) are the corners ss_lowrc and ff_highrc of `sim/corners.toml`. The detector and divider benches gave exactly their ss and ff figures there, since neither holds a kit resistor or capacitor and the wire loads are fixed estimates. comp_bias holds both, and its gain is now set by finger ratios of like devices, so the strobe bench (`signoff sim sim/strobe_corners.toml strobe --corner C`, development runs of commit d451988, fine section extracted) gives a ripple term of 4.42 ps and jitter_pp 22.56 ps at ss_lowrc, on the carry pair 15/16, and 4.46 ps and 9.76 ps at ff_highrc, with duty 51.99 and 49.63 % and the shortest phase 48.0 and 49.6 %. The ratio bench gives exactly the ss and ff fine ratios at these corners (0.877 and 0.892), since the fine section and the delay cell hold no kit resistor or capacitor. The bias of commit 0f6c204, whose gain followed the xhigh_po resistance, gave ripple terms of 19.97 and 26.65 ps and jitter_pp of 43.08 and 45.03 ps there. The first rows of the table were run with the cells of their own commits and were not run again with the new fine section, coarse trims and bias.
 
 The code-delay curve was run at every crossing of tt, ss and ff devices, 1.71 and 1.89 V and −40 and 125 C, with the fine section extracted and each code bit driven through sky130_fd_sc_hd__buf_2 (`signoff sim signoff/joist.toml curve --corner C --at vdd=V --at temp=T`, development runs on commit 6e69390). Four of the points are those of sign-off (ss, ff and the two of monotonic_hot), and their figures equal those of the CI run of commit 6e69390. The next table gives the fine ratio, the smallest step and the curve DNL at each. The curve is monotonic at every crossing, and its carries exceed the 0.8 LSB of curve_dnl_high at seven of them (`signoff/pending`, curve_dnl_high and curve_crossing_dnl).
 

@@ -379,8 +379,8 @@ The figures are from the ratio bench with the drawn section of each arrangement 
 |---|---|---|
 | At 1.89 V and 125 C the curve stepped back at the carries out of fine code 15, by 3.51 ps with typical and 3.71 ps with fast devices (clean-clone CI run of commit bf4998a), and the locked row monotonic_hot was missed | The fine span grew faster than the coarse unit with supply and with temperature. With the code bits driven, the fine ratio ran from 0.867 at ff, 1.71 V, −40 C to 0.996 at ff, 1.89 V, 125 C over the twelve crossings. Wider pmos halves in the transmission gates raise the span's growth with temperature and wider nmos halves lower it (next table) | The pmos halves narrowed from 0.56 to 0.42 um and the nmos halves widened to 0.70 um, the pull-down on in widened from 1.9 to 2.0 um and the loads to W 1.07 um. The fine ratio runs from 0.867 to 0.957 over the crossings, and every carry steps forward by at least 2.51 ps |
 | The curve bench held the code bits with ideal sources, and its fine ratio was 3 % high at tt (0.970 against 0.939 driven) and 3 % at ff (0.929 against 0.899) | The switching fine node kicks the code lines through the transmission gates, and an ideal source takes the kick without moving | Each code bit comes through sky130_fd_sc_hd__buf_2 from a DC level |
-| With the nmos halves at 0.84 um the ratio ran from 0.894 to 0.982, but master_span_short read 2.256 ns at ss (line bench, `-D extraction=c`) | Wider strips lengthen the row and put more diffusion on the node | nmos halves at 0.70 um with the pull-down at 2.0 um, which gives 2.223 ns |
-| curve_dnl_high reads about 1.4 LSB at ss and ff with the code bits driven | The fine ratio is 0.877 at ss and 0.892 at ff, so every carry is about 0.9 LSB long at ss, and the coarse steps into groups 2 and 3 are 1.018 and 1.032 of the mean unit there. The span still spreads by 10 % over the crossings, mostly with supply (4 to 7 % from 1.71 to 1.89 V) | Open. A ratio high enough for 0.8 LSB at ss and ff would step back at 1.89 V, 125 C |
+| With the pmos halves at 0.42 um and the nmos halves at 0.84 um the ratio ran from 0.894 to 0.982, but master_span_short read 2.256 ns at ss (line bench, `-D extraction=c`) | Wider strips lengthen the row and put more diffusion on the node | nmos halves at 0.70 um with the pull-down at 2.0 um, which gives 2.223 ns |
+| curve_dnl_high reads about 1.4 LSB at ss and ff with the code bits driven | The fine ratio is 0.877 at ss and 0.892 at ff, so every carry at ss is about 0.9 LSB longer than a mean step, and the coarse steps into groups 2 and 3 are 1.018 and 1.032 of the mean unit there. The span still spreads by 10 % over the crossings, mostly with supply (4 to 7 % from 1.71 to 1.89 V) | Open. A ratio high enough for 0.8 LSB at ss and ff would step back at 1.89 V, 125 C |
 
 The next table gives the arrangements tried, each with its lowest and highest fine ratio and the shortest carry step. The first ten changed one size of the section of commit 1026223 (gates 0.56/0.56 um, loads W 0.98, pull-down 1.9 um over a 6.0 um foot, first buffer 1.6/0.5 um) and were run at six points (tt, ss, ss and ff at 1.71 V, −40 C, tt and ff at 1.89 V, 125 C), the rest at the twelve crossings or at seven points (the six and ff). Widths are in um.
 
@@ -409,4 +409,4 @@ The next table gives the arrangements tried, each with its lowest and highest fi
 | pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.10 | 12 | 0.880, ff, 1.71 V, −40 C | 0.971, ff, 1.89 V, 125 C | +0.99 ps | No, carry margin |
 | pmos 0.42, nmos 0.70, pull-down 2.0, loads W 1.07 | 12 | 0.867, ff, 1.71 V, −40 C | 0.957, ff, 1.89 V, 125 C | +2.51 ps | Yes |
 
-A narrow pmos half turns the temperature term round and a wide nmos half brings the span back up, but no size tried moves the supply term, so every arrangement near the band spreads by 10 % over the crossings. The taken sizes keep 2.5 ps at the worst carry, since extraction with resistance raised the ratio by up to 0.018 on the earlier section (README section 4). With resistance the taken sizes give 0.955 at tt and 0.969 at ff, both at 1.89 V, 125 C, and their shortest carries are 3.18 and 1.23 ps.
+A narrow pmos half narrows the temperature term, which a higher first-buffer threshold turns round, and a wide nmos half brings the span back up, but no size tried moves the supply term, so every arrangement near the band spreads by 10 % over the crossings. The taken sizes keep 2.5 ps at the worst carry, since extraction with resistance raised the ratio by up to 0.018 on the earlier section (README section 4). With resistance the taken sizes give 0.955 at tt and 0.969 at ff, both at 1.89 V, 125 C, and their shortest carries are 3.18 and 1.23 ps.
