@@ -169,7 +169,9 @@ five more cases. The table gives the state of each in the design as built.
      - major
      - The slave is loaded without a handshake only at the first lock after
        reset. Every later write, relock and override included, waits for
-       phyupd_ack.
+       phyupd_ack. The integration notes (README, section 8) require
+       dqs_gate low until lock first rises, and low from phyupd_ack until
+       phyupd_req falls; no bench runs reads across the first lock.
      - logic bench monitor: every slave change follows req and ack or is the
        first lock
    * - S3

@@ -42,11 +42,11 @@ The table gives every row of the specification with its worst figure over the co
 |---|---|---|---|---|---|
 | master_span_short | at most 2.25 ns | 2.223 ns | ss | line, schematic, fine section extracted | met |
 | master_span_long | at least 4.4 ns | 7.952 ns | ff | line, schematic, fine section extracted | met |
-| monotonic | at least 0 ps | 4.28 ps | ff (5.57 at tt, 7.28 at ss) | curve, schematic, fine section extracted, the cell driven as placed | met |
-| monotonic_hot | at least 0 ps | 2.51 ps | ff, 1.89 V, 125 C (4.85 at tt, 1.89 V, 125 C) | curve, schematic, fine section extracted, the cell driven as placed | met |
-| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.097 and -0.301 LSB | ff, ff | curve, schematic, fine section extracted | met |
-| curve_dnl_high | at most 0.8 LSB | 1.391 LSB | ss (0.632 at tt, 1.353 at ff) | curve, schematic, fine section extracted | missed |
-| curve_dnl_low | at least -0.8 LSB | -0.337 LSB | ff (-0.294 at tt, -0.268 at ss) | curve, schematic, fine section extracted | met |
+| monotonic | at least 0 ps | 4.28 ps | ff (5.57 at tt, 7.28 at ss) | curve, schematic, fine section extracted, code bits through sky130_fd_sc_hd__buf_2, the cell driven as placed | met |
+| monotonic_hot | at least 0 ps | 2.51 ps | ff, 1.89 V, 125 C (4.85 at tt, 1.89 V, 125 C) | curve, schematic, fine section extracted, code bits through sky130_fd_sc_hd__buf_2, the cell driven as placed | met |
+| fine_dnl_high, fine_dnl_low | within 0.8 LSB | 0.097 and -0.301 LSB | ff, ff | curve, schematic, fine section extracted, code bits through sky130_fd_sc_hd__buf_2 | met |
+| curve_dnl_high | at most 0.8 LSB | 1.391 LSB | ss (0.632 at tt, 1.353 at ff) | curve, schematic, fine section extracted, code bits through sky130_fd_sc_hd__buf_2 | missed |
+| curve_dnl_low | at least -0.8 LSB | -0.337 LSB | ff (-0.294 at tt, -0.268 at ss) | curve, schematic, fine section extracted, code bits through sky130_fd_sc_hd__buf_2 | met |
 | fine_dnl_drawn | at most 0.8 LSB | 0.367 LSB | ss (0.296 at tt, 0.252 at ff), the falling edge | fine, extracted fine section between a coarse stage and a cell input | met |
 | cell_mismatch | within 30 ps, 3 sigma | -12.9 to 12.7 ps (mean ± 3 sigma) | tt, 30 samples | mismatch, schematic, fine sections extracted | met |
 | duty | 47 to 53 % | 51.99 % | ss, 400 MHz (49.63 to 51.99 % over corners and both periods) | strobe, schematic, slave's fine section extracted | met |
@@ -244,9 +244,11 @@ The closed transistor loop is plotted below against the model fitted to each cor
 
 dqs_gate must rise in the read preamble and may fall anywhere from the last falling strobe edge at the pad to the end of the postamble, where the pad starts its return to VTT. dcc_pulse accepts no new strobe edge about two gate stages after dqs_gate falls (397 ps at tt, 526 ps at ss, 308 ps at ff, `signoff sim sim/dcc.toml dcc_gate`), and a pulse that has started is always completed, so no edge is lost or added in that window. This holds for 200 ps and 600 ps pad edges, vref at the centre of the swing or 30 mV either side, SSTL_18 and SSTL_15, at 400 MHz at tt, ss, ff and ss, −40 C and at 250 MHz at tt and ss, also with the gate's fall moved 75 ps outside the window at both ends (`signoff sim sim/dcc.toml gate_window --corner C`, development runs, schematic). The sign-off strobe bench runs both ends of the window at 400 MHz with 200 ps edges and vref 30 mV either side of centre, and prints the wrong edges as wrong_edges_vref_low and wrong_edges_vref_high with no row.
 
-The slave code changes only while dqs_gate is low, and such a change puts no edge on dqs_out or on the slave's output. The idle bench steps the placed strobe path through 21 slave codes, raising and dropping every code bit and taking the carry of each coarse group, with each bit driven through sky130_fd_sc_hd__buf_2 and the pad held at the SSTL_18 low level. dqs_out does not move, the slave's output moves by at most 15 mV and the coarse output by at most 0.106 V, at ff, 1.89 V, 125 C, where group 0 is switched on (`signoff sim signoff/joist.toml idle` at tt, ss and ff and at both crossings, schematic, slave's fine section extracted). The same holds with the pad at VTT (`--at pad_idle=0.9` at tt, ss, −40 C and ff, 125 C) and at the corners ss_lowrc, ff_highrc and ff, 1.71 V, 125 C (`signoff sim sim/strobe_corners.toml idle --corner C`), all development runs.
+dqs_gate must stay low until lock first rises after reset. That lock loads the slave code without the phyupd handshake, so the coarse muxes may switch while a strobe pulse is inside the slave, and a read running across it can give a high time on dqs_out far below the 45 % of min_pulse; no bench of the project runs reads across the first lock. Once it raises phyupd_ack, the SoC must keep dqs_gate low until phyupd_req falls, since the slave code changes in between.
 
-comp_bias sets bias_comp from a diode fed by a mirror, with no coupling capacitor to charge, so it settles within 1.25 µs of a 1 µs supply ramp at ss, −40 C with 85.5 mV of overshoot (99 % of its level, `signoff sim sim/like.toml comp_bias --corner ss_cold`, commit 11c3c4c, schematic), and within 1.04 to 1.12 µs at seven corners in its first sizing (doc/ripple_proposal.md, section 10). The earlier bias took 6.95 µs. Until it settles the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 2 µs after power-up before the first read calibration that relies on the strobe timing; only ss, −40 C has been run with the built bias.
+After the first lock the slave code changes only while dqs_gate is low, and such a change puts no edge on dqs_out or on the slave's output. The idle bench steps the placed strobe path through 21 slave codes, raising and dropping every code bit and taking the carry of each coarse group, with each bit driven through sky130_fd_sc_hd__buf_2 and the pad held at the SSTL_18 low level. dqs_out does not move, the slave's output moves by at most 15 mV and the coarse output by at most 0.106 V, at ff, 1.89 V, 125 C, where group 0 is switched on (`signoff sim signoff/joist.toml idle` at tt, ss and ff and at both crossings, schematic, slave's fine section extracted). The same holds with the pad at VTT (`--at pad_idle=0.9` at tt, ss, −40 C and ff, 125 C) and at the corners ss_lowrc, ff_highrc and ff, 1.71 V, 125 C (`signoff sim sim/strobe_corners.toml idle --corner C`), all development runs.
+
+comp_bias sets bias_comp from a diode fed by a mirror, with no coupling capacitor to charge. bias_comp reaches 99 % of its level 1.25 µs after the start of a 1 µs supply ramp at ss, −40 C, then overshoots by 85.5 mV (`signoff sim sim/like.toml comp_bias --corner ss_cold`, commit 11c3c4c, schematic). The deck takes the last time bias_comp rises through 99 % of its final level, which is its first rise, and does not measure when it comes back within 1 % of its level after the overshoot. In its first sizing it reached 99 % 1.04 to 1.12 µs after the start of the ramp at seven corners, measured the same way (doc/ripple_proposal.md, section 10). Until it settles the strobe path's delay is off its settled value and its ripple is not cancelled. The loop does not depend on it, so the PHY should allow 2 µs, counted from the time the supply has reached its level rather than from power-up, before the first read calibration that relies on the strobe timing; only ss, −40 C has been run with the built bias.
 
 A sudden supply droop moves the master line. For 50 mV at the code nearest 2.5 ns the line moves 122.6 ps at tt (3.72 codes, code 24), 124.8 ps at ss (2.96 codes, code 7) and 106.5 ps at ff (4.12 codes, code 44) (line bench in the CI run of commit 6e69390, schematic with the fine section extracted), which is at or beyond the edge of the ±3 LSB lock window. In the logic bench a sudden line shift of 120 to 125 ps dropped lock in 5 of 8 cases and lock returned within 47 cycles. Scaled in proportion, a droop of up to about 30 mV would stay inside the window at every corner, which is an estimate and was not run. The compensation stage does not act on the master line.
 

@@ -340,7 +340,7 @@ The figures of the bias of sections 10.1 and 10.2 are given in the following tab
 
 The ripple term is 2.41 to 7.54 ps against the 16 ps budget at every corner run, and the largest residue, at ss, 1.71 V, −40 C, fell from 12.25 ps with the first sizing to 7.54 ps. The duty is 49.64 to 52.12 % and the shortest phase at least 47.84 %. jitter_pp is met across the lock pair at every corner. Across the carry pair 15/16 it is 41.13 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 14.67 ps there. The 250 MHz run of the same product configuration at ss gave lock code 48 and 16.66 ps across the lock pair.
 
-The bias alone was run under the same sine with the stage's feet as its load (`signoff sim sim/like.toml bias_gain --corner C`). The gain of bias_comp against the vdd ripple is −2.02 to −2.09 at the seven corners (tt, ss, ff, ss, 1.71 V, −40 C, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc), with a lead of −6.3 to +3.0 degrees over the inverted vdd ripple. The bias draws 51.0 µW at ss and ss_lowrc, 68.1 µW at ss, −40 C, 85.1 µW at tt and 142.1 µW at ff and ff_highrc. bias_comp is 0.780 to 0.892 V and MNREF's drain 0.388 to 0.640 V. After a 1 µs supply ramp at ss, 1.71 V, −40 C (`signoff sim sim/like.toml comp_bias --corner ss_cold`) bias_comp settles to 99 % of its level 1.25 µs after the start of the ramp and overshoots by 85.5 mV, and the operating point found with no nodeset equals the settled level (0.879 V).
+The bias alone was run under the same sine with the stage's feet as its load (`signoff sim sim/like.toml bias_gain --corner C`). The gain of bias_comp against the vdd ripple is −2.02 to −2.09 at the seven corners (tt, ss, ff, ss, 1.71 V, −40 C, ff, 1.71 V, 125 C, ss_lowrc and ff_highrc), with a lead of −6.3 to +3.0 degrees over the inverted vdd ripple. The bias draws 51.0 µW at ss and ss_lowrc, 68.1 µW at ss, −40 C, 85.1 µW at tt and 142.1 µW at ff and ff_highrc. bias_comp is 0.780 to 0.892 V and MNREF's drain 0.388 to 0.640 V. After a 1 µs supply ramp at ss, 1.71 V, −40 C (`signoff sim sim/like.toml comp_bias --corner ss_cold`) bias_comp reaches 99 % of its level 1.25 µs after the start of the ramp, then overshoots by 85.5 mV (the deck takes the last rise through 99 % and does not measure the return within 1 % after the overshoot), and the operating point found with no nodeset equals the settled level (0.879 V).
 
 The first sizing of this bias (commit c560eb3), with MSUB on bias_comp itself and MREF, MSUB and the feet of unequal widths, gave the figures below, from `signoff sim sim/like.toml strobe --corner C` and `signoff sim sim/like.toml bias_gain --corner C`. The bias gain (bias_comp ripple per vdd ripple) and its lead over the inverted vdd ripple come from the bias alone into the stage's feet under the same sine.
 
@@ -356,7 +356,7 @@ The first sizing of this bias (commit c560eb3), with MSUB on bias_comp itself an
 
 With the first sizing the ripple term was within 16 ps at every corner and both crossings, and it no longer followed the resistor corner (3.52 ps at ss_lowrc against 3.20 ps at ss, 8.85 ps at ff_highrc against 8.30 ps at ff). The largest residue was at ss, 1.71 V, −40 C, where the path was under-compensated. Across the carry pair 15/16 jitter_pp was 37.12 ps at ss, −40 C, which is the fine weight's carry step of finding K6 and not a ripple term, since the lock pair gives 19.58 ps there.
 
-For the first sizing the deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`), which ramps vdd from 0 V in 1 µs into the bias alone, gave the following. bias_comp settles to 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
+For the first sizing the deck comp_bias (`signoff sim sim/like.toml comp_bias --corner C`), which ramps vdd from 0 V in 1 µs into the bias alone, gave the following. bias_comp reaches 99 % of its final level 1.04 to 1.12 µs after the start of the ramp at the seven corners, against 6.3 to 10.6 µs for the bias of section 5, because bias_comp is a diode node and no coupling capacitor must charge through a resistor to set it. It overshoots by 104 to 150 mV at the end of the ramp. The operating point was found with no nodeset at every corner and equals the settled end of the ramp, with bias_comp at 0.758 to 0.889 V and MNREF's drain at 0.388 to 0.640 V.
 
 The static steps of the first sizing were run at tt, ss, ss, 1.71 V, −40 C and both crossings, and the mismatch spread at ss, 1.71 V, −40 C. They are given in the next table. The deck comp steps every rail by ±10 mV and takes the edges 7 to 13 ns later, and the deck stage_mismatch drives the stage from an inverter into strobe_buffer for 30 fixed-seed samples.
 
