@@ -26,9 +26,13 @@ vsupply  vdd  0  {vdd}
 vlaunch  src  0  pulse(0 {vdd} 0 100p 100p 20n 40n)
 rsource  src  launch  50
 
-* Each code bit comes from a DC level through a kit buffer in place of
-* the logic's flip-flop. The switching fine node kicks the code lines
-* through the transmission gates, and an ideal source would hide that.
+* Each code bit comes from a DC level through a kit buffer. The switching
+* fine node kicks the code lines through the transmission gates, and an
+* ideal source would hide that. In the product each master bit leaves
+* joist_logic through sky130_fd_sc_hd__clkdlybuf4s15_1, placed by the
+* flow's hold repair, and runs to four cells and a 5 fF route; one buf_2
+* shared by the two fine sections here gives a curve within 0.06 LSB of
+* that (signoff/pending, code_bit_drive).
 vb0  level0  0  0
 vb1  level1  0  0
 vb2  level2  0  0

@@ -271,7 +271,9 @@ that forced it and the run that covers it.
        fine code 15.
      - major
      - Narrower pmos and wider nmos gate halves. The curve bench drives
-       its code bits through kit buffers.
+       its code bits through kit buffers; the product's own driver and
+       load on the bits were run only as development variants
+       (signoff/pending, code_bit_drive).
      - rows monotonic and monotonic_hot
 
 4. Review of the first closed loop

@@ -36,7 +36,7 @@ The blocks are listed in the next table with the file that holds each one.
 
 ## 2. Results
 
-The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The curve bench drives each code bit through sky130_fd_sc_hd__buf_2 from a DC level, in place of the logic's flip-flops. Every figure comes from the clean-clone CI run of commit 6e69390 (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
+The table gives every row of the specification with its worst figure over the corners tt, ss and ff. Figures of the line, curve, mismatch, strobe and loop benches come from schematic netlists with estimated wire loads, except the fine section, which is simulated from its extracted layout (capacitance only) in every cell. Those of the model bench come from the phase-domain model fitted to block runs of the same corner, and those of the logic and flow benches from the RTL and the stock flow. The curve bench drives each code bit through sky130_fd_sc_hd__buf_2 from a DC level. In the product each master bit leaves joist_logic through sky130_fd_sc_hd__clkdlybuf4s15_1, which the flow's hold repair places on every output, and runs to four cells and a 5 fF route. A development variant of the curve bench with that driver and the bits loaded by three more cells and the routes gave curve_dnl_high 1.412 LSB at ss and 1.347 at ff, monotonic 3.98 ps at ff and monotonic_hot 2.56 ps, within 0.06 LSB and 0.3 ps of the table; other drivers and loads move curve_dnl_high from 1.15 to 1.75 LSB (`signoff/pending`, code_bit_drive). Every figure comes from the clean-clone CI run of commit 6e69390 (`bash .ci/run`, empty HOME, eight cores), which ended in SIGNOFF PASS for fine_delay and SIGNOFF OPEN for joist, with curve_dnl_high missed and listed in `signoff/pending`. `make datasheet` writes the figures of the latest run to `doc/datasheet.md`.
 
 | Row | Limit | Figure | Corner | Run and source | State |
 |---|---|---|---|---|---|
